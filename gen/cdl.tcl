@@ -1,0 +1,27 @@
+# CDL written from the topology table, never from the layout.
+
+namespace eval lasso {}
+
+# Port order: signal pins as the table lists them, then the kit's power order.
+proc lasso::cell_ports {cell} {
+    set ports [dict keys [dict get $cell spec pins]]
+    if {[spec_get [dict get $cell spec] draw ""] eq "tap"} {
+        return [concat $ports VGND VPWR]
+    }
+    return [concat $ports VGND VNB VPB VPWR]
+}
+
+proc lasso::cdl_text {cell} {
+    set name [dict get $cell name]
+    set lines [list "* $name: written from tables/[dict get $cell spec family].tcl by gen/cdl.tcl" \
+                   ".subckt $name [join [cell_ports $cell]]"]
+    dict for {role dev} [dict get $cell devices] {
+        set nf [dict get $dev nf]
+        set w [format %.3f [expr {[dict get $dev w] * $nf}]]
+        lappend lines [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s nf=%d" $role \
+            [dict get $dev d] [dict get $dev g] [dict get $dev s] [dict get $dev b] \
+            [dict get $dev type] $w [dict get $dev l] $nf]
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}

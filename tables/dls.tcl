@@ -1,0 +1,42 @@
+# DLS family: dynamic leakage-suppression logic (refs: paper 8.2), run at 0.40 V.
+# One stage: pull-up   VPWR - MNT nfet(g=out) - n1 - MPT pfet(g=in) - out
+#            pull-down out  - MNB nfet(g=in)  - n2 - MPB pfet(g=out) - VGND
+# MNT/MPB are the feedback pair: leakier flavours (nfet_01v8_lvt, pfet_01v8) so the
+# output can reach the rails at 0.40 V; the input pair may be standard or hvt.
+# Stripes alternate s,d,s,... from the left; plan columns run left to right.
+
+lasso::celltype dls_inv {
+    family dls pins {A input Y output} function {!A}
+    plan {{stack MPT MNB} {top MPB} {bot MNT}}
+}
+# Buffers are two DLS stages, each with its own feedback pair.  The clock buffer
+# shares the topology; its sizes target equal rise/fall rather than area.
+lasso::celltype dls_buf {
+    family dls pins {A input Y output} function {A}
+    plan {{stack MPT1 MNB1} {top MPB1} {bot MNT1} {stack MPT2 MNB2} {top MPB2} {bot MNT2}}
+}
+lasso::celltype dls_clkbuf {
+    family dls pins {A input Y output} function {A} topology dls_buf
+    plan {{stack MPT1 MNB1} {top MPB1} {bot MNT1} {stack MPT2 MNB2} {top MPB2} {bot MNT2}}
+}
+
+#              cell     role  type           d     g  s    b
+lasso::device  dls_inv  MNT   nfet_01v8_lvt  VPWR  Y  n1   VNB
+lasso::device  dls_inv  MPT   pfet_01v8_hvt  Y     A  n1   VPB
+lasso::device  dls_inv  MNB   nfet_01v8      Y     A  n2   VNB
+lasso::device  dls_inv  MPB   pfet_01v8      VGND  Y  n2   VPB
+
+lasso::device  dls_buf  MNT1  nfet_01v8_lvt  VPWR  X  n1a  VNB
+lasso::device  dls_buf  MPT1  pfet_01v8_hvt  X     A  n1a  VPB
+lasso::device  dls_buf  MNB1  nfet_01v8      X     A  n2a  VNB
+lasso::device  dls_buf  MPB1  pfet_01v8      VGND  X  n2a  VPB
+lasso::device  dls_buf  MNT2  nfet_01v8_lvt  VPWR  Y  n1b  VNB
+lasso::device  dls_buf  MPT2  pfet_01v8_hvt  Y     X  n1b  VPB
+lasso::device  dls_buf  MNB2  nfet_01v8      Y     X  n2b  VNB
+lasso::device  dls_buf  MPB2  pfet_01v8      VGND  Y  n2b  VPB
+
+# Sizes per drive: role {w nf}.  Written by `make balance`.
+lasso::size dls_inv 1 {MNT {0.42 1} MPT {0.42 1} MNB {0.42 1} MPB {0.42 1}}
+lasso::size dls_inv 2 {MNT {0.42 2} MPT {0.42 2} MNB {0.42 2} MPB {0.42 2}}
+lasso::size dls_inv 4 {MNT {0.42 4} MPT {0.42 4} MNB {0.42 4} MPB {0.42 4}}
+lasso::size dls_inv 8 {MNT {0.42 8} MPT {0.42 8} MNB {0.42 8} MPB {0.42 8}}

@@ -1,0 +1,26 @@
+# Support cells.  tie and decap share one cross-coupled topology: HI is held at
+# VPWR by MP (gate LO) and LO at VGND by MN (gate HI); the decap is the tie with
+# more fingers, its gate oxide the capacitance.  Their gate bars sit outside
+# the devices (bars outer) so HI and LO do not cross.
+
+lasso::celltype tie {
+    family support pins {HI output LO output} function {HI 1 LO 0}
+    plan {{top MP} {bot MN}} bars outer
+}
+lasso::celltype decap {
+    family support pins {} function {} topology tie
+    plan {{top MP} {bot MN}} bars outer
+}
+lasso::celltype tap  {family support pins {} function {} draw tap}
+lasso::celltype fill {family support pins {} function {} draw fill}
+
+#              cell  role  type        d   g   s     b
+lasso::device  tie   MP    pfet_01v8   HI  LO  VPWR  VPB
+lasso::device  tie   MN    nfet_01v8   LO  HI  VGND  VNB
+
+lasso::size tie   1 {MP {0.42 1} MN {0.42 1}}
+lasso::size decap 4 {MP {0.80 4} MN {0.55 4}}
+lasso::size tap   1 {}
+lasso::size fill  1 {}
+lasso::size fill  2 {}
+lasso::size fill  4 {}

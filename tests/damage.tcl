@@ -1,0 +1,137 @@
+# Planted damage: a copy of a built cell, changed in one place, written to
+# OUTDIR under the cell's own name.  Locations come from the generator's own
+# placement model, so the damage lands where it is meant to whatever the sizes.
+# Env: DAMAGE (name), CELLDIR, OUTDIR.  Prints "PLANTED <cell> <what>".
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+proc model_of {type drive} {
+    set cell [lasso::resolve $type $drive]
+    return [list $cell [lasso::place_cell $cell]]
+}
+
+proc column_of {model role} {
+    foreach col [dict get $model columns] {
+        if {$role in [dict get $col roles]} {return $col}
+    }
+    error "damage: no column holds $role"
+}
+
+proc contact_of {model net} {
+    foreach c [dict get $model contacts] {
+        if {[dict get $c net] eq $net} {return $c}
+    }
+    error "damage: no contact for $net"
+}
+
+proc stripe_x {col i} {
+    return [expr {[dict get $col x] + [lindex [lasso::stripe_offsets [dict get $col nf]] $i]}]
+}
+
+# Work on a copy in the damage folder: loading it from there makes Magic
+# save it there too, never over the library's cell.
+proc edit {name} {
+    file copy -force [file join $::env(CELLDIR) $name.mag] $::out
+    load [file join $::out $name] -silent
+    select top cell
+}
+
+proc paint_um {layer x0 y0 x1 y1} {
+    box values [lasso_um $x0] [lasso_um $y0] [lasso_um $x1] [lasso_um $y1]
+    paint $layer
+}
+
+proc erase_um {layer x0 y0 x1 y1} {
+    box values [lasso_um $x0] [lasso_um $y0] [lasso_um $x1] [lasso_um $y1]
+    erase $layer
+}
+
+set out $env(OUTDIR)
+file mkdir $out
+set mid [lasso::band_y mid]
+switch $env(DAMAGE) {
+    gate_y_to_a {
+        # the pull-up nfet's gate on A instead of Y, drawn by the generator
+        # from a changed table row; LVS compares it with the true CDL
+        lasso::device dls_inv MNT nfet_01v8_lvt VPWR A n1 VNB
+        lasso::celltype dls_inv [dict replace [lasso::type_spec dls_inv] plan {{bot MNT} {stack MPT MNB} {top MPB}}]
+        set lasso::outdir $out
+        lasso::build dls_inv 2
+        set name lasso__dls_inv_2
+        set what "gate of MNT moved from Y to A"
+    }
+    li_spacing {
+        # VPWR li1 brought 0.10 um above pin A's pad (li.3 is 0.17)
+        lassign [model_of inv 1] cell model
+        set c [contact_of $model A]
+        set x [dict get $c x]
+        set y0 [expr {$mid + [lasso::rule li.1] / 2 + 0.10}]
+        set name lasso__inv_1
+        edit $name
+        paint_um locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] [expr {$y0 + 0.17}]
+        set what "li1 0.10 um from pin A's li1"
+    }
+    poly_spacing {
+        # a poly strip 0.10 um beside the gate's endcap above the pfet (poly.2 is 0.21)
+        lassign [model_of inv 1] cell model
+        set col [column_of $model MP]
+        set g [expr {[dict get $col x] + [lindex [lasso::gate_offsets 1] 0]}]
+        lassign [lasso::device_y [dict get $cell devices MP]] d0 d1
+        set x0 [expr {$g + [lasso::rule poly.1a] / 2 + 0.10}]
+        set name lasso__inv_1
+        edit $name
+        paint_um poly $x0 [expr {$d1 + 0.11}] [expr {$x0 + 0.15}] [expr {$d1 + 0.41}]
+        set what "poly 0.10 um from the gate endcap"
+    }
+    contact_removed {
+        # the poly contact of A, the only contact of that node
+        lassign [model_of inv 1] cell model
+        set x [dict get [contact_of $model A] x]
+        set name lasso__inv_1
+        edit $name
+        erase_um polycont [expr {$x - 0.085}] [expr {$mid - 0.085}] [expr {$x + 0.085}] [expr {$mid + 0.085}]
+        set what "poly contact of A removed"
+    }
+    n2_cut {
+        # the met1 route of n2 cut between the input stack and MPB
+        lassign [model_of dls_inv 2] cell model
+        set a [column_of $model MNB]
+        set b [column_of $model MPB]
+        set x [expr {([stripe_x $a [dict get $a nf]] + [stripe_x $b 0]) / 2}]
+        set y [lasso::band_y low]
+        set name lasso__dls_inv_2
+        edit $name
+        erase_um metal1 [expr {$x - 0.07}] [expr {$y - 0.2}] [expr {$x + 0.07}] [expr {$y + 0.2}]
+        set what "met1 of n2 cut at x=[format %.3f $x]"
+    }
+    pin_off_track {
+        # pin A's label moved 0.05 um off its track crossing
+        lassign [model_of inv 1] cell model
+        lassign [dict get $model pins A] x y
+        set name lasso__inv_1
+        edit $name
+        box values [lasso_um [expr {$x - 0.085}]] [lasso_um [expr {$y - 0.085}]] \
+                   [lasso_um [expr {$x + 0.085}]] [lasso_um [expr {$y + 0.085}]]
+        erase labels
+        paint_um locali [expr {$x - 0.035}] [expr {$y - 0.085}] [expr {$x + 0.135}] [expr {$y + 0.085}]
+        label A FreeSans 0.1um 0 0 0 c locali
+        port make 1
+        set what "pin A label moved 0.05 um off its track crossing"
+    }
+    nwell_moved {
+        # the nwell's lower edge raised by 0.05 um
+        set name lasso__inv_1
+        edit $name
+        set n [lasso::t nwell_y]
+        erase_um nwell -1 $n 10 [expr {$n + 0.05}]
+        set what "nwell edge raised 0.05 um"
+    }
+    default {
+        error "damage: unknown damage '$env(DAMAGE)'"
+    }
+}
+if {$env(DAMAGE) ne "gate_y_to_a"} {
+    lasso::save_in $out $name
+    gds write [file join $out $name]
+}
+puts "PLANTED $name $what"
+quit -noprompt

@@ -1,0 +1,95 @@
+# lasso-leak
+
+A standard-cell library for SkyWater SKY130 (sky130A) and the Magic-Tcl
+generator that draws it: dynamic leakage-suppression (DLS) logic for 0.40 V
+operation (refs: ISSCC 2015 paper 8.2) and a CMOS reference family at 1.80 V,
+on one 12-track template of our own.
+
+## Two commands
+
+On a machine with magic, netgen, klayout, ngspice, openroad, tclsh and
+python3 on PATH and `PDK_ROOT` pointing at the open_pdks install holding
+sky130A (default `/opt/pdk`):
+
+    make          # build every cell into build/cells (.mag, .gds, .cdl)
+    make test     # run every check; prints one line per check and "N passed, N failed"
+
+`CELLS="lasso__inv_1 lasso__tap_1"` narrows either command.  `make bench`
+prints the seconds to generate and check one cell and the whole set.
+
+## Generator
+
+    bin/lasso dls_inv 2                       # -> build/cells/lasso__dls_inv_2.{mag,gds,cdl}
+    bin/lasso -o DIR inv 4 flavour MP=pfet_01v8_hvt w MN=0.55
+
+or, inside Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`):
+
+    source gen/lasso.tcl
+    dls_inv 2
+    inv 4 flavour {MP pfet_01v8_hvt} w {MN 0.55}
+    lasso::cell fill 2        ;# `fill` is a Magic command of its own
+
+A request is checked first: an unknown cell type, drive, role or flavour, or a
+W outside the rule, ends in one line naming the parameter and the allowed
+values, a non-zero exit, and no file written.  Views are written to a scratch
+folder and moved into place only when all are done.
+
+| file | what it holds |
+| --- | --- |
+| `tech/template.tcl` | every number: grid, site `lasso12t` (0.46 x 4.08 um), 12 tracks of 0.34 um, rails, nwell edge, bands, and each design rule used, with its rule name |
+| `tables/dls.tcl`, `tables/cmos.tcl`, `tables/support.tcl` | topology tables, the single source: devices (role, type, d g s b), sizes per drive (w, nf), the column plan |
+| `gen/tables.tcl` | loading the tables and validating a request |
+| `gen/place.tcl` | placement: columns, bars, routes and the geometry model (pure Tcl) |
+| `gen/draw.tcl` | Magic: gencell devices, rectangles, labels, mask hints |
+| `gen/support.tcl` | tap and fill cells |
+| `gen/cdl.tcl` | CDL from the table, never from the layout |
+| `gen/lasso.tcl` | the entry: `lasso::build`, one command per cell type |
+
+### Template
+
+Cells are 4.08 um high (12 tracks of 0.34 um) and a whole number of 0.46 um
+sites wide.  met1 rails of 0.48 um are centred on the top (VPWR) and bottom
+(VGND) edges, so rows abut and flip; li1 rails with mcons at every x track lie
+under them.  The nwell starts at y = 1.95 um in every cell and overhangs the
+sides by 0.18 um.  Pins are li1 at crossings of the 0.46 um x tracks (from
+0.23) and 0.34 um y tracks (from 0.17), with no met1 over the landing.  Every
+cell carries areaid.standardc (81/4) equal to its boundary.
+
+### Layout scheme
+
+A cell is a row of columns: a stack (pfet over nfet sharing gates), a lone
+pfet or a lone nfet, each a gencell device with `nf` fingers (drive strength
+is fingers).  Diffusion stripes alternate source/drain; each runs li1
+vertically to its rail, to its net's horizontal route, or, as a shared drain,
+through the middle band.  Gates meet a horizontal poly bar with one poly
+contact at the end facing the rest of the net.  Gate nets route on li1 at
+their bar; other nets (the DLS inner nodes n1, n2) on met1 on the side of the
+stack they leave.  Columns and contacts are packed left to right as close as
+the per-band spacing rules allow.  The DLS inverter is
+`{stack MPT MNB} {top MPB} {bot MNT}`: the feedback pair sits in its own
+columns so the VGND strap of the pull-down pfet and the VPWR strap of the
+pull-up nfet cross the nwell edge without crossing each other.
+
+## Cells
+
+| cell | what |
+| --- | --- |
+| `lasso__dls_inv_1, _2, _4, _8` | DLS inverters |
+| `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters |
+| `lasso__tap_1` | n+ tap to VPWR, p+ tap to VGND; row cells carry no taps |
+| `lasso__tie_1` | HI and LO outputs (cross-coupled pfet/nfet) |
+| `lasso__decap_4` | the tie topology with 4 fingers per device: gate capacitance held across the rails |
+| `lasso__fill_1, _2, _4` | rails, wells and implant only |
+
+## Checks (`make test`)
+
+| check | what it proves | damage that proves it can fail |
+| --- | --- | --- |
+| `drc_magic` | Magic full-style DRC of tap, cell, tap (flattened; errors counted from `drc listall why`) is 0 | `damage_li_spacing` (li1 0.10 um from pin A), `damage_poly_spacing` (poly 0.10 um from a gate) |
+| `drc_klayout` | the kit deck `sky130A_mr.drc` with feol, beol and offgrid on reports 0 on the same array | the same two damages |
+| `abut drc_magic`, `abut drc_klayout` | every cell beside every other (an Eulerian circuit of all pairs) in three rows sharing both rails, taps every 14 um, is clean in both decks | the cell DRC damages above use the same counting |
+| `lvs` | netgen with the kit setup: the extracted cell matches its table CDL uniquely with no property errors (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's only contact), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A) |
+| `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
+| `badinput_*` | bad requests end in one line naming the parameter and allowed values, exit non-zero, change no file | `badinput_twin` (a valid request must be reported as not rejected) |
+
+Build output lives under `build/` (ignored by git).
