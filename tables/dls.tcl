@@ -9,8 +9,10 @@ lasso::celltype dls_inv {
     family dls pins {A input Y output} function {!A}
     plan {{stack MPT MNB} {top MPB} {bot MNT}}
 }
-# Buffers are two DLS stages, each with its own feedback pair.  The clock buffer
-# shares the topology; its sizes target equal rise/fall rather than area.
+# Buffers are two DLS stages, each with its own feedback pair.  Buffers use a
+# stage ratio of 4 for least area; the clock buffer shares the topology with a
+# ratio of 2, a stronger first stage for lower insertion delay, and its
+# feedback pairs are sized for equal rise and fall (`make balance`).
 lasso::celltype dls_buf {
     family dls pins {A input Y output} function {A}
     plan {{stack MPT1 MNB1} {top MPB1} {bot MNT1} {stack MPT2 MNB2} {top MPB2} {bot MNT2}}
@@ -40,3 +42,12 @@ lasso::size dls_inv 1 {MNT {0.42 1} MPT {0.42 1} MNB {0.42 1} MPB {0.42 1}}
 lasso::size dls_inv 2 {MNT {0.42 2} MPT {0.42 2} MNB {0.42 2} MPB {0.42 2}}
 lasso::size dls_inv 4 {MNT {0.42 4} MPT {0.42 4} MNB {0.42 4} MPB {0.42 4}}
 lasso::size dls_inv 8 {MNT {0.42 8} MPT {0.42 8} MNB {0.42 8} MPB {0.42 8}}
+
+lasso::size dls_buf 1 {MNT1 {0.42 1} MPT1 {0.42 1} MNB1 {0.42 1} MPB1 {0.42 1} MNT2 {0.42 1} MPT2 {0.42 1} MNB2 {0.42 1} MPB2 {0.42 1}}
+lasso::size dls_buf 2 {MNT1 {0.42 1} MPT1 {0.42 1} MNB1 {0.42 1} MPB1 {0.42 1} MNT2 {0.42 2} MPT2 {0.42 2} MNB2 {0.42 2} MPB2 {0.42 2}}
+lasso::size dls_buf 4 {MNT1 {0.42 1} MPT1 {0.42 1} MNB1 {0.42 1} MPB1 {0.42 1} MNT2 {0.42 4} MPT2 {0.42 4} MNB2 {0.42 4} MPB2 {0.42 4}}
+lasso::size dls_buf 8 {MNT1 {0.42 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.42 2} MNT2 {0.42 8} MPT2 {0.42 8} MNB2 {0.42 8} MPB2 {0.42 8}}
+
+lasso::size dls_clkbuf 2 {MNT1 {0.42 1} MPT1 {0.42 1} MNB1 {0.42 1} MPB1 {0.42 1} MNT2 {0.42 2} MPT2 {0.42 2} MNB2 {0.42 2} MPB2 {0.42 2}}
+lasso::size dls_clkbuf 4 {MNT1 {0.42 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.42 2} MNT2 {0.42 4} MPT2 {0.42 4} MNB2 {0.42 4} MPB2 {0.42 4}}
+lasso::size dls_clkbuf 8 {MNT1 {0.42 4} MPT1 {0.42 4} MNB1 {0.42 4} MPB1 {0.42 4} MNT2 {0.42 8} MPT2 {0.42 8} MNB2 {0.42 8} MPB2 {0.42 8}}

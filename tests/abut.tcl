@@ -47,7 +47,8 @@ addpath $env(CELLDIR)
 set top abut
 load $top -silent
 set seq [pair_sequence $cells]
-# a tap after tap_every um of cells keeps all diffusion within LU.2/LU.3 reach
+# taps at most tap_every um apart (or around a wider cell) keep all diffusion
+# within the LU.2/LU.3 reach of a tap
 set tap_every [lasso::t tap_every]
 set h [lasso::t cell_h]
 # rows: {y orientation rotation}; rotating the sequence varies the cells
@@ -60,7 +61,8 @@ foreach row $rows {
     set x [place_at lasso__tap_1 0.0 $y $orient]
     set since 0.0
     foreach c $rseq {
-        if {$since > $tap_every} {
+        # a tap before any cell that would take the run past tap_every
+        if {$since > 0 && $since + [cell_width $c] > $tap_every} {
             set x [place_at lasso__tap_1 $x $y $orient]
             set since 0.0
         }

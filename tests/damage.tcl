@@ -103,6 +103,18 @@ switch $env(DAMAGE) {
         erase_um metal1 [expr {$x - 0.07}] [expr {$y - 0.2}] [expr {$x + 0.07}] [expr {$y + 0.2}]
         set what "met1 of n2 cut at x=[format %.3f $x]"
     }
+    x_cut {
+        # the li1 route of X, between the two stages of a buffer, cut
+        lassign [model_of dls_buf 2] cell model
+        set col [column_of $model MNB1]
+        set a [stripe_x $col [dict get $col nf]]
+        set b [dict get [contact_of $model X] x]
+        set x [expr {($a + $b) / 2}]
+        set name lasso__dls_buf_2
+        edit $name
+        erase_um locali [expr {$x - 0.05}] [expr {$mid - 0.1}] [expr {$x + 0.05}] [expr {$mid + 0.1}]
+        set what "li1 of X cut at x=[format %.3f $x]"
+    }
     pin_off_track {
         # pin A's label moved 0.05 um off its track crossing
         lassign [model_of inv 1] cell model

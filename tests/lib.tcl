@@ -10,10 +10,14 @@ proc lasso_um {v} {format %.3fum $v}
 # cell, orientation N or MX (flipped about x: rails swap).  Returns the x after
 # it.  A cell's bounding box is symmetric about its boundary (rails and nwell
 # overhang equally), so flipping in place keeps the boundary where it was.
-proc place_at {c x y orient} {
+proc cell_width {c} {
     load $c -silent
     lassign [property FIXED_BBOX] bx0 by0 bx1 by1
-    set w [expr {($bx1 - $bx0) * [lasso::t grid]}]
+    return [expr {($bx1 - $bx0) * [lasso::t grid]}]
+}
+
+proc place_at {c x y orient} {
+    set w [cell_width $c]
     load $::top -silent
     box values [lasso_um $x] [lasso_um $y] [lasso_um $x] [lasso_um $y]
     getcell $c

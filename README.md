@@ -75,7 +75,11 @@ pull-up nfet cross the nwell edge without crossing each other.
 | cell | what |
 | --- | --- |
 | `lasso__dls_inv_1, _2, _4, _8` | DLS inverters |
+| `lasso__dls_buf_1, _2, _4, _8` | DLS buffers: two DLS stages, each with its own feedback pair, stage ratio 4 |
+| `lasso__dls_clkbuf_2, _4, _8` | DLS clock buffers: stage ratio 2, balanced rise/fall |
 | `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters |
+| `lasso__buf_2, _8, _16` | CMOS buffers, stage ratio 4 |
+| `lasso__clkbuf_4, _16` | CMOS clock buffers, stage ratio 2, balanced rise/fall |
 | `lasso__tap_1` | n+ tap to VPWR, p+ tap to VGND; row cells carry no taps |
 | `lasso__tie_1` | HI and LO outputs (cross-coupled pfet/nfet) |
 | `lasso__decap_4` | the tie topology with 4 fingers per device: gate capacitance held across the rails |
@@ -88,8 +92,9 @@ pull-up nfet cross the nwell edge without crossing each other.
 | `drc_magic` | Magic full-style DRC of tap, cell, tap (flattened; errors counted from `drc listall why`) is 0 | `damage_li_spacing` (li1 0.10 um from pin A), `damage_poly_spacing` (poly 0.10 um from a gate) |
 | `drc_klayout` | the kit deck `sky130A_mr.drc` with feol, beol and offgrid on reports 0 on the same array | the same two damages |
 | `abut drc_magic`, `abut drc_klayout` | every cell beside every other (an Eulerian circuit of all pairs) in three rows sharing both rails, taps every 14 um, is clean in both decks | the cell DRC damages above use the same counting |
-| `lvs` | netgen with the kit setup: the extracted cell matches its table CDL uniquely with no property errors (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's only contact), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A) |
+| `lvs` | netgen with the kit setup: the extracted cell matches its table CDL uniquely with no property errors (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's only contact), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
+| `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
 | `badinput_*` | bad requests end in one line naming the parameter and allowed values, exit non-zero, change no file | `badinput_twin` (a valid request must be reported as not rejected) |
 
 Build output lives under `build/` (ignored by git).
