@@ -15,10 +15,15 @@ B := build
 C := $(B)/cells
 T := $(B)/test
 R := $(T)/res
+EXT := $(B)/ext
+VER := $(B)/verilog
+SIMD := $(B)/sim
+# the family inverters that drive bench inputs
+DRIVERS = $(filter lasso__dls_inv_% lasso__inv_%,$(ALL_CELLS))
 SRC := $(wildcard gen/*.tcl tech/*.tcl tables/*.tcl) bin/lasso
 CHECKS := $(wildcard tests/*)
 
-.PHONY: all lib test results bench clean
+.PHONY: all lib test results bench clean balance reports
 # views and netlists are kept, not treated as intermediates
 .SECONDARY:
 all: lib
@@ -35,6 +40,15 @@ $(B)/template.txt: tech/template.tcl gen/list.tcl
 	@mkdir -p $(B)
 	tclsh gen/list.tcl template > $@
 
+# ---- extraction for simulation, Verilog models -----------------------------------
+$(EXT)/%.spice $(EXT)/c/%.spice: $(C)/%.mag sim/extract.tcl
+	@mkdir -p $(EXT)
+	env CELLDIR=$(C) CELL=$* OUTDIR=$(EXT) $(MAGIC) sim/extract.tcl < /dev/null > $(EXT)/$*.log 2>&1
+
+$(VER)/%.v: $(SRC) gen/verilog.tcl gen/views.tcl
+	@mkdir -p $(VER)
+	tclsh gen/views.tcl verilog $* $@
+
 # ---- per-cell checks ------------------------------------------------------------
 # Magic full DRC of tap|cell|tap and extraction, in one Magic process.
 $(T)/magic/%.spice $(T)/magic/tt_%.gds $(R)/%.drc_magic: $(C)/%.mag $(C)/$(TAP).mag $(CHECKS)
@@ -49,9 +63,19 @@ $(R)/%.drc_klayout: $(T)/magic/tt_%.gds
 	tests/run_check $* drc_klayout $(T)/magic/$*.klayout.out -- tests/drc_klayout.sh $* $< $(T)/magic/$*.lyrdb > $@
 
 $(R)/%.inv: $(C)/%.gds $(B)/template.txt tests/invariants.py
-	@mkdir -p $(R)
+	@mkdir -p $(R) $(T)/magic
 	tests/run_check $* height $(T)/magic/$*.inv.log -- klayout -b -r tests/invariants.py \
 	  -rd gds=$< -rd template=$(B)/template.txt > $@
+
+# ngspice benches on the extracted netlist, per cell, family and corner
+# (target stem: CELL.FAMILY_CORNER)
+.SECONDEXPANSION:
+$(R)/%.sim: $(EXT)/$$(basename $$*).spice $(VER)/$$(basename $$*).v $(DRIVERS:%=$(EXT)/c/%.spice) \
+            sim/bench.tcl sim/lib.tcl tables/families.tcl
+	@mkdir -p $(R) $(SIMD)
+	c=$(basename $*); fc=$(subst .,,$(suffix $*)); \
+	tests/run_check $$c - $(SIMD)/$*.out -- env EXTDIR=$(EXT) DRVDIR=$(EXT)/c VDIR=$(VER) \
+	  tclsh sim/bench.tcl $$c $${fc%_*} $${fc##*_} $(SIMD) > $@
 
 # ---- abutment array of every cell ------------------------------------------------
 $(T)/abut/abut.gds $(R)/abut.drc_magic &: $(CELLS:%=$(C)/%.mag) $(C)/$(TAP).mag $(CHECKS)
@@ -96,14 +120,23 @@ $(R)/damage_kit_copy: tests/xor_kit.py tests/kit_copy.py
 	echo "$$st lasso__kitcopy_1 damage_kit_copy planted $$(sed -n 's/^PLANTED [^ ]* //p' $(T)/damage/kit_copy/plant.log);" \
 	  "xor_kit says: $$(sed -n 's/^RESULT [A-Z]* [^ ]* xor_kit //p' $(T)/damage/kit_copy/xor.log)" > $@
 
+# electrical damage: each must fail the bench check meant for it
+SIM_DAMAGE := hyst_gate_y_to_a func_n2_cut unbalanced fill_short decap_open tie_open
+$(R)/simdamage_%: $(DAMAGE_CELLS:%=$(C)/%.mag) $(EXT)/lasso__fill_1.spice $(EXT)/lasso__decap_4.spice \
+                  $(EXT)/lasso__tie_1.spice $(DRIVERS:%=$(EXT)/c/%.spice) $(CHECKS) sim/bench.tcl sim/lib.tcl
+	@mkdir -p $(R) $(T)/simdamage
+	tests/run_check - damage_$* $(T)/simdamage/$*.log -- tests/damage_sim.sh $* $(C) $(EXT) $(T)/simdamage/$* > $@
+
 $(R)/badinput: $(SRC) $(C)/lasso__inv_1.mag tests/badinput.sh
 	@mkdir -p $(R)
 	tests/badinput.sh $(C) $(T)/badinput > $@
 
 # ---- the whole check -----------------------------------------------------------
-CELL_RESULTS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).inv $(R)/$(c).xor)
+SIMS := $(shell tclsh gen/list.tcl benches $(CELLS))
+CELL_RESULTS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).inv $(R)/$(c).xor) \
+                $(SIMS:%=$(R)/%.sim)
 RESULTS := $(CELL_RESULTS) $(R)/abut.drc_magic $(R)/abut.drc_klayout $(DAMAGE:%=$(R)/damage_%) \
-           $(R)/damage_kit_copy $(R)/badinput
+           $(R)/damage_kit_copy $(SIM_DAMAGE:%=$(R)/simdamage_%) $(R)/badinput
 
 .PHONY: cell-results
 results: $(RESULTS)
@@ -113,6 +146,27 @@ test:
 	@rm -rf $(R)
 	-@$(MAKE) -s --no-print-directory -k -j$(NPROC) results
 	@tests/report.sh $(RESULTS)
+
+# ---- balance loop: size each logic cell for equal rise and fall, write the tables ----
+LOGIC := $(shell tclsh gen/list.tcl logic $(CELLS))
+BAL := $(B)/balance
+$(BAL)/%.size: $(C)/%.mag $(DRIVERS:%=$(EXT)/c/%.spice) sim/balance.tcl sim/bench.tcl sim/lib.tcl
+	@mkdir -p $(BAL)
+	env EXTDIR=$(EXT) tclsh sim/balance.tcl $* $(BAL)
+
+balance: $(LOGIC:%=$(BAL)/%.size)
+	tclsh sim/write_sizes.tcl $^
+
+# ---- family reports from the benches (committed; not part of the timed tests) ----
+$(SIMD)/%.skew.dat: $(R)/%.dls_tt.sim sim/skew.tcl
+	env EXTDIR=$(EXT) VDIR=$(VER) SIMDIR=$(SIMD) tclsh sim/skew.tcl $* $(SIMD) > $(SIMD)/$*.skew.out 2>&1
+
+family_sims = $(filter %.$(1)_tt %.$(1)_ss,$(SIMS))
+reports: reports/dls.md reports/cmos.md
+reports/dls.md: $(patsubst %,$(R)/%.sim,$(call family_sims,dls)) $(patsubst %,$(SIMD)/%.skew.dat,$(filter lasso__dls_%,$(LOGIC))) sim/report.tcl
+	tclsh sim/report.tcl dls $(SIMD) $(EXT) $@
+reports/cmos.md: $(patsubst %,$(R)/%.sim,$(call family_sims,cmos)) sim/report.tcl
+	tclsh sim/report.tcl cmos $(SIMD) $(EXT) $@
 
 # Seconds to generate and fully check one cell, and the whole set (not timed by CI).
 bench:

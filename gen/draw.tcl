@@ -92,6 +92,16 @@ proc lasso::draw_labels {pins pinxy w bodies} {
     draw_label VPWR metal1 [list 0 [expr {$h - $hr}] $w [expr {$h + $hr}]] power bidirectional
 }
 
+# Inner nets (n1, n2, X ...) labelled on li1, not ports: the extracted
+# netlist then names them as the table does.
+proc lasso::draw_inner_labels {points} {
+    dict for {net xy} $points {
+        lassign $xy x y
+        box_um $x $y $x $y
+        label $net FreeSans 0.1um 0 0 0 c locali
+    }
+}
+
 # Implant and areaid hints: bands {LAYER y0 y1 ...} across the cell width, in
 # um.  Magic 8.3.629 drops MASKHINTS_* set by the property command (magic
 # issue #520), so they are written into the saved .mag, which Magic then

@@ -35,7 +35,7 @@ proc lasso::cell_geometry {cell} {
     }
     set model [place_cell $cell]
     set w [dict get $model width]
-    return [dict create width $w pins [dict get $model pins] \
+    return [dict create width $w pins [dict get $model pins] inner [model_inner_points $cell $model] \
                 devices [model_devices $cell $model] shapes [model_shapes $cell $model] \
                 hints [mask_hints $w [row_bands]]]
 }
@@ -61,6 +61,7 @@ proc lasso::draw_cell {cell geo dir} {
     set sig {}
     foreach {pin io} [dict get $cell spec pins] {lappend sig $pin $io}
     draw_labels $sig [dict get $geo pins] $w [expr {[spec_get [dict get $cell spec] draw ""] ne "tap"}]
+    if {[dict exists $geo inner]} {draw_inner_labels [dict get $geo inner]}
     property FIXED_BBOX "0um 0um [um $w] [um [t cell_h]]"
     property LEFsite [t site]
     select clear

@@ -1,5 +1,8 @@
 # tclsh gen/list.tcl cells     -> library cell names, one per line
 # tclsh gen/list.tcl template  -> "key value" lines of the template, for scripts
+# tclsh gen/list.tcl benches CELL...  -> CELL.FAMILY_CORNER for each bench a
+#     cell gets: logic cells in their family, support cells in both
+# tclsh gen/list.tcl logic CELL...  -> the cells among them with inputs
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
 source [file join $root gen tables.tcl]
@@ -11,8 +14,24 @@ switch [lindex $argv 0] {
     template {
         dict for {k v} $lasso::template {puts "$k $v"}
     }
+    benches {
+        foreach name [lrange $argv 1 end] {
+            regexp {^lasso__(.+)_(\d+)$} $name -> type drive
+            set fam [dict get [lasso::type_spec $type] family]
+            set fams [expr {$fam eq "support" ? [dict keys $lasso::families] : [list $fam]}]
+            foreach f $fams {
+                foreach corner [dict get [lasso::family_spec $f] corners] {puts $name.${f}_$corner}
+            }
+        }
+    }
+    logic {
+        foreach name [lrange $argv 1 end] {
+            regexp {^lasso__(.+)_(\d+)$} $name -> type drive
+            if {"input" in [dict values [dict get [lasso::type_spec $type] pins]]} {puts $name}
+        }
+    }
     default {
-        puts stderr "usage: tclsh gen/list.tcl cells|template"
+        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL.."
         exit 2
     }
 }

@@ -490,3 +490,24 @@ proc lasso::model_shapes {cell model} {
     }
     return $out
 }
+
+# A point on li1 for each inner net (not a pin, not a rail), on its first
+# stripe at the device's centre, where the net is labelled so extracted
+# netlists and benches can name it.
+proc lasso::model_inner_points {cell model} {
+    set pins [dict get $cell spec pins]
+    set out [dict create]
+    foreach dev [model_devices $cell $model] {
+        set col {}
+        foreach c [dict get $model columns] {
+            if {[dict get $dev role] in [dict get $c roles]} {set col $c}
+        }
+        set xs [stripe_offsets [dict get $dev nf]]
+        for {set i 0} {$i < [llength $xs]} {incr i} {
+            set net [stripe_net $dev $i]
+            if {[is_rail $net] || [dict exists $pins $net] || [dict exists $out $net]} continue
+            dict set out $net [list [expr {[dict get $col x] + [lindex $xs $i]}] [dict get $dev y]]
+        }
+    }
+    return $out
+}

@@ -2,10 +2,21 @@
 # The tables (tables/*.tcl) are the single source for CDL, layout and benches.
 
 namespace eval lasso {
+    variable families  [dict create]
     variable celltypes [dict create]
     variable devices   [dict create]
     variable sizes     [dict create]
     variable flavours  {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt}
+}
+
+proc lasso::family {name spec} {
+    variable families
+    dict set families $name $spec
+}
+
+proc lasso::family_spec {name} {
+    variable families
+    return [dict get $families $name]
 }
 
 proc lasso::celltype {name spec} {

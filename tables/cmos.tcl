@@ -2,20 +2,21 @@
 # Stripes alternate s,d,s,... from the left; plan columns run left to right.
 
 lasso::celltype inv {
-    family cmos pins {A input Y output} function {!A}
+    family cmos pins {A input Y output} function {Y !A}
     plan {{stack MP MN}}
 }
 # A buffer is two inverter stages.  Buffers use a stage ratio of 4 (first
 # stage a quarter of the second) for least area at fanout-4 delay; clock
-# buffers use a ratio of 2, a stronger first stage for lower insertion delay
-# and sharper internal edges, at the cost of input capacitance, and their
-# pfets are sized for equal rise and fall (`make balance`).
+# buffers use a ratio of 2 and a first stage of at least 2 fingers, a stronger
+# first stage for lower insertion delay and sharper internal edges, at the
+# cost of input capacitance.  `make balance` sizes every pfet against its
+# nfet for equal rise and fall.
 lasso::celltype buf {
-    family cmos pins {A input Y output} function {A}
+    family cmos pins {A input Y output} function {Y A}
     plan {{stack MP1 MN1} {stack MP2 MN2}}
 }
 lasso::celltype clkbuf {
-    family cmos pins {A input Y output} function {A} topology buf
+    family cmos pins {A input Y output} function {Y A} topology buf
     plan {{stack MP1 MN1} {stack MP2 MN2}}
 }
 
@@ -28,15 +29,15 @@ lasso::device  buf   MN1   nfet_01v8   X  A  VGND  VNB
 lasso::device  buf   MP2   pfet_01v8   Y  X  VPWR  VPB
 lasso::device  buf   MN2   nfet_01v8   Y  X  VGND  VNB
 
-lasso::size inv 1  {MP {1.00 1}  MN {0.65 1}}
-lasso::size inv 2  {MP {1.00 2}  MN {0.65 2}}
-lasso::size inv 4  {MP {1.00 4}  MN {0.65 4}}
-lasso::size inv 8  {MP {1.00 8}  MN {0.65 8}}
-lasso::size inv 16 {MP {1.00 16} MN {0.65 16}}
+lasso::size inv 1 {MP {1.61 1} MN {0.65 1}}
+lasso::size inv 2 {MP {1.61 2} MN {0.65 2}}
+lasso::size inv 4 {MP {1.61 4} MN {0.65 4}}
+lasso::size inv 8 {MP {1.61 8} MN {0.65 8}}
+lasso::size inv 16 {MP {1.61 16} MN {0.65 16}}
 
-lasso::size buf 2  {MP1 {1.00 1} MN1 {0.65 1} MP2 {1.00 2}  MN2 {0.65 2}}
-lasso::size buf 8  {MP1 {1.00 2} MN1 {0.65 2} MP2 {1.00 8}  MN2 {0.65 8}}
-lasso::size buf 16 {MP1 {1.00 4} MN1 {0.65 4} MP2 {1.00 16} MN2 {0.65 16}}
+lasso::size buf 2 {MP1 {1.61 1} MN1 {0.65 1} MP2 {1.61 2} MN2 {0.65 2}}
+lasso::size buf 8 {MP1 {1.61 2} MN1 {0.65 2} MP2 {1.61 8} MN2 {0.65 8}}
+lasso::size buf 16 {MP1 {1.61 4} MN1 {0.65 4} MP2 {1.61 16} MN2 {0.65 16}}
 
-lasso::size clkbuf 4  {MP1 {1.00 2} MN1 {0.65 2} MP2 {1.00 4}  MN2 {0.65 4}}
-lasso::size clkbuf 16 {MP1 {1.00 8} MN1 {0.65 8} MP2 {1.00 16} MN2 {0.65 16}}
+lasso::size clkbuf 4 {MP1 {1.61 2} MN1 {0.65 2} MP2 {1.61 4} MN2 {0.65 4}}
+lasso::size clkbuf 16 {MP1 {1.61 8} MN1 {0.65 8} MP2 {1.61 16} MN2 {0.65 16}}

@@ -19,7 +19,7 @@ lasso::device  tie   MP    pfet_01v8   HI  LO  VPWR  VPB
 lasso::device  tie   MN    nfet_01v8   LO  HI  VGND  VNB
 
 lasso::size tie   1 {MP {0.42 1} MN {0.42 1}}
-lasso::size decap 4 {MP {0.80 4} MN {0.55 4}}
+lasso::size decap 4 {MP {1.12 4} MN {0.80 4}}
 lasso::size tap   1 {}
 lasso::size fill  1 {}
 lasso::size fill  2 {}

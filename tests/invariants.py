@@ -51,17 +51,21 @@ sc = region(81, 4)
 result("areaid_sc", (sc ^ boundary).is_empty() and not sc.is_empty(),
        "areaid.standardc equals the boundary" if (sc ^ boundary).is_empty() else f"areaid.standardc {sc.bbox()} vs boundary {bb}")
 
-# Pins: every li1 text sits at a track crossing, on li1 that holds a contact
-# landing there, with no met1 over the landing.
+# Pins: every li1 pin text (one inside a 67/16 pin shape; inner nets carry
+# plain labels) sits at a track crossing, on li1 that holds a contact landing
+# there, with no met1 over the landing.
 X0, PX = um(tmpl["track_x0"]), um(tmpl["track_pitch_x"])
 Y0, PY = um(tmpl["track_y0"]), um(tmpl["track_pitch_y"])
 h = um(0.085)
 li = region(67, 20)
+pin_shapes = region(67, 16)
 bad, pins = [], []
 for s in top.shapes(ly.layer(67, 5)).each():
     if not s.is_text():
         continue
     x, y = s.text_pos.x, s.text_pos.y
+    if not pin_shapes.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count():
+        continue
     land = db.Region(db.Box(x - h, y - h, x + h, y + h))
     on_grid = (x - X0) % PX == 0 and (y - Y0) % PY == 0
     covered = (land - li).is_empty()

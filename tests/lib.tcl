@@ -53,11 +53,14 @@ proc report_result {cell check res} {
     puts "RESULT $st $cell $check $n errors[expr {$n ? " ([join $why {; }])" : ""}]"
 }
 
-# Save cell $c as $dir/$c.mag and $dir/$c.gds.  (`save DIR/NAME` would rename
-# the cell to the whole path.)
+# Save cell $c as $dir/$c.mag and $dir/$c.gds.
 proc write_views {c dir} {
     file mkdir $dir
     lasso::save_in $dir $c
+    # a placed row is the cells' own GDS side by side, as a P&R merge makes
+    # it: no interaction shapes generated in the parent
+    cif *hier write disable
+    cif *array write disable
     gds write [file join $dir $c]
 }
 

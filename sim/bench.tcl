@@ -1,0 +1,350 @@
+# Benches on extracted netlists (ngspice), one process per cell, family and corner:
+#   tclsh sim/bench.tcl NAME FAMILY CORNER OUTDIR
+# Env: EXTDIR (extracted netlist of the cell), DRVDIR (healthy netlists of the
+# driver and the loads; default EXTDIR), VDIR (Verilog models), PDK_ROOT.
+# Logic cells: a driver of the family, the cell, a fanout of four copies of
+# itself; every input vector from the Verilog model held until settled, at
+# the family supply and (DLS) the supply range; statics from .op (output,
+# inner nodes, leakage), dynamics from one transient; a slow ramp for the
+# switch points.  Cells without logic: tie levels, decap capacitance, and the
+# current between the rails of fill and tap.
+# Prints RESULT lines (checks) and writes OUTDIR/NAME.FAMILY_CORNER.dat.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+# PWL text of an ideal source stepping through values (deck tokens), one per hold.
+proc sim::pwl {values hold edge} {
+    set pts [list 0 [lindex $values 0]]
+    set k 0
+    foreach v [lrange $values 1 end] {
+        incr k
+        lappend pts [num [expr {$k * $hold}]] [lindex $values $k-1] [num [expr {$k * $hold + $edge}]] $v
+    }
+    return "pwl([join $pts])"
+}
+
+# Inner nodes the table names (n1, n2, X ...) that the netlist carries.
+proc sim::inner_nodes {cell netlist} {
+    set text [read_file $netlist]
+    set pins [dict get $cell spec pins]
+    set out {}
+    dict for {role dev} [dict get $cell devices] {
+        foreach t {d s g} {
+            set n [dict get $dev $t]
+            if {$n in {VPWR VGND VPB VNB} || [dict exists $pins $n] || $n in $out} continue
+            if {[regexp "\\s$n\\s" $text]} {lappend out $n}
+        }
+    }
+    return [lsort $out]
+}
+
+# The deck for a logic cell.  Every level, inner node and leakage is read at
+# the end of a hold after an edge: a DLS starting point drifts, and .op may
+# settle a DLS chain into a state no transient reaches.
+proc sim::logic_deck {cell family corner vecs outdir} {
+    global env
+    set name [dict get $cell name]
+    set fam [lasso::family_spec $family]
+    set vnom [dict get $fam vdd]
+    set hold [dict get $fam hold $corner]
+    set edge [expr {$hold / 1000.0}]
+    set ext [file normalize $env(EXTDIR)]
+    set hdir [expr {[info exists env(DRVDIR)] ? $env(DRVDIR) : $ext}]
+    set drv [driver_of $cell]
+    set net [file join $ext $name.spice]
+    set dnet [renamed_copy [file join $hdir $drv.spice] drv_$drv $outdir]
+    set lnet [renamed_copy [file join $hdir $name.spice] load_$name $outdir]
+    set ins [pins_of $cell input]
+    set outs [pins_of $cell output]
+    set inner [inner_nodes $cell $net]
+    set ref [expr {[dict get $cell type] eq "dls_inv"}]
+    set lines [header "lasso bench: $name $family $corner, driver $drv" $corner $fam]
+    foreach f [list $net $dnet $lnet] {lappend lines ".include \"$f\""}
+    lappend lines ".param vdd=$vnom" "Vdd vdd 0 {vdd}" "* the cell under test has its own supply, for its leakage" "Vdut vdut 0 {vdd}"
+    # ideal sources drive family inverters, so the cell sees real edges
+    set i 0
+    foreach p $ins {
+        set vals [lmap vec $vecs {expr {[bit $vec $i] ? 0 : "{vdd}"}}]
+        set v0 [expr {[bit [lindex $vecs 0] $i] ? 0 : $vnom}]
+        lappend lines "Vs_$p s_$p 0 dc $v0 [pwl $vals $hold $edge]"
+        lappend lines [inst drv_$p $dnet drv_$drv [dict merge [rails vdd 0] [dict create A s_$p Y d_$p]]]
+        incr i
+    }
+    set map [rails vdut 0]
+    foreach p $ins {dict set map $p d_$p}
+    foreach p $outs {dict set map $p o_$p}
+    lappend lines [inst dut $net $name $map]
+    # fanout of four: copies of the cell with their first input on each output
+    foreach p $outs {
+        for {set k 1} {$k <= 4} {incr k} {
+            set lmap [rails vdd 0]
+            foreach q $ins {dict set lmap $q 0}
+            dict set lmap [lindex $ins 0] o_$p
+            foreach q $outs {dict set lmap $q l${k}_${p}_$q}
+            lappend lines [inst load${k}_$p $lnet load_$name $lmap]
+        }
+    }
+    if {$ref} {
+        set vals [lmap vec $vecs {expr {[bit $vec 0] ? "{vdd}" : 0}}]
+        lappend lines {*}[two_stack_lines [dict get $cell drive] [pwl $vals $hold $edge]]
+    }
+    set supplies [concat $vnom [expr {$family eq "dls" ? [dict get $fam supplies] : {}}]]
+    set stop [expr {[llength $vecs] * $hold}]
+    set step [expr {$hold / 1500.0}]
+    lappend lines ".control" "set noaskquit"
+    foreach v $supplies {
+        lappend lines "alterparam vdd=$v" "reset"
+        lappend lines "tran [num $step] [num $stop] 0 [num $step]"
+        set probes [list "vdd=$v"]
+        for {set k 1} {$k < [llength $vecs]} {incr k} {
+            set t0 [expr {$k * $hold}]
+            set tend [num [expr {$t0 + $hold * 0.99}]]
+            set p [lindex $ins [expr {int(log(([lindex $vecs $k] ^ [lindex $vecs $k-1])) / log(2) + 0.5)}]]
+            foreach o $outs {
+                lappend lines "meas tran s${k}_$o find v(o_$o) at=$tend" \
+                    "meas tran d${k}_$o trig v(d_$p) val=[num [expr {$v / 2}]] td=[num $t0] cross=1 targ v(o_$o) val=[num [expr {$v / 2}]] td=[num $t0] cross=1" \
+                    "meas tran t${k}_$o trig v(o_$o) val=[num [expr {$v * 0.2}]] td=[num $t0] cross=1 targ v(o_$o) val=[num [expr {$v * 0.8}]] td=[num $t0] cross=1"
+                lappend probes "s${k}_$o=\$&s${k}_$o" "d${k}_$o=\$&d${k}_$o" "t${k}_$o=\$&t${k}_$o"
+            }
+            foreach n $inner {
+                lappend lines "meas tran ${n}_$k find v(xdut.$n) at=$tend"
+                lappend probes "${n}_$k=\$&${n}_$k"
+            }
+            lappend lines "meas tran ileak_$k find i(vdut) at=$tend"
+            lappend probes "ileak_$k=\$&ileak_$k"
+            if {$ref} {
+                lappend lines "meas tran iref_$k find i(vref) at=$tend"
+                lappend probes "iref_$k=\$&iref_$k"
+            }
+        }
+        lappend lines "echo DATA tran [join $probes]"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Switch points: the cell alone on a slow triangular ramp of its first input,
+# at the family supply (quasi-static; a .dc sweep misplaces DLS switch points).
+proc sim::ramp_deck {cell family corner} {
+    global env
+    set name [dict get $cell name]
+    set fam [lasso::family_spec $family]
+    set v [dict get $fam vdd]
+    set ramp [expr {40 * [dict get $fam hold $corner]}]
+    set pause [expr {$ramp / 40}]
+    set net [file join [file normalize $env(EXTDIR)] $name.spice]
+    set ins [pins_of $cell input]
+    set o [lindex [pins_of $cell output] 0]
+    set map [rails vdd 0]
+    foreach q $ins {dict set map $q 0}
+    dict set map [lindex $ins 0] r_in
+    foreach q [pins_of $cell output] {dict set map $q r_$q}
+    set lines [header "lasso switch points: $name $family $corner" $corner $fam]
+    lappend lines ".include \"$net\"" "Vdd vdd 0 $v" \
+        "Vr r_in 0 pwl(0 0 [num $ramp] $v [num [expr {$ramp + $pause}]] $v [num [expr {2 * $ramp + $pause}]] 0)" \
+        [inst ramp $net $name $map] ".control" "set noaskquit" \
+        "tran [num [expr {$ramp / 2000}]] [num [expr {2 * $ramp + $pause}]] 0 [num [expr {$ramp / 2000}]]" \
+        "meas tran sw_up find v(r_in) when v(r_$o)=[num [expr {$v / 2}]] cross=1" \
+        "meas tran sw_dn find v(r_in) when v(r_$o)=[num [expr {$v / 2}]] td=[num [expr {$ramp + $pause}]] cross=1" \
+        "echo DATA ramp vdd=$v sw_up=\$&sw_up sw_dn=\$&sw_dn" "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Reference for leakage: an inverter with two series pfet_01v8_hvt over two
+# series nfet_01v8 at minimum L, drawn as single-stripe devices whose junction
+# geometry matches ours (0.145 um of diffusion beyond each contact stripe).
+proc sim::two_stack_lines {drive input} {
+    set w [expr {0.42 * $drive}]
+    set geo [format "ad=%s as=%s pd=%s ps=%s" [num [expr {$w * 0.29}]] [num [expr {$w * 0.29}]] \
+                 [num [expr {2 * ($w + 0.29)}]] [num [expr {2 * ($w + 0.29)}]]]
+    return [list "* two-stack reference inverter on its own supply and ideal input" \
+        "Vref vref 0 {vdd}" "Vrin rin 0 $input" \
+        "XR1 m1 rin vref vref sky130_fd_pr__pfet_01v8_hvt w=[num $w] l=0.15 $geo" \
+        "XR2 yref rin m1 vref sky130_fd_pr__pfet_01v8_hvt w=[num $w] l=0.15 $geo" \
+        "XR3 yref rin m2 0 sky130_fd_pr__nfet_01v8 w=[num $w] l=0.15 $geo" \
+        "XR4 m2 rin 0 0 sky130_fd_pr__nfet_01v8 w=[num $w] l=0.15 $geo"]
+}
+
+# Judge a logic cell's results: returns RESULT lines and the .dat dict.
+proc sim::judge_logic {cell family corner vecs expect rows} {
+    set name [dict get $cell name]
+    set fam [lasso::family_spec $family]
+    set vnom [dict get $fam vdd]
+    set outs [pins_of $cell output]
+    set hold [dict get $fam hold $corner]
+    set res {}
+    set dat [dict create]
+    foreach row $rows {dict lappend dat [dict get $row kind] $row}
+    foreach tr [dict get $dat tran] {
+        set v [dict get $tr vdd]
+        set bad {}
+        set voh 1e9
+        set vol -1e9
+        for {set k 1} {$k < [llength $vecs]} {incr k} {
+            foreach o $outs {
+                set x [val $tr s${k}_$o]
+                set want [dict get [lindex $expect $k] $o]
+                if {$x ne ""} {
+                    if {$want} {set voh [expr {min($voh, $x)}]} else {set vol [expr {max($vol, $x)}]}
+                }
+                if {![level_ok $x $want $v $fam]} {lappend bad "vec $k $o=[fmt_v $x] want $want"}
+                set d [val $tr d${k}_$o]
+                if {$want != [dict get [lindex $expect $k-1] $o] && ($d eq "" || $d > $hold / 5)} {
+                    lappend bad "vec $k $o did not switch within [fmt_t [expr {$hold / 5}] $fam]"
+                }
+            }
+        }
+        set check function_[string map {. v} [format %.2f $v]]
+        set fig "[expr {[llength $vecs] - 1}] vectors after the first edge against the Verilog model; VOH [fmt_v $voh], VOL [fmt_v $vol] (limits [dict get $fam voh]/[dict get $fam vol] VDD)"
+        lappend res [result [expr {![llength $bad]}] $name $check$corner [expr {[llength $bad] ? [join $bad {; }] : $fig}]]
+    }
+    # rise/fall balance and switch points at the family supply
+    set tr [lindex [dict get $dat tran] 0]
+    lassign [rise_fall $tr $vecs $expect [lindex $outs 0]] trise tfall
+    dict set dat summary [dict create trise $trise tfall $tfall]
+    if {$corner eq "tt"} {
+        if {$trise eq "" || $tfall eq ""} {
+            lappend res [result 0 $name balance_tt "rise [fmt_t $trise $fam], fall [fmt_t $tfall $fam]: not both measured"]
+        } else {
+            set skew [expr {max($trise, $tfall) / min($trise, $tfall) - 1}]
+            lappend res [result [expr {$skew <= [dict get $fam balance]}] $name balance_tt \
+                "rise [fmt_t $trise $fam], fall [fmt_t $tfall $fam], differ by [format %.0f [expr {100 * $skew}]]% (limit [format %.0f [expr {100 * [dict get $fam balance]}]]%)"]
+        }
+    }
+    if {$family eq "dls" && $corner eq "tt"} {
+        set ramp [lindex [dict get $dat ramp] 0]
+        set up [val $ramp sw_up]
+        set dn [val $ramp sw_dn]
+        set ok [expr {$up ne "" && $dn ne "" && abs($up - $dn) >= [dict get $fam hysteresis_min]}]
+        lappend res [result $ok $name hysteresis_tt \
+            [expr {$up ne "" && $dn ne "" ? "switch points [fmt_v $up] up, [fmt_v $dn] down: [format %.0f [expr {1000 * abs($up - $dn)}]] mV (limit [format %.0f [expr {1000 * [dict get $fam hysteresis_min]}]] mV)" : "no switch point found on the ramp"}]]
+    }
+    return [list $res $dat]
+}
+
+proc sim::level_ok {x want v fam} {
+    if {$x eq ""} {return 0}
+    if {$want} {return [expr {$x >= [dict get $fam voh] * $v}]}
+    return [expr {$x <= [dict get $fam vol] * $v}]
+}
+
+# Rise and fall delay of output o at the first vectors that make it rise and fall.
+proc sim::rise_fall {tr vecs expect o} {
+    set trise ""
+    set tfall ""
+    for {set k 1} {$k < [llength $vecs]} {incr k} {
+        set a [dict get [lindex $expect $k-1] $o]
+        set b [dict get [lindex $expect $k] $o]
+        if {$a == $b} continue
+        set d [val $tr d${k}_$o]
+        if {$b && $trise eq ""} {set trise $d}
+        if {!$b && $tfall eq ""} {set tfall $d}
+    }
+    return [list $trise $tfall]
+}
+
+proc sim::fmt_v {x} {
+    if {$x eq ""} {return "n/a"}
+    return [format "%.4f V" $x]
+}
+
+proc sim::fmt_t {x fam} {
+    if {$x eq ""} {return "n/a"}
+    set u [dict get $fam unit]
+    set s [dict get {ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12} $u]
+    return [format "%.4g %s" [expr {$x / $s}] $u]
+}
+
+proc sim::result {ok cell check figure} {
+    return "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell $check $figure"
+}
+
+# Cells without logic ------------------------------------------------------------
+
+# Current allowed between the rails of a cell with no devices, and the least
+# capacitance a decap must hold between them per site: twice what a fill
+# cell's rails and wells give (0.32 fF per site measured on fill_1).
+set sim::rail_current_max 1e-15
+set sim::decap_min_per_site 0.64e-15
+
+proc sim::support_deck {cell family corner} {
+    global env
+    set name [dict get $cell name]
+    set fam [lasso::family_spec $family]
+    set v [dict get $fam vdd]
+    set net [file join [file normalize $env(EXTDIR)] $name.spice]
+    set lines [header "lasso bench: $name $family $corner" $corner $fam]
+    lappend lines ".include \"$net\"" "Vdut vdut 0 dc $v ac 1"
+    set map [rails vdut 0]
+    foreach p [pins_of $cell output] {dict set map $p o_$p}
+    lappend lines [inst dut $net $name $map] ".control" "set noaskquit" "op"
+    set probes [list "vdd=$v" "idc=\$&i(vdut)"]
+    foreach p [pins_of $cell output] {lappend probes "$p=\$&v(o_$p)"}
+    lappend lines "echo DATA op [join $probes]"
+    # capacitance between the rails from the current at 1 MHz
+    lappend lines "ac lin 1 1e6 1e6" "let c=abs(imag(i(vdut)))/(2*pi*1e6)" "echo DATA ac c=\$&c"
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc sim::judge_support {cell family corner expect rows} {
+    set name [dict get $cell name]
+    set fam [lasso::family_spec $family]
+    foreach row $rows {set [dict get $row kind] $row}
+    set v [dict get $op vdd]
+    set i [expr {abs([val $op idc])}]
+    set c [val $ac c]
+    set res {}
+    set type [dict get $cell type]
+    set tag [string map {. v} [format %.2f $v]]$corner
+    if {[llength [pins_of $cell output]]} {
+        set bad {}
+        set figs {}
+        foreach o [pins_of $cell output] {
+            set x [val $op $o]
+            set want [dict get [lindex $expect 0] $o]
+            lappend figs "$o [fmt_v $x]"
+            if {![level_ok $x $want $v $fam]} {lappend bad "$o=[fmt_v $x] want $want"}
+        }
+        lappend res [result [expr {![llength $bad]}] $name function_$tag \
+            [expr {[llength $bad] ? [join $bad {; }] : "[join $figs {, }] at VDD $v (limits [dict get $fam voh]/[dict get $fam vol] VDD)"}]]
+    }
+    if {$type eq "decap"} {
+        set sites [expr {round([dict get [lasso::place_cell $cell] width] / [lasso::t site_w])}]
+        set cmin [expr {$sites * $sim::decap_min_per_site}]
+        lappend res [result [expr {$c ne "" && $c >= $cmin}] $name decap_$tag \
+            [format "%.2f fF between the rails (at least %.2f fF: %d sites), leakage %.3g A" [expr {$c * 1e15}] [expr {$cmin * 1e15}] $sites $i]]
+    }
+    if {$type in {fill tap}} {
+        lappend res [result [expr {$i <= $sim::rail_current_max}] $name rails_$tag \
+            [format "%.3g A between the rails (at most %.0e A), %.3f fF" $i $sim::rail_current_max [expr {$c * 1e15}]]]
+    }
+    return [list $res [dict create op $op ac $ac]]
+}
+
+# Main ----------------------------------------------------------------------------
+lassign $argv name family corner outdir
+file mkdir $outdir
+set cell [sim::cell $name]
+set ins [sim::pins_of $cell input]
+set vecs [sim::vectors [llength $ins]]
+set expect [sim::expect $cell [file join $env(VDIR) $name.v] $vecs $outdir]
+set tag $name.${family}_$corner
+sim::write_file [file join $outdir .spiceinit] \
+    [sim::spiceinit]
+set decks [dict create $tag [expr {[llength $ins] ? [sim::logic_deck $cell $family $corner $vecs $outdir] : [sim::support_deck $cell $family $corner]}]]
+if {[llength $ins] && $family eq "dls"} {dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner]}
+set rows {}
+set here [pwd]
+cd $outdir
+dict for {t deck} $decks {
+    sim::write_file $t.sp $deck
+    lappend rows {*}[sim::run_deck $t.sp $t.log]
+}
+cd $here
+if {[llength $ins]} {
+    lassign [sim::judge_logic $cell $family $corner $vecs $expect $rows] res dat
+} else {
+    lassign [sim::judge_support $cell $family $corner $expect $rows] res dat
+}
+sim::write_file [file join $outdir $tag.dat] "$dat\n"
+puts [join $res \n]

@@ -1,0 +1,178 @@
+# Shared pieces of the ngspice benches: tables, extracted netlists, vectors
+# from the Verilog model, deck fragments and running ngspice.
+
+namespace eval sim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+foreach f {tech/template.tcl gen/tables.tcl gen/place.tcl} {source [file join $sim::root $f]}
+lasso::load_tables [file join $sim::root tables]
+
+proc sim::parse_name {name} {
+    if {![regexp {^lasso__(.+)_(\d+)$} $name -> type drive]} {
+        error "name: '$name' is not a library cell name (lasso__TYPE_DRIVE)"
+    }
+    return [list $type $drive]
+}
+
+# A bench input is driven by the family's inverter sized to the cell's input
+# stage: the smallest drive with at least as many fingers as the devices the
+# input gates (a minimum DLS inverter cannot hold a level against the gate
+# leakage of an 8-finger input at 0.55 V).
+proc sim::driver_of {cell} {
+    set family [dict get $cell spec family]
+    set inv [dict get {dls dls_inv cmos inv} $family]
+    set nf 1
+    set ins [pins_of $cell input]
+    dict for {role dev} [dict get $cell devices] {
+        if {[dict get $dev g] in $ins} {set nf [expr {max($nf, [dict get $dev nf])}]}
+    }
+    set drives [lsort -integer [dict keys [dict get $lasso::sizes $inv]]]
+    foreach d $drives {
+        if {$d >= $nf} {return [lasso::cell_name $inv $d]}
+    }
+    return [lasso::cell_name $inv [lindex $drives end]]
+}
+
+proc sim::cell {name} {
+    return [lasso::resolve {*}[parse_name $name]]
+}
+
+proc sim::read_file {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc sim::write_file {path text} {
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $tmp $path
+}
+
+# Ports of the first .subckt in an extracted netlist, in order.
+proc sim::ports {netlist} {
+    foreach line [split [read_file $netlist] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {return $ports}
+    }
+    error "sim: no .subckt in $netlist"
+}
+
+# A copy of a netlist in $dir with its subckt renamed, so the driver and the
+# loads of a bench can come from healthy netlists while the cell under test
+# is a planted copy of the same cell.
+proc sim::renamed_copy {netlist newname dir} {
+    set text [regsub -line -nocase {^\.subckt\s+\S+} [read_file $netlist] ".subckt $newname"]
+    set path [file join [file normalize $dir] $newname.spice]
+    write_file $path $text
+    return $path
+}
+
+# Instance line: ports mapped by name, rails by their role.
+proc sim::inst {iname netlist subckt map} {
+    set nodes {}
+    foreach p [ports $netlist] {
+        if {![dict exists $map $p]} {error "sim: port $p of $subckt is not connected"}
+        lappend nodes [dict get $map $p]
+    }
+    return "X$iname [join $nodes] $subckt"
+}
+
+proc sim::rails {pos neg} {
+    return [dict create VPWR $pos VPB $pos VGND $neg VNB $neg]
+}
+
+proc sim::pins_of {cell dir} {
+    set out {}
+    foreach {pin d} [dict get $cell spec pins] {if {$d eq $dir} {lappend out $pin}}
+    return $out
+}
+
+# Input vectors: a Gray-code walk through every input combination and back to
+# the first, so each step changes one input.  A cell without inputs has one.
+proc sim::vectors {n} {
+    set out {}
+    for {set i 0} {$i < (1 << $n)} {incr i} {lappend out [expr {$i ^ ($i >> 1)}]}
+    lappend out 0
+    return $out
+}
+
+proc sim::bit {vec i} {
+    return [expr {($vec >> $i) & 1}]
+}
+
+# Expected outputs per vector, from the Verilog model run in Icarus.
+proc sim::expect {cell vfile vecs workdir} {
+    set name [dict get $cell name]
+    set ins [pins_of $cell input]
+    set outs [pins_of $cell output]
+    set conns [lmap p [concat $ins $outs] {format ".%s(%s)" $p $p}]
+    set tb [list "module tb;"]
+    foreach p $ins {lappend tb "  reg $p;"}
+    foreach p $outs {lappend tb "  wire $p;"}
+    lappend tb "  $name dut([join $conns {, }]);" "  initial begin"
+    foreach vec $vecs {
+        set i 0
+        foreach p $ins {lappend tb "    $p = 1'b[bit $vec $i];"; incr i}
+        lappend tb "    #1000;" "    \$display(\"V[join [lmap p $outs {string cat { %b}}] {}]\"[join [lmap p $outs {string cat {, } $p}] {}]);"
+    }
+    lappend tb "    \$finish;" "  end" "endmodule"
+    write_file [file join $workdir tb_$name.v] "[join $tb \n]\n"
+    exec iverilog -o [file join $workdir tb_$name.vvp] [file join $workdir tb_$name.v] $vfile
+    set out {}
+    foreach line [split [exec vvp -n [file join $workdir tb_$name.vvp]] \n] {
+        if {[regexp {^V(.*)$} $line -> bits]} {
+            set d {}
+            foreach p $outs b $bits {dict set d $p $b}
+            lappend out $d
+        }
+    }
+    if {[llength $out] != [llength $vecs]} {error "sim: Verilog model of $name gave [llength $out] results for [llength $vecs] vectors"}
+    return $out
+}
+
+# Run a deck; return its "DATA KIND key=value ..." lines as a list of dicts
+# (KIND under the key "kind").
+proc sim::run_deck {deck log} {
+    catch {exec ngspice -b $deck > $log 2>@1}
+    set rows {}
+    foreach line [split [read_file $log] \n] {
+        if {![regexp {^DATA (\S+) (.*)$} $line -> kind rest]} continue
+        set row [dict create kind $kind]
+        foreach kv $rest {
+            regexp {^([^=]+)=(.*)$} $kv -> k v
+            dict set row $k $v
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {error "sim: ngspice gave no results for $deck (see $log)"}
+    return $rows
+}
+
+# ngspice settings for every bench: nf against W as the kit's combined models
+# expect (BSIM behaviour), faster model loading, and one thread, since make
+# runs the benches side by side.
+proc sim::spiceinit {} {
+    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+proc sim::header {title corner fam} {
+    global env
+    set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return [list "* $title" ".lib \"$lib\" $corner" ".temp [dict get $fam temp]" \
+        ".option [dict get $fam spice]"]
+}
+
+proc sim::num {x} {
+    return [format %.6g $x]
+}
+
+# A measured value, or "" where ngspice could not measure it.
+proc sim::val {row key} {
+    if {![dict exists $row $key]} {return ""}
+    set v [dict get $row $key]
+    if {![string is double -strict $v]} {return ""}
+    return $v
+}

@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+# damage_sim.sh NAME CELLDIR EXTDIR DIR
+# Electrical damage: plants NAME on a copy (layout through tests/damage.tcl
+# and re-extraction, or the extracted netlist edited), runs the bench on it
+# and prints one RESULT line: PASS only when the check meant for it fails.
+name=$1 cells=$2 ext=$3 dir=$4
+here=$(cd "$(dirname "$0")/.." && pwd)
+magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+rm -rf "$dir" && mkdir -p "$dir"
+
+layout() {  # DAMAGE: plant with tests/damage.tcl, then extract the copy
+    planted=$(DAMAGE=$1 CELLDIR=$cells OUTDIR=$dir $magic "$here/tests/damage.tcl" </dev/null 2>&1 \
+              | tee "$dir/plant.log" | sed -n 's/^PLANTED //p')
+    cell=${planted%% *} what=${planted#* }
+    CELLDIR=$dir CELL=$cell OUTDIR=$dir $magic "$here/sim/extract.tcl" </dev/null > "$dir/extract.log" 2>&1
+}
+netlist() {  # CELL SED WHAT: the cell's extracted netlist edited by SED
+    cell=$1 what=$3
+    sed "$2" "$ext/$cell.spice" > "$dir/$cell.spice"
+}
+
+case $name in
+    hyst_gate_y_to_a)  layout gate_y_to_a;  fam=dls; check=hysteresis_tt ;;
+    func_n2_cut)       layout n2_cut;       fam=dls; check=function_0v40tt ;;
+    unbalanced)
+        cell=lasso__dls_inv_2 what="MNT widened to 0.84 um and MPB narrowed to 0.42 um"
+        "$here/bin/lasso" -o "$dir" dls_inv 2 w MNT=0.84 MPB=0.42 > "$dir/gen.log" 2>&1
+        CELLDIR=$dir CELL=$cell OUTDIR=$dir $magic "$here/sim/extract.tcl" </dev/null > "$dir/extract.log" 2>&1
+        fam=dls; check=balance_tt ;;
+    fill_short)  netlist lasso__fill_1 '/^\.ends/i Rshort VPWR VGND 1e9' "a 1 Gohm resistor between the rails"
+                 fam=dls; check=rails_0v40tt ;;
+    decap_open)  netlist lasso__decap_4 '/^X/d' "its devices removed"
+                 fam=dls; check=decap_0v40tt ;;
+    tie_open)    netlist lasso__tie_1 '/pfet/d' "the pfet holding HI removed"
+                 fam=dls; check=function_0v40tt ;;
+    *) echo "RESULT FAIL - damage_$name unknown damage"; exit 0 ;;
+esac
+tclsh "$here/gen/views.tcl" verilog "$cell" "$dir/$cell.v"
+# driver and loads from the healthy netlists; the planted copy is the cell under test
+out=$(EXTDIR=$dir DRVDIR=$ext/c VDIR=$dir tclsh "$here/sim/bench.tcl" "$cell" $fam tt "$dir" 2>&1 | tee "$dir/bench.log")
+line=$(grep "^RESULT [A-Z]* $cell $check " <<< "$out" | head -1)
+if grep -q "^RESULT FAIL" <<< "$line"; then
+    echo "RESULT PASS $cell damage_$name planted $what; caught by $check: ${line#RESULT FAIL $cell $check }"
+else
+    echo "RESULT FAIL $cell damage_$name planted $what; $check said: ${line:-nothing}"
+fi
