@@ -1,4 +1,7 @@
 # CMOS reference family, run at 1.80 V, on the same template as DLS.
+# Pull-ups are pfet_01v8_hvt, as in every kit hd cell: a pfet_01v8 leaks about
+# 3000 times as much per um off (2540 fA against 0.83 fA per 0.42 um at
+# 0.40 V tt), which made our inverters leak 200 times the kit's at 1.80 V.
 # Stripes alternate s,d,s,... from the left; plan columns run left to right.
 
 lasso::celltype inv {
@@ -20,14 +23,14 @@ lasso::celltype clkbuf {
     plan {{stack MP1 MN1} {stack MP2 MN2}}
 }
 
-#              cell  role  type        d  g  s     b
-lasso::device  inv   MP    pfet_01v8   Y  A  VPWR  VPB
-lasso::device  inv   MN    nfet_01v8   Y  A  VGND  VNB
+#              cell  role  type          d  g  s     b
+lasso::device  inv   MP    pfet_01v8_hvt Y  A  VPWR  VPB
+lasso::device  inv   MN    nfet_01v8     Y  A  VGND  VNB
 
-lasso::device  buf   MP1   pfet_01v8   X  A  VPWR  VPB
-lasso::device  buf   MN1   nfet_01v8   X  A  VGND  VNB
-lasso::device  buf   MP2   pfet_01v8   Y  X  VPWR  VPB
-lasso::device  buf   MN2   nfet_01v8   Y  X  VGND  VNB
+lasso::device  buf   MP1   pfet_01v8_hvt X  A  VPWR  VPB
+lasso::device  buf   MN1   nfet_01v8     X  A  VGND  VNB
+lasso::device  buf   MP2   pfet_01v8_hvt Y  X  VPWR  VPB
+lasso::device  buf   MN2   nfet_01v8     Y  X  VGND  VNB
 
 lasso::size inv 1 {MP {1.61 1} MN {0.65 1}}
 lasso::size inv 2 {MP {1.61 2} MN {0.61 2}}
