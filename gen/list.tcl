@@ -5,6 +5,8 @@
 # tclsh gen/list.tcl logic CELL...  -> the logic cells among them (not support)
 # tclsh gen/list.tcl balance CELL    -> the balance target make balance gives it
 # tclsh gen/list.tcl family CELL [CELLDIR] -> its family
+# tclsh gen/list.tcl kit CELL...     -> "CELL KITCELL" for each CMOS cell with a
+#     kit hd cell of the same function and drive (its twin in comparisons)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
 source [file join $root gen tables.tcl]
@@ -41,8 +43,19 @@ switch [lindex $argv 0] {
         regexp {^lasso__(.+)_(\d+)$} [lindex $argv 1] -> type drive
         puts [expr {[dict get [lasso::family_spec [dict get [lasso::type_spec $type] family]] balance] / 2.0}]
     }
+    kit {
+        global env
+        set mag [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
+        foreach name [lrange $argv 1 end] {
+            regexp {^lasso__(.+)_(\d+)$} $name -> type drive
+            set spec [lasso::type_spec $type]
+            if {[dict get $spec family] ne "cmos" || ![lasso::is_logic $spec]} continue
+            set twin sky130_fd_sc_hd__${type}_$drive
+            if {[file exists [file join $mag $twin.mag]]} {puts "$name $twin"}
+        }
+    }
     default {
-        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL..|balance CELL|family CELL [CELLDIR]"
+        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL..|balance CELL|family CELL [CELLDIR]|kit CELL.."
         exit 2
     }
 }
