@@ -4,9 +4,9 @@
 # driver and the loads; default EXTDIR), VDIR (Verilog models), PDK_ROOT.
 # Logic cells: a driver of the family, the cell, a fanout of four copies of
 # itself; every input vector from the Verilog model held until settled, at
-# the family supply and (DLS) the supply range; statics from .op (output,
-# inner nodes, leakage), dynamics from one transient; a slow ramp for the
-# switch points.  Cells without logic: tie levels, decap capacitance, the
+# the family supply and (DLS) the supply range; levels, inner nodes and delays
+# from one transient, leakage from an operating point on the C-only netlist,
+# a slow ramp for the switch points.  Cells without logic: tie levels, decap capacitance, the
 # current between the rails of fill and tap, the diode's forward and reverse
 # current.
 # Prints RESULT lines (checks) and writes OUTDIR/NAME.FAMILY_CORNER.dat.
@@ -38,9 +38,9 @@ proc sim::inner_nodes {cell netlist} {
     return [lsort $out]
 }
 
-# The deck for a logic cell.  Every level, inner node and leakage is read at
-# the end of a hold after an edge: a DLS starting point drifts, and .op may
-# settle a DLS chain into a state no transient reaches.
+# The deck for a logic cell.  Every level and inner node is read at
+# the end of a hold after an edge: a DLS starting point drifts, and an
+# unsteered .op may settle a DLS chain into a state no transient reaches.
 proc sim::logic_deck {cell family corner vecs outdir} {
     global env
     set name [dict get $cell name]
@@ -59,7 +59,7 @@ proc sim::logic_deck {cell family corner vecs outdir} {
     set inner [inner_nodes $cell $net]
     set lines [header "lasso bench: $name $family $corner, driver $drv" $corner $fam]
     foreach f [list $net $dnet $lnet] {lappend lines ".include \"$f\""}
-    lappend lines ".param vdd=$vnom" "Vdd vdd 0 {vdd}" "* the cell under test has its own supply, for its leakage" "Vdut vdut 0 {vdd}"
+    lappend lines ".param vdd=$vnom" "Vdd vdd 0 {vdd}" "Vdut vdut 0 {vdd}"
     # ideal sources drive family inverters, so the cell sees real edges
     set i 0
     foreach p $ins {
@@ -105,8 +105,6 @@ proc sim::logic_deck {cell family corner vecs outdir} {
                 lappend lines "meas tran ${n}_$k find v(xdut.$n) at=$tend"
                 lappend probes "${n}_$k=\$&${n}_$k"
             }
-            lappend lines "meas tran ileak_$k find i(vdut) at=$tend"
-            lappend probes "ileak_$k=\$&ileak_$k"
         }
         lappend lines "echo DATA tran [join $probes]"
     }
@@ -114,10 +112,9 @@ proc sim::logic_deck {cell family corner vecs outdir} {
     return "[join $lines \n]\n"
 }
 
-# Switch points and leakage: the cell alone, on its own supply, with a slow
-# triangular ramp on its first input (quasi-static; a .dc sweep misplaces DLS
-# switch points), held at the top and at the end so the leakage of each input
-# state settles.  A DLS inverter shares the input with the two-stack reference.
+# Switch points: the cell alone with a slow triangular ramp on its first input
+# (quasi-static; a .dc sweep misplaces DLS switch points), held at the top
+# and at the end.
 proc sim::ramp_deck {cell family corner} {
     global env
     set name [dict get $cell name]
@@ -136,44 +133,84 @@ proc sim::ramp_deck {cell family corner} {
     set t2 [expr {$t1 + $hold}]
     set t3 [expr {$t2 + $ramp}]
     set t4 [expr {$t3 + $hold}]
-    set lines [header "lasso switch points and leakage: $name $family $corner" $corner $fam]
+    set lines [header "lasso switch points: $name $family $corner" $corner $fam]
     lappend lines ".include \"$net\"" ".param vdd=$v" "Vdd vdd 0 {vdd}" \
         "Vr r_in 0 pwl(0 0 [num $t1] {vdd} [num $t2] {vdd} [num $t3] 0 [num $t4] 0)" [inst ramp $net $name $map]
-    set probes [list "vdd=$v" "sw_up=\$&sw_up" "sw_dn=\$&sw_dn" "ileak_1=\$&ileak_1" "ileak_0=\$&ileak_0"]
-    set meas [list "meas tran ileak_1 find i(vdd) at=[num [expr {$t2 - $hold / 100}]]" \
-                   "meas tran ileak_0 find i(vdd) at=[num [expr {$t4 - $hold / 100}]]"]
-    if {[dict get $cell type] eq "dls_inv"} {
-        lappend lines {*}[two_stack_lines [dict get $cell drive] r_in]
-        lappend probes "iref_1=\$&iref_1" "iref_0=\$&iref_0"
-        lappend meas "meas tran iref_1 find i(vref) at=[num [expr {$t2 - $hold / 100}]]" \
-                     "meas tran iref_0 find i(vref) at=[num [expr {$t4 - $hold / 100}]]"
-    }
+    set probes [list "vdd=$v" "sw_up=\$&sw_up" "sw_dn=\$&sw_dn"]
     lappend lines ".control" "set noaskquit" \
         "tran [num [expr {$ramp / 2000}]] [num $t4] 0 [num [expr {$ramp / 2000}]]" \
         "* the transfer curve, for the datasheet" \
         "wrdata $name.${family}_$corner.ramp.data v(r_in) v(r_$o)" \
         "meas tran sw_up find v(r_in) when v(r_$o)=[num [expr {$v / 2}]] cross=1" \
         "meas tran sw_dn find v(r_in) when v(r_$o)=[num [expr {$v / 2}]] td=[num $t2] cross=1" \
-        {*}$meas "echo DATA ramp [join $probes]" "quit" ".endc" ".end"
+        "echo DATA ramp [join $probes]" "quit" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
 # Reference for leakage: an inverter with two series pfet_01v8_hvt over two
 # series nfet_01v8 at minimum L, of as many 0.42 um single-stripe fingers per
 # device as the drive, with junction geometry like ours (0.145 um of diffusion
-# beyond each contact stripe), on its own supply.
-proc sim::two_stack_lines {drive input} {
+# beyond each contact stripe), on its own supply vref$tag.
+proc sim::two_stack_lines {drive input tag} {
     set w 0.42
     set geo [format "ad=%s as=%s pd=%s ps=%s" [num [expr {$w * 0.29}]] [num [expr {$w * 0.29}]] \
                  [num [expr {2 * ($w + 0.29)}]] [num [expr {2 * ($w + 0.29)}]]]
-    set lines [list "* two-stack reference inverter" "Vref vref 0 {vdd}"]
+    set lines [list "* two-stack reference inverter" "Vref$tag vref$tag 0 {vdd}"]
     for {set f 1} {$f <= $drive} {incr f} {
-        lappend lines "XR1_$f m1 $input vref vref sky130_fd_pr__pfet_01v8_hvt w=$w l=0.15 $geo" \
-            "XR2_$f yref $input m1 vref sky130_fd_pr__pfet_01v8_hvt w=$w l=0.15 $geo" \
-            "XR3_$f yref $input m2 0 sky130_fd_pr__nfet_01v8 w=$w l=0.15 $geo" \
-            "XR4_$f m2 $input 0 0 sky130_fd_pr__nfet_01v8 w=$w l=0.15 $geo"
+        lappend lines "XR1${tag}_$f m1$tag $input vref$tag vref$tag sky130_fd_pr__pfet_01v8_hvt w=$w l=0.15 $geo" \
+            "XR2${tag}_$f yref$tag $input m1$tag vref$tag sky130_fd_pr__pfet_01v8_hvt w=$w l=0.15 $geo" \
+            "XR3${tag}_$f yref$tag $input m2$tag 0 sky130_fd_pr__nfet_01v8 w=$w l=0.15 $geo" \
+            "XR4${tag}_$f m2$tag $input 0 0 sky130_fd_pr__nfet_01v8 w=$w l=0.15 $geo"
     }
     return $lines
+}
+
+# Leakage: an operating point on the C-only netlist (on the RC netlist a
+# supply current of femtoamps is off by up to 50% and moves with the time
+# step), one copy of the cell per static input vector, each on its own supply
+# with its inputs on the rails and its outputs set towards the Verilog
+# model's levels; a DLS inverter's two-stack reference beside each.
+proc sim::op_deck {cell family corner vecs expect outdir} {
+    global env
+    set name [dict get $cell name]
+    set fam [lasso::family_spec $family]
+    set v [dict get $fam vdd]
+    set net [renamed_copy [file join [file normalize $env(EXTDIR)] c $name.spice] op_$name $outdir]
+    set ins [lasso::pins_of $cell input]
+    set lines [header "lasso leakage: $name $family $corner" $corner $fam]
+    lappend lines ".include \"$net\"" ".param vdd=$v" "Vhi hi 0 {vdd}"
+    set probes [list "vdd=$v"]
+    for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
+        set map [rails vop$s 0]
+        set i 0
+        foreach p $ins {dict set map $p [expr {[bit $s $i] ? "hi" : 0}]; incr i}
+        dict for {o want} [lindex $expect [lsearch -exact $vecs $s]] {
+            dict set map $o op${s}_$o
+            lappend lines ".nodeset v(op${s}_$o)=[expr {$want ? $v : 0}]"
+            lappend probes "${o}_$s=\$&v(op${s}_$o)"
+        }
+        lappend lines "Vop$s vop$s 0 {vdd}" [inst op$s $net op_$name $map]
+        lappend probes "ileak_$s=\$&i(vop$s)"
+        if {[dict get $cell type] eq "dls_inv"} {
+            lappend lines {*}[two_stack_lines [dict get $cell drive] [dict get $map A] $s]
+            lappend probes "iref_$s=\$&i(vref$s)"
+        }
+    }
+    lappend lines ".control" "set noaskquit" "op" "echo DATA op [join $probes]" "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The operating point's output levels against the model: "" or what is wrong.
+proc sim::op_levels {op vecs expect fam} {
+    set bad {}
+    set v [dict get $op vdd]
+    for {set s 0} {[dict exists $op ileak_$s]} {incr s} {
+        dict for {o want} [lindex $expect [lsearch -exact $vecs $s]] {
+            set x [val $op ${o}_$s]
+            if {![level_ok $x $want $v $fam]} {lappend bad "operating point, inputs $s: $o=[fmt_v $x] want $want"}
+        }
+    }
+    return $bad
 }
 
 # Judge a logic cell's results: returns RESULT lines and the .dat dict.
@@ -205,8 +242,12 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
                 }
             }
         }
-        set check function_[string map {. v} [format %.2f $v]]
         set fig "[expr {[llength $vecs] - 1}] vectors after the first edge against the Verilog model; VOH [fmt_v $voh], VOL [fmt_v $vol] (limits [dict get $fam voh]/[dict get $fam vol] VDD)"
+        if {$v == $vnom} {
+            lappend bad {*}[op_levels [lindex [dict get $dat op] 0] $vecs $expect $fam]
+            append fig "; every input vector's operating point at the model's levels"
+        }
+        set check function_[string map {. v} [format %.2f $v]]
         lappend res [result [expr {![llength $bad]}] $name $check$corner [expr {[llength $bad] ? [join $bad {; }] : $fig}]]
     }
     # rise/fall balance and switch points at the family supply
@@ -260,7 +301,8 @@ proc sim::support_deck {cell family corner} {
     set name [dict get $cell name]
     set fam [lasso::family_spec $family]
     set v [dict get $fam vdd]
-    set net [file join [file normalize $env(EXTDIR)] $name.spice]
+    # C only, as the leakage of logic cells (op_deck); no figure here depends on wiring resistance
+    set net [file join [file normalize $env(EXTDIR)] c $name.spice]
     set lines [header "lasso bench: $name $family $corner" $corner $fam]
     lappend lines ".include \"$net\"" "Vdut vdut 0 dc $v ac 1"
     set map [rails vdut 0]
@@ -339,7 +381,10 @@ sim::write_file [file join $outdir .spiceinit] \
     [sim::spiceinit]
 set logic [lasso::is_logic [dict get $cell spec]]
 set decks [dict create $tag [expr {$logic ? [sim::logic_deck $cell $family $corner $vecs $outdir] : [sim::support_deck $cell $family $corner]}]]
-if {$logic} {dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner]}
+if {$logic} {
+    dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner]
+    dict set decks $tag.op [sim::op_deck $cell $family $corner $vecs $expect $outdir]
+}
 set rows {}
 set here [pwd]
 cd $outdir

@@ -334,7 +334,8 @@ proc char::pilot_lines {slew load family sense v hold} {
 # Quasi-static ramp up and down with holds (as the benches), at the smallest
 # load: switch points, and per input state the output level (RC netlist)
 # and the supply and input currents averaged over the second half of the
-# hold (C netlist), i.e. the leakage: the settled states.
+# hold (C netlist): the settled states, whose currents the edges' energy
+# subtracts over the edge.
 proc char::static_lines {family corner v} {
     set fam [lasso::family_spec $family]
     set hold [hold_of $fam $corner]
@@ -358,6 +359,18 @@ proc char::static_lines {family corner v} {
     lappend lines "echo DATA static [join [lmap k {sw_up sw_dn idd_1 idd_0 iin_1 iin_0 vy_1 vy_0} {string cat $k = \$& $k}]]" \
         "destroy all"
     return $lines
+}
+
+# Leakage per input state: an operating point of the C netlist's copy with
+# its input on each rail (the transients alter that source again), the
+# level on Y to check the state.
+proc char::leakage_lines {v} {
+    set lines {}
+    foreach k {0 1} {
+        if {$k} {lappend lines "alter @vinc\[pwl\] = \[ 0 $v 1 $v \]"}
+        lappend lines "op" "echo DATA opleak in=$k idd=\$&i(vsup) vy=\$&v(yc)"
+    }
+    return [list {*}$lines "destroy all"]
 }
 
 # The whole deck of a logic cell: the cell on its own supply (VPWR and VPB),
@@ -386,7 +399,7 @@ proc char::logic_deck {name family tag dir} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }
     lappend lines \
-        ".control" "set noaskquit" {*}[static_lines $family $corner $v]
+        ".control" "set noaskquit" {*}[leakage_lines $v] {*}[static_lines $family $corner $v]
     lappend lines {*}[pilot_lines [lindex $slews 0] [lindex [dict get $idx load] 0] $family $sense $v $hold]
     set i 0
     foreach slew $slews {
@@ -524,7 +537,26 @@ proc char::logic_results {name family tag rows} {
         index $idx unit [dict get $fam unit] tables $tables \
         thresholds [dict create delay $char::delay_at slew_lo $char::slew_lo slew_hi $char::slew_hi] \
         window_misses $misses voh $high vol $low sw_up [need $static sw_up] sw_dn [need $static sw_dn] \
-        leakage [dict create A [leakage_of $fam [dict get $states 1 idd]] !A [leakage_of $fam [dict get $states 0 idd]]]]
+        leakage [op_leakage $name $fam $rows $states]]
+}
+
+# Leakage per `when` state from the operating points, each checked to hold
+# the output at the level the static transient settled to (within 5% of VDD).
+proc char::op_leakage {name fam rows states} {
+    set v [dict get $fam vdd]
+    set out [dict create]
+    foreach row $rows {
+        if {[dict get $row kind] ne "opleak"} continue
+        set in [dict get $row in]
+        set y [need $row vy]
+        set want [dict get $states $in level]
+        if {abs($y - $want) > 0.05 * $v} {
+            error "char: $name's operating point with A=$in holds Y at [sim::num $y] V, not near its settled [sim::num $want] V"
+        }
+        dict set out [expr {$in ? "A" : "!A"}] [leakage_of $fam [need $row idd]]
+    }
+    if {[dict size $out] != 2} {error "char: $name gave [dict size $out] operating points of 2"}
+    return $out
 }
 
 proc char::support_results {names family tag rows} {

@@ -5,7 +5,7 @@
 # it again.  Goals:
 #   DLS leakage against the two-stack hvt inverter of the same drive, each
 #   input state, each corner of the family: DLS / two-stack <= 1.00 (the
-#   DLS inverters' ramp bench holds both on one input).
+#   DLS inverters' operating-point bench holds both, sim/bench.tcl op_deck).
 # A goal whose measurement is missing is an error: no row may vanish because
 # its bench did not run.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -21,7 +21,7 @@ proc leakage_rows {name simdir} {
     foreach corner [dict get $fam corners] {
         set path [file join $simdir $name.${family}_$corner.dat]
         if {![file exists $path]} {error "figures: no bench result $path (make $path)"}
-        set r [lindex [dict get [sim::read_file $path] ramp] 0]
+        set r [lindex [dict get [sim::read_file $path] op] 0]
         foreach k {0 1} {
             set ratio [expr {abs([sim::val $r ileak_$k]) / abs([sim::val $r iref_$k])}]
             if {$ratio <= 1.0} continue

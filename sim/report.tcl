@@ -55,10 +55,10 @@ foreach name $names {
             # the rising output's transition first
             if {[dict get [lindex [expect_of $name] 1] Y] == 0} {set slew [lreverse $slew]}
             set ys [list [sim::val $tr s1_Y] [sim::val $tr s2_Y]]
-            # leakage: the cell alone with a held ideal input, at the family supply
+            # leakage: the operating point at the family supply
             set leak {- -}
             if {$v == $vnom} {
-                set r [lindex [dict get $d ramp] 0]
+                set r [lindex [dict get $d op] 0]
                 set leak [list [f [expr {abs([sim::val $r ileak_0])}] %.3g 1e15] [f [expr {abs([sim::val $r ileak_1])}] %.3g 1e15]]
             }
             lappend L [row [list $name $corner $v [f $a %.3g [expr {1 / $us}]] [f $b %.3g [expr {1 / $us}]] \
@@ -70,8 +70,9 @@ foreach name $names {
 }
 lappend L "" "Rise and fall are the output's edges.  Levels and inner nodes are read at the" \
     "end of each hold after an edge (a DLS starting point drifts).  Leakage: the current" \
-    "from the supply of the cell alone, input held at 0 then 1 by an ideal source after" \
-    "the slow ramp, at the family supply." ""
+    "from the supply of the cell alone, input on a rail, at the family supply: an operating" \
+    "point on the C-only netlist (on the RC netlist a femtoamp supply current is off by up" \
+    "to 50%), the output checked at the Verilog model's level." ""
 
 if {$family eq "dls"} {
     lappend L "## Switch points, hysteresis, inner nodes (VDD $vnom V)" "" \
@@ -118,8 +119,8 @@ if {$family eq "dls"} {
     lappend L "" "## Leakage against a two-stack inverter (VDD $vnom V)" "" \
         "Reference: two series pfet_01v8_hvt over two series nfet_01v8, minimum L, one" \
         "0.42 um finger per drive for each device, junction geometry as ours (0.145 um of" \
-        "diffusion beyond each contact); both alone on their own supply with the same held" \
-        "ideal input.  Published for 180 nm (paper 8.2, for comparison only, not a pass" \
+        "diffusion beyond each contact); both alone on their own supply with the input on" \
+        "the same rail, in one operating point (C-only netlist for ours).  Published for 180 nm (paper 8.2, for comparison only, not a pass" \
         "mark): 320x lower leakage, 1.45x static noise margin." "" \
         [row {cell corner "DLS in=0 (fA)" "2-stack in=0 (fA)" "ratio in=0" "DLS in=1 (fA)" "2-stack in=1 (fA)" "ratio in=1"}] \
         [row {--- --- --- --- --- --- --- ---}]
@@ -129,7 +130,7 @@ if {$family eq "dls"} {
             set d [dat [file join $simdir $name.${family}_$corner.dat]]
             if {$d eq ""} continue
             set cells [list $name $corner]
-            set r [lindex [dict get $d ramp] 0]
+            set r [lindex [dict get $d op] 0]
             foreach k {0 1} {
                 set a [expr {abs([sim::val $r ileak_$k])}]
                 set b [expr {abs([sim::val $r iref_$k])}]

@@ -1,25 +1,27 @@
 # CMOS reference family, run at 1.80 V, on the same template as DLS.
-# Pull-ups are pfet_01v8_hvt, as in every kit hd cell: a pfet_01v8 leaks about
-# 3000 times as much per um off (2540 fA against 0.83 fA per 0.42 um at
-# 0.40 V tt), which made our inverters leak 200 times the kit's at 1.80 V.
+# Pull-ups are pfet_01v8_hvt, as in every kit hd cell: with pfet_01v8 our
+# inverters leaked about 200 times the kit's at 1.80 V tt (issue 12;
+# reports/kit_cmos.md has the ratios now).
 # Stripes alternate s,d,s,... from the left; plan columns run left to right.
 
 lasso::celltype inv {
     family cmos pins {A input Y output} function {Y !A}
     plan {{stack MP MN}}
 }
-# A buffer is two inverter stages.  Buffers use a stage ratio of 4 (first
-# stage a quarter of the second) for least area at fanout-4 delay; clock
-# buffers use a ratio of 2 and a first stage of at least 2 fingers, a stronger
-# first stage for lower insertion delay and sharper internal edges, at the
-# cost of input capacitance.  `make balance` sizes the output stage's pfet
+# A buffer is two inverter stages with a stage ratio of 4 (first stage a
+# quarter of the second) for least area at fanout-4 delay.  Clock buffers
+# had a ratio of 2 and a first stage of at least 2 fingers, for insertion
+# delay; issue 12 found that first stage took several times the kit's input
+# capacitance and twice its energy per transition, so they now use the kit's
+# ratio of 4 as well (reports/clkbuf_kit.md tabulates their insertion delay
+# and skew against the kit, reports/kit_cmos.md their energy).  `make balance` sizes the output stage's pfet
 # against its nfet for equal rise and fall; the first stage keeps its widths.
 lasso::celltype buf {
-    family cmos pins {A input Y output} function {Y A}
+    family cmos pins {A input Y output} function {Y A} stage_ratio 4
     plan {{stack MP1 MN1} {stack MP2 MN2}}
 }
 lasso::celltype clkbuf {
-    family cmos pins {A input Y output} function {Y A} topology buf
+    family cmos pins {A input Y output} function {Y A} topology buf stage_ratio 4
     plan {{stack MP1 MN1} {stack MP2 MN2}}
 }
 
@@ -42,5 +44,5 @@ lasso::size buf 2 {MP1 {1.61 1} MN1 {0.65 1} MP2 {1.61 2} MN2 {0.65 2}}
 lasso::size buf 8 {MP1 {1.61 2} MN1 {0.63 2} MP2 {1.61 8} MN2 {0.63 8}}
 lasso::size buf 16 {MP1 {1.61 4} MN1 {0.62 4} MP2 {1.61 16} MN2 {0.62 16}}
 
-lasso::size clkbuf 4 {MP1 {1.61 2} MN1 {0.65 2} MP2 {1.61 4} MN2 {0.65 4}}
-lasso::size clkbuf 16 {MP1 {1.61 8} MN1 {0.65 8} MP2 {1.61 16} MN2 {0.65 16}}
+lasso::size clkbuf 4 {MP1 {1.61 1} MN1 {0.65 1} MP2 {1.61 4} MN2 {0.65 4}}
+lasso::size clkbuf 16 {MP1 {1.61 4} MN1 {0.65 4} MP2 {1.61 16} MN2 {0.65 16}}

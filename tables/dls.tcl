@@ -25,11 +25,11 @@ lasso::celltype dls_inv {
 # of input capacitance.  `make balance` sizes the output stage for equal
 # rise and fall; the first stage keeps its widths.
 lasso::celltype dls_buf {
-    family dls pins {A input Y output} function {Y A}
+    family dls pins {A input Y output} function {Y A} stage_ratio 4
     plan {{stack MPT1 MNB1} {top MPB1} {bot MNT1} {stack MPT2 MNB2} {top MPB2} {bot MNT2}}
 }
 lasso::celltype dls_clkbuf {
-    family dls pins {A input Y output} function {Y A} topology dls_buf
+    family dls pins {A input Y output} function {Y A} topology dls_buf stage_ratio 2 first_min 2
     plan {{stack MPT1 MNB1} {top MPB1} {bot MNT1} {stack MPT2 MNB2} {top MPB2} {bot MNT2}}
 }
 

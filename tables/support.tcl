@@ -1,7 +1,10 @@
-# Support cells.  tie and decap share one cross-coupled topology: HI is held at
+# Support cells.  tie and decap share one cross-coupled form: HI is held at
 # VPWR by MP (gate LO) and LO at VGND by MN (gate HI); the decap is the tie with
 # more fingers, its gate oxide the capacitance.  Their gate bars sit outside
-# the devices (bars outer) so HI and LO do not cross.
+# the devices (bars outer) so HI and LO do not cross.  The decap's nfet is
+# nfet_01v8_lvt: at 0.40 V ss a standard nfet's gate is barely inverted and
+# decap_4 held 7.47 fF between the rails (C-only netlist), under twice a fill
+# cell's per site; the lvt nfet gives 9.59 fF at the same leakage (sim/bench.tcl).
 # `lef` is the LEF CLASS (logic cells: CORE).  The tie is plain CORE: CORE
 # TIEHIGH / TIELOW each name a cell with one constant output, and the tools
 # that insert ties (OpenROAD insert_tiecells, ORFS TIEHI/TIELO_CELL_AND_PORT)
@@ -12,7 +15,7 @@ lasso::celltype tie {
     plan {{top MP} {bot MN}} bars outer lef CORE
 }
 lasso::celltype decap {
-    family support pins {} function {} topology tie
+    family support pins {} function {}
     plan {{top MP} {bot MN}} bars outer lef {CORE SPACER}
 }
 lasso::celltype tap  {family support pins {} function {} draw tap lef {CORE WELLTAP}}
@@ -24,6 +27,8 @@ lasso::celltype fill {family support pins {} function {} draw fill lef {CORE SPA
 #              cell  role  type        d   g   s     b
 lasso::device  tie   MP    pfet_01v8   HI  LO  VPWR  VPB
 lasso::device  tie   MN    nfet_01v8   LO  HI  VGND  VNB
+lasso::device  decap MP    pfet_01v8   HI  LO  VPWR  VPB
+lasso::device  decap MN    nfet_01v8_lvt LO HI VGND  VNB
 
 #                cell   role  type              anode  cathode
 lasso::junction  diode  D     diode_pw2nd_05v5  VNB    DIODE

@@ -14,9 +14,10 @@ layout() {  # DAMAGE: plant with tests/damage.tcl, then extract the copy
     cell=${planted%% *} what=${planted#* }
     CELLDIR=$dir CELL=$cell OUTDIR=$dir $magic "$here/sim/extract.tcl" </dev/null > "$dir/extract.log" 2>&1
 }
-netlist() {  # CELL SED WHAT: the cell's extracted netlist edited by SED
+netlist() {  # CELL SED WHAT: the cell's C-only netlist (what a support cell's bench reads) edited by SED
     cell=$1 what=$3
-    sed "$2" "$ext/$cell.spice" > "$dir/$cell.spice"
+    mkdir -p "$dir/c"
+    sed "$2" "$ext/c/$cell.spice" > "$dir/c/$cell.spice"
 }
 
 drvdir=$ext/c
