@@ -122,8 +122,19 @@ $(R)/damage_tap_rule: $(R)/damage_%: $(C)/lasso__dls_clkbuf_8.mag $(C)/$(TAP).ma
 	env WIDE=2 $(call ABUT,$(C),lasso__dls_clkbuf_8,$(T)/damage/$*,abut_tapped,tapped,,) > $(T)/damage/$*/check.log 2>&1 || true
 	tests/lef_verdict.sh $* drc_magic:LU.2 $(T)/damage/$*/plant.log $(T)/damage/$*/check.log > $@
 
+# an hvt pfet as wide as the template's pfets: its HVTP 0.10 um below the top
+# edge faces the mirrored row's 0.20 um away; random rows must fail hvtp.2 in
+# the kit deck
+$(R)/damage_hvtp_rows: $(R)/damage_%: $(SRC) $(C)/$(TAP).mag $(CHECKS)
+	@rm -rf $(T)/damage/$* && mkdir -p $(T)/damage/$* $(R)
+	env OUTDIR=$(T)/damage/$* $(MAGIC) tests/plant_hvtp.tcl < /dev/null 2>&1 | grep '^PLANTED' > $(T)/damage/$*/plant.log || true
+	{ $(call ABUT,$(T)/damage/$*,lasso__inv_hvtp_1,$(T)/damage/$*,abut_random,random,1,1) && \
+	  gen/drc_klayout.sh abut_random $(T)/damage/$*/abut.gds $(T)/damage/$*/abut.lyrdb; \
+	} > $(T)/damage/$*/check.log 2>&1 || true
+	tests/lef_verdict.sh $* drc_klayout:hvtp.2 $(T)/damage/$*/plant.log $(T)/damage/$*/check.log > $@
+
 ABUT_RESULTS := $(foreach a,$(ABUTS),$(R)/abut_$(a).drc_magic $(R)/abut_$(a).drc_klayout) \
-                $(NPC_DAMAGE:%=$(R)/damage_%) $(R)/damage_tap_rule
+                $(NPC_DAMAGE:%=$(R)/damage_%) $(R)/damage_tap_rule $(R)/damage_hvtp_rows
 
 # ---- planted damage: each must fail the checks named -----------------------------
 DAMAGE := li_spacing poly_spacing contact_removed n2_cut gate_y_to_a x_cut pin_off_track nwell_moved

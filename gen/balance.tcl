@@ -65,7 +65,7 @@ proc lasso::magic_script {script vars} {
 proc lasso::balance_wmax {cell role} {
     variable balance_mnt_max
     set dev [dict get $cell devices $role]
-    set wmax [t w_max_[polarity [dict get $dev type]]mid]
+    set wmax [w_max [dict get $dev type] [spec_get [dict get $cell spec] bars mid]]
     if {[dict get $cell spec family] eq "dls" && [dict get $dev g] in [pins_of $cell output]
         && [dict get $dev side] eq "bot"} {
         set wmax [expr {min($wmax, $balance_mnt_max)}]

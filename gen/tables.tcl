@@ -120,6 +120,19 @@ proc lasso::rule_sizes {type drive} {
     return $out
 }
 
+# The widest device of a flavour in a column of plan `bars` (mid, outer): the
+# template's for its polarity, and for an hvt pfet also as wide as keeps its
+# HVTP (the gate grown by hvtp.3) half of hvtp.2 below the cell's top edge,
+# where a mirrored row's HVTP faces it across VPWR.
+proc lasso::w_max {ftype bars} {
+    set w [t w_max_[polarity $ftype]$bars]
+    if {$ftype eq "pfet_01v8_hvt"} {
+        set top [expr {[t cell_h] - [rule hvtp.2] / 2.0 - [rule hvtp.3] - [t pdiff_bot]}]
+        set w [expr {min($w, floor($top / [t grid] + 1e-6) * [t grid])}]
+    }
+    return [format %.3f $w]
+}
+
 # A width as the call gives it: a plain decimal in um.
 proc lasso::is_width {w} {
     return [regexp {^[0-9]+(\.[0-9]+)?$} $w]
@@ -217,12 +230,12 @@ proc lasso::resolve {type drive {opts {}}} {
             set ftype $f
         }
         if {[dict exists $w_over $role]} {set w [dict get $w_over $role]}
-        set wmax [t w_max_[polarity $ftype][spec_get $spec bars mid]]
+        set wmax [w_max $ftype [spec_get $spec bars mid]]
         if {![is_width $w]} {
             error "w: '$w' for $role is not a width (allowed: a decimal in um from [t w_min] to $wmax)"
         }
         if {$w < [t w_min] || $w > $wmax} {
-            error "w: '$w' for $role is outside the rule (allowed: [t w_min] to $wmax um, diff/tap.2 and the template)"
+            error "w: '$w' for $role is outside the rule (allowed: [t w_min] to $wmax um, diff/tap.2, the template and for an hvt pfet hvtp.2/hvtp.3)"
         }
         dict set dev type $ftype
         dict set dev w [format %.3f $w]

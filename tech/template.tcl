@@ -55,6 +55,7 @@ namespace eval lasso {
         m1.2     0.14   m1.4     0.03   m1.5     0.06   nwell.1  0.84   \
         nwell.5  0.18   diff.9   0.34   licon.7  0.12   nsd.2    0.38   LU.2     15.0   \
         licon.15 0.10   npc.2    0.27   licon.2  0.17   licon.5c 0.06   lvtn.9   0.74   \
+        hvtp.2   0.38   hvtp.3   0.18   \
     ]
 
     # Kit layer names as Magic paints them, and GDS numbers for checks.

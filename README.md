@@ -144,14 +144,14 @@ pull-up nfet cross the nwell edge without crossing each other.
 | --- | --- |
 | `lasso__dls_inv_1, _2, _4, _8` | DLS inverters |
 | `lasso__dls_buf_1, _2, _4, _8` | DLS buffers: two DLS stages, each with its own feedback pair, stage ratio 4 |
-| `lasso__dls_clkbuf_2, _4, _8` | DLS clock buffers: stage ratio 2, balanced rise/fall |
-| `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters |
+| `lasso__dls_clkbuf_2, _4, _8` | DLS clock buffers: stage ratio 2 and a first stage of at least 2 fingers (sharper edges on slow clock nets), balanced rise/fall |
+| `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters; every CMOS pull-up is `pfet_01v8_hvt`, as in the kit's hd cells |
 | `lasso__buf_2, _8, _16` | CMOS buffers, stage ratio 4 |
-| `lasso__clkbuf_4, _16` | CMOS clock buffers, stage ratio 2, balanced rise/fall |
+| `lasso__clkbuf_4, _16` | CMOS clock buffers, stage ratio 4 as the kit's (a ratio of 2 cost input capacitance and energy), balanced rise/fall |
 | `lasso__tap_1` | n+ tap to VPWR, p+ tap to VGND; row cells carry no taps |
 | `lasso__tie_1` | HI and LO outputs (cross-coupled pfet/nfet) |
 | `lasso__diode_2` | antenna diode: 0.4355 um2 of n+ diffusion in the p-well on pin DIODE (LEF `CORE ANTENNACELL`), for `repair_antennas` |
-| `lasso__decap_4` | the tie topology with 4 fingers per device: gate capacitance held across the rails |
+| `lasso__decap_4` | the tie's cross-coupled form with 4 fingers per device, its nfet `nfet_01v8_lvt` so the gate is inverted at 0.40 V: gate capacitance held across the rails |
 | `lasso__fill_1, _2, _4` | rails, wells and implant only |
 
 ## Checks (`make test`)
@@ -176,12 +176,17 @@ geometry ad/as/pd/ps, and resistance from extresist where it works; the first li
 of each netlist says which).  A cell under test is driven by the family inverter
 sized to its input stage and loaded by four copies of itself; each input vector
 from the Verilog model (run in Icarus) is held until settled and levels are read
-at the end of each hold, after the first edge.  The family frame (supply,
+at the end of each hold, after the first edge.  Leakage everywhere (reports,
+figures, Liberty, datasheets) is an operating point on the C-only netlist, one
+copy of the cell per input vector on its own supply with its inputs on the
+rails: on the RC netlist a supply current of femtoamps is off by up to 50% and
+moves with the time step.  Each operating point's outputs are checked against
+the model (part of `function_<V><corner>`).  The family frame (supply,
 corners, supply range, VOH/VOL limits, balance limit) is `tables/families.tcl`.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `function_<V><corner>` | every settled output equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10) and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_tie_open` (tie's pfet removed) |
+| `function_<V><corner>` | every settled output equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply, and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_tie_open` (tie's pfet removed) |
 | `hysteresis_tt` | a quasi-static ramp up and down gives switch points at least 50 mV apart on every DLS cell at 0.40 V | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A) |
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
