@@ -38,27 +38,18 @@ namespace eval clk {
     variable unit {dls {us 1e-6} cmos {ps 1e-12}}
 }
 
-proc clk::kit_path {what} {
-    global env
-    set r [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
-    return [dict get [dict create \
-        spice [file join $r spice sky130_fd_sc_hd.spice] \
-        lib [file join $r lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
-        tlef [file join $r techlef sky130_fd_sc_hd__nom.tlef]] $what]
-}
-
 # Capacitance (F) of pin PIN of kit cell CELL in the tt 1.80 V Liberty.
 proc clk::pin_cap {cell pin} {
-    set text [sim::read_file [kit_path lib]]
+    set text [sim::read_file [sim::kit_path lib]]
     if {![regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"(\w+)"} $text -> n u]} {
-        error "clkcmp: no capacitive_load_unit in [kit_path lib]"
+        error "clkcmp: no capacitive_load_unit in [sim::kit_path lib]"
     }
     set scale [expr {$n * [dict get {ff 1e-15 pf 1e-12} [string tolower $u]]}]
     set at [string first "cell (\"$cell\")" $text]
-    if {$at < 0} {error "clkcmp: no cell $cell in [kit_path lib]"}
+    if {$at < 0} {error "clkcmp: no cell $cell in [sim::kit_path lib]"}
     set at [string first "pin (\"$pin\")" $text $at]
     if {$at < 0 || ![regexp -start $at {capacitance\s*:\s*([0-9.eE+-]+)\s*;} $text -> c]} {
-        error "clkcmp: no capacitance of $cell/$pin in [kit_path lib]"
+        error "clkcmp: no capacitance of $cell/$pin in [sim::kit_path lib]"
     }
     return [expr {$c * $scale}]
 }
@@ -66,12 +57,12 @@ proc clk::pin_cap {cell pin} {
 # Capacitance per um (F) of a minimum-width met1 wire, area plus both edges,
 # from the kit's nominal tech LEF (pF/um^2 and pF/um).
 proc clk::met1_cap_per_um {} {
-    set text [sim::read_file [kit_path tlef]]
+    set text [sim::read_file [sim::kit_path tlef]]
     if {![regexp {LAYER met1\s(.*?)END met1} $text -> body] ||
         ![regexp {\sWIDTH\s+([0-9.]+)\s*;} $body -> w] ||
         ![regexp {CPERSQDIST\s+([0-9.eE+-]+)} $body -> ca] ||
         ![regexp {EDGECAPACITANCE\s+([0-9.eE+-]+)} $body -> ce]} {
-        error "clkcmp: met1 width or capacitance not found in [kit_path tlef]"
+        error "clkcmp: met1 width or capacitance not found in [sim::kit_path tlef]"
     }
     return [expr {($w * $ca + 2 * $ce) * 1e-12}]
 }
@@ -103,7 +94,7 @@ proc clk::cell_info {name outdir} {
             in $in out $out inv $inv]
     }
     set full ${kit}__$name
-    set lib [kit_path spice]
+    set lib [sim::kit_path spice]
     set inv [string match *inv* $name]
     return [dict create full $full net $lib sub $full named $full lnet $lib lsub $full \
         in A out [expr {$inv ? "Y" : "X"}] inv $inv]
@@ -239,14 +230,6 @@ proc clk::run {frame corner outdir} {
 }
 
 # Report ---------------------------------------------------------------------------
-# three significant figures, without exponents
-proc clk::fmt {x scale} {
-    if {$x eq ""} {return "n/a"}
-    set y [expr {$x / $scale}]
-    if {abs($y) >= 1000} {return [format %.0f [format %.3g $y]]}
-    return [format %.3g $y]
-}
-
 proc clk::fmt_ramp {sr} {
     foreach {u s} {ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12} {
         if {$sr >= $s * 0.999} {return "[format %g [expr {$sr / $s}]] $u"}
@@ -261,10 +244,10 @@ proc clk::figures {r s} {
     if {$a eq "" || $b eq ""} {
         set out {n/a n/a n/a}
     } else {
-        set out [list [fmt [expr {($a + $b) / 2}] $s] [fmt [expr {$a - $b}] $s] \
+        set out [list [sim::fmt [expr {($a + $b) / 2}] $s] [sim::fmt [expr {$a - $b}] $s] \
             [expr {$a > 0 && $b > 0 ? [format %.2f [expr {$a / $b}]] : "n/a"}]]
     }
-    return [concat $out [fmt [sim::val $r trise] $s] [fmt [sim::val $r tfall] $s]]
+    return [concat $out [sim::fmt [sim::val $r trise] $s] [sim::fmt [sim::val $r tfall] $s]]
 }
 
 proc clk::report {out dats} {

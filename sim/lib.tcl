@@ -14,6 +14,17 @@ proc sim::cell {name} {
     return [lasso::record $name [expr {[info exists env(CELLDIR)] ? $env(CELLDIR) : ""}]]
 }
 
+# A file of the kit's hd library in the PDK, read at run time.
+proc sim::kit_path {what} {
+    global env
+    set r [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+    return [dict get [dict create \
+        spice [file join $r spice sky130_fd_sc_hd.spice] \
+        lib [file join $r lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
+        tlef [file join $r techlef sky130_fd_sc_hd__nom.tlef] \
+        lef [file join $r lef sky130_fd_sc_hd.lef]] $what]
+}
+
 proc sim::read_file {path} {
     set f [open $path]
     set t [read $f]
@@ -202,4 +213,13 @@ proc sim::result {ok cell check figure} {
 proc sim::fmt_v {x} {
     if {$x eq ""} {return "n/a"}
     return [format "%.4f V" $x]
+}
+
+# A figure for a report in units of scale: three significant figures,
+# without exponents; n/a where it was not measured.
+proc sim::fmt {x scale} {
+    if {$x eq ""} {return "n/a"}
+    set y [expr {$x / $scale}]
+    if {abs($y) >= 1000} {return [format %.0f [format %.3g $y]]}
+    return [format %.3g $y]
 }
