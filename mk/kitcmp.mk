@@ -1,0 +1,54 @@
+# ---- our CMOS cells against the kit's hd twins: reports/kit_cmos.md ----------------
+# One ngspice run per pair and corner (sim/kitcmp.tcl) on both cells' extractions
+# ($(EXT) and $(KEXT), mk/kit.mk); a check per cell and corner that every figure of
+# the pair was measured, and two planted damages.  FIGURES.md's rows of the kit
+# goals come from the same runs (mk/figures.mk).
+#   make kitcmp [CELLS=...]  the report: reports/kit_cmos.md from the whole library,
+#                            build/kitcmp/kit_cmos.md from a part of it
+KCD := $(B)/kitcmp
+KCMP_SRC := sim/kitcmp.tcl sim/lib.tcl tables/families.tcl gen/list.tcl
+KCMP_CORNERS := $(shell tclsh sim/kitcmp.tcl corners)
+KIT_OURS := $(filter lasso__%,$(KIT_PAIRS))
+KCMP_RUNS := $(foreach c,$(KCMP_CORNERS),$(KIT_OURS:%=%.$(c)))
+KCMP_DATS := $(KCMP_RUNS:%=$(KCD)/%/kitcmp.dat)
+kit_twin = $(word 2,$(subst :, ,$(filter $(1):%,$(join $(KIT_OURS),$(KIT_TWINS:%=:%)))))
+KIT_ALL := $(shell tclsh gen/list.tcl kit $(ALL_CELLS))
+KCMP_REPORT := $(if $(filter-out $(KIT_PAIRS),$(KIT_ALL)),$(KCD)/kit_cmos.md,reports/kit_cmos.md)
+
+.PHONY: kitcmp
+kitcmp: $(KCMP_REPORT)
+reports: $(KCMP_REPORT)
+
+# stem CELL.CORNER, one folder per run; the run prints its RESULT line into the .out
+$(KCD)/%/kitcmp.dat: $(EXT)/$$(basename $$*).spice $(EXT)/c/$$(basename $$*).spice $(C)/$$(basename $$*).lef \
+                     $(KEXT)/$$(call kit_twin,$$(basename $$*)).spice $(KEXT)/c/$$(call kit_twin,$$(basename $$*)).spice \
+                     $(KCMP_SRC)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@env EXTDIR=$(EXT) KITDIR=$(KEXT) CELLDIR=$(C) tclsh sim/kitcmp.tcl run $(basename $*) $(subst .,,$(suffix $*)) $(@D) \
+	  > $(@D).out 2>&1 || { tail -3 $(@D).out; exit 1; }
+	@echo "kitcmp: $* $$(sed -n 's/^RESULT \([A-Z]*\) .*/\1/p' $(@D).out)"
+
+$(KCMP_REPORT): $(KCMP_DATS) sim/kitcmp.tcl
+	$(if $(KCMP_DATS),,$(error kitcmp: no CMOS cell with a kit twin in CELLS))
+	tclsh sim/kitcmp.tcl report $@ $(KCMP_DATS)
+
+$(R)/%.kitcmp: $(KCD)/%/kitcmp.dat
+	@mkdir -p $(R)
+	tests/run_check $(basename $*) kitcmp_$(subst .,,$(suffix $*)) $(KCD)/$*.judge.log -- tclsh sim/kitcmp.tcl judge $< > $@
+
+# planted on inv_1: its pull-up back on pfet_01v8 must put its leakage into the
+# figures list (beside the healthy runs' list); its output cut from the cell
+# must fail kitcmp_tt
+KCMP_PLANT := lasso__inv_1
+KCMP_DAMAGE := pullup_lvt output_open
+$(KCMP_DAMAGE:%=$(R)/damage_kitcmp_%): $(R)/damage_kitcmp_%: $(EXT)/$(KCMP_PLANT).spice $(EXT)/c/$(KCMP_PLANT).spice \
+        $(C)/$(KCMP_PLANT).lef $(KEXT)/$(call kit_twin,$(KCMP_PLANT)).spice $(KEXT)/c/$(call kit_twin,$(KCMP_PLANT)).spice \
+        $(KCMP_CORNERS:%=$(KCD)/$(KCMP_PLANT).%/kitcmp.dat) $(KCMP_SRC) sim/figures.tcl tests/damage_kitcmp.sh
+	@mkdir -p $(R) $(T)/damage
+	tests/run_check $(KCMP_PLANT) damage_kitcmp_$* $(T)/damage/kitcmp_$*.log -- \
+	  tests/damage_kitcmp.sh $* $(KCMP_PLANT) $(EXT) $(KEXT) $(C) $(KCD) $(T)/damage/kitcmp_$* > $@
+
+RESULTS += $(KCMP_RUNS:%=$(R)/%.kitcmp)
+ifneq ($(filter $(KCMP_PLANT),$(KIT_OURS)),)
+RESULTS += $(KCMP_DAMAGE:%=$(R)/damage_kitcmp_%)
+endif
