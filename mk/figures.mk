@@ -5,8 +5,10 @@
 #   make figures-update          the whole library's list into FIGURES.md
 FIG_CELLS := $(filter lasso__dls_inv_%,$(CELLS))
 FIG := $(B)/FIGURES.md
-$(FIG): $(foreach c,$(FIG_CELLS),$(R)/$(c).dls_tt.sim $(R)/$(c).dls_ss.sim) sim/figures.tcl
-	tclsh sim/figures.tcl $(SIMD) $@ $(FIG_CELLS)
+# the CMOS cells in CELLS with a kit twin: their comparison runs (mk/kitcmp.mk,
+# read after this file, hence $$)
+$(FIG): $(foreach c,$(FIG_CELLS),$(R)/$(c).dls_tt.sim $(R)/$(c).dls_ss.sim) $$(KCMP_DATS) sim/figures.tcl
+	env KITCMPDIR=$(KCD) tclsh sim/figures.tcl $(SIMD) $@ $(FIG_CELLS) $(KIT_OURS)
 
 .PHONY: figures figures-update
 figures: $(FIG)

@@ -1,11 +1,15 @@
 # The list of figures not yet met, from the benches of this run:
-#   tclsh sim/figures.tcl SIMDIR OUT.md CELL...
+#   [env KITCMPDIR=DIR] tclsh sim/figures.tcl SIMDIR OUT.md CELL...
 # Each goal is measured for each named cell it applies to; a row is written
 # for every measurement that misses its goal, with the command that measures
 # it again.  Goals:
 #   DLS leakage against the two-stack hvt inverter of the same drive, each
 #   input state, each corner of the family: DLS / two-stack <= 1.00 (the
 #   DLS inverters' ramp bench holds both on one input).
+#   A CMOS cell against the kit's hd cell of the same function and drive,
+#   each corner (sim/kitcmp.tcl, runs in KITCMPDIR): ours / kit of the delay
+#   and of the energy per transition at 50 fF (means of rise and fall)
+#   <= 1.00, of the leakage in each input state <= 1.00, of the area <= 1.50.
 # A goal whose measurement is missing is an error: no row may vanish because
 # its bench did not run.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -32,10 +36,39 @@ proc leakage_rows {name simdir} {
     return $out
 }
 
+# Rows of the kit goals for CMOS cell $name from its comparison runs in
+# $kcdir, one per corner; the area, the same at every corner, from the first.
+proc kit_rows {name kcdir} {
+    set corners [dict get [lasso::family_spec cmos] corners]
+    set out {}
+    foreach corner $corners {
+        set path [file join $kcdir $name.$corner kitcmp.dat]
+        if {![file exists $path]} {error "figures: no kit comparison $path (make $path)"}
+        set d [string trim [sim::read_file $path]]
+        set at "$corner [dict get $d temp] C [format %.2f [dict get $d vdd]] V"
+        set goals [list c50_dmean "delay at 50 fF" ", mean of rise and fall, $at" 1.00 \
+                        c50_emean "energy per transition at 50 fF" ", mean of rise and fall, $at" 1.00 \
+                        leak0 leakage ", A=0, $at" 1.00 leak1 leakage ", A=1, $at" 1.00]
+        if {$corner eq [lindex $corners 0]} {lappend goals area area "" 1.50}
+        foreach {key what where goal} $goals {
+            set ratio [dict get $d ratio $key]
+            if {$ratio eq ""} {error "figures: $path has no ratio $key (make $path)"}
+            if {$ratio <= $goal} continue
+            # digits enough to show the miss
+            set shown [format %.2f $ratio]
+            if {$shown <= $goal} {set shown [format %.4f $ratio]}
+            lappend out [list "$name $what / [dict get $d kit]$where" "<= [format %.2f $goal]" \
+                             $shown "make figures CELLS=$name"]
+        }
+    }
+    return $out
+}
+
 lassign $argv simdir out
 set rows {}
 foreach name [lrange $argv 2 end] {
     if {[string match lasso__dls_inv_* $name]} {lappend rows {*}[leakage_rows $name $simdir]}
+    if {[dict get [sim::cell $name] spec family] eq "cmos"} {lappend rows {*}[kit_rows $name $env(KITCMPDIR)]}
 }
 set L [list "# Figures not yet met" "" \
     "Goals that a measurement misses, one row each, written by \`make figures\` (sim/figures.tcl)" \
