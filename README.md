@@ -209,7 +209,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells against a reference run with tight solver tolerances |
 | `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches; its layout picture and transfer curve go to `build/datasheets/img` |
-| `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver) |
+| `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
 | `make blocks` | a routed block per family (below) under `build/block` |
 
 | check | what it proves | damage that proves it can fail |
@@ -246,6 +246,24 @@ cells' GDS into the routed DEF.
 | `block_lvs` | the extracted merged GDS matches the routed Verilog (our CDL per cell) uniquely, with no property error in any subcircuit | `damage_block_net_cut` (a routed net cut), `damage_block_width` (a pfet of dls_inv_1 widened by 0.1 um in the merged GDS) |
 | `block_sta_tt`, `block_sta_ss` | OpenSTA on the routed netlist with its SPEF meets the SDC with no unconstrained endpoint | `damage_block_sta_slack` (period a hundredth), `damage_block_sta_unconstrained` (no output delay on q0) |
 
+## CMOS cells against the kit
+
+`make kitcmp` writes `reports/kit_cmos.md` (with CELLS narrowed,
+`build/kitcmp/kit_cmos.md`): each CMOS cell beside the kit's hd cell of the
+same function and drive (`gen/list.tcl kit`), both extracted from their
+layout by `sim/extract.tcl` (the kit's .mag read from the PDK at run time,
+mk/kit.mk), at tt and ss, 1.80 V, 25 C: FO4 delay, slew and energy per
+transition, input capacitance, leakage in each input state (`op` on the
+C-only netlists), area (LEF SIZE), and delay, slew and energy on 10 fF and
+50 fF behind an ideal 50 ps ramp; each with its ratio ours/kit.  One ngspice
+run per pair and corner (`sim/kitcmp.tcl`, under build/kitcmp; `make -j`
+runs pairs side by side); the report's Method section says how each figure
+is taken.
+
+| check | what it proves | damage that proves it can fail |
+| --- | --- | --- |
+| `kitcmp_<corner>` | each pair's run gave every figure of both cells (positive, but for one edge's signed energy; leakage above the solver's abstol) and full-swing outputs after every hold | `damage_kitcmp_output_open` (inv_1's output port cut from the cell in its netlist), `damage_kitcmp_pullup_lvt` (inv_1's pull-up back on pfet_01v8: its leakage must enter the figures list at tt and ss) |
+
 ## Figures not yet met
 
 `FIGURES.md` lists every goal a measurement misses: the figure, its goal,
@@ -255,7 +273,10 @@ build/FIGURES.md and prints it; `make test` prints it before the closing
 count, and `make figures-update` copies it over the committed one.  Goals
 measured today: leakage of each DLS inverter against the two-stack hvt
 inverter of the same drive, each input state, tt and ss (DLS / two-stack
-<= 1.00).  No release is tagged while the list holds a row.
+<= 1.00); each CMOS cell against its kit twin (above), tt and ss: ours/kit
+of the delay and of the energy per transition at 50 fF (means of rise and
+fall) <= 1.00, of the leakage in each input state <= 1.00, of the area
+<= 1.50.  No release is tagged while the list holds a row.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
