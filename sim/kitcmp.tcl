@@ -76,13 +76,14 @@ proc kit::lef_size {lef macro} {
     return [list $w $h]
 }
 
-# One cell of a pair: its RC netlist, renamed copies of its C-only netlist
-# (leakage) and of the one for its FO4 driver and loads, its ports and size.
+# One cell of a pair: renamed copies (canonical, sim::renamed_copy) of its
+# RC netlist, its C-only netlist (leakage) and the one for its FO4 driver
+# and loads; its ports and size.
 proc kit::cell_info {name outdir} {
     global env
     set ours [string match lasso__* $name]
     set dir [file normalize [expr {$ours ? $env(EXTDIR) : $env(KITDIR)}]]
-    set net [file join $dir $name.spice]
+    set net [sim::renamed_copy [file join $dir $name.spice] rc_$name $outdir]
     set cfile [file join $dir c $name.spice]
     set ldir [file join $dir c]
     if {$ours && [info exists env(LOADDIR)]} {set ldir [file normalize $env(LOADDIR)]}
@@ -93,7 +94,7 @@ proc kit::cell_info {name outdir} {
     set outs [lmap p $ports {expr {$p in [concat A $kit::rails] ? [continue] : $p}}]
     if {"A" ni $ports || [llength $outs] != 1} {error "kitcmp: $name has ports '$ports', not A, one output and the rails"}
     set lef [expr {$ours ? [file join $env(CELLDIR) $name.lef] : [sim::kit_path lef]}]
-    return [dict create name $name net $net sub $name cnet $cnet csub [file rootname [file tail $cnet]] \
+    return [dict create name $name net $net sub rc_$name cnet $cnet csub [file rootname [file tail $cnet]] \
         lnet $lnet lsub [file rootname [file tail $lnet]] out [lindex $outs 0] size [lef_size $lef $name]]
 }
 
