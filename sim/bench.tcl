@@ -118,14 +118,16 @@ proc sim::logic_deck {cell family corner vecs outdir} {
 # triangular ramp on its first input (quasi-static; a .dc sweep misplaces DLS
 # switch points), held at the top and at the end so the leakage of each input
 # state settles.  A DLS inverter shares the input with the two-stack reference.
-proc sim::ramp_deck {cell family corner} {
+# The cell is read from a canonical copy (renamed_copy), so the transfer curve
+# written for the datasheet is the same from one extraction to the next.
+proc sim::ramp_deck {cell family corner outdir} {
     global env
     set name [dict get $cell name]
     set fam [lasso::family_spec $family]
     set v [dict get $fam vdd]
     set hold [dict get $fam hold $corner]
     set ramp [expr {40 * $hold}]
-    set net [file join [file normalize $env(EXTDIR)] $name.spice]
+    set net [renamed_copy [file join [file normalize $env(EXTDIR)] $name.spice] ramp_$name $outdir]
     set ins [lasso::pins_of $cell input]
     set o [lindex [lasso::pins_of $cell output] 0]
     set map [rails vdd 0]
@@ -138,7 +140,7 @@ proc sim::ramp_deck {cell family corner} {
     set t4 [expr {$t3 + $hold}]
     set lines [header "lasso switch points and leakage: $name $family $corner" $corner $fam]
     lappend lines ".include \"$net\"" ".param vdd=$v" "Vdd vdd 0 {vdd}" \
-        "Vr r_in 0 pwl(0 0 [num $t1] {vdd} [num $t2] {vdd} [num $t3] 0 [num $t4] 0)" [inst ramp $net $name $map]
+        "Vr r_in 0 pwl(0 0 [num $t1] {vdd} [num $t2] {vdd} [num $t3] 0 [num $t4] 0)" [inst ramp $net ramp_$name $map]
     set probes [list "vdd=$v" "sw_up=\$&sw_up" "sw_dn=\$&sw_dn" "ileak_1=\$&ileak_1" "ileak_0=\$&ileak_0"]
     set meas [list "meas tran ileak_1 find i(vdd) at=[num [expr {$t2 - $hold / 100}]]" \
                    "meas tran ileak_0 find i(vdd) at=[num [expr {$t4 - $hold / 100}]]"]
@@ -339,7 +341,7 @@ sim::write_file [file join $outdir .spiceinit] \
     [sim::spiceinit]
 set logic [lasso::is_logic [dict get $cell spec]]
 set decks [dict create $tag [expr {$logic ? [sim::logic_deck $cell $family $corner $vecs $outdir] : [sim::support_deck $cell $family $corner]}]]
-if {$logic} {dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner]}
+if {$logic} {dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner $outdir]}
 set rows {}
 set here [pwd]
 cd $outdir
