@@ -1,12 +1,13 @@
 # One-page datasheet of a cell, from its table row, the committed Liberty
-# files and the bench results:
-#   tclsh gen/datasheet.tcl NAME OUT.md LIBDIR SIMDIR IMGDIR [CELLDIR]
+# files and the bench results, and the page's transfer curve:
+#   tclsh gen/datasheet.tcl page NAME OUT.md LIBDIR SIMDIR IMGDIR [CELLDIR]
+#   tclsh gen/datasheet.tcl vtc NAME RAMP.data OUT.svg [CELLDIR]
 # NAME: a library cell, or a variant whose CDL is in CELLDIR (make cell).
 # LIBDIR: the Liberty files, every corner found there (tt first); SIMDIR:
-# the bench .dat files (build/sim), the
-# transfer curves (*.ramp.data) and the skew sweeps (*.skew.dat); IMGDIR: where
-# the layout picture is and the transfer curve is written (build time, not
-# committed), linked from OUT.md by a path relative to it.
+# the bench .dat files (build/sim) and the skew sweeps (*.skew.dat); IMGDIR:
+# the page's figures, linked by a path relative to OUT.md: NAME.svg, the
+# layout (gen/layout_svg.py), and for logic cells NAME.vtc.svg, the transfer
+# curve that `vtc` draws from the tt ramp bench (NAME.FAMILY_tt.ramp.data).
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {tech/template.tcl gen/tables.tcl gen/libparse.tcl} {source [file join $root $f]}
 lasso::load_tables [file join $root tables]
@@ -203,34 +204,105 @@ proc ds::support_lines {cell simdir} {
     return $L
 }
 
-# Transfer curve of the ramp bench (up and down) as an SVG plot.
-proc ds::vtc_svg {datafile vdd title} {
-    set pts {}
+# Branches of a ramp bench's transfer curve (wrdata: time V_in time V_out):
+# up from the start to the top of the ramp, down from the end of the hold at
+# the top to the bottom.  Each is a list of V_in V_out pairs.
+proc ds::ramp_branches {datafile} {
+    set vin {}
+    set vout {}
     foreach line [split [read_file $datafile] \n] {
         set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] >= 4 && [string is double -strict [lindex $w 1]]} {lappend pts [lindex $w 1] [lindex $w 3]}
+        if {[llength $w] == 4 && [string is double -strict [lindex $w 1]]} {
+            lappend vin [lindex $w 1]
+            lappend vout [lindex $w 3]
+        }
     }
-    if {[llength $pts] < 20} {error "datasheet: no transfer curve in $datafile"}
-    set W 360
-    set H 300
-    set m 40
-    set s [expr {(min($W, $H) - 2 * $m) / $vdd}]
-    set path {}
+    if {[llength $vin] < 20} {error "datasheet: no transfer curve in $datafile"}
+    set top [tcl::mathfunc::max {*}$vin]
+    set bot [tcl::mathfunc::min {*}$vin]
+    set i1 [lsearch -exact -real $vin $top]
+    set i2 [lindex [lsearch -all -exact -real $vin $top] end]
+    set i3 [lsearch -exact -real -start $i2 $vin $bot]
+    if {$i3 < 0} {error "datasheet: the ramp in $datafile does not come down to $bot V"}
+    set branches {}
+    foreach {a b} [list 0 $i1 $i2 $i3] {
+        lappend branches [concat {*}[lmap x [lrange $vin $a $b] y [lrange $vout $a $b] {list $x $y}]]
+    }
+    return $branches
+}
+
+# One plot coordinate, on a 0.1 px grid (never "-0.0").
+proc ds::px {v} {
+    return [format %.1f [expr {round(10 * $v) / 10.0}]]
+}
+
+# Polyline points of a branch: a point is kept where the curve enters a new
+# 2 px square of the plot (and the last one), so the few points of a fast
+# switch stay and the thousands of a flat stretch go; a change far below a
+# pixel moves no kept point but those at a square's edge.
+proc ds::polyline {pts x0 y0 s} {
+    set out {}
+    set last ""
     foreach {x y} $pts {
-        lappend path [format "%.1f,%.1f" [expr {$m + $x * $s}] [expr {$H - $m - $y * $s}]]
+        set u [expr {$x0 + $x * $s}]
+        set v [expr {$y0 - $y * $s}]
+        set sq [list [expr {int(floor($u / 2))}] [expr {int(floor($v / 2))}]]
+        if {$sq ne $last} {lappend out "[px $u],[px $v]"}
+        set last $sq
     }
-    set x1 [expr {$m + $vdd * $s}]
-    set y1 [expr {$H - $m}]
-    return [join [list \
-        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$W\" height=\"$H\" font-family=\"sans-serif\" font-size=\"11\">" \
+    set end "[px $u],[px $v]"
+    if {[lindex $out end] ne $end} {lappend out $end}
+    return [join $out { }]
+}
+
+# Transfer curve of a logic cell's ramp bench as an SVG plot: the up and the
+# down ramp in two styles, a legend, both axes from 0 to VDD with ticks.
+proc ds::vtc {name datafile out {celldir ""}} {
+    set cell [lasso::record $name $celldir]
+    set family [dict get $cell spec family]
+    set vdd [dict get [lasso::family_spec $family] vdd]
+    set in [lindex [lasso::pins_of $cell input] 0]
+    set o [lindex [lasso::pins_of $cell output] 0]
+    lassign [ramp_branches $datafile] up down
+    # plot square P px at (X0, Y0 - P); ticks every step, at most 10 of them
+    set W 400
+    set H 360
+    set P 260
+    set X0 70
+    set Y0 [expr {60 + $P}]
+    set s [expr {$P / double($vdd)}]
+    foreach step {0.1 0.2 0.5 1.0} {if {$vdd / $step <= 10 + 1e-9} break}
+    set L [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$W\" height=\"$H\" viewBox=\"0 0 $W $H\" font-family=\"sans-serif\" font-size=\"11\">" \
         "<rect width=\"$W\" height=\"$H\" fill=\"white\"/>" \
-        "<text x=\"$m\" y=\"20\">$title</text>" \
-        "<rect x=\"$m\" y=\"[expr {$H - $m - $vdd * $s}]\" width=\"[expr {$vdd * $s}]\" height=\"[expr {$vdd * $s}]\" fill=\"none\" stroke=\"#888\"/>" \
-        "<polyline points=\"[join $path { }]\" fill=\"none\" stroke=\"#c00\" stroke-width=\"1.2\"/>" \
-        "<text x=\"$m\" y=\"[expr {$y1 + 15}]\">0</text><text x=\"[expr {$x1 - 20}]\" y=\"[expr {$y1 + 15}]\">$vdd V</text>" \
-        "<text x=\"[expr {$W / 2 - 20}]\" y=\"[expr {$y1 + 28}]\">input (V)</text>" \
-        "<text x=\"5\" y=\"[expr {$H / 2}]\">out</text>" \
-        "</svg>"] \n]\n
+        "<text x=\"$X0\" y=\"18\" font-size=\"12\">$name, tt, VDD $vdd V: quasi-static ramp</text>"]
+    set grid {}
+    set ticks {}
+    for {set k 0} {$k * $step <= $vdd + 1e-9} {incr k} {
+        set t [px [expr {$k * $step * $s}]]
+        set lab [format %.1f [expr {$k * $step}]]
+        lappend grid "<line x1=\"[px [expr {$X0 + $t}]]\" y1=\"[expr {$Y0 - $P}]\" x2=\"[px [expr {$X0 + $t}]]\" y2=\"[expr {$Y0 + 4}]\"/>" \
+            "<line x1=\"[expr {$X0 - 4}]\" y1=\"[px [expr {$Y0 - $t}]]\" x2=\"[expr {$X0 + $P}]\" y2=\"[px [expr {$Y0 - $t}]]\"/>"
+        lappend ticks "<text x=\"[px [expr {$X0 + $t}]]\" y=\"[expr {$Y0 + 16}]\" text-anchor=\"middle\">$lab</text>" \
+            "<text x=\"[expr {$X0 - 7}]\" y=\"[px [expr {$Y0 - $t + 4}]]\" text-anchor=\"end\">$lab</text>"
+    }
+    lappend L "<g stroke=\"#ddd\">" {*}$grid "</g>" {*}$ticks \
+        "<rect x=\"$X0\" y=\"[expr {$Y0 - $P}]\" width=\"$P\" height=\"$P\" fill=\"none\" stroke=\"#444\"/>" \
+        "<text x=\"[expr {$X0 + $P / 2}]\" y=\"[expr {$Y0 + 34}]\" text-anchor=\"middle\">V<tspan dy=\"3\" font-size=\"9\">$in</tspan><tspan dy=\"-3\">&#160;(V), input</tspan></text>" \
+        "<text transform=\"translate(22 [expr {$Y0 - $P / 2}]) rotate(-90)\" text-anchor=\"middle\">V<tspan dy=\"3\" font-size=\"9\">$o</tspan><tspan dy=\"-3\">&#160;(V), output</tspan></text>"
+    # legend above the plot, where no curve runs
+    set styles [list up "stroke=\"#1f5fbf\"" "$in rising (up ramp)" \
+                     down "stroke=\"#c8102e\" stroke-dasharray=\"6 3\"" "$in falling (down ramp)"]
+    set lx $X0
+    foreach {dir style label} $styles {
+        lappend L "<line x1=\"$lx\" y1=\"38\" x2=\"[expr {$lx + 28}]\" y2=\"38\" $style stroke-width=\"1.6\"/>" \
+            "<text x=\"[expr {$lx + 34}]\" y=\"42\">$label</text>"
+        incr lx 150
+    }
+    foreach {dir style label} $styles {
+        lappend L "<polyline fill=\"none\" $style stroke-width=\"1.6\" points=\"[polyline [set $dir] $X0 $Y0 $s]\"/>"
+    }
+    lappend L "</svg>"
+    write_file $out "[join $L \n]\n"
 }
 
 proc ds::page {name out libdir simdir imgdir {celldir ""}} {
@@ -247,19 +319,21 @@ proc ds::page {name out libdir simdir imgdir {celldir ""}} {
     set L [list "# $name" "" \
         "Family: $family[expr {$family eq "support" ? "" : ", [dict get [lasso::family_spec $family] vdd] V"}].  Function: [expr {[llength $fn] ? [join $fn {, }] : "none (no logic)"}].  Topology: tables/[expr {$family eq "cmos" ? "cmos" : $family}].tcl, [lasso::spec_get $spec topology $type]." \
         "Area [format %.2f $area] um2: $sites sites of [lasso::t site_w] um x [lasso::t cell_h] um (site [lasso::t site])." "" \
-        "!\[layout\]($rel/$name.png)" "" "## Pins" "" {*}[pins_lines $cell $libdir] ""]
+        "!\[layout\]($rel/$name.svg)" "" "## Pins" "" {*}[pins_lines $cell $libdir] ""]
     if {[lasso::is_logic $spec]} {
-        set v [dict get [lasso::family_spec $family] vdd]
-        write_file [file join $imgdir $name.vtc.svg] \
-            [vtc_svg [file join $simdir $name.${family}_tt.ramp.data] $v "$name, tt, VDD $v V: slow ramp up and down"]
         lappend L "## Timing and energy" "" {*}[timing_lines $cell $libdir] "" \
             "!\[transfer curve\]($rel/$name.vtc.svg)" ""
     }
     lappend L "## Leakage" "" {*}[leakage_lines $cell $libdir] ""
     if {$family eq "support"} {lappend L "## Bench figures (tt)" "" {*}[support_lines $cell $simdir] ""}
     if {$family eq "dls"} {lappend L "## DLS figures (tt, 0.40 V)" "" {*}[dls_lines $cell $libdir $simdir] ""}
-    lappend L "Generated by gen/datasheet.tcl from the tables, lib/*.lib and the benches; pictures under $imgdir are built with it (\`make datasheets\`, \`make cell\`)."
+    set vtc [expr {[lasso::is_logic $spec] ? ", the transfer curve from the tt ramp bench by gen/datasheet.tcl" : ""}]
+    lappend L "Generated by gen/datasheet.tcl from the tables, lib/*.lib and the benches, with its figures in $rel/: the layout drawn from the cell's GDS by gen/layout_svg.py$vtc (\`make datasheets\`, \`make cell\`)."
     write_file $out "[join $L \n]\n"
 }
 
-ds::page {*}$argv
+switch -- [lindex $argv 0] {
+    page {ds::page {*}[lrange $argv 1 end]}
+    vtc {ds::vtc {*}[lrange $argv 1 end]}
+    default {error "usage: tclsh gen/datasheet.tcl page NAME OUT.md LIBDIR SIMDIR IMGDIR \[CELLDIR\] | vtc NAME RAMP.data OUT.svg \[CELLDIR\]"}
+}

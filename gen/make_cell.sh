@@ -6,7 +6,7 @@
 #   OUTDIR/lib/     its Liberty at CORNER (the cell alone, in the family's
 #                   library file name) from sim/char.tcl
 #   OUTDIR/sim/     its benches at tt (and the skew sweep for DLS)
-#   OUTDIR/NAME.md  its datasheet, pictures in OUTDIR/img
+#   OUTDIR/NAME.md  its datasheet, its figures (layout, transfer curve) in OUTDIR/img
 # EXTDIR holds the family drivers' netlists (make's build/ext).  Prints a
 # progress line per step; stops at the first failure.
 set -eo pipefail
@@ -37,6 +37,7 @@ if [ "$family" = dls ]; then
         tclsh "$here/sim/skew.tcl" "$name" "$out/sim" > "$out/sim/$name.skew.out"
 fi
 step "datasheet"
-klayout -zz -r "$here/gen/layout_image.py" -rd gds="$out/cells/$name.gds" -rd out="$out/img/$name.png"
-tclsh "$here/gen/datasheet.tcl" "$name" "$out/$name.md" "$out/lib" "$out/sim" "$out/img" "$out/cells"
+klayout -b -r "$here/gen/layout_svg.py" -rd gds="$out/cells/$name.gds" -rd out="$out/img/$name.svg"
+tclsh "$here/gen/datasheet.tcl" vtc "$name" "$out/sim/$name.${family}_tt.ramp.data" "$out/img/$name.vtc.svg" "$out/cells"
+tclsh "$here/gen/datasheet.tcl" page "$name" "$out/$name.md" "$out/lib" "$out/sim" "$out/img" "$out/cells"
 step "done: $name in $out (Liberty $out/lib/$lib.lib, datasheet $out/$name.md)"
