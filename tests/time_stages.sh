@@ -21,9 +21,10 @@ declare -A goals=(
     [verilog]="$(pick 'verilog')"
     [blocks]="$(pick 'block')"
     [clkcmp]="$(pick 'clkcmp')"
-    [figures]="$(pick 'figures')"
+    [datasheets]="$(pick 'datasheet')"
+    [figures]="$(pick '/figures_current$|/damage_figures_')"
 )
-order="cells layout abutment generator benches lef liberty verilog blocks clkcmp figures"
+order="cells layout abutment generator benches lef liberty verilog blocks clkcmp datasheets figures"
 rm -rf build
 rows=()
 t_all=0
