@@ -12,4 +12,4 @@ set new [expr {($old + 1) % 10}]
 set f [open $dst wb]
 puts -nonewline $f [string replace $data $i $i $new]
 close $f
-puts "PLANTED $cell byte $i of [file tail $src] changed from '$old' to '$new' in a copy"
+puts "PLANTED $cell byte [expr {$i + 1}] of [file tail $src] changed from '$old' to '$new' in a copy"
