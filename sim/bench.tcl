@@ -114,15 +114,17 @@ proc sim::logic_deck {cell family corner vecs outdir} {
 
 # Switch points: the cell alone with a slow triangular ramp on its first input
 # (quasi-static; a .dc sweep misplaces DLS switch points), held at the top
-# and at the end.
-proc sim::ramp_deck {cell family corner} {
+# and at the end.  The cell is read from a canonical copy (renamed_copy), so
+# the transfer curve written for the datasheet is the same from one
+# extraction to the next.
+proc sim::ramp_deck {cell family corner outdir} {
     global env
     set name [dict get $cell name]
     set fam [lasso::family_spec $family]
     set v [dict get $fam vdd]
     set hold [dict get $fam hold $corner]
     set ramp [expr {40 * $hold}]
-    set net [file join [file normalize $env(EXTDIR)] $name.spice]
+    set net [renamed_copy [file join [file normalize $env(EXTDIR)] $name.spice] ramp_$name $outdir]
     set ins [lasso::pins_of $cell input]
     set o [lindex [lasso::pins_of $cell output] 0]
     set map [rails vdd 0]
@@ -135,7 +137,7 @@ proc sim::ramp_deck {cell family corner} {
     set t4 [expr {$t3 + $hold}]
     set lines [header "lasso switch points: $name $family $corner" $corner $fam]
     lappend lines ".include \"$net\"" ".param vdd=$v" "Vdd vdd 0 {vdd}" \
-        "Vr r_in 0 pwl(0 0 [num $t1] {vdd} [num $t2] {vdd} [num $t3] 0 [num $t4] 0)" [inst ramp $net $name $map]
+        "Vr r_in 0 pwl(0 0 [num $t1] {vdd} [num $t2] {vdd} [num $t3] 0 [num $t4] 0)" [inst ramp $net ramp_$name $map]
     set probes [list "vdd=$v" "sw_up=\$&sw_up" "sw_dn=\$&sw_dn"]
     lappend lines ".control" "set noaskquit" \
         "tran [num [expr {$ramp / 2000}]] [num $t4] 0 [num [expr {$ramp / 2000}]]" \
@@ -382,7 +384,7 @@ sim::write_file [file join $outdir .spiceinit] \
 set logic [lasso::is_logic [dict get $cell spec]]
 set decks [dict create $tag [expr {$logic ? [sim::logic_deck $cell $family $corner $vecs $outdir] : [sim::support_deck $cell $family $corner]}]]
 if {$logic} {
-    dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner]
+    dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner $outdir]
     dict set decks $tag.op [sim::op_deck $cell $family $corner $vecs $expect $outdir]
 }
 set rows {}
