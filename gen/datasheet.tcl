@@ -166,7 +166,7 @@ proc ds::dls_lines {cell libdir simdir} {
     foreach k {2 1} in {0 1} {
         set nodes {}
         dict for {key v} $tr {
-            if {[regexp "^(.+)_$k\$" $key -> node] && $node ne "ileak"} {
+            if {[regexp "^(.+)_$k\$" $key -> node]} {
                 lappend nodes "$node [format %.3f $v] V"
             }
         }
