@@ -52,3 +52,28 @@ RESULTS += $(KCMP_RUNS:%=$(R)/%.kitcmp)
 ifneq ($(filter $(KCMP_PLANT),$(KIT_OURS)),)
 RESULTS += $(KCMP_DAMAGE:%=$(R)/damage_kitcmp_%)
 endif
+
+# delay at 50 fF falls with drive within each cell type, per corner: the
+# whole set of pairs only
+KCMP_DRIVE := $(KCMP_CORNERS:%=$(R)/kitcmp_drive_%)
+$(foreach c,$(KCMP_CORNERS),$(eval KCMP_DATS_$(c) := $(filter %.$(c)/kitcmp.dat,$(KCMP_DATS))))
+$(KCMP_DRIVE): $(R)/kitcmp_drive_%: $$(KCMP_DATS_$$*) sim/kitcmp.tcl
+	@mkdir -p $(R)
+	tests/run_check - kitcmp_drive_$* $(KCD)/drive_$*.log -- tclsh sim/kitcmp.tcl drive $(filter %.dat,$^) > $@
+
+# inv_16's run replaced by inv_8's figures (an inv_16 no faster than inv_8,
+# as with its gates fed from one end): kitcmp_drive_tt must fail on inv 16
+$(R)/damage_kitcmp_drive: $(KCMP_DATS_tt) sim/kitcmp.tcl
+	@rm -rf $(T)/damage/kitcmp_drive && mkdir -p $(R) $(T)/damage/kitcmp_drive
+	d=$(T)/damage/kitcmp_drive; \
+	for f in $(filter-out %/lasso__inv_16.tt/kitcmp.dat,$(filter %.dat,$^)); do cp $$f $$d/$$(basename $$(dirname $$f)).dat; done; \
+	sed 's/^ours lasso__inv_8 /ours lasso__inv_16 /' $(KCD)/lasso__inv_8.tt/kitcmp.dat > $$d/lasso__inv_16.tt.dat; \
+	v=$$(tclsh sim/kitcmp.tcl drive $$d/*.dat 2>&1); \
+	case $$v in "RESULT FAIL"*"inv 16"*) st=PASS;; *) st=FAIL;; esac; \
+	echo "$$st lasso__inv_16 damage_kitcmp_drive planted inv_16's run replaced by inv_8's figures; kitcmp_drive_tt says: $${v#RESULT }" > $@
+
+ifeq ($(filter-out $(KIT_PAIRS),$(KIT_ALL)),)
+RESULTS += $(KCMP_DRIVE) $(R)/damage_kitcmp_drive
+else
+WHOLE += kitcmp_drive
+endif

@@ -469,7 +469,35 @@ proc kit::report {out files} {
 
 # Main: run, judge and the report; sourcing the file only defines the procs.
 if {[file normalize [info script]] ne [file normalize $argv0]} return
-set usage "usage: tclsh sim/kitcmp.tcl run CELL CORNER OUTDIR | judge DAT | report OUT.md DAT... | corners"
+# Delay at 50 fF against drive, per cell type, in one corner's runs: each
+# larger drive of a type must be faster (a strong cell whose gates are fed
+# through kilohms of poly is not).  One RESULT line.
+proc kit::drive {files} {
+    set by {}
+    foreach f $files {
+        set d [string trim [sim::read_file $f]]
+        set corner [dict get $d corner]
+        if {![regexp {^lasso__(.+)_(\d+)$} [dict get $d ours] -> type n]} {error "kitcmp: no drive in [dict get $d ours]"}
+        dict set by $type $n [dict get $d fig o c50_dmean]
+    }
+    set bad {}
+    set figs {}
+    dict for {type ds} $by {
+        set prev ""
+        set line {}
+        foreach n [lsort -integer [dict keys $ds]] {
+            set x [dict get $ds $n]
+            lappend line "$n [sim::fmt $x 1e-12]"
+            if {$prev ne "" && $x >= $prev} {lappend bad "$type $n [sim::fmt $x 1e-12] ps is no faster than the drive before ([sim::fmt $prev 1e-12] ps)"}
+            set prev $x
+        }
+        lappend figs "$type [join $line {, }]"
+    }
+    return [sim::result [expr {![llength $bad]}] - kitcmp_drive_$corner \
+        [expr {[llength $bad] ? [join $bad {; }] : "50 fF delay (ps) falls with drive: [join $figs {; }]"}]]
+}
+
+set usage "usage: tclsh sim/kitcmp.tcl run CELL CORNER OUTDIR | judge DAT | drive DAT... | report OUT.md DAT... | corners"
 switch -- [lindex $argv 0] {
     run {
         if {[llength $argv] != 4} {error $usage}
@@ -478,6 +506,10 @@ switch -- [lindex $argv 0] {
     judge {
         if {[llength $argv] != 2} {error $usage}
         puts [kit::judge [string trim [sim::read_file [lindex $argv 1]]]]
+    }
+    drive {
+        if {[llength $argv] < 2} {error $usage}
+        puts [kit::drive [lrange $argv 1 end]]
     }
     report {
         if {[llength $argv] < 3} {error $usage}
