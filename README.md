@@ -163,6 +163,7 @@ pull-up nfet cross the nwell edge without crossing each other.
 | `abut_orient1..4 drc_magic`, `drc_klayout` | every ordered pair of cells (taps, fill and diode included) in all four left/right flips, R0\|R0, R0\|MY, MY\|R0, MY\|MY: an Eulerian circuit of the complete directed graph on {cell, flip}, cut into segments between taps that overlap by one cell, in three rows sharing rails (the outer two in MX/MXY, taps at most 27.6 um apart; the middle one takes the pairs too wide for that, its neighbours' taps reaching it), dealt over four parts; clean in both decks | `damage_npc_edge_orient` (inv_1 with an NPC box 0.085 um from its left edge, the contact's own NPC before NPC bands: npc.2 in the kit deck) |
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
+| `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with its hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 w MP=1.61` refused) |
 | `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's only contact), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
@@ -269,6 +270,7 @@ is taken.
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
 | `kitcmp_<corner>` | each pair's run gave every figure of both cells (positive, but for one edge's signed energy; leakage above the solver's abstol) and full-swing outputs after every hold | `damage_kitcmp_output_open` (inv_1's output port cut from the cell in its netlist), `damage_kitcmp_pullup_lvt` (inv_1's pull-up back on pfet_01v8: its leakage must enter the figures list at tt and ss) |
+| `kitcmp_drive_<corner>` | within each CMOS cell type the delay at 50 fF falls with drive (inv 1 to 16, buf 2 to 16, clkbuf 4 to 16): a large cell whose gates are fed through kilohms of poly is not faster | `damage_kitcmp_drive` (inv_16's run replaced by inv_8's figures) |
 
 ## Figures not yet met
 
