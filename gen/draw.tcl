@@ -14,10 +14,14 @@ proc lasso::box_um {x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
 }
 
+# A rectangle of one layer or a list of them; a layer named -TYPE is erased
+# (a diffusion contact cut back).
 proc lasso::paint_rect {r} {
-    lassign $r layer x0 y0 x1 y1
+    lassign $r layers x0 y0 x1 y1
     box_um $x0 $y0 $x1 $y1
-    paint $layer
+    foreach layer $layers {
+        if {[string index $layer 0] eq "-"} {erase [string range $layer 1 end]} else {paint $layer}
+    }
 }
 
 # Rails, wells and the rail contacts every cell of the template carries.

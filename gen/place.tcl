@@ -4,13 +4,15 @@
 # nwell), a bottom device (nfet) or a stack of both sharing gates.  Each diffusion
 # stripe runs li1 vertically to a rail, to its net's horizontal route, or (shared
 # drain of a stack) through the middle band.  Gates meet a horizontal poly bar
-# with one poly contact at the end facing the rest of the net.  Items (columns,
-# contacts) are placed left to right as close as the per-band spacing allows.
+# with one poly contact at the end facing the rest of the net; a stack with
+# room for it straps its bar instead (strap_of): li1 over the bar with
+# contacts along it, its drains joined beside the bar.  Items (columns, contacts) are
+# placed left to right as close as the per-band spacing allows.
 
 namespace eval lasso {}
 
 proc lasso::band_y {band} {
-    return [t bar_${band}_y]
+    return [dict get [t bands] $band]
 }
 
 # Stripe x offsets (from stripe 0) and gate offsets, as gencell draws them.
@@ -83,9 +85,114 @@ proc lasso::column_band {cell col} {
     return [expr {[dict get $col kind] eq "top" ? "high" : "low"}]
 }
 
+# ---- strapped stacks ---------------------------------------------------------------
+# A bar fed from one end charges its far fingers through the whole bar (poly,
+# 48 ohm/sq).  A stack instead lays li1 over its bar (bands mid and ms) with
+# a poly contact every licon.1 + licon.2 along it, so every gate sits beside
+# a contact.  The bar's band must then be free of the shared drain: the nfet
+# drains join on li1 one track below the strap (jn), the pfet drains one
+# track above it (jp), and the two joiners meet just past the column's last
+# stripe (the link), where the strap stops li.3 short.  Diffusion contacts
+# are cut back clear of those rows, the sources' (rails crossing the
+# joiners' rows) li.3 short of the joiners, as the kit's large cells do.
+
+# y where a strapped stack's diffusion contact on a side must stop (bot: its
+# top, top: its bottom): a drain inside its joiner by li.5; a source under
+# a joiner (every one right of the first drain) li.3 clear of the joiner,
+# the first source li.3 clear of the strap.
+proc lasso::contact_limit {side drain under} {
+    set hl [expr {[rule li.1] / 2.0}]
+    if {$side eq "bot"} {
+        if {$drain} {return [expr {[band_y jn] + $hl - [rule li.5]}]}
+        return [expr {[band_y [expr {$under ? "jn" : "mid"}]] - $hl - [rule li.3]}]
+    }
+    if {$drain} {return [expr {[band_y jp] - $hl + [rule li.5]}]}
+    return [expr {[band_y [expr {$under ? "jp" : "ms"}]] + $hl + [rule li.3]}]
+}
+
+# Whether a device's diffusion contacts keep at least licon.1 once cut back.
+proc lasso::strap_room {dev} {
+    lassign [device_y $dev] d0 d1
+    set e [rule licon.5c]
+    foreach drain {0 1} {
+        set lim [contact_limit [dict get $dev side] $drain 1]
+        set left [expr {[dict get $dev side] eq "bot" ? $lim - ($d0 + $e) : ($d1 - $e) - $lim}]
+        if {$left < [rule licon.1] - 1e-6} {return 0}
+    }
+    return 1
+}
+
+# Strap of a stack, relative to its anchor: the link x, as far past the
+# last stripe as the column's diffusion margin (diff.2/2) reaches, and the
+# contact x's, licon.1 + licon.2 apart, from the first stripe to li.3 short
+# of the link (the strap enclosing the end ones by li.5), at least two.
+proc lasso::strap_of {nf} {
+    set xs [stripe_offsets $nf]
+    set link [expr {[lindex $xs end] + [t stripe_ext] + ([rule diff.2] - [rule li.1] - [rule li.3]) / 2.0}]
+    set last [expr {$link - [rule li.1] / 2.0 - [rule li.3] - [rule li.5] - [rule licon.1] / 2.0}]
+    set pitch [expr {[rule licon.1] + [rule licon.2]}]
+    set first [expr {min([lindex $xs 0], $last - $pitch)}]
+    set n [expr {int(floor(($last - $first) / $pitch + 1e-6)) + 1}]
+    set g [t grid]
+    set d [expr {floor(($last - $first) / ($n - 1) / $g + 1e-6) * $g}]
+    set cs {}
+    for {set k 0} {$k < $n} {incr k} {lappend cs [expr {$first + $k * $d}]}
+    return [dict create contacts $cs link $link]
+}
+
+# Groups whose bar is strapped: one stack column with room on both devices
+# and a drain net that leaves to the right (the link is past the column's
+# last stripe).  Sets col strap 0/1.
+proc lasso::mark_straps {cell cols groups} {
+    set out {}
+    set idx 0
+    foreach col $cols {
+        set strap 0
+        foreach g $groups {
+            if {[dict get $g first] == $idx && [dict get $g last] == $idx} {
+                set strap [strappable $cell $col]
+            }
+        }
+        if {$strap} {check_link $cell $cols $idx}
+        dict set col strap $strap
+        lappend out $col
+        incr idx
+    }
+    return $out
+}
+
+proc lasso::strappable {cell col} {
+    if {[dict get $col kind] ne "stack"} {return 0}
+    # odd stripes the shared drain, even ones the two sources
+    set top [dict get $cell devices [dict get $col top]]
+    set bot [dict get $cell devices [dict get $col bot]]
+    foreach i {0 1} {
+        if {([stripe_net $top $i] eq [stripe_net $bot $i]) != $i} {return 0}
+    }
+    foreach side {top bot} {
+        if {![strap_room [dict get $cell devices [dict get $col $side]]]} {return 0}
+    }
+    return 1
+}
+
+# The link joins the drains at the right end: nothing left of the column may
+# use its drain net.
+proc lasso::check_link {cell cols idx} {
+    set net [strap_drain $cell [lindex $cols $idx]]
+    for {set i 0} {$i < $idx} {incr i} {
+        foreach role [dict get [lindex $cols $i] roles] {
+            set dev [dict get $cell devices $role]
+            if {$net in [list [dict get $dev d] [dict get $dev g] [dict get $dev s]]} {
+                error "plan: [dict get $cell name] uses $net left of the strapped stack that drives it"
+            }
+        }
+    }
+}
+
 # Routes: net -> {band layer}.  Gate nets route on li1 at their bar; shared
-# drains of stacks on li1 in the middle band; other nets on met1 on the side
-# of the stack whose stripes they leave from.
+# drains of stacks on li1 in the middle band (jn, the lower joiner, for a
+# strapped stack); other nets on met1 on the side of the stack whose stripes
+# they leave from.
 proc lasso::plan_routes {cell cols groups} {
     set devs [dict get $cell devices]
     set routes [dict create]
@@ -100,7 +207,9 @@ proc lasso::plan_routes {cell cols groups} {
             set nt [stripe_net $top $i]
             set nb [stripe_net $bot $i]
             if {$nt eq $nb} {
-                if {![dict exists $routes $nt]} {dict set routes $nt {mid li}}
+                if {![dict exists $routes $nt]} {
+                    dict set routes $nt [list [expr {[dict get $col strap] ? "jn" : "mid"}] li]
+                }
                 continue
             }
             foreach {net band} [list $nt high $nb low] {
@@ -175,14 +284,24 @@ proc lasso::column_stripes {cell col routes} {
             } elseif {$net eq "VGND"} {
                 set y0 0.0
             } elseif {[dict get $col kind] eq "stack" && $net eq [stripe_net [dict get $devs [dict get $col [expr {$side eq "top" ? "bot" : "top"}]]] $i]} {
-                # shared drain: li1 runs through the middle band to the other device
-                if {$side eq "top"} {set y0 [expr {[band_y mid] - $half}]} else {set y1 [expr {[band_y mid] + $half}]}
+                # shared drain: li1 runs through the middle band to the other
+                # device, or (strapped) to the joiner on its side
+                if {$side eq "top"} {
+                    set y0 [expr {[band_y [expr {[dict get $col strap] ? "jp" : "mid"}]] - $half}]
+                } else {
+                    set y1 [expr {[band_y [expr {[dict get $col strap] ? "jn" : "mid"}]] + $half}]
+                }
             } elseif {[dict exists $routes $net]} {
                 lassign [dict get $routes $net] band layer
                 set ry [band_y $band]
                 set y0 [expr {min($y0, $ry - $half)}]
                 set y1 [expr {max($y1, $ry + $half)}]
                 if {$layer eq "m1"} {set mcon $band}
+            }
+            if {[dict get $col strap] && $net ne [strap_drain $cell $col]} {
+                # a source stops short of the joiner (or strap) on its side
+                set lim [contact_limit $side 0 [expr {$i > 0}]]
+                if {$side eq "top"} {set y0 [expr {max($y0, $lim)}]} else {set y1 [expr {min($y1, $lim)}]}
             }
             lappend spans [list $net $y0 $y1 $mcon $side]
         }
@@ -191,10 +310,15 @@ proc lasso::column_stripes {cell col routes} {
     return $out
 }
 
+# The shared drain net of a stack (its first odd stripe).
+proc lasso::strap_drain {cell col} {
+    return [stripe_net [dict get $cell devices [dict get $col top]] 1]
+}
+
 proc lasso::crosses {y0 y1 band} {
     set y [band_y $band]
-    set h [expr {[rule li.1] / 2.0}]
-    return [expr {$y0 < $y + $h + [rule li.3] && $y1 > $y - $h - [rule li.3]}]
+    set h [expr {[rule li.1] / 2.0 + [rule li.3]}]
+    return [expr {$y0 < $y + $h - 1e-6 && $y1 > $y - $h + 1e-6}]
 }
 
 # Profile of an item: list of {key x0 x1 net} relative to its anchor.
@@ -217,7 +341,7 @@ proc lasso::column_profile {cell col routes band} {
     foreach x $xs spans [column_stripes $cell $col $routes] {
         foreach span $spans {
             lassign $span net y0 y1 mcon
-            foreach b {low mid high} {
+            foreach b [dict keys [t bands]] {
                 if {[crosses $y0 $y1 $b]} {
                     lappend prof [list li_$b [expr {$x - $hl}] [expr {$x + $hl}] $net]
                 }
@@ -229,7 +353,81 @@ proc lasso::column_profile {cell col routes band} {
     }
     set gate [dict get $col gate]
     lappend prof [list poly_$band [expr {[lindex $gs 0] - $hp}] [expr {[lindex $gs end] + $hp}] $gate]
+    if {[dict get $col strap]} {lappend prof {*}[strap_profile $cell $col]}
     return $prof
+}
+
+# A strapped stack's strap (li1 over mid and ms, a poly pad per contact) and
+# its drain joiners (li1 on jn and jp, from the first drain to the link).
+proc lasso::strap_profile {cell col} {
+    set s [strap_of [dict get $col nf]]
+    set cs [dict get $s contacts]
+    set gate [dict get $col gate]
+    set hc [expr {[rule licon.1] / 2.0}]
+    set hs [expr {$hc + [rule li.5]}]
+    set hp [expr {$hc + [rule licon.8a]}]
+    set out {}
+    foreach b {mid ms} {
+        lappend out [list li_$b [expr {[lindex $cs 0] - $hs}] [expr {[lindex $cs end] + $hs}] $gate]
+    }
+    foreach c $cs {lappend out [list poly_mid [expr {$c - $hp}] [expr {$c + $hp}] $gate]}
+    set hl [expr {[rule li.1] / 2.0}]
+    set x0 [expr {[lindex [stripe_offsets [dict get $col nf]] 1] - $hl}]
+    set link [dict get $s link]
+    foreach b {jn jp} {
+        lappend out [list li_$b $x0 [expr {$link + $hl}] [strap_drain $cell $col]]
+    }
+    # the link: the joiners meet through mid and ms
+    foreach b {mid ms} {
+        lappend out [list li_$b [expr {$link - $hl}] [expr {$link + $hl}] [strap_drain $cell $col]]
+    }
+    foreach w [source_pads $cell $col] {
+        lassign $w net x0 y0 x1 y1
+        foreach b [dict keys [t bands]] {
+            if {[crosses $y0 $y1 $b]} {lappend out [list li_$b $x0 $x1 $net]}
+        }
+    }
+    return $out
+}
+
+# Diffusion contacts of a strapped stack, cut back where they would reach
+# the strap's rows (contact_limit).  Returns {x side net y0 y1 cut} per
+# stripe and device: the contact's extent and whether it was cut (x
+# relative to the anchor).
+proc lasso::strap_contacts {cell col} {
+    set drain [strap_drain $cell $col]
+    set e [rule licon.5c]
+    set out {}
+    for {set i 0} {$i <= [dict get $col nf]} {incr i} {
+        set x [lindex [stripe_offsets [dict get $col nf]] $i]
+        foreach side {top bot} {
+            set dev [dict get $cell devices [dict get $col $side]]
+            set net [stripe_net $dev $i]
+            lassign [device_y $dev] d0 d1
+            set lim [contact_limit $side [expr {$net eq $drain}] [expr {$i > 0}]]
+            if {$side eq "bot"} {
+                set c1 [expr {min($d1 - $e, $lim)}]
+                lappend out [list $x $side $net [expr {$d0 + $e}] $c1 [expr {$c1 < $d1 - $e - 1e-6}]]
+            } else {
+                set c0 [expr {max($d0 + $e, $lim)}]
+                lappend out [list $x $side $net $c0 [expr {$d1 - $e}] [expr {$c0 > $d0 + $e + 1e-6}]]
+            }
+        }
+    }
+    return $out
+}
+
+# li1 over each cut source contact widened by li.5 each side: the cut end of
+# the contact has no li.5 of li1 beyond it.  {net x0 y0 x1 y1}, relative.
+proc lasso::source_pads {cell col} {
+    set h [expr {[rule licon.1] / 2.0 + [rule li.5]}]
+    set out {}
+    foreach c [strap_contacts $cell $col] {
+        lassign $c x side net y0 y1 cut
+        if {!$cut || $net eq [strap_drain $cell $col]} continue
+        lappend out [list $net [expr {$x - $h}] $y0 [expr {$x + $h}] $y1]
+    }
+    return $out
 }
 
 proc lasso::contact_profile {net band} {
@@ -288,22 +486,35 @@ proc lasso::track_in {a b} {
     return ""
 }
 
+# Largest track x whose 0.17 landing fits within [a, b]; "" if none.
+proc lasso::track_last {a b} {
+    set h [expr {[rule mcon.1] / 2.0}]
+    set p [t track_pitch_x]
+    set x0 [t track_x0]
+    set t [expr {$x0 + int(floor(($b - $h - $x0) / $p + 1e-6)) * $p}]
+    if {$t - $h >= $a - 1e-6} {return $t}
+    return ""
+}
+
 # Place every item and return the geometry model.
 proc lasso::place_cell {cell} {
     set devs [dict get $cell devices]
     set cols [plan_columns $cell]
     set groups [plan_groups $cell $cols]
+    set cols [mark_straps $cell $cols $groups]
     set routes [plan_routes $cell $cols $groups]
     set pins [dict get $cell spec pins]
-    # items in order: {contact group} or {column idx}
+    # items in order: {contact group} or {column idx}; a strapped bar has its
+    # contacts along it, not at an end
     set items {}
     set idx 0
     foreach col $cols {
-        foreach g $groups {
+        set ends [expr {[dict get $col strap] ? {} : $groups}]
+        foreach g $ends {
             if {[dict get $g first] == $idx && [dict get $g side] eq "left"} {lappend items [list contact $g]}
         }
         lappend items [list column $idx]
-        foreach g $groups {
+        foreach g $ends {
             if {[dict get $g last] == $idx && [dict get $g side] eq "right"} {lappend items [list contact $g]}
         }
         incr idx
@@ -329,6 +540,9 @@ proc lasso::place_cell {cell} {
             dict set col x $anchor
             dict set col band $band
             dict lappend model columns $col
+            if {[dict get $col strap]} {
+                set model [place_strap $model $col $pins]
+            }
         } else {
             set net [dict get $what net]
             set band [dict get $what band]
@@ -341,7 +555,7 @@ proc lasso::place_cell {cell} {
                 set anchor [snap_up [expr {max($anchor, $t - $h + [rule mcon.1] / 2.0)}]]
                 dict set model pins $net [list $t [band_y $band]]
             }
-            dict lappend model contacts [dict create net $net band $band x $anchor group $what]
+            dict lappend model contacts [dict create net $net band $band x $anchor pad 1]
         }
         lappend placed {*}[shift_profile $prof $anchor]
         # an output route ending here gets a track landing, extending it if need be
@@ -350,7 +564,8 @@ proc lasso::place_cell {cell} {
             if {[dict get $pins $net] ne "output"} continue
             lassign [dict get $routes $net] band layer
             lassign [route_span $placed $net $band] a b
-            set t [track_in $a $b]
+            # a strapped stack's drain lands nearest its link, where both joiners meet
+            set t [expr {$band eq "jn" ? [track_last $a $b] : [track_in $a $b]}]
             if {$t eq ""} {
                 set t [track_in $a [expr {$b + [t track_pitch_x]}]]
                 set h [expr {[rule mcon.1] / 2.0}]
@@ -363,6 +578,37 @@ proc lasso::place_cell {cell} {
     dict set model placed $placed
     dict set model width [cell_width $placed]
     return $model
+}
+
+# A placed strapped column's contacts into the model (their li1 is the strap,
+# no pad of their own), and an input pin on the strap's track crossing
+# nearest its middle.
+proc lasso::place_strap {model col pins} {
+    set x [dict get $col x]
+    set net [dict get $col gate]
+    set cs [lmap c [dict get [strap_of [dict get $col nf]] contacts] {expr {$x + $c}}]
+    foreach c $cs {
+        dict lappend model contacts [dict create net $net band mid x $c pad 0]
+    }
+    if {[dict exists $pins $net] && [dict get $pins $net] eq "input"} {
+        # the landing (mcon.1 square) within the strap, li.5 beyond the end contacts
+        set e [expr {[rule li.5] + ([rule licon.1] - [rule mcon.1]) / 2.0}]
+        set t [track_near [expr {[lindex $cs 0] - $e}] [expr {[lindex $cs end] + $e}]]
+        dict set model pins $net [list $t [band_y mid]]
+    }
+    return $model
+}
+
+# The track x in [a, b] nearest their middle.
+proc lasso::track_near {a b} {
+    set p [t track_pitch_x]
+    set x0 [t track_x0]
+    set k [expr {round((($a + $b) / 2.0 - $x0) / $p)}]
+    foreach d {0 -1 1} {
+        set t [expr {$x0 + ($k + $d) * $p}]
+        if {$t >= $a - 1e-6 && $t <= $b + 1e-6} {return $t}
+    }
+    error "place: no track between [format %.3f $a] and [format %.3f $b]"
 }
 
 # Nets an item has terminals of (stripes or contact).
@@ -436,10 +682,15 @@ proc lasso::model_shapes {cell model} {
     set out {}
     set routes [dict get $model routes]
     set bars [dict create]
+    # cut-back contacts first: erasing a contact takes the li1 over it
+    foreach col [dict get $model columns] {
+        if {[dict get $col strap]} {lappend out {*}[contact_cuts $cell $col]}
+    }
     foreach col [dict get $model columns] {
         set x0 [dict get $col x]
         set band [dict get $col band]
         set by [band_y $band]
+        if {[dict get $col strap]} {lappend out {*}[strap_shapes $cell $col]}
         foreach x [stripe_offsets [dict get $col nf]] spans [column_stripes $cell $col $routes] {
             set x [expr {$x0 + $x}]
             foreach span $spans {
@@ -467,15 +718,13 @@ proc lasso::model_shapes {cell model} {
         set y [band_y [dict get $c band]]
         lappend out [rect_c polycont $x $y $hc $hc]
         lappend out [rect_c poly $x $y [expr {$hc + [rule licon.8a]}] [expr {$hc + [rule licon.8]}]]
-        lappend out [rect_c locali $x $y [expr {$hc + [rule li.5]}] $hl]
+        if {[dict get $c pad]} {lappend out [rect_c locali $x $y [expr {$hc + [rule li.5]}] $hl]}
         dict lappend bars [list [dict get $c net] [dict get $c band]] $x
     }
-    # bars as tall as the contact pad, so pad, bar and gates leave no notch
-    set hb [expr {$hc + [rule licon.8]}]
     dict for {key xs} $bars {
-        set y [band_y [lindex $key 1]]
+        lassign [bar_span [lindex $key 1]] y0 y1
         set xs [lsort -real $xs]
-        lappend out [rect poly [expr {[lindex $xs 0] - $hp}] [expr {$y - $hb}] [expr {[lindex $xs end] + $hp}] [expr {$y + $hb}]]
+        lappend out [rect poly [expr {[lindex $xs 0] - $hp}] $y0 [expr {[lindex $xs end] + $hp}] $y1]
     }
     dict for {net route} $routes {
         lassign $route band layer
@@ -483,9 +732,78 @@ proc lasso::model_shapes {cell model} {
         set key [expr {$layer eq "li" ? "li_$band" : "m1_$band"}]
         lassign [route_span [dict get $model placed] $net $band] a b
         if {$layer eq "li"} {
-            lappend out [rect locali $a [expr {$y - $hl}] $b [expr {$y + $hl}]]
+            # a strapped net's route is as tall as its strap, so route, strap and link leave no notch
+            set top [expr {$band eq "mid" && [is_strapped $model $net] ? [band_y ms] : $y}]
+            lappend out [rect locali $a [expr {$y - $hl}] $b [expr {$top + $hl}]]
         } else {
             lappend out [rect metal1 $a [expr {$y - $hr}] $b [expr {$y + $hr}]]
+        }
+    }
+    return $out
+}
+
+proc lasso::is_strapped {model net} {
+    foreach col [dict get $model columns] {
+        if {[dict get $col strap] && [dict get $col gate] eq $net} {return 1}
+    }
+    return 0
+}
+
+# Vertical extent of a bar: in the middle band as tall as poly.4 from the
+# diffusion rows allows (a third of the poly's resistance along it of a bar
+# only as tall as the contact pad); elsewhere as tall as the contact pad, so
+# pad, bar and gates leave no notch.
+proc lasso::bar_span {band} {
+    if {$band eq "mid"} {
+        return [list [expr {[t ndiff_top] + [rule poly.4]}] [expr {[t pdiff_bot] - [rule poly.4]}]]
+    }
+    set y [band_y $band]
+    set hb [expr {[rule licon.1] / 2.0 + [rule licon.8]}]
+    return [list [expr {$y - $hb}] [expr {$y + $hb}]]
+}
+
+# A strapped column's strap, drain joiners, link and widened source pads.
+proc lasso::strap_shapes {cell col} {
+    set x0 [dict get $col x]
+    set hl [expr {[rule li.1] / 2.0}]
+    set out {}
+    foreach e [strap_profile $cell $col] {
+        lassign $e key a b
+        switch $key {
+            li_mid {lappend out [rect locali [expr {$x0 + $a}] [expr {[band_y mid] - $hl}] [expr {$x0 + $b}] [expr {[band_y ms] + $hl}]]}
+            li_jn - li_jp {
+                set y [band_y [string range $key 3 end]]
+                lappend out [rect locali [expr {$x0 + $a}] [expr {$y - $hl}] [expr {$x0 + $b}] [expr {$y + $hl}]]
+            }
+        }
+    }
+    set link [expr {$x0 + [dict get [strap_of [dict get $col nf]] link]}]
+    lappend out [rect locali [expr {$link - $hl}] [expr {[band_y jn] - $hl}] [expr {$link + $hl}] [expr {[band_y jp] + $hl}]]
+    foreach w [source_pads $cell $col] {
+        lassign $w net a y0 b y1
+        lappend out [rect locali [expr {$x0 + $a}] $y0 [expr {$x0 + $b}] $y1]
+    }
+    return $out
+}
+
+# The cut part of each cut contact: contact and the li1 gencell lays over
+# it (li.5 beyond its end) erased, diffusion painted back.
+proc lasso::contact_cuts {cell col} {
+    set hc [expr {[rule licon.1] / 2.0}]
+    set e [expr {[rule li.5] - [rule licon.5c]}]
+    set out {}
+    foreach c [strap_contacts $cell $col] {
+        lassign $c x side net y0 y1 cut
+        if {!$cut} continue
+        set x [expr {[dict get $col x] + $x}]
+        lassign [device_y [dict get $cell devices [dict get $col $side]]] d0 d1
+        set diff [expr {$side eq "bot" ? "ndiff" : "pdiff"}]
+        if {$side eq "bot"} {
+            lappend out [rect [list -${diff}c -locali] [expr {$x - $hc}] $y1 [expr {$x + $hc}] [expr {$d1 + $e}]] \
+                        [rect $diff [expr {$x - $hc}] $y1 [expr {$x + $hc}] $d1]
+        } else {
+            lappend out [rect [list -${diff}c -locali] [expr {$x - $hc}] [expr {$d0 - $e}] [expr {$x + $hc}] $y0] \
+                        [rect $diff [expr {$x - $hc}] $d0 [expr {$x + $hc}] $y0]
         }
     }
     return $out

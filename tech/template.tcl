@@ -19,9 +19,7 @@ namespace eval lasso {
         nwell_y         1.95    \
         ndiff_top       1.59    \
         pdiff_bot       2.19    \
-        bar_mid_y       1.87    \
-        bar_low_y       0.51    \
-        bar_high_y      3.57    \
+        bands {low 0.51 jn 1.53 mid 1.87 ms 2.21 jp 2.55 high 3.57} \
         route_w         0.26    \
         tap_distance    27.6    \
         ntap_y          {2.60 3.43} \
@@ -38,6 +36,11 @@ namespace eval lasso {
         poly_endcap     0.13    \
         tracks_upper    {met2 {0.23 0.46} met3 {0.34 0.68} met4 {0.46 0.92} met5 {1.70 3.40}} \
     ]
+    # bands: the model's rows, each on a y track.  Gate bars and their contacts
+    # lie in low, mid or high; a strapped stack (gen/place.tcl) lays its gate
+    # strap over mid and ms and joins its drains on jn and jp, one track pitch
+    # (li.1 + li.3) from the strap, so every li1 of one row keeps li.3 from the
+    # next.
     # tracks_upper: {offset pitch} of the routing grid above met1, in x and y,
     # as the ORFS sky130hd platform lays it (li1 and met1 follow the pin grid).
     # tap_distance: the tap rule, `tapcell -distance` with the tap as endcap

@@ -60,11 +60,13 @@ switch $env(DAMAGE) {
         set what "gate of MNT moved from Y to A"
     }
     li_spacing {
-        # VPWR li1 brought 0.10 um above pin A's pad (li.3 is 0.17)
+        # li1 brought 0.10 um above pin A's li1, its pad or (strapped) its
+        # strap (li.3 is 0.17)
         lassign [model_of inv 1] cell model
         set c [contact_of $model A]
         set x [dict get $c x]
-        set y0 [expr {$mid + [lasso::rule li.1] / 2 + 0.10}]
+        set top [lasso::band_y [expr {[lasso::is_strapped $model A] ? "ms" : "mid"}]]
+        set y0 [expr {$top + [lasso::rule li.1] / 2 + 0.10}]
         set name lasso__inv_1
         edit $name
         paint_um locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] [expr {$y0 + 0.17}]
@@ -83,13 +85,18 @@ switch $env(DAMAGE) {
         set what "poly 0.10 um from the gate endcap"
     }
     contact_removed {
-        # the poly contact of A, the only contact of that node
+        # every poly contact of A: the gates lose the pin
         lassign [model_of inv 1] cell model
-        set x [dict get [contact_of $model A] x]
         set name lasso__inv_1
         edit $name
-        erase_um polycont [expr {$x - 0.085}] [expr {$mid - 0.085}] [expr {$x + 0.085}] [expr {$mid + 0.085}]
-        set what "poly contact of A removed"
+        set n 0
+        foreach c [dict get $model contacts] {
+            if {[dict get $c net] ne "A"} continue
+            set x [dict get $c x]
+            erase_um polycont [expr {$x - 0.085}] [expr {$mid - 0.085}] [expr {$x + 0.085}] [expr {$mid + 0.085}]
+            incr n
+        }
+        set what "the $n poly contacts of A removed"
     }
     n2_cut {
         # the met1 route of n2 cut between the input stack and MPB
