@@ -129,14 +129,31 @@ A cell is a row of columns: a stack (pfet over nfet sharing gates), a lone
 pfet or a lone nfet, each a gencell device with `nf` fingers (drive strength
 is fingers).  Diffusion stripes alternate source/drain; each runs li1
 vertically to its rail, to its net's horizontal route, or, as a shared drain,
-through the middle band.  Gates meet a horizontal poly bar with one poly
-contact at the end facing the rest of the net.  Gate nets route on li1 at
-their bar; other nets (the DLS inner nodes n1, n2) on met1 on the side of the
-stack they leave.  Columns and contacts are packed left to right as close as
+through the middle band.  Gates meet a horizontal poly bar, in the middle
+band as tall as poly.4 from the diffusion rows allows, with one poly contact
+at the end facing the rest of the net.  Gate nets route on li1 at their bar;
+other nets (the DLS inner nodes n1, n2) on met1 on the side of the stack
+they leave.  Columns and contacts are packed left to right as close as
 the per-band spacing rules allow.  The DLS inverter is
 `{stack MPT MNB} {top MPB} {bot MNT}`: the feedback pair sits in its own
 columns so the VGND strap of the pull-down pfet and the VPWR strap of the
 pull-up nfet cross the nwell edge without crossing each other.
+
+**Strapped gate bars.**  A stack whose devices leave room for it (every
+CMOS stack of the library) straps its bar instead of feeding it from one
+end: li1 over the bar (tracks 1.87 and 2.21) with a poly contact every
+licon.1 + licon.2 from its first stripe to its end, at least two, and the
+input pin on the strap's track crossing nearest its middle.  The shared
+drain leaves the bar's band free: the nfet drains join on li1 one track
+below the strap (1.53), the pfet drains one track above it, and the two
+joiners meet just past the last stripe, where an output pin lands.  Diffusion
+contacts stop clear of those rows (a source under a joiner li.3 short of it,
+on li1 widened by li.5; a drain inside its joiner by li.5), as the kit's
+large cells do.  The DLS stacks (0.42 um devices) have no room for a source
+contact beside a joiner, and a lone column's stripes all cross its bar, so
+DLS bars keep one contact at their end (with the taller bar).  inv_16's
+input sees 0.28/0.41 kohm mean/max to its 32 gates, against 1.08/1.81 fed
+from one end and the kit's 0.30/0.54 (`gate_r`, below).
 
 ## Cells
 
@@ -163,9 +180,10 @@ pull-up nfet cross the nwell edge without crossing each other.
 | `abut_orient1..4 drc_magic`, `drc_klayout` | every ordered pair of cells (taps, fill and diode included) in all four left/right flips, R0\|R0, R0\|MY, MY\|R0, MY\|MY: an Eulerian circuit of the complete directed graph on {cell, flip}, cut into segments between taps that overlap by one cell, in three rows sharing rails (the outer two in MX/MXY, taps at most 27.6 um apart; the middle one takes the pairs too wide for that, its neighbours' taps reaching it), dealt over four parts; clean in both decks | `damage_npc_edge_orient` (inv_1 with an NPC box 0.085 um from its left edge, the contact's own NPC before NPC bands: npc.2 in the kit deck) |
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
-| `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's only contact), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2) |
+| `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
+| `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from the input pin, and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), mean and max at or below the twin's, extracted from the kit's .mag the same way (mk/kit.mk) | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end) |
 | `badinput_*`, `help` | bad requests (each fault listed under Generator, `-o` with no folder) end in one line naming the parameter and allowed values, exit non-zero, change no file; `-h` prints the usage and exits 0 | `badinput_twin` (a valid request must be reported as not rejected), `badinput_name_clash` (a variant named as a library cell is refused) |
 | `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
 | `balance_call` | `inv 2 balance=0.05` builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
