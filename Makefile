@@ -208,10 +208,8 @@ test:
 # family's limit), then the widths found written into the tables ----
 LOGIC := $(shell tclsh gen/list.tcl logic $(CELLS))
 BAL := $(B)/balance
-$(BAL)/lasso__%_balanced.cdl: $(SRC) $(DRIVERS:%=$(EXT)/c/%.spice) sim/bench.tcl sim/lib.tcl
-	@mkdir -p $(BAL)/log
-	n=$*; env EXTDIR=$(EXT) bin/lasso -o $(BAL) $${n%_*} $${n##*_} balance=$$(tclsh gen/list.tcl balance lasso__$*) \
-	  name=lasso__$*_balanced | tee $(BAL)/log/lasso__$*.log | grep '^balance:'
+$(BAL)/lasso__%_balanced.cdl: $(SRC) gen/balance_cell.sh $(DRIVERS:%=$(EXT)/c/%.spice) sim/bench.tcl sim/lib.tcl
+	env EXTDIR=$(EXT) gen/balance_cell.sh lasso__$* $(BAL)
 
 balance: $(LOGIC:%=$(BAL)/%_balanced.cdl)
 	tclsh sim/write_sizes.tcl $^

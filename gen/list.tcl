@@ -4,6 +4,7 @@
 #     cell gets: logic cells in their family, support cells in both
 # tclsh gen/list.tcl logic CELL...  -> the logic cells among them (not support)
 # tclsh gen/list.tcl balance CELL    -> the balance target make balance gives it
+# tclsh gen/list.tcl limit CELL      -> its family's rise/fall limit
 # tclsh gen/list.tcl family CELL [CELLDIR] -> its family
 # tclsh gen/list.tcl kit CELL...     -> "CELL KITCELL" for each CMOS cell with a
 #     kit hd cell of the same function and drive (its twin in comparisons)
@@ -38,10 +39,11 @@ switch [lindex $argv 0] {
         # the family a cell is characterized in (a variant read by its CDL in CELLDIR)
         puts [dict get [lasso::record [lindex $argv 1] [lindex $argv 2]] spec family]
     }
-    balance {
-        # make balance's target: half the family's rise/fall limit
+    balance - limit {
+        # the family's rise/fall limit; make balance's target is half of it
         regexp {^lasso__(.+)_(\d+)$} [lindex $argv 1] -> type drive
-        puts [expr {[dict get [lasso::family_spec [dict get [lasso::type_spec $type] family]] balance] / 2.0}]
+        set limit [dict get [lasso::family_spec [dict get [lasso::type_spec $type] family]] balance]
+        puts [expr {[lindex $argv 0] eq "balance" ? $limit / 2.0 : $limit}]
     }
     kit {
         global env
@@ -55,7 +57,7 @@ switch [lindex $argv 0] {
         }
     }
     default {
-        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL..|balance CELL|family CELL [CELLDIR]|kit CELL.."
+        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL..|balance CELL|limit CELL|family CELL [CELLDIR]|kit CELL.."
         exit 2
     }
 }

@@ -19,8 +19,8 @@ $(R)/call_path: $(SRC) tests/call.sh
 
 $(R)/balance_call: $(SRC) tests/call.sh $(DRIVERS:%=$(EXT)/c/%.spice)
 	@mkdir -p $(R)
-	env EXTDIR=$(EXT) tests/call.sh $(GEN)/balance inv 2 balance=0.05 > $@.tmp
-	if grep -q '^PASS' $@.tmp && grep -q '^\* balanced to 0.05: ' $(GEN)/balance/out/*.cdl; then \
+	env EXTDIR=$(EXT) tests/call.sh $(GEN)/balance inv 2 w MN=0.60 balance=0.12 > $@.tmp
+	if grep -q '^PASS' $@.tmp && grep -q '^\* balanced to 0.12: ' $(GEN)/balance/out/*.cdl; then \
 	  sed "s/\$$/; $$(sed -n 's/^\* balanced to //p' $(GEN)/balance/out/*.cdl)/" $@.tmp; \
 	else sed 's/^PASS/FAIL/; s/$$/; no balance recorded in its CDL/' $@.tmp; fi > $@
 	rm -f $@.tmp

@@ -34,15 +34,15 @@ lasso::device  buf   MN1   nfet_01v8     X  A  VGND  VNB
 lasso::device  buf   MP2   pfet_01v8_hvt Y  X  VPWR  VPB
 lasso::device  buf   MN2   nfet_01v8     Y  X  VGND  VNB
 
-lasso::size inv 1 {MP {1.52 1} MN {0.65 1}}
-lasso::size inv 2 {MP {1.52 2} MN {0.61 2}}
-lasso::size inv 4 {MP {1.52 4} MN {0.60 4}}
-lasso::size inv 8 {MP {1.52 8} MN {0.61 8}}
-lasso::size inv 16 {MP {1.52 16} MN {0.65 16}}
+lasso::size inv 1 {MP {1.52 1} MN {0.42 1}}
+lasso::size inv 2 {MP {1.52 2} MN {0.42 2}}
+lasso::size inv 4 {MP {1.52 4} MN {0.42 4}}
+lasso::size inv 8 {MP {1.52 8} MN {0.42 8}}
+lasso::size inv 16 {MP {1.52 16} MN {0.42 16}}
 
 lasso::size buf 2 {MP1 {1.52 1} MN1 {0.65 1} MP2 {1.52 2} MN2 {0.65 2}}
-lasso::size buf 8 {MP1 {1.52 2} MN1 {0.63 2} MP2 {1.52 8} MN2 {0.63 8}}
-lasso::size buf 16 {MP1 {1.52 4} MN1 {0.62 4} MP2 {1.52 16} MN2 {0.62 16}}
+lasso::size buf 8 {MP1 {1.52 2} MN1 {0.63 2} MP2 {1.52 8} MN2 {0.99 8}}
+lasso::size buf 16 {MP1 {1.52 4} MN1 {0.62 4} MP2 {1.52 16} MN2 {0.67 16}}
 
-lasso::size clkbuf 4 {MP1 {1.52 1} MN1 {0.65 1} MP2 {1.52 4} MN2 {0.65 4}}
-lasso::size clkbuf 16 {MP1 {1.52 4} MN1 {0.65 4} MP2 {1.52 16} MN2 {0.65 16}}
+lasso::size clkbuf 4 {MP1 {1.52 1} MN1 {0.65 1} MP2 {1.52 4} MN2 {1.04 4}}
+lasso::size clkbuf 16 {MP1 {1.52 4} MN1 {0.65 4} MP2 {1.52 16} MN2 {1.07 16}}

@@ -56,7 +56,7 @@ lasso::size dls_inv 8 {MNT {0.77 8} MPT {0.42 8} MNB {0.42 8} MPB {0.47 8}}
 
 lasso::size dls_buf 1 {MNT1 {0.60 1} MPT1 {0.42 1} MNB1 {0.42 1} MPB1 {0.60 1} MNT2 {0.60 1} MPT2 {0.42 1} MNB2 {0.42 1} MPB2 {0.60 1}}
 lasso::size dls_buf 2 {MNT1 {0.60 1} MPT1 {0.42 1} MNB1 {0.42 1} MPB1 {0.60 1} MNT2 {0.60 2} MPT2 {0.42 2} MNB2 {0.83 2} MPB2 {0.60 2}}
-lasso::size dls_buf 4 {MNT1 {0.84 1} MPT1 {0.42 1} MNB1 {0.42 1} MPB1 {0.42 1} MNT2 {0.84 4} MPT2 {0.42 4} MNB2 {0.42 4} MPB2 {0.42 4}}
+lasso::size dls_buf 4 {MNT1 {0.84 1} MPT1 {0.42 1} MNB1 {0.42 1} MPB1 {0.42 1} MNT2 {0.84 4} MPT2 {0.42 4} MNB2 {0.42 4} MPB2 {0.47 4}}
 lasso::size dls_buf 8 {MNT1 {0.84 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.42 2} MNT2 {0.84 8} MPT2 {0.42 8} MNB2 {0.42 8} MPB2 {0.42 8}}
 
 lasso::size dls_clkbuf 2 {MNT1 {0.60 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.60 2} MNT2 {0.60 2} MPT2 {0.42 2} MNB2 {0.42 2} MPB2 {0.60 2}}

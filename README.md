@@ -187,7 +187,7 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from the input pin, and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), mean and max at or below the twin's, extracted from the kit's .mag the same way (mk/kit.mk) | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end) |
 | `badinput_*`, `help` | bad requests (each fault listed under Generator, `-o` with no folder) end in one line naming the parameter and allowed values, exit non-zero, change no file; `-h` prints the usage and exits 0 | `badinput_twin` (a valid request must be reported as not rejected), `badinput_name_clash` (a variant named as a library cell is refused) |
 | `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
-| `balance_call` | `inv 2 balance=0.05` builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
+| `balance_call` | `inv 2 w MN=0.60 balance=0.12` (started 45% off) builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
 
 Electrical checks run ngspice (models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
 25 C) on Magic-extracted netlists (`sim/extract.tcl`: flat, parasitic C, junction
@@ -213,8 +213,11 @@ corners, supply range, VOH/VOL limits, balance limit) is `tables/families.tcl`.
 | `diode_<V><corner>` | the antenna diode conducts at least 10 nA with its pin at -0.6 V and leaks at most 0.1 pA with it at VDD | `damage_diode_open` (its junction removed) |
 
 `make balance` calls the generator with a balance target of half the family's
-limit for each logic cell (the loop under Generator; log in build/balance/log)
-and writes the widths found into the tables.  `make reports`
+limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
+in build/balance/log) and writes the widths found into the tables.  A cell whose
+levers reach the template's bounds first takes the closest point the generator
+names, if that is within the family's limit: the CMOS inverters, whose hvt pfet
+is at its widest (1.52 um) and nfet at its narrowest (0.42 um), end 6-11% apart.  `make reports`
 regenerates `reports/dls.md` and `reports/cmos.md` (delays, transitions, levels
 and leakage per corner and supply; switch points, hysteresis, inner nodes,
 threshold-skew tolerance and the two-stack leakage comparison for DLS) from the
