@@ -33,11 +33,17 @@ proc lasso::gate_offsets {nf} {
     return $out
 }
 
-# Vertical extent of a device's diffusion.
+# Vertical extent of a device's diffusion.  An nfet too narrow to keep a
+# source contact below a strapped stack's joiner (contact_limit) at
+# ndiff_top sits as much lower as that takes, its gates reaching up to the
+# bar: balanced CMOS inverters (0.42 um nfets under 1.52 um hvt pfets) keep
+# their strap.
 proc lasso::device_y {dev} {
     set w [dict get $dev w]
     if {[dict get $dev side] eq "bot"} {
-        return [list [expr {[t ndiff_top] - $w}] [t ndiff_top]]
+        set floor [expr {[contact_limit bot 0 1] - [rule licon.1] - [rule licon.5c]}]
+        set top [expr {min([t ndiff_top], round(($floor + $w) / [t grid]) * [t grid])}]
+        return [list [expr {$top - $w}] $top]
     }
     return [list [t pdiff_bot] [expr {[t pdiff_bot] + $w}]]
 }

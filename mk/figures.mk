@@ -5,10 +5,11 @@
 #   make figures-update          the whole library's list into FIGURES.md
 FIG_CELLS := $(filter lasso__dls_inv_%,$(CELLS))
 FIG := $(B)/FIGURES.md
-# the CMOS cells in CELLS with a kit twin: their comparison runs (mk/kitcmp.mk,
-# read after this file, hence $$)
-$(FIG): $(foreach c,$(FIG_CELLS),$(R)/$(c).dls_tt.sim $(R)/$(c).dls_ss.sim) $$(KCMP_DATS) sim/figures.tcl
-	env KITCMPDIR=$(KCD) tclsh sim/figures.tcl $(SIMD) $@ $(FIG_CELLS) $(KIT_OURS)
+# the CMOS cells in CELLS with a kit twin: their comparison runs and gate
+# resistances (mk/kitcmp.mk, mk/gate.mk, read after this file, hence $$)
+FIG_GATE = $(KIT_OURS:%=$(GATED)/%.gate_r.dat)
+$(FIG): $(foreach c,$(FIG_CELLS),$(R)/$(c).dls_tt.sim $(R)/$(c).dls_ss.sim) $$(KCMP_DATS) $$(FIG_GATE) sim/figures.tcl
+	env KITCMPDIR=$(KCD) GATEDIR=$(GATED) tclsh sim/figures.tcl $(SIMD) $@ $(FIG_CELLS) $(KIT_OURS)
 
 .PHONY: figures figures-update
 figures: $(FIG)

@@ -43,10 +43,11 @@ KCMP_PLANT := lasso__inv_1
 KCMP_DAMAGE := pullup_lvt output_open
 $(KCMP_DAMAGE:%=$(R)/damage_kitcmp_%): $(R)/damage_kitcmp_%: $(EXT)/$(KCMP_PLANT).spice $(EXT)/c/$(KCMP_PLANT).spice \
         $(C)/$(KCMP_PLANT).lef $(KEXT)/$(call kit_twin,$(KCMP_PLANT)).spice $(KEXT)/c/$(call kit_twin,$(KCMP_PLANT)).spice \
-        $(KCMP_CORNERS:%=$(KCD)/$(KCMP_PLANT).%/kitcmp.dat) $(KCMP_SRC) sim/figures.tcl tests/damage_kitcmp.sh
+        $(KCMP_CORNERS:%=$(KCD)/$(KCMP_PLANT).%/kitcmp.dat) $(KCMP_SRC) sim/figures.tcl tests/damage_kitcmp.sh \
+        $$(GATED)/$(KCMP_PLANT).gate_r.dat
 	@mkdir -p $(R) $(T)/damage
 	tests/run_check $(KCMP_PLANT) damage_kitcmp_$* $(T)/damage/kitcmp_$*.log -- \
-	  tests/damage_kitcmp.sh $* $(KCMP_PLANT) $(EXT) $(KEXT) $(C) $(KCD) $(T)/damage/kitcmp_$* > $@
+	  env GATEDIR=$(GATED) tests/damage_kitcmp.sh $* $(KCMP_PLANT) $(EXT) $(KEXT) $(C) $(KCD) $(T)/damage/kitcmp_$* > $@
 
 RESULTS += $(KCMP_RUNS:%=$(R)/%.kitcmp)
 ifneq ($(filter $(KCMP_PLANT),$(KIT_OURS)),)

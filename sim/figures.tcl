@@ -1,5 +1,5 @@
 # The list of figures not yet met, from the benches of this run:
-#   [env KITCMPDIR=DIR] tclsh sim/figures.tcl SIMDIR OUT.md CELL...
+#   [env KITCMPDIR=DIR GATEDIR=DIR] tclsh sim/figures.tcl SIMDIR OUT.md CELL...
 # Each goal is measured for each named cell it applies to; a row is written
 # for every measurement that misses its goal, with the command that measures
 # it again.  Goals:
@@ -9,7 +9,9 @@
 #   A CMOS cell against the kit's hd cell of the same function and drive,
 #   each corner (sim/kitcmp.tcl, runs in KITCMPDIR): ours / kit of the delay
 #   and of the energy per transition at 50 fF (means of rise and fall)
-#   <= 1.00, of the leakage in each input state <= 1.00, of the area <= 1.50.
+#   <= 1.00, of the leakage in each input state <= 1.00, of the area <= 1.50;
+#   its gate nets' resistance to their gates (sim/gate_r.tcl, in GATEDIR)
+#   against the kit's, mean and max <= 1.00.
 # A goal whose measurement is missing is an error: no row may vanish because
 # its bench did not run.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -64,11 +66,34 @@ proc kit_rows {name kcdir} {
     return $out
 }
 
+# Rows of the gate-resistance goal: each gate net of a CMOS cell (its input
+# pin, a buffer's X) against the kit twin's, mean and max <= 1.00, from
+# sim/gate_r.tcl's judge in GATEDIR.
+proc gate_rows {name gatedir} {
+    set path [file join $gatedir $name.gate_r.dat]
+    if {![file exists $path]} {error "figures: no gate resistance $path (make it through gate_r)"}
+    set d [string trim [sim::read_file $path]]
+    set out {}
+    dict for {net r} [dict get $d nets] {
+        foreach what {mean max} o [dict get $r ours] k [dict get $r kit] {
+            set ratio [expr {$o / $k}]
+            if {$ratio <= 1.0} continue
+            set shown [format %.2f $ratio]
+            if {$shown <= 1.0} {set shown [format %.4f $ratio]}
+            lappend out [list "$name $net-to-gate resistance / [dict get $d kit], $what over its gates" "<= 1.00" \
+                             $shown "make figures CELLS=$name"]
+        }
+    }
+    return $out
+}
+
 lassign $argv simdir out
 set rows {}
 foreach name [lrange $argv 2 end] {
     if {[string match lasso__dls_inv_* $name]} {lappend rows {*}[leakage_rows $name $simdir]}
-    if {[dict get [sim::cell $name] spec family] eq "cmos"} {lappend rows {*}[kit_rows $name $env(KITCMPDIR)]}
+    if {[dict get [sim::cell $name] spec family] eq "cmos"} {
+        lappend rows {*}[kit_rows $name $env(KITCMPDIR)] {*}[gate_rows $name $env(GATEDIR)]
+    }
 }
 set L [list "# Figures not yet met" "" \
     "Goals that a measurement misses, one row each, written by \`make figures\` (sim/figures.tcl)" \

@@ -8,6 +8,7 @@
 #                corner) must hold CELL's leakage with its output low (pull-up
 #                off) at each corner, and one the healthy runs in KITCMPDIR
 #                do not list (else the damage shows nothing)
+#                (env GATEDIR: the gate resistances the list also reads)
 #   output_open  the output port cut from the cell in its RC netlist: the
 #                kitcmp_tt check must fail
 damage=$1 cell=$2 ext=$3 kit=$4 cells=$5 healthy=$6 dir=$7
@@ -32,7 +33,7 @@ case $damage in
         corners=$(tclsh "$here/sim/kitcmp.tcl" corners)
         for c in $corners; do run "$c" > /dev/null; done
         list() {  # KITCMPDIR OUT: CELL's leakage rows of that list, "figure measured" each
-            KITCMPDIR=$1 tclsh "$here/sim/figures.tcl" "$dir" "$2" "$cell" > "$2.log" 2>&1
+            KITCMPDIR=$1 tclsh "$here/sim/figures.tcl" "$dir" "$2" "$cell" > "$2.log" 2>&1  # GATEDIR from the caller
             grep "^| $cell leakage " "$2" | awk -F' [|] ' '{print $1 " | " $3}' | sed 's/^| //'
         }
         # the output is low with A high in an inverter, with A low in a buffer
