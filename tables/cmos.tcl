@@ -14,7 +14,8 @@ lasso::celltype inv {
 # delay; issue 12 found that first stage took several times the kit's input
 # capacitance and twice its energy per transition, so they now use the kit's
 # ratio of 4 as well (reports/clkbuf_kit.md tabulates their insertion delay
-# and skew against the kit, reports/kit_cmos.md their energy).  `make balance` sizes the output stage's pfet
+# and skew against the kit, reports/kit_cmos.md their energy).  Balanced,
+# clkbuf_16 has buf_16's sizes; it keeps its name for clock-tree lists.  `make balance` sizes the output stage's pfet
 # against its nfet for equal rise and fall; the first stage keeps its widths,
 # those of the balanced inverter (MN 0.42 against the hvt MP at its widest):
 # with a wider first-stage nfet X rose late and the output stage's nfet
@@ -43,9 +44,9 @@ lasso::size inv 4 {MP {1.52 4} MN {0.42 4}}
 lasso::size inv 8 {MP {1.52 8} MN {0.42 8}}
 lasso::size inv 16 {MP {1.52 16} MN {0.42 16}}
 
-lasso::size buf 2 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 2} MN2 {0.65 2}}
-lasso::size buf 8 {MP1 {1.52 2} MN1 {0.42 2} MP2 {1.52 8} MN2 {0.99 8}}
-lasso::size buf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {0.67 16}}
+lasso::size buf 2 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 2} MN2 {0.42 2}}
+lasso::size buf 8 {MP1 {1.52 2} MN1 {0.42 2} MP2 {1.52 8} MN2 {0.42 8}}
+lasso::size buf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {0.42 16}}
 
-lasso::size clkbuf 4 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 4} MN2 {1.04 4}}
-lasso::size clkbuf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {1.07 16}}
+lasso::size clkbuf 4 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 4} MN2 {0.42 4}}
+lasso::size clkbuf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {0.42 16}}
