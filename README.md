@@ -293,6 +293,26 @@ is taken.
 | `kitcmp_<corner>` | each pair's run gave every figure of both cells (positive, but for one edge's signed energy; leakage above the solver's abstol) and full-swing outputs after every hold | `damage_kitcmp_output_open` (inv_1's output port cut from the cell in its netlist), `damage_kitcmp_pullup_lvt` (inv_1's pull-up back on pfet_01v8: its leakage must enter the figures list at tt and ss) |
 | `kitcmp_drive_<corner>` | within each CMOS cell type the delay at 50 fF falls with drive (inv 1 to 16, buf 2 to 16, clkbuf 4 to 16): a large cell whose gates are fed through kilohms of poly is not faster | `damage_kitcmp_drive` (inv_16's run replaced by inv_8's figures) |
 
+### Energy in the Liberty
+
+`internal_power` holds the energy per output edge that the cell itself
+takes: VDD times the supply's charge over the edge, less the settled
+leakage over that time, and on a rising output less the charge put on the
+load (C VDD^2, which OpenSTA counts as switching power).  An inverter's
+`fall_power` is negative, and the method is right: the input edge that makes
+the output fall also turns the pull-up off, and the charge it puts on the
+pull-up's gate (overlap and channel towards VPWR and the well) leaves the cell
+through VPWR, back into the supply.  That energy was paid by the input's
+driver (its rise energy, our pin capacitance).  `tclsh sim/fall_energy.tcl
+CELL CORNER DIR` measures it on the C-only netlist: with the output held at
+VDD by a source, so no current can flow through the pull-up, lasso__inv_16's
+rising input (100 ps ramp, tt) pushes 27.3 fC into the supply; with the output
+free on 0.5 fF the net is 24.4 fC into the supply, -43.9 fJ, beside the
+Liberty's -44.7 fJ at the nearest point (0.1 ns 20-80% slew, 0.5 fF); for
+inv_1 1.84 fC and 1.00 fC (-1.80 fJ).  Buffers' falls are positive: their
+first stage draws.  The kit's Liberty has negative `fall_power` too (it takes
+half of C VDD^2 off each edge).
+
 ## Figures not yet met
 
 `FIGURES.md` lists every goal a measurement misses: the figure, its goal,
