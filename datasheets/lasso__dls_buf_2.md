@@ -9,7 +9,7 @@ Area 30.03 um2: 16 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 1.15 |
+| A | input | 1.188 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 38.6 | 65.7 | 24.2 | 5.29 | 1.56 | 2.38 |
-| tt_025C | 15 | 55.8 | 74.3 | 58.9 | 8.9 | 2.11 | 2.43 |
-| tt_025C | 100 | 158 | 98.3 | 263 | 25.5 | 5.53 | 2.59 |
-| ss_025C | 0.5 | 187 | 209 | 241 | 45.2 | 1.41 | 1.5 |
-| ss_025C | 15 | 350 | 272 | 582 | 71.8 | 2.29 | 1.55 |
-| ss_025C | 100 | 1.32e+03 | 445 | 2.58e+03 | 188 | 7.68 | 1.62 |
+| tt_025C | 0.5 | 39.1 | 66.3 | 24.5 | 5.37 | 1.58 | 2.4 |
+| tt_025C | 15 | 56.3 | 74.9 | 59.3 | 9 | 2.12 | 2.45 |
+| tt_025C | 100 | 158 | 99.2 | 263 | 25.6 | 5.55 | 2.61 |
+| ss_025C | 0.5 | 190 | 213 | 244 | 46 | 1.42 | 1.53 |
+| ss_025C | 15 | 353 | 276 | 586 | 72.6 | 2.3 | 1.57 |
+| ss_025C | 100 | 1.32e+03 | 451 | 2.58e+03 | 190 | 7.64 | 1.66 |
 
 ![transfer curve](img/lasso__dls_buf_2.vtc.svg)
 
@@ -36,18 +36,18 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 4.456 |
-| dls | tt_025C | !A | 3.851 |
-| dls | ss_025C | A | 3.287 |
-| dls | ss_025C | !A | 2.858 |
+| dls | tt_025C | A | 4.478 |
+| dls | tt_025C | !A | 3.882 |
+| dls | ss_025C | A | 3.282 |
+| dls | ss_025C | !A | 2.856 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3960 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.1916 V up, 0.0694 V down: hysteresis 122 mV.
+switch points on a quasi-static ramp 0.1917 V up, 0.0692 V down: hysteresis 123 mV.
 
-Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.168 V, n2a 0.163 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.396 V, n2a 0.000 V, n2b 0.166 V.
+Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.169 V, n2a 0.163 V, n2b 0.000 V.
+Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.396 V, n2a 0.000 V, n2b 0.167 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 50 mV on nfet_01v8_lvt (W 1.20 um), 3.9 sigma-VTH

@@ -9,7 +9,7 @@ Area 71.32 um2: 38 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.152 |
+| A | input | 2.212 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 40.5 | 61.6 | 11.9 | 4.63 | 4.07 | 5.93 |
-| tt_025C | 15 | 43.3 | 64.6 | 17.5 | 6.07 | 4.25 | 6.06 |
-| tt_025C | 100 | 59.2 | 76.2 | 50.5 | 13 | 5.46 | 6.51 |
-| ss_025C | 0.5 | 152 | 241 | 73.8 | 42.4 | 3.1 | 4.16 |
-| ss_025C | 15 | 171 | 266 | 107 | 58.5 | 3.17 | 4.32 |
-| ss_025C | 100 | 269 | 372 | 301 | 144 | 3.59 | 5.01 |
+| tt_025C | 0.5 | 41 | 62.3 | 12.1 | 4.74 | 4.1 | 6 |
+| tt_025C | 15 | 43.8 | 65.4 | 17.7 | 6.17 | 4.28 | 6.12 |
+| tt_025C | 100 | 59.7 | 77.1 | 50.7 | 13.1 | 5.46 | 6.58 |
+| ss_025C | 0.5 | 155 | 247 | 75 | 43.3 | 3.15 | 4.23 |
+| ss_025C | 15 | 174 | 272 | 108 | 59.4 | 3.23 | 4.39 |
+| ss_025C | 100 | 273 | 378 | 302 | 145 | 3.67 | 5.09 |
 
 ![transfer curve](img/lasso__dls_buf_8.vtc.svg)
 
@@ -36,17 +36,17 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 10.24 |
-| dls | tt_025C | !A | 10.63 |
-| dls | ss_025C | A | 7.255 |
-| dls | ss_025C | !A | 6.979 |
+| dls | tt_025C | A | 10.4 |
+| dls | tt_025C | !A | 10.73 |
+| dls | ss_025C | A | 7.264 |
+| dls | ss_025C | !A | 7.001 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3983 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2299 V up, 0.0906 V down: hysteresis 139 mV.
+switch points on a quasi-static ramp 0.2297 V up, 0.0904 V down: hysteresis 139 mV.
 
-Inner nodes at input 0: X 0.398 V, n1a 0.398 V, n1b 0.173 V, n2a 0.166 V, n2b 0.000 V.
+Inner nodes at input 0: X 0.398 V, n1a 0.398 V, n1b 0.173 V, n2a 0.167 V, n2b 0.000 V.
 Inner nodes at input 1: X 0.000 V, n1a 0.171 V, n1b 0.398 V, n2a 0.000 V, n2b 0.167 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):

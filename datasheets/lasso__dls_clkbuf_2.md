@@ -9,7 +9,7 @@ Area 37.54 um2: 20 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.15 |
+| A | input | 2.208 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 30.9 | 61.3 | 20.9 | 4.14 | 1.64 | 3.09 |
-| tt_025C | 15 | 46.5 | 69.3 | 53.4 | 7.61 | 1.99 | 3.14 |
-| tt_025C | 100 | 139 | 92.9 | 245 | 24.9 | 4.22 | 3.35 |
-| ss_025C | 0.5 | 128 | 218 | 177 | 35.9 | 1 | 1.62 |
-| ss_025C | 15 | 249 | 286 | 449 | 63.4 | 1.23 | 1.67 |
-| ss_025C | 100 | 964 | 489 | 2.04e+03 | 194 | 2.78 | 1.85 |
+| tt_025C | 0.5 | 31.3 | 61.9 | 21.2 | 4.21 | 1.66 | 3.12 |
+| tt_025C | 15 | 47 | 69.9 | 53.8 | 7.69 | 2.01 | 3.17 |
+| tt_025C | 100 | 139 | 93.7 | 245 | 25 | 4.28 | 3.38 |
+| ss_025C | 0.5 | 130 | 223 | 180 | 36.6 | 1.06 | 1.66 |
+| ss_025C | 15 | 252 | 291 | 452 | 64.2 | 1.34 | 1.72 |
+| ss_025C | 100 | 967 | 496 | 2.05e+03 | 195 | 3.18 | 1.94 |
 
 ![transfer curve](img/lasso__dls_clkbuf_2.vtc.svg)
 
@@ -36,18 +36,18 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 4.682 |
-| dls | tt_025C | !A | 4.689 |
-| dls | ss_025C | A | 3.316 |
-| dls | ss_025C | !A | 3.293 |
+| dls | tt_025C | A | 4.657 |
+| dls | tt_025C | !A | 4.696 |
+| dls | ss_025C | A | 3.292 |
+| dls | ss_025C | !A | 3.303 |
 
 ## DLS figures (tt, 0.40 V)
 
-Output swing VOH 0.3970 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.1904 V up, 0.0698 V down: hysteresis 121 mV.
+Output swing VOH 0.3969 V, VOL 0.0003 V;
+switch points on a quasi-static ramp 0.1906 V up, 0.0696 V down: hysteresis 121 mV.
 
 Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.169 V, n2a 0.163 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.163 V.
+Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.164 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 60 mV on nfet_01v8_lvt (W 1.20 um), 4.7 sigma-VTH

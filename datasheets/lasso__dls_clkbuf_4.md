@@ -9,7 +9,7 @@ Area 48.80 um2: 26 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.149 |
+| A | input | 2.201 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 32.5 | 63.2 | 18.4 | 4.33 | 2.44 | 4.11 |
-| tt_025C | 15 | 40.5 | 68.4 | 34.8 | 6.31 | 2.82 | 4.17 |
-| tt_025C | 100 | 87.3 | 84.6 | 131 | 15.3 | 5.25 | 4.37 |
-| ss_025C | 0.5 | 132 | 222 | 159 | 37 | 1.8 | 2.51 |
-| ss_025C | 15 | 196 | 264 | 300 | 52.4 | 2.19 | 2.59 |
-| ss_025C | 100 | 572 | 396 | 1.12e+03 | 120 | 4.55 | 2.77 |
+| tt_025C | 0.5 | 33 | 63.8 | 18.7 | 4.4 | 2.46 | 4.13 |
+| tt_025C | 15 | 41 | 69 | 35.1 | 6.4 | 2.83 | 4.2 |
+| tt_025C | 100 | 87.8 | 85.4 | 132 | 15.4 | 5.26 | 4.4 |
+| ss_025C | 0.5 | 134 | 226 | 162 | 37.9 | 1.84 | 2.56 |
+| ss_025C | 15 | 198 | 268 | 301 | 53.1 | 2.23 | 2.64 |
+| ss_025C | 100 | 574 | 402 | 1.12e+03 | 120 | 4.58 | 2.81 |
 
 ![transfer curve](img/lasso__dls_clkbuf_4.vtc.svg)
 
@@ -36,18 +36,18 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 6.604 |
-| dls | tt_025C | !A | 6.342 |
-| dls | ss_025C | A | 4.453 |
-| dls | ss_025C | !A | 4.209 |
+| dls | tt_025C | A | 6.624 |
+| dls | tt_025C | !A | 6.36 |
+| dls | ss_025C | A | 4.466 |
+| dls | ss_025C | !A | 4.228 |
 
 ## DLS figures (tt, 0.40 V)
 
-Output swing VOH 0.3970 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.1910 V up, 0.0696 V down: hysteresis 121 mV.
+Output swing VOH 0.3971 V, VOL 0.0003 V;
+switch points on a quasi-static ramp 0.1912 V up, 0.0696 V down: hysteresis 122 mV.
 
-Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.169 V, n2a 0.163 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.163 V.
+Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.163 V, n2b 0.000 V.
+Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.164 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 60 mV on nfet_01v8_lvt (W 2.40 um), 6.6 sigma-VTH

@@ -9,7 +9,7 @@ Area 84.46 um2: 45 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 4.126 |
+| A | input | 4.241 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 34.6 | 61.3 | 19.5 | 4.41 | 5.58 | 8.79 |
-| tt_025C | 15 | 38.9 | 63.9 | 28.2 | 5.42 | 6.12 | 8.85 |
-| tt_025C | 100 | 64.5 | 73.6 | 79.2 | 10.2 | 9.56 | 9.05 |
-| ss_025C | 0.5 | 165 | 186 | 191 | 35.6 | 5.07 | 5.41 |
-| ss_025C | 15 | 206 | 205 | 274 | 42.7 | 6.01 | 5.51 |
-| ss_025C | 100 | 450 | 275 | 763 | 77.2 | 11.7 | 5.73 |
+| tt_025C | 0.5 | 35 | 61.7 | 19.8 | 4.45 | 5.61 | 8.85 |
+| tt_025C | 15 | 39.3 | 64.3 | 28.4 | 5.48 | 6.16 | 8.91 |
+| tt_025C | 100 | 64.8 | 74 | 79.5 | 10.2 | 9.61 | 9.12 |
+| ss_025C | 0.5 | 167 | 188 | 193 | 36 | 5.15 | 5.48 |
+| ss_025C | 15 | 208 | 208 | 278 | 43.2 | 6.1 | 5.58 |
+| ss_025C | 100 | 452 | 278 | 767 | 77.7 | 11.9 | 5.81 |
 
 ![transfer curve](img/lasso__dls_clkbuf_8.vtc.svg)
 
@@ -36,18 +36,18 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 13.81 |
-| dls | tt_025C | !A | 11.63 |
-| dls | ss_025C | A | 8.926 |
-| dls | ss_025C | !A | 7.464 |
+| dls | tt_025C | A | 13.83 |
+| dls | tt_025C | !A | 11.53 |
+| dls | ss_025C | A | 8.965 |
+| dls | ss_025C | !A | 23.18 |
 
 ## DLS figures (tt, 0.40 V)
 
-Output swing VOH 0.3964 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.1914 V up, 0.0696 V down: hysteresis 122 mV.
+Output swing VOH 0.3965 V, VOL 0.0003 V;
+switch points on a quasi-static ramp 0.1916 V up, 0.0696 V down: hysteresis 122 mV.
 
 Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.163 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.170 V, n1b 0.396 V, n2a 0.000 V, n2b 0.169 V.
+Inner nodes at input 1: X 0.000 V, n1a 0.170 V, n1b 0.396 V, n2a 0.000 V, n2b 0.168 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 50 mV on nfet_01v8_lvt (W 4.80 um), 7.8 sigma-VTH

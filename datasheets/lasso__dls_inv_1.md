@@ -9,7 +9,7 @@ Area 13.14 um2: 7 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 1.152 |
+| A | input | 1.191 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 44 | 24.1 | 20.4 | 6.12 | 1.15 | 0.48 |
-| tt_025C | 15 | 69.2 | 40.3 | 68.7 | 13.3 | 1.39 | 0.521 |
-| tt_025C | 100 | 205 | 83.5 | 357 | 55 | 2.71 | 0.726 |
-| ss_025C | 0.5 | 84.3 | 55.3 | 123 | 25.7 | 0.439 | 0.188 |
-| ss_025C | 15 | 225 | 124 | 438 | 103 | 0.541 | 0.234 |
-| ss_025C | 100 | 1.06e+03 | 532 | 2.28e+03 | 556 | 1.35 | 0.661 |
+| tt_025C | 0.5 | 44.3 | 24.3 | 20.9 | 6.19 | 1.16 | 0.48 |
+| tt_025C | 15 | 69.3 | 40.4 | 69 | 13.3 | 1.4 | 0.522 |
+| tt_025C | 100 | 205 | 83.6 | 358 | 55 | 2.71 | 0.727 |
+| ss_025C | 0.5 | 85.1 | 55.9 | 126 | 26.1 | 0.44 | 0.188 |
+| ss_025C | 15 | 226 | 124 | 440 | 104 | 0.539 | 0.232 |
+| ss_025C | 100 | 1.06e+03 | 532 | 2.28e+03 | 556 | 1.29 | 0.656 |
 
 ![transfer curve](img/lasso__dls_inv_1.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 1.592 |
-| dls | tt_025C | !A | 1.653 |
-| dls | ss_025C | A | 1.248 |
-| dls | ss_025C | !A | 1.321 |
+| dls | tt_025C | A | 1.6 |
+| dls | tt_025C | !A | 1.662 |
+| dls | ss_025C | A | 1.25 |
+| dls | ss_025C | !A | 1.32 |
 
 ## DLS figures (tt, 0.40 V)
 

@@ -9,7 +9,7 @@ Area 30.03 um2: 16 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 4.131 |
+| A | input | 4.262 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 40.9 | 21.1 | 15.1 | 5.19 | 4.13 | 1.72 |
-| tt_025C | 15 | 48.4 | 27.6 | 27.1 | 7.55 | 4.55 | 1.84 |
-| tt_025C | 100 | 83.2 | 46.6 | 98 | 17.1 | 5.7 | 1.98 |
-| ss_025C | 0.5 | 70.7 | 50.3 | 86.9 | 19.6 | 1.41 | 0.636 |
-| ss_025C | 15 | 106 | 67.9 | 164 | 38.1 | 1.46 | 0.654 |
-| ss_025C | 100 | 314 | 173 | 620 | 151 | 2.12 | 1.05 |
+| tt_025C | 0.5 | 41.2 | 21.3 | 15.4 | 5.23 | 4.17 | 1.72 |
+| tt_025C | 15 | 48.5 | 27.7 | 27.3 | 7.6 | 4.57 | 1.85 |
+| tt_025C | 100 | 83.3 | 46.6 | 98.2 | 17.1 | 5.74 | 1.99 |
+| ss_025C | 0.5 | 71.4 | 50.8 | 88.5 | 19.7 | 1.44 | 0.646 |
+| ss_025C | 15 | 107 | 68.3 | 166 | 38.4 | 1.51 | 0.666 |
+| ss_025C | 100 | 314 | 173 | 621 | 152 | 2.25 | 1.09 |
 
 ![transfer curve](img/lasso__dls_inv_4.vtc.svg)
 
@@ -36,17 +36,17 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 4.156 |
-| dls | tt_025C | !A | 4.337 |
-| dls | ss_025C | A | 2.73 |
-| dls | ss_025C | !A | 3.023 |
+| dls | tt_025C | A | 4.15 |
+| dls | tt_025C | !A | 4.32 |
+| dls | ss_025C | A | 2.707 |
+| dls | ss_025C | !A | 3.02 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3978 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2152 V up, 0.0821 V down: hysteresis 133 mV.
+switch points on a quasi-static ramp 0.2154 V up, 0.0821 V down: hysteresis 133 mV.
 
-Inner nodes at input 0: n1 0.398 V, n2 0.164 V.
+Inner nodes at input 0: n1 0.398 V, n2 0.163 V.
 Inner nodes at input 1: n1 0.172 V, n2 0.000 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):

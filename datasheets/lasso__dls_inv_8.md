@@ -9,7 +9,7 @@ Area 54.43 um2: 29 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 8.144 |
+| A | input | 8.342 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 40.7 | 20 | 14.2 | 4.95 | 8.11 | 3.33 |
-| tt_025C | 15 | 44.7 | 23.7 | 20.2 | 6.28 | 8.65 | 3.52 |
-| tt_025C | 100 | 63.5 | 36.9 | 55.9 | 11.6 | 10.1 | 3.82 |
-| ss_025C | 0.5 | 69 | 48.6 | 81.3 | 17.2 | 2.71 | 1.23 |
-| ss_025C | 15 | 87.4 | 57.1 | 120 | 25.2 | 2.76 | 1.23 |
-| ss_025C | 100 | 193 | 107 | 353 | 77.8 | 3.33 | 1.51 |
+| tt_025C | 0.5 | 40.8 | 20.2 | 14.4 | 4.99 | 8.14 | 3.33 |
+| tt_025C | 15 | 44.9 | 23.8 | 20.4 | 6.32 | 8.69 | 3.52 |
+| tt_025C | 100 | 63.7 | 37 | 56 | 11.6 | 10.2 | 3.82 |
+| ss_025C | 0.5 | 69.9 | 49.2 | 82.3 | 17.4 | 2.79 | 1.26 |
+| ss_025C | 15 | 88 | 57.7 | 122 | 25.5 | 2.87 | 1.26 |
+| ss_025C | 100 | 194 | 108 | 354 | 78.1 | 3.59 | 1.57 |
 
 ![transfer curve](img/lasso__dls_inv_8.vtc.svg)
 
@@ -36,17 +36,17 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 7.746 |
-| dls | tt_025C | !A | 7.863 |
-| dls | ss_025C | A | 4.867 |
-| dls | ss_025C | !A | 5.419 |
+| dls | tt_025C | A | 7.759 |
+| dls | tt_025C | !A | 7.855 |
+| dls | ss_025C | A | 4.863 |
+| dls | ss_025C | !A | 5.414 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3980 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2131 V up, 0.0807 V down: hysteresis 132 mV.
+switch points on a quasi-static ramp 0.2133 V up, 0.0807 V down: hysteresis 133 mV.
 
-Inner nodes at input 0: n1 0.398 V, n2 0.163 V.
+Inner nodes at input 0: n1 0.398 V, n2 0.164 V.
 Inner nodes at input 1: n1 0.173 V, n2 0.000 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):

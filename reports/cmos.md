@@ -9,43 +9,44 @@ transition 20%-80%.  Output limits: VOH >= 0.90 VDD, VOL <= 0.10 VDD.
 
 | cell | corner | VDD | rise (ns) | fall (ns) | rise/fall | rise tr (ns) | fall tr (ns) | VOH (V) | VOL (V) | leak in=0 (fA) | leak in=1 (fA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| lasso__inv_1 | tt | 1.80 | 0.0716 | 0.0668 | 1.07 | 0.0945 | 0.0739 | 1.8000 | 0.0000 | 116 | 3.33e+05 |
-| lasso__inv_1 | ss | 1.80 | 0.0817 | 0.0753 | 1.09 | 0.104 | 0.0821 | 1.8000 | 0.0000 | 39.6 | 2.13e+04 |
-| lasso__inv_2 | tt | 1.80 | 0.069 | 0.068 | 1.01 | 0.0906 | 0.0818 | 1.8000 | 0.0000 | 201 | 6.66e+05 |
-| lasso__inv_2 | ss | 1.80 | 0.078 | 0.0758 | 1.03 | 0.0995 | 0.0925 | 1.8000 | 0.0000 | 81.9 | 4.26e+04 |
-| lasso__inv_4 | tt | 1.80 | 0.0734 | 0.0734 | 1.0 | 0.0935 | 0.0866 | 1.8000 | 0.0000 | 386 | 1.33e+06 |
-| lasso__inv_4 | ss | 1.80 | 0.0825 | 0.0811 | 1.02 | 0.102 | 0.0978 | 1.8000 | 0.0000 | 169 | 8.52e+04 |
-| lasso__inv_8 | tt | 1.80 | 0.0845 | 0.0841 | 1.01 | 0.101 | 0.0925 | 1.8000 | 0.0000 | 823 | 2.66e+06 |
-| lasso__inv_8 | ss | 1.80 | 0.0935 | 0.0915 | 1.02 | 0.11 | 0.104 | 1.8000 | 0.0000 | 336 | 1.7e+05 |
-| lasso__inv_16 | tt | 1.80 | 0.119 | 0.111 | 1.07 | 0.131 | 0.109 | 1.8000 | 0.0000 | 1.86e+03 | 5.33e+06 |
-| lasso__inv_16 | ss | 1.80 | 0.129 | 0.118 | 1.09 | 0.139 | 0.119 | 1.8000 | 0.0000 | 684 | 3.41e+05 |
-| lasso__buf_2 | tt | 1.80 | 0.103 | 0.103 | 1.0 | 0.0501 | 0.0436 | 1.8000 | 0.0000 | 6.66e+05 | 3.33e+05 |
-| lasso__buf_2 | ss | 1.80 | 0.12 | 0.119 | 1.0 | 0.0546 | 0.0488 | 1.8000 | 0.0000 | 4.26e+04 | 2.14e+04 |
-| lasso__buf_8 | tt | 1.80 | 0.12 | 0.129 | 0.93 | 0.0439 | 0.0423 | 1.8000 | 0.0000 | 2.66e+06 | 6.67e+05 |
-| lasso__buf_8 | ss | 1.80 | 0.139 | 0.146 | 0.95 | 0.0482 | 0.0466 | 1.8000 | 0.0000 | 1.7e+05 | 4.29e+04 |
-| lasso__buf_16 | tt | 1.80 | 0.143 | 0.152 | 0.94 | 0.0562 | 0.054 | 1.8000 | 0.0000 | 5.33e+06 | 1.33e+06 |
-| lasso__buf_16 | ss | 1.80 | 0.162 | 0.17 | 0.95 | 0.0606 | 0.0584 | 1.8000 | 0.0000 | 3.41e+05 | 8.59e+04 |
-| lasso__clkbuf_4 | tt | 1.80 | 0.101 | 0.103 | 0.98 | 0.0522 | 0.045 | 1.8000 | 0.0000 | 1.33e+06 | 6.67e+05 |
-| lasso__clkbuf_4 | ss | 1.80 | 0.116 | 0.117 | 0.99 | 0.0567 | 0.0501 | 1.8000 | 0.0000 | 8.52e+04 | 4.27e+04 |
-| lasso__clkbuf_16 | tt | 1.80 | 0.146 | 0.148 | 0.99 | 0.0769 | 0.0653 | 1.8000 | 0.0000 | 5.33e+06 | 2.67e+06 |
-| lasso__clkbuf_16 | ss | 1.80 | 0.161 | 0.161 | 0.99 | 0.0804 | 0.0696 | 1.8000 | 0.0000 | 3.41e+05 | 1.71e+05 |
+| lasso__inv_1 | tt | 1.80 | 0.0928 | 0.0808 | 1.15 | 0.109 | 0.101 | 1.8000 | 0.0000 | 32.5 | 1.37e+03 |
+| lasso__inv_1 | ss | 1.80 | 0.11 | 0.0997 | 1.1 | 0.121 | 0.12 | 1.8000 | 0.0000 | 2.79 | 1.09e+03 |
+| lasso__inv_2 | tt | 1.80 | 0.0889 | 0.0749 | 1.19 | 0.109 | 0.103 | 1.8000 | 0.0000 | 64.4 | 2.74e+03 |
+| lasso__inv_2 | ss | 1.80 | 0.104 | 0.0917 | 1.13 | 0.122 | 0.123 | 1.8000 | 0.0000 | 4.93 | 2.18e+03 |
+| lasso__inv_4 | tt | 1.80 | 0.0932 | 0.076 | 1.23 | 0.117 | 0.108 | 1.8000 | 0.0000 | 129 | 5.47e+03 |
+| lasso__inv_4 | ss | 1.80 | 0.108 | 0.0929 | 1.16 | 0.131 | 0.129 | 1.8000 | 0.0000 | 10 | 4.36e+03 |
+| lasso__inv_8 | tt | 1.80 | 0.0984 | 0.0769 | 1.28 | 0.13 | 0.115 | 1.8000 | 0.0000 | 258 | 1.09e+04 |
+| lasso__inv_8 | ss | 1.80 | 0.113 | 0.0936 | 1.2 | 0.143 | 0.137 | 1.8000 | 0.0000 | 19.7 | 8.72e+03 |
+| lasso__inv_16 | tt | 1.80 | 0.111 | 0.0815 | 1.36 | 0.161 | 0.146 | 1.8000 | 0.0000 | 516 | 2.19e+04 |
+| lasso__inv_16 | ss | 1.80 | 0.122 | 0.0971 | 1.26 | 0.173 | 0.168 | 1.8000 | 0.0000 | 39.9 | 1.74e+04 |
+| lasso__buf_2 | tt | 1.80 | 0.137 | 0.13 | 1.05 | 0.0601 | 0.0559 | 1.8000 | 0.0000 | 2.77e+03 | 1.43e+03 |
+| lasso__buf_2 | ss | 1.80 | 0.169 | 0.16 | 1.06 | 0.067 | 0.0668 | 1.8000 | 0.0000 | 2.18e+03 | 1.1e+03 |
+| lasso__buf_8 | tt | 1.80 | 0.157 | 0.155 | 1.02 | 0.0536 | 0.0502 | 1.8000 | 0.0000 | 1.1e+04 | 3e+03 |
+| lasso__buf_8 | ss | 1.80 | 0.196 | 0.187 | 1.05 | 0.0608 | 0.0586 | 1.8000 | 0.0000 | 8.72e+03 | 2.2e+03 |
+| lasso__buf_16 | tt | 1.80 | 0.164 | 0.161 | 1.01 | 0.0619 | 0.0574 | 1.8000 | 0.0000 | 2.2e+04 | 5.99e+03 |
+| lasso__buf_16 | ss | 1.80 | 0.202 | 0.194 | 1.04 | 0.0688 | 0.0655 | 1.8000 | 0.0000 | 1.74e+04 | 4.4e+03 |
+| lasso__clkbuf_4 | tt | 1.80 | 0.162 | 0.158 | 1.02 | 0.0512 | 0.0482 | 1.8000 | 0.0000 | 5.51e+03 | 1.5e+03 |
+| lasso__clkbuf_4 | ss | 1.80 | 0.203 | 0.192 | 1.06 | 0.0585 | 0.0565 | 1.8000 | 0.0000 | 4.36e+03 | 1.1e+03 |
+| lasso__clkbuf_16 | tt | 1.80 | 0.164 | 0.161 | 1.01 | 0.0619 | 0.0574 | 1.8000 | 0.0000 | 2.2e+04 | 5.99e+03 |
+| lasso__clkbuf_16 | ss | 1.80 | 0.202 | 0.194 | 1.04 | 0.0688 | 0.0655 | 1.8000 | 0.0000 | 1.74e+04 | 4.4e+03 |
 
 Rise and fall are the output's edges.  Levels and inner nodes are read at the
 end of each hold after an edge (a DLS starting point drifts).  Leakage: the current
-from the supply of the cell alone, input held at 0 then 1 by an ideal source after
-the slow ramp, at the family supply.
+from the supply of the cell alone, input on a rail, at the family supply: an operating
+point on the C-only netlist (on the RC netlist a femtoamp supply current is off by up
+to 50%), the output checked at the Verilog model's level.
 
 ## Extraction
 
 | cell | netlist simulated |
 | --- | --- |
-| lasso__inv_1 | RC: extresist, 10 resistors |
+| lasso__inv_1 | RC: extresist, 9 resistors |
 | lasso__inv_2 | RC: extresist, 23 resistors |
-| lasso__inv_4 | RC: extresist, 66 resistors |
-| lasso__inv_8 | RC: extresist, 140 resistors |
-| lasso__inv_16 | RC: extresist, 288 resistors |
+| lasso__inv_4 | RC: extresist, 72 resistors |
+| lasso__inv_8 | RC: extresist, 163 resistors |
+| lasso__inv_16 | RC: extresist, 348 resistors |
 | lasso__buf_2 | RC: extresist, 53 resistors |
-| lasso__buf_8 | RC: extresist, 183 resistors |
-| lasso__buf_16 | RC: extresist, 374 resistors |
-| lasso__clkbuf_4 | RC: extresist, 109 resistors |
-| lasso__clkbuf_16 | RC: extresist, 448 resistors |
+| lasso__buf_8 | RC: extresist, 213 resistors |
+| lasso__buf_16 | RC: extresist, 447 resistors |
+| lasso__clkbuf_4 | RC: extresist, 99 resistors |
+| lasso__clkbuf_16 | RC: extresist, 447 resistors |
