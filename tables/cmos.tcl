@@ -1,7 +1,11 @@
 # CMOS reference family, run at 1.80 V, on the same template as DLS.
-# Pull-ups are pfet_01v8_hvt, as in every kit hd cell: with pfet_01v8 our
-# inverters leaked about 200 times the kit's at 1.80 V tt (issue 12;
-# reports/kit_cmos.md has the ratios now).
+# Buffers' pull-ups are pfet_01v8_hvt, as in every kit hd cell: with
+# pfet_01v8 they leaked about 200 times the kit's at 1.80 V tt (issue 12;
+# reports/kit_cmos.md).  The inverters keep pfet_01v8: an hvt pfet at the
+# template's widest (1.52 um: its HVTP keeps half of hvtp.2 below the top
+# edge) against the narrowest nfet (0.42 um) leaves their FO4 rise and fall
+# 15.5-16.3% apart (inv_2 to inv_16), past the family's 15%; their leakage
+# stays in FIGURES.md until a wider pull-up fits the template.
 # Stripes alternate s,d,s,... from the left; plan columns run left to right.
 
 lasso::celltype inv {
@@ -30,7 +34,7 @@ lasso::celltype clkbuf {
 }
 
 #              cell  role  type          d  g  s     b
-lasso::device  inv   MP    pfet_01v8_hvt Y  A  VPWR  VPB
+lasso::device  inv   MP    pfet_01v8     Y  A  VPWR  VPB
 lasso::device  inv   MN    nfet_01v8     Y  A  VGND  VNB
 
 lasso::device  buf   MP1   pfet_01v8_hvt X  A  VPWR  VPB
@@ -38,11 +42,11 @@ lasso::device  buf   MN1   nfet_01v8     X  A  VGND  VNB
 lasso::device  buf   MP2   pfet_01v8_hvt Y  X  VPWR  VPB
 lasso::device  buf   MN2   nfet_01v8     Y  X  VGND  VNB
 
-lasso::size inv 1 {MP {1.52 1} MN {0.42 1}}
-lasso::size inv 2 {MP {1.52 2} MN {0.42 2}}
-lasso::size inv 4 {MP {1.52 4} MN {0.42 4}}
-lasso::size inv 8 {MP {1.52 8} MN {0.42 8}}
-lasso::size inv 16 {MP {1.52 16} MN {0.42 16}}
+lasso::size inv 1 {MP {1.61 1} MN {0.65 1}}
+lasso::size inv 2 {MP {1.61 2} MN {0.61 2}}
+lasso::size inv 4 {MP {1.61 4} MN {0.60 4}}
+lasso::size inv 8 {MP {1.61 8} MN {0.55 8}}
+lasso::size inv 16 {MP {1.61 16} MN {0.51 16}}
 
 lasso::size buf 2 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 2} MN2 {0.42 2}}
 lasso::size buf 8 {MP1 {1.52 2} MN1 {0.42 2} MP2 {1.52 8} MN2 {0.42 8}}

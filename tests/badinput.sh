@@ -46,7 +46,7 @@ case_ flavour_mix flavour  inv 1 flavour MP=pfet_01v8_hvt MN=nfet_01v8_lvt
 case_ role        role     dls_inv 2 w MXX=0.5
 case_ role_twice  w        inv 1 w MN=0.5 MN=0.6
 case_ w_rule      w        inv 1 w MN=0.30
-case_ w_hvtp      w        inv 1 w MP=1.61
+case_ w_hvtp      w        inv 1 flavour MP=pfet_01v8_hvt w MP=1.61
 case_ w_nan       w        inv 1 w MN=wide
 case_ w_exp       w        inv 1 w MN=1e0
 case_ balance     balance  inv 1 balance=2

@@ -162,8 +162,8 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `lasso__dls_inv_1, _2, _4, _8` | DLS inverters |
 | `lasso__dls_buf_1, _2, _4, _8` | DLS buffers: two DLS stages, each with its own feedback pair, stage ratio 4 |
 | `lasso__dls_clkbuf_2, _4, _8` | DLS clock buffers: stage ratio 2 and a first stage of at least 2 fingers (sharper edges on slow clock nets), balanced rise/fall |
-| `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters; every CMOS pull-up is `pfet_01v8_hvt`, as in the kit's hd cells |
-| `lasso__buf_2, _8, _16` | CMOS buffers, stage ratio 4 |
+| `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters, pull-ups `pfet_01v8`: an hvt pull-up at the template's widest against the narrowest nfet leaves them 15.5-16.3% apart, past the family's 15% (tables/cmos.tcl), so their leakage stays in FIGURES.md |
+| `lasso__buf_2, _8, _16` | CMOS buffers, stage ratio 4, pull-ups `pfet_01v8_hvt` as in the kit's hd cells; the first stage is the balanced hvt inverter (nfet 0.42 um) |
 | `lasso__clkbuf_4, _16` | CMOS clock buffers, stage ratio 4 as the kit's (a ratio of 2 cost input capacitance and energy), balanced rise/fall |
 | `lasso__tap_1` | n+ tap to VPWR, p+ tap to VGND; row cells carry no taps |
 | `lasso__tie_1` | HI and LO outputs (cross-coupled pfet/nfet) |
@@ -180,7 +180,7 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `abut_orient1..4 drc_magic`, `drc_klayout` | every ordered pair of cells (taps, fill and diode included) in all four left/right flips, R0\|R0, R0\|MY, MY\|R0, MY\|MY: an Eulerian circuit of the complete directed graph on {cell, flip}, cut into segments between taps that overlap by one cell, in three rows sharing rails (the outer two in MX/MXY, taps at most 27.6 um apart; the middle one takes the pairs too wide for that, its neighbours' taps reaching it), dealt over four parts; clean in both decks | `damage_npc_edge_orient` (inv_1 with an NPC box 0.085 um from its left edge, the contact's own NPC before NPC bands: npc.2 in the kit deck) |
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
-| `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with its hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 w MP=1.61` refused) |
+| `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with an hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 flavour MP=pfet_01v8_hvt w MP=1.61` refused) |
 | `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
@@ -216,8 +216,8 @@ corners, supply range, VOH/VOL limits, balance limit) is `tables/families.tcl`.
 limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
 in build/balance/log) and writes the widths found into the tables.  A cell whose
 levers reach the template's bounds first takes the closest point the generator
-names, if that is within the family's limit: the CMOS inverters, whose hvt pfet
-is at its widest (1.52 um) and nfet at its narrowest (0.42 um), end 6-11% apart.  `make reports`
+names, if that is within the family's limit: buf_2, its hvt pfet at its widest
+(1.52 um) and its output nfet at the narrowest (0.42 um), ends 7.9% apart.  `make reports`
 regenerates `reports/dls.md` and `reports/cmos.md` (delays, transitions, levels
 and leakage per corner and supply; switch points, hysteresis, inner nodes,
 threshold-skew tolerance and the two-stack leakage comparison for DLS) from the
