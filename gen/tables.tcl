@@ -229,8 +229,11 @@ proc lasso::resolve {type drive {opts {}}} {
             }
             set ftype $f
         }
-        if {[dict exists $w_over $role]} {set w [dict get $w_over $role]}
         set wmax [w_max $ftype [spec_get $spec bars mid]]
+        # a flavour swap keeps the table's width, at most the new flavour's
+        # widest (an hvt pfet in place of a 1.61 um pfet_01v8: 1.52)
+        if {[dict exists $flavour_over $role]} {set w [format %.2f [expr {min($w, $wmax)}]]}
+        if {[dict exists $w_over $role]} {set w [dict get $w_over $role]}
         if {![is_width $w]} {
             error "w: '$w' for $role is not a width (allowed: a decimal in um from [t w_min] to $wmax)"
         }

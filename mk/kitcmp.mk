@@ -36,10 +36,10 @@ $(R)/%.kitcmp: $(KCD)/%/kitcmp.dat
 	@mkdir -p $(R)
 	tests/run_check $(basename $*) kitcmp_$(subst .,,$(suffix $*)) $(KCD)/$*.judge.log -- tclsh sim/kitcmp.tcl judge $< > $@
 
-# planted on inv_1: its pull-up back on pfet_01v8 must put its leakage into the
+# planted on buf_2: its pull-up back on pfet_01v8 must put its leakage into the
 # figures list (beside the healthy runs' list); its output cut from the cell
 # must fail kitcmp_tt
-KCMP_PLANT := lasso__inv_1
+KCMP_PLANT := lasso__buf_2
 KCMP_DAMAGE := pullup_lvt output_open
 $(KCMP_DAMAGE:%=$(R)/damage_kitcmp_%): $(R)/damage_kitcmp_%: $(EXT)/$(KCMP_PLANT).spice $(EXT)/c/$(KCMP_PLANT).spice \
         $(C)/$(KCMP_PLANT).lef $(KEXT)/$(call kit_twin,$(KCMP_PLANT)).spice $(KEXT)/c/$(call kit_twin,$(KCMP_PLANT)).spice \

@@ -44,8 +44,9 @@ or, inside Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/m
 The inputs are the cell type, the drive (fingers of the output stage: any
 whole number from 1 for logic cells; a buffer's first stage takes the drive
 over its stage ratio, at least its minimum; widths come from the table row of
-the nearest listed drive), device flavours and widths per role, and a balance
-target.
+the nearest listed drive), device flavours and widths per role (a flavour
+swap keeps the table's width, at most that flavour's widest: an hvt pfet in
+place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
 
 - **Checked request.**  An unknown cell type, drive, role, flavour or option,
   a W outside the rule or not a plain decimal, a role or option given twice,
@@ -290,7 +291,7 @@ is taken.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `kitcmp_<corner>` | each pair's run gave every figure of both cells (positive, but for one edge's signed energy; leakage above the solver's abstol) and full-swing outputs after every hold | `damage_kitcmp_output_open` (inv_1's output port cut from the cell in its netlist), `damage_kitcmp_pullup_lvt` (inv_1's pull-up back on pfet_01v8: its leakage must enter the figures list at tt and ss) |
+| `kitcmp_<corner>` | each pair's run gave every figure of both cells (positive, but for one edge's signed energy; leakage above the solver's abstol) and full-swing outputs after every hold | `damage_kitcmp_output_open` (buf_2's output port cut from the cell in its netlist), `damage_kitcmp_pullup_lvt` (buf_2's pull-ups back on pfet_01v8: its leakage must enter the figures list at tt and ss) |
 | `kitcmp_drive_<corner>` | within each CMOS cell type the delay at 50 fF falls with drive (inv 1 to 16, buf 2 to 16, clkbuf 4 to 16): a large cell whose gates are fed through kilohms of poly is not faster | `damage_kitcmp_drive` (inv_16's run replaced by inv_8's figures) |
 
 ### Energy in the Liberty
