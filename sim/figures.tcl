@@ -68,7 +68,7 @@ proc kit_rows {name kcdir} {
 
 # Rows of the gate-resistance goal: each gate net of a CMOS cell (its input
 # pin, a buffer's X) against the kit twin's, mean and max <= 1.00, from
-# sim/gate_r.tcl's judge in GATEDIR.
+# sim/gate_r.tcl's compare in GATEDIR.
 proc gate_rows {name gatedir} {
     set path [file join $gatedir $name.gate_r.dat]
     if {![file exists $path]} {error "figures: no gate resistance $path (make it through gate_r)"}
