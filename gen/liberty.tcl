@@ -73,8 +73,8 @@ proc lib::header {family tag corner temp idx} {
         " * output; transitions 20%-80% of VDD; internal_power in fJ per edge (fF x V^2): supply energy less" \
         " * the leakage over the edge and, on a rising output, the charge put on the load." \
         " * Input capacitance: charge into the pin over an edge / VDD (slew [lindex [dict get $idx slew] [mid_slew $idx]] $unit, load [lindex [dict get $idx load] 0] fF)." \
-        " * A quasi-static ramp up and down with a settling hold at each input state gives the switch points, the" \
-        " * output levels and the leakage (supply current over the hold, on the C-only netlist; 0 where below the" \
+        " * A quasi-static ramp up and down with a settling hold at each input state gives the switch points and the" \
+        " * output levels; leakage per input state is an operating point of the C-only netlist (0 where below the" \
         " * solver's current resolution, abstol).  Support cells: leakage at the operating point. */" \
         "library ($name) \{" "  technology (cmos);" "  delay_model : table_lookup;"]
     dict for {k val} $units {lappend out "  $k : \"[format $val $unit]\";"}

@@ -167,9 +167,10 @@ proc sim::two_stack_lines {drive input tag} {
     return $lines
 }
 
-# Leakage: an operating point on the C-only netlist (on the RC netlist a
-# supply current of femtoamps is off by up to 50% and moves with the time
-# step), one copy of the cell per static input vector, each on its own supply
+# Leakage: an operating point on the C-only netlist (a DC current of
+# femtoamps to nanoamps drops nothing across the wiring, so it needs no
+# resistor; before the RC netlist's sub-ohm resistors were shorted its
+# supply current was off by up to 50%, sim/rccap.tcl), one copy of the cell per static input vector, each on its own supply
 # with its inputs on the rails and its outputs set towards the Verilog
 # model's levels; a DLS inverter's two-stack reference beside each.
 proc sim::op_deck {cell family corner vecs expect outdir} {

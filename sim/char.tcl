@@ -100,13 +100,15 @@ proc char::frame {family tag} {
     return [list $corner $fam]
 }
 
-# The RC netlist (timing, levels, switch points) and the C-only netlist of
-# the same extraction (supply and input charge, leakage): ngspice's supply
-# current through the RC network is off by up to 50% at femtoamps and moves
-# with the time step (dls_buf_8 held at A=0: op 33 fA, transients 29-62 fA),
-# while on the C netlist it is steady within 1% (26.5 fA); the resistors carry
-# femtoamps and drop no measurable voltage, so neither charge nor leakage
-# depends on them.
+# The RC netlist (every table: delay, transition, energy, input charge; the
+# levels and switch points) and the C-only netlist of the same extraction
+# (leakage alone, an operating point, as the benches take it).  The RC
+# netlist's capacitors are the C-only one's and its sub-ohm resistors are
+# shorted (sim/rccap.tcl), so its femtoamp supply currents are as steady
+# as the C-only netlist's (DLS energy agrees within about 1%, where wiring
+# resistance limits no current), while a CMOS cell's crowbar current at
+# slow input edges is limited by that resistance, which the C-only netlist
+# leaves out (README: The RC netlist's capacitance).
 proc char::netlist {name} {
     global env
     return [file join [file normalize $env(EXTDIR)] $name.spice]
@@ -173,7 +175,7 @@ proc char::input_lines {v} {
             incr k 2
         }
     }
-    lappend lines "alter @vin\[pwl\] = \[ \$&pw \]" "alter @vinc\[pwl\] = \[ \$&pw \]"
+    lappend lines "alter @vin\[pwl\] = \[ \$&pw \]"
     return $lines
 }
 
@@ -196,9 +198,9 @@ proc char::edge_meas {k v in out t0 t1} {
         "meas tran d$k trig v(a) val=$vh $in=1 td=\$&$t0 targ v(y) val=$vh $out=1 td=\$&$t0" \
         "meas tran t$k trig v(y) val=$from $out=1 td=\$&$t0 targ v(y) val=$to $out=1 td=\$&$t0" \
         "let e$k = [cmin "$t0 + r + abs(d$k) + $char::energy_slews * t$k" $t1]" \
-        "meas tran q$k integ i(vsup) from=\$&$t0 to=\$&e$k" \
-        "meas tran qa$k integ i(vinc) from=\$&$t0 to=\$&e$k" \
-        "meas tran ql$k integ i(vlc) from=\$&$t0 to=\$&e$k" \
+        "meas tran q$k integ i(vdut) from=\$&$t0 to=\$&e$k" \
+        "meas tran qa$k integ i(vin) from=\$&$t0 to=\$&e$k" \
+        "meas tran ql$k integ i(vl) from=\$&$t0 to=\$&e$k" \
         "meas tran vs$k find v(y) at=\$&$t0" "meas tran ve$k find v(y) at=\$&$t1" \
         "let w10_$k = 0" "let w90_$k = 1e30" \
         "meas tran w10_$k when v(y)=[sim::num [expr {$f10 * $v}]] $out=1 td=\$&$t0" \
@@ -223,7 +225,7 @@ proc char::run_lines {v} {
 # The load of a run.
 proc char::load_lines {load} {
     set c [sim::num [expr {$load * 1e-15}]]
-    return [list "alter cl = $c" "alter clc = $c"]
+    return [list "alter cl = $c"]
 }
 
 # The hold before each measured edge (besides the output's settling at the
@@ -332,10 +334,11 @@ proc char::pilot_lines {slew load family sense v hold} {
 }
 
 # Quasi-static ramp up and down with holds (as the benches), at the smallest
-# load: switch points, and per input state the output level (RC netlist)
-# and the supply and input currents averaged over the second half of the
-# hold (C netlist): the settled states, whose currents the edges' energy
-# subtracts over the edge.
+# load: switch points, and per input state the output level and the supply
+# and input currents averaged over the second half of the hold: the settled
+# states, whose currents the edges' energy subtracts over the edge (the
+# same transient solution as the edges', not the operating point: a DLS
+# operating point at ss settles apart from where a transient holds).
 proc char::static_lines {family corner v} {
     set fam [lasso::family_spec $family]
     set hold [hold_of $fam $corner]
@@ -353,8 +356,8 @@ proc char::static_lines {family corner v} {
         "meas tran sw_dn find v(a) when v(y)=$vh td=[sim::num $tb] cross=1"]
     foreach k {1 0} t [list $tb $te] {
         set from [sim::num [expr {$t - $hold / 2}]]
-        lappend lines "meas tran idd_$k avg i(vsup) from=$from to=[sim::num $t]" \
-            "meas tran iin_$k avg i(vinc) from=$from to=[sim::num $t]" "meas tran vy_$k find v(y) at=[sim::num $t]"
+        lappend lines "meas tran idd_$k avg i(vdut) from=$from to=[sim::num $t]" \
+            "meas tran iin_$k avg i(vin) from=$from to=[sim::num $t]" "meas tran vy_$k find v(y) at=[sim::num $t]"
     }
     lappend lines "echo DATA static [join [lmap k {sw_up sw_dn idd_1 idd_0 iin_1 iin_0 vy_1 vy_0} {string cat $k = \$& $k}]]" \
         "destroy all"
@@ -362,22 +365,23 @@ proc char::static_lines {family corner v} {
 }
 
 # Leakage per input state: an operating point of the C netlist's copy with
-# its input on each rail (the transients alter that source again), the
-# level on Y to check the state.
+# its input on each rail (held there through the transients, which leave
+# that copy alone), the level on Y to check the state.
 proc char::leakage_lines {v} {
     set lines {}
     foreach k {0 1} {
-        if {$k} {lappend lines "alter @vinc\[pwl\] = \[ 0 $v 1 $v \]"}
+        if {$k} {lappend lines "alter vinc = $v"}
         lappend lines "op" "echo DATA opleak in=$k idd=\$&i(vsup) vy=\$&v(yc)"
     }
     return [list {*}$lines "destroy all"]
 }
 
 # The whole deck of a logic cell: the cell on its own supply (VPWR and VPB),
-# an ideal ramp on A, a capacitor on Y; beside it the C netlist of the cell
-# (a renamed copy in dir) alike, for charge and leakage; four pulse sources
-# on their own give the breakpoint trains.  Sources and loads are set per
-# run with `alter` (input_lines).
+# an ideal ramp on A, a capacitor on Y through a 0 V meter (the load's
+# charge); beside it the C netlist of the cell (a renamed copy in dir) on
+# a supply of its own, for leakage; four pulse sources on their own give
+# the breakpoint trains.  Sources and loads are set per run with `alter`
+# (input_lines).
 proc char::logic_deck {name family tag dir} {
     lassign [frame $family $tag] corner fam
     set cell [sim::cell $name]
@@ -393,8 +397,8 @@ proc char::logic_deck {name family tag dir} {
     set far [far $family]
     set lines [sim::header "lasso characterization: $name $family $tag" $corner $fam]
     lappend lines ".include \"$net\"" ".include \"$cnet\"" \
-        "Vdut vdut 0 $v" "Vin a 0 pwl(0 0 $far 0)" [sim::inst dut $net rc_$name [dict merge [sim::rails vdut 0] {A a Y y}]] "Cl y 0 1f" \
-        "Vsup vsup 0 $v" "Vinc ac 0 pwl(0 0 $far 0)" [sim::inst c $cnet c_$name [dict merge [sim::rails vsup 0] {A ac Y yc}]] "Clc yc ycl 1f" "Vlc ycl 0 0"
+        "Vdut vdut 0 $v" "Vin a 0 pwl(0 0 $far 0)" [sim::inst dut $net rc_$name [dict merge [sim::rails vdut 0] {A a Y y}]] "Cl y yl 1f" "Vl yl 0 0" \
+        "Vsup vsup 0 $v" "Vinc ac 0 dc 0" [sim::inst c $cnet c_$name [dict merge [sim::rails vsup 0] {A ac Y yc}]]
     foreach k {1 2} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }

@@ -3,8 +3,13 @@
 # extresist fails on cells without devices, so those get capacitance only.
 # Env: CELLDIR, CELL, OUTDIR.  Writes $OUTDIR/$CELL.spice, whose first line
 # states which extraction was used, and $OUTDIR/c/$CELL.spice with
-# capacitance only: the lighter netlist for a bench's drivers and loads.
+# capacitance only: the lighter netlist for a bench's drivers and loads and
+# for leakage.  The RC netlist's capacitors are the C-only netlist's, spread
+# over extresist's subnodes (extresist double-counts coupling), and its
+# resistors below a fraction of an ohm are shorted (sim/rccap.tcl);
+# EXTRESIST_CAPS=raw keeps extresist's own netlist, for the damage twin.
 locking disable
+source [file join [file dirname [file normalize [info script]]] rccap.tcl]
 set cell $env(CELL)
 set out [file normalize $env(OUTDIR)]
 file mkdir $out
@@ -55,17 +60,21 @@ proc diode_units {text} {
     return [join $out \n]
 }
 set text [diode_units [slurp [file join $out $cell.tmp]]]
+set ctext [diode_units [slurp [file join $out c $cell.tmp]]]
 # say which extraction the netlist holds, from what it holds
 set nr [regexp -all -line {^R} $text]
-if {$nr} {
-    set kind "RC: extresist, $nr resistors"
+if {$nr && [info exists env(EXTRESIST_CAPS)] && $env(EXTRESIST_CAPS) eq "raw"} {
+    set kind "RC: extresist, $nr resistors, extresist's own capacitors (raw, double-counted)"
+} elseif {$nr} {
+    lassign [rccap::short [rccap::repair $text $ctext] $rccap::rmin] text shorted
+    set kind "RC: extresist, $nr resistors, $shorted below $rccap::rmin ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl)"
 } elseif {$devices} {
     set kind "C: extresist added no resistor"
 } else {
     set kind "C: no devices, extresist does not run on such cells"
 }
 foreach {path head body} [list [file join $out $cell.spice] $kind $text \
-        [file join $out c $cell.spice] "C only, for drivers and loads" [diode_units [slurp [file join $out c $cell.tmp]]]] {
+        [file join $out c $cell.spice] "C only, for drivers and loads" $ctext] {
     set f [open $path w]
     puts -nonewline $f "* extraction: $head\n$body"
     close $f

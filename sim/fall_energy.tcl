@@ -4,7 +4,7 @@
 # input edge that makes the output fall also turns the pull-up off, and the
 # charge it puts on the pull-up's gate (overlap and channel towards VPWR and
 # the well) comes out of the cell into VPWR: the supply takes charge back.
-# One deck, C-only netlists, per input ramp two copies of the cell on their
+# One deck, the RC netlists the Liberty's energy comes from, per input ramp two copies of the cell on their
 # own supplies: one free with 0.5 fF on its output, whose supply charge over
 # the edge is the net of that coupled charge and the short-circuit current;
 # one with its output held at VDD by an ideal source, so no current flows
@@ -27,7 +27,7 @@ if {[dict get $cell spec function] ne [list $out !$in]} {error "fall_energy: $na
 lassign [list 0 $v] from to
 file mkdir $outdir
 set outdir [file normalize $outdir]
-set net [sim::renamed_copy [file join [file normalize $env(EXTDIR)] c $name.spice] fe_$name $outdir]
+set net [sim::renamed_copy [file join [file normalize $env(EXTDIR)] $name.spice] fe_$name $outdir]
 set ramps {10e-12 100e-12 1e-9}
 set t0 1e-9
 set stop [expr {$t0 + 2 * [lindex $ramps end] + 2e-9}]

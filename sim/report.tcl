@@ -71,8 +71,8 @@ foreach name $names {
 lappend L "" "Rise and fall are the output's edges.  Levels and inner nodes are read at the" \
     "end of each hold after an edge (a DLS starting point drifts).  Leakage: the current" \
     "from the supply of the cell alone, input on a rail, at the family supply: an operating" \
-    "point on the C-only netlist (on the RC netlist a femtoamp supply current is off by up" \
-    "to 50%), the output checked at the Verilog model's level." ""
+    "point on the C-only netlist (a DC current drops nothing across the wiring), the output" \
+    "checked at the Verilog model's level." ""
 
 if {$family eq "dls"} {
     lappend L "## Switch points, hysteresis, inner nodes (VDD $vnom V)" "" \

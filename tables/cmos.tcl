@@ -46,7 +46,7 @@ lasso::size inv 1 {MP {1.61 1} MN {0.65 1}}
 lasso::size inv 2 {MP {1.61 2} MN {0.61 2}}
 lasso::size inv 4 {MP {1.61 4} MN {0.60 4}}
 lasso::size inv 8 {MP {1.61 8} MN {0.55 8}}
-lasso::size inv 16 {MP {1.61 16} MN {0.51 16}}
+lasso::size inv 16 {MP {1.61 16} MN {0.46 16}}
 
 lasso::size buf 2 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 2} MN2 {0.42 2}}
 lasso::size buf 8 {MP1 {1.52 2} MN1 {0.42 2} MP2 {1.52 8} MN2 {0.42 8}}

@@ -49,7 +49,7 @@ lasso::device  dls_buf  MNB2  nfet_01v8_lvt  Y     X  n2b  VNB
 lasso::device  dls_buf  MPB2  pfet_01v8      VGND  Y  n2b  VPB
 
 # Sizes per drive: role {w nf}.  Written by `make balance`.
-lasso::size dls_inv 1 {MNT {0.78 1} MPT {0.42 1} MNB {0.42 1} MPB {0.46 1}}
+lasso::size dls_inv 1 {MNT {0.78 1} MPT {0.42 1} MNB {0.42 1} MPB {0.52 1}}
 lasso::size dls_inv 2 {MNT {0.75 2} MPT {0.42 2} MNB {0.42 2} MPB {0.48 2}}
 lasso::size dls_inv 4 {MNT {0.78 4} MPT {0.42 4} MNB {0.42 4} MPB {0.46 4}}
 lasso::size dls_inv 8 {MNT {0.77 8} MPT {0.42 8} MNB {0.42 8} MPB {0.47 8}}

@@ -1,10 +1,15 @@
 # arc_resim: one timing arc of a logic cell, both edges, re-simulated at the
 # middle point of its Liberty tables by a bench of its own (not the
 # characterizer's: a pulse source held long in one transient, crossings
-# found with `when`, a fixed step) and compared with the table values read
-# back from the .lib.
+# found with `when`, a fixed step) on a netlist of its own, and compared
+# with the table values read back from the .lib.  The netlist: the RC
+# netlist's devices and resistors with the C-only netlist's capacitors,
+# each lumped on the node that bears its net's name (the characterizer's
+# spreads them over the subnodes, sim/rccap.tcl), so that a fault in the
+# characterizer's netlist shows here as a disagreement.
 #   tclsh tests/arc_resim.tcl LIB CELL CORNER_TAG WORKDIR
-# Env: EXTDIR (the RC netlists), PDK_ROOT.  Prints one RESULT line.
+# Env: EXTDIR (the RC netlists, C-only ones in EXTDIR/c), PDK_ROOT.  Prints
+# one RESULT line.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] gen libparse.tcl]
 source [file join [file dirname $here] sim lib.tcl]
@@ -25,6 +30,35 @@ proc unit_value {s base} {
     set prefix [string range $u 0 end-[string length $base]]
     set scale [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $prefix]]
     return [expr {$n * $scale}]
+}
+
+# The bench's netlist of cell in workdir: every line of the RC netlist but
+# its capacitors, then the C-only netlist's capacitors; each of their nodes
+# must be a node of the RC netlist.
+proc assemble {cell workdir} {
+    global env
+    set ext [file normalize $env(EXTDIR)]
+    set rc [read_text [file join $ext $cell.spice]]
+    set nodes {}
+    set keep {}
+    foreach line [split $rc \n] {
+        if {[regexp {^C} $line]} continue
+        if {[regexp {^[XR]\S*\s+(.*)$} $line -> rest] || [regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> rest]} {
+            lappend nodes {*}$rest
+        }
+        if {[regexp -nocase {^\.ends} $line]} break
+        lappend keep $line
+    }
+    foreach line [split [read_text [file join $ext c $cell.spice]] \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+\S+\s*$} $line -> a b]} continue
+        foreach n [list $a $b] {
+            if {$n ni $nodes} {error "arc_resim: net $n of the C-only netlist has no node of its name in the RC netlist of $cell"}
+        }
+        lappend keep $line
+    }
+    set path [file join [file normalize $workdir] arc_$cell.spice]
+    sim::write_file $path "[join [lreplace $keep 0 0 "* arc_resim: RC netlist's resistors, C-only netlist's capacitors"] \n]\n.ends\n"
+    return $path
 }
 
 # The arc as the library states it, at the middle of its index.
@@ -66,7 +100,7 @@ set times [lmap k {cell_rise cell_fall rise_transition fall_transition} {expr {a
 set hold [expr {4 * [tcl::mathop::+ {*}$times] + $ramp}]
 set step [expr {min($ramp, [lindex $times 2], [lindex $times 3]) / 20}]
 set stop [expr {3 * $hold + 2 * $ramp}]
-set net [file join [file normalize $env(EXTDIR)] $cell.spice]
+set net [assemble $cell $workdir]
 set lines [sim::header "arc_resim $cell $tag" $corner $fam]
 lappend lines ".include \"$net\"" "Vdd vdd 0 $v" \
     "Va a 0 pulse(0 $v [sim::num $hold] [sim::num $ramp] [sim::num $ramp] [sim::num $hold] [sim::num [expr {4 * $hold}]])" \

@@ -14,6 +14,7 @@ declare -A goals=(
     [cells]="lib"
     [layout]="$(pick '\.(selfcheck|inv|xor)$|/damage_(li_spacing|poly_spacing|contact_removed|n2_cut|gate_y_to_a|x_cut|pin_off_track|nwell_moved|kit_copy)$|/badinput$')"
     [abutment]="$(pick '/abut_|/damage_(npc_edge_[a-z]*|tap_rule)$')"
+    [extraction]="$(pick '\.ext_caps$|/damage_rccap_')"
     [generator]="$(pick '/call_|/balance_call$|/damage_(call_judge|gen_[a-z_]*)$')"
     [benches]="$(pick '\.sim$|/simdamage_')"
     [lef]="$(pick 'lef')"
@@ -24,7 +25,7 @@ declare -A goals=(
     [datasheets]="$(pick 'datasheet')"
     [figures]="$(pick '/figures_current$|/damage_figures_')"
 )
-order="cells layout abutment generator benches lef liberty verilog blocks clkcmp datasheets figures"
+order="cells layout abutment extraction generator benches lef liberty verilog blocks clkcmp datasheets figures"
 rm -rf build
 rows=()
 t_all=0

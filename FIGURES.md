@@ -6,10 +6,10 @@ figures as the committed one (`figures_current`).  No release is tagged while a 
 
 | figure | goal | measured | command |
 | --- | --- | --- | --- |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.72 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 4.00 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 5.41 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 6.14 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.77 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 4.06 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 5.51 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 6.24 | make figures CELLS=lasso__dls_inv_1 |
 | lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.29 | make figures CELLS=lasso__dls_inv_2 |
 | lasso__dls_inv_2 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.96 | make figures CELLS=lasso__dls_inv_2 |
 | lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 3.67 | make figures CELLS=lasso__dls_inv_2 |
@@ -22,70 +22,68 @@ figures as the committed one (`figures_current`).  No release is tagged while a 
 | lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.45 | make figures CELLS=lasso__dls_inv_8 |
 | lasso__dls_inv_8 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.81 | make figures CELLS=lasso__dls_inv_8 |
 | lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 2.86 | make figures CELLS=lasso__dls_inv_8 |
-| lasso__inv_1 energy per transition at 50 fF / sky130_fd_sc_hd__inv_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.26 | make figures CELLS=lasso__inv_1 |
+| lasso__inv_1 energy per transition at 50 fF / sky130_fd_sc_hd__inv_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.29 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=0, tt 25 C 1.80 V | <= 1.00 | 1.0002 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=1, tt 25 C 1.80 V | <= 1.00 | 221.16 | make figures CELLS=lasso__inv_1 |
-| lasso__inv_1 energy per transition at 50 fF / sky130_fd_sc_hd__inv_1, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.26 | make figures CELLS=lasso__inv_1 |
+| lasso__inv_1 energy per transition at 50 fF / sky130_fd_sc_hd__inv_1, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.29 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0007 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=1, ss 25 C 1.80 V | <= 1.00 | 19.82 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_2 energy per transition at 50 fF / sky130_fd_sc_hd__inv_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.29 | make figures CELLS=lasso__inv_2 |
 | lasso__inv_2 leakage / sky130_fd_sc_hd__inv_2, A=1, tt 25 C 1.80 V | <= 1.00 | 221.24 | make figures CELLS=lasso__inv_2 |
 | lasso__inv_2 area / sky130_fd_sc_hd__inv_2 | <= 1.50 | 2.00 | make figures CELLS=lasso__inv_2 |
-| lasso__inv_2 energy per transition at 50 fF / sky130_fd_sc_hd__inv_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.29 | make figures CELLS=lasso__inv_2 |
+| lasso__inv_2 energy per transition at 50 fF / sky130_fd_sc_hd__inv_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.30 | make figures CELLS=lasso__inv_2 |
 | lasso__inv_2 leakage / sky130_fd_sc_hd__inv_2, A=0, ss 25 C 1.80 V | <= 1.00 | 1.05 | make figures CELLS=lasso__inv_2 |
 | lasso__inv_2 leakage / sky130_fd_sc_hd__inv_2, A=1, ss 25 C 1.80 V | <= 1.00 | 19.83 | make figures CELLS=lasso__inv_2 |
-| lasso__inv_4 energy per transition at 50 fF / sky130_fd_sc_hd__inv_4, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.21 | make figures CELLS=lasso__inv_4 |
+| lasso__inv_4 energy per transition at 50 fF / sky130_fd_sc_hd__inv_4, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.22 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 leakage / sky130_fd_sc_hd__inv_4, A=1, tt 25 C 1.80 V | <= 1.00 | 221.25 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 area / sky130_fd_sc_hd__inv_4 | <= 1.50 | 1.80 | make figures CELLS=lasso__inv_4 |
-| lasso__inv_4 energy per transition at 50 fF / sky130_fd_sc_hd__inv_4, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.22 | make figures CELLS=lasso__inv_4 |
+| lasso__inv_4 energy per transition at 50 fF / sky130_fd_sc_hd__inv_4, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.23 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 leakage / sky130_fd_sc_hd__inv_4, A=0, ss 25 C 1.80 V | <= 1.00 | 1.06 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 leakage / sky130_fd_sc_hd__inv_4, A=1, ss 25 C 1.80 V | <= 1.00 | 19.83 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 A-to-gate resistance / sky130_fd_sc_hd__inv_4, mean over its gates | <= 1.00 | 1.04 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 A-to-gate resistance / sky130_fd_sc_hd__inv_4, max over its gates | <= 1.00 | 1.14 | make figures CELLS=lasso__inv_4 |
-| lasso__inv_8 energy per transition at 50 fF / sky130_fd_sc_hd__inv_8, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.12 | make figures CELLS=lasso__inv_8 |
+| lasso__inv_8 energy per transition at 50 fF / sky130_fd_sc_hd__inv_8, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.14 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=1, tt 25 C 1.80 V | <= 1.00 | 221.24 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 area / sky130_fd_sc_hd__inv_8 | <= 1.50 | 1.67 | make figures CELLS=lasso__inv_8 |
-| lasso__inv_8 energy per transition at 50 fF / sky130_fd_sc_hd__inv_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.13 | make figures CELLS=lasso__inv_8 |
+| lasso__inv_8 energy per transition at 50 fF / sky130_fd_sc_hd__inv_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.15 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=0, ss 25 C 1.80 V | <= 1.00 | 1.10 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=1, ss 25 C 1.80 V | <= 1.00 | 19.83 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 A-to-gate resistance / sky130_fd_sc_hd__inv_8, mean over its gates | <= 1.00 | 1.04 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 A-to-gate resistance / sky130_fd_sc_hd__inv_8, max over its gates | <= 1.00 | 1.18 | make figures CELLS=lasso__inv_8 |
-| lasso__inv_16 energy per transition at 50 fF / sky130_fd_sc_hd__inv_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.15 | make figures CELLS=lasso__inv_16 |
+| lasso__inv_16 energy per transition at 50 fF / sky130_fd_sc_hd__inv_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.13 | make figures CELLS=lasso__inv_16 |
 | lasso__inv_16 leakage / sky130_fd_sc_hd__inv_16, A=1, tt 25 C 1.80 V | <= 1.00 | 221.24 | make figures CELLS=lasso__inv_16 |
 | lasso__inv_16 area / sky130_fd_sc_hd__inv_16 | <= 1.50 | 1.69 | make figures CELLS=lasso__inv_16 |
-| lasso__inv_16 energy per transition at 50 fF / sky130_fd_sc_hd__inv_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.15 | make figures CELLS=lasso__inv_16 |
+| lasso__inv_16 energy per transition at 50 fF / sky130_fd_sc_hd__inv_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.13 | make figures CELLS=lasso__inv_16 |
 | lasso__inv_16 leakage / sky130_fd_sc_hd__inv_16, A=1, ss 25 C 1.80 V | <= 1.00 | 19.83 | make figures CELLS=lasso__inv_16 |
-| lasso__buf_2 energy per transition at 50 fF / sky130_fd_sc_hd__buf_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.41 | make figures CELLS=lasso__buf_2 |
+| lasso__buf_2 energy per transition at 50 fF / sky130_fd_sc_hd__buf_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.23 | make figures CELLS=lasso__buf_2 |
 | lasso__buf_2 area / sky130_fd_sc_hd__buf_2 | <= 1.50 | 2.25 | make figures CELLS=lasso__buf_2 |
-| lasso__buf_2 energy per transition at 50 fF / sky130_fd_sc_hd__buf_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.41 | make figures CELLS=lasso__buf_2 |
+| lasso__buf_2 energy per transition at 50 fF / sky130_fd_sc_hd__buf_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.22 | make figures CELLS=lasso__buf_2 |
 | lasso__buf_2 leakage / sky130_fd_sc_hd__buf_2, A=0, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__buf_2 |
-| lasso__buf_8 delay at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.34 | make figures CELLS=lasso__buf_8 |
-| lasso__buf_8 energy per transition at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.19 | make figures CELLS=lasso__buf_8 |
+| lasso__buf_8 delay at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.23 | make figures CELLS=lasso__buf_8 |
+| lasso__buf_8 energy per transition at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.05 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 area / sky130_fd_sc_hd__buf_8 | <= 1.50 | 1.63 | make figures CELLS=lasso__buf_8 |
-| lasso__buf_8 delay at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.38 | make figures CELLS=lasso__buf_8 |
-| lasso__buf_8 energy per transition at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.19 | make figures CELLS=lasso__buf_8 |
+| lasso__buf_8 delay at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.26 | make figures CELLS=lasso__buf_8 |
+| lasso__buf_8 energy per transition at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.05 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 leakage / sky130_fd_sc_hd__buf_8, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0015 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 A-to-gate resistance / sky130_fd_sc_hd__buf_8, mean over its gates | <= 1.00 | 1.07 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 A-to-gate resistance / sky130_fd_sc_hd__buf_8, max over its gates | <= 1.00 | 1.04 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 X-to-gate resistance / sky130_fd_sc_hd__buf_8, mean over its gates | <= 1.00 | 1.01 | make figures CELLS=lasso__buf_8 |
-| lasso__buf_16 delay at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.43 | make figures CELLS=lasso__buf_16 |
-| lasso__buf_16 energy per transition at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.18 | make figures CELLS=lasso__buf_16 |
+| lasso__buf_16 delay at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.30 | make figures CELLS=lasso__buf_16 |
+| lasso__buf_16 energy per transition at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.04 | make figures CELLS=lasso__buf_16 |
 | lasso__buf_16 area / sky130_fd_sc_hd__buf_16 | <= 1.50 | 1.64 | make figures CELLS=lasso__buf_16 |
-| lasso__buf_16 delay at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.47 | make figures CELLS=lasso__buf_16 |
-| lasso__buf_16 energy per transition at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.18 | make figures CELLS=lasso__buf_16 |
+| lasso__buf_16 delay at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.33 | make figures CELLS=lasso__buf_16 |
+| lasso__buf_16 energy per transition at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.04 | make figures CELLS=lasso__buf_16 |
 | lasso__buf_16 leakage / sky130_fd_sc_hd__buf_16, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0014 | make figures CELLS=lasso__buf_16 |
-| lasso__buf_16 A-to-gate resistance / sky130_fd_sc_hd__buf_16, max over its gates | <= 1.00 | 1.0032 | make figures CELLS=lasso__buf_16 |
-| lasso__clkbuf_4 delay at 50 fF / sky130_fd_sc_hd__clkbuf_4, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.03 | make figures CELLS=lasso__clkbuf_4 |
-| lasso__clkbuf_4 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_4, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.50 | make figures CELLS=lasso__clkbuf_4 |
+| lasso__buf_16 A-to-gate resistance / sky130_fd_sc_hd__buf_16, max over its gates | <= 1.00 | 1.0025 | make figures CELLS=lasso__buf_16 |
+| lasso__clkbuf_4 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_4, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.30 | make figures CELLS=lasso__clkbuf_4 |
 | lasso__clkbuf_4 area / sky130_fd_sc_hd__clkbuf_4 | <= 1.50 | 2.00 | make figures CELLS=lasso__clkbuf_4 |
-| lasso__clkbuf_4 delay at 50 fF / sky130_fd_sc_hd__clkbuf_4, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.02 | make figures CELLS=lasso__clkbuf_4 |
-| lasso__clkbuf_4 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_4, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.50 | make figures CELLS=lasso__clkbuf_4 |
+| lasso__clkbuf_4 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_4, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.30 | make figures CELLS=lasso__clkbuf_4 |
 | lasso__clkbuf_4 leakage / sky130_fd_sc_hd__clkbuf_4, A=0, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__clkbuf_4 |
 | lasso__clkbuf_4 leakage / sky130_fd_sc_hd__clkbuf_4, A=1, ss 25 C 1.80 V | <= 1.00 | 1.02 | make figures CELLS=lasso__clkbuf_4 |
-| lasso__clkbuf_16 delay at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.14 | make figures CELLS=lasso__clkbuf_16 |
-| lasso__clkbuf_16 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.45 | make figures CELLS=lasso__clkbuf_16 |
+| lasso__clkbuf_16 delay at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.02 | make figures CELLS=lasso__clkbuf_16 |
+| lasso__clkbuf_16 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.27 | make figures CELLS=lasso__clkbuf_16 |
 | lasso__clkbuf_16 area / sky130_fd_sc_hd__clkbuf_16 | <= 1.50 | 1.80 | make figures CELLS=lasso__clkbuf_16 |
-| lasso__clkbuf_16 delay at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.13 | make figures CELLS=lasso__clkbuf_16 |
-| lasso__clkbuf_16 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.45 | make figures CELLS=lasso__clkbuf_16 |
+| lasso__clkbuf_16 delay at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__clkbuf_16 |
+| lasso__clkbuf_16 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.27 | make figures CELLS=lasso__clkbuf_16 |
 | lasso__clkbuf_16 leakage / sky130_fd_sc_hd__clkbuf_16, A=0, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__clkbuf_16 |
 | lasso__clkbuf_16 leakage / sky130_fd_sc_hd__clkbuf_16, A=1, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__clkbuf_16 |

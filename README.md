@@ -70,7 +70,7 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
   widths (its fall is the output's rise).  One progress line per iteration;
   after 8 simulations, or once no lever can move on the 0.01 um grid, it
   stops with an error naming the closest point and writes nothing.  The CDL
-  records the widths found.  `dls_buf 4 balance=0.10` takes 2 iterations,
+  records the widths found.  `dls_buf 4 balance=0.10` takes 1 iteration,
   about a minute on one core.  `make balance` runs the same call (T half the
   family limit) for every library logic cell and writes the widths into the
   tables.
@@ -193,21 +193,51 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 Electrical checks run ngspice (models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
 25 C) on Magic-extracted netlists (`sim/extract.tcl`: flat, parasitic C, junction
 geometry ad/as/pd/ps, and resistance from extresist where it works; the first line
-of each netlist says which).  A cell under test is driven by the family inverter
+of each netlist says which).  Each extraction writes two netlists: the RC
+netlist, for everything a cell under test does (timing, energy, pin
+capacitance, levels, switch points: benches, Liberty, balance, skew sweeps,
+kit and clock comparisons, gate resistance), and the C-only netlist, for
+leakage and for the drivers and loads beside a cell under test.  A cell under test is driven by the family inverter
 sized to its input stage and loaded by four copies of itself; each input vector
 from the Verilog model (run in Icarus) is held until settled and levels are read
 at the end of each hold, after the first edge.  Leakage everywhere (reports,
 figures, Liberty, datasheets) is an operating point on the C-only netlist, one
 copy of the cell per input vector on its own supply with its inputs on the
-rails: on the RC netlist a supply current of femtoamps is off by up to 50% and
-moves with the time step.  Each operating point's outputs are checked against
+rails (a femtoamp operating point needs no wiring resistance and converges
+more surely without it).  Each operating point's outputs are checked against
 the model (part of `function_<V><corner>`).  The family frame (supply,
 corners, supply range, VOH/VOL limits, balance limit) is `tables/families.tcl`.
+
+**The RC netlist's capacitance** (`sim/rccap.tcl`).  Magic's `extresist`
+adds every coupling capacitor to both of its nodes' capacitance to
+substrate, and `ext2spice` keeps the coupling capacitor too where a subnode
+keeps the net's name (Magic issue #550, open): in every RC netlist each
+net's capacitance to substrate was the C-only value plus that net's whole
+coupling, to four digits (lasso__inv_1 3.01 fF in all against 1.86 fF,
+dls_inv_1 8.65 against 4.52, dls_clkbuf_8 63.5 against 29.9).  Where
+`extresist` kills a net's node instead (an unlabelled inner net of a kit
+cell: `killnode` in its .res.ext), that net's coupling is lost
+(sky130_fd_sc_hd__clkbuf_4's a_27_47#: 1.04 fF against 1.44 fF).  So the
+RC netlist keeps extresist's devices and resistors and takes its
+capacitors from the C-only netlist of the same extraction: each net's
+capacitance to substrate spread over its subnodes in the shares extresist
+gave them, its coupling capacitors on the node that bears the net's name
+(a killed net: its subnode with the largest share).  Resistors below 1 ohm
+(met1 rail segments of 0.06 and 0.12 ohm) are shorted: each bounds a
+supply current's precision to about its conductance times 2e-16 times VDD,
+which made a DLS cell's femtoamp supply current noisy by several fA
+(dls_buf_8's energy at ss, 100 fF: 6.6 fJ against a smooth 3.7 fJ), while
+at 1.8 V they drop under a millivolt (inv_16's delays move 0.3% at most
+when they are shorted; dls_buf_8's energy then agrees with the C-only
+netlist's within 1.1%, and its characterization takes half the time).
+`EXTRESIST_CAPS=raw` keeps extresist's own netlist, for the damage twin
+only.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
 | `function_<V><corner>` | every settled output equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply, and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_tie_open` (tie's pfet removed) |
 | `hysteresis_tt` | a quasi-static ramp up and down gives switch points at least 50 mV apart on every DLS cell at 0.40 V | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A) |
+| `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails) |
@@ -218,7 +248,7 @@ limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
 in build/balance/log) and writes the widths found into the tables.  A cell whose
 levers reach the template's bounds first takes the closest point the generator
 names, if that is within the family's limit: buf_2, its hvt pfet at its widest
-(1.52 um) and its output nfet at the narrowest (0.42 um), ends 7.9% apart.  `make reports`
+(1.52 um) and its output nfet at the narrowest (0.42 um), ends 7.7% apart.  `make reports`
 regenerates `reports/dls.md` and `reports/cmos.md` (delays, transitions, levels
 and leakage per corner and supply; switch points, hysteresis, inner nodes,
 threshold-skew tolerance and the two-stack leakage comparison for DLS) from the
@@ -247,7 +277,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `lef_openroad` | OpenROAD reads the LEF, makes rows of `lasso12t` and the tracks; every li1/met1 pin of a placed grid of all cells lands on a track crossing; taps by the tap rule and fillers fill the core | `damage_lef_site` (a macro on the kit's SITE), `damage_lef_tracks` (met1 tracks moved half a pitch) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
-| `arc_resim_<corner>` | one arc of every logic cell re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved) |
+| `arc_resim_<corner>` | one arc of every logic cell re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_rccap_raw` (above) |
 | `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; each specify arc's delays equal the tt Liberty's at the middle of its table | `damage_verilog_delay_halved` |
 | `clkcmp_<frame>_<corner>` | each clock-buffer comparison run gave every figure for every cell | `damage_clkcmp` (clkbuf_4's output pull-up pfets removed in its netlist) |
@@ -305,12 +335,12 @@ the output fall also turns the pull-up off, and the charge it puts on the
 pull-up's gate (overlap and channel towards VPWR and the well) leaves the cell
 through VPWR, back into the supply.  That energy was paid by the input's
 driver (its rise energy, our pin capacitance).  `tclsh sim/fall_energy.tcl
-CELL CORNER DIR` measures it on the C-only netlist: with the output held at
+CELL CORNER DIR` measures it on the RC netlist the Liberty reads: with the output held at
 VDD by a source, so no current can flow through the pull-up, lasso__inv_16's
-rising input (100 ps ramp, tt) pushes 27.3 fC into the supply; with the output
-free on 0.5 fF the net is 24.4 fC into the supply, -43.9 fJ, beside the
-Liberty's -44.7 fJ at the nearest point (0.1 ns 20-80% slew, 0.5 fF); for
-inv_1 1.84 fC and 1.00 fC (-1.80 fJ).  Buffers' falls are positive: their
+rising input (100 ps ramp, tt) pushes 38.1 fC into the supply; with the output
+free on 0.5 fF the net is 30.5 fC into the supply, -54.9 fJ, beside the
+Liberty's -53.8 fJ at the nearest point (0.1 ns 20-80% slew, 0.5 fF); for
+inv_1 2.10 fC and 1.33 fC (-2.39 fJ).  Buffers' falls are positive: their
 first stage draws.  The kit's Liberty has negative `fall_power` too (it takes
 half of C VDD^2 off each edge).
 

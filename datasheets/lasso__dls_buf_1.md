@@ -9,7 +9,7 @@ Area 24.40 um2: 13 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 1.193 |
+| A | input | 1.191 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 34.9 | 65.6 | 25.7 | 4.92 | 0.913 | 1.67 |
-| tt_025C | 15 | 66.2 | 79.2 | 90.9 | 11.4 | 1.27 | 1.71 |
-| tt_025C | 100 | 251 | 120 | 473 | 46.5 | 3.54 | 1.94 |
-| ss_025C | 0.5 | 148 | 248 | 219 | 44.4 | 0.613 | 0.934 |
-| ss_025C | 15 | 392 | 363 | 767 | 95.5 | 0.938 | 0.98 |
-| ss_025C | 100 | 1.82e+03 | 705 | 3.98e+03 | 362 | 2.89 | 1.21 |
+| tt_025C | 0.5 | 28.5 | 58.3 | 18.4 | 3.6 | 0.915 | 1.67 |
+| tt_025C | 15 | 59.9 | 70.7 | 83.5 | 9.98 | 1.28 | 1.71 |
+| tt_025C | 100 | 245 | 109 | 466 | 45.6 | 3.55 | 1.94 |
+| ss_025C | 0.5 | 121 | 197 | 157 | 31.9 | 0.588 | 0.915 |
+| ss_025C | 15 | 364 | 301 | 701 | 82 | 0.873 | 0.963 |
+| ss_025C | 100 | 1.79e+03 | 628 | 3.89e+03 | 354 | 2.63 | 1.16 |
 
 ![transfer curve](img/lasso__dls_buf_1.vtc.svg)
 
@@ -36,15 +36,15 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 3.135 |
-| dls | tt_025C | !A | 3.14 |
+| dls | tt_025C | A | 3.127 |
+| dls | tt_025C | !A | 3.142 |
 | dls | ss_025C | A | 2.445 |
-| dls | ss_025C | !A | 2.448 |
+| dls | ss_025C | !A | 2.451 |
 
 ## DLS figures (tt, 0.40 V)
 
-Output swing VOH 0.3970 V, VOL 0.0004 V;
-switch points on a quasi-static ramp 0.1908 V up, 0.0696 V down: hysteresis 121 mV.
+Output swing VOH 0.3966 V, VOL 0.0004 V;
+switch points on a quasi-static ramp 0.1898 V up, 0.0700 V down: hysteresis 120 mV.
 
 Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.169 V, n2a 0.163 V, n2b 0.000 V.
 Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.163 V.

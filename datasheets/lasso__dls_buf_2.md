@@ -9,7 +9,7 @@ Area 30.03 um2: 16 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 1.188 |
+| A | input | 1.179 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 39.1 | 66.3 | 24.5 | 5.37 | 1.58 | 2.4 |
-| tt_025C | 15 | 56.3 | 74.9 | 59.3 | 9 | 2.12 | 2.45 |
-| tt_025C | 100 | 158 | 99.2 | 263 | 25.6 | 5.55 | 2.61 |
-| ss_025C | 0.5 | 190 | 213 | 244 | 46 | 1.42 | 1.53 |
-| ss_025C | 15 | 353 | 276 | 586 | 72.6 | 2.3 | 1.57 |
-| ss_025C | 100 | 1.32e+03 | 451 | 2.58e+03 | 190 | 7.64 | 1.66 |
+| tt_025C | 0.5 | 32.9 | 59.9 | 17.9 | 4.11 | 1.57 | 2.41 |
+| tt_025C | 15 | 50.2 | 68 | 52.6 | 7.69 | 2.11 | 2.44 |
+| tt_025C | 100 | 152 | 89.7 | 256 | 24.1 | 5.52 | 2.61 |
+| ss_025C | 0.5 | 155 | 176 | 180 | 34.7 | 1.42 | 1.5 |
+| ss_025C | 15 | 319 | 235 | 520 | 61.1 | 2.3 | 1.58 |
+| ss_025C | 100 | 1.29e+03 | 391 | 2.52e+03 | 176 | 7.68 | 1.68 |
 
 ![transfer curve](img/lasso__dls_buf_2.vtc.svg)
 
@@ -36,15 +36,15 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 4.478 |
+| dls | tt_025C | A | 4.479 |
 | dls | tt_025C | !A | 3.882 |
-| dls | ss_025C | A | 3.282 |
+| dls | ss_025C | A | 3.283 |
 | dls | ss_025C | !A | 2.856 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3960 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.1917 V up, 0.0692 V down: hysteresis 123 mV.
+switch points on a quasi-static ramp 0.1907 V up, 0.0696 V down: hysteresis 121 mV.
 
 Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.169 V, n2a 0.163 V, n2b 0.000 V.
 Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.396 V, n2a 0.000 V, n2b 0.167 V.

@@ -9,7 +9,7 @@ Area 43.17 um2: 23 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 1.191 |
+| A | input | 1.19 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 43.1 | 63.2 | 13.5 | 4.65 | 2.23 | 3.16 |
-| tt_025C | 15 | 48.7 | 68.5 | 24.8 | 6.94 | 2.44 | 3.26 |
-| tt_025C | 100 | 80.8 | 86.2 | 91.7 | 17.6 | 3.85 | 3.6 |
-| ss_025C | 0.5 | 172 | 236 | 83.7 | 35.9 | 1.81 | 2.23 |
-| ss_025C | 15 | 209 | 276 | 151 | 57.2 | 1.92 | 2.34 |
-| ss_025C | 100 | 402 | 424 | 550 | 163 | 2.57 | 2.81 |
+| tt_025C | 0.5 | 38 | 56.5 | 9.93 | 3.59 | 2.23 | 3.16 |
+| tt_025C | 15 | 43.6 | 61.6 | 21.2 | 5.89 | 2.43 | 3.25 |
+| tt_025C | 100 | 75.8 | 77.9 | 88.1 | 16.5 | 3.84 | 3.6 |
+| ss_025C | 0.5 | 144 | 192 | 62.2 | 27.8 | 1.82 | 2.23 |
+| ss_025C | 15 | 181 | 231 | 130 | 48.8 | 1.93 | 2.37 |
+| ss_025C | 100 | 373 | 372 | 528 | 155 | 2.62 | 2.87 |
 
 ![transfer curve](img/lasso__dls_buf_4.vtc.svg)
 
@@ -36,17 +36,17 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 6.061 |
-| dls | tt_025C | !A | 5.967 |
-| dls | ss_025C | A | 4.342 |
-| dls | ss_025C | !A | 4.14 |
+| dls | tt_025C | A | 6.064 |
+| dls | tt_025C | !A | 5.969 |
+| dls | ss_025C | A | 4.341 |
+| dls | ss_025C | !A | 4.143 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3979 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2302 V up, 0.0904 V down: hysteresis 140 mV.
+switch points on a quasi-static ramp 0.2293 V up, 0.0908 V down: hysteresis 138 mV.
 
-Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.172 V, n2a 0.167 V, n2b 0.000 V.
+Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.173 V, n2a 0.167 V, n2b 0.000 V.
 Inner nodes at input 1: X 0.000 V, n1a 0.171 V, n1b 0.398 V, n2a 0.000 V, n2b 0.164 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):

@@ -9,7 +9,7 @@ Area 71.32 um2: 38 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.212 |
+| A | input | 2.198 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 41 | 62.3 | 12.1 | 4.74 | 4.1 | 6 |
-| tt_025C | 15 | 43.8 | 65.4 | 17.7 | 6.17 | 4.28 | 6.12 |
-| tt_025C | 100 | 59.7 | 77.1 | 50.7 | 13.1 | 5.46 | 6.58 |
-| ss_025C | 0.5 | 155 | 247 | 75 | 43.3 | 3.15 | 4.23 |
-| ss_025C | 15 | 174 | 272 | 108 | 59.4 | 3.23 | 4.39 |
-| ss_025C | 100 | 273 | 378 | 302 | 145 | 3.67 | 5.09 |
+| tt_025C | 0.5 | 36.4 | 55.9 | 8.93 | 3.7 | 4.11 | 6 |
+| tt_025C | 15 | 39.2 | 58.9 | 14.5 | 5.13 | 4.29 | 6.13 |
+| tt_025C | 100 | 55.1 | 69.8 | 47.5 | 12 | 5.49 | 6.58 |
+| ss_025C | 0.5 | 132 | 201 | 55.5 | 33.7 | 3.14 | 4.26 |
+| ss_025C | 15 | 151 | 226 | 88.5 | 49.8 | 3.21 | 4.41 |
+| ss_025C | 100 | 249 | 328 | 283 | 135 | 3.7 | 5.18 |
 
 ![transfer curve](img/lasso__dls_buf_8.vtc.svg)
 
@@ -36,17 +36,17 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 10.4 |
-| dls | tt_025C | !A | 10.73 |
-| dls | ss_025C | A | 7.264 |
-| dls | ss_025C | !A | 7.001 |
+| dls | tt_025C | A | 10.43 |
+| dls | tt_025C | !A | 10.7 |
+| dls | ss_025C | A | 7.286 |
+| dls | ss_025C | !A | 7.022 |
 
 ## DLS figures (tt, 0.40 V)
 
-Output swing VOH 0.3983 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2297 V up, 0.0904 V down: hysteresis 139 mV.
+Output swing VOH 0.3982 V, VOL 0.0003 V;
+switch points on a quasi-static ramp 0.2291 V up, 0.0908 V down: hysteresis 138 mV.
 
-Inner nodes at input 0: X 0.398 V, n1a 0.398 V, n1b 0.173 V, n2a 0.167 V, n2b 0.000 V.
+Inner nodes at input 0: X 0.398 V, n1a 0.398 V, n1b 0.174 V, n2a 0.167 V, n2b 0.000 V.
 Inner nodes at input 1: X 0.000 V, n1a 0.171 V, n1b 0.398 V, n2a 0.000 V, n2b 0.167 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):

@@ -9,7 +9,7 @@ Area 37.54 um2: 20 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.208 |
+| A | input | 2.206 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 31.3 | 61.9 | 21.2 | 4.21 | 1.66 | 3.12 |
-| tt_025C | 15 | 47 | 69.9 | 53.8 | 7.69 | 2.01 | 3.17 |
-| tt_025C | 100 | 139 | 93.7 | 245 | 25 | 4.28 | 3.38 |
-| ss_025C | 0.5 | 130 | 223 | 180 | 36.6 | 1.06 | 1.66 |
-| ss_025C | 15 | 252 | 291 | 452 | 64.2 | 1.34 | 1.72 |
-| ss_025C | 100 | 967 | 496 | 2.05e+03 | 195 | 3.18 | 1.94 |
+| tt_025C | 0.5 | 25.6 | 55.5 | 15.2 | 3.06 | 1.66 | 3.12 |
+| tt_025C | 15 | 41.3 | 62.9 | 47.8 | 6.49 | 2.01 | 3.17 |
+| tt_025C | 100 | 134 | 84.5 | 239 | 24 | 4.27 | 3.38 |
+| ss_025C | 0.5 | 107 | 178 | 130 | 26.6 | 1.04 | 1.64 |
+| ss_025C | 15 | 228 | 240 | 402 | 53.5 | 1.31 | 1.7 |
+| ss_025C | 100 | 943 | 426 | 1.99e+03 | 186 | 2.98 | 1.89 |
 
 ![transfer curve](img/lasso__dls_clkbuf_2.vtc.svg)
 
@@ -36,18 +36,18 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 4.657 |
-| dls | tt_025C | !A | 4.696 |
-| dls | ss_025C | A | 3.292 |
-| dls | ss_025C | !A | 3.303 |
+| dls | tt_025C | A | 4.659 |
+| dls | tt_025C | !A | 4.695 |
+| dls | ss_025C | A | 3.293 |
+| dls | ss_025C | !A | 3.302 |
 
 ## DLS figures (tt, 0.40 V)
 
-Output swing VOH 0.3969 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.1906 V up, 0.0696 V down: hysteresis 121 mV.
+Output swing VOH 0.3970 V, VOL 0.0003 V;
+switch points on a quasi-static ramp 0.1895 V up, 0.0700 V down: hysteresis 120 mV.
 
 Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.169 V, n2a 0.163 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.164 V.
+Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.163 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 60 mV on nfet_01v8_lvt (W 1.20 um), 4.7 sigma-VTH

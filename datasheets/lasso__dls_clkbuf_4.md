@@ -9,7 +9,7 @@ Area 48.80 um2: 26 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.201 |
+| A | input | 2.198 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 33 | 63.8 | 18.7 | 4.4 | 2.46 | 4.13 |
-| tt_025C | 15 | 41 | 69 | 35.1 | 6.4 | 2.83 | 4.2 |
-| tt_025C | 100 | 87.8 | 85.4 | 132 | 15.4 | 5.26 | 4.4 |
-| ss_025C | 0.5 | 134 | 226 | 162 | 37.9 | 1.84 | 2.56 |
-| ss_025C | 15 | 198 | 268 | 301 | 53.1 | 2.23 | 2.64 |
-| ss_025C | 100 | 574 | 402 | 1.12e+03 | 120 | 4.58 | 2.81 |
+| tt_025C | 0.5 | 27.6 | 57.5 | 13.5 | 3.34 | 2.46 | 4.15 |
+| tt_025C | 15 | 35.5 | 62.5 | 30 | 5.31 | 2.84 | 4.21 |
+| tt_025C | 100 | 82.6 | 77.1 | 126 | 14.1 | 5.28 | 4.41 |
+| ss_025C | 0.5 | 112 | 184 | 117 | 27.9 | 1.8 | 2.48 |
+| ss_025C | 15 | 175 | 224 | 257 | 43.6 | 2.16 | 2.6 |
+| ss_025C | 100 | 552 | 343 | 1.08e+03 | 109 | 4.64 | 2.77 |
 
 ![transfer curve](img/lasso__dls_clkbuf_4.vtc.svg)
 
@@ -36,15 +36,15 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 6.624 |
-| dls | tt_025C | !A | 6.36 |
-| dls | ss_025C | A | 4.466 |
-| dls | ss_025C | !A | 4.228 |
+| dls | tt_025C | A | 6.653 |
+| dls | tt_025C | !A | 6.328 |
+| dls | ss_025C | A | 4.494 |
+| dls | ss_025C | !A | 4.222 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3971 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.1912 V up, 0.0696 V down: hysteresis 122 mV.
+switch points on a quasi-static ramp 0.1901 V up, 0.0699 V down: hysteresis 120 mV.
 
 Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.163 V, n2b 0.000 V.
 Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.164 V.

@@ -9,7 +9,7 @@ Area 84.46 um2: 45 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 4.241 |
+| A | input | 4.221 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 35 | 61.7 | 19.8 | 4.45 | 5.61 | 8.85 |
-| tt_025C | 15 | 39.3 | 64.3 | 28.4 | 5.48 | 6.16 | 8.91 |
-| tt_025C | 100 | 64.8 | 74 | 79.5 | 10.2 | 9.61 | 9.12 |
-| ss_025C | 0.5 | 167 | 188 | 193 | 36 | 5.15 | 5.48 |
-| ss_025C | 15 | 208 | 208 | 278 | 43.2 | 6.1 | 5.58 |
-| ss_025C | 100 | 452 | 278 | 767 | 77.7 | 11.9 | 5.81 |
+| tt_025C | 0.5 | 29.8 | 56.7 | 14.7 | 3.5 | 5.61 | 8.88 |
+| tt_025C | 15 | 34.1 | 59.3 | 23.3 | 4.54 | 6.16 | 8.92 |
+| tt_025C | 100 | 59.9 | 68.3 | 74.4 | 9.22 | 9.59 | 9.13 |
+| ss_025C | 0.5 | 139 | 159 | 144 | 27.8 | 5.3 | 5.5 |
+| ss_025C | 15 | 180 | 178 | 228 | 35.5 | 6.39 | 5.64 |
+| ss_025C | 100 | 426 | 243 | 719 | 69.3 | 12.7 | 5.99 |
 
 ![transfer curve](img/lasso__dls_clkbuf_8.vtc.svg)
 
@@ -36,18 +36,18 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 13.83 |
-| dls | tt_025C | !A | 11.53 |
-| dls | ss_025C | A | 8.965 |
-| dls | ss_025C | !A | 23.18 |
+| dls | tt_025C | A | 13.8 |
+| dls | tt_025C | !A | 11.54 |
+| dls | ss_025C | A | 8.943 |
+| dls | ss_025C | !A | 7.502 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3965 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.1916 V up, 0.0696 V down: hysteresis 122 mV.
+switch points on a quasi-static ramp 0.1906 V up, 0.0698 V down: hysteresis 121 mV.
 
-Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.163 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.170 V, n1b 0.396 V, n2a 0.000 V, n2b 0.168 V.
+Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.162 V, n2b 0.000 V.
+Inner nodes at input 1: X 0.000 V, n1a 0.170 V, n1b 0.397 V, n2a 0.000 V, n2b 0.169 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 50 mV on nfet_01v8_lvt (W 4.80 um), 7.8 sigma-VTH

@@ -9,7 +9,7 @@ Area 18.77 um2: 10 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.2 |
+| A | input | 2.206 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 43.3 | 21.4 | 18.2 | 5.6 | 2.17 | 0.893 |
-| tt_025C | 15 | 57.1 | 32 | 43.1 | 9.58 | 2.5 | 0.967 |
-| tt_025C | 100 | 128 | 57.9 | 193 | 26.9 | 3.77 | 1.05 |
-| ss_025C | 0.5 | 80.1 | 49.9 | 111 | 19.9 | 0.792 | 0.348 |
-| ss_025C | 15 | 156 | 80.7 | 281 | 52.6 | 0.912 | 0.367 |
-| ss_025C | 100 | 607 | 265 | 1.28e+03 | 250 | 1.9 | 0.742 |
+| tt_025C | 0.5 | 40.8 | 18.9 | 13.8 | 4.83 | 2.18 | 0.893 |
+| tt_025C | 15 | 55.2 | 30.8 | 38.6 | 9.06 | 2.51 | 0.967 |
+| tt_025C | 100 | 126 | 57.6 | 189 | 26.4 | 3.77 | 1.05 |
+| ss_025C | 0.5 | 70 | 47.1 | 81.7 | 16 | 0.779 | 0.345 |
+| ss_025C | 15 | 146 | 78.6 | 251 | 48 | 0.891 | 0.364 |
+| ss_025C | 100 | 597 | 263 | 1.24e+03 | 245 | 1.83 | 0.715 |
 
 ![transfer curve](img/lasso__dls_inv_2.vtc.svg)
 
@@ -44,7 +44,7 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3974 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2100 V up, 0.0788 V down: hysteresis 131 mV.
+switch points on a quasi-static ramp 0.2095 V up, 0.0791 V down: hysteresis 130 mV.
 
 Inner nodes at input 0: n1 0.397 V, n2 0.164 V.
 Inner nodes at input 1: n1 0.170 V, n2 0.000 V.

@@ -9,7 +9,7 @@ Area 30.03 um2: 16 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 4.262 |
+| A | input | 4.261 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 41.2 | 21.3 | 15.4 | 5.23 | 4.17 | 1.72 |
-| tt_025C | 15 | 48.5 | 27.7 | 27.3 | 7.6 | 4.57 | 1.85 |
-| tt_025C | 100 | 83.3 | 46.6 | 98.2 | 17.1 | 5.74 | 1.99 |
-| ss_025C | 0.5 | 71.4 | 50.8 | 88.5 | 19.7 | 1.44 | 0.646 |
-| ss_025C | 15 | 107 | 68.3 | 166 | 38.4 | 1.51 | 0.666 |
-| ss_025C | 100 | 314 | 173 | 621 | 152 | 2.25 | 1.09 |
+| tt_025C | 0.5 | 39 | 18.9 | 11.6 | 4.5 | 4.15 | 1.72 |
+| tt_025C | 15 | 46.8 | 26.3 | 23.6 | 7.08 | 4.57 | 1.85 |
+| tt_025C | 100 | 81.8 | 46.1 | 94.4 | 16.8 | 5.73 | 1.99 |
+| ss_025C | 0.5 | 63 | 48.1 | 65 | 15.8 | 1.43 | 0.649 |
+| ss_025C | 15 | 98.7 | 66.2 | 142 | 33.8 | 1.5 | 0.669 |
+| ss_025C | 100 | 307 | 172 | 597 | 147 | 2.25 | 1.07 |
 
 ![transfer curve](img/lasso__dls_inv_4.vtc.svg)
 
@@ -38,15 +38,15 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | --- | --- | --- | --- |
 | dls | tt_025C | A | 4.15 |
 | dls | tt_025C | !A | 4.32 |
-| dls | ss_025C | A | 2.707 |
+| dls | ss_025C | A | 2.718 |
 | dls | ss_025C | !A | 3.02 |
 
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3978 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2154 V up, 0.0821 V down: hysteresis 133 mV.
+switch points on a quasi-static ramp 0.2148 V up, 0.0821 V down: hysteresis 133 mV.
 
-Inner nodes at input 0: n1 0.398 V, n2 0.163 V.
+Inner nodes at input 0: n1 0.398 V, n2 0.165 V.
 Inner nodes at input 1: n1 0.172 V, n2 0.000 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):

@@ -9,7 +9,7 @@ Area 54.43 um2: 29 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 8.342 |
+| A | input | 8.335 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 40.8 | 20.2 | 14.4 | 4.99 | 8.14 | 3.33 |
-| tt_025C | 15 | 44.9 | 23.8 | 20.4 | 6.32 | 8.69 | 3.52 |
-| tt_025C | 100 | 63.7 | 37 | 56 | 11.6 | 10.2 | 3.82 |
-| ss_025C | 0.5 | 69.9 | 49.2 | 82.3 | 17.4 | 2.79 | 1.26 |
-| ss_025C | 15 | 88 | 57.7 | 122 | 25.5 | 2.87 | 1.26 |
-| ss_025C | 100 | 194 | 108 | 354 | 78.1 | 3.59 | 1.57 |
+| tt_025C | 0.5 | 38.8 | 17.8 | 10.8 | 4.31 | 8.14 | 3.33 |
+| tt_025C | 15 | 43.1 | 22.1 | 17 | 5.77 | 8.66 | 3.5 |
+| tt_025C | 100 | 62.2 | 36.2 | 52.5 | 11.2 | 10.1 | 3.8 |
+| ss_025C | 0.5 | 62 | 46.3 | 61 | 14.1 | 2.76 | 1.26 |
+| ss_025C | 15 | 80.5 | 55.5 | 100 | 21.7 | 2.84 | 1.26 |
+| ss_025C | 100 | 187 | 106 | 332 | 74.2 | 3.56 | 1.59 |
 
 ![transfer curve](img/lasso__dls_inv_8.vtc.svg)
 
@@ -36,15 +36,15 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 7.759 |
+| dls | tt_025C | A | 7.76 |
 | dls | tt_025C | !A | 7.855 |
 | dls | ss_025C | A | 4.863 |
-| dls | ss_025C | !A | 5.414 |
+| dls | ss_025C | !A | 5.412 |
 
 ## DLS figures (tt, 0.40 V)
 
-Output swing VOH 0.3980 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2133 V up, 0.0807 V down: hysteresis 133 mV.
+Output swing VOH 0.3979 V, VOL 0.0003 V;
+switch points on a quasi-static ramp 0.2124 V up, 0.0809 V down: hysteresis 132 mV.
 
 Inner nodes at input 0: n1 0.398 V, n2 0.164 V.
 Inner nodes at input 1: n1 0.173 V, n2 0.000 V.

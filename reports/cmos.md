@@ -9,44 +9,44 @@ transition 20%-80%.  Output limits: VOH >= 0.90 VDD, VOL <= 0.10 VDD.
 
 | cell | corner | VDD | rise (ns) | fall (ns) | rise/fall | rise tr (ns) | fall tr (ns) | VOH (V) | VOL (V) | leak in=0 (fA) | leak in=1 (fA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| lasso__inv_1 | tt | 1.80 | 0.0729 | 0.0685 | 1.06 | 0.097 | 0.0768 | 1.8000 | 0.0000 | 116 | 3.33e+05 |
-| lasso__inv_1 | ss | 1.80 | 0.0833 | 0.0774 | 1.08 | 0.107 | 0.0854 | 1.8000 | 0.0000 | 39.6 | 2.13e+04 |
-| lasso__inv_2 | tt | 1.80 | 0.0702 | 0.0687 | 1.02 | 0.096 | 0.0848 | 1.8000 | 0.0000 | 201 | 6.66e+05 |
-| lasso__inv_2 | ss | 1.80 | 0.0796 | 0.0769 | 1.03 | 0.105 | 0.0962 | 1.8000 | 0.0000 | 82 | 4.26e+04 |
-| lasso__inv_4 | tt | 1.80 | 0.0737 | 0.0712 | 1.04 | 0.104 | 0.0907 | 1.8000 | 0.0000 | 386 | 1.33e+06 |
-| lasso__inv_4 | ss | 1.80 | 0.083 | 0.0794 | 1.05 | 0.113 | 0.103 | 1.8000 | 0.0000 | 166 | 8.52e+04 |
-| lasso__inv_8 | tt | 1.80 | 0.0789 | 0.0764 | 1.03 | 0.117 | 0.104 | 1.8000 | 0.0000 | 610 | 2.66e+06 |
-| lasso__inv_8 | ss | 1.80 | 0.088 | 0.0852 | 1.03 | 0.125 | 0.118 | 1.8000 | 0.0000 | 345 | 1.7e+05 |
-| lasso__inv_16 | tt | 1.80 | 0.0949 | 0.0861 | 1.1 | 0.154 | 0.139 | 1.8000 | 0.0000 | 1.03e+03 | 5.33e+06 |
-| lasso__inv_16 | ss | 1.80 | 0.102 | 0.0948 | 1.07 | 0.161 | 0.153 | 1.8000 | 0.0000 | 157 | 3.41e+05 |
-| lasso__buf_2 | tt | 1.80 | 0.134 | 0.124 | 1.08 | 0.06 | 0.0558 | 1.8000 | 0.0000 | 2.77e+03 | 1.43e+03 |
-| lasso__buf_2 | ss | 1.80 | 0.165 | 0.15 | 1.1 | 0.0669 | 0.0667 | 1.8000 | 0.0000 | 2.18e+03 | 1.1e+03 |
-| lasso__buf_8 | tt | 1.80 | 0.155 | 0.15 | 1.03 | 0.0536 | 0.0502 | 1.8000 | 0.0000 | 1.1e+04 | 3e+03 |
-| lasso__buf_8 | ss | 1.80 | 0.193 | 0.179 | 1.08 | 0.0608 | 0.0584 | 1.8000 | 0.0000 | 8.72e+03 | 2.2e+03 |
-| lasso__buf_16 | tt | 1.80 | 0.161 | 0.157 | 1.03 | 0.0619 | 0.0573 | 1.8000 | 0.0000 | 2.2e+04 | 5.99e+03 |
-| lasso__buf_16 | ss | 1.80 | 0.199 | 0.186 | 1.07 | 0.0687 | 0.0654 | 1.8000 | 0.0000 | 1.74e+04 | 4.4e+03 |
-| lasso__clkbuf_4 | tt | 1.80 | 0.159 | 0.152 | 1.05 | 0.0512 | 0.0481 | 1.8000 | 0.0000 | 5.51e+03 | 1.5e+03 |
-| lasso__clkbuf_4 | ss | 1.80 | 0.2 | 0.182 | 1.09 | 0.0585 | 0.0564 | 1.8000 | 0.0000 | 4.36e+03 | 1.1e+03 |
-| lasso__clkbuf_16 | tt | 1.80 | 0.161 | 0.157 | 1.03 | 0.0619 | 0.0573 | 1.8000 | 0.0000 | 2.2e+04 | 5.99e+03 |
-| lasso__clkbuf_16 | ss | 1.80 | 0.199 | 0.186 | 1.07 | 0.0687 | 0.0654 | 1.8000 | 0.0000 | 1.74e+04 | 4.4e+03 |
+| lasso__inv_1 | tt | 1.80 | 0.0712 | 0.0668 | 1.07 | 0.0954 | 0.0751 | 1.8000 | 0.0000 | 116 | 3.33e+05 |
+| lasso__inv_1 | ss | 1.80 | 0.0813 | 0.0754 | 1.08 | 0.106 | 0.0834 | 1.8000 | 0.0000 | 39.6 | 2.13e+04 |
+| lasso__inv_2 | tt | 1.80 | 0.0686 | 0.067 | 1.02 | 0.0944 | 0.0832 | 1.8000 | 0.0000 | 201 | 6.66e+05 |
+| lasso__inv_2 | ss | 1.80 | 0.0776 | 0.0749 | 1.04 | 0.104 | 0.0943 | 1.8000 | 0.0000 | 82 | 4.26e+04 |
+| lasso__inv_4 | tt | 1.80 | 0.072 | 0.0694 | 1.04 | 0.102 | 0.089 | 1.8000 | 0.0000 | 386 | 1.33e+06 |
+| lasso__inv_4 | ss | 1.80 | 0.081 | 0.0773 | 1.05 | 0.111 | 0.101 | 1.8000 | 0.0000 | 166 | 8.52e+04 |
+| lasso__inv_8 | tt | 1.80 | 0.0769 | 0.0744 | 1.03 | 0.115 | 0.102 | 1.8000 | 0.0000 | 610 | 2.66e+06 |
+| lasso__inv_8 | ss | 1.80 | 0.0857 | 0.0829 | 1.03 | 0.124 | 0.116 | 1.8000 | 0.0000 | 345 | 1.7e+05 |
+| lasso__inv_16 | tt | 1.80 | 0.0914 | 0.0866 | 1.06 | 0.149 | 0.14 | 1.8000 | 0.0000 | 749 | 5.33e+06 |
+| lasso__inv_16 | ss | 1.80 | 0.0984 | 0.0979 | 1.01 | 0.156 | 0.158 | 1.8000 | 0.0000 | 66.6 | 3.41e+05 |
+| lasso__buf_2 | tt | 1.80 | 0.124 | 0.115 | 1.08 | 0.057 | 0.0527 | 1.8000 | 0.0000 | 2.77e+03 | 1.43e+03 |
+| lasso__buf_2 | ss | 1.80 | 0.153 | 0.139 | 1.1 | 0.0635 | 0.063 | 1.8000 | 0.0000 | 2.18e+03 | 1.1e+03 |
+| lasso__buf_8 | tt | 1.80 | 0.142 | 0.139 | 1.02 | 0.0499 | 0.0464 | 1.8000 | 0.0000 | 1.1e+04 | 3e+03 |
+| lasso__buf_8 | ss | 1.80 | 0.177 | 0.166 | 1.07 | 0.0565 | 0.054 | 1.8000 | 0.0000 | 8.72e+03 | 2.2e+03 |
+| lasso__buf_16 | tt | 1.80 | 0.148 | 0.145 | 1.02 | 0.0579 | 0.053 | 1.8000 | 0.0000 | 2.2e+04 | 5.99e+03 |
+| lasso__buf_16 | ss | 1.80 | 0.182 | 0.172 | 1.06 | 0.0642 | 0.0604 | 1.8000 | 0.0000 | 1.74e+04 | 4.4e+03 |
+| lasso__clkbuf_4 | tt | 1.80 | 0.146 | 0.14 | 1.04 | 0.0474 | 0.0443 | 1.8000 | 0.0000 | 5.51e+03 | 1.5e+03 |
+| lasso__clkbuf_4 | ss | 1.80 | 0.183 | 0.168 | 1.09 | 0.0542 | 0.052 | 1.8000 | 0.0000 | 4.36e+03 | 1.1e+03 |
+| lasso__clkbuf_16 | tt | 1.80 | 0.148 | 0.145 | 1.02 | 0.0579 | 0.053 | 1.8000 | 0.0000 | 2.2e+04 | 5.99e+03 |
+| lasso__clkbuf_16 | ss | 1.80 | 0.182 | 0.172 | 1.06 | 0.0642 | 0.0604 | 1.8000 | 0.0000 | 1.74e+04 | 4.4e+03 |
 
 Rise and fall are the output's edges.  Levels and inner nodes are read at the
 end of each hold after an edge (a DLS starting point drifts).  Leakage: the current
 from the supply of the cell alone, input on a rail, at the family supply: an operating
-point on the C-only netlist (on the RC netlist a femtoamp supply current is off by up
-to 50%), the output checked at the Verilog model's level.
+point on the C-only netlist (a DC current drops nothing across the wiring), the output
+checked at the Verilog model's level.
 
 ## Extraction
 
 | cell | netlist simulated |
 | --- | --- |
-| lasso__inv_1 | RC: extresist, 9 resistors |
-| lasso__inv_2 | RC: extresist, 23 resistors |
-| lasso__inv_4 | RC: extresist, 72 resistors |
-| lasso__inv_8 | RC: extresist, 163 resistors |
-| lasso__inv_16 | RC: extresist, 348 resistors |
-| lasso__buf_2 | RC: extresist, 53 resistors |
-| lasso__buf_8 | RC: extresist, 213 resistors |
-| lasso__buf_16 | RC: extresist, 447 resistors |
-| lasso__clkbuf_4 | RC: extresist, 99 resistors |
-| lasso__clkbuf_16 | RC: extresist, 447 resistors |
+| lasso__inv_1 | RC: extresist, 9 resistors, 0 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__inv_2 | RC: extresist, 23 resistors, 2 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__inv_4 | RC: extresist, 72 resistors, 7 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__inv_8 | RC: extresist, 163 resistors, 14 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__inv_16 | RC: extresist, 348 resistors, 32 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__buf_2 | RC: extresist, 53 resistors, 8 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__buf_8 | RC: extresist, 213 resistors, 22 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__buf_16 | RC: extresist, 447 resistors, 45 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__clkbuf_4 | RC: extresist, 99 resistors, 12 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__clkbuf_16 | RC: extresist, 447 resistors, 45 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |

@@ -9,105 +9,105 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 
 | cell | corner | VDD | rise (ms) | fall (ms) | rise/fall | rise tr (ms) | fall tr (ms) | VOH (V) | VOL (V) | leak in=0 (fA) | leak in=1 (fA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| lasso__dls_inv_1 | tt | 0.40 | 15 | 16.1 | 0.93 | 40 | 5.89 | 0.3972 | 0.0004 | 4.15 | 3.99 |
-| lasso__dls_inv_1 | tt | 0.35 | 13.2 | 12.7 | 1.03 | 33.1 | 5.16 | 0.3466 | 0.0005 | - | - |
-| lasso__dls_inv_1 | tt | 0.55 | 23.2 | 29.7 | 0.78 | 69.9 | 9.54 | 0.5469 | 0.0004 | - | - |
-| lasso__dls_inv_1 | ss | 0.40 | 98 | 133 | 0.74 | 265 | 55 | 0.3887 | 0.0020 | 3.3 | 3.11 |
-| lasso__dls_inv_1 | ss | 0.35 | 80 | 105 | 0.76 | 209 | 45.6 | 0.3404 | 0.0016 | - | - |
-| lasso__dls_inv_1 | ss | 0.55 | 177 | 246 | 0.72 | 514 | 101 | 0.5309 | 0.0044 | - | - |
-| lasso__dls_inv_2 | tt | 0.40 | 13.7 | 14 | 0.98 | 36.8 | 5.11 | 0.3974 | 0.0003 | 6.22 | 5.84 |
-| lasso__dls_inv_2 | tt | 0.35 | 12.1 | 11.1 | 1.09 | 30.6 | 4.5 | 0.3467 | 0.0004 | - | - |
-| lasso__dls_inv_2 | tt | 0.55 | 21 | 26 | 0.81 | 64.3 | 8.17 | 0.5474 | 0.0003 | - | - |
-| lasso__dls_inv_2 | ss | 0.40 | 89.6 | 114 | 0.78 | 250 | 44.8 | 0.3898 | 0.0013 | 4.53 | 4.13 |
-| lasso__dls_inv_2 | ss | 0.35 | 73.7 | 90.1 | 0.82 | 198 | 37.5 | 0.3411 | 0.0011 | - | - |
-| lasso__dls_inv_2 | ss | 0.55 | 159 | 217 | 0.73 | 483 | 80.7 | 0.5327 | 0.0029 | - | - |
-| lasso__dls_inv_4 | tt | 0.40 | 12.3 | 12.9 | 0.95 | 33 | 4.84 | 0.3977 | 0.0003 | 10.8 | 10.3 |
-| lasso__dls_inv_4 | tt | 0.35 | 10.8 | 10.3 | 1.05 | 27.3 | 4.22 | 0.3470 | 0.0004 | - | - |
-| lasso__dls_inv_4 | tt | 0.55 | 19.1 | 23.8 | 0.8 | 58.1 | 7.89 | 0.5476 | 0.0003 | - | - |
-| lasso__dls_inv_4 | ss | 0.40 | 79.7 | 108 | 0.74 | 217 | 44.1 | 0.3923 | 0.0011 | 7.5 | 6.75 |
-| lasso__dls_inv_4 | ss | 0.35 | 65.2 | 85.4 | 0.76 | 171 | 36.5 | 0.3433 | 0.0010 | - | - |
-| lasso__dls_inv_4 | ss | 0.55 | 145 | 200 | 0.72 | 420 | 81.8 | 0.5368 | 0.0026 | - | - |
-| lasso__dls_inv_8 | tt | 0.40 | 11.9 | 12.3 | 0.97 | 32 | 4.53 | 0.3979 | 0.0003 | 20.2 | 19.3 |
-| lasso__dls_inv_8 | tt | 0.35 | 10.5 | 9.73 | 1.08 | 26.5 | 3.97 | 0.3472 | 0.0004 | - | - |
-| lasso__dls_inv_8 | tt | 0.55 | 18.3 | 22.8 | 0.8 | 56.2 | 7.31 | 0.5482 | 0.0002 | - | - |
-| lasso__dls_inv_8 | ss | 0.40 | 76.5 | 102 | 0.75 | 210 | 39.7 | 0.3936 | 0.0009 | 13.2 | 12.1 |
-| lasso__dls_inv_8 | ss | 0.35 | 63 | 80.4 | 0.78 | 166 | 33.1 | 0.3441 | 0.0009 | - | - |
-| lasso__dls_inv_8 | ss | 0.55 | 139 | 178 | 0.78 | 442 | 78 | 0.5258 | 0.0021 | - | - |
-| lasso__dls_buf_1 | tt | 0.40 | 32 | 33.2 | 0.97 | 51.2 | 6.39 | 0.3972 | 0.0004 | 7.86 | 7.82 |
-| lasso__dls_buf_1 | tt | 0.35 | 27.4 | 27.1 | 1.01 | 43.4 | 5.94 | 0.3451 | 0.0004 | - | - |
-| lasso__dls_buf_1 | tt | 0.55 | 52.2 | 57.8 | 0.9 | 87.9 | 9.31 | 0.5462 | 0.0005 | - | - |
-| lasso__dls_buf_1 | ss | 0.40 | 235 | 260 | 0.9 | 437 | 58.1 | 0.3765 | 0.0013 | 6.11 | 6.1 |
-| lasso__dls_buf_1 | ss | 0.35 | 195 | 208 | 0.94 | 356 | 51.8 | 0.3314 | 0.0010 | - | - |
-| lasso__dls_buf_1 | ss | 0.55 | 408 | 454 | 0.9 | 898 | 103 | 0.4814 | 0.0030 | - | - |
-| lasso__dls_buf_2 | tt | 0.40 | 32.2 | 32 | 1.01 | 39.1 | 6.21 | 0.3960 | 0.0003 | 9.68 | 11.1 |
-| lasso__dls_buf_2 | tt | 0.35 | 27.8 | 25.9 | 1.07 | 34.4 | 5.81 | 0.3446 | 0.0004 | - | - |
-| lasso__dls_buf_2 | tt | 0.55 | 52.7 | 56.5 | 0.93 | 63.8 | 8.75 | 0.5462 | 0.0003 | - | - |
-| lasso__dls_buf_2 | ss | 0.40 | 265 | 216 | 1.23 | 375 | 52 | 0.3809 | 0.0010 | 7.14 | 8.17 |
-| lasso__dls_buf_2 | ss | 0.35 | 239 | 167 | 1.43 | 342 | 46.3 | 0.3315 | 0.0008 | - | - |
-| lasso__dls_buf_2 | ss | 0.55 | 425 | 405 | 1.05 | 637 | 87.6 | 0.5180 | 0.0022 | - | - |
-| lasso__dls_buf_4 | tt | 0.40 | 29.6 | 31.2 | 0.95 | 16 | 5.16 | 0.3978 | 0.0003 | 14.9 | 15.1 |
-| lasso__dls_buf_4 | tt | 0.35 | 24 | 25.1 | 0.96 | 13.7 | 4.76 | 0.3472 | 0.0004 | - | - |
-| lasso__dls_buf_4 | tt | 0.55 | 53.3 | 56.4 | 0.95 | 25.6 | 7.23 | 0.5479 | 0.0003 | - | - |
-| lasso__dls_buf_4 | ss | 0.40 | 255 | 233 | 1.09 | 96.2 | 40.3 | 0.3935 | 0.0011 | 10.3 | 10.8 |
-| lasso__dls_buf_4 | ss | 0.35 | 201 | 182 | 1.1 | 78.3 | 34.8 | 0.3442 | 0.0010 | - | - |
-| lasso__dls_buf_4 | ss | 0.55 | 492 | 453 | 1.09 | 171 | 66.5 | 0.5394 | 0.0024 | - | - |
-| lasso__dls_buf_8 | tt | 0.40 | 26.8 | 30.2 | 0.89 | 14.5 | 5.35 | 0.3981 | 0.0003 | 26.5 | 25.9 |
-| lasso__dls_buf_8 | tt | 0.35 | 21.8 | 24.4 | 0.89 | 12.4 | 4.87 | 0.3476 | 0.0005 | - | - |
-| lasso__dls_buf_8 | tt | 0.55 | 47.8 | 54.5 | 0.88 | 23.7 | 7.97 | 0.5466 | 0.0003 | - | - |
-| lasso__dls_buf_8 | ss | 0.40 | 230 | 239 | 0.96 | 87.4 | 50.1 | 0.3938 | 0.0015 | 17.4 | 18 |
-| lasso__dls_buf_8 | ss | 0.35 | 183 | 189 | 0.97 | 70.7 | 42.1 | 0.3445 | 0.0014 | - | - |
-| lasso__dls_buf_8 | ss | 0.55 | 443 | 456 | 0.97 | 158 | 88.4 | 0.5389 | 0.0033 | - | - |
-| lasso__dls_clkbuf_2 | tt | 0.40 | 28.4 | 29.1 | 0.98 | 45.7 | 5.75 | 0.3970 | 0.0003 | 11.7 | 11.6 |
-| lasso__dls_clkbuf_2 | tt | 0.35 | 24.3 | 23.9 | 1.02 | 38.7 | 5.29 | 0.3461 | 0.0004 | - | - |
-| lasso__dls_clkbuf_2 | tt | 0.55 | 46.5 | 51.1 | 0.91 | 78.5 | 8.36 | 0.5471 | 0.0003 | - | - |
-| lasso__dls_clkbuf_2 | ss | 0.40 | 208 | 238 | 0.88 | 370 | 48 | 0.3876 | 0.0010 | 8.23 | 8.19 |
-| lasso__dls_clkbuf_2 | ss | 0.35 | 173 | 188 | 0.92 | 302 | 43.1 | 0.3387 | 0.0008 | - | - |
-| lasso__dls_clkbuf_2 | ss | 0.55 | 362 | 462 | 0.78 | 684 | 72.8 | 0.5304 | 0.0023 | - | - |
-| lasso__dls_clkbuf_4 | tt | 0.40 | 26.1 | 29.3 | 0.89 | 32 | 5.28 | 0.3972 | 0.0003 | 15.9 | 16.5 |
-| lasso__dls_clkbuf_4 | tt | 0.35 | 22 | 23.9 | 0.92 | 27.3 | 4.95 | 0.3461 | 0.0004 | - | - |
-| lasso__dls_clkbuf_4 | tt | 0.55 | 43.9 | 51.8 | 0.85 | 54.1 | 7.25 | 0.5476 | 0.0003 | - | - |
-| lasso__dls_clkbuf_4 | ss | 0.40 | 195 | 223 | 0.88 | 273 | 45.4 | 0.3856 | 0.0007 | 10.6 | 11.2 |
-| lasso__dls_clkbuf_4 | ss | 0.35 | 161 | 176 | 0.92 | 226 | 40.8 | 0.3373 | 0.0006 | - | - |
-| lasso__dls_clkbuf_4 | ss | 0.55 | 344 | 414 | 0.83 | 507 | 72.6 | 0.5255 | 0.0017 | - | - |
-| lasso__dls_clkbuf_8 | tt | 0.40 | 27.4 | 27.1 | 1.01 | 33.7 | 5.29 | 0.3964 | 0.0002 | 28.9 | 34.5 |
-| lasso__dls_clkbuf_8 | tt | 0.35 | 23.8 | 22 | 1.08 | 29.7 | 4.95 | 0.3449 | 0.0003 | - | - |
-| lasso__dls_clkbuf_8 | tt | 0.55 | 44.6 | 48 | 0.93 | 55.1 | 7.46 | 0.5468 | 0.0002 | - | - |
-| lasso__dls_clkbuf_8 | ss | 0.40 | 228 | 187 | 1.22 | 313 | 41 | 0.3863 | 0.0006 | 18.7 | 22.5 |
-| lasso__dls_clkbuf_8 | ss | 0.35 | 208 | 144 | 1.45 | 289 | 37 | 0.3357 | 0.0006 | - | - |
-| lasso__dls_clkbuf_8 | ss | 0.55 | 332 | 331 | 1.01 | 621 | 88.6 | 0.5005 | 0.0014 | - | - |
+| lasso__dls_inv_1 | tt | 0.40 | 13.1 | 14.1 | 0.93 | 34.8 | 4.8 | 0.3971 | 0.0003 | 4.25 | 4.04 |
+| lasso__dls_inv_1 | tt | 0.35 | 11.5 | 11.1 | 1.04 | 28.9 | 4.28 | 0.3465 | 0.0004 | - | - |
+| lasso__dls_inv_1 | tt | 0.55 | 20.2 | 26.5 | 0.76 | 60.9 | 7.41 | 0.5470 | 0.0004 | - | - |
+| lasso__dls_inv_1 | ss | 0.40 | 82.6 | 110 | 0.75 | 228 | 38.4 | 0.3888 | 0.0015 | 3.35 | 3.17 |
+| lasso__dls_inv_1 | ss | 0.35 | 68.4 | 85.9 | 0.8 | 181 | 32.7 | 0.3402 | 0.0012 | - | - |
+| lasso__dls_inv_1 | ss | 0.55 | 145 | 210 | 0.69 | 439 | 66.3 | 0.5315 | 0.0034 | - | - |
+| lasso__dls_inv_2 | tt | 0.40 | 12.1 | 13 | 0.93 | 32.4 | 4.52 | 0.3974 | 0.0003 | 6.22 | 5.84 |
+| lasso__dls_inv_2 | tt | 0.35 | 10.6 | 10.2 | 1.04 | 26.9 | 4.01 | 0.3467 | 0.0004 | - | - |
+| lasso__dls_inv_2 | tt | 0.55 | 18.7 | 24.4 | 0.77 | 56.8 | 7.11 | 0.5474 | 0.0003 | - | - |
+| lasso__dls_inv_2 | ss | 0.40 | 79.6 | 107 | 0.75 | 220 | 39.5 | 0.3900 | 0.0013 | 4.53 | 4.13 |
+| lasso__dls_inv_2 | ss | 0.35 | 65.6 | 83.8 | 0.78 | 174 | 33.2 | 0.3413 | 0.0011 | - | - |
+| lasso__dls_inv_2 | ss | 0.55 | 142 | 203 | 0.7 | 425 | 70.5 | 0.5331 | 0.0029 | - | - |
+| lasso__dls_inv_4 | tt | 0.40 | 11 | 12.1 | 0.91 | 29.3 | 4.3 | 0.3978 | 0.0003 | 10.8 | 10.3 |
+| lasso__dls_inv_4 | tt | 0.35 | 9.57 | 9.53 | 1.0 | 24.2 | 3.78 | 0.3471 | 0.0004 | - | - |
+| lasso__dls_inv_4 | tt | 0.55 | 17.1 | 22.7 | 0.76 | 51.8 | 6.9 | 0.5480 | 0.0003 | - | - |
+| lasso__dls_inv_4 | ss | 0.40 | 71.9 | 101 | 0.71 | 194 | 39 | 0.3921 | 0.0011 | 7.5 | 6.75 |
+| lasso__dls_inv_4 | ss | 0.35 | 58.7 | 79.8 | 0.74 | 153 | 32.4 | 0.3432 | 0.0010 | - | - |
+| lasso__dls_inv_4 | ss | 0.55 | 131 | 191 | 0.69 | 378 | 71.3 | 0.5367 | 0.0026 | - | - |
+| lasso__dls_inv_8 | tt | 0.40 | 10.7 | 11.5 | 0.93 | 28.6 | 4.05 | 0.3979 | 0.0003 | 20.2 | 19.3 |
+| lasso__dls_inv_8 | tt | 0.35 | 9.34 | 9.05 | 1.03 | 23.7 | 3.58 | 0.3472 | 0.0004 | - | - |
+| lasso__dls_inv_8 | tt | 0.55 | 16.5 | 21.6 | 0.77 | 50.5 | 6.45 | 0.5482 | 0.0002 | - | - |
+| lasso__dls_inv_8 | ss | 0.40 | 69.4 | 95.4 | 0.73 | 190 | 35.4 | 0.3931 | 0.0009 | 13.2 | 12.1 |
+| lasso__dls_inv_8 | ss | 0.35 | 57 | 75.1 | 0.76 | 150 | 29.6 | 0.3438 | 0.0008 | - | - |
+| lasso__dls_inv_8 | ss | 0.55 | 125 | 181 | 0.69 | 367 | 63.9 | 0.5381 | 0.0021 | - | - |
+| lasso__dls_buf_1 | tt | 0.40 | 27.1 | 25.8 | 1.05 | 44.2 | 5.08 | 0.3966 | 0.0004 | 7.86 | 7.82 |
+| lasso__dls_buf_1 | tt | 0.35 | 23 | 21.2 | 1.08 | 37.3 | 4.65 | 0.3457 | 0.0004 | - | - |
+| lasso__dls_buf_1 | tt | 0.55 | 44.7 | 45.2 | 0.99 | 76.2 | 7.48 | 0.5466 | 0.0005 | - | - |
+| lasso__dls_buf_1 | ss | 0.40 | 198 | 205 | 0.97 | 360 | 43.7 | 0.3845 | 0.0013 | 6.11 | 6.1 |
+| lasso__dls_buf_1 | ss | 0.35 | 165 | 164 | 1.0 | 294 | 38.9 | 0.3360 | 0.0010 | - | - |
+| lasso__dls_buf_1 | ss | 0.55 | 344 | 382 | 0.9 | 672 | 68.8 | 0.5254 | 0.0030 | - | - |
+| lasso__dls_buf_2 | tt | 0.40 | 27.2 | 25.7 | 1.06 | 32.8 | 4.94 | 0.3960 | 0.0003 | 9.68 | 11.1 |
+| lasso__dls_buf_2 | tt | 0.35 | 23.3 | 20.9 | 1.12 | 28.7 | 4.61 | 0.3446 | 0.0004 | - | - |
+| lasso__dls_buf_2 | tt | 0.55 | 45.3 | 45.5 | 1.0 | 53.9 | 6.98 | 0.5462 | 0.0003 | - | - |
+| lasso__dls_buf_2 | ss | 0.40 | 223 | 171 | 1.31 | 314 | 40.8 | 0.3806 | 0.0010 | 7.14 | 8.17 |
+| lasso__dls_buf_2 | ss | 0.35 | 200 | 133 | 1.51 | 285 | 36.5 | 0.3313 | 0.0008 | - | - |
+| lasso__dls_buf_2 | ss | 0.55 | 364 | 318 | 1.15 | 542 | 67.5 | 0.5173 | 0.0022 | - | - |
+| lasso__dls_buf_4 | tt | 0.40 | 25.3 | 24.9 | 1.02 | 12.3 | 4.13 | 0.3979 | 0.0003 | 14.9 | 15.1 |
+| lasso__dls_buf_4 | tt | 0.35 | 20.5 | 20 | 1.02 | 10.5 | 3.8 | 0.3472 | 0.0004 | - | - |
+| lasso__dls_buf_4 | tt | 0.55 | 46.2 | 45 | 1.03 | 19.7 | 5.77 | 0.5480 | 0.0003 | - | - |
+| lasso__dls_buf_4 | ss | 0.40 | 220 | 182 | 1.21 | 75.1 | 32.6 | 0.3927 | 0.0011 | 10.3 | 10.8 |
+| lasso__dls_buf_4 | ss | 0.35 | 174 | 143 | 1.22 | 61.1 | 28.1 | 0.3436 | 0.0009 | - | - |
+| lasso__dls_buf_4 | ss | 0.55 | 427 | 348 | 1.23 | 134 | 53.7 | 0.5374 | 0.0024 | - | - |
+| lasso__dls_buf_8 | tt | 0.40 | 23 | 24.4 | 0.94 | 11.2 | 4.32 | 0.3982 | 0.0003 | 26.5 | 25.9 |
+| lasso__dls_buf_8 | tt | 0.35 | 18.6 | 19.7 | 0.94 | 9.55 | 3.92 | 0.3476 | 0.0005 | - | - |
+| lasso__dls_buf_8 | tt | 0.55 | 42 | 44.2 | 0.95 | 18.1 | 6.28 | 0.5483 | 0.0003 | - | - |
+| lasso__dls_buf_8 | ss | 0.40 | 200 | 193 | 1.04 | 68.1 | 40.3 | 0.3938 | 0.0015 | 17.4 | 18 |
+| lasso__dls_buf_8 | ss | 0.35 | 158 | 153 | 1.04 | 55.1 | 34 | 0.3446 | 0.0014 | - | - |
+| lasso__dls_buf_8 | ss | 0.55 | 389 | 370 | 1.05 | 123 | 71 | 0.5393 | 0.0033 | - | - |
+| lasso__dls_clkbuf_2 | tt | 0.40 | 24.2 | 23.2 | 1.05 | 39.9 | 4.59 | 0.3970 | 0.0003 | 11.7 | 11.6 |
+| lasso__dls_clkbuf_2 | tt | 0.35 | 20.6 | 19 | 1.08 | 33.6 | 4.19 | 0.3461 | 0.0004 | - | - |
+| lasso__dls_clkbuf_2 | tt | 0.55 | 40.1 | 40.7 | 0.98 | 68.9 | 6.78 | 0.5472 | 0.0003 | - | - |
+| lasso__dls_clkbuf_2 | ss | 0.40 | 179 | 188 | 0.95 | 324 | 38.5 | 0.3868 | 0.0010 | 8.23 | 8.19 |
+| lasso__dls_clkbuf_2 | ss | 0.35 | 148 | 150 | 0.99 | 264 | 34.3 | 0.3381 | 0.0008 | - | - |
+| lasso__dls_clkbuf_2 | ss | 0.55 | 312 | 353 | 0.88 | 607 | 61 | 0.5292 | 0.0023 | - | - |
+| lasso__dls_clkbuf_4 | tt | 0.40 | 22 | 23.6 | 0.94 | 27.1 | 4.21 | 0.3971 | 0.0003 | 15.9 | 16.5 |
+| lasso__dls_clkbuf_4 | tt | 0.35 | 18.4 | 19.2 | 0.96 | 23 | 3.94 | 0.3460 | 0.0004 | - | - |
+| lasso__dls_clkbuf_4 | tt | 0.55 | 37.7 | 41.8 | 0.9 | 46.3 | 5.82 | 0.5475 | 0.0003 | - | - |
+| lasso__dls_clkbuf_4 | ss | 0.40 | 165 | 182 | 0.91 | 227 | 35 | 0.3876 | 0.0007 | 10.6 | 11.2 |
+| lasso__dls_clkbuf_4 | ss | 0.35 | 136 | 144 | 0.95 | 188 | 31.6 | 0.3384 | 0.0006 | - | - |
+| lasso__dls_clkbuf_4 | ss | 0.55 | 294 | 344 | 0.86 | 417 | 53.7 | 0.5299 | 0.0017 | - | - |
+| lasso__dls_clkbuf_8 | tt | 0.40 | 23.5 | 22.6 | 1.04 | 28.8 | 4.34 | 0.3965 | 0.0003 | 28.9 | 34.5 |
+| lasso__dls_clkbuf_8 | tt | 0.35 | 20.2 | 18.3 | 1.1 | 25.3 | 4.05 | 0.3450 | 0.0004 | - | - |
+| lasso__dls_clkbuf_8 | tt | 0.55 | 38.8 | 40.3 | 0.96 | 47.3 | 6.1 | 0.5472 | 0.0002 | - | - |
+| lasso__dls_clkbuf_8 | ss | 0.40 | 195 | 156 | 1.24 | 270 | 33.9 | 0.3847 | 0.0006 | 18.7 | 22.5 |
+| lasso__dls_clkbuf_8 | ss | 0.35 | 177 | 121 | 1.46 | 248 | 30.5 | 0.3346 | 0.0005 | - | - |
+| lasso__dls_clkbuf_8 | ss | 0.55 | 311 | 301 | 1.03 | 455 | 53.9 | 0.5256 | 0.0014 | - | - |
 
 Rise and fall are the output's edges.  Levels and inner nodes are read at the
 end of each hold after an edge (a DLS starting point drifts).  Leakage: the current
 from the supply of the cell alone, input on a rail, at the family supply: an operating
-point on the C-only netlist (on the RC netlist a femtoamp supply current is off by up
-to 50%), the output checked at the Verilog model's level.
+point on the C-only netlist (a DC current drops nothing across the wiring), the output
+checked at the Verilog model's level.
 
 ## Switch points, hysteresis, inner nodes (VDD 0.40 V)
 
 | cell | corner | switch up (V) | switch down (V) | hysteresis (mV) | inner nodes, in=0 (V) | inner nodes, in=1 (V) |
 | --- | --- | --- | --- | --- | --- | --- |
-| lasso__dls_inv_1 | tt | 0.216 | 0.082 | 134 | n1 0.397, n2 0.164 | n1 0.171, n2 0.000 |
-| lasso__dls_inv_1 | ss | 0.248 | 0.095 | 153 | n1 0.389, n2 0.150 | n1 0.152, n2 0.002 |
-| lasso__dls_inv_2 | tt | 0.210 | 0.079 | 131 | n1 0.397, n2 0.164 | n1 0.170, n2 0.000 |
-| lasso__dls_inv_2 | ss | 0.236 | 0.088 | 149 | n1 0.390, n2 0.153 | n1 0.150, n2 0.001 |
-| lasso__dls_inv_4 | tt | 0.215 | 0.082 | 133 | n1 0.398, n2 0.163 | n1 0.172, n2 0.000 |
-| lasso__dls_inv_4 | ss | 0.249 | 0.095 | 155 | n1 0.392, n2 0.146 | n1 0.160, n2 0.001 |
-| lasso__dls_inv_8 | tt | 0.213 | 0.081 | 133 | n1 0.398, n2 0.164 | n1 0.173, n2 0.000 |
-| lasso__dls_inv_8 | ss | 0.246 | 0.091 | 155 | n1 0.394, n2 0.145 | n1 0.167, n2 0.001 |
-| lasso__dls_buf_1 | tt | 0.191 | 0.070 | 121 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.163 |
-| lasso__dls_buf_1 | ss | 0.190 | 0.065 | 125 | X 0.385, n1a 0.385, n1b 0.150, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.151, n1b 0.377, n2a 0.001, n2b 0.146 |
-| lasso__dls_buf_2 | tt | 0.192 | 0.069 | 122 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.396, n2a 0.000, n2b 0.167 |
-| lasso__dls_buf_2 | ss | 0.191 | 0.064 | 126 | X 0.384, n1a 0.384, n1b 0.149, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.151, n1b 0.381, n2a 0.001, n2b 0.149 |
-| lasso__dls_buf_4 | tt | 0.230 | 0.090 | 140 | X 0.397, n1a 0.397, n1b 0.172, n2a 0.167, n2b 0.000 | X 0.000, n1a 0.171, n1b 0.398, n2a 0.000, n2b 0.164 |
-| lasso__dls_buf_4 | ss | 0.276 | 0.115 | 160 | X 0.390, n1a 0.390, n1b 0.162, n2a 0.151, n2b 0.001 | X 0.003, n1a 0.153, n1b 0.393, n2a 0.003, n2b 0.148 |
-| lasso__dls_buf_8 | tt | 0.230 | 0.090 | 139 | X 0.398, n1a 0.398, n1b 0.173, n2a 0.167, n2b 0.000 | X 0.000, n1a 0.171, n1b 0.398, n2a 0.000, n2b 0.167 |
-| lasso__dls_buf_8 | ss | 0.275 | 0.115 | 161 | X 0.391, n1a 0.391, n1b 0.165, n2a 0.147, n2b 0.001 | X 0.002, n1a 0.152, n1b 0.394, n2a 0.002, n2b 0.145 |
-| lasso__dls_clkbuf_2 | tt | 0.191 | 0.070 | 121 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.164 |
-| lasso__dls_clkbuf_2 | ss | 0.190 | 0.065 | 126 | X 0.386, n1a 0.386, n1b 0.150, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.148, n1b 0.388, n2a 0.001, n2b 0.161 |
-| lasso__dls_clkbuf_4 | tt | 0.191 | 0.070 | 122 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.164 |
-| lasso__dls_clkbuf_4 | ss | 0.192 | 0.064 | 127 | X 0.386, n1a 0.386, n1b 0.150, n2a 0.148, n2b 0.001 | X 0.001, n1a 0.148, n1b 0.386, n2a 0.001, n2b 0.144 |
-| lasso__dls_clkbuf_8 | tt | 0.192 | 0.070 | 122 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.170, n1b 0.396, n2a 0.000, n2b 0.168 |
-| lasso__dls_clkbuf_8 | ss | 0.174 | 0.064 | 110 | X 0.390, n1a 0.390, n1b 0.161, n2a 0.151, n2b 0.001 | X 0.001, n1a 0.161, n1b 0.386, n2a 0.001, n2b 0.158 |
+| lasso__dls_inv_1 | tt | 0.209 | 0.078 | 130 | n1 0.397, n2 0.163 | n1 0.171, n2 0.000 |
+| lasso__dls_inv_1 | ss | 0.232 | 0.084 | 149 | n1 0.389, n2 0.149 | n1 0.152, n2 0.001 |
+| lasso__dls_inv_2 | tt | 0.209 | 0.079 | 130 | n1 0.397, n2 0.164 | n1 0.170, n2 0.000 |
+| lasso__dls_inv_2 | ss | 0.236 | 0.088 | 148 | n1 0.390, n2 0.149 | n1 0.151, n2 0.001 |
+| lasso__dls_inv_4 | tt | 0.215 | 0.082 | 133 | n1 0.398, n2 0.165 | n1 0.172, n2 0.000 |
+| lasso__dls_inv_4 | ss | 0.249 | 0.095 | 154 | n1 0.392, n2 0.149 | n1 0.159, n2 0.001 |
+| lasso__dls_inv_8 | tt | 0.213 | 0.081 | 132 | n1 0.398, n2 0.164 | n1 0.173, n2 0.000 |
+| lasso__dls_inv_8 | ss | 0.245 | 0.092 | 153 | n1 0.393, n2 0.148 | n1 0.163, n2 0.001 |
+| lasso__dls_buf_1 | tt | 0.190 | 0.070 | 120 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.163 |
+| lasso__dls_buf_1 | ss | 0.188 | 0.065 | 123 | X 0.385, n1a 0.385, n1b 0.150, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.151, n1b 0.384, n2a 0.001, n2b 0.149 |
+| lasso__dls_buf_2 | tt | 0.191 | 0.070 | 121 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.396, n2a 0.000, n2b 0.167 |
+| lasso__dls_buf_2 | ss | 0.189 | 0.065 | 125 | X 0.384, n1a 0.384, n1b 0.149, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.151, n1b 0.381, n2a 0.001, n2b 0.149 |
+| lasso__dls_buf_4 | tt | 0.229 | 0.091 | 138 | X 0.397, n1a 0.397, n1b 0.173, n2a 0.167, n2b 0.000 | X 0.000, n1a 0.171, n1b 0.398, n2a 0.000, n2b 0.164 |
+| lasso__dls_buf_4 | ss | 0.275 | 0.116 | 159 | X 0.390, n1a 0.390, n1b 0.158, n2a 0.151, n2b 0.001 | X 0.003, n1a 0.153, n1b 0.393, n2a 0.003, n2b 0.149 |
+| lasso__dls_buf_8 | tt | 0.229 | 0.091 | 138 | X 0.398, n1a 0.398, n1b 0.174, n2a 0.167, n2b 0.000 | X 0.000, n1a 0.171, n1b 0.398, n2a 0.000, n2b 0.167 |
+| lasso__dls_buf_8 | ss | 0.275 | 0.115 | 160 | X 0.391, n1a 0.391, n1b 0.164, n2a 0.150, n2b 0.001 | X 0.002, n1a 0.152, n1b 0.394, n2a 0.002, n2b 0.152 |
+| lasso__dls_clkbuf_2 | tt | 0.189 | 0.070 | 119 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.163 |
+| lasso__dls_clkbuf_2 | ss | 0.188 | 0.065 | 123 | X 0.387, n1a 0.387, n1b 0.149, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.149, n1b 0.387, n2a 0.001, n2b 0.149 |
+| lasso__dls_clkbuf_4 | tt | 0.190 | 0.070 | 120 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.164 |
+| lasso__dls_clkbuf_4 | ss | 0.189 | 0.065 | 124 | X 0.387, n1a 0.387, n1b 0.153, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.149, n1b 0.388, n2a 0.001, n2b 0.147 |
+| lasso__dls_clkbuf_8 | tt | 0.191 | 0.070 | 121 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.162, n2b 0.000 | X 0.000, n1a 0.170, n1b 0.397, n2a 0.000, n2b 0.169 |
+| lasso__dls_clkbuf_8 | ss | 0.191 | 0.065 | 126 | X 0.389, n1a 0.389, n1b 0.157, n2a 0.145, n2b 0.001 | X 0.001, n1a 0.156, n1b 0.385, n2a 0.001, n2b 0.156 |
 
 ## Threshold-skew tolerance (tt, VDD 0.40 V)
 
@@ -118,7 +118,7 @@ over sqrt(W L) of the devices swept.
 
 | cell | rise fails at (mV) | pull-up nfet sigma (mV) | rise (sigma) | fall fails at (mV) | pull-down pfet sigma (mV) | fall (sigma) |
 | --- | --- | --- | --- | --- | --- | --- |
-| lasso__dls_inv_1 | 70 | 16.0 | 4.4 | 150 | 22.3 | 6.7 |
+| lasso__dls_inv_1 | 70 | 16.0 | 4.4 | 150 | 21.0 | 7.2 |
 | lasso__dls_inv_2 | 70 | 11.5 | 6.1 | 150 | 15.4 | 9.7 |
 | lasso__dls_inv_4 | 70 | 8.0 | 8.8 | 150 | 11.1 | 13.5 |
 | lasso__dls_inv_8 | 70 | 5.7 | 12.3 | 150 | 7.8 | 19.2 |
@@ -140,8 +140,8 @@ mark): 320x lower leakage, 1.45x static noise margin.
 
 | cell | corner | DLS in=0 (fA) | 2-stack in=0 (fA) | ratio in=0 | DLS in=1 (fA) | 2-stack in=1 (fA) | ratio in=1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| lasso__dls_inv_1 | tt | 4.15 | 2.4 | 0.58 | 3.99 | 0.997 | 0.25 |
-| lasso__dls_inv_1 | ss | 3.3 | 0.609 | 0.18 | 3.11 | 0.508 | 0.16 |
+| lasso__dls_inv_1 | tt | 4.25 | 2.4 | 0.57 | 4.04 | 0.997 | 0.25 |
+| lasso__dls_inv_1 | ss | 3.35 | 0.609 | 0.18 | 3.17 | 0.508 | 0.16 |
 | lasso__dls_inv_2 | tt | 6.22 | 4.83 | 0.78 | 5.84 | 1.98 | 0.34 |
 | lasso__dls_inv_2 | ss | 4.53 | 1.23 | 0.27 | 4.13 | 0.979 | 0.24 |
 | lasso__dls_inv_4 | tt | 10.8 | 9.71 | 0.90 | 10.3 | 3.92 | 0.38 |
@@ -155,14 +155,14 @@ ratio = two-stack / DLS (above 1: DLS leaks less).
 
 | cell | netlist simulated |
 | --- | --- |
-| lasso__dls_inv_1 | RC: extresist, 20 resistors |
-| lasso__dls_inv_2 | RC: extresist, 46 resistors |
-| lasso__dls_inv_4 | RC: extresist, 99 resistors |
-| lasso__dls_inv_8 | RC: extresist, 241 resistors |
-| lasso__dls_buf_1 | RC: extresist, 42 resistors |
-| lasso__dls_buf_2 | RC: extresist, 68 resistors |
-| lasso__dls_buf_4 | RC: extresist, 190 resistors |
-| lasso__dls_buf_8 | RC: extresist, 398 resistors |
-| lasso__dls_clkbuf_2 | RC: extresist, 95 resistors |
-| lasso__dls_clkbuf_4 | RC: extresist, 232 resistors |
-| lasso__dls_clkbuf_8 | RC: extresist, 469 resistors |
+| lasso__dls_inv_1 | RC: extresist, 20 resistors, 0 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_inv_2 | RC: extresist, 46 resistors, 2 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_inv_4 | RC: extresist, 99 resistors, 5 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_inv_8 | RC: extresist, 241 resistors, 23 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_buf_1 | RC: extresist, 42 resistors, 3 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_buf_2 | RC: extresist, 68 resistors, 4 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_buf_4 | RC: extresist, 190 resistors, 30 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_buf_8 | RC: extresist, 398 resistors, 65 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_clkbuf_2 | RC: extresist, 95 resistors, 6 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_clkbuf_4 | RC: extresist, 232 resistors, 35 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_clkbuf_8 | RC: extresist, 469 resistors, 73 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
