@@ -171,8 +171,8 @@ $(R)/damage_kit_copy: tests/xor_kit.py tests/kit_copy.py
 	  "xor_kit says: $$(sed -n 's/^RESULT [A-Z]* [^ ]* xor_kit //p' $(T)/damage/kit_copy/xor.log)" > $@
 
 # electrical damage: each must fail the bench check meant for it
-SIM_DAMAGE := hyst_gate_y_to_a func_n2_cut unbalanced fill_short decap_open tie_open diode_open
-$(R)/simdamage_%: $(DAMAGE_CELLS:%=$(C)/%.mag) $(EXT)/lasso__fill_1.spice $(EXT)/lasso__decap_4.spice \
+SIM_DAMAGE := hyst_gate_y_to_a func_n2_cut inner_lost unbalanced fill_short decap_open tie_open diode_open
+$(R)/simdamage_%: $(DAMAGE_CELLS:%=$(C)/%.mag) $(EXT)/lasso__dls_inv_2.spice $(EXT)/lasso__fill_1.spice $(EXT)/lasso__decap_4.spice \
                   $(EXT)/lasso__tie_1.spice $(EXT)/lasso__diode_2.spice $(DRIVERS:%=$(EXT)/c/%.spice) $(CHECKS) \
                   sim/bench.tcl sim/lib.tcl
 	@mkdir -p $(R) $(T)/simdamage
@@ -196,9 +196,11 @@ include $(sort $(wildcard mk/*.mk))
 results: $(RESULTS)
 cell-results: $(CELL_RESULTS)
 
+# the figures list reads every other result (the brief's probes): it comes last
 test:
-	@rm -rf $(R) $(FIG)
+	@rm -rf $(R) $(FIG) $(BRIEF_ROWS)
 	$(if $(WHOLE),@echo "make test: CELLS narrows the run; these stages need the whole library and are left out: $(strip $(WHOLE))")
+	-@$(MAKE) -s --no-print-directory -k $(JOBS) $(filter-out $(FIG_RESULTS),$(RESULTS))
 	-@$(MAKE) -s --no-print-directory -k $(JOBS) results
 	$(if $(NARROW),@echo "FIGURES: the list covers the whole library; make figures CELLS=... lists these cells' figures", \
 	  @if [ -s $(FIG) ]; then cat $(FIG); else echo "FIGURES: no list from this run ($(FIG) missing)"; fi)

@@ -21,8 +21,8 @@ $(R)/balance_call: $(SRC) tests/call.sh $(DRIVERS:%=$(EXT)/c/%.spice)
 	@mkdir -p $(R)
 	env EXTDIR=$(EXT) tests/call.sh $(GEN)/balance inv 2 w MN=0.60 balance=0.12 > $@.tmp
 	if grep -q '^PASS' $@.tmp && grep -q '^\* balanced to 0.12: ' $(GEN)/balance/out/*.cdl; then \
-	  sed "s/\$$/; $$(sed -n 's/^\* balanced to //p' $(GEN)/balance/out/*.cdl)/" $@.tmp; \
-	else sed 's/^PASS/FAIL/; s/$$/; no balance recorded in its CDL/' $@.tmp; fi > $@
+	  sed "s/ generator_call / balance_call /; s/\$$/; $$(sed -n 's/^\* balanced to //p' $(GEN)/balance/out/*.cdl)/" $@.tmp; \
+	else sed 's/^PASS/FAIL/; s/ generator_call / balance_call /; s/$$/; no balance recorded in its CDL/' $@.tmp; fi > $@
 	rm -f $@.tmp
 
 # the call judge fed a call refused by another rule (a W below w_min) must say FAIL

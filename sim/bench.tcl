@@ -23,19 +23,24 @@ proc sim::pwl {values hold edge} {
     return "pwl([join $pts])"
 }
 
-# Inner nodes the table names (n1, n2, X ...) that the netlist carries.
-proc sim::inner_nodes {cell netlist} {
-    set text [read_file $netlist]
+# Inner nets the table names (n1, n2, X ...): neither a rail nor a pin.
+proc sim::inner_nets {cell} {
     set pins [dict get $cell spec pins]
     set out {}
     dict for {role dev} [dict get $cell devices] {
         foreach t {d s g} {
             set n [dict get $dev $t]
             if {$n in {VPWR VGND VPB VNB} || [dict exists $pins $n] || $n in $out} continue
-            if {[regexp "\\s$n\\s" $text]} {lappend out $n}
+            lappend out $n
         }
     }
     return [lsort $out]
+}
+
+# Those of them the netlist carries.
+proc sim::inner_nodes {cell netlist} {
+    set text [read_file $netlist]
+    return [lmap n [inner_nets $cell] {expr {[regexp "\\s$n\\s" $text] ? $n : [continue]}}]
 }
 
 # The deck for a logic cell.  Every level and inner node is read at
@@ -274,7 +279,33 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
         lappend res [result $ok $name hysteresis_tt \
             [expr {$up ne "" && $dn ne "" ? "switch points [fmt_v $up] up, [fmt_v $dn] down: [format %.0f [expr {1000 * abs($up - $dn)}]] mV (limit [format %.0f [expr {1000 * [dict get $fam hysteresis_min]}]] mV)" : "no switch point found on the ramp"}]]
     }
+    if {$family eq "dls"} {lappend res [inner_result $cell $corner $vecs [lindex [dict get $dat tran] 0] $vnom]}
     return [list $res $dat]
+}
+
+# Every inner net of the table at each static input (end of its hold, the
+# family supply), reported; it fails when one is not measured or lies
+# outside the rails (5% of VDD beyond them).
+proc sim::inner_result {cell corner vecs tr v} {
+    set ins [lasso::pins_of $cell input]
+    set nets [inner_nets $cell]
+    set figs {}
+    set bad {}
+    for {set k 1} {$k < [llength $vecs]} {incr k} {
+        set i -1
+        set state [join [lmap p $ins {format %s=%d $p [bit [lindex $vecs $k] [incr i]]}] ,]
+        set vals {}
+        foreach n $nets {
+            set x [val $tr ${n}_$k]
+            if {$x eq "" || $x < -0.05 * $v || $x > 1.05 * $v} {lappend bad "$n at $state: [fmt_v $x]"}
+            lappend vals "$n [fmt_v $x]"
+        }
+        lappend figs "$state: [join $vals {, }]"
+    }
+    if {![llength $nets]} {lappend bad "no inner net in the table"}
+    set fig "inner nodes at static input, VDD $v V: [join $figs {; }]"
+    return [result [expr {![llength $bad]}] [dict get $cell name] inner_$corner \
+        [expr {[llength $bad] ? "[join $bad {; }] ($fig)" : $fig}]]
 }
 
 proc sim::fmt_t {x fam} {

@@ -89,6 +89,11 @@ proc gate_rows {name gatedir} {
 
 lassign $argv simdir out
 set rows {}
+# the brief's parts not built yet (sim/brief.tcl), when the whole library runs
+set brief {}
+if {[info exists env(BRIEF)]} {
+    set brief [split [string trim [sim::read_file $env(BRIEF)]] \n]
+}
 foreach name [lrange $argv 2 end] {
     if {[string match lasso__dls_inv_* $name]} {lappend rows {*}[leakage_rows $name $simdir]}
     if {[dict get [sim::cell $name] spec family] eq "cmos"} {
@@ -97,10 +102,13 @@ foreach name [lrange $argv 2 end] {
 }
 set L [list "# Figures not yet met" "" \
     "Goals that a measurement misses, one row each, written by \`make figures\` (sim/figures.tcl)" \
-    "from the benches of the run.  CI prints the run's list and checks that it names the same" \
-    "figures as the committed one (\`figures_current\`).  No release is tagged while a row stands." "" \
+    "from the benches of the run, then each part of the brief not built yet, \"not built\" and why" \
+    "(sim/brief.tcl: the checklist tests/cases/brief.tcl probed in the run).  CI prints the run's list" \
+    "and checks that it names the same rows as the committed one (\`figures_current\`).  No release" \
+    "is tagged while a row stands." "" \
     [row {figure goal measured command}] [row {--- --- --- ---}]]
 foreach r $rows {lappend L [row $r]}
-if {![llength $rows]} {lappend L "" "(none)"}
+lappend L {*}$brief
+if {![llength $rows] && ![llength $brief]} {lappend L "" "(none)"}
 sim::write_file $out "[join $L \n]\n"
-puts "figures: [llength $rows] not met, written to $out"
+puts "figures: [llength $rows] not met, [llength $brief] parts of the brief not built, written to $out"

@@ -14,7 +14,7 @@ judge() {
     cp "$cells"/lasso__inv_1.* "$out"/
     local before after
     before=$(cd "$out" && ls -A | xargs md5sum)
-    "$here/bin/lasso" -o "$out" "$@" > "$dir/stdout" 2> "$dir/stderr"
+    env $LASSO_ENV "$here/bin/lasso" -o "$out" "$@" > "$dir/stdout" 2> "$dir/stderr"
     local rc=$?
     after=$(cd "$out" && ls -A | xargs md5sum)
     local msg lines
@@ -55,6 +55,9 @@ case_ name        name     inv 1 w MN=0.5 name=9x
 case_ name_clash  name     inv 4 w MN=0.8 name=lasso__inv_4
 case_ word        argument inv 1 wide
 case_ call        call     inv
+# a kit that does not exist (the made-up name nokit), and a PDK_ROOT without sky130A
+LASSO_ENV=PDK=nokit case_ pdk_nokit PDK inv 1
+LASSO_ENV=PDK_ROOT=$dir/nokit case_ pdk_root PDK_ROOT inv 1
 # -o without a folder (nothing to compare: no folder is named), and -h
 msg=$(cd "$dir" && "$here/bin/lasso" -o 2>&1 >/dev/null); rc=$?
 if [ $rc -ne 0 ] && [ "$(grep -c . <<< "$msg")" -eq 1 ] && grep -q '^lasso: -o: .*(allowed: ' <<< "$msg"; then

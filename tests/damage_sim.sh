@@ -32,6 +32,12 @@ case $name in
         cp "$ext"/c/*.spice "$dir/c/"
         drvdir=$dir/c
         fam=dls; check=balance_tt ;;
+    inner_lost)
+        cell=lasso__dls_inv_2 what="its inner net n1 renamed in the netlists, so no node n1 is there to read"
+        mkdir -p "$dir/c"
+        sed 's/\bn1\b/n1x/g' "$ext/$cell.spice" > "$dir/$cell.spice"
+        sed 's/\bn1\b/n1x/g' "$ext/c/$cell.spice" > "$dir/c/$cell.spice"
+        fam=dls; check=inner_tt ;;
     fill_short)  netlist lasso__fill_1 '/^\.ends/i Rshort VPWR VGND 1e9' "a 1 Gohm resistor between the rails"
                  fam=dls; check=rails_0v40tt ;;
     decap_open)  netlist lasso__decap_4 '/^X/d' "its devices removed"

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # figures_current.sh COMMITTED RUN [CHECK]: the committed list of figures not
-# yet met names the same figures as the one this run wrote (values may move
+# yet met and parts not built names the same rows as the one this run wrote (values may move
 # in their last digits from run to run; a figure that is met, or newly
 # missed, must change the committed list).  One line for CHECK (default
 # figures_current).
 committed=$1 run=$2 check=${3:-figures_current}
-figs() { sed -n 's/^| \(lasso__[^|]*\) |.*/\1/p' "$1" | sed 's/ *$//' | sort; }
+# every row's first cell but the header's
+figs() { sed -n 's/^| \([^|]*\) |.*/\1/p' "$1" | sed 's/ *$//' | grep -vx -e figure -e --- | sort; }
 if [ ! -s "$run" ]; then
     echo "FAIL - $check no list from this run ($run)"
     exit 0

@@ -52,8 +52,9 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
   a W outside the rule or not a plain decimal, a role or option given twice,
   `flavour` or `w` with nothing after it, a bad name or a library cell's name
   for a variant, an hvt pfet over an lvt nfet in one column (hvtp within
-  lvtn.9 of lvtn): one line naming the parameter and the allowed values, a
-  non-zero exit, no file written.
+  lvtn.9 of lvtn), a kit other than sky130A in `PDK` (the test passes the
+  made-up name `nokit`) or a `PDK_ROOT` without it: one line naming the
+  parameter and the allowed values, a non-zero exit, no file written.
 - **Variants are named.**  A call with any override (flavour, w, balance, a
   drive the library does not list) makes `lasso__TYPE_DRIVE_v<crc of the
   overrides>`, or the `name` given, never a library cell's name; its CDL
@@ -238,6 +239,7 @@ only.
 | `function_<V><corner>` | every settled output equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply, and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_tie_open` (tie's pfet removed) |
 | `hysteresis_tt` | a quasi-static ramp up and down gives switch points at least 50 mV apart on every DLS cell at 0.40 V | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A) |
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
+| `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails) |
@@ -358,13 +360,40 @@ of the delay and of the energy per transition at 50 fF (means of rise and
 fall) <= 1.00, of the leakage in each input state <= 1.00, of the area
 <= 1.50.  No release is tagged while the list holds a row.
 
+**The brief in the list.**  `tests/cases/brief.tcl` is the brief as a
+checklist, in the project's words: a row for each cell of both releases by
+name and drive, each view, each CI corner, each check CI must run, each
+must-pass figure, each planted fault the brief names, and `make mep`; each
+row with its probe (a cell: its macro in the run's LEF and a PASS line of
+every check a cell of its class gets, the classes and their checks listed
+at the top of the file; a check: its PASS line, for one name or for every
+cell of a class; a fault: its damage line PASS; a target: its make rule).
+With the whole library, `make test` runs `sim/brief.tcl` after every other
+result and the list gains a row, `not built` and why, for every part whose
+probe fails; so the list is empty only when every part is built and every
+figure met.  Today it names the next release (DLS NAND2, NOR2 and the
+flip-flop, their sizing sweep, `make mep`), the fault of two inputs
+swapped (no cell has two), the threshold-skew sweep (`make reports` runs
+it, CI does not yet) and the block check that each routed block uses every
+cell of its family.
+
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `figures_current` | the committed FIGURES.md names the same figures as this run's list (values move in their last digits between runs; a figure met or newly missed changes the file) | `damage_figures_row_dropped` (the committed list without its first row) |
+| `figures_current` | the committed FIGURES.md names the same rows as this run's list (values move in their last digits between runs; a figure met or newly missed, or a part built, changes the file) | `damage_figures_row_dropped` (the committed list without its first row) |
+| (the brief's rows) | each part of the checklist whose probe fails in the run is a `not built` row of the list | `damage_brief_lef` (the LEF without lasso__dls_inv_8's macro: that cell's row appears), `damage_brief_probe` (a row probed by a check no run makes is listed `not built`) |
 
 ## CI
 
-`.ci/run` runs `make test` on a clean clone.  `tests/time_stages.sh OUT.md`
+`.ci/run` runs `make test` on a clean clone, after it has installed the
+Debian packages the run uses (`apt-get update`, then make, tcl, python3,
+perl, gawk, sed, grep, coreutils, findutils, diffutils, util-linux: as root
+or through sudo) and checked that each EDA tool is on PATH at the version
+the library is checked with or newer (magic 8.3, netgen 1.5, klayout 0.30,
+ngspice 45, openroad 26Q2, sta 3.1, yosys 0.69, iverilog 13.0) and that
+`PDK_ROOT` holds sky130A and `FLOW_HOME` ORFS's sky130hd platform: each
+one missing is one line and a non-zero exit before any stage starts.  It
+passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`).
+`tests/time_stages.sh OUT.md`
 times each stage from an empty build/ (run it pinned, `taskset -c 0,1`, for
 the two cores CI may have); `reports/ci_timing.md` is its last run.
 
