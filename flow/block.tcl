@@ -42,11 +42,10 @@ source $env(TRACKS)
 # constants become tie cells: LO for 1'b0, HI for 1'b1
 insert_tiecells [cfg tie_lo]
 insert_tiecells [cfg tie_hi]
-# ports the settings pin to a side of the die; place_pins puts the rest
+# ports the settings pin to a side of the die; place_pins puts the rest (below)
 if {[dict exists $cfg pins]} {
     foreach {side ports} [cfg pins] {set_io_pin_constraint -pin_names $ports -region $side:*}
 }
-place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 2
 source $env(TAPCELL)
 
 # ---- power: met1 rails of the rows, met4 straps --------------------------------
@@ -67,8 +66,14 @@ add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 
 # ---- placement --------------------------------------------------------------------
+# As ORFS: a placement without the ports, the ports placed beside the cells
+# they meet, then the placement again with them (ports placed before any cell
+# left block_dls's outputs 7-8 fF of route from their drivers: dls_buf_1's
+# edge at q3 0.63 s at ss, past its Liberty's 0.5 s)
 step place
 global_placement -density [cfg density] -skip_io
+place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 2
+global_placement -density [cfg density]
 detailed_placement
 
 # ---- clock tree: the block's own tree is in its netlist; CTS reports what it made of it
