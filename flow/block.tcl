@@ -7,11 +7,13 @@
 # units of every number in the SDC and here; CDLS: the cells' CDL, for the
 # netlist LVS compares against.
 # Writes OUT/route.{odb,def,v,cdl,spef} and the router's OUT/drt.rpt
-# (tests/block_route.tcl checks them) and OUT/flow.rpt: flipped instances and
-# antenna violations before and after repair.  Placement runs as ORFS's does:
-# the library's tap rule (TAPCELL), detailed placement then optimize_mirroring
-# (cells flipped left-right), antenna repair with the library's diode after
-# global routing and again after detailed routing, fill last.
+# (tests/block_route.tcl checks them) and OUT/flow.rpt: antenna violations
+# before and after repair, diodes, and the row cells flipped left-right in
+# the final DEF.  Placement runs as ORFS's does: the library's tap rule
+# (TAPCELL), detailed placement then optimize_mirroring (cells flipped
+# left-right), antenna repair with the library's diode after global routing
+# and again after detailed routing (each time mirrored again: the diodes'
+# legalization puts every cell back in its row's orientation), fill last.
 set block $env(BLOCK)
 set out $env(OUT)
 file mkdir $out
@@ -94,30 +96,26 @@ set_propagated_clock [all_clocks]
 detailed_placement
 optimize_mirroring
 check_placement
-# left-right flipped: MY in an R0 row, R180 (MXY) in an MX row
-proc count_flipped {} {
-    set n 0
-    foreach inst [[ord::get_db_block] getInsts] {
-        if {[$inst getOrient] in {MY R180}} {incr n}
-    }
-    return $n
-}
-set flipped [count_flipped]
-puts "optimize_mirroring: $flipped instances flipped left-right"
 
 # ---- routing, antenna repair with the library's diode (its ANTENNACELL) ------------------
+# Diodes go in by detailed placement, which puts every cell back in its row's
+# orientation: mirrored again after it, before the router sees the pins.
+proc insert_diodes {} {
+    repair_antennas
+    optimize_mirroring
+    check_placement
+}
 step groute
 global_route
 set ant_groute [check_antennas]
-repair_antennas
-check_placement
+insert_diodes
 step droute
 set rpt [file join $out drt.rpt]
 detailed_route -output_drc $rpt -verbose 0
 set ant_droute [check_antennas]
 set repairs 0
 while {$ant_droute && $repairs < 3} {
-    repair_antennas
+    insert_diodes
     detailed_route -output_drc $rpt -verbose 0
     set ant_droute [check_antennas]
     incr repairs
@@ -134,19 +132,35 @@ set diodes [count_masters [list [cfg diode]]]
 filler_placement [cfg fillers]
 check_placement
 connect_supplies
-set f [open [file join $out flow.rpt] w]
-puts $f "antenna_nets_groute $ant_groute\nantenna_nets_final $ant_droute\ndiodes $diodes"
-close $f
 
 # ---- views ------------------------------------------------------------------------------
 step write
 write_db [file join $out route.odb]
-write_def [file join $out route.def]
+set def [file join $out route.def]
+write_def $def
 write_verilog [file join $out route.v]
 # with supplies, decap and fill: what the merged layout must match
 write_cdl -include_fillers -masters $env(CDLS) [file join $out route.cdl]
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $env(RCX_RULES)
 write_spef [file join $out route.spef]
+
+# Row cells flipped left-right in a DEF: FN (MY) in an N row, S (R180) in an
+# FS row.  Taps aside: tapcell orients its end caps itself.
+proc flipped_in_def {path tap} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp {\nCOMPONENTS \d+ ;(.*?)\nEND COMPONENTS} $text -> comps]} {error "block: no COMPONENTS in $path"}
+    set n 0
+    foreach c [split $comps ";"] {
+        if {[regexp {^\s*-\s+\S+\s+(\S+)\s.*\+\s+(?:PLACED|FIXED)\s+\(\s*-?\d+\s+-?\d+\s*\)\s+(\S+)\s*$} $c -> master orient]
+            && $master ne $tap && $orient in {FN S}} {incr n}
+    }
+    return $n
+}
+set f [open [file join $out flow.rpt] w]
+puts $f "antenna_nets_groute $ant_groute\nantenna_nets_final $ant_droute\ndiodes $diodes\nflipped [flipped_in_def $def [cfg tap]]"
+close $f
 
 step done

@@ -2,12 +2,13 @@
 #   env BLOCK ODB DRT_RPT FLOW_RPT CFG OUT  openroad -no_init -exit tests/block_route.tcl
 # Counts the violations detailed_route left (its report DRT_RPT), runs the
 # router's checker again on the final database (drt::check_drc, after fill),
-# lists signal nets with pins but no wire, counts the instances flipped
-# left-right (optimize_mirroring must have flipped some) and the nets
-# check_antennas finds on the final db (none may be left).  Prints RESULT ...
-# block_route with the instance counts, the clock buffers (the netlist's and
-# CTS's), and the antenna nets before repair and the diodes the flow put in
-# (FLOW_RPT, flow/block.tcl's report).
+# lists signal nets with pins but no wire, takes the row cells flipped
+# left-right in the final DEF (FLOW_RPT, flow/block.tcl's report: taps aside,
+# optimize_mirroring must have flipped some and they must have stayed so
+# through antenna repair) and counts the nets check_antennas finds on the
+# final db (none may be left).  Prints RESULT ... block_route with the
+# instance counts, the clock buffers (the netlist's and CTS's), and the
+# antenna nets before repair and the diodes the flow put in (FLOW_RPT).
 set block $env(BLOCK)
 source $env(CFG)
 read_db $env(ODB)
@@ -33,14 +34,11 @@ foreach net [$blk getNets] {
         lappend unrouted [$net getName]
     }
 }
-set flipped 0
-foreach inst [$blk getInsts] {
-    if {[$inst getOrient] in {MY R180}} {incr flipped}
-}
 set antennas [check_antennas]
 set f [open $env(FLOW_RPT)]
 set flow [read $f]
 close $f
+set flipped [dict get $flow flipped]
 set counts {}
 set nbufs 0
 foreach inst [$blk getInsts] {
@@ -55,5 +53,5 @@ set open_txt [expr {[llength $unrouted] ? "[llength $unrouted] unrouted nets ([j
 set size [format "%.2f x %.2f um" [expr {[$die dx] / 1000.0}] [expr {[$die dy] / 1000.0}]]
 puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $block block_route $n_drt violations left by detailed_route,\
  $n_chk found by check_drc on the final db, $open_txt; [llength [$blk getInsts]] instances\
- ($nbufs clock buffers, $flipped flipped left-right) on $size; antenna nets [dict get $flow antenna_nets_groute]\
+ ($nbufs clock buffers, $flipped row cells flipped left-right in the final DEF) on $size; antenna nets [dict get $flow antenna_nets_groute]\
  after global routing, [dict get $flow diodes] diodes inserted, $antennas left"
