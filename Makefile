@@ -27,6 +27,11 @@ SIMD := $(B)/sim
 # the family inverters that drive bench inputs
 DRIVERS = $(filter lasso__dls_inv_% lasso__inv_%,$(ALL_CELLS))
 SRC := $(wildcard gen/*.tcl tech/*.tcl tables/*.tcl) bin/lasso
+# the Liberty corners of this run, PROCESS_TEMP (mk/liberty.mk characterizes
+# them, mk/block.mk times the blocks at the flow spec's corners among them)
+CORNERS ?= tt_025C ss_025C
+# the flow spec and what it reads: the SDCs and the blocks' corners come from it
+FLOW_SPEC := flow/spec.tcl flow/constraints.tcl tables/families.tcl gen/libparse.tcl
 CHECKS := $(wildcard tests/*)
 
 .PHONY: all lib test results bench clean balance reports

@@ -1,23 +1,27 @@
 # Place and route one replica block on the lasso12t rows (openroad script).
-#   env BLOCK CASES LIBS TLEF LEF TRACKS TAPCELL CDLS RCX_RULES OUT \
+#   env BLOCK CASES SDC LIBS TLEF LEF TRACKS TAPCELL CDLS OUT PDK_ROOT \
 #     openroad -no_init -exit flow/block.tcl
-# BLOCK: module name; CASES/BLOCK.{v,sdc,cfg}: netlist, constraints, settings
-# (clock buffers, tie and filler cells, utilization, core margins bottom top
-# left right in whole rows and sites); LIBS: Liberty files, the first sets the
-# units of every number in the SDC and here; CDLS: the cells' CDL, for the
-# netlist LVS compares against.
-# Writes OUT/route.{odb,def,v,cdl,spef} and the router's OUT/drt.rpt
-# (tests/block_route.tcl checks them) and OUT/flow.rpt: antenna violations
-# before and after repair, diodes, and the row cells flipped left-right in
-# the final DEF.  Placement runs as ORFS's does: the library's tap rule
-# (TAPCELL), detailed placement then optimize_mirroring (cells flipped
-# left-right), antenna repair with the library's diode after global routing
-# and again after detailed routing (each time mirrored again: the diodes'
-# legalization puts every cell back in its row's orientation), fill last.
+# BLOCK: module name; CASES/BLOCK.{v,cfg}: netlist and settings (clock
+# buffers, tie and filler cells, utilization, core margins bottom top left
+# right in whole rows and sites); SDC: its constraints, written from the flow
+# spec (flow/spec.tcl); LIBS: Liberty files, the first sets the units of
+# every number in the SDC and here; CDLS: the cells' CDL, for the netlist LVS
+# compares against.
+# Writes OUT/route.{odb,def,v,cdl}, one SPEF per RC corner of the spec
+# (OUT/route.RC.spef, the kit's OpenRCX rules under PDK_ROOT), the router's
+# OUT/drt.rpt (tests/block_route.tcl checks them) and OUT/flow.rpt: antenna
+# violations before and after repair, diodes, and the row cells flipped
+# left-right in the final DEF.  Placement runs as ORFS's does: the library's
+# tap rule (TAPCELL), detailed placement then optimize_mirroring (cells
+# flipped left-right), antenna repair with the library's diode after global
+# routing and again after detailed routing (each time mirrored again: the
+# diodes' legalization puts every cell back in its row's orientation), fill
+# last.
 set block $env(BLOCK)
 set out $env(OUT)
 file mkdir $out
 source [file join $env(CASES) $block.cfg]
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
 
 proc cfg {key} {dict get $::cfg $key}
 proc step {what} {puts "STEP $what [clock format [clock seconds] -format %T]"}
@@ -30,7 +34,7 @@ read_lef $env(LEF)
 foreach lib $env(LIBS) {read_liberty $lib}
 read_verilog [file join $env(CASES) $block.v]
 link_design $block
-read_sdc [file join $env(CASES) $block.sdc]
+read_sdc $env(SDC)
 # wire RC for estimates before routing from the technology LEF: the kit's
 # setRC.tcl is in pF and kohm, which a Liberty with other units would misread
 set_wire_rc -signal -layer met2
@@ -141,9 +145,12 @@ write_def $def
 write_verilog [file join $out route.v]
 # with supplies, decap and fill: what the merged layout must match
 write_cdl -include_fillers -masters $env(CDLS) [file join $out route.cdl]
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $env(RCX_RULES)
-write_spef [file join $out route.spef]
+# one extraction per RC corner, each with its own rules
+foreach rc [flow::rcs] {
+    define_process_corner -ext_model_index 0 $rc
+    extract_parasitics -ext_model_file [flow::rc_file $rc]
+    write_spef [flow::spef_file $out $rc]
+}
 
 # Row cells flipped left-right in a DEF: FN (MY) in an N row, S (R180) in an
 # FS row.  Taps aside: tapcell orients its end caps itself.

@@ -2,33 +2,43 @@
 # make blocks   place and route tests/cases/block_*.v with OpenROAD (flow/block.tcl),
 #               merge our cells' GDS into the routed DEF (flow/merge_gds.py)
 # Each block is checked by the router's DRC count, Magic and KLayout DRC and netgen
-# LVS on the merged GDS, and OpenSTA with the routed parasitics at tt and ss.
+# LVS on the merged GDS, and OpenSTA with the routed parasitics at each corner of the
+# flow spec (flow/constraints.tcl) whose Liberty this run has (CORNERS: CI's tt and
+# ss; ff after make corners, with LIBDIR=build/lib).
 .PHONY: blocks
 BLOCKS := block_dls block_cmos
 BLK := $(B)/block
 TLEF = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 LAYER_MAP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map
-# Liberty per block and corner; P&R reads tt first (its units are the SDC's)
 LIBDIR ?= lib
-block_dls_tt := $(LIBDIR)/lasso_dls__tt_025C_0v40.lib
-block_dls_ss := $(LIBDIR)/lasso_dls__ss_025C_0v40.lib
-block_cmos_tt := $(LIBDIR)/lasso__tt_025C_1v80.lib
-block_cmos_ss := $(LIBDIR)/lasso__ss_025C_1v80.lib
-CASE = tests/cases/$*
+# the flow spec as make variables: FLOW_CORNERS, per corner its Liberty tag
+# (corner_lib_tt) and RC corner (corner_rc_tt), per design its family (family_block_dls)
+$(foreach a,$(shell tclsh flow/spec.tcl make),$(eval $(a)))
+BLOCK_CORNERS := $(foreach c,$(FLOW_CORNERS),$(if $(filter $(corner_lib_$(c)),$(CORNERS)),$(c)))
+FLOW_RCS := $(sort $(foreach c,$(FLOW_CORNERS),$(corner_rc_$(c))))
+# placement and CTS see the spec's first corner; its Liberty sets the SDC's units
+PNR_CORNER := $(firstword $(FLOW_CORNERS))
+# $(call block_lib,BLOCK,CORNER), $(call block_spef,BLOCK,CORNER): what a corner times with
+block_lib = $(LIBDIR)/$(call lib_name,$(family_$(1)),$(corner_lib_$(2))).lib
+block_spef = $(BLK)/$(1)/route.$(corner_rc_$(2)).spef
 ALL_GDS := $(ALL_CELLS:%=$(C)/%.gds)
 ALL_CDL := $(ALL_CELLS:%=$(C)/%.cdl)
 
 blocks: $(BLOCKS:%=$(BLK)/%/merged.gds)
 
-# ---- place and route --------------------------------------------------------------------
+# ---- constraints from the flow spec -------------------------------------------------------
 .SECONDEXPANSION:
-$(BLK)/%/route.odb $(BLK)/%/route.def $(BLK)/%/route.v $(BLK)/%/route.cdl $(BLK)/%/route.spef $(BLK)/%/drt.rpt $(BLK)/%/flow.rpt: \
-        tests/cases/%.v tests/cases/%.sdc tests/cases/%.cfg $$($$*_tt) lib/lasso.lef lib/lasso.tracks lib/lasso.tapcell \
-        $(ALL_CDL) flow/block.tcl
+$(BLK)/%.sdc: $$(call block_lib,$$*,$(PNR_CORNER)) $(FLOW_SPEC)
+	@mkdir -p $(BLK)
+	tclsh flow/spec.tcl sdc $* $< $@
+
+# ---- place and route --------------------------------------------------------------------
+$(BLK)/%/route.odb $(BLK)/%/route.def $(BLK)/%/route.v $(BLK)/%/route.cdl $(foreach r,$(FLOW_RCS),$(BLK)/%/route.$(r).spef) \
+        $(BLK)/%/drt.rpt $(BLK)/%/flow.rpt: tests/cases/%.v tests/cases/%.cfg $(BLK)/%.sdc $$(call block_lib,$$*,$(PNR_CORNER)) \
+        lib/lasso.lef lib/lasso.tracks lib/lasso.tapcell $(ALL_CDL) flow/block.tcl $(FLOW_SPEC)
 	@mkdir -p $(BLK)/$*
-	env BLOCK=$* CASES=tests/cases LIBS="$($*_tt)" TLEF=$(TLEF) LEF=lib/lasso.lef TRACKS=lib/lasso.tracks \
-	  TAPCELL=lib/lasso.tapcell CDLS="$(ALL_CDL)" \
-	  RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules \
+	env BLOCK=$* CASES=tests/cases SDC=$(BLK)/$*.sdc LIBS="$(call block_lib,$*,$(PNR_CORNER))" TLEF=$(TLEF) \
+	  LEF=lib/lasso.lef TRACKS=lib/lasso.tracks TAPCELL=lib/lasso.tapcell CDLS="$(ALL_CDL)" \
 	  OUT=$(BLK)/$* openroad -no_init -exit flow/block.tcl > $(BLK)/$*/route.log 2>&1 \
 	  || { tail -5 $(BLK)/$*/route.log; exit 1; }
 
@@ -63,15 +73,24 @@ $(R)/%.block_lvs: $(BLK)/%/magic/extracted.spice $(BLK)/%/reference.cdl gen/lvs.
 	tests/run_check $* block_lvs $(BLK)/$*/lvs.out -- \
 	  gen/lvs.sh $* $< $(BLK)/$*/reference.cdl $(BLK)/$*/lvs.log block_lvs > $@
 
-# ---- timing with the routed parasitics, per corner ----------------------------------------
-$(R)/%.block_sta_tt: $(BLK)/%/route.v $(BLK)/%/route.spef tests/cases/%.sdc tests/cases/%.cfg $$($$*_tt) tests/block_sta.tcl
-	tests/run_check $* block_sta_tt $(BLK)/$*/sta_tt.log -- env BLOCK=$* LIB=$($*_tt) NETLIST=$< \
-	  SDC=$(CASE).sdc SPEF=$(BLK)/$*/route.spef CFG=$(CASE).cfg CHECK=block_sta_tt \
-	  sta -no_init -exit tests/block_sta.tcl > $@
-$(R)/%.block_sta_ss: $(BLK)/%/route.v $(BLK)/%/route.spef tests/cases/%.sdc tests/cases/%.cfg $$($$*_ss) tests/block_sta.tcl
-	tests/run_check $* block_sta_ss $(BLK)/$*/sta_ss.log -- env BLOCK=$* LIB=$($*_ss) NETLIST=$< \
-	  SDC=$(CASE).sdc SPEF=$(BLK)/$*/route.spef CFG=$(CASE).cfg CHECK=block_sta_ss \
-	  sta -no_init -exit tests/block_sta.tcl > $@
+# ---- timing per corner with the routed parasitics ----------------------------------------
+# A result per block and corner, stem BLOCK.CHECK_CORNER: block_sta_CORNER
+# (tests/block_sta.tcl: timing and limits met).
+stem_block = $(basename $*)
+stem_check = $(subst .,,$(suffix $*))
+stem_corner = $(lastword $(subst _, ,$*))
+stem_script = tests/$(patsubst %_$(stem_corner),%,$(stem_check)).tcl
+# $(call BLOCK_STA_ENV,BLOCK,CORNER): the inputs of a timing check, each its corner's
+BLOCK_STA_ENV = BLOCK=$(1) CORNER=$(2) LIB=$(call block_lib,$(1),$(2)) NETLIST=$(BLK)/$(1)/route.v \
+	  SDC=$(BLK)/$(1).sdc SPEF=$(call block_spef,$(1),$(2)) ROUTE=$(BLK)/$(1) CFG=tests/cases/$(1).cfg
+block_sta_inputs = $(BLK)/$(1)/route.v $(foreach r,$(FLOW_RCS),$(BLK)/$(1)/route.$(r).spef) $(BLK)/$(1).sdc \
+	  tests/cases/$(1).cfg $(call block_lib,$(1),$(2)) $(FLOW_SPEC)
+CORNER_CHECKS := block_sta
+BLOCK_CORNER_RESULTS := $(foreach b,$(BLOCKS),$(foreach k,$(CORNER_CHECKS),$(BLOCK_CORNERS:%=$(R)/$(b).$(k)_%)))
+$(BLOCK_CORNER_RESULTS): $(R)/%: $$(call block_sta_inputs,$$(stem_block),$$(stem_corner)) $$(stem_script)
+	@mkdir -p $(R)
+	tests/run_check $(stem_block) $(stem_check) $(BLK)/$(stem_block)/$(stem_check).log -- \
+	  env $(call BLOCK_STA_ENV,$(stem_block),$(stem_corner)) sta -no_init -exit $(stem_script) > $@
 
 # ---- planted damage on a copy of block_dls's merged GDS, at its routed net a3 -------------
 # net_cut: a piece of the net removed must fail LVS; spacing_*: a piece of the
@@ -122,24 +141,29 @@ $(R)/damage_block_moved: $(R)/damage_%: $(DB)/route.odb $(DB)/drt.rpt tests/bloc
 	$(call BLOCK_ROUTE,$(DMG_BLOCK),$(LD)/damaged.odb,$(LD)) > $(LD)/check.log 2>&1 || true
 	tests/lef_verdict.sh $* block_route $(LD)/plant.log $(LD)/check.log > $@
 
-# a clock period a hundredth of block_dls's must fail STA on slack; q0 left
-# without an output delay must fail it as an unconstrained endpoint
-SDC_DAMAGE_block_sta_slack := /^create_clock/ { for (i = 2; i <= NF; i++) if ($$(i-1) == "-period") $$i /= 100 } 1
-SDC_DAMAGE_block_sta_unconstrained := /^set_output_delay/ { sub(/\[all_outputs\]/, "[get_ports {q1 q2 q3 held}]") } 1
-SDC_WHAT_block_sta_slack := clock period a hundredth
-SDC_WHAT_block_sta_unconstrained := no output delay on q0
-$(R)/damage_block_sta_slack $(R)/damage_block_sta_unconstrained: $(R)/damage_%: $(DB)/route.v $(DB)/route.spef \
-        tests/cases/$(DMG_BLOCK).sdc tests/cases/$(DMG_BLOCK).cfg $($(DMG_BLOCK)_tt) tests/block_sta.tcl tests/lef_verdict.sh
+# planted in a copy of block_dls's SDC (awk program) or its timing inputs, each must
+# make its check fail (on RULE, when given): block_sta at tt on a clock period a
+# hundredth, and on q0 without an output delay
+STA_DAMAGE := block_sta_slack block_sta_unconstrained
+DMG_AWK_block_sta_slack := /^create_clock/ { for (i = 2; i <= NF; i++) if ($$(i-1) == "-period") $$i /= 100 } 1
+DMG_AWK_block_sta_unconstrained := /^set_output_delay/ { sub(/\[all_outputs\]/, "[get_ports -filter {direction == output \\&\\& name != q0} *]") } 1
+DMG_WHAT_block_sta_slack := clock period a hundredth
+DMG_WHAT_block_sta_unconstrained := no output delay on q0
+DMG_CHECK_block_sta_slack := block_sta_tt
+DMG_CHECK_block_sta_unconstrained := block_sta_tt
+dmg_check = $(firstword $(subst :, ,$(DMG_CHECK_$*)))
+dmg_corner = $(lastword $(subst _, ,$(dmg_check)))
+$(STA_DAMAGE:%=$(R)/damage_%): $(R)/damage_%: $$(call block_sta_inputs,$(DMG_BLOCK),tt) tests/block_sta.tcl tests/lef_verdict.sh
 	@rm -rf $(LD) && mkdir -p $(LD) $(R)
-	awk '$(SDC_DAMAGE_$*)' tests/cases/$(DMG_BLOCK).sdc > $(LD)/damaged.sdc
-	echo "PLANTED $(DMG_BLOCK) $(SDC_WHAT_$*)" > $(LD)/plant.log
-	env BLOCK=$(DMG_BLOCK) LIB=$($(DMG_BLOCK)_tt) NETLIST=$(DB)/route.v SDC=$(LD)/damaged.sdc SPEF=$(DB)/route.spef \
-	  CFG=tests/cases/$(DMG_BLOCK).cfg CHECK=block_sta_tt sta -no_init -exit tests/block_sta.tcl > $(LD)/check.log 2>&1 || true
-	tests/lef_verdict.sh $* block_sta_tt $(LD)/plant.log $(LD)/check.log > $@
+	awk '$(DMG_AWK_$*)' $(BLK)/$(DMG_BLOCK).sdc > $(LD)/damaged.sdc
+	echo "PLANTED $(DMG_BLOCK) $(DMG_WHAT_$*)" > $(LD)/plant.log
+	env $(call BLOCK_STA_ENV,$(DMG_BLOCK),$(dmg_corner)) SDC=$(LD)/damaged.sdc $(DMG_ENV_$*) \
+	  sta -no_init -exit tests/$(patsubst %_$(dmg_corner),%,$(dmg_check)).tcl > $(LD)/check.log 2>&1 || true
+	tests/lef_verdict.sh $* $(DMG_CHECK_$*) $(LD)/plant.log $(LD)/check.log > $@
 
-BLOCK_DAMAGE := block_moved block_net_cut block_width block_spacing_magic block_spacing_klayout block_sta_slack block_sta_unconstrained
-BLOCK_CHECKS := block_route block_drc_magic block_drc_klayout block_lvs block_sta_tt block_sta_ss
-BLOCK_RESULTS := $(foreach b,$(BLOCKS),$(BLOCK_CHECKS:%=$(R)/$(b).%)) $(BLOCK_DAMAGE:%=$(R)/damage_%)
+BLOCK_DAMAGE := block_moved block_net_cut block_width block_spacing_magic block_spacing_klayout $(STA_DAMAGE)
+BLOCK_CHECKS := block_route block_drc_magic block_drc_klayout block_lvs
+BLOCK_RESULTS := $(foreach b,$(BLOCKS),$(BLOCK_CHECKS:%=$(R)/$(b).%)) $(BLOCK_CORNER_RESULTS) $(BLOCK_DAMAGE:%=$(R)/damage_%)
 ifeq ($(NARROW),)
 RESULTS += $(BLOCK_RESULTS)
 else

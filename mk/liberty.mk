@@ -7,7 +7,7 @@
 #   make liberty-update   copy them to lib/ (committed)
 #   make corners          tt, ss, ff at -5, 25, 65 C into build/lib
 #   make char-bench       minutes for the whole library at one corner
-CORNERS ?= tt_025C ss_025C
+# CORNERS (the Makefile): the Liberty corners of this run
 ALL_CORNERS := $(foreach p,tt ss ff,$(foreach t,n05C 025C 065C,$(p)_$(t)))
 CHAR ?= $(B)/char
 LIB_LOGIC := $(shell tclsh gen/list.tcl logic $(ALL_CELLS))
@@ -98,7 +98,7 @@ $(R)/%.arc_resim: $$(call lib_of,$$(basename $$*),$$(subst .,,$$(suffix $$*))) $
 	tests/run_check $$c arc_resim_$$k $(T)/arc/$*.log -- env EXTDIR=$(EXT) tclsh tests/arc_resim.tcl $< $$c $$k $(T)/arc > $@
 
 # OpenSTA reads the library and times a chain of its cells
-$(R)/%.sta_read: $(LIBD)/%.lib tests/sta_read.tcl $(wildcard tests/cases/*_chain.*)
+$(R)/%.sta_read: $(LIBD)/%.lib tests/sta_read.tcl $(wildcard tests/cases/*_chain.*) $(FLOW_SPEC)
 	@mkdir -p $(R) $(T)/sta
 	tests/run_check $* sta_read $(T)/sta/$*.log -- tclsh tests/sta_read.tcl $< \
 	  $(if $(filter lasso_dls__%,$*),dls,cmos)_chain $(T)/sta > $@
@@ -114,7 +114,8 @@ $(R)/damage_liberty_stale: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damag
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_stale $(T)/damage/liberty/stale.log -- \
 	  tests/damage_liberty.sh stale $< $(T)/damage/liberty > $@
-$(R)/damage_liberty_arc_removed: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damage_liberty.tcl tests/sta_read.tcl
+$(R)/damage_liberty_arc_removed: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damage_liberty.tcl tests/sta_read.tcl \
+                                  $(FLOW_SPEC)
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_arc_removed $(T)/damage/liberty/arc_removed.log -- \
 	  tests/damage_liberty.sh arc_removed $< $(T)/damage/liberty > $@

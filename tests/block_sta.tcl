@@ -1,12 +1,16 @@
-# OpenSTA on a routed block at one corner:
-#   env BLOCK LIB NETLIST SDC SPEF CFG CHECK  sta -no_init -exit tests/block_sta.tcl
-# Reads the corner's Liberty, the routed netlist and its extracted SPEF; reports
-# the critical path, the clock skew (report_clock_skew) and, as the replica's
-# tree ends in delay lines rather than registers, the latency spread of the
-# tree's leaves; checks there is no unconstrained endpoint and no net without
-# parasitics.  Prints RESULT PASS|FAIL BLOCK CHECK ... with the figures.
+# OpenSTA on a routed block at one corner of the flow spec:
+#   env BLOCK CORNER LIB NETLIST SDC SPEF CFG  sta -no_init -exit tests/block_sta.tcl
+# Reads the corner's Liberty, the routed netlist and the SPEF of the corner's
+# RC corner; reports the critical path, the clock skew (report_clock_skew)
+# and, as the replica's tree ends in delay lines rather than registers, the
+# latency spread of the tree's leaves; checks that timing is met, that there
+# is no unconstrained endpoint and no net without parasitics, and that no pin
+# passes the transition, capacitance and fanout limits OpenSTA applies (the
+# SDC's, or a pin's own in the Liberty where tighter).  Prints RESULT
+# PASS|FAIL BLOCK block_sta_CORNER ... with the figures.
 set block $env(BLOCK)
-set check $env(CHECK)
+set check block_sta_$env(CORNER)
+source [file join [file dirname [file normalize [info script]]] sta_lib.tcl]
 source $env(CFG)
 read_liberty $env(LIB)
 read_verilog $env(NETLIST)
@@ -15,18 +19,8 @@ read_sdc $env(SDC)
 read_spef $env(SPEF)
 set_propagated_clock [all_clocks]
 
-# a report's text, for reading figures out of it
-proc report_text {args} {
-    sta::redirect_string_begin
-    try {
-        {*}$args
-    } finally {
-        set text [sta::redirect_string_end]
-    }
-    return $text
-}
 proc t {seconds} {sta::format_time $seconds 3}
-set unit [regsub {^1} [sta::unit_scale_suffix time] {}]
+set unit [unit_of time]
 set fails {}
 
 puts "== units"
@@ -134,6 +128,20 @@ foreach rf {rise fall} {
 }
 if {$nleaves == 0} {lappend fails "no clock tree leaves timed"}
 
+# design rules: the worst pin of each, as limit less slack (report units)
+puts "== limits"
+report_check_types -max_slew -max_capacitance -max_fanout -verbose
+set limits_txt {}
+foreach {rule kind unit} [list slew max_transition [unit_of time] capacitance max_capacitance [unit_of capacitance] \
+                              fanout max_fanout ""] {
+    set limit [sta::max_${rule}_check_limit]
+    set worst [expr {$limit - [sta::max_${rule}_check_slack]}]
+    lappend limits_txt [string trim "$kind [format %.4g $worst] of [format %.4g $limit] $unit"]
+    set n [sta::max_${rule}_violation_count]
+    if {$n} {lappend fails "$n pins past $kind"}
+}
+
 set st [expr {[llength $fails] ? "FAIL" : "PASS"}]
 puts "RESULT $st $block $check $slack_txt; $ends endpoints, $nunc unconstrained\
- (bare supply ports: [expr {[llength $bare] ? [join $bare] : "none"}]); $skew_txt; leaf latency spread over $nleaves leaves: [join $spread_txt {, }][expr {[llength $fails] ? "; [join $fails {; }]" : ""}]"
+ (bare supply ports: [expr {[llength $bare] ? [join $bare] : "none"}]); $skew_txt; leaf latency spread over $nleaves leaves: [join $spread_txt {, }];\
+ [join $limits_txt {, }][expr {[llength $fails] ? "; [join $fails {; }]" : ""}]"

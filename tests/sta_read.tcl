@@ -1,12 +1,16 @@
 # sta_read: OpenSTA reads a Liberty file without error or warning and times
-# a path through a chain of the library's cells (tests/cases/CASE.v, .sdc in
-# the library's units): every cell of the chain on the path and a finite,
-# positive data arrival.
+# a path through a chain of the library's cells (tests/cases/CASE.v; its SDC
+# written from the flow spec in the library's units, WORKDIR/CASE.sdc): every
+# cell of the chain on the path and a finite, positive data arrival.
 #   tclsh tests/sta_read.tcl LIB CASE WORKDIR
 # Prints one RESULT line named after the library.
 lassign $argv lib case workdir
-set cases [file join [file dirname [file normalize [info script]]] cases]
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] flow spec.tcl]
+set cases [file join $here cases]
 file mkdir $workdir
+set sdc [file join $workdir $case.sdc]
+flow::write_sdc $case $lib $sdc
 set name [file rootname [file tail $lib]]
 set vfile [file join $cases $case.v]
 set f [open $vfile]
@@ -17,7 +21,7 @@ set cells [lsort -unique [regexp -all -inline {lasso__\w+} $verilog]]
 set script [file join $workdir $name.sta.tcl]
 set f [open $script w]
 puts $f [join [list "read_liberty [file normalize $lib]" "read_verilog $vfile" "link_design $top" \
-    "read_sdc [file join $cases $case.sdc]" "report_checks -path_delay max -digits 4"] \n]
+    "read_sdc $sdc" "report_checks -path_delay max -digits 4"] \n]
 close $f
 catch {exec sta -no_init -exit $script 2>@1} out
 set f [open [file join $workdir $name.sta.log] w]

@@ -1,7 +1,7 @@
 // Critical-path replica, CMOS family at 1.80 V (block_cmos).
 // clk feeds an explicit clock tree of our clock buffers (16 -> 4x4); each
 // leaf launches a delay line whose end is an output, captured outside the
-// block by the same clock (set_output_delay in block_cmos.sdc).  Together the
+// block by the same clock (its output delay in flow/constraints.tcl).  Together the
 // tree and the lines use every CMOS row cell; line 0 is the long one.  Each
 // line ends in a buffer: OpenROAD 26Q2's clock_tree_synthesis crashes
 // (SIGSEGV in TritonCTS::separateMacroRegSinks) on a clock-network inverter

@@ -1,7 +1,7 @@
 // Critical-path replica, DLS family at 0.40 V (block_dls).
 // clk feeds an explicit clock tree of our clock buffers (8 -> 2x4 -> 4x2);
 // each leaf launches a delay line whose end is an output, captured outside
-// the block by the same clock (set_output_delay in block_dls.sdc).  Together
+// the block by the same clock (its output delay in flow/constraints.tcl).  Together
 // the tree and the lines use every DLS row cell; line 0 is the long one.
 // `held` is a line whose input is a constant, as a replica's side input
 // is held to sensitize the path: the flow ties it with a tie cell.
