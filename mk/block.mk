@@ -75,7 +75,8 @@ $(R)/%.block_lvs: $(BLK)/%/magic/extracted.spice $(BLK)/%/reference.cdl gen/lvs.
 
 # ---- timing per corner with the routed parasitics ----------------------------------------
 # A result per block and corner, stem BLOCK.CHECK_CORNER: block_sta_CORNER
-# (tests/block_sta.tcl: timing and limits met).
+# (tests/block_sta.tcl: timing and limits met) and flow_spec_CORNER
+# (tests/flow_spec.tcl: what OpenSTA read equals the spec).
 stem_block = $(basename $*)
 stem_check = $(subst .,,$(suffix $*))
 stem_corner = $(lastword $(subst _, ,$*))
@@ -85,7 +86,7 @@ BLOCK_STA_ENV = BLOCK=$(1) CORNER=$(2) LIB=$(call block_lib,$(1),$(2)) NETLIST=$
 	  SDC=$(BLK)/$(1).sdc SPEF=$(call block_spef,$(1),$(2)) ROUTE=$(BLK)/$(1) CFG=tests/cases/$(1).cfg
 block_sta_inputs = $(BLK)/$(1)/route.v $(foreach r,$(FLOW_RCS),$(BLK)/$(1)/route.$(r).spef) $(BLK)/$(1).sdc \
 	  tests/cases/$(1).cfg $(call block_lib,$(1),$(2)) $(FLOW_SPEC)
-CORNER_CHECKS := block_sta
+CORNER_CHECKS := block_sta flow_spec
 BLOCK_CORNER_RESULTS := $(foreach b,$(BLOCKS),$(foreach k,$(CORNER_CHECKS),$(BLOCK_CORNERS:%=$(R)/$(b).$(k)_%)))
 $(BLOCK_CORNER_RESULTS): $(R)/%: $$(call block_sta_inputs,$$(stem_block),$$(stem_corner)) $$(stem_script)
 	@mkdir -p $(R)
@@ -143,17 +144,29 @@ $(R)/damage_block_moved: $(R)/damage_%: $(DB)/route.odb $(DB)/drt.rpt tests/bloc
 
 # planted in a copy of block_dls's SDC (awk program) or its timing inputs, each must
 # make its check fail (on RULE, when given): block_sta at tt on a clock period a
-# hundredth, and on q0 without an output delay
-STA_DAMAGE := block_sta_slack block_sta_unconstrained
+# hundredth, and on q0 without an output delay; flow_spec at ss on a period 1% long,
+# on tt's SPEF (nom) in place of ss's (max), and on the late derate dropped
+STA_DAMAGE := block_sta_slack block_sta_unconstrained block_spec_period block_spec_spef block_spec_derate
 DMG_AWK_block_sta_slack := /^create_clock/ { for (i = 2; i <= NF; i++) if ($$(i-1) == "-period") $$i /= 100 } 1
 DMG_AWK_block_sta_unconstrained := /^set_output_delay/ { sub(/\[all_outputs\]/, "[get_ports -filter {direction == output \\&\\& name != q0} *]") } 1
+DMG_AWK_block_spec_period := /^create_clock/ { for (i = 2; i <= NF; i++) if ($$(i-1) == "-period") $$i *= 1.01 } 1
+DMG_AWK_block_spec_spef := 1
+DMG_AWK_block_spec_derate := !/^set_timing_derate -late/
 DMG_WHAT_block_sta_slack := clock period a hundredth
 DMG_WHAT_block_sta_unconstrained := no output delay on q0
+DMG_WHAT_block_spec_period := clock period 1% long in the SDC
+DMG_WHAT_block_spec_spef := the ss STA given tt's SPEF ($(corner_rc_tt) for $(corner_rc_ss))
+DMG_WHAT_block_spec_derate := set_timing_derate -late dropped from the SDC
 DMG_CHECK_block_sta_slack := block_sta_tt
 DMG_CHECK_block_sta_unconstrained := block_sta_tt
+DMG_CHECK_block_spec_period := flow_spec_ss:period
+DMG_CHECK_block_spec_spef := flow_spec_ss:SPEF
+DMG_CHECK_block_spec_derate := flow_spec_ss:derate
+DMG_ENV_block_spec_spef := SPEF=$(call block_spef,$(DMG_BLOCK),tt)
 dmg_check = $(firstword $(subst :, ,$(DMG_CHECK_$*)))
 dmg_corner = $(lastword $(subst _, ,$(dmg_check)))
-$(STA_DAMAGE:%=$(R)/damage_%): $(R)/damage_%: $$(call block_sta_inputs,$(DMG_BLOCK),tt) tests/block_sta.tcl tests/lef_verdict.sh
+$(STA_DAMAGE:%=$(R)/damage_%): $(R)/damage_%: $$(foreach c,tt ss,$$(call block_sta_inputs,$(DMG_BLOCK),$$(c))) \
+        tests/block_sta.tcl tests/flow_spec.tcl tests/lef_verdict.sh
 	@rm -rf $(LD) && mkdir -p $(LD) $(R)
 	awk '$(DMG_AWK_$*)' $(BLK)/$(DMG_BLOCK).sdc > $(LD)/damaged.sdc
 	echo "PLANTED $(DMG_BLOCK) $(DMG_WHAT_$*)" > $(LD)/plant.log
