@@ -11,7 +11,7 @@ On a machine with magic, netgen, klayout, ngspice, openroad, sta, yosys,
 iverilog, tclsh and python3 on PATH, `PDK_ROOT` pointing at the open_pdks
 install holding sky130A (default `/opt/pdk`) and `FLOW_HOME` at
 OpenROAD-flow-scripts' `flow` folder (default `/opt/orfs/flow`; the block
-flow reads its sky130hd technology LEF and RC rules):
+flow reads its sky130hd technology LEF):
 
     make          # build every cell into build/cells, each checked as it is made
     make test     # run every check; prints one line per check and "N passed, N failed"
@@ -278,7 +278,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
 | `arc_resim_<corner>` | one arc of every logic cell re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_rccap_raw` (above) |
-| `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
+| `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; each specify arc's delays equal the tt Liberty's at the middle of its table | `damage_verilog_delay_halved` |
 | `clkcmp_<frame>_<corner>` | each clock-buffer comparison run gave every figure for every cell | `damage_clkcmp` (clkbuf_4's output pull-up pfets removed in its netlist) |
 
@@ -286,24 +286,73 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 
 `tests/cases/block_dls.v` and `block_cmos.v` are a small critical-path replica
 (a clock tree of our clock buffers driving inverter and buffer chains;
-taps, decap and fill are placed by the flow) with an SDC and a config each;
+taps, decap and fill are placed by the flow) with a config each;
 block_dls also carries four paths across the die (inputs pinned left,
 outputs right) whose long input nets reach one minimum gate each.
 `flow/block.tcl` runs OpenROAD on our LEF and Liberty only, placing as
 ORFS does: floorplan on `lasso12t` rows, taps by the tap rule
-(`lib/lasso.tapcell`), PDN on the met1 rails, placement, CTS (with no
-flip-flops in the library, buffer inputs are the sinks), detailed placement
-and `optimize_mirroring` (cells flipped left-right), global routing,
-`repair_antennas` with `lasso__diode_2`, detailed routing (antennas checked
-and repaired again), fill and decap, SPEF; `flow/merge_gds.py` merges our
-cells' GDS into the routed DEF.
+(`lib/lasso.tapcell`), PDN on the met1 rails, a placement without the
+ports, the ports placed beside the cells they meet and the placement again
+with them, CTS (with no flip-flops in the library, buffer inputs are the
+sinks), detailed placement and `optimize_mirroring` (cells flipped
+left-right), global routing, `repair_antennas` with `lasso__diode_2`
+(its legalization puts every cell back in its row's orientation, so
+`optimize_mirroring` runs again after it), detailed routing (antennas
+checked and repaired again, mirrored again), fill and decap, one SPEF per
+RC corner; `flow/merge_gds.py` merges our cells' GDS into the routed DEF.
+`flow.rpt` counts the row cells (taps aside) flipped left-right in the
+final DEF: block_dls 12, block_cmos 8 (before the second mirroring
+block_dls kept none of its own; the 25 it counted were the right-hand end
+caps tapcell flips).
+
+**The flow spec.**  `flow/constraints.tcl` holds every constraint of the
+flow, in SI, one `flow::` call per entry, each number with its reason;
+`flow/spec.tcl` loads it (with the family frame of tables/families.tcl)
+and answers make, `flow/block.tcl` and the checks:
+
+- corners, each with its process, temperature, supply (a fraction of the
+  family's VDD, the one the libraries are characterized at) and RC corner:
+  tt with nom, ss with max, ff with min, the RC rules the kit's OpenRCX
+  decks (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.{nom,max,min}.calibre`);
+  the first is the one placement and CTS see;
+- per family: input transition, output load, timing derates early and
+  late, max transition, max capacitance, max fanout;
+- per design (the blocks and the sta_read chains): clock (port or
+  virtual) and period, setup uncertainty, input and output delays.
+
+| | DLS (block_dls) | CMOS (block_cmos) | why |
+| --- | --- | --- | --- |
+| period | 6 s | 4 ns | an output launched by the falling edge is captured at the next rising one, half a period later; ss sets it |
+| setup uncertainty | 150 ms | 0.1 ns | 2.5% of the period (OpenLane's 0.25 ns on a 10 ns clock); none for hold (an edge against itself, skew computed) |
+| input, output delay | 0 | 0 | the ports stand for registers of the same clock at the block's edge |
+| input transition | 30 ms | 0.08 ns | the edges our clock buffers give at tt |
+| output load | 5 fF | 14 fF | four minimum-gate inputs (dls_inv_1 1.19 fF, inv_1 3.31 fF) |
+| derate early / late | 0.95 / 1.05 | 0.95 / 1.05 | on-chip variation, as OpenLane derates sky130 |
+| max transition | 475 ms | 0.75 ns | inside the tables (500 ms, 1.5 ns): CMOS at half, as the kit's flows hold sky130_fd_sc_hd; DLS at the end over the late derate (at ss its weakest buffers at the ports reach 0.40 s) |
+| max capacitance | 50 fF | 50 fF | half the tables' largest load (100 fF), the margin of CMOS's slews (block_cmos's inv_16 into inv_16: 46-48 fF) |
+| max fanout | 10 | 10 | as the kit's flows hold sky130_fd_sc_hd |
+
+The SDCs are written, never typed: `tclsh flow/spec.tcl sdc DESIGN LIB
+OUT.sdc` converts the spec to LIB's units (its `time_unit` and
+`capacitive_load_unit`: DLS ms, CMOS ns, fF), which OpenROAD and OpenSTA
+apply to every SDC number when LIB is the first library they read: make
+writes `build/block/BLOCK.sdc` from the block's tt Liberty, and sta_read
+writes each chain's beside its log.  `flow/block.tcl` extracts one SPEF per
+RC corner the spec names (`build/block/BLOCK/route.{nom,max,min}.spef`);
+each corner's checks read that corner's Liberty and the SPEF of its RC
+corner.  make times a block at each corner of the spec whose Liberty this
+run has (`CORNERS`, default `tt_025C ss_025C`); ff with its Liberty built
+(`make build/lib/lasso__ff_025C_1v80.lib`; the DLS one stops today:
+sim/char.tcl finds no end level, `ve`, for one dls_inv_8 edge at ff):
+`make block-results LIBDIR=build/lib CORNERS="tt_025C ss_025C ff_025C"`.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `block_route` | detailed routing ends with 0 violations and every net routed; some instances are flipped left-right; `check_antennas` finds no net on the final db (the line gives the antenna nets after global routing and the diodes inserted) | `damage_block_moved` (an instance moved two sites off its routed pins) |
+| `block_route` | detailed routing ends with 0 violations and every net routed; some row cells are flipped left-right in the final DEF (flow.rpt, after antenna repair and fill); `check_antennas` finds no net on the final db (the line gives the antenna nets after global routing and the diodes inserted) | `damage_block_moved` (an instance moved two sites off its routed pins) |
 | `block_drc_magic`, `block_drc_klayout` | the merged GDS is clean in Magic full DRC and the kit deck | `damage_block_spacing_magic`, `damage_block_spacing_klayout` (met1 planted too close beside a routed net) |
 | `block_lvs` | the extracted merged GDS matches the routed Verilog (our CDL per cell) uniquely, with no property error in any subcircuit | `damage_block_net_cut` (a routed net cut), `damage_block_width` (a pfet of dls_inv_1 widened by 0.1 um in the merged GDS) |
-| `block_sta_tt`, `block_sta_ss` | OpenSTA on the routed netlist with its SPEF meets the SDC with no unconstrained endpoint | `damage_block_sta_slack` (period a hundredth), `damage_block_sta_unconstrained` (no output delay on q0) |
+| `block_sta_<corner>` | OpenSTA on the routed netlist with the corner's Liberty and the SPEF of its RC corner meets the SDC (derates and uncertainty in) with no unconstrained endpoint, and no pin passes the max transition, capacitance or fanout OpenSTA holds it to (`report_check_types`: the spec's, or the pin's own in the Liberty); the line gives the worst pin of each against its limit | `damage_block_sta_slack` (period a hundredth), `damage_block_sta_unconstrained` (no output delay on q0) |
+| `flow_spec_<corner>` | what OpenSTA read equals the spec, each read back from the tool: the clock's period and source (`get_property`) and its setup uncertainty (the worst setup path's report), the limits it holds the worst pin to, the library it holds (its own name) and that library's voltage and temperature, the derates as applied (the worst late and early arrival over the same with the derates unset), and the RC corner of the parasitics it holds (every net's wire capacitance that of the corner's SPEF, each RC corner's read apart) | `damage_block_spec_period` (the SDC's period 1% long: fails on the period), `damage_block_spec_spef` (the ss checks given tt's SPEF, nom: fails on the RC corner), `damage_block_spec_derate` (the SDC's late derate dropped: fails on the derate) |
 
 ## CMOS cells against the kit
 
