@@ -1,21 +1,27 @@
 # Place and route one replica block on the lasso12t rows (openroad script).
-#   env BLOCK CASES LIBS TLEF LEF TRACKS TAPCELL CDLS RCX_RULES OUT \
+#   env BLOCK CASES SDC LIBS TLEF LEF TRACKS TAPCELL CDLS OUT PDK_ROOT \
 #     openroad -no_init -exit flow/block.tcl
-# BLOCK: module name; CASES/BLOCK.{v,sdc,cfg}: netlist, constraints, settings
-# (clock buffers, tie and filler cells, utilization, core margins bottom top
-# left right in whole rows and sites); LIBS: Liberty files, the first sets the
-# units of every number in the SDC and here; CDLS: the cells' CDL, for the
-# netlist LVS compares against.
-# Writes OUT/route.{odb,def,v,cdl,spef} and the router's OUT/drt.rpt
-# (tests/block_route.tcl checks them) and OUT/flow.rpt: flipped instances and
-# antenna violations before and after repair.  Placement runs as ORFS's does:
-# the library's tap rule (TAPCELL), detailed placement then optimize_mirroring
-# (cells flipped left-right), antenna repair with the library's diode after
-# global routing and again after detailed routing, fill last.
+# BLOCK: module name; CASES/BLOCK.{v,cfg}: netlist and settings (clock
+# buffers, tie and filler cells, utilization, core margins bottom top left
+# right in whole rows and sites); SDC: its constraints, written from the flow
+# spec (flow/spec.tcl); LIBS: Liberty files, the first sets the units of
+# every number in the SDC and here; CDLS: the cells' CDL, for the netlist LVS
+# compares against.
+# Writes OUT/route.{odb,def,v,cdl}, one SPEF per RC corner of the spec
+# (OUT/route.RC.spef, the kit's OpenRCX rules under PDK_ROOT), the router's
+# OUT/drt.rpt (tests/block_route.tcl checks them) and OUT/flow.rpt: antenna
+# violations before and after repair, diodes, and the row cells flipped
+# left-right in the final DEF.  Placement runs as ORFS's does: the library's
+# tap rule (TAPCELL), detailed placement then optimize_mirroring (cells
+# flipped left-right), antenna repair with the library's diode after global
+# routing and again after detailed routing (each time mirrored again: the
+# diodes' legalization puts every cell back in its row's orientation), fill
+# last.
 set block $env(BLOCK)
 set out $env(OUT)
 file mkdir $out
 source [file join $env(CASES) $block.cfg]
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
 
 proc cfg {key} {dict get $::cfg $key}
 proc step {what} {puts "STEP $what [clock format [clock seconds] -format %T]"}
@@ -28,7 +34,7 @@ read_lef $env(LEF)
 foreach lib $env(LIBS) {read_liberty $lib}
 read_verilog [file join $env(CASES) $block.v]
 link_design $block
-read_sdc [file join $env(CASES) $block.sdc]
+read_sdc $env(SDC)
 # wire RC for estimates before routing from the technology LEF: the kit's
 # setRC.tcl is in pF and kohm, which a Liberty with other units would misread
 set_wire_rc -signal -layer met2
@@ -42,11 +48,10 @@ source $env(TRACKS)
 # constants become tie cells: LO for 1'b0, HI for 1'b1
 insert_tiecells [cfg tie_lo]
 insert_tiecells [cfg tie_hi]
-# ports the settings pin to a side of the die; place_pins puts the rest
+# ports the settings pin to a side of the die; place_pins puts the rest (below)
 if {[dict exists $cfg pins]} {
     foreach {side ports} [cfg pins] {set_io_pin_constraint -pin_names $ports -region $side:*}
 }
-place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 2
 source $env(TAPCELL)
 
 # ---- power: met1 rails of the rows, met4 straps --------------------------------
@@ -67,8 +72,14 @@ add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 
 # ---- placement --------------------------------------------------------------------
+# As ORFS: a placement without the ports, the ports placed beside the cells
+# they meet, then the placement again with them (ports placed before any cell
+# left block_dls's outputs 7-8 fF of route from their drivers: dls_buf_1's
+# edge at q3 0.63 s at ss, past its Liberty's 0.5 s)
 step place
 global_placement -density [cfg density] -skip_io
+place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 2
+global_placement -density [cfg density]
 detailed_placement
 
 # ---- clock tree: the block's own tree is in its netlist; CTS reports what it made of it
@@ -89,30 +100,26 @@ set_propagated_clock [all_clocks]
 detailed_placement
 optimize_mirroring
 check_placement
-# left-right flipped: MY in an R0 row, R180 (MXY) in an MX row
-proc count_flipped {} {
-    set n 0
-    foreach inst [[ord::get_db_block] getInsts] {
-        if {[$inst getOrient] in {MY R180}} {incr n}
-    }
-    return $n
-}
-set flipped [count_flipped]
-puts "optimize_mirroring: $flipped instances flipped left-right"
 
 # ---- routing, antenna repair with the library's diode (its ANTENNACELL) ------------------
+# Diodes go in by detailed placement, which puts every cell back in its row's
+# orientation: mirrored again after it, before the router sees the pins.
+proc insert_diodes {} {
+    repair_antennas
+    optimize_mirroring
+    check_placement
+}
 step groute
 global_route
 set ant_groute [check_antennas]
-repair_antennas
-check_placement
+insert_diodes
 step droute
 set rpt [file join $out drt.rpt]
 detailed_route -output_drc $rpt -verbose 0
 set ant_droute [check_antennas]
 set repairs 0
 while {$ant_droute && $repairs < 3} {
-    repair_antennas
+    insert_diodes
     detailed_route -output_drc $rpt -verbose 0
     set ant_droute [check_antennas]
     incr repairs
@@ -129,19 +136,38 @@ set diodes [count_masters [list [cfg diode]]]
 filler_placement [cfg fillers]
 check_placement
 connect_supplies
-set f [open [file join $out flow.rpt] w]
-puts $f "antenna_nets_groute $ant_groute\nantenna_nets_final $ant_droute\ndiodes $diodes"
-close $f
 
 # ---- views ------------------------------------------------------------------------------
 step write
 write_db [file join $out route.odb]
-write_def [file join $out route.def]
+set def [file join $out route.def]
+write_def $def
 write_verilog [file join $out route.v]
 # with supplies, decap and fill: what the merged layout must match
 write_cdl -include_fillers -masters $env(CDLS) [file join $out route.cdl]
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $env(RCX_RULES)
-write_spef [file join $out route.spef]
+# one extraction per RC corner, each with its own rules
+foreach rc [flow::rcs] {
+    define_process_corner -ext_model_index 0 $rc
+    extract_parasitics -ext_model_file [flow::rc_file $rc]
+    write_spef [flow::spef_file $out $rc]
+}
+
+# Row cells flipped left-right in a DEF: FN (MY) in an N row, S (R180) in an
+# FS row.  Taps aside: tapcell orients its end caps itself.
+proc flipped_in_def {path tap} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp {\nCOMPONENTS \d+ ;(.*?)\nEND COMPONENTS} $text -> comps]} {error "block: no COMPONENTS in $path"}
+    set n 0
+    foreach c [split $comps ";"] {
+        if {[regexp {^\s*-\s+\S+\s+(\S+)\s.*\+\s+(?:PLACED|FIXED)\s+\(\s*-?\d+\s+-?\d+\s*\)\s+(\S+)\s*$} $c -> master orient]
+            && $master ne $tap && $orient in {FN S}} {incr n}
+    }
+    return $n
+}
+set f [open [file join $out flow.rpt] w]
+puts $f "antenna_nets_groute $ant_groute\nantenna_nets_final $ant_droute\ndiodes $diodes\nflipped [flipped_in_def $def [cfg tap]]"
+close $f
 
 step done
