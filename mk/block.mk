@@ -48,6 +48,16 @@ $(R)/%.block_route: $(BLK)/%/route.odb $(BLK)/%/drt.rpt $(BLK)/%/flow.rpt tests/
 	@mkdir -p $(R)
 	tests/run_check $* block_route $(BLK)/$*/route_check.log -- $(call BLOCK_ROUTE,$*,$<,$(BLK)/$*) > $@
 
+# the replica is built from every cell of its family: the logic cells in its
+# netlist, tap, tie, decap and fill by the flow, and in block_dls the antenna
+# diode (its four paths across the die make the long nets that need one;
+# no net of block_cmos does)
+block_uses = $(call lib_cells,$(patsubst block_%,%,$(1))) $(if $(filter block_dls,$(1)),$(LIB_SUPPORT),$(filter-out lasso__diode_2,$(LIB_SUPPORT)))
+lib_cells = $(LIB_$(1))
+$(R)/%.block_cells: $(BLK)/%/route.def tests/block_cells.tcl
+	@mkdir -p $(R)
+	tests/run_check $* block_cells $(BLK)/$*/cells.log -- tclsh tests/block_cells.tcl $* $< $(call block_uses,$*) > $@
+
 # our cells' GDS in place of the LEF abstracts
 $(BLK)/%/merged.gds: $(BLK)/%/route.def $(ALL_GDS) lib/lasso.lef flow/merge_gds.py
 	klayout -b -r flow/merge_gds.py -rd def=$< -rd lefs="$(TLEF) lib/lasso.lef" -rd map=$(LAYER_MAP) \
@@ -102,6 +112,14 @@ DB := $(BLK)/$(DMG_BLOCK)
 BLOCK_PLANT = klayout -b -r tests/block_plant.py -rd what=$(1) -rd gds=$(DB)/merged.gds -rd def=$(DB)/route.def \
 	  -rd net=$(DMG_NET) -rd out=$(LD)/damaged.gds > $(LD)/plant.log 2>&1 || true
 BLOCK_DAMAGE_DEPS := $(DB)/merged.gds $(DB)/route.def tests/block_plant.py tests/lef_verdict.sh
+
+# block_dls's routed DEF with every dls_inv_4 made a dls_inv_2: block_cells must fail
+$(R)/damage_block_cells: $(R)/damage_%: $(DB)/route.def tests/block_cells.tcl tests/lef_verdict.sh
+	@rm -rf $(LD) && mkdir -p $(LD) $(R)
+	sed '/^COMPONENTS/,/^END COMPONENTS/s/ lasso__dls_inv_4 / lasso__dls_inv_2 /' $< > $(LD)/route.def
+	n=$$(grep -c ' lasso__dls_inv_4 ' $<); echo "PLANTED $(DMG_BLOCK) its $$n lasso__dls_inv_4 made lasso__dls_inv_2 in the routed DEF" > $(LD)/plant.log
+	tclsh tests/block_cells.tcl $(DMG_BLOCK) $(LD)/route.def $(call block_uses,$(DMG_BLOCK)) > $(LD)/check.log 2>&1 || true
+	tests/lef_verdict.sh $* block_cells:lasso__dls_inv_4 $(LD)/plant.log $(LD)/check.log > $@
 
 $(R)/damage_block_net_cut: $(R)/damage_%: $(BLOCK_DAMAGE_DEPS) $(DB)/reference.cdl tests/block_magic.tcl gen/lvs.sh
 	@rm -rf $(LD) && mkdir -p $(LD) $(R)
@@ -174,8 +192,8 @@ $(STA_DAMAGE:%=$(R)/damage_%): $(R)/damage_%: $$(foreach c,tt ss,$$(call block_s
 	  sta -no_init -exit tests/$(patsubst %_$(dmg_corner),%,$(dmg_check)).tcl > $(LD)/check.log 2>&1 || true
 	tests/lef_verdict.sh $* $(DMG_CHECK_$*) $(LD)/plant.log $(LD)/check.log > $@
 
-BLOCK_DAMAGE := block_moved block_net_cut block_width block_spacing_magic block_spacing_klayout $(STA_DAMAGE)
-BLOCK_CHECKS := block_route block_drc_magic block_drc_klayout block_lvs
+BLOCK_DAMAGE := block_moved block_cells block_net_cut block_width block_spacing_magic block_spacing_klayout $(STA_DAMAGE)
+BLOCK_CHECKS := block_route block_cells block_drc_magic block_drc_klayout block_lvs
 BLOCK_RESULTS := $(foreach b,$(BLOCKS),$(BLOCK_CHECKS:%=$(R)/$(b).%)) $(BLOCK_CORNER_RESULTS) $(BLOCK_DAMAGE:%=$(R)/damage_%)
 ifeq ($(NARROW),)
 RESULTS += $(BLOCK_RESULTS)

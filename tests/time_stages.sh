@@ -23,7 +23,7 @@ declare -A goals=(
     [blocks]="$(pick 'block')"
     [clkcmp]="$(pick 'clkcmp')"
     [datasheets]="$(pick 'datasheet')"
-    [figures]="$(pick '/figures_current$|/damage_figures_')"
+    [figures]="$(pick '/figures_current$|/damage_(figures|brief)_')"
 )
 order="cells layout abutment extraction generator benches lef liberty verilog blocks clkcmp datasheets figures"
 rm -rf build

@@ -1,8 +1,10 @@
 # Figures not yet met
 
 Goals that a measurement misses, one row each, written by `make figures` (sim/figures.tcl)
-from the benches of the run.  CI prints the run's list and checks that it names the same
-figures as the committed one (`figures_current`).  No release is tagged while a row stands.
+from the benches of the run, then each part of the brief not built yet, "not built" and why
+(sim/brief.tcl: the checklist tests/cases/brief.tcl probed in the run).  CI prints the run's list
+and checks that it names the same rows as the committed one (`figures_current`).  No release
+is tagged while a row stands.
 
 | figure | goal | measured | command |
 | --- | --- | --- | --- |
@@ -87,3 +89,12 @@ figures as the committed one (`figures_current`).  No release is tagged while a 
 | lasso__clkbuf_16 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.27 | make figures CELLS=lasso__clkbuf_16 |
 | lasso__clkbuf_16 leakage / sky130_fd_sc_hd__clkbuf_16, A=0, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__clkbuf_16 |
 | lasso__clkbuf_16 leakage / sky130_fd_sc_hd__clkbuf_16, A=1, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__clkbuf_16 |
+| next release, DLS: lasso__dls_nand2_1 | built | not built: no macro lasso__dls_nand2_1 in the LEF | make test CELLS=lasso__dls_nand2_1 |
+| next release, DLS: lasso__dls_nand2_2 | built | not built: no macro lasso__dls_nand2_2 in the LEF | make test CELLS=lasso__dls_nand2_2 |
+| next release, DLS: lasso__dls_nor2_1 | built | not built: no macro lasso__dls_nor2_1 in the LEF | make test CELLS=lasso__dls_nor2_1 |
+| next release, DLS: lasso__dls_nor2_2 | built | not built: no macro lasso__dls_nor2_2 in the LEF | make test CELLS=lasso__dls_nor2_2 |
+| next release, DLS: lasso__dls_dfrtp_1 | built | not built: no macro lasso__dls_dfrtp_1 in the LEF | make test CELLS=lasso__dls_dfrtp_1 |
+| next release: NAND2 and NOR2 sized by the feedback-pair sweep | built | not built: no PASS of fbsweep for lasso__dls_nand2_1; no PASS of fbsweep for lasso__dls_nor2_1 | make test |
+| next release: make mep fits leakage to aV^b on an extracted DLS ring and reports b/2 | built | not built: no make target mep; no PASS of mep | make mep |
+| DLS: the threshold-skew sweep reports the skew at which each transition fails | built | not built: no PASS of skew_tt for lasso__dls_inv_1, lasso__dls_inv_2, lasso__dls_inv_4, lasso__dls_inv_8, lasso__dls_buf_1, lasso__dls_buf_2, lasso__dls_buf_4, lasso__dls_buf_8, lasso__dls_clkbuf_2, lasso__dls_clkbuf_4, lasso__dls_clkbuf_8 | make test |
+| damage: two inputs of an asymmetric cell swapped | built | not built: no PASS of damage_inputs_swapped | make test |

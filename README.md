@@ -350,6 +350,7 @@ sim/char.tcl finds no end level, `ve`, for one dls_inv_8 edge at ff):
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
+| `block_cells` | the routed DEF holds every logic cell of the block's family, tap, tie, decap and the three fills, and in block_dls the antenna diode (its four paths across the die make the nets that need one); the line counts each | `damage_block_cells` (block_dls's dls_inv_4 made dls_inv_2 in a copy of its DEF) |
 | `block_route` | detailed routing ends with 0 violations and every net routed; some row cells are flipped left-right in the final DEF (flow.rpt, after antenna repair and fill); `check_antennas` finds no net on the final db (the line gives the antenna nets after global routing and the diodes inserted) | `damage_block_moved` (an instance moved two sites off its routed pins) |
 | `block_drc_magic`, `block_drc_klayout` | the merged GDS is clean in Magic full DRC and the kit deck | `damage_block_spacing_magic`, `damage_block_spacing_klayout` (met1 planted too close beside a routed net) |
 | `block_lvs` | the extracted merged GDS matches the routed Verilog (our CDL per cell) uniquely, with no property error in any subcircuit | `damage_block_net_cut` (a routed net cut), `damage_block_width` (a pfet of dls_inv_1 widened by 0.1 um in the merged GDS) |
@@ -422,9 +423,8 @@ result and the list gains a row, `not built` and why, for every part whose
 probe fails; so the list is empty only when every part is built and every
 figure met.  Today it names the next release (DLS NAND2, NOR2 and the
 flip-flop, their sizing sweep, `make mep`), the fault of two inputs
-swapped (no cell has two), the threshold-skew sweep (`make reports` runs
-it, CI does not yet) and the block check that each routed block uses every
-cell of its family.
+swapped (no cell has two) and the threshold-skew sweep (`make reports`
+runs it, CI does not yet).
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
