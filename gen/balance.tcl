@@ -27,7 +27,9 @@ namespace eval lasso {
 }
 
 # Levers of a cell, each {up down}: the roles that pull the output stage up
-# and down (DLS: feedback pair, then input pair; CMOS: the stage's devices).
+# and down (DLS: feedback pair, then input pair; CMOS: the stage's devices),
+# each a list: the devices sharing a diffusion with them move together
+# (one gencell, one width: a nand2's MNA with MNB).
 proc lasso::balance_levers {cell} {
     set out [lindex [pins_of $cell output] 0]
     set fb {}
@@ -43,9 +45,12 @@ proc lasso::balance_levers {cell} {
             dict set in [dict get {top up bot down} $side] $role
         }
     }
+    set spec [dict get $cell spec]
     set levers {}
     foreach l [list $fb $in] {
-        if {[dict size $l] == 2} {lappend levers [list [dict get $l up] [dict get $l down]]}
+        if {[dict size $l] == 2} {
+            lappend levers [lmap k {up down} {diffusion_mates $spec [dict get $l $k]}]
+        }
     }
     return $levers
 }
@@ -134,8 +139,10 @@ proc lasso::balance_cell {req work} {
     lassign [balance_start $w [lindex $levers 0]] bu bd x pts tried
     while {$k < [llength $levers]} {
         lassign [lindex $levers $k] up dn
-        lassign [balance_widths $bu $bd $x [balance_wmax $req $up] [balance_wmax $req $dn]] wu wd
-        set wx [dict replace $w $up $wu $dn $wd]
+        lassign [balance_widths $bu $bd $x [balance_wmax $req [lindex $up 0]] [balance_wmax $req [lindex $dn 0]]] wu wd
+        set wx $w
+        foreach r $up {dict set wx $r $wu}
+        foreach r $dn {dict set wx $r $wd}
         if {[dict exists $measured $wx] && [llength $pts]} {
             # the lever can go no further the way that helps (a bound, or
             # back to a point measured): the other way once, then the next
@@ -180,7 +187,7 @@ proc lasso::balance_cell {req work} {
 # A lever's start at widths w: {bu bd x pts tried}.
 proc lasso::balance_start {w lever} {
     lassign $lever up dn
-    return [list [dict get $w $up] [dict get $w $dn] 0.0 {} 0]
+    return [list [dict get $w [lindex $up 0]] [dict get $w [lindex $dn 0]] 0.0 {} 0]
 }
 
 proc lasso::balance_resolve {req w} {
@@ -191,7 +198,7 @@ proc lasso::balance_resolve {req w} {
 
 # "MNT2=0.84 MPB2=0.42 ..." for the roles of the levers.
 proc lasso::balance_text {w levers} {
-    return [join [lmap r [concat {*}$levers] {format %s=%.2f $r [dict get $w $r]}]]
+    return [join [lmap r [concat {*}[concat {*}$levers]] {format %s=%.2f $r [dict get $w $r]}]]
 }
 
 # The bench's driver netlist for $cell in $work/c: from $EXTDIR when it has

@@ -1,13 +1,17 @@
 # Placement: turns a resolved cell into a geometry model (pure Tcl, no Magic).
 #
-# A cell is a row of columns (plan).  A column holds a top device (pfet, in the
-# nwell), a bottom device (nfet) or a stack of both sharing gates.  Each diffusion
-# stripe runs li1 vertically to a rail, to its net's horizontal route, or (shared
-# drain of a stack) through the middle band.  Gates meet a horizontal poly bar
-# with one poly contact at the end facing the rest of the net; a stack with
-# room for it straps its bar instead (strap_of): li1 over the bar with
-# contacts along it, its drains joined beside the bar.  Items (columns, contacts) are
-# placed left to right as close as the per-band spacing allows.
+# A cell is a row of columns (plan).  A column holds pfets (top, in the
+# nwell), nfets (bottom) or both (a stack).  Each side is a list of devices
+# sharing one diffusion, left to right, each device's fingers side by side
+# (its run) and the side drawn as one gencell; the k-th devices of the two
+# sides of a stack share their gates.  Each diffusion stripe runs li1
+# vertically to a rail, to its net's horizontal route, or (the net a stack
+# crosses) through the middle band.  Gates meet a horizontal poly bar with
+# one poly contact at the end facing the rest of the net; a stack with room
+# for it straps each run's bar instead (strap_of): li1 over the bar with
+# contacts along it, the crossing net joined beside the bars.  Items
+# (columns, contacts) are placed left to right as close as the per-band
+# spacing allows.
 
 namespace eval lasso {}
 
@@ -48,34 +52,118 @@ proc lasso::device_y {dev} {
     return [list [t pdiff_bot] [expr {[t pdiff_bot] + $w}]]
 }
 
-# Columns of the plan, each a dict: kind roles gate side-devices nf.
+# ---- columns -------------------------------------------------------------------------
 proc lasso::plan_columns {cell} {
-    set devs [dict get $cell devices]
-    set cols {}
-    foreach entry [dict get $cell spec plan] {
-        set roles [lrange $entry 1 end]
-        set col [dict create kind [lindex $entry 0] roles $roles]
-        set gates {}
-        set nfs {}
-        foreach role $roles {
-            set dev [dict get $devs $role]
-            dict set col [dict get $dev side] $role
-            lappend gates [dict get $dev g]
-            lappend nfs [dict get $dev nf]
-        }
-        if {[llength [lsort -unique $gates]] != 1 || [llength [lsort -unique $nfs]] != 1} {
-            error "plan: stack [join $roles /] of [dict get $cell name] needs one gate net and one nf"
-        }
-        dict set col gate [lindex $gates 0]
-        dict set col nf [lindex $nfs 0]
-        lappend cols $col
-    }
-    return $cols
+    return [lmap entry [dict get $cell spec plan] {plan_column $cell $entry}]
 }
 
-# Net of stripe i of a device: even stripes are the source.
-proc lasso::stripe_net {dev i} {
-    return [dict get $dev [expr {$i % 2 ? "d" : "s"}]]
+# A plan entry {stack TOPS BOTS}, {top TOPS} or {bot BOTS}, each side a list
+# of roles (tables/cmos.tcl).  Slot k (the k-th role of each side) is as
+# many fingers wide as its longer run; a shorter side starts flush with the
+# end of slot 0, its runs side by side, so its gates line up with the other
+# side's.  Returns a dict: kind roles nf (fingers) gnets and gates (the gate
+# net and x of each finger, x from the anchor, stripe 0) and per side a
+# strip: roles o n (first finger, fingers) nets and xs of its stripes.
+proc lasso::plan_column {cell entry} {
+    set devs [dict get $cell devices]
+    set what "plan: [dict get $cell name]"
+    set kind [lindex $entry 0]
+    if {$kind ni {stack top bot}} {
+        error "$what: '$kind' is no column kind (allowed: stack top bot)"
+    }
+    set sides [expr {$kind eq "stack" ? {top bot} : [list $kind]}]
+    set lists [lrange $entry 1 end]
+    if {[llength $lists] != [llength $sides] || [llength [lsort -unique [lmap l $lists {llength $l}]]] != 1} {
+        error "$what: '$entry' needs one list of roles per side, each as long"
+    }
+    set gnets {}
+    set widths {}
+    for {set k 0} {$k < [llength [lindex $lists 0]]} {incr k} {
+        set slot [lmap l $lists {lindex $l $k}]
+        set g [lsort -unique [lmap r $slot {dict get $devs $r g}]]
+        if {[llength $g] != 1} {error "$what: [join $slot /] share a column but not a gate net"}
+        lappend widths [tcl::mathfunc::max {*}[lmap r $slot {dict get $devs $r nf}]]
+        lappend gnets {*}[lrepeat [lindex $widths end] $g]
+    }
+    set nf [llength $gnets]
+    set col [dict create kind $kind roles [concat {*}$lists] nf $nf gnets $gnets gates [gate_offsets $nf]]
+    foreach side $sides roles $lists {
+        dict set col $side [plan_strip $what [lmap r $roles {dict get $devs $r}] $roles $widths [dict get $col gates]]
+    }
+    return $col
+}
+
+# The strip of one side (see plan_column); errors when a run leaves its slot.
+proc lasso::plan_strip {what devs roles widths gates} {
+    set o [expr {[lindex $widths 0] - [dict get [lindex $devs 0] nf]}]
+    set f $o
+    set slot 0
+    foreach dev $devs role $roles w $widths {
+        if {$f < $slot || $f + [dict get $dev nf] > $slot + $w} {
+            error "$what: $role cannot share a diffusion with [join $roles /] within its slot"
+        }
+        incr f [dict get $dev nf]
+        incr slot $w
+    }
+    set n [expr {$f - $o}]
+    set dx [expr {[lindex $gates $o] - [lindex [gate_offsets $n] 0]}]
+    return [dict create roles $roles o $o n $n nets [strip_nets $what $devs $roles] \
+                xs [lmap x [stripe_offsets $n] {expr {$x + $dx}}]]
+}
+
+# Stripe nets of devices sharing one diffusion, left to right: each run
+# alternates its device's two nets, starting on the net it shares with the
+# run before; the first starts on its source, or on its drain when only that
+# lets the next run follow (an even run ends where it started).
+proc lasso::strip_nets {what devs roles} {
+    set fingers [tcl::mathop::+ {*}[lmap dev $devs {dict get $dev nf}]]
+    foreach start [list [dict get [lindex $devs 0] s] [dict get [lindex $devs 0] d]] {
+        set nets [list $start]
+        foreach dev $devs {
+            set pair [list [dict get $dev s] [dict get $dev d]]
+            set i [lsearch -exact $pair [lindex $nets end]]
+            if {$i < 0} break
+            for {set f 1} {$f <= [dict get $dev nf]} {incr f} {lappend nets [lindex $pair [expr {($i + $f) % 2}]]}
+        }
+        if {[llength $nets] == $fingers + 1} {return $nets}
+    }
+    error "$what: [join $roles /] cannot share one diffusion: each run must start on the net the run before ends on, and a run of even fingers ends where it starts"
+}
+
+# The sides a column holds.
+proc lasso::col_sides {col} {
+    return [lmap s {top bot} {expr {[dict exists $col $s] ? $s : [continue]}}]
+}
+
+# Runs of one gate net along a column: {net f0 f1} (first and last finger).
+proc lasso::col_runs {col} {
+    set runs {}
+    set f 0
+    foreach g [dict get $col gnets] {
+        if {$f && $g eq [lindex $runs end 0]} {
+            lset runs end 2 $f
+        } else {
+            lappend runs [list $g $f $f]
+        }
+        incr f
+    }
+    return $runs
+}
+
+# Nets on both sides of a stack (not rails): the net it crosses.
+proc lasso::crossing_nets {col} {
+    if {[dict get $col kind] ne "stack"} {return {}}
+    set bot [dict get $col bot nets]
+    return [lsort -unique [lmap n [dict get $col top nets] {expr {$n in $bot && ![is_rail $n] ? $n : [continue]}}]]
+}
+
+# x of the first stripe of a side holding the net the stack crosses ("" if none).
+proc lasso::first_crossing {col side} {
+    set cross [crossing_nets $col]
+    foreach n [dict get $col $side nets] x [dict get $col $side xs] {
+        if {$n in $cross} {return $x}
+    }
+    return ""
 }
 
 proc lasso::is_rail {net} {
@@ -93,19 +181,20 @@ proc lasso::column_band {cell col} {
 
 # ---- strapped stacks ---------------------------------------------------------------
 # A bar fed from one end charges its far fingers through the whole bar (poly,
-# 48 ohm/sq).  A stack instead lays li1 over its bar (bands mid and ms) with
-# a poly contact every licon.1 + licon.2 along it, so every gate sits beside
-# a contact.  The bar's band must then be free of the shared drain: the nfet
-# drains join on li1 one track below the strap (jn), the pfet drains one
-# track above it (jp), and the two joiners meet just past the column's last
-# stripe (the link), where the strap stops li.3 short.  Diffusion contacts
-# are cut back clear of those rows, the sources' (rails crossing the
-# joiners' rows) li.3 short of the joiners, as the kit's large cells do.
+# 48 ohm/sq).  A stack instead lays li1 over each run's bar (bands mid and
+# ms) with a poly contact every licon.1 + licon.2 along it, so every gate
+# sits beside a contact.  The bars' band must then be free of the net the
+# stack crosses: its nfet stripes join on li1 one track below the straps
+# (jn), its pfet stripes one track above them (jp), and the two joiners meet
+# just past the column's last stripe (the link), where the last strap stops
+# li.3 short.  Diffusion contacts are cut back clear of those rows, the
+# other nets' (rails crossing the joiners' rows) li.3 short of the joiners,
+# as the kit's large cells do.
 
 # y where a strapped stack's diffusion contact on a side must stop (bot: its
-# top, top: its bottom): a drain inside its joiner by li.5; a source under
-# a joiner (every one right of the first drain) li.3 clear of the joiner,
-# the first source li.3 clear of the strap.
+# top, top: its bottom): a drain (the crossing net) inside its joiner by
+# li.5; another net under a joiner (right of the side's first drain) li.3
+# clear of the joiner, left of it li.3 clear of the strap.
 proc lasso::contact_limit {side drain under} {
     set hl [expr {[rule li.1] / 2.0}]
     if {$side eq "bot"} {
@@ -128,36 +217,85 @@ proc lasso::strap_room {dev} {
     return 1
 }
 
-# Strap of a stack, relative to its anchor: the link x, as far past the
-# last stripe as the column's diffusion margin (diff.2/2) reaches, and the
-# contact x's, licon.1 + licon.2 apart, from the first stripe to li.3 short
-# of the link (the strap enclosing the end ones by li.5), at least two.
-proc lasso::strap_of {nf} {
-    set xs [stripe_offsets $nf]
-    set link [expr {[lindex $xs end] + [t stripe_ext] + ([rule diff.2] - [rule li.1] - [rule li.3]) / 2.0}]
-    set last [expr {$link - [rule li.1] / 2.0 - [rule li.3] - [rule li.5] - [rule licon.1] / 2.0}]
+# Strap of a stack, relative to its anchor: the link x and per run its
+# contact x's, licon.1 + licon.2 apart across the run's share of the
+# column (strap_shares), the strap enclosing the end ones by li.5.
+proc lasso::strap_of {col} {
+    lassign [strap_shares $col] shares link
     set pitch [expr {[rule licon.1] + [rule licon.2]}]
-    set first [expr {min([lindex $xs 0], $last - $pitch)}]
-    set n [expr {int(floor(($last - $first) / $pitch + 1e-6)) + 1}]
-    set g [t grid]
-    set d [expr {floor(($last - $first) / ($n - 1) / $g + 1e-6) * $g}]
-    set cs {}
-    for {set k 0} {$k < $n} {incr k} {lappend cs [expr {$first + $k * $d}]}
-    return [dict create contacts $cs link $link]
+    set contacts {}
+    foreach share $shares run [col_runs $col] {
+        lassign $share a b
+        if {$a > $b + 1e-6} {error "place: no room for a contact of [lindex $run 0] between its neighbours' on one strap"}
+        set n [expr {int(floor(($b - $a) / $pitch + 1e-6)) + 1}]
+        set d [expr {$n > 1 ? floor(($b - $a) / ($n - 1) / [t grid] + 1e-6) * [t grid] : 0}]
+        set cs {}
+        for {set i 0} {$i < $n} {incr i} {lappend cs [expr {$a + $i * $d}]}
+        lappend contacts $cs
+    }
+    return [dict create contacts $contacts link $link]
 }
 
-# Groups whose bar is strapped: one stack column with room on both devices
-# and a drain net that leaves to the right (the link is past the column's
-# last stripe).  Sets col strap 0/1.
+# Where each run's contacts may lie, {{a b} ...}, and the link x: the link
+# as far past the last stripe as the column's diffusion margin (diff.2/2)
+# reaches; the first run from the first stripe, the last to li.3 short of
+# the link.  Runs share the stretch between their gates at its middle, each
+# pad poly.2/2 short of it; a run with one gate between two others takes its
+# contact on that gate, its neighbours' pads poly.2 from it.  The first run
+# reaches left for at least two contacts (nothing lies left of it); the link
+# moves right until the last run holds one.
+proc lasso::strap_shares {col} {
+    set gates [dict get $col gates]
+    set runs [col_runs $col]
+    set sides [col_sides $col]
+    set first [tcl::mathfunc::min {*}[lmap s $sides {lindex [dict get $col $s xs] 0}]]
+    set last [tcl::mathfunc::max {*}[lmap s $sides {lindex [dict get $col $s xs] end}]]
+    set link [expr {$last + [t stripe_ext] + ([rule diff.2] - [rule li.1] - [rule li.3]) / 2.0}]
+    set sep [expr {[rule licon.1] / 2.0 + [rule licon.8a] + [rule poly.2] / 2.0}]
+    set m [llength $runs]
+    set shares {}
+    for {set k 0} {$k < $m} {incr k} {
+        lassign [lindex $runs $k] net f0 f1
+        set a [expr {$k ? ([lindex $gates $f0-1] + [lindex $gates $f0]) / 2.0 + $sep : $first}]
+        set b [expr {$k < $m - 1 ? ([lindex $gates $f1] + [lindex $gates $f1+1]) / 2.0 - $sep : [strap_end $link]}]
+        lappend shares [list $a $b]
+    }
+    for {set k 1} {$k < $m - 1} {incr k} {
+        lassign [lindex $shares $k] a b
+        if {$a <= $b + 1e-6} continue
+        set g [lindex $gates [lindex $runs $k 1]]
+        lset shares $k [list $g $g]
+        lset shares $k-1 1 [expr {min([lindex $shares $k-1 1], $g - 2 * $sep)}]
+        lset shares $k+1 0 [expr {max([lindex $shares $k+1 0], $g + 2 * $sep)}]
+    }
+    set pitch [expr {[rule licon.1] + [rule licon.2]}]
+    lset shares 0 0 [expr {min([lindex $shares 0 0], [lindex $shares 0 1] - $pitch)}]
+    lassign [lindex $shares end] a b
+    if {$a > $b} {
+        set link [expr {$link + $a - $b}]
+        lset shares end 1 $a
+    }
+    return [list $shares $link]
+}
+
+# The last contact x a strap may hold before a link at x (li.3 between them).
+proc lasso::strap_end {link} {
+    return [expr {$link - [rule li.1] / 2.0 - [rule li.3] - [rule li.5] - [rule licon.1] / 2.0}]
+}
+
+# Groups whose bars are strapped: the runs of one stack column with room on
+# all its devices, one net crossing it and leaving to the right (the link is
+# past the column's last stripe), each group lying within the column.  Sets
+# col strap 0/1; a column of several runs must be strapped (its inner runs
+# have no end to take a contact).
 proc lasso::mark_straps {cell cols groups} {
     set out {}
     set idx 0
     foreach col $cols {
         set strap 0
-        foreach g $groups {
-            if {[dict get $g first] == $idx && [dict get $g last] == $idx} {
-                set strap [strappable $cell $col]
-            }
+        if {[groups_within $groups $idx]} {set strap [strappable $cell $col]}
+        if {!$strap && [llength [col_runs $col]] > 1} {
+            error "plan: [dict get $cell name]'s column [join [dict get $col roles] /] has gates of several nets but no room for their straps"
         }
         if {$strap} {check_link $cell $cols $idx}
         dict set col strap $strap
@@ -167,22 +305,25 @@ proc lasso::mark_straps {cell cols groups} {
     return $out
 }
 
-proc lasso::strappable {cell col} {
-    if {[dict get $col kind] ne "stack"} {return 0}
-    # odd stripes the shared drain, even ones the two sources
-    set top [dict get $cell devices [dict get $col top]]
-    set bot [dict get $cell devices [dict get $col bot]]
-    foreach i {0 1} {
-        if {([stripe_net $top $i] eq [stripe_net $bot $i]) != $i} {return 0}
-    }
-    foreach side {top bot} {
-        if {![strap_room [dict get $cell devices [dict get $col $side]]]} {return 0}
+# Whether every group reaching column idx lies within it.
+proc lasso::groups_within {groups idx} {
+    foreach g $groups {
+        lassign [list [dict get $g first] [dict get $g last]] f l
+        if {$f <= $idx && $l >= $idx && ($f < $idx || $l > $idx)} {return 0}
     }
     return 1
 }
 
-# The link joins the drains at the right end: nothing left of the column may
-# use its drain net.
+proc lasso::strappable {cell col} {
+    if {[llength [crossing_nets $col]] != 1} {return 0}
+    foreach role [dict get $col roles] {
+        if {![strap_room [dict get $cell devices $role]]} {return 0}
+    }
+    return 1
+}
+
+# The link joins the crossing net at the right end: nothing left of the
+# column may use it.
 proc lasso::check_link {cell cols idx} {
     set net [strap_drain $cell [lindex $cols $idx]]
     for {set i 0} {$i < $idx} {incr i} {
@@ -195,31 +336,30 @@ proc lasso::check_link {cell cols idx} {
     }
 }
 
-# Routes: net -> {band layer}.  Gate nets route on li1 at their bar; shared
-# drains of stacks on li1 in the middle band (jn, the lower joiner, for a
-# strapped stack); other nets on met1 on the side of the stack whose stripes
-# they leave from.
+# Routes: net -> {band layer}.  Gate nets route on li1 at their bar; the net
+# a stack crosses on li1 in the middle band (jn, the lower joiner, for a
+# strapped stack); other nets with more than one terminal on met1 on the
+# side of the stack whose stripes they leave from.
 proc lasso::plan_routes {cell cols groups} {
-    set devs [dict get $cell devices]
     set routes [dict create]
     foreach g $groups {
         dict set routes [dict get $g net] [list [dict get $g band] li]
     }
+    set terms {}
+    foreach col $cols {
+        lappend terms {*}[dict get $col gnets]
+        foreach side [col_sides $col] {lappend terms {*}[dict get $col $side nets]}
+    }
     foreach col $cols {
         if {[dict get $col kind] ne "stack"} continue
-        set top [dict get $devs [dict get $col top]]
-        set bot [dict get $devs [dict get $col bot]]
-        for {set i 0} {$i <= [dict get $col nf]} {incr i} {
-            set nt [stripe_net $top $i]
-            set nb [stripe_net $bot $i]
-            if {$nt eq $nb} {
-                if {![dict exists $routes $nt]} {
-                    dict set routes $nt [list [expr {[dict get $col strap] ? "jn" : "mid"}] li]
-                }
-                continue
+        foreach net [crossing_nets $col] {
+            if {![dict exists $routes $net]} {
+                dict set routes $net [list [expr {[dict get $col strap] ? "jn" : "mid"}] li]
             }
-            foreach {net band} [list $nt high $nb low] {
-                if {[is_rail $net] || [dict exists $routes $net]} continue
+        }
+        foreach side {top bot} band {high low} {
+            foreach net [dict get $col $side nets] {
+                if {[is_rail $net] || [dict exists $routes $net] || [llength [lsearch -all $terms $net]] < 2} continue
                 dict set routes $net [list $band m1]
             }
         }
@@ -227,23 +367,31 @@ proc lasso::plan_routes {cell cols groups} {
     return $routes
 }
 
-# Bar groups: runs of adjacent columns with one gate net and band.  The contact
-# sits at the end facing the net's stripes (left when there are none: inputs).
+# Bar groups: runs of one gate net and band, adjacent along the row (across
+# columns).  The contact sits at the end facing the net's stripes (left when
+# there are none: inputs).  A net's gates on one band form one group: a bar
+# reaching gates further on would cross others.
 proc lasso::plan_groups {cell cols} {
     set devs [dict get $cell devices]
     set groups {}
     set prev {}
     set idx 0
     foreach col $cols {
-        set key [list [dict get $col gate] [column_band $cell $col]]
-        if {$key eq $prev} {
-            set g [lindex $groups end]
-            dict set g last $idx
-            lset groups end $g
-        } else {
-            lappend groups [dict create net [lindex $key 0] band [lindex $key 1] first $idx last $idx]
+        set band [column_band $cell $col]
+        foreach run [col_runs $col] {
+            set key [list [lindex $run 0] $band]
+            if {$key eq $prev} {
+                set g [lindex $groups end]
+                dict set g last $idx
+                lset groups end $g
+            } else {
+                if {$key in [lmap g $groups {list [dict get $g net] [dict get $g band]}]} {
+                    error "plan: [dict get $cell name] has gates of [lindex $key 0] apart, its bar would cross other gates"
+                }
+                lappend groups [dict create net [lindex $key 0] band $band first $idx last $idx]
+            }
+            set prev $key
         }
-        set prev $key
         incr idx
     }
     set out {}
@@ -269,19 +417,20 @@ proc lasso::plan_groups {cell cols} {
     return $out
 }
 
-# Vertical li1 span of stripe i of a column, and where it lands.
-# Returns a list of {net y0 y1 mcon_band} per stripe (mcon_band "" if none).
+# The li1 of each diffusion stripe of a column, and where it lands: a list
+# of {x net y0 y1 mcon_band side} (x from the anchor, mcon_band "" if none),
+# each side's stripes left to right, top first.
 proc lasso::column_stripes {cell col routes} {
-    set devs [dict get $cell devices]
     set half [expr {[rule li.1] / 2.0}]
+    set cross [crossing_nets $col]
+    set strap [dict get $col strap]
     set out {}
-    for {set i 0} {$i <= [dict get $col nf]} {incr i} {
-        set spans {}
-        foreach side {top bot} {
-            if {![dict exists $col $side]} continue
-            set dev [dict get $devs [dict get $col $side]]
-            set net [stripe_net $dev $i]
-            lassign [device_y $dev] d0 d1
+    foreach side [col_sides $col] {
+        set other [dict get {top bot bot top} $side]
+        set dev [dict get $cell devices [lindex [dict get $col $side roles] 0]]
+        lassign [device_y $dev] d0 d1
+        set first [first_crossing $col $side]
+        foreach x [dict get $col $side xs] net [dict get $col $side nets] {
             set y0 [expr {$d0 - 0.02}]
             set y1 [expr {$d1 + 0.02}]
             set mcon ""
@@ -289,13 +438,16 @@ proc lasso::column_stripes {cell col routes} {
                 set y1 [t cell_h]
             } elseif {$net eq "VGND"} {
                 set y0 0.0
-            } elseif {[dict get $col kind] eq "stack" && $net eq [stripe_net [dict get $devs [dict get $col [expr {$side eq "top" ? "bot" : "top"}]]] $i]} {
-                # shared drain: li1 runs through the middle band to the other
-                # device, or (strapped) to the joiner on its side
+            } elseif {$net in $cross} {
+                # li1 runs through the middle band to the other device's
+                # stripe below or above it, or (strapped) to the joiner on its side
+                if {!$strap && [stripe_at $col $other $x] ne $net} {
+                    error "plan: [dict get $cell name] crosses its stack on $net between stripes apart, which takes a strap"
+                }
                 if {$side eq "top"} {
-                    set y0 [expr {[band_y [expr {[dict get $col strap] ? "jp" : "mid"}]] - $half}]
+                    set y0 [expr {[band_y [expr {$strap ? "jp" : "mid"}]] - $half}]
                 } else {
-                    set y1 [expr {[band_y [expr {[dict get $col strap] ? "jn" : "mid"}]] + $half}]
+                    set y1 [expr {[band_y [expr {$strap ? "jn" : "mid"}]] + $half}]
                 }
             } elseif {[dict exists $routes $net]} {
                 lassign [dict get $routes $net] band layer
@@ -304,21 +456,28 @@ proc lasso::column_stripes {cell col routes} {
                 set y1 [expr {max($y1, $ry + $half)}]
                 if {$layer eq "m1"} {set mcon $band}
             }
-            if {[dict get $col strap] && $net ne [strap_drain $cell $col]} {
-                # a source stops short of the joiner (or strap) on its side
-                set lim [contact_limit $side 0 [expr {$i > 0}]]
+            if {$strap && $net ni $cross} {
+                # another net stops short of the joiner (or strap) on its side
+                set lim [contact_limit $side 0 [expr {$x > $first}]]
                 if {$side eq "top"} {set y0 [expr {max($y0, $lim)}]} else {set y1 [expr {min($y1, $lim)}]}
             }
-            lappend spans [list $net $y0 $y1 $mcon $side]
+            lappend out [list $x $net $y0 $y1 $mcon $side]
         }
-        lappend out $spans
     }
     return $out
 }
 
-# The shared drain net of a stack (its first odd stripe).
+# The net of a side's stripe at x ("" if none there).
+proc lasso::stripe_at {col side x} {
+    foreach n [dict get $col $side nets] sx [dict get $col $side xs] {
+        if {abs($sx - $x) < 1e-6} {return $n}
+    }
+    return ""
+}
+
+# The net a strapped stack crosses.
 proc lasso::strap_drain {cell col} {
-    return [stripe_net [dict get $cell devices [dict get $col top]] 1]
+    return [lindex [crossing_nets $col] 0]
 }
 
 proc lasso::crosses {y0 y1 band} {
@@ -330,62 +489,60 @@ proc lasso::crosses {y0 y1 band} {
 # Profile of an item: list of {key x0 x1 net} relative to its anchor.
 # Keys: diff_top diff_bot li_<band> poly_<band> m1_<band>.
 proc lasso::column_profile {cell col routes band} {
-    set devs [dict get $cell devices]
-    set nf [dict get $col nf]
-    set xs [stripe_offsets $nf]
-    set gs [gate_offsets $nf]
+    set gs [dict get $col gates]
     set ext [t stripe_ext]
     set hl [expr {[rule li.1] / 2.0}]
     set hm [expr {[rule mcon.1] / 2.0 + [rule m1.5]}]
     set hp [expr {[rule poly.1a] / 2.0}]
     set prof {}
-    foreach side {top bot} {
-        if {[dict exists $col $side]} {
-            lappend prof [list diff_$side [expr {-$ext}] [expr {[lindex $xs end] + $ext}] {}]
-        }
+    foreach side [col_sides $col] {
+        set xs [dict get $col $side xs]
+        lappend prof [list diff_$side [expr {[lindex $xs 0] - $ext}] [expr {[lindex $xs end] + $ext}] {}]
     }
-    foreach x $xs spans [column_stripes $cell $col $routes] {
-        foreach span $spans {
-            lassign $span net y0 y1 mcon
-            foreach b [dict keys [t bands]] {
-                if {[crosses $y0 $y1 $b]} {
-                    lappend prof [list li_$b [expr {$x - $hl}] [expr {$x + $hl}] $net]
-                }
-            }
-            if {$mcon ne ""} {
-                lappend prof [list m1_$mcon [expr {$x - $hm}] [expr {$x + $hm}] $net]
+    foreach s [column_stripes $cell $col $routes] {
+        lassign $s x net y0 y1 mcon
+        foreach b [dict keys [t bands]] {
+            if {[crosses $y0 $y1 $b]} {
+                lappend prof [list li_$b [expr {$x - $hl}] [expr {$x + $hl}] $net]
             }
         }
+        if {$mcon ne ""} {
+            lappend prof [list m1_$mcon [expr {$x - $hm}] [expr {$x + $hm}] $net]
+        }
     }
-    set gate [dict get $col gate]
-    lappend prof [list poly_$band [expr {[lindex $gs 0] - $hp}] [expr {[lindex $gs end] + $hp}] $gate]
+    foreach run [col_runs $col] {
+        lassign $run net f0 f1
+        lappend prof [list poly_$band [expr {[lindex $gs $f0] - $hp}] [expr {[lindex $gs $f1] + $hp}] $net]
+    }
     if {[dict get $col strap]} {lappend prof {*}[strap_profile $cell $col]}
     return $prof
 }
 
-# A strapped stack's strap (li1 over mid and ms, a poly pad per contact) and
-# its drain joiners (li1 on jn and jp, from the first drain to the link).
+# A strapped stack's straps (li1 over mid and ms, a poly pad per contact,
+# per run) and its joiners (li1 on jn and jp, from each side's first
+# stripe of the crossing net to the link).
 proc lasso::strap_profile {cell col} {
-    set s [strap_of [dict get $col nf]]
-    set cs [dict get $s contacts]
-    set gate [dict get $col gate]
+    set s [strap_of $col]
     set hc [expr {[rule licon.1] / 2.0}]
     set hs [expr {$hc + [rule li.5]}]
     set hp [expr {$hc + [rule licon.8a]}]
-    set out {}
-    foreach b {mid ms} {
-        lappend out [list li_$b [expr {[lindex $cs 0] - $hs}] [expr {[lindex $cs end] + $hs}] $gate]
-    }
-    foreach c $cs {lappend out [list poly_mid [expr {$c - $hp}] [expr {$c + $hp}] $gate]}
     set hl [expr {[rule li.1] / 2.0}]
-    set x0 [expr {[lindex [stripe_offsets [dict get $col nf]] 1] - $hl}]
+    set drain [strap_drain $cell $col]
     set link [dict get $s link]
-    foreach b {jn jp} {
-        lappend out [list li_$b $x0 [expr {$link + $hl}] [strap_drain $cell $col]]
+    set out {}
+    foreach run [col_runs $col] cs [dict get $s contacts] {
+        set gate [lindex $run 0]
+        foreach b {mid ms} {
+            lappend out [list li_$b [expr {[lindex $cs 0] - $hs}] [expr {[lindex $cs end] + $hs}] $gate]
+        }
+        foreach c $cs {lappend out [list poly_mid [expr {$c - $hp}] [expr {$c + $hp}] $gate]}
+    }
+    foreach side [col_sides $col] b {jp jn} {
+        lappend out [list li_$b [expr {[first_crossing $col $side] - $hl}] [expr {$link + $hl}] $drain]
     }
     # the link: the joiners meet through mid and ms
     foreach b {mid ms} {
-        lappend out [list li_$b [expr {$link - $hl}] [expr {$link + $hl}] [strap_drain $cell $col]]
+        lappend out [list li_$b [expr {$link - $hl}] [expr {$link + $hl}] $drain]
     }
     foreach w [source_pads $cell $col] {
         lassign $w net x0 y0 x1 y1
@@ -397,41 +554,59 @@ proc lasso::strap_profile {cell col} {
 }
 
 # Diffusion contacts of a strapped stack, cut back where they would reach
-# the strap's rows (contact_limit).  Returns {x side net y0 y1 cut} per
-# stripe and device: the contact's extent and whether it was cut (x
-# relative to the anchor).
+# the strap's rows (contact_limit).  A cut contact of another net than the
+# drain takes a pad of li1 widened by li.5 (source_pads), unless a stripe
+# beside it is another such contact: two pads would come closer than li.3,
+# so both are cut li.5 further and their li1 encloses their ends instead.
+# Returns {x side net y0 y1 cut pad} per stripe and device: the contact's
+# extent, whether it was cut and whether it takes a pad (x relative to the
+# anchor).
 proc lasso::strap_contacts {cell col} {
     set drain [strap_drain $cell $col]
     set e [rule licon.5c]
     set out {}
-    for {set i 0} {$i <= [dict get $col nf]} {incr i} {
-        set x [lindex [stripe_offsets [dict get $col nf]] $i]
-        foreach side {top bot} {
-            set dev [dict get $cell devices [dict get $col $side]]
-            set net [stripe_net $dev $i]
-            lassign [device_y $dev] d0 d1
-            set lim [contact_limit $side [expr {$net eq $drain}] [expr {$i > 0}]]
+    foreach side [col_sides $col] {
+        set dev [dict get $cell devices [lindex [dict get $col $side roles] 0]]
+        lassign [device_y $dev] d0 d1
+        set first [first_crossing $col $side]
+        set row {}
+        foreach x [dict get $col $side xs] net [dict get $col $side nets] {
+            set lim [contact_limit $side [expr {$net eq $drain}] [expr {$x > $first}]]
             if {$side eq "bot"} {
-                set c1 [expr {min($d1 - $e, $lim)}]
-                lappend out [list $x $side $net [expr {$d0 + $e}] $c1 [expr {$c1 < $d1 - $e - 1e-6}]]
+                set c [list [expr {$d0 + $e}] [expr {min($d1 - $e, $lim)}]]
             } else {
-                set c0 [expr {max($d0 + $e, $lim)}]
-                lappend out [list $x $side $net $c0 [expr {$d1 - $e}] [expr {$c0 > $d0 + $e + 1e-6}]]
+                set c [list [expr {max($d0 + $e, $lim)}] [expr {$d1 - $e}]]
             }
+            set cut [expr {[lindex $c 1] - [lindex $c 0] < $d1 - $d0 - 2 * $e - 1e-6}]
+            lappend row [list $x $side $net {*}$c [expr {$cut && $net ne $drain}]]
+        }
+        set i 0
+        foreach r $row {
+            lassign $r x side net c0 c1 pad
+            set beside [lmap j [list [expr {$i - 1}] [expr {$i + 1}]] {lindex $row $j 5}]
+            if {$pad && 1 in $beside} {
+                set pad 0
+                if {$side eq "bot"} {set c1 [expr {$c1 - [rule li.5]}]} else {set c0 [expr {$c0 + [rule li.5]}]}
+            }
+            if {$c1 - $c0 < [rule licon.1] - 1e-6} {
+                error "place: [join [dict get $col $side roles] /] is too narrow for its strapped stack: a contact of $net is cut below licon.1"
+            }
+            lappend out [list $x $side $net $c0 $c1 [expr {$c1 - $c0 < $d1 - $d0 - 2 * $e - 1e-6}] $pad]
+            incr i
         }
     }
     return $out
 }
 
-# li1 over each cut source contact widened by li.5 each side: the cut end of
-# the contact has no li.5 of li1 beyond it.  {net x0 y0 x1 y1}, relative.
+# li1 over each cut contact that takes a pad, widened by li.5 each side: the
+# cut end of the contact has no li.5 of li1 beyond it.  {net x0 y0 x1 y1},
+# relative.
 proc lasso::source_pads {cell col} {
     set h [expr {[rule licon.1] / 2.0 + [rule li.5]}]
     set out {}
     foreach c [strap_contacts $cell $col] {
-        lassign $c x side net y0 y1 cut
-        if {!$cut || $net eq [strap_drain $cell $col]} continue
-        lappend out [list $net [expr {$x - $h}] $y0 [expr {$x + $h}] $y1]
+        lassign $c x side net y0 y1 cut pad
+        if {$pad} {lappend out [list $net [expr {$x - $h}] $y0 [expr {$x + $h}] $y1]}
     }
     return $out
 }
@@ -502,9 +677,9 @@ proc lasso::track_last {a b} {
     return ""
 }
 
+
 # Place every item and return the geometry model.
 proc lasso::place_cell {cell} {
-    set devs [dict get $cell devices]
     set cols [plan_columns $cell]
     set groups [plan_groups $cell $cols]
     set cols [mark_straps $cell $cols $groups]
@@ -543,11 +718,15 @@ proc lasso::place_cell {cell} {
             set band [column_band $cell $col]
             set prof [column_profile $cell $col $routes $band]
             set anchor [fit_anchor $prof $placed $anchor]
+            if {[dict get $col strap]} {
+                lassign [strap_anchor $cell $col $anchor $pins] anchor landed
+                dict set model pins [dict merge [dict get $model pins] $landed]
+            }
             dict set col x $anchor
             dict set col band $band
             dict lappend model columns $col
             if {[dict get $col strap]} {
-                set model [place_strap $model $col $pins]
+                set model [place_strap $model $col]
             }
         } else {
             set net [dict get $what net]
@@ -586,26 +765,46 @@ proc lasso::place_cell {cell} {
     return $model
 }
 
-# A placed strapped column's contacts into the model (their li1 is the strap,
-# no pad of their own), and an input pin on the strap's track crossing
-# nearest its middle.
-proc lasso::place_strap {model col pins} {
+# A placed strapped column's contacts into the model (their li1 is the
+# strap, no pad of their own).
+proc lasso::place_strap {model col} {
     set x [dict get $col x]
-    set net [dict get $col gate]
-    set cs [lmap c [dict get [strap_of [dict get $col nf]] contacts] {expr {$x + $c}}]
-    foreach c $cs {
-        dict lappend model contacts [dict create net $net band mid x $c pad 0]
-    }
-    if {[dict exists $pins $net] && [dict get $pins $net] eq "input"} {
-        # the landing (mcon.1 square) within the strap, li.5 beyond the end contacts
-        set e [expr {[rule li.5] + ([rule licon.1] - [rule mcon.1]) / 2.0}]
-        set t [track_near [expr {[lindex $cs 0] - $e}] [expr {[lindex $cs end] + $e}]]
-        dict set model pins $net [list $t [band_y mid]]
+    foreach run [col_runs $col] cs [dict get [strap_of $col] contacts] {
+        foreach c $cs {
+            dict lappend model contacts [dict create net [lindex $run 0] band mid x [expr {$x + $c}] pad 0]
+        }
     }
     return $model
 }
 
-# The track x in [a, b] nearest their middle.
+# The anchor of a strapped column at or right of x, on the grid, at which
+# each input on its straps has a track crossing (strap_pins), and those
+# pins: {anchor {net {x y} ...}}.
+proc lasso::strap_anchor {cell col x pins} {
+    for {set k 0} {$k * [t grid] < [t track_pitch_x]} {incr k} {
+        set a [snap_up [expr {$x + $k * [t grid]}]]
+        set landed [strap_pins $col $a $pins]
+        if {"" ni [dict values $landed]} {return [list $a $landed]}
+    }
+    error "place: [dict get $cell name] has no anchor for [join [dict get $col roles] /] at which every input of its straps lands on a track"
+}
+
+# Each input's pin on its strap at anchor x: the track crossing nearest the
+# strap's middle, the landing (mcon.1 square) within the strap, li.5 beyond
+# the end contacts; {} for an input with no track there.
+proc lasso::strap_pins {col x pins} {
+    set e [expr {[rule li.5] + ([rule licon.1] - [rule mcon.1]) / 2.0}]
+    set out {}
+    foreach run [col_runs $col] cs [dict get [strap_of $col] contacts] {
+        set net [lindex $run 0]
+        if {![dict exists $pins $net] || [dict get $pins $net] ne "input"} continue
+        set t [track_near [expr {$x + [lindex $cs 0] - $e}] [expr {$x + [lindex $cs end] + $e}]]
+        dict set out $net [expr {$t eq "" ? "" : [list $t [band_y mid]]}]
+    }
+    return $out
+}
+
+# The track x in [a, b] nearest their middle; "" if none.
 proc lasso::track_near {a b} {
     set p [t track_pitch_x]
     set x0 [t track_x0]
@@ -614,9 +813,8 @@ proc lasso::track_near {a b} {
         set t [expr {$x0 + ($k + $d) * $p}]
         if {$t >= $a - 1e-6 && $t <= $b + 1e-6} {return $t}
     }
-    error "place: no track between [format %.3f $a] and [format %.3f $b]"
+    return ""
 }
-
 # Nets an item has terminals of (stripes or contact).
 proc lasso::item_nets {cell cols item} {
     lassign $item kind what
@@ -660,18 +858,21 @@ proc lasso::rect_c {layer x y hx hy} {
     return [rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
 }
 
-# Devices of a placed model: list of dicts role type w l nf x y (centre).
+
+# Devices of a placed model, one per side of a column (a gencell holding its
+# devices' fingers): list of dicts role (the roles, joined) type w l nf side
+# x y (centre).  Devices sharing a diffusion share type and w (check_diffusions).
 proc lasso::model_devices {cell model} {
     set out {}
     foreach col [dict get $model columns] {
-        set span [lindex [stripe_offsets [dict get $col nf]] end]
-        foreach side {top bot} {
-            if {![dict exists $col $side]} continue
-            set role [dict get $col $side]
-            set dev [dict get $cell devices $role]
+        foreach side [col_sides $col] {
+            set s [dict get $col $side]
+            set dev [dict get $cell devices [lindex [dict get $s roles] 0]]
             lassign [device_y $dev] y0 y1
-            dict set dev role $role
-            dict set dev x [expr {[dict get $col x] + $span / 2.0}]
+            set xs [dict get $s xs]
+            dict set dev role [join [dict get $s roles] /]
+            dict set dev nf [dict get $s n]
+            dict set dev x [expr {[dict get $col x] + ([lindex $xs 0] + [lindex $xs end]) / 2.0}]
             dict set dev y [expr {($y0 + $y1) / 2.0}]
             lappend out $dev
         }
@@ -697,26 +898,28 @@ proc lasso::model_shapes {cell model} {
         set band [dict get $col band]
         set by [band_y $band]
         if {[dict get $col strap]} {lappend out {*}[strap_shapes $cell $col]}
-        foreach x [stripe_offsets [dict get $col nf]] spans [column_stripes $cell $col $routes] {
+        foreach s [column_stripes $cell $col $routes] {
+            lassign $s x net y0 y1 mcon
             set x [expr {$x0 + $x}]
-            foreach span $spans {
-                lassign $span net y0 y1 mcon
-                lappend out [rect locali [expr {$x - $hl}] $y0 [expr {$x + $hl}] $y1]
-                if {$mcon ne ""} {lappend out [rect_c viali $x [band_y $mcon] $hc $hc]}
-            }
+            lappend out [rect locali [expr {$x - $hl}] $y0 [expr {$x + $hl}] $y1]
+            if {$mcon ne ""} {lappend out [rect_c viali $x [band_y $mcon] $hc $hc]}
         }
-        foreach g [gate_offsets [dict get $col nf]] {
+        # each gate from the diffusions over it to its bar
+        set f 0
+        foreach g [dict get $col gates] net [dict get $col gnets] {
             set g [expr {$x0 + $g}]
-            foreach side {top bot} {
-                if {![dict exists $col $side]} continue
-                lassign [device_y [dict get $cell devices [dict get $col $side]]] d0 d1
+            foreach side [col_sides $col] {
+                set s [dict get $col $side]
+                if {$f < [dict get $s o] || $f >= [dict get $s o] + [dict get $s n]} continue
+                lassign [device_y [dict get $cell devices [lindex [dict get $s roles] 0]]] d0 d1
                 if {$by > $d1} {
                     lappend out [rect poly [expr {$g - $hp}] $d1 [expr {$g + $hp}] [expr {$by + $hp}]]
                 } else {
                     lappend out [rect poly [expr {$g - $hp}] [expr {$by - $hp}] [expr {$g + $hp}] $d0]
                 }
             }
-            dict lappend bars [list [dict get $col gate] $band] $g
+            dict lappend bars [list $net $band] $g
+            incr f
         }
     }
     foreach c [dict get $model contacts] {
@@ -735,7 +938,6 @@ proc lasso::model_shapes {cell model} {
     dict for {net route} $routes {
         lassign $route band layer
         set y [band_y $band]
-        set key [expr {$layer eq "li" ? "li_$band" : "m1_$band"}]
         lassign [route_span [dict get $model placed] $net $band] a b
         if {$layer eq "li"} {
             # a strapped net's route is as tall as its strap, so route, strap and link leave no notch
@@ -750,7 +952,7 @@ proc lasso::model_shapes {cell model} {
 
 proc lasso::is_strapped {model net} {
     foreach col [dict get $model columns] {
-        if {[dict get $col strap] && [dict get $col gate] eq $net} {return 1}
+        if {[dict get $col strap] && $net in [dict get $col gnets]} {return 1}
     }
     return 0
 }
@@ -768,7 +970,7 @@ proc lasso::bar_span {band} {
     return [list [expr {$y - $hb}] [expr {$y + $hb}]]
 }
 
-# A strapped column's strap, drain joiners, link and widened source pads.
+# A strapped column's straps, joiners, link and widened source pads.
 proc lasso::strap_shapes {cell col} {
     set x0 [dict get $col x]
     set hl [expr {[rule li.1] / 2.0}]
@@ -783,7 +985,7 @@ proc lasso::strap_shapes {cell col} {
             }
         }
     }
-    set link [expr {$x0 + [dict get [strap_of [dict get $col nf]] link]}]
+    set link [expr {$x0 + [dict get [strap_of $col] link]}]
     lappend out [rect locali [expr {$link - $hl}] [expr {[band_y jn] - $hl}] [expr {$link + $hl}] [expr {[band_y jp] + $hl}]]
     foreach w [source_pads $cell $col] {
         lassign $w net a y0 b y1
@@ -802,7 +1004,7 @@ proc lasso::contact_cuts {cell col} {
         lassign $c x side net y0 y1 cut
         if {!$cut} continue
         set x [expr {[dict get $col x] + $x}]
-        lassign [device_y [dict get $cell devices [dict get $col $side]]] d0 d1
+        lassign [device_y [dict get $cell devices [lindex [dict get $col $side roles] 0]]] d0 d1
         set diff [expr {$side eq "bot" ? "ndiff" : "pdiff"}]
         if {$side eq "bot"} {
             lappend out [rect [list -${diff}c -locali] [expr {$x - $hc}] $y1 [expr {$x + $hc}] [expr {$d1 + $e}]] \
@@ -821,17 +1023,21 @@ proc lasso::contact_cuts {cell col} {
 proc lasso::model_inner_points {cell model} {
     set pins [dict get $cell spec pins]
     set out [dict create]
-    foreach dev [model_devices $cell $model] {
-        set col {}
-        foreach c [dict get $model columns] {
-            if {[dict get $dev role] in [dict get $c roles]} {set col $c}
-        }
-        set xs [stripe_offsets [dict get $dev nf]]
-        for {set i 0} {$i < [llength $xs]} {incr i} {
-            set net [stripe_net $dev $i]
+    foreach dev [model_devices $cell $model] col [model_strips $model] {
+        lassign $col x s
+        foreach net [dict get $s nets] sx [dict get $s xs] {
             if {[is_rail $net] || [dict exists $pins $net] || [dict exists $out $net]} continue
-            dict set out $net [list [expr {[dict get $col x] + [lindex $xs $i]}] [dict get $dev y]]
+            dict set out $net [list [expr {$x + $sx}] [dict get $dev y]]
         }
+    }
+    return $out
+}
+
+# {anchor strip} of each column side, in model_devices' order.
+proc lasso::model_strips {model} {
+    set out {}
+    foreach col [dict get $model columns] {
+        foreach side [col_sides $col] {lappend out [list [dict get $col x] [dict get $col $side]]}
     }
     return $out
 }

@@ -248,22 +248,54 @@ proc lasso::resolve {type drive {opts {}}} {
         dict set out $role $dev
     }
     check_implants $type $spec $out
+    check_diffusions $type $spec $out
     return [dict create name [request_name $type $drive $opts] type $type drive $drive \
                 spec $spec devices $out overrides [overrides_text $type $drive $opts] opts $opts]
 }
 
-# A stack (one column, one gate) cannot hold an hvt pfet over an lvt nfet:
-# hvtp and lvtn would meet closer than lvtn.9 across the middle band.
+# A stack (one column) cannot hold an hvt pfet over an lvt nfet: hvtp and
+# lvtn would meet closer than lvtn.9 across the middle band.
 proc lasso::check_implants {type spec devs} {
     foreach entry [spec_get $spec plan {}] {
         if {[lindex $entry 0] ne "stack"} continue
-        lassign [lrange $entry 1 end] top bot
-        set ft [dict get $devs $top type]
-        set fb [dict get $devs $bot type]
-        if {$ft eq "pfet_01v8_hvt" && $fb eq "nfet_01v8_lvt"} {
-            error "flavour: $top $ft over $bot $fb in one column of $type puts hvtp within lvtn.9 ([rule lvtn.9] um) of lvtn (allowed: an hvt $top with a standard $bot, or an lvt $bot with a standard $top)"
+        foreach top [lindex $entry 1] {
+            foreach bot [lindex $entry 2] {
+                set ft [dict get $devs $top type]
+                set fb [dict get $devs $bot type]
+                if {$ft eq "pfet_01v8_hvt" && $fb eq "nfet_01v8_lvt"} {
+                    error "flavour: $top $ft over $bot $fb in one column of $type puts hvtp within lvtn.9 ([rule lvtn.9] um) of lvtn (allowed: an hvt $top with a standard $bot, or an lvt $bot with a standard $top)"
+                }
+            }
         }
     }
+}
+
+# The roles of each side of each plan column: devices that share one
+# diffusion, drawn as one gencell.
+proc lasso::plan_sides {spec} {
+    set out {}
+    foreach entry [spec_get $spec plan {}] {lappend out {*}[lrange $entry 1 end]}
+    return $out
+}
+
+# Devices sharing a diffusion are one gencell: one flavour, one width.
+proc lasso::check_diffusions {type spec devs} {
+    foreach roles [plan_sides $spec] {
+        foreach k {type w} {
+            if {[llength [lsort -unique [lmap r $roles {dict get $devs $r $k}]]] > 1} {
+                set what [dict get {type flavour w w} $k]
+                error "$what: [join $roles {, }] of $type share one diffusion, one gencell (allowed: one $what for all of them, now [join [lmap r $roles {string cat $r = [dict get $devs $r $k]}]])"
+            }
+        }
+    }
+}
+
+# The roles sharing a diffusion with $role (itself included).
+proc lasso::diffusion_mates {spec role} {
+    foreach roles [plan_sides $spec] {
+        if {$role in $roles} {return $roles}
+    }
+    return [list $role]
 }
 
 # The record of a built cell by name: a library cell from the tables; a
