@@ -3,14 +3,28 @@
 
 namespace eval lasso {}
 
-# Verilog expression of a table function term ("!A", "A", "1", "0").
+# Verilog expression of a table function: a constant ("1", "0") or a
+# Liberty-style expression of pins with ! & | ^ and parentheses ("!A",
+# "!(A&B)"), written with Verilog's operators ("~A", "~(A & B)").
 proc lasso::verilog_expr {f} {
-    switch -regexp -matchvar m -- $f {
-        {^[01]$}       {return "1'b$f"}
-        {^!(\w+)$}     {return "~[lindex $m 1]"}
-        {^\w+$}        {return $f}
-        default        {error "verilog: function '$f' is not understood"}
+    if {[regexp {^[01]$} $f]} {return "1'b$f"}
+    set tokens [regexp -all -inline {[A-Za-z_]\w*|[!&|^()]|\S} $f]
+    set depth 0
+    set out ""
+    foreach tok $tokens {
+        switch -regexp -- $tok {
+            {^\w+$}    {append out $tok}
+            {^!$}      {append out "~"}
+            {^[&|^]$}  {append out " $tok "}
+            {^\($}     {append out $tok; incr depth}
+            {^\)$}     {append out $tok; if {[incr depth -1] < 0} break}
+            default    {set depth -1; break}
+        }
     }
+    if {$out eq "" || $depth != 0} {
+        error "verilog: function '$f' is not understood (allowed: pins with ! & | ^ and parentheses, or 1 or 0)"
+    }
+    return $out
 }
 
 # delays: dict "IN OUT" -> {rise fall} in the family's time unit; empty: no specify
