@@ -19,7 +19,10 @@ proc lasso::cdl_text {cell {notes {}}} {
     if {![is_library $name]} {
         set opts [dict merge [dict get $cell opts] [dict create name $name balance {}]]
         set over [dict get $cell overrides]
-        lappend lines "* variant of [dict get $cell type] [dict get $cell drive]: [expr {$over eq "" ? "named $name" : $over}]" \
+        if {$over eq ""} {
+            set over [expr {$name eq [cell_name [dict get $cell type] [dict get $cell drive]] ? "its table row, outside the library" : "named $name"}]
+        }
+        lappend lines "* variant of [dict get $cell type] [dict get $cell drive]: $over" \
             "* call: [list [dict get $cell type] [dict get $cell drive] [dict remove $opts balance]]"
     }
     foreach n $notes {lappend lines "* $n"}

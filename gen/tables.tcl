@@ -77,11 +77,13 @@ proc lasso::polarity {flavour} {
     return [string index $flavour 0]
 }
 
-# Every library cell as {type drive} pairs, in table order.
+# Every library cell as {type drive} pairs, in table order; a type whose
+# row says `library no` is built on request only.
 proc lasso::library_cells {} {
     variable sizes
     set cells {}
     dict for {type drives} $sizes {
+        if {![spec_get [type_spec $type] library yes]} continue
         foreach drive [dict keys $drives] {lappend cells [list $type $drive]}
     }
     return $cells
@@ -98,7 +100,8 @@ proc lasso::drive_ok {type drive} {
 
 # Sizes {role {w nf}} of a logic type at a drive the table does not list: the
 # widths of the nearest listed drive (ratio; the smaller on a tie), fingers
-# from the rule: N for every role, but a buffer's first stage (roles ending
+# from the rule: as many per drive as that drive's row has (N for most roles,
+# 2N for a nor2's series pull-ups), but a buffer's first stage (roles ending
 # in 1) takes N / stage_ratio, at least first_min.
 proc lasso::rule_sizes {type drive} {
     variable sizes
@@ -111,7 +114,7 @@ proc lasso::rule_sizes {type drive} {
     set ratio [spec_get $spec stage_ratio 0]
     set out {}
     dict for {role wn} [dict get $sizes $type $near] {
-        set nf $drive
+        set nf [expr {int(ceil($drive * [lindex $wn 1] / double($near) - 1e-9))}]
         if {$ratio && [string index $role end] eq "1"} {
             set nf [expr {max([spec_get $spec first_min 1], int(ceil(double($drive) / $ratio)))}]
         }

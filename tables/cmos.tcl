@@ -6,7 +6,14 @@
 # edge) against the narrowest nfet (0.42 um) leaves their FO4 rise and fall
 # 15.5-16.3% apart (inv_2 to inv_16), past the family's 15%; their leakage
 # stays in FIGURES.md until a wider pull-up fits the template.
-# Stripes alternate s,d,s,... from the left; plan columns run left to right.
+# Plan columns run left to right.  A column is {stack TOPS BOTS} (pfets over
+# nfets), {top TOPS} or {bot BOTS}, each side a list of devices in one
+# diffusion, left to right; the k-th top and bottom devices share their
+# gates.  Each device's fingers lie side by side, alternating its two nets
+# from the net it shares with the device before it (the first device from
+# its source): {MNA MNB} with MNA s=VGND d=s1 and MNB s=s1 d=Y is
+# VGND |A| s1 |B| Y in series, {MPA MPB} on VPWR and Y is VPWR |A| Y |B| VPWR
+# in parallel, and at two fingers each s1 |A| VGND |A| s1 |B| Y |B| s1.
 
 lasso::celltype inv {
     family cmos pins {A input Y output} function {Y !A}
@@ -32,6 +39,27 @@ lasso::celltype clkbuf {
     family cmos pins {A input Y output} function {Y A} topology buf stage_ratio 4
     plan {{stack MP1 MN1} {stack MP2 MN2}}
 }
+# Two- and three-input gates: one stack, the pull-ups in one diffusion and the
+# pull-downs in another, each input's gates one run under its own strap
+# (gen/place.tcl).  The series side is the weak one.  A nand's series nfets
+# (A next to VGND) are wider than the inverter's: nand2_1 at 0.58 um under
+# hvt pfets at their widest has FO4 rise/fall 0.099/0.101 ns at tt (2%;
+# 0.65 um gave 12%).  A nor's series hvt pfets take two fingers per drive
+# against its nfets' one: nor2_1 0.139/0.143 ns (3%); with three the four
+# loads' pull-up gates made the fall 41% slower.  nand3 is built on request
+# (`library no`): the library stops at two inputs until the blocks use more.
+lasso::celltype nand2 {
+    family cmos pins {A input B input Y output} function {Y !(A&B)}
+    plan {{stack {MPA MPB} {MNA MNB}}}
+}
+lasso::celltype nor2 {
+    family cmos pins {A input B input Y output} function {Y !(A|B)}
+    plan {{stack {MPA MPB} {MNA MNB}}}
+}
+lasso::celltype nand3 {
+    family cmos pins {A input B input C input Y output} function {Y !(A&B&C)} library no
+    plan {{stack {MPA MPB MPC} {MNA MNB MNC}}}
+}
 
 #              cell  role  type          d  g  s     b
 lasso::device  inv   MP    pfet_01v8     Y  A  VPWR  VPB
@@ -41,6 +69,23 @@ lasso::device  buf   MP1   pfet_01v8_hvt X  A  VPWR  VPB
 lasso::device  buf   MN1   nfet_01v8     X  A  VGND  VNB
 lasso::device  buf   MP2   pfet_01v8_hvt Y  X  VPWR  VPB
 lasso::device  buf   MN2   nfet_01v8     Y  X  VGND  VNB
+
+lasso::device  nand2 MPA   pfet_01v8_hvt Y  A  VPWR  VPB
+lasso::device  nand2 MPB   pfet_01v8_hvt Y  B  VPWR  VPB
+lasso::device  nand2 MNA   nfet_01v8     s1 A  VGND  VNB
+lasso::device  nand2 MNB   nfet_01v8     Y  B  s1    VNB
+
+lasso::device  nor2  MPA   pfet_01v8_hvt s1 A  VPWR  VPB
+lasso::device  nor2  MPB   pfet_01v8_hvt Y  B  s1    VPB
+lasso::device  nor2  MNA   nfet_01v8     Y  A  VGND  VNB
+lasso::device  nor2  MNB   nfet_01v8     Y  B  VGND  VNB
+
+lasso::device  nand3 MPA   pfet_01v8_hvt Y  A  VPWR  VPB
+lasso::device  nand3 MPB   pfet_01v8_hvt Y  B  VPWR  VPB
+lasso::device  nand3 MPC   pfet_01v8_hvt Y  C  VPWR  VPB
+lasso::device  nand3 MNA   nfet_01v8     s1 A  VGND  VNB
+lasso::device  nand3 MNB   nfet_01v8     s2 B  s1    VNB
+lasso::device  nand3 MNC   nfet_01v8     Y  C  s2    VNB
 
 lasso::size inv 1 {MP {1.61 1} MN {0.65 1}}
 lasso::size inv 2 {MP {1.61 2} MN {0.61 2}}
@@ -54,3 +99,11 @@ lasso::size buf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {0.42 16}}
 
 lasso::size clkbuf 4 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 4} MN2 {0.42 4}}
 lasso::size clkbuf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {0.42 16}}
+
+lasso::size nand2 1 {MPA {1.52 1} MPB {1.52 1} MNA {0.58 1} MNB {0.58 1}}
+lasso::size nand2 2 {MPA {1.52 2} MPB {1.52 2} MNA {0.58 2} MNB {0.58 2}}
+
+lasso::size nor2 1 {MPA {1.52 2} MPB {1.52 2} MNA {0.42 1} MNB {0.42 1}}
+lasso::size nor2 2 {MPA {1.52 4} MPB {1.52 4} MNA {0.42 2} MNB {0.42 2}}
+
+lasso::size nand3 1 {MPA {1.52 1} MPB {1.52 1} MPC {1.52 1} MNA {0.80 1} MNB {0.80 1} MNC {0.80 1}}
