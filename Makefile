@@ -142,7 +142,7 @@ ABUT_RESULTS := $(foreach a,$(ABUTS),$(R)/abut_$(a).drc_magic $(R)/abut_$(a).drc
                 $(NPC_DAMAGE:%=$(R)/damage_%) $(R)/damage_tap_rule $(R)/damage_hvtp_rows
 
 # ---- planted damage: each must fail the checks named -----------------------------
-DAMAGE := li_spacing poly_spacing contact_removed n2_cut gate_y_to_a x_cut pin_off_track nwell_moved
+DAMAGE := li_spacing poly_spacing contact_removed n2_cut gate_y_to_a x_cut pin_off_track nwell_moved inputs_swapped
 li_spacing_CHECKS      := drc_magic:li.3 drc_klayout:li.3
 poly_spacing_CHECKS    := drc_magic:poly.2 drc_klayout:poly.2
 contact_removed_CHECKS := lvs
@@ -151,8 +151,9 @@ gate_y_to_a_CHECKS     := lvs
 x_cut_CHECKS           := lvs
 pin_off_track_CHECKS   := pins
 nwell_moved_CHECKS     := nwell
+inputs_swapped_CHECKS  := lvs
 
-DAMAGE_CELLS := lasso__inv_1 lasso__dls_inv_2 lasso__dls_buf_2 $(TAP)
+DAMAGE_CELLS := lasso__inv_1 lasso__dls_inv_2 lasso__dls_buf_2 lasso__nand2_1 $(TAP)
 $(R)/damage_%: $(DAMAGE_CELLS:%=$(C)/%.mag) $(DAMAGE_CELLS:%=$(C)/%.cdl) $(B)/template.txt $(CHECKS)
 	@mkdir -p $(R) $(T)/damage
 	tests/run_check - damage_$* $(T)/damage/$*.log -- env TEMPLATE=$(B)/template.txt \

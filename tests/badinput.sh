@@ -49,6 +49,7 @@ case_ w_rule      w        inv 1 w MN=0.30
 case_ w_hvtp      w        inv 1 flavour MP=pfet_01v8_hvt w MP=1.61
 case_ w_nan       w        inv 1 w MN=wide
 case_ w_exp       w        inv 1 w MN=1e0
+case_ w_diffusion w        nand2 1 w MPA=1.00
 case_ balance     balance  inv 1 balance=2
 case_ balance_sup balance  fill 1 balance=0.1
 case_ name        name     inv 1 w MN=0.5 name=9x

@@ -59,6 +59,20 @@ switch $env(DAMAGE) {
         set name lasso__dls_inv_2
         set what "gate of MNT moved from Y to A"
     }
+    inputs_swapped {
+        # A and B exchanged on nand2_1's series stack (B next to VGND, the
+        # pull-ups reordered so each gate still spans its column), drawn by
+        # the generator from the changed table rows; LVS compares it with the
+        # true CDL, whose series order is the reference.  The copy (.mag,
+        # .gds, its own .cdl) stays here for the electrical half.
+        lasso::device nand2 MNA nfet_01v8 s1 B VGND VNB
+        lasso::device nand2 MNB nfet_01v8 Y A s1 VNB
+        lasso::celltype nand2 [dict replace [lasso::type_spec nand2] plan {{stack {MPB MPA} {MNA MNB}}}]
+        set lasso::outdir $out
+        lasso::build nand2 1
+        set name lasso__nand2_1
+        set what "gates of MNA and MNB swapped: B next to VGND"
+    }
     li_spacing {
         # li1 brought 0.10 um above pin A's li1, its pad or (strapped) its
         # strap (li.3 is 0.17)
@@ -148,7 +162,8 @@ switch $env(DAMAGE) {
         error "damage: unknown damage '$env(DAMAGE)'"
     }
 }
-if {$env(DAMAGE) ne "gate_y_to_a"} {
+# the generator wrote the cells it drew; the others are saved here
+if {$env(DAMAGE) ni {gate_y_to_a inputs_swapped}} {
     lasso::save_in $out $name
     gds write [file join $out $name]
 }
