@@ -42,9 +42,10 @@ or, inside Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/m
     lasso::cell fill 2        ;# `fill` is a Magic command of its own
 
 The inputs are the cell type, the drive (fingers of the output stage: any
-whole number from 1 for logic cells; a buffer's first stage takes the drive
-over its stage ratio, at least its minimum; widths come from the table row of
-the nearest listed drive), device flavours and widths per role (a flavour
+whole number from 1 for logic cells; widths come from the table row of the
+nearest listed drive, and fingers as many per drive as that row has, so a
+nor2's series pull-ups take two per drive; a buffer's first stage takes the
+drive over its stage ratio, at least its minimum), device flavours and widths per role (a flavour
 swap keeps the table's width, at most that flavour's widest: an hvt pfet in
 place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
 
@@ -52,7 +53,8 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
   a W outside the rule or not a plain decimal, a role or option given twice,
   `flavour` or `w` with nothing after it, a bad name or a library cell's name
   for a variant, an hvt pfet over an lvt nfet in one column (hvtp within
-  lvtn.9 of lvtn), a kit other than sky130A in `PDK` (the test passes the
+  lvtn.9 of lvtn), two widths or flavours among devices sharing one
+  diffusion (one gencell: `nand2 1 w MPA=1.00`), a kit other than sky130A in `PDK` (the test passes the
   made-up name `nokit`) or a `PDK_ROOT` without it: one line naming the
   parameter and the allowed values, a non-zero exit, no file written.
 - **Variants are named.**  A call with any override (flavour, w, balance, a
@@ -92,7 +94,7 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
 | file | what it holds |
 | --- | --- |
 | `tech/template.tcl` | every number: grid, site `lasso12t` (0.46 x 4.08 um), 12 tracks of 0.34 um, rails, nwell edge, bands, and each design rule used, with its rule name |
-| `tables/dls.tcl`, `tables/cmos.tcl`, `tables/support.tcl` | topology tables, the single source: devices (role, type, d g s b), sizes per drive (w, nf), the column plan |
+| `tables/dls.tcl`, `tables/cmos.tcl`, `tables/support.tcl` | topology tables, the single source: devices (role, type, d g s b), sizes per drive (w, nf), the column plan (each side of a column a list of devices in one diffusion) |
 | `gen/tables.tcl` | loading the tables and validating a request |
 | `gen/place.tcl` | placement: columns, bars, routes and the geometry model (pure Tcl) |
 | `gen/draw.tcl` | Magic: gencell devices, rectangles, labels, mask hints |
@@ -127,11 +129,12 @@ dls_clkbuf_8, is 20.70 um) fits between two taps.
 
 ### Layout scheme
 
-A cell is a row of columns: a stack (pfet over nfet sharing gates), a lone
-pfet or a lone nfet, each a gencell device with `nf` fingers (drive strength
-is fingers).  Diffusion stripes alternate source/drain; each runs li1
-vertically to its rail, to its net's horizontal route, or, as a shared drain,
-through the middle band.  Gates meet a horizontal poly bar, in the middle
+A cell is a row of columns: a stack (pfets over nfets sharing gates), lone
+pfets or lone nfets.  Each side of a column is a list of devices in one
+diffusion, drawn as one gencell whose fingers are theirs (drive strength is
+fingers), so they share one width and flavour.  Each diffusion stripe runs li1
+vertically to its rail, to its net's horizontal route, or, for the net a
+stack crosses, through the middle band.  Gates meet a horizontal poly bar, in the middle
 band as tall as poly.4 from the diffusion rows allows, with one poly contact
 at the end facing the rest of the net.  Gate nets route on li1 at their bar;
 other nets (the DLS inner nodes n1, n2) on met1 on the side of the stack
@@ -141,14 +144,45 @@ the per-band spacing rules allow.  The DLS inverter is
 columns so the VGND strap of the pull-down pfet and the VPWR strap of the
 pull-up nfet cross the nwell edge without crossing each other.
 
+**Stacks of several devices.**  The table states the topology: a plan
+column `{stack {MPA MPB} {MNA MNB}}` lists each side's devices left to
+right, the k-th pfet and k-th nfet (slot k) sharing one gate net, and the
+devices' d and s say whether they are in series or parallel.  Each device's
+fingers lie side by side (its run), alternating its two nets from the net it
+shares with the run before it (the first run from its source, or its drain
+when only that lets the next run follow).  So nand2 is VPWR |A| Y |B| VPWR
+over VGND |A| s1 |B| Y at drive 1, and at drive 2 VPWR |A| Y |A| VPWR |B| Y
+|B| VPWR over s1 |A| VGND |A| s1 |B| Y |B| s1, each input's fingers
+together as the kit's nand2_2 has them (an input's gates in one run need one
+bar, never crossing another input's).  A slot is as wide as its longer run;
+the shorter side starts flush with the end of slot 0 and its runs follow
+side by side, so its gates line up with the other side's (nor2_1: pull-ups
+of two fingers each, VPWR |A| s1 |A| VPWR |B| Y |B| s1 with the pull-downs
+VGND |A| Y |B| VGND under the middle two).  A run of even fingers ends on
+the net it started on, so three devices in series take odd fingers (nand3 3,
+not nand3 2: the generator says so).  Such a stack is always strapped (below):
+each run has its own strap over its own bar, with contacts on the stretch
+between its gates and its neighbours' split halfway, each pad poly.2/2
+short of the split; a run of one gate between two others (nand3's B) takes
+its contact on its gate and pushes its neighbours' pads poly.2 away; the
+first run reaches left for two contacts, and the link moves right until the
+last run holds one.  Input pins land on the strap's track crossing nearest
+its middle, the column moving right on the grid until every input has one.
+An inner net on one stripe (nand2_1's s1) keeps its contact and nothing
+else; on several (nand2_2's s1) it joins on met1 beside its stack (low band
+for nfets, high for pfets), as the DLS n1 and n2 do.  Two cut contacts side
+by side (nor2's VPWR and s1 under the A strap) cannot both take a widened
+pad (li.3): both are cut li.5 further and their li1 encloses their ends.
+
 **Strapped gate bars.**  A stack whose devices leave room for it (every
-CMOS stack of the library) straps its bar instead of feeding it from one
-end: li1 over the bar (tracks 1.87 and 2.21) with a poly contact every
+CMOS stack of the library) straps its bar (each run's bar) instead of
+feeding it from one end: li1 over the bar (tracks 1.87 and 2.21) with a poly contact every
 licon.1 + licon.2 from its first stripe to its end, at least two, and the
-input pin on the strap's track crossing nearest its middle.  The shared
-drain leaves the bar's band free: the nfet drains join on li1 one track
-below the strap (1.53), the pfet drains one track above it, and the two
-joiners meet just past the last stripe, where an output pin lands.  Diffusion
+input pin on the strap's track crossing nearest its middle.  The net the
+stack crosses (its shared drain) leaves the bar's band free: its nfet
+stripes join on li1 one track below the strap (1.53), from the first of
+them, its pfet stripes one track above it, and the two joiners meet just
+past the last stripe, where an output pin lands.  Diffusion
 contacts stop clear of those rows (a source under a joiner li.3 short of it,
 on li1 widened by li.5; a drain inside its joiner by li.5), as the kit's
 large cells do.  The DLS stacks (0.42 um devices) have no room for a source
@@ -167,6 +201,9 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters, pull-ups `pfet_01v8`: an hvt pull-up at the template's widest against the narrowest nfet leaves them 15.5-16.3% apart, past the family's 15% (tables/cmos.tcl), so their leakage stays in FIGURES.md |
 | `lasso__buf_2, _8, _16` | CMOS buffers, stage ratio 4, pull-ups `pfet_01v8_hvt` as in the kit's hd cells; the first stage is the balanced hvt inverter (nfet 0.42 um) |
 | `lasso__clkbuf_4, _16` | CMOS clock buffers, stage ratio 4 as the kit's (a ratio of 2 cost input capacitance and energy), balanced rise/fall |
+| `lasso__nand2_1, _2` | CMOS NAND2, `Y !(A&B)`: hvt pull-ups in parallel, nfets in series with A next to VGND (4 and 6 sites against the kit's 3 and 5) |
+| `lasso__nor2_1, _2` | CMOS NOR2, `Y !(A\|B)`: hvt pull-ups in series with A next to VPWR, two fingers per drive against the nfets' one (6 and 10 sites against the kit's 3 and 5) |
+| `nand3` (on request) | `Y !(A&B&C)`, a table row outside the library (`library no`): `bin/lasso nand3 1` makes `lasso__nand3_1` (5 sites) |
 | `lasso__tap_1` | n+ tap to VPWR, p+ tap to VGND; row cells carry no taps |
 | `lasso__tie_1` | HI and LO outputs (cross-coupled pfet/nfet) |
 | `lasso__diode_2` | antenna diode: 0.4355 um2 of n+ diffusion in the p-well on pin DIODE (LEF `CORE ANTENNACELL`), for `repair_antennas` |
@@ -183,12 +220,12 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
 | `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with an hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 flavour MP=pfet_01v8_hvt w MP=1.61` refused) |
-| `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2) |
+| `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
 | `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from the input pin, and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
 | `badinput_*`, `help` | bad requests (each fault listed under Generator, `-o` with no folder) end in one line naming the parameter and allowed values, exit non-zero, change no file; `-h` prints the usage and exits 0 | `badinput_twin` (a valid request must be reported as not rejected), `badinput_name_clash` (a variant named as a library cell is refused) |
-| `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
+| `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6, nand2 4, nor2 3), `nand3 1` (a row outside the library) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
 | `balance_call` | `inv 2 w MN=0.60 balance=0.12` (started 45% off) builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
 
 Electrical checks run ngspice (models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
@@ -422,8 +459,7 @@ With the whole library, `make test` runs `sim/brief.tcl` after every other
 result and the list gains a row, `not built` and why, for every part whose
 probe fails; so the list is empty only when every part is built and every
 figure met.  Today it names the next release (DLS NAND2, NOR2 and the
-flip-flop, their sizing sweep, `make mep`), the fault of two inputs
-swapped (no cell has two) and the threshold-skew sweep (`make reports`
+flip-flop, their sizing sweep, `make mep`) and the threshold-skew sweep (`make reports`
 runs it, CI does not yet).
 
 | check | what it proves | damage that proves it can fail |
