@@ -11,7 +11,8 @@
 # diffusion, left to right; the k-th top and bottom devices share their
 # gates.  Each device's fingers lie side by side, alternating its two nets
 # from the net it shares with the device before it (the first device from
-# its source): {MNA MNB} with MNA s=VGND d=s1 and MNB s=s1 d=Y is
+# its source, or its drain when only that lets the next one follow): {MNA
+# MNB} with MNA s=VGND d=s1 and MNB s=s1 d=Y is
 # VGND |A| s1 |B| Y in series, {MPA MPB} on VPWR and Y is VPWR |A| Y |B| VPWR
 # in parallel, and at two fingers each s1 |A| VGND |A| s1 |B| Y |B| s1.
 

@@ -132,11 +132,11 @@ dls_clkbuf_8, is 20.70 um) fits between two taps.
 A cell is a row of columns: a stack (pfets over nfets sharing gates), lone
 pfets or lone nfets.  Each side of a column is a list of devices in one
 diffusion, drawn as one gencell whose fingers are theirs (drive strength is
-fingers), so they share one width and flavour.  Each diffusion stripe runs li1
-vertically to its rail, to its net's horizontal route, or, for the net a
-stack crosses, through the middle band.  Gates meet a horizontal poly bar, in the middle
-band as tall as poly.4 from the diffusion rows allows, with one poly contact
-at the end facing the rest of the net.  Gate nets route on li1 at their bar;
+fingers), so they share one width and flavour.  Each diffusion stripe runs
+li1 vertically to its rail, to its net's horizontal route, or, for the net
+a stack crosses, through the middle band.  Gates meet a horizontal poly
+bar, in the middle band as tall as poly.4 from the diffusion rows allows,
+with one poly contact at the end facing the rest of the net.  Gate nets route on li1 at their bar;
 other nets (the DLS inner nodes n1, n2) on met1 on the side of the stack
 they leave.  Columns and contacts are packed left to right as close as
 the per-band spacing rules allow.  The DLS inverter is
@@ -153,11 +153,12 @@ shares with the run before it (the first run from its source, or its drain
 when only that lets the next run follow).  So nand2 is VPWR |A| Y |B| VPWR
 over VGND |A| s1 |B| Y at drive 1, and at drive 2 VPWR |A| Y |A| VPWR |B| Y
 |B| VPWR over s1 |A| VGND |A| s1 |B| Y |B| s1, each input's fingers
-together as the kit's nand2_2 has them (an input's gates in one run need one
-bar, never crossing another input's).  A slot is as wide as its longer run;
+together as the kit's nand2_2 has them: an input's gates in one run need
+one bar and one strap (mirrored, A B B A, the outer A gates would need a
+route across B's strap and over its pin's landing).  A slot is as wide as its longer run;
 the shorter side starts flush with the end of slot 0 and its runs follow
 side by side, so its gates line up with the other side's (nor2_1: pull-ups
-of two fingers each, VPWR |A| s1 |A| VPWR |B| Y |B| s1 with the pull-downs
+of two fingers each, s1 |A| VPWR |A| s1 |B| Y |B| s1 with the pull-downs
 VGND |A| Y |B| VGND under the middle two).  A run of even fingers ends on
 the net it started on, so three devices in series take odd fingers (nand3 3,
 not nand3 2: the generator says so).  Such a stack is always strapped (below):
@@ -176,8 +177,9 @@ pad (li.3): both are cut li.5 further and their li1 encloses their ends.
 
 **Strapped gate bars.**  A stack whose devices leave room for it (every
 CMOS stack of the library) straps its bar (each run's bar) instead of
-feeding it from one end: li1 over the bar (tracks 1.87 and 2.21) with a poly contact every
-licon.1 + licon.2 from its first stripe to its end, at least two, and the
+feeding it from one end: li1 over the bar (tracks 1.87 and 2.21) with a
+poly contact every licon.1 + licon.2 from its first stripe to its end, at
+least two, and the
 input pin on the strap's track crossing nearest its middle.  The net the
 stack crosses (its shared drain) leaves the bar's band free: its nfet
 stripes join on li1 one track below the strap (1.53), from the first of
