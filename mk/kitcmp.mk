@@ -38,21 +38,25 @@ $(R)/%.kitcmp: $(KCD)/%/kitcmp.dat
 
 # planted on buf_2: its pull-up back on pfet_01v8 must put its leakage into the
 # figures list (beside the healthy runs' list); its output cut from the cell
-# must fail kitcmp_tt
-KCMP_PLANT := lasso__buf_2
-KCMP_DAMAGE := pullup_lvt output_open
-$(KCMP_DAMAGE:%=$(R)/damage_kitcmp_%): $(R)/damage_kitcmp_%: $(EXT)/$(KCMP_PLANT).spice $(EXT)/c/$(KCMP_PLANT).spice \
-        $(C)/$(KCMP_PLANT).lef $(KEXT)/$(call kit_twin,$(KCMP_PLANT)).spice $(KEXT)/c/$(call kit_twin,$(KCMP_PLANT)).spice \
-        $(KCMP_CORNERS:%=$(KCD)/$(KCMP_PLANT).%/kitcmp.dat) $(KCMP_SRC) sim/figures.tcl tests/damage_kitcmp.sh \
-        $$(GATED)/$(KCMP_PLANT).gate_r.dat
+# must fail kitcmp_tt.  Planted on nand2_1: its input B cut from the cell must
+# fail kitcmp_tt on the figures from B.  Each runs when its cell is in CELLS.
+KCMP_DAMAGE := pullup_lvt output_open input_open
+KCMP_PLANT_pullup_lvt := lasso__buf_2
+KCMP_PLANT_output_open := lasso__buf_2
+KCMP_PLANT_input_open := lasso__nand2_1
+KCMP_PIN := B
+# a planted cell's netlists, LEF, its twin's netlists, its healthy runs and gate resistances
+kcmp_plant_deps = $(EXT)/$(1).spice $(EXT)/c/$(1).spice $(C)/$(1).lef $(KEXT)/$(call kit_twin,$(1)).spice \
+  $(KEXT)/c/$(call kit_twin,$(1)).spice $(KCMP_CORNERS:%=$(KCD)/$(1).%/kitcmp.dat) $(GATED)/$(1).gate_r.dat
+$(KCMP_DAMAGE:%=$(R)/damage_kitcmp_%): $(R)/damage_kitcmp_%: $$(call kcmp_plant_deps,$$(KCMP_PLANT_$$*)) \
+        $(KCMP_SRC) sim/figures.tcl tests/damage_kitcmp.sh
 	@mkdir -p $(R) $(T)/damage
-	tests/run_check $(KCMP_PLANT) damage_kitcmp_$* $(T)/damage/kitcmp_$*.log -- \
-	  env GATEDIR=$(GATED) tests/damage_kitcmp.sh $* $(KCMP_PLANT) $(EXT) $(KEXT) $(C) $(KCD) $(T)/damage/kitcmp_$* > $@
+	tests/run_check $(KCMP_PLANT_$*) damage_kitcmp_$* $(T)/damage/kitcmp_$*.log -- \
+	  env GATEDIR=$(GATED) PIN=$(KCMP_PIN) tests/damage_kitcmp.sh $* $(KCMP_PLANT_$*) $(EXT) $(KEXT) $(C) $(KCD) \
+	  $(T)/damage/kitcmp_$* > $@
 
 RESULTS += $(KCMP_RUNS:%=$(R)/%.kitcmp)
-ifneq ($(filter $(KCMP_PLANT),$(KIT_OURS)),)
-RESULTS += $(KCMP_DAMAGE:%=$(R)/damage_kitcmp_%)
-endif
+RESULTS += $(foreach d,$(KCMP_DAMAGE),$(if $(filter $(KCMP_PLANT_$(d)),$(KIT_OURS)),$(R)/damage_kitcmp_$(d)))
 
 # delay at 50 fF falls with drive within each cell type, per corner: the
 # whole set of pairs only

@@ -11,6 +11,8 @@
 #                (env GATEDIR: the gate resistances the list also reads)
 #   output_open  the output port cut from the cell in its RC netlist: the
 #                kitcmp_tt check must fail
+#   input_open   input PIN (env) of a cell of several inputs cut from the cell
+#                in its RC netlist: kitcmp_tt must fail on the figures from PIN
 damage=$1 cell=$2 ext=$3 kit=$4 cells=$5 healthy=$6 dir=$7
 here=$(cd "$(dirname "$0")/.." && pwd)
 rm -rf "$dir" && mkdir -p "$dir/ext/c"
@@ -37,7 +39,7 @@ case $damage in
             grep "^| $cell leakage " "$2" | awk -F' [|] ' '{print $1 " | " $3}' | sed 's/^| //'
         }
         # the output is low with A high in an inverter, with A low in a buffer
-        low=$(printf 'puts [expr {[dict get [read [open %s]] inv] ? 1 : 0}]' "$dir/$cell.tt/kitcmp.dat" | tclsh)
+        low=$(printf 'puts [expr {[dict get [read [open %s]] sense A inv] ? 1 : 0}]' "$dir/$cell.tt/kitcmp.dat" | tclsh)
         rows=$(list "$dir" "$dir/FIGURES.md" | grep ", A=$low, ")
         before=$(list "$healthy" "$dir/FIGURES.healthy.md" | grep ", A=$low, ")
         missing="" new=""
@@ -72,6 +74,22 @@ case $damage in
             echo "RESULT PASS $cell damage_kitcmp_$damage planted $what; caught by kitcmp_tt: ${line#RESULT FAIL $cell kitcmp_tt }"
         else
             echo "RESULT FAIL $cell damage_kitcmp_$damage planted $what; kitcmp_tt said: ${line:-nothing}"
+        fi ;;
+    input_open)
+        cp "$ext/c/$cell.spice" "$dir/ext/c/"
+        awk -v pin="$PIN" '/^\.subckt/ {print; next} {for (i = 2; i <= NF; i++) if ($i == pin || index($i, pin ".") == 1) $i = $i "_open"; print}' \
+            "$ext/$cell.spice" > "$dir/ext/$cell.spice"
+        n=$(grep -c '_open' "$dir/ext/$cell.spice")
+        what="its input $PIN cut from $n elements"
+        if [ -z "$PIN" ] || [ "$n" -eq 0 ]; then
+            echo "RESULT FAIL $cell damage_kitcmp_$damage nothing planted in $ext/$cell.spice (PIN '$PIN')"
+            exit 0
+        fi
+        line=$(run tt)
+        if grep -q "^RESULT FAIL .* from $PIN " <<< "$line"; then
+            echo "RESULT PASS $cell damage_kitcmp_$damage planted $what; caught by kitcmp_tt: $(cut -c1-300 <<< "${line#RESULT FAIL $cell kitcmp_tt }")"
+        else
+            echo "RESULT FAIL $cell damage_kitcmp_$damage planted $what; kitcmp_tt said: $(cut -c1-300 <<< "${line:-nothing}")"
         fi ;;
     *) echo "RESULT FAIL $cell damage_kitcmp_$damage unknown damage"; exit 0 ;;
 esac

@@ -16,8 +16,15 @@ its own supply:
 - **FO4**: an ideal ramp drives a copy of the cell, which drives the cell, which drives four copies
   of itself (copies C-only).
 - **10 fF, 50 fF**: the cell alone, its input on the ideal ramp itself, a capacitor on its output.
-- **leakage**: `op` on two C-only instances, the input tied to ground (A=0) or to the instance's own
-  supply (A=1); the leakage is VDD times that supply's current.
+- **leakage**: `op` on a C-only instance per input state, each input tied to ground (A=0) or to the
+  instance's own supply (A=1); the leakage is VDD times that supply's current.  These instances
+  sit in a deck of their own whose `op` is solved to abstol 1e-17 A: the frame's 1e-14 A lies
+  above the leakage of two off nfets in series at ss.  The bench deck holds them too, at the frame's
+  tolerance, for the settled currents the energy and the input capacitance subtract.
+- **several inputs**: the FO4 and fixed-load benches once per input, the other inputs of the cell, its
+  driver and its loads tied to the rails at the first values (counted up, the first pin the lowest
+  bit) that let that input alone move the output, found from the cell's function in the tables;
+  each such figure names its input and ties ("from A (B=1)").
 
 The ideal input is low, high and low again, each for the CMOS frame's hold (tt 2 ns, ss 4 ns;
 tables/families.tcl), its edges ramped 0-100% in 50 ps; 1.80 V, 25 C,
@@ -40,7 +47,8 @@ Area: SIZE of the LEF macros (ours: build/cells/<cell>.lef; the kit's: its `sky1
 our cells are 4.080 um high, the kit's hd cells 2.720 um.
 
 Goals (FIGURES.md lists each miss): at tt and ss, ours/kit of the 50 fF delay (mean) <= 1.00,
-of the 50 fF energy (mean) <= 1.00, of the leakage in each input state <= 1.00, of the area <= 1.50.
+of the 50 fF energy (mean) <= 1.00, each from every input, of the leakage in each input state
+<= 1.00, of the area <= 1.50.
 
 ## Ratios ours/kit, tt, 25 C, 1.80 V
 
@@ -178,7 +186,7 @@ of the 50 fF energy (mean) <= 1.00, of the leakage in each input state <= 1.00, 
 | 50 fF energy, fall | fJ | -8.84 | -3.95 | - | -7.96 | -3.58 | - |
 | 50 fF energy, mean | fJ | 13.7 | 11.2 | 1.22 | 14 | 11.4 | 1.23 |
 | input capacitance | fF | 12.6 | 9.59 | 1.31 | 12.2 | 9.35 | 1.31 |
-| leakage, A=0 | pW | 0.695 | 0.829 | 0.84 | 0.298 | 0.282 | 1.06 |
+| leakage, A=0 | pW | 0.695 | 0.83 | 0.84 | 0.298 | 0.282 | 1.06 |
 | leakage, A=1 | pW | 2400 | 10.8 | 221.25 | 153 | 7.73 | 19.83 |
 | area | um2 | 11.3 | 6.26 | 1.80 | 11.3 | 6.26 | 1.80 |
 
