@@ -8,13 +8,16 @@
 #   DLS inverters' operating-point bench holds both, sim/bench.tcl op_deck).
 #   A CMOS cell against the kit's hd cell of the same function and drive,
 #   each corner (sim/kitcmp.tcl, runs in KITCMPDIR): ours / kit of the delay
-#   and of the energy per transition at 50 fF (means of rise and fall)
-#   <= 1.00, of the leakage in each input state <= 1.00, of the area <= 1.50;
+#   and of the energy per transition at 50 fF (means of rise and fall) from
+#   each input <= 1.00, of the leakage in each input state <= 1.00, of the
+#   area <= 1.50;
 #   its gate nets' resistance to their gates (sim/gate_r.tcl, in GATEDIR)
 #   against the kit's, mean and max <= 1.00.
 # A goal whose measurement is missing is an error: no row may vanish because
 # its bench did not run.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+# the comparison's figure names and labels (kit::tag, kit::states ...)
+source [file join $sim::root sim kitcmp.tcl]
 
 proc row {cells} {return "| [join $cells { | }] |"}
 
@@ -48,9 +51,17 @@ proc kit_rows {name kcdir} {
         if {![file exists $path]} {error "figures: no kit comparison $path (make $path)"}
         set d [string trim [sim::read_file $path]]
         set at "$corner [dict get $d temp] C [format %.2f [dict get $d vdd]] V"
-        set goals [list c50_dmean "delay at 50 fF" ", mean of rise and fall, $at" 1.00 \
-                        c50_emean "energy per transition at 50 fF" ", mean of rise and fall, $at" 1.00 \
-                        leak0 leakage ", A=0, $at" 1.00 leak1 leakage ", A=1, $at" 1.00]
+        set sense [dict get $d sense]
+        set goals {}
+        dict for {p -} $sense {
+            set t [kit::tag $sense $p]
+            set from [kit::from_text $sense $p]
+            lappend goals ${t}c50_dmean "delay at 50 fF$from" ", mean of rise and fall, $at" 1.00 \
+                          ${t}c50_emean "energy per transition at 50 fF$from" ", mean of rise and fall, $at" 1.00
+        }
+        foreach st [kit::states $sense] {
+            lappend goals leak[lindex $st 0] leakage ", [lindex $st 1], $at" 1.00
+        }
         if {$corner eq [lindex $corners 0]} {lappend goals area area "" 1.50}
         foreach {key what where goal} $goals {
             set ratio [dict get $d ratio $key]
