@@ -98,9 +98,19 @@ proc ds::pins_lines {cell libdir} {
     return $L
 }
 
-# Delay, transition and internal energy of the arc at the middle input
-# transition of the table and three loads.
-proc ds::timing_lines {cell libdir} {
+# The group of kind (timing, internal_power) of an output pin whose
+# related_pin is input p: one per input.
+proc ds::arc {pin kind p} {
+    set out [lmap g [liberty::children $pin $kind] {
+        expr {[liberty::attr $g related_pin] eq $p ? $g : [continue]}
+    }]
+    if {[llength $out] != 1} {error "datasheet: [llength $out] $kind groups related to $p in pin [dict get $pin args]"}
+    return [lindex $out 0]
+}
+
+# Delay, transition and internal energy of the arc from input p at the
+# middle input transition of the table and three loads, per corner.
+proc ds::arc_lines {cell libdir p} {
     set family [dict get $cell spec family]
     set unit [dict get [lasso::family_spec $family] unit]
     set L {}
@@ -108,15 +118,12 @@ proc ds::timing_lines {cell libdir} {
         lassign [lib_cell $libdir $family $corner [dict get $cell name]] lib c
         set out [lindex [lasso::pins_of $cell output] 0]
         set pin [liberty::child $c pin $out]
-        set tim [liberty::child $pin timing]
-        set pow [liberty::child $pin internal_power]
+        set tim [arc $pin timing $p]
+        set pow [arc $pin internal_power $p]
         set t [liberty::table $lib [liberty::child $tim cell_rise]]
         set i [expr {[llength [dict get $t index_1]] / 2}]
-        set slew [lindex [dict get $t index_1] $i]
         if {![llength $L]} {
-            lappend L "Input transition $slew $unit (20%-80%), the middle of the table; energy is the" \
-                "internal energy per output edge (the supply's, less the load's C VDD^2 on a rise)." "" \
-                [row [list corner "load (fF)" "rise ($unit)" "fall ($unit)" "rise tr ($unit)" "fall tr ($unit)" "E rise (fJ)" "E fall (fJ)"]] \
+            lappend L [row [list corner "load (fF)" "rise ($unit)" "fall ($unit)" "rise tr ($unit)" "fall tr ($unit)" "E rise (fJ)" "E fall (fJ)"]] \
                 [row [lrepeat 8 ---]]
         }
         set loads [dict get $t index_2]
@@ -130,6 +137,30 @@ proc ds::timing_lines {cell libdir} {
         }
     }
     return $L
+}
+
+# The arcs' tables: one, or one per input with its capacitance at each
+# corner, after a line on the input transition (the middle of the first
+# input's cell_rise table at the first corner).
+proc ds::timing_lines {cell libdir} {
+    set family [dict get $cell spec family]
+    set unit [dict get [lasso::family_spec $family] unit]
+    set corners [corners $libdir $family]
+    set ins [lasso::pins_of $cell input]
+    lassign [lib_cell $libdir $family [lindex $corners 0] [dict get $cell name]] lib c
+    set tim [arc [liberty::child $c pin [lindex [lasso::pins_of $cell output] 0]] timing [lindex $ins 0]]
+    set index [dict get [liberty::table $lib [liberty::child $tim cell_rise]] index_1]
+    set L [list "Input transition [lindex $index [expr {[llength $index] / 2}]] $unit (20%-80%), the middle of the table; energy is the" \
+        "internal energy per output edge (the supply's, less the load's C VDD^2 on a rise)." ""]
+    if {[llength $ins] == 1} {return [concat $L [arc_lines $cell $libdir [lindex $ins 0]]]}
+    foreach p $ins {
+        set caps [lmap corner $corners {
+            lassign [lib_cell $libdir $family $corner [dict get $cell name]] lib c
+            string cat "$corner " [liberty::attr [liberty::child $c pin $p] capacitance] " fF"
+        }]
+        lappend L "### From $p" "" "Input capacitance of $p: [join $caps {, }]." "" {*}[arc_lines $cell $libdir $p] ""
+    }
+    return [lrange $L 0 end-1]
 }
 
 proc ds::leakage_lines {cell libdir} {
