@@ -20,8 +20,8 @@ flow reads its sky130hd technology LEF):
 characterization (a library of those cells alone, under build/lib_cells) and
 the arrays run for those cells; the stages that need the whole library
 (Liberty currency and STA, LEF currency and OpenROAD, the clock comparison
-unless every clock buffer is named, the blocks) are left out, said in one
-line.  `make -jN test` runs N jobs; without `-j` it takes every core.  Long
+unless every clock buffer is named, the Yosys mapping, the blocks) are left
+out, said in one line.  `make -jN test` runs N jobs; without `-j` it takes every core.  Long
 stages print a line per cell.  `make bench` prints the seconds to generate and
 check one cell and the whole set.
 
@@ -186,7 +186,7 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
-| `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from the input pin, and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
+| `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from each input pin (matched to the twin's pin of the same name), and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
 | `badinput_*`, `help` | bad requests (each fault listed under Generator, `-o` with no folder) end in one line naming the parameter and allowed values, exit non-zero, change no file; `-h` prints the usage and exits 0 | `badinput_twin` (a valid request must be reported as not rejected), `badinput_name_clash` (a variant named as a library cell is refused) |
 | `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
 | `balance_call` | `inv 2 w MN=0.60 balance=0.12` (started 45% off) builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
@@ -268,7 +268,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner, 6 slews x 6 loads, one transient per point from a settled state) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells against a reference run with tight solver tolerances |
-| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (the DLS skew sweeps too), and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
+| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (the DLS skew sweeps too): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
 | `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
 | `make blocks` | a routed block per family (below) under `build/block` |
 
@@ -281,6 +281,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
 | `arc_resim_<corner>` | one arc of every logic cell re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_rccap_raw` (above) |
 | `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
+| `synth_map` | Yosys synthesizes `tests/cases/nandnor.v` (a few NANDs, NORs, an AOI and an OAI, and a two-bit adder written with `&`, `\|` and `~`) and maps it with `abc -liberty` onto the committed tt CMOS Liberty (`SYNTH_LIB=` names another, mk/synth.mk; ABC reads its times in ns, that Liberty's unit): no generic `$_` cell is left, every cell is one of the library's, and the mapped netlist, with the cells' Liberty functions, is equivalent to the design (`sat` proves a miter); the line counts the cells of each type (tests/synth_map.tcl) | `damage_synth_no_nand_nor` (the Liberty without its nand2 and nor2 cells: ABC cannot map, synth_map fails) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; each specify arc's delays equal the tt Liberty's at the middle of its table | `damage_verilog_delay_halved` |
 | `clkcmp_<frame>_<corner>` | each clock-buffer comparison run gave every figure for every cell | `damage_clkcmp` (clkbuf_4's output pull-up pfets removed in its netlist) |
 
@@ -366,15 +367,26 @@ layout by `sim/extract.tcl` (the kit's .mag read from the PDK at run time,
 mk/kit.mk), at tt and ss, 1.80 V, 25 C: FO4 delay, slew and energy per
 transition, input capacitance, leakage in each input state (`op` on the
 C-only netlists), area (LEF SIZE), and delay, slew and energy on 10 fF and
-50 fF behind an ideal 50 ps ramp; each with its ratio ours/kit.  One ngspice
-run per pair and corner (`sim/kitcmp.tcl`, under build/kitcmp; `make -j`
-runs pairs side by side); the report's Method section says how each figure
-is taken.
+50 fF behind an ideal 50 ps ramp; each with its ratio ours/kit.  A cell of
+several inputs (nand2, nor2) has each figure from every input, the other
+inputs (of the cell, its FO4 driver and loads) held at the first values that
+let that input alone move the output, found from the table's function
+(`kit::sensitize`: nand2's other input at 1, nor2's at 0), and its leakage in
+all four states; a one-input cell's bench deck is the one it always had.
+The leakage `op` runs in a deck of its own, solved to abstol 1e-17 A: the
+frame's 1e-14 A, kept for the benches, lies above two off nfets' leakage at
+ss (nand2_1, a few fA).  Alone, the leakage instances give the same currents
+to six digits at 1e-14 and at 1e-19 A; solved inside the bench deck they had
+been up to 3.3e-4 of themselves off (inv_4's A=0 at ss), the only change to
+a one-input pair's figures.
+One ngspice run per pair and corner (`sim/kitcmp.tcl`, under build/kitcmp;
+`make -j` runs pairs side by side); the report's Method section says how
+each figure is taken.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `kitcmp_<corner>` | each pair's run gave every figure of both cells (positive, but for one edge's signed energy; leakage above the solver's abstol) and full-swing outputs after every hold | `damage_kitcmp_output_open` (buf_2's output port cut from the cell in its netlist), `damage_kitcmp_pullup_lvt` (buf_2's pull-ups back on pfet_01v8: its leakage must enter the figures list at tt and ss) |
-| `kitcmp_drive_<corner>` | within each CMOS cell type the delay at 50 fF falls with drive (inv 1 to 16, buf 2 to 16, clkbuf 4 to 16): a large cell whose gates are fed through kilohms of poly is not faster | `damage_kitcmp_drive` (inv_16's run replaced by inv_8's figures) |
+| `kitcmp_<corner>` | each pair's run gave every figure of both cells, from every input and in every input state (positive, but for one edge's signed energy; leakage above the op's abstol) and full-swing outputs after every hold | `damage_kitcmp_output_open` (buf_2's output port cut from the cell in its netlist), `damage_kitcmp_pullup_lvt` (buf_2's pull-ups back on pfet_01v8: its leakage must enter the figures list at tt and ss), `damage_kitcmp_input_open` (nand2_1's input B cut from the cell in its netlist: kitcmp_tt fails on the figures from B) |
+| `kitcmp_drive_<corner>` | within each CMOS cell type the delay at 50 fF falls with drive (inv 1 to 16, buf 2 to 16, clkbuf 4 to 16, nand2 and nor2 1 to 2 from each input): a large cell whose gates are fed through kilohms of poly is not faster | `damage_kitcmp_drive` (inv_16's run replaced by inv_8's figures) |
 
 ### Energy in the Liberty
 
