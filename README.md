@@ -21,9 +21,9 @@ characterization (a library of those cells alone, under build/lib_cells) and
 the arrays run for those cells; the stages that need the whole library
 (Liberty currency and STA, LEF currency and OpenROAD, the clock comparison
 unless every clock buffer is named, the Yosys mapping, the blocks) are left
-out, said in one line.  `make -jN test` runs N jobs; without `-j` it takes every core.  Long
-stages print a line per cell.  `make bench` prints the seconds to generate and
-check one cell and the whole set.
+out, said in one line.  `make -jN test` runs N jobs; without `-j` it takes
+every core.  Long stages print a line per cell.  `make bench` prints the
+seconds to generate and check one cell and the whole set.
 
 ## Generator
 
