@@ -54,3 +54,23 @@ lasso::size buf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {0.42 16}}
 
 lasso::size clkbuf 4 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 4} MN2 {0.42 4}}
 lasso::size clkbuf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {0.42 16}}
+
+# Two-input gates (issue 24).  Stand-in rows: the generator's helper owns
+# the final plan and sizes.
+lasso::celltype nand2 {family cmos pins {A input B input Y output} function {Y !(A&B)} plan {{stack MPA MNA} {stack MPB MNB}}}
+lasso::celltype nor2 {family cmos pins {A input B input Y output} function {Y !(A|B)} plan {{stack MPA MNA} {stack MPB MNB}}}
+
+lasso::device  nand2 MPA   pfet_01v8_hvt Y  A  VPWR  VPB
+lasso::device  nand2 MPB   pfet_01v8_hvt Y  B  VPWR  VPB
+lasso::device  nand2 MNA   nfet_01v8     s1 A  VGND  VNB
+lasso::device  nand2 MNB   nfet_01v8     Y  B  s1    VNB
+
+lasso::device  nor2  MPA   pfet_01v8_hvt s1 A  VPWR  VPB
+lasso::device  nor2  MPB   pfet_01v8_hvt Y  B  s1    VPB
+lasso::device  nor2  MNA   nfet_01v8     Y  A  VGND  VNB
+lasso::device  nor2  MNB   nfet_01v8     Y  B  VGND  VNB
+
+lasso::size nand2 1 {MPA {1.00 1} MPB {1.00 1} MNA {0.84 1} MNB {0.84 1}}
+lasso::size nand2 2 {MPA {1.00 2} MPB {1.00 2} MNA {0.84 2} MNB {0.84 2}}
+lasso::size nor2 1 {MPA {1.52 2} MPB {1.52 2} MNA {0.42 1} MNB {0.42 1}}
+lasso::size nor2 2 {MPA {1.52 4} MPB {1.52 4} MNA {0.42 2} MNB {0.42 2}}
