@@ -46,7 +46,7 @@ proc sim::inner_nodes {cell netlist} {
 # The deck for a logic cell.  Every level and inner node is read at
 # the end of a hold after an edge: a DLS starting point drifts, and an
 # unsteered .op may settle a DLS chain into a state no transient reaches.
-proc sim::logic_deck {cell family corner vecs outdir} {
+proc sim::logic_deck {cell family corner vecs expect outdir} {
     global env
     set name [dict get $cell name]
     set fam [lasso::family_spec $family]
@@ -99,12 +99,15 @@ proc sim::logic_deck {cell family corner vecs outdir} {
         for {set k 1} {$k < [llength $vecs]} {incr k} {
             set t0 [expr {$k * $hold}]
             set tend [num [expr {$t0 + $hold * 0.99}]]
-            set p [lindex $ins [expr {int(log(([lindex $vecs $k] ^ [lindex $vecs $k-1])) / log(2) + 0.5)}]]
+            set p [changed $ins [lindex $vecs $k-1] [lindex $vecs $k]]
             foreach o $outs {
-                lappend lines "meas tran s${k}_$o find v(o_$o) at=$tend" \
-                    "meas tran d${k}_$o trig v(d_$p) val=[num [expr {$v / 2}]] td=[num $t0] cross=1 targ v(o_$o) val=[num [expr {$v / 2}]] td=[num $t0] cross=1" \
+                lappend lines "meas tran s${k}_$o find v(o_$o) at=$tend"
+                lappend probes "s${k}_$o=\$&s${k}_$o"
+                # delay and transition where the model says the output switches
+                if {[dict get [lindex $expect $k] $o] == [dict get [lindex $expect $k-1] $o]} continue
+                lappend lines "meas tran d${k}_$o trig v(d_$p) val=[num [expr {$v / 2}]] td=[num $t0] cross=1 targ v(o_$o) val=[num [expr {$v / 2}]] td=[num $t0] cross=1" \
                     "meas tran t${k}_$o trig v(o_$o) val=[num [expr {$v * 0.2}]] td=[num $t0] cross=1 targ v(o_$o) val=[num [expr {$v * 0.8}]] td=[num $t0] cross=1"
-                lappend probes "s${k}_$o=\$&s${k}_$o" "d${k}_$o=\$&d${k}_$o" "t${k}_$o=\$&t${k}_$o"
+                lappend probes "d${k}_$o=\$&d${k}_$o" "t${k}_$o=\$&t${k}_$o"
             }
             foreach n $inner {
                 lappend lines "meas tran ${n}_$k find v(xdut.$n) at=$tend"
@@ -117,9 +120,10 @@ proc sim::logic_deck {cell family corner vecs outdir} {
     return "[join $lines \n]\n"
 }
 
-# Switch points: the cell alone with a slow triangular ramp on its first input
-# (quasi-static; a .dc sweep misplaces DLS switch points), held at the top
-# and at the end.  The cell is read from a canonical copy (renamed_copy), so
+# Switch points: the cell alone with a slow triangular ramp on the input of
+# its first arc (quasi-static; a .dc sweep misplaces DLS switch points), held
+# at the top and at the end, the other inputs on the rails where that input
+# controls the output (sim::arcs).  The cell is read from a canonical copy (renamed_copy), so
 # the transfer curve written for the datasheet is the same from one
 # extraction to the next.
 proc sim::ramp_deck {cell family corner outdir} {
@@ -130,11 +134,11 @@ proc sim::ramp_deck {cell family corner outdir} {
     set hold [dict get $fam hold $corner]
     set ramp [expr {40 * $hold}]
     set net [renamed_copy [file join [file normalize $env(EXTDIR)] $name.spice] ramp_$name $outdir]
-    set ins [lasso::pins_of $cell input]
-    set o [lindex [lasso::pins_of $cell output] 0]
+    set arc [lindex [arcs $cell] 0]
+    set o [dict get $arc out]
     set map [rails vdd 0]
-    foreach q $ins {dict set map $q 0}
-    dict set map [lindex $ins 0] r_in
+    dict for {q x} [dict get $arc side] {dict set map $q [expr {$x ? "vdd" : 0}]}
+    dict set map [dict get $arc pin] r_in
     foreach q [lasso::pins_of $cell output] {dict set map $q r_$q}
     set t1 $ramp
     set t2 [expr {$t1 + $hold}]
@@ -259,18 +263,9 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
         lappend res [result [expr {![llength $bad]}] $name $check$corner [expr {[llength $bad] ? [join $bad {; }] : $fig}]]
     }
     # rise/fall balance and switch points at the family supply
-    set tr [lindex [dict get $dat tran] 0]
-    lassign [rise_fall $tr $vecs $expect [lindex $outs 0]] trise tfall
-    dict set dat summary [dict create trise $trise tfall $tfall]
-    if {$corner eq "tt"} {
-        if {$trise eq "" || $tfall eq ""} {
-            lappend res [result 0 $name balance_tt "rise [fmt_t $trise $fam], fall [fmt_t $tfall $fam]: not both measured"]
-        } else {
-            set skew [expr {max($trise, $tfall) / min($trise, $tfall) - 1}]
-            lappend res [result [expr {$skew <= [dict get $fam balance]}] $name balance_tt \
-                "rise [fmt_t $trise $fam], fall [fmt_t $tfall $fam], differ by [format %.0f [expr {100 * $skew}]]% (limit [format %.0f [expr {100 * [dict get $fam balance]}]]%)"]
-        }
-    }
+    set summary [balance_summary $cell $vecs $expect [lindex [dict get $dat tran] 0]]
+    dict set dat summary $summary
+    if {$corner eq "tt"} {lappend res [balance_result $name $summary $fam]}
     if {$family eq "dls" && $corner eq "tt"} {
         set ramp [lindex [dict get $dat ramp] 0]
         set up [val $ramp sw_up]
@@ -281,6 +276,59 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
     }
     if {$family eq "dls"} {lappend res [inner_result $cell $corner $vecs [lindex [dict get $dat tran] 0] $vnom]}
     return [list $res $dat]
+}
+
+# Rise and fall delays of the first output per input that controls it (the
+# first vectors where that input's change makes it rise and fall), and the
+# worst input: the one whose rise and fall differ most, or one with an edge
+# not measured.  Its rise and fall are the cell's (trise, tfall: the balance
+# loop and the skew sweep read them).
+proc sim::balance_summary {cell vecs expect tr} {
+    set ins [lasso::pins_of $cell input]
+    set o [lindex [lasso::pins_of $cell output] 0]
+    set inputs [dict create]
+    set worst ""
+    foreach arc [arcs $cell] {
+        if {[dict get $arc out] ne $o} continue
+        set p [dict get $arc pin]
+        set rf [rise_fall $tr $vecs $ins $expect $o $p]
+        dict set inputs $p $rf
+        set skew [skew_of {*}$rf]
+        if {$worst eq "" || ($worst_skew ne "" && ($skew eq "" || $skew > $worst_skew))} {
+            set worst $p
+            set worst_skew $skew
+        }
+    }
+    lassign [dict get $inputs $worst] trise tfall
+    return [dict create trise $trise tfall $tfall worst $worst inputs $inputs]
+}
+
+# How far rise and fall differ (the larger over the smaller, less 1); ""
+# when one is not measured.
+proc sim::skew_of {trise tfall} {
+    if {$trise eq "" || $tfall eq ""} {return ""}
+    return [expr {max($trise, $tfall) / min($trise, $tfall) - 1}]
+}
+
+# balance_tt, judged on the worst input; the figure names every input's
+# rise and fall (with its name when there are several).
+proc sim::balance_result {name summary fam} {
+    set inputs [dict get $summary inputs]
+    set figs {}
+    dict for {p rf} $inputs {
+        lassign $rf trise tfall
+        set skew [skew_of $trise $tfall]
+        set fig "rise [fmt_t $trise $fam], fall [fmt_t $tfall $fam]"
+        append fig [expr {$skew eq "" ? ": not both measured" : ", differ by [format %.0f [expr {100 * $skew}]]%"}]
+        lappend figs [expr {[dict size $inputs] > 1 ? "$p $fig" : $fig}]
+    }
+    set worst [dict get $summary worst]
+    set skew [skew_of [dict get $summary trise] [dict get $summary tfall]]
+    set limit [dict get $fam balance]
+    set fig [join $figs {; }]
+    if {[dict size $inputs] > 1} {append fig "; worst $worst"}
+    if {$skew ne ""} {append fig " (limit [format %.0f [expr {100 * $limit}]]%)"}
+    return [result [expr {$skew ne "" && $skew <= $limit}] $name balance_tt $fig]
 }
 
 # Every inner net of the table at each static input (end of its hold, the
@@ -414,7 +462,7 @@ set tag $name.${family}_$corner
 sim::write_file [file join $outdir .spiceinit] \
     [sim::spiceinit]
 set logic [lasso::is_logic [dict get $cell spec]]
-set decks [dict create $tag [expr {$logic ? [sim::logic_deck $cell $family $corner $vecs $outdir] : [sim::support_deck $cell $family $corner]}]]
+set decks [dict create $tag [expr {$logic ? [sim::logic_deck $cell $family $corner $vecs $expect $outdir] : [sim::support_deck $cell $family $corner]}]]
 if {$logic} {
     dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner $outdir]
     dict set decks $tag.op [sim::op_deck $cell $family $corner $vecs $expect $outdir]

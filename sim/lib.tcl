@@ -93,17 +93,121 @@ proc sim::rails {pos neg} {
     return [dict create VPWR $pos VPB $pos VGND $neg VNB $neg]
 }
 
-# Input vectors: a Gray-code walk through every input combination and back to
-# the first, so each step changes one input.  A cell without inputs has one.
+# Input vectors: a walk from all inputs low through every arc of the input
+# cube (each single-input change, in both directions) and back, so every
+# input vector is held and every input switches from every state of the
+# others; for one input 0, 1, 0.  Hierholzer's circuit on the cube, each
+# vertex leaving by its lowest unused input first.  A cell without inputs
+# has one vector.
 proc sim::vectors {n} {
-    set out {}
-    for {set i 0} {$i < (1 << $n)} {incr i} {lappend out [expr {$i ^ ($i >> 1)}]}
-    lappend out 0
-    return $out
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        set todo($v) {}
+        for {set i 0} {$i < $n} {incr i} {lappend todo($v) $i}
+    }
+    set stack {0}
+    set walk {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        if {[llength $todo($v)]} {
+            set i [lindex $todo($v) 0]
+            set todo($v) [lrange $todo($v) 1 end]
+            lappend stack [expr {$v ^ (1 << $i)}]
+        } else {
+            set walk [linsert $walk 0 $v]
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return $walk
 }
 
 proc sim::bit {vec i} {
     return [expr {($vec >> $i) & 1}]
+}
+
+# The input that changes between two vectors one step apart.
+proc sim::changed {ins a b} {
+    set d [expr {$a ^ $b}]
+    for {set i 0} {$i < [llength $ins]} {incr i} {
+        if {$d == (1 << $i)} {return [lindex $ins $i]}
+    }
+    error "sim: vectors $a and $b differ in other than one input"
+}
+
+# Pin values of a vector (input i is bit i): a dict pin -> 0 or 1.
+proc sim::values {ins vec} {
+    set out {}
+    set i 0
+    foreach p $ins {dict set out $p [bit $vec $i]; incr i}
+    return $out
+}
+
+# The vector of pin values vals (a dict over the inputs ins).
+proc sim::vector_of {ins vals} {
+    set vec 0
+    set i 0
+    foreach p $ins {
+        if {[dict get $vals $p]} {set vec [expr {$vec | (1 << $i)}]}
+        incr i
+    }
+    return $vec
+}
+
+# A vector as a Liberty `when` condition: "A&!B".
+proc sim::when {ins vec} {
+    return [join [lmap {p x} [values $ins $vec] {expr {$x ? $p : "!$p"}}] &]
+}
+
+# The vector a `when` condition names, or "" when it is not one full state
+# of the inputs ins, each named once.
+proc sim::vector_of_when {ins w} {
+    set vals {}
+    foreach term [split $w &] {
+        if {![regexp {^(!?)(\w+)$} [string trim $term] -> neg p] || $p ni $ins || [dict exists $vals $p]} {return ""}
+        dict set vals $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    if {[dict size $vals] != [llength $ins]} {return ""}
+    return [vector_of $ins $vals]
+}
+
+# The value, 0 or 1, of a table function term ("!(A&B)", "A", "1") at pin
+# values vals: the term is a Tcl expression over its pins' 0 and 1 (!, &, |,
+# ^ and parentheses mean there what they mean in Liberty and Verilog).
+proc sim::logic_value {term vals} {
+    if {![regexp {^[A-Za-z0-9_!&|^()\s]+$} $term]} {error "sim: function '$term' is not understood"}
+    set e [regsub -all {\m[A-Za-z_]\w*\M} $term {[dict get $vals &]}]
+    return [expr $e]
+}
+
+# The timing arcs of a logic cell from its function, in pin order: for each
+# input an output depends on, {pin P out O sense S side {Q value ...}}.
+# side holds the other inputs at the first of their vectors (in the order
+# of sim::values) at which P controls O; sense is positive_unate or
+# negative_unate (an output that rises with P at one side and falls at
+# another is refused).
+proc sim::arcs {cell} {
+    set ins [lasso::pins_of $cell input]
+    set out {}
+    foreach {o term} [dict get $cell spec function] {
+        foreach p $ins {
+            set others [lsearch -all -inline -exact -not $ins $p]
+            set sides {}
+            set senses {}
+            for {set v 0} {$v < (1 << [llength $others])} {incr v} {
+                set vals [values $others $v]
+                set lo [logic_value $term [dict merge $vals [dict create $p 0]]]
+                set hi [logic_value $term [dict merge $vals [dict create $p 1]]]
+                if {$lo == $hi} continue
+                lappend sides $vals
+                lappend senses [expr {$hi ? "positive_unate" : "negative_unate"}]
+            }
+            if {![llength $senses]} continue
+            if {[llength [lsort -unique $senses]] > 1} {
+                error "sim: $o of [dict get $cell name] is not unate in $p ($term); the benches and the characterizer handle unate arcs"
+            }
+            lappend out [dict create pin $p out $o sense [lindex $senses 0] side [lindex $sides 0]]
+        }
+    }
+    return $out
 }
 
 # Expected outputs per vector, from the Verilog model run in Icarus.
@@ -184,19 +288,25 @@ proc sim::val {row key} {
     return $v
 }
 
-# Rise and fall delay of output o at the first vectors that make it rise and fall.
-proc sim::rise_fall {tr vecs expect o} {
-    set trise ""
-    set tfall ""
+# The steps (indices into vecs) where a change of input p first makes
+# output o rise and first makes it fall: {krise kfall}, "" where none does.
+proc sim::switch_steps {vecs ins expect o p} {
+    set krise ""
+    set kfall ""
     for {set k 1} {$k < [llength $vecs]} {incr k} {
+        if {[changed $ins [lindex $vecs $k-1] [lindex $vecs $k]] ne $p} continue
         set a [dict get [lindex $expect $k-1] $o]
         set b [dict get [lindex $expect $k] $o]
         if {$a == $b} continue
-        set d [val $tr d${k}_$o]
-        if {$b && $trise eq ""} {set trise $d}
-        if {!$b && $tfall eq ""} {set tfall $d}
+        if {$b && $krise eq ""} {set krise $k}
+        if {!$b && $kfall eq ""} {set kfall $k}
     }
-    return [list $trise $tfall]
+    return [list $krise $kfall]
+}
+
+# Rise and fall delay of output o at those steps.
+proc sim::rise_fall {tr vecs ins expect o p} {
+    return [lmap k [switch_steps $vecs $ins $expect $o $p] {expr {$k eq "" ? "" : [val $tr d${k}_$o]}}]
 }
 
 # An output level against the family limits (VOH, VOL as fractions of v).

@@ -35,42 +35,53 @@ set L [list "# [string toupper $family] family: extracted-netlist benches" "" \
 lappend L "## Delays, levels and leakage" "" \
     [row [list cell corner VDD "rise ($unit)" "fall ($unit)" "rise/fall" "rise tr ($unit)" "fall tr ($unit)" "VOH (V)" "VOL (V)" "leak in=0 (fA)" "leak in=1 (fA)"]] \
     [row {--- --- --- --- --- --- --- --- --- --- --- ---}]
-# vectors of the benches: input 0, 1, 0; index 1 holds input 1, index 2 input 0
-proc expect_of {name} {
-    set f [dict get [sim::cell $name] spec function]
-    return [expr {$f eq {Y A} ? {{Y 0} {Y 1} {Y 0}} : {{Y 1} {Y 0} {Y 1}}}]
+# the benches' vectors and the model's output at each, from the function
+proc expect_of {cell vecs} {
+    set ins [lasso::pins_of $cell input]
+    return [lmap vec $vecs {
+        set d {}
+        foreach {o term} [dict get $cell spec function] {dict set d $o [sim::logic_value $term [sim::values $ins $vec]]}
+        set d
+    }]
 }
+# A row per cell, corner and supply, and per input of a cell with several
+# (its delays and transitions where that input's change first makes the
+# output rise and fall); leakage with every input low and every input high.
 foreach name $names {
+    set cell [sim::cell $name]
+    set ins [lasso::pins_of $cell input]
+    set vecs [sim::vectors [llength $ins]]
+    set expect [expect_of $cell $vecs]
     foreach corner [dict get $fam corners] {
         set d [dat [file join $simdir $name.${family}_$corner.dat]]
         if {$d eq ""} continue
         foreach tr [dict get $d tran] {
             set v [dict get $tr vdd]
-            lassign [sim::rise_fall $tr {0 1 0} [expect_of $name] Y] a b
-            set slew {}
-            foreach k {1 2} {
-                set t [sim::val $tr t${k}_Y]
-                lappend slew [expr {$t eq "" ? "" : abs($t)}]
-            }
-            # the rising output's transition first
-            if {[dict get [lindex [expect_of $name] 1] Y] == 0} {set slew [lreverse $slew]}
-            set ys [list [sim::val $tr s1_Y] [sim::val $tr s2_Y]]
+            set ys {}
+            for {set k 1} {$k < [llength $vecs]} {incr k} {lappend ys [sim::val $tr s${k}_Y]}
             # leakage: the operating point at the family supply
             set leak {- -}
             if {$v == $vnom} {
                 set r [lindex [dict get $d op] 0]
-                set leak [list [f [expr {abs([sim::val $r ileak_0])}] %.3g 1e15] [f [expr {abs([sim::val $r ileak_1])}] %.3g 1e15]]
+                set leak [lmap s [list 0 [expr {(1 << [llength $ins]) - 1}]] {f [expr {abs([sim::val $r ileak_$s])}] %.3g 1e15}]
             }
-            lappend L [row [list $name $corner $v [f $a %.3g [expr {1 / $us}]] [f $b %.3g [expr {1 / $us}]] \
-                [expr {$a ne "" && $b ne "" ? [format %.2f [expr {$a / $b}]] : "n/a"}] \
-                [f [lindex $slew 0] %.3g [expr {1 / $us}]] [f [lindex $slew 1] %.3g [expr {1 / $us}]] \
-                [f [tcl::mathfunc::max {*}$ys] %.4f] [f [tcl::mathfunc::min {*}$ys] %.4f] {*}$leak]]
+            foreach p $ins {
+                set steps [sim::switch_steps $vecs $ins $expect Y $p]
+                lassign [lmap k $steps {expr {$k eq "" ? "" : [sim::val $tr d${k}_Y]}}] a b
+                # the rising output's transition first
+                set slew [lmap k $steps {expr {$k eq "" || [sim::val $tr t${k}_Y] eq "" ? "" : abs([sim::val $tr t${k}_Y])}}]
+                lappend L [row [list [expr {[llength $ins] > 1 ? "$name ($p)" : $name}] $corner $v [f $a %.3g [expr {1 / $us}]] [f $b %.3g [expr {1 / $us}]] \
+                    [expr {$a ne "" && $b ne "" ? [format %.2f [expr {$a / $b}]] : "n/a"}] \
+                    [f [lindex $slew 0] %.3g [expr {1 / $us}]] [f [lindex $slew 1] %.3g [expr {1 / $us}]] \
+                    [f [tcl::mathfunc::max {*}$ys] %.4f] [f [tcl::mathfunc::min {*}$ys] %.4f] {*}$leak]]
+            }
         }
     }
 }
 lappend L "" "Rise and fall are the output's edges.  Levels and inner nodes are read at the" \
-    "end of each hold after an edge (a DLS starting point drifts).  Leakage: the current" \
-    "from the supply of the cell alone, input on a rail, at the family supply: an operating" \
+    "end of each hold after an edge (a DLS starting point drifts).  A cell with several" \
+    "inputs has a row per input.  Leakage: the current from the supply of the cell alone," \
+    "every input on the same rail, at the family supply: an operating" \
     "point on the C-only netlist (a DC current drops nothing across the wiring), the output" \
     "checked at the Verilog model's level." ""
 
