@@ -142,6 +142,10 @@ proc lib::input_charge {pt edge} {
     error "liberty: no input $edge at this point"
 }
 
+# A logic cell: an input pin per arc with its capacitance (from its own
+# arc's input charge), the output with one timing and one internal_power
+# group per related pin, leakage per `when` state (the characterizer's
+# order) and their mean as cell_leakage_power.
 proc lib::logic_cell {d area} {
     set v [dict get $d vdd]
     set s [dict get {ms 1e-3 ns 1e-9} [dict get $d unit]]
@@ -149,37 +153,50 @@ proc lib::logic_cell {d area} {
     set n [llength [dict get $idx slew]]x[llength [dict get $idx load]]
     set name [dict get $d name]
     set cell [lasso::record $name $::celldir]
-    set func [lindex [dict get $cell spec function] 1]
-    set tables [dict get $d tables]
+    set arcs [dict get $d arcs]
     set leak [dict get $d leakage]
-    set pt [dict get $tables [mid_slew $idx] 0]
-    set crise [expr {[input_charge $pt rise] / $v * 1e15}]
-    set cfall [expr {-[input_charge $pt fall] / $v * 1e15}]
+    set mean [expr {[tcl::mathop::+ {*}[dict values $leak]] / [dict size $leak] * 1e15}]
     set out [list "  /* $name: output levels VOH [format %.4f [dict get $d voh]] V, VOL [format %.4f [dict get $d vol]] V;" \
         "   * switch points on a quasi-static ramp: [format %.4f [dict get $d sw_up]] V up, [format %.4f [dict get $d sw_dn]] V down (hysteresis [format %.0f [expr {1000 * abs([dict get $d sw_up] - [dict get $d sw_dn])}]] mV). */" \
-        "  cell ($name) {" "    area : [num $area];" \
-        "    cell_leakage_power : [num [expr {([dict get $leak A] + [dict get $leak !A]) / 2 * 1e15}]];"]
-    foreach w {A !A} {
-        lappend out "    leakage_power () {" "      when : \"$w\";" "      value : [num [expr {[dict get $leak $w] * 1e15}]];" "    }"
+        "  cell ($name) {" "    area : [num $area];" "    cell_leakage_power : [num $mean];"]
+    dict for {w x} $leak {
+        lappend out "    leakage_power () {" "      when : \"$w\";" "      value : [num [expr {$x * 1e15}]];" "    }"
     }
     lappend out "    lasso_voh : [format %.4f [dict get $d voh]];" "    lasso_vol : [format %.4f [dict get $d vol]];" \
         "    lasso_switch_up : [format %.4f [dict get $d sw_up]];" "    lasso_switch_down : [format %.4f [dict get $d sw_dn]];"
-    lappend out {*}[pg_pins] "    pin (A) {" "      direction : input;" \
-        "      capacitance : [num [expr {($crise + $cfall) / 2}]];" \
-        "      rise_capacitance : [num $crise];" "      fall_capacitance : [num $cfall];" \
-        "      max_transition : [num [lindex [dict get $idx slew] end]];" {*}[related_rails] "    }" \
-        "    pin (Y) {" "      direction : output;" "      function : \"$func\";" \
-        "      max_capacitance : [num [lindex [dict get $idx load] end]];" {*}[related_rails] \
-        "      timing () {" "        related_pin : \"A\";" "        timing_sense : [dict get $d sense];" \
-        "        timing_type : combinational;"
-    foreach {group edge key} {cell_rise rise delay rise_transition rise transition cell_fall fall delay fall_transition fall transition} {
-        lappend out {*}[table $group delay_$n $tables $edge $key $s]
+    lappend out {*}[pg_pins]
+    dict for {p arc} $arcs {
+        set pt [dict get $arc tables [mid_slew $idx] 0]
+        set crise [expr {[input_charge $pt rise] / $v * 1e15}]
+        set cfall [expr {-[input_charge $pt fall] / $v * 1e15}]
+        lappend out "    pin ($p) {" "      direction : input;" \
+            "      capacitance : [num [expr {($crise + $cfall) / 2}]];" \
+            "      rise_capacitance : [num $crise];" "      fall_capacitance : [num $cfall];" \
+            "      max_transition : [num [lindex [dict get $idx slew] end]];" {*}[related_rails] "    }"
     }
-    lappend out "      }" "      internal_power () {" "        related_pin : \"A\";"
-    foreach {group edge} {rise_power rise fall_power fall} {
-        lappend out {*}[table $group energy_$n $tables $edge energy 1e-15]
+    foreach {o func} [dict get $cell spec function] {
+        lappend out "    pin ($o) {" "      direction : output;" "      function : \"$func\";" \
+            "      max_capacitance : [num [lindex [dict get $idx load] end]];" {*}[related_rails]
+        dict for {p arc} $arcs {
+            if {[dict get $arc out] ne $o} continue
+            lappend out "      timing () {" "        related_pin : \"$p\";" "        timing_sense : [dict get $arc sense];" \
+                "        timing_type : combinational;"
+            foreach {group edge key} {cell_rise rise delay rise_transition rise transition cell_fall fall delay fall_transition fall transition} {
+                lappend out {*}[table $group delay_$n [dict get $arc tables] $edge $key $s]
+            }
+            lappend out "      }"
+        }
+        dict for {p arc} $arcs {
+            if {[dict get $arc out] ne $o} continue
+            lappend out "      internal_power () {" "        related_pin : \"$p\";"
+            foreach {group edge} {rise_power rise fall_power fall} {
+                lappend out {*}[table $group energy_$n [dict get $arc tables] $edge energy 1e-15]
+            }
+            lappend out "      }"
+        }
+        lappend out "    }"
     }
-    lappend out "      }" "    }" "  }"
+    lappend out "  }"
     return $out
 }
 

@@ -17,10 +17,13 @@ namespace eval char {
         dls  {slew {1 4 15 60 250 500} load {0.5 1.5 5 15 40 100}}
         cmos {slew {0.01 0.03 0.1 0.3 0.8 1.5} load {0.5 1.5 5 15 40 100}}
     }
-    # Each table point is one transient: from all nodes at 0 (uic: the
-    # operating point of a DLS cell at ss takes seconds of source stepping
-    # and may land in a state no transient reaches, dls_buf_4 with A high at
-    # 0.365 V against 0.393 V after an edge) with A low, a hold (DLS: the
+    # Each arc (an input, the others held where it controls the output) is
+    # characterized in turn.  Each table point is one transient: from all
+    # nodes at 0 (uic: the operating point of a DLS cell at ss takes seconds
+    # of source stepping and may land in a state no transient reaches,
+    # dls_buf_4 with A high at 0.365 V against 0.393 V after an edge; a CMOS
+    # cell with a node inside a stack starts from its operating point, see
+    # start_option) with the input low, a hold (DLS: the
     # family's settling hold, see start_hold, plus the output's settling at
     # this load), the input rising, the output settling and the hold again,
     # the input falling.  Step control per edge, from the same edge at the
@@ -119,18 +122,27 @@ proc char::cnetlist {name} {
     return [file join [file normalize $env(EXTDIR)] c $name.spice]
 }
 
-proc char::unateness {cell} {
-    set f [dict get $cell spec function]
-    if {[llength $f] != 2 || [lindex $f 1] ni {A !A}} {
-        error "char: [dict get $cell name] has function '$f'; the characterizer handles Y = A or !A"
+# The arcs of a logic cell (sim::arcs: one per input, the others at the
+# values that let it control the output), each with the deck's names of
+# its input: node and source of the cell under test (node: the pin's name
+# in lower case), and of the C-only copy beside it.  One output: the deck
+# has one load.
+proc char::arcs {cell} {
+    set outs [lasso::pins_of $cell output]
+    if {[llength $outs] != 1} {
+        error "char: [dict get $cell name] has outputs {$outs}; the characterizer handles one output"
     }
-    return [expr {[lindex $f 1] eq "A" ? "positive_unate" : "negative_unate"}]
+    return [lmap arc [sim::arcs $cell] {
+        set n [string tolower [dict get $arc pin]]
+        dict merge $arc [dict create node $n src vin_$n cnode ${n}c csrc vinc_$n]
+    }]
 }
 
-# Whether the cell has a stage inside (a gate on a net other than A or Y).
+# Whether the cell has a stage inside (a gate on a net other than its pins).
 proc char::staged {cell} {
+    set pins [dict keys [dict get $cell spec pins]]
     dict for {role dev} [dict get $cell devices] {
-        if {[dict get $dev g] ni {A Y}} {return 1}
+        if {[dict get $dev g] ni $pins} {return 1}
     }
     return 0
 }
@@ -163,8 +175,8 @@ proc char::far {family} {
 # The input of a run, set with `alter` (no deck reload per run): low until
 # ta, a ramp to VDD over r, high until tb, a ramp back over r, each ramp
 # with edge_steps - 1 collinear breakpoints between its ends (see above).
-# ta, tb and r let.
-proc char::input_lines {v} {
+# ta, tb and r let.  src: the source of the input that moves.
+proc char::input_lines {v src} {
     set n $char::edge_steps
     set lines [list "let pw = vector([expr {2 * (1 + 2 * ($n + 1))}])" "let pw\[0\] = 0" "let pw\[1\] = 0"]
     set k 2
@@ -175,7 +187,19 @@ proc char::input_lines {v} {
             incr k 2
         }
     }
-    lappend lines "alter @vin\[pwl\] = \[ \$&pw \]"
+    lappend lines "alter @$src\[pwl\] = \[ \$&pw \]"
+    return $lines
+}
+
+# The other inputs of an arc held at their side values for its runs.
+proc char::side_lines {arcs arc v far} {
+    set lines {}
+    foreach a $arcs {
+        set p [dict get $a pin]
+        if {$p eq [dict get $arc pin]} continue
+        set x [expr {[dict get $arc side $p] ? $v : 0}]
+        lappend lines "alter @[dict get $a src]\[pwl\] = \[ 0 $x $far $x \]"
+    }
     return $lines
 }
 
@@ -188,18 +212,20 @@ proc char::cmax {a b} {return "(($a) + ($b) + abs(($a) - ($b))) / 2"}
 # Supply and input charge are integrated until energy_slews output
 # transitions past the crossing.  w10_k and w90_k (10% and 90% of the output
 # swing) keep their "missed" values when the output does not get there.
-proc char::edge_meas {k v in out t0 t1} {
+proc char::edge_meas {k v arc in t0 t1} {
+    set out [out_edge [dict get $arc sense] $in]
+    set a [dict get $arc node]
     set vh [sim::num [expr {$v * $char::delay_at}]]
     set lo [sim::num [expr {$v * $char::slew_lo}]]
     set hi [sim::num [expr {$v * $char::slew_hi}]]
     lassign [expr {$out eq "rise" ? [list $lo $hi] : [list $hi $lo]}] from to
     lassign [expr {$out eq "rise" ? {0.1 0.9} : {0.9 0.1}}] f10 f90
     return [list \
-        "meas tran d$k trig v(a) val=$vh $in=1 td=\$&$t0 targ v(y) val=$vh $out=1 td=\$&$t0" \
+        "meas tran d$k trig v($a) val=$vh $in=1 td=\$&$t0 targ v(y) val=$vh $out=1 td=\$&$t0" \
         "meas tran t$k trig v(y) val=$from $out=1 td=\$&$t0 targ v(y) val=$to $out=1 td=\$&$t0" \
         "let e$k = [cmin "$t0 + r + abs(d$k) + $char::energy_slews * t$k" $t1]" \
         "meas tran q$k integ i(vdut) from=\$&$t0 to=\$&e$k" \
-        "meas tran qa$k integ i(vin) from=\$&$t0 to=\$&e$k" \
+        "meas tran qa$k integ i([dict get $arc src]) from=\$&$t0 to=\$&e$k" \
         "meas tran ql$k integ i(vl) from=\$&$t0 to=\$&e$k" \
         "meas tran vs$k find v(y) at=\$&$t0" "meas tran ve$k find v(y) at=\$&$t1" \
         "let w10_$k = 0" "let w90_$k = 1e30" \
@@ -209,16 +235,16 @@ proc char::edge_meas {k v in out t0 t1} {
 
 # The sources and the transient of a point run, from r, ta, tb, te, tm and
 # each window's wa, ws, np already let (in the const plot, where a later
-# plot still finds them).
-proc char::run_lines {v} {
-    set lines [input_lines $v]
+# plot still finds them); start: uic or "" (start_option).
+proc char::run_lines {v arc start} {
+    set lines [input_lines $v [dict get $arc src]]
     foreach k {1 2} {
         foreach x {"" i} {
             lappend lines "let p4 = 4 * ws$x$k" \
                 "alter @vb$x$k\[pulse\] = \[ 0 1 \$&wa$x$k \$&ws$x$k \$&ws$x$k \$&ws$x$k \$&p4 \$&np$x$k \]"
         }
     }
-    lappend lines "let tstop = te + tm" "tran \$&tm \$&tstop 0 \$&tm uic"
+    lappend lines "let tstop = te + tm" [string trim "tran \$&tm \$&tstop 0 \$&tm $start"]
     return $lines
 }
 
@@ -234,6 +260,34 @@ proc char::load_lines {load} {
 # others none.
 proc char::start_hold {fam corner} {
     return [expr {[dict exists $fam hysteresis_min] ? [hold_of $fam $corner] : 0.0}]
+}
+
+# How a point run starts: from all nodes at 0 (uic, see above), or from the
+# operating point for a cell with a node inside a stack (nand2's s1) and no
+# feedback.  Such a node, set through a device in series, creeps towards
+# its level for microseconds: s1 of a nand2_1 with A low and B high from 0
+# reached 1.09 V in 0.6 ns, 1.14 V in 2 ns, 1.22 V in 20 ns, against 1.51 V
+# at the operating point, and the first edge (A rising) from a run started
+# at 0 fell 3-4% faster than from the operating point (arc_resim's start).
+proc char::start_option {fam cell} {
+    return [expr {[dict exists $fam hysteresis_min] || [stack_nodes $cell] eq "" ? "uic" : ""}]
+}
+
+# Nets of a cell between devices in series: neither a pin, a rail nor any
+# device's gate (a stage's output, a buffer's X, drives gates).
+proc char::stack_nodes {cell} {
+    set pins [dict keys [dict get $cell spec pins]]
+    set gates {}
+    dict for {role dev} [dict get $cell devices] {lappend gates [dict get $dev g]}
+    set out {}
+    dict for {role dev} [dict get $cell devices] {
+        foreach t {d s} {
+            set n [dict get $dev $t]
+            if {$n in $pins || $n in {VPWR VGND VPB VNB} || $n in $gates || $n in $out} continue
+            lappend out $n
+        }
+    }
+    return $out
 }
 
 # The window of edge k, from the estimates in shell variables SRC_c and
@@ -264,13 +318,14 @@ proc char::whole_window_lines {k t0 t1 far} {
         "let np$k = ceil(($t1 - $t0) / (4 * ws$k))" "let wai$k = $far" "let npi$k = 1"]
 }
 
-# Control lines of table point (i, j): one transient from all nodes at 0
-# with A low (uic): a hold, the input rising (edge 1), the output settling
+# Control lines of table point (i, j) of an arc: one transient from all
+# nodes at 0 with its input low (uic; or from the operating point there,
+# start_option): a hold, the input rising (edge 1), the output settling
 # and a hold, the input falling (edge 2).  Estimates come in shell
 # variables per input edge: est_* from the point before in the row, row_*
 # from the row's first point (c: the output crossing after the start of the
 # ramp; t: the output transition); q is the load step, rho the slew step.
-proc char::point_lines {i j slew load family sense v pre staged} {
+proc char::point_lines {i j slew load family arc v pre staged start} {
     variable out_settle
     variable settle_scale
     set far [far $family]
@@ -291,14 +346,14 @@ proc char::point_lines {i j slew load family sense v pre staged} {
     }
     set meas {}
     foreach k {1 2} in {rise fall} t0 {ta tb} t1 {tb te} {
-        lappend meas {*}[edge_meas $k $v $in [out_edge $sense $in] $t0 $t1]
+        lappend meas {*}[edge_meas $k $v $arc $in $t0 $t1]
     }
-    lappend lines {*}[run_lines $v] {*}$meas \
+    lappend lines {*}[run_lines $v $arc $start] {*}$meas \
         "let miss = (w10_1 lt wa1) + (w90_1 gt wb1) + (w10_2 lt wa2) + (w90_2 gt wb2)" "set missed = \$&miss" \
         "if miss > 0" "setplot const" \
         "let tb = ta + 2 * (tb - ta)" "let te = tb + 2 * (te - tb)" "let tm = te / 50" \
         {*}[whole_window_lines 1 ta tb $far] {*}[whole_window_lines 2 tb te $far] \
-        {*}[run_lines $v] {*}$meas "end"
+        {*}[run_lines $v $arc $start] {*}$meas "end"
     foreach k {1 2} in {rise fall} {
         lappend lines "let c = r / 2 + d$k" "set est_${in}_c = \$&c" "set est_${in}_t = \$&t$k"
         if {$j == 0} {lappend lines "set row_${in}_c = \$&c" "set row_${in}_t = \$&t$k"}
@@ -306,7 +361,7 @@ proc char::point_lines {i j slew load family sense v pre staged} {
     }
     set keys {d t q qa ql vs ve e}
     foreach k {1 2} in {rise fall} t0 {ta tb} t1 {tb te} {
-        lappend lines "echo DATA edge i=$i j=$j in=$in [join [lmap x $keys {string cat $x = \$& $x$k}]] r=\$&r ta=\$&$t0 te=\$&$t1 wa=\$&wa$k wb=\$&wb$k miss=\$missed"
+        lappend lines "echo DATA edge arc=[dict get $arc pin] i=$i j=$j in=$in [join [lmap x $keys {string cat $x = \$& $x$k}]] r=\$&r ta=\$&$t0 te=\$&$t1 wa=\$&wa$k wb=\$&wb$k miss=\$missed"
     }
     lappend lines "destroy all"
     return $lines
@@ -314,7 +369,7 @@ proc char::point_lines {i j slew load family sense v pre staged} {
 
 # A coarse first look at both edges, for the estimates of the first point:
 # a step of 1/400 of the family's hold, the hold before each edge.
-proc char::pilot_lines {slew load family sense v hold} {
+proc char::pilot_lines {slew load family arc v hold} {
     set lines [list "* pilot" "setplot const" \
         {*}[load_lines $load] "let r = [sim::num [ramp_of $slew $family]]" \
         "let ta = [sim::num [expr {[start_ramp $family] + $hold}]] + r / 10" \
@@ -324,22 +379,25 @@ proc char::pilot_lines {slew load family sense v hold} {
         foreach w {wa wai} {lappend lines "let $w$k = [far $family]"}
         lappend lines "let ws$k = 1" "let np$k = 1" "let wsi$k = 1" "let npi$k = 1"
     }
-    lappend lines {*}[run_lines $v]
+    lappend lines {*}[run_lines $v $arc uic]
     foreach k {1 2} in {rise fall} t0 {ta tb} t1 {tb te} {
-        lappend lines {*}[edge_meas $k $v $in [out_edge $sense $in] $t0 $t1] \
+        lappend lines {*}[edge_meas $k $v $arc $in $t0 $t1] \
             "let c = r / 2 + d$k" "set row_${in}_c = \$&c" "set row_${in}_t = \$&t$k" "set d0_$in = \$&d$k"
     }
     lappend lines "destroy all"
     return $lines
 }
 
-# Quasi-static ramp up and down with holds (as the benches), at the smallest
-# load: switch points, and per input state the output level and the supply
+# Quasi-static ramp up and down of an arc's input with holds (as the
+# benches), at the smallest load: switch points, and per state of that input
+# the output level and the supply
 # and input currents averaged over the second half of the hold: the settled
 # states, whose currents the edges' energy subtracts over the edge (the
 # same transient solution as the edges', not the operating point: a DLS
 # operating point at ss settles apart from where a transient holds).
-proc char::static_lines {family corner v} {
+proc char::static_lines {family corner v arc} {
+    set a [dict get $arc node]
+    set src [dict get $arc src]
     set fam [lasso::family_spec $family]
     set hold [hold_of $fam $corner]
     set ramp [expr {40 * $hold}]
@@ -351,68 +409,91 @@ proc char::static_lines {family corner v} {
     set step [sim::num [expr {$ramp / 2000}]]
     set lines [list "* static: ramps of [sim::num $ramp] s, holds of [sim::num $hold] s" "setplot const" \
         "let r = [sim::num $ramp]" "let ta = [sim::num $ta]" "let tb = [sim::num $tb]" \
-        {*}[load_lines $load] {*}[input_lines $v] "tran $step [sim::num $te] 0 $step uic" \
-        "meas tran sw_up find v(a) when v(y)=$vh td=[sim::num $ta] cross=1" \
-        "meas tran sw_dn find v(a) when v(y)=$vh td=[sim::num $tb] cross=1"]
+        {*}[load_lines $load] {*}[input_lines $v $src] "tran $step [sim::num $te] 0 $step uic" \
+        "meas tran sw_up find v($a) when v(y)=$vh td=[sim::num $ta] cross=1" \
+        "meas tran sw_dn find v($a) when v(y)=$vh td=[sim::num $tb] cross=1"]
     foreach k {1 0} t [list $tb $te] {
         set from [sim::num [expr {$t - $hold / 2}]]
         lappend lines "meas tran idd_$k avg i(vdut) from=$from to=[sim::num $t]" \
-            "meas tran iin_$k avg i(vin) from=$from to=[sim::num $t]" "meas tran vy_$k find v(y) at=[sim::num $t]"
+            "meas tran iin_$k avg i($src) from=$from to=[sim::num $t]" "meas tran vy_$k find v(y) at=[sim::num $t]"
     }
-    lappend lines "echo DATA static [join [lmap k {sw_up sw_dn idd_1 idd_0 iin_1 iin_0 vy_1 vy_0} {string cat $k = \$& $k}]]" \
+    lappend lines "echo DATA static arc=[dict get $arc pin] [join [lmap k {sw_up sw_dn idd_1 idd_0 iin_1 iin_0 vy_1 vy_0} {string cat $k = \$& $k}]]" \
         "destroy all"
     return $lines
 }
 
-# Leakage per input state: an operating point of the C netlist's copy with
-# its input on each rail (held there through the transients, which leave
-# that copy alone), the level on Y to check the state.
-proc char::leakage_lines {v} {
+# Leakage per input state (sim::vectors' numbering: input i is bit i): an
+# operating point of the C netlist's copy with its inputs on the rails (the
+# last state held through the transients, which leave that copy alone),
+# the level on its output to check the state.
+proc char::leakage_lines {v arcs} {
     set lines {}
-    foreach k {0 1} {
-        if {$k} {lappend lines "alter vinc = $v"}
-        lappend lines "op" "echo DATA opleak in=$k idd=\$&i(vsup) vy=\$&v(yc)"
+    for {set s 0} {$s < (1 << [llength $arcs])} {incr s} {
+        set i 0
+        foreach arc $arcs {
+            # the sources start at 0: set those whose input differs from the state before
+            if {[sim::bit $s $i] != [sim::bit [expr {max($s - 1, 0)}] $i]} {
+                lappend lines "alter [dict get $arc csrc] = [expr {[sim::bit $s $i] ? $v : 0}]"
+            }
+            incr i
+        }
+        lappend lines "op" "echo DATA opleak state=$s idd=\$&i(vsup) vy=\$&v(yc)"
     }
     return [list {*}$lines "destroy all"]
 }
 
 # The whole deck of a logic cell: the cell on its own supply (VPWR and VPB),
-# an ideal ramp on A, a capacitor on Y through a 0 V meter (the load's
-# charge); beside it the C netlist of the cell (a renamed copy in dir) on
-# a supply of its own, for leakage; four pulse sources on their own give
-# the breakpoint trains.  Sources and loads are set per run with `alter`
-# (input_lines).
+# an ideal source on each input (a ramp on the input of the arc being
+# run, the others held at its side values), a capacitor on the output
+# through a 0 V meter (the load's charge); beside it the C netlist of the
+# cell (a renamed copy in dir) on a supply of its own, for leakage; four
+# pulse sources on their own give the breakpoint trains.  Sources and loads
+# are set per run with `alter` (input_lines, side_lines).  Per arc: its
+# static run, a pilot and the table points.
 proc char::logic_deck {name family tag dir} {
     lassign [frame $family $tag] corner fam
     set cell [sim::cell $name]
     set v [dict get $fam vdd]
     set net [sim::renamed_copy [netlist $name] rc_$name $dir]
     set cnet [sim::renamed_copy [cnetlist $name] c_$name $dir]
-    set sense [unateness $cell]
+    set arcs [arcs $cell]
+    set out [dict get [lindex $arcs 0] out]
     set staged [staged $cell]
     set idx [dict get $char::index $family]
     set slews [dict get $idx slew]
     set hold [hold_of $fam $corner]
     set pre [start_hold $fam $corner]
+    set start [start_option $fam $cell]
     set far [far $family]
     set lines [sim::header "lasso characterization: $name $family $tag" $corner $fam]
-    lappend lines ".include \"$net\"" ".include \"$cnet\"" \
-        "Vdut vdut 0 $v" "Vin a 0 pwl(0 0 $far 0)" [sim::inst dut $net rc_$name [dict merge [sim::rails vdut 0] {A a Y y}]] "Cl y yl 1f" "Vl yl 0 0" \
-        "Vsup vsup 0 $v" "Vinc ac 0 dc 0" [sim::inst c $cnet c_$name [dict merge [sim::rails vsup 0] {A ac Y yc}]]
+    set map [dict create $out y]
+    set cmap [dict create $out yc]
+    lappend lines ".include \"$net\"" ".include \"$cnet\"" "Vdut vdut 0 $v"
+    foreach arc $arcs {
+        lappend lines "[dict get $arc src] [dict get $arc node] 0 pwl(0 0 $far 0)"
+        dict set map [dict get $arc pin] [dict get $arc node]
+        dict set cmap [dict get $arc pin] [dict get $arc cnode]
+    }
+    lappend lines [sim::inst dut $net rc_$name [dict merge [sim::rails vdut 0] $map]] "Cl y yl 1f" "Vl yl 0 0" "Vsup vsup 0 $v"
+    foreach arc $arcs {lappend lines "[dict get $arc csrc] [dict get $arc cnode] 0 dc 0"}
+    lappend lines [sim::inst c $cnet c_$name [dict merge [sim::rails vsup 0] $cmap]]
     foreach k {1 2} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }
-    lappend lines \
-        ".control" "set noaskquit" {*}[leakage_lines $v] {*}[static_lines $family $corner $v]
-    lappend lines {*}[pilot_lines [lindex $slews 0] [lindex [dict get $idx load] 0] $family $sense $v $hold]
-    set i 0
-    foreach slew $slews {
-        set j 0
-        foreach load [dict get $idx load] {
-            lappend lines {*}[point_lines $i $j $slew $load $family $sense $v $pre $staged]
-            incr j
+    lappend lines ".control" "set noaskquit" {*}[leakage_lines $v $arcs]
+    foreach arc $arcs {
+        lappend lines "* arc [dict get $arc pin] to $out" {*}[side_lines $arcs $arc $v $far] \
+            {*}[static_lines $family $corner $v $arc] \
+            {*}[pilot_lines [lindex $slews 0] [lindex [dict get $idx load] 0] $family $arc $v $hold]
+        set i 0
+        foreach slew $slews {
+            set j 0
+            foreach load [dict get $idx load] {
+                lappend lines {*}[point_lines $i $j $slew $load $family $arc $v $pre $staged $start]
+                incr j
+            }
+            incr i
         }
-        incr i
     }
     lappend lines "quit" ".endc" ".end"
     return "[join $lines \n]\n"
@@ -511,56 +592,101 @@ proc char::edge_result {row v sense states} {
         qin [expr {-$net(iin)}] in $in]
 }
 
+# The row of a kind for one arc (its pin), or "".
+proc char::arc_row {rows kind pin} {
+    foreach row $rows {
+        if {[dict get $row kind] eq $kind && [dict get $row arc] eq $pin} {return $row}
+    }
+    return ""
+}
+
+# Results of a logic cell: per arc its tables (keyed by the output edge)
+# from its edge runs and its static run (the settled states of its input);
+# the cell's output levels and switch points from its first arc; leakage
+# per input state.
 proc char::logic_results {name family tag rows} {
     lassign [frame $family $tag] corner fam
     set v [dict get $fam vdd]
-    set sense [unateness [sim::cell $name]]
-    set static [lsearch -inline -index 1 -exact $rows static]
-    if {$static eq ""} {error "char: no static results for $name"}
-    set states [dict create]
-    foreach in {0 1} {
-        dict set states $in [dict create level [need $static vy_$in] idd [need $static idd_$in] iin [need $static iin_$in]]
-    }
+    set cell [sim::cell $name]
+    set ins [lasso::pins_of $cell input]
     set idx [dict get $char::index $family]
-    set loads [dict get $idx load]
-    set tables [dict create]
-    set n 0
+    set want [expr {2 * [llength [dict get $idx slew]] * [llength [dict get $idx load]]}]
+    set arcs [dict create]
+    # input vector -> the output level a static run settled to there
+    set held [dict create]
     set misses 0
-    foreach row $rows {
-        if {[dict get $row kind] ne "edge"} continue
-        dict set tables [dict get $row i] [dict get $row j] [out_edge $sense [dict get $row in]] \
-            [edge_result $row $v $sense $states]
-        incr n
-        incr misses [expr {[need $row miss] > 0}]
+    foreach arc [arcs $cell] {
+        set p [dict get $arc pin]
+        set sense [dict get $arc sense]
+        set static [arc_row $rows static $p]
+        if {$static eq ""} {error "char: no static results for $name, input $p"}
+        set states [dict create]
+        foreach in {0 1} {
+            dict set states $in [dict create level [need $static vy_$in] idd [need $static idd_$in] iin [need $static iin_$in]]
+            set s [sim::vector_of $ins [dict merge [dict get $arc side] [dict create $p $in]]]
+            if {![dict exists $held $s]} {dict set held $s [need $static vy_$in]}
+        }
+        set tables [dict create]
+        set n 0
+        foreach row $rows {
+            if {[dict get $row kind] ne "edge" || [dict get $row arc] ne $p} continue
+            dict set tables [dict get $row i] [dict get $row j] [out_edge $sense [dict get $row in]] \
+                [edge_result $row $v $sense $states]
+            incr n
+            incr misses [expr {[need $row miss] > 0}]
+        }
+        if {$n != $want} {error "char: $name gave $n edge runs of $want for input $p"}
+        if {![dict size $arcs]} {
+            set high [dict get $states [expr {$sense eq "positive_unate" ? 1 : 0}] level]
+            set low [dict get $states [expr {$sense eq "positive_unate" ? 0 : 1}] level]
+            set sw [list [need $static sw_up] [need $static sw_dn]]
+        }
+        dict set arcs $p [dict create out [dict get $arc out] sense $sense side [dict get $arc side] tables $tables]
     }
-    set want [expr {2 * [llength [dict get $idx slew]] * [llength $loads]}]
-    if {$n != $want} {error "char: $name gave $n edge runs of $want"}
-    set high [dict get $states [expr {$sense eq "positive_unate" ? 1 : 0}] level]
-    set low [dict get $states [expr {$sense eq "positive_unate" ? 0 : 1}] level]
-    return [dict create name $name family $family corner $tag vdd $v sense $sense \
-        index $idx unit [dict get $fam unit] tables $tables \
+    return [dict create name $name family $family corner $tag vdd $v \
+        index $idx unit [dict get $fam unit] arcs $arcs \
         thresholds [dict create delay $char::delay_at slew_lo $char::slew_lo slew_hi $char::slew_hi] \
-        window_misses $misses voh $high vol $low sw_up [need $static sw_up] sw_dn [need $static sw_dn] \
-        leakage [op_leakage $name $fam $rows $states]]
+        window_misses $misses voh $high vol $low sw_up [lindex $sw 0] sw_dn [lindex $sw 1] \
+        leakage [op_leakage $cell $fam $rows $held]]
+}
+
+# Input vectors in the order of the Liberty's `when` states: the first
+# input most significant, all high first ("A&B", "A&!B", "!A&B", "!A&!B";
+# for one input "A", "!A").
+proc char::when_order {n} {
+    set out {}
+    for {set m [expr {(1 << $n) - 1}]} {$m >= 0} {incr m -1} {
+        set s 0
+        for {set i 0} {$i < $n} {incr i} {
+            if {($m >> ($n - 1 - $i)) & 1} {set s [expr {$s | (1 << $i)}]}
+        }
+        lappend out $s
+    }
+    return $out
 }
 
 # Leakage per `when` state from the operating points, each checked to hold
-# the output at the level the static transient settled to (within 5% of VDD).
-proc char::op_leakage {name fam rows states} {
+# the output within 5% of VDD of the level a static transient settled to in
+# that state, or where none held it, of the rail the function gives.
+proc char::op_leakage {cell fam rows held} {
+    set name [dict get $cell name]
     set v [dict get $fam vdd]
-    set out [dict create]
+    set ins [lasso::pins_of $cell input]
+    lassign [dict get $cell spec function] o term
+    set leak [dict create]
     foreach row $rows {
         if {[dict get $row kind] ne "opleak"} continue
-        set in [dict get $row in]
+        set s [dict get $row state]
         set y [need $row vy]
-        set want [dict get $states $in level]
+        set want [expr {[dict exists $held $s] ? [dict get $held $s] : [sim::logic_value $term [sim::values $ins $s]] * $v}]
         if {abs($y - $want) > 0.05 * $v} {
-            error "char: $name's operating point with A=$in holds Y at [sim::num $y] V, not near its settled [sim::num $want] V"
+            error "char: $name's operating point at [sim::when $ins $s] holds $o at [sim::num $y] V, not near its settled [sim::num $want] V"
         }
-        dict set out [expr {$in ? "A" : "!A"}] [leakage_of $fam [need $row idd]]
+        dict set leak $s [leakage_of $fam [need $row idd]]
     }
-    if {[dict size $out] != 2} {error "char: $name gave [dict size $out] operating points of 2"}
-    return $out
+    set n [expr {1 << [llength $ins]}]
+    if {[dict size $leak] != $n} {error "char: $name gave [dict size $leak] operating points of $n"}
+    return [dict create {*}[concat {*}[lmap s [when_order [llength $ins]] {list [sim::when $ins $s] [dict get $leak $s]}]]]
 }
 
 proc char::support_results {names family tag rows} {
