@@ -1,8 +1,10 @@
-# arc_resim: one timing arc of a logic cell, both edges, re-simulated at the
-# middle point of its Liberty tables by a bench of its own (not the
-# characterizer's: a pulse source held long in one transient, crossings
-# found with `when`, a fixed step) on a netlist of its own, and compared
-# with the table values read back from the .lib.  The netlist: the RC
+# arc_resim: every timing arc of a logic cell (one per input), both edges,
+# re-simulated at the middle point of its Liberty tables by a bench of its
+# own (not the characterizer's: a pulse source held long in one transient,
+# one copy of the cell per arc with the other inputs on the rails where
+# that input controls the output, crossings found with `when`, a fixed
+# step) on a netlist of its own, and compared with the table values read
+# back from the .lib; it fails when any arc is off.  The netlist: the RC
 # netlist's devices and resistors with the C-only netlist's capacitors,
 # each lumped on the node that bears its net's name (the characterizer's
 # spreads them over the subnodes, sim/rccap.tcl), so that a fault in the
@@ -61,21 +63,27 @@ proc assemble {cell workdir} {
     return $path
 }
 
-# The arc as the library states it, at the middle of its index.
-proc lib_arc {lib cell} {
-    set c [liberty::child $lib cell $cell]
-    set timing [liberty::child [liberty::child $c pin Y] timing]
-    if {[liberty::attr $timing related_pin] ne "A"} {error "arc_resim: $cell Y is not timed from A"}
-    set arc [dict create sense [liberty::attr $timing timing_sense]]
-    foreach t {cell_rise cell_fall rise_transition fall_transition} {
-        set tab [liberty::table $lib [liberty::child $timing $t]]
-        set i [expr {([llength [dict get $tab index_1]] - 1) / 2}]
-        set j [expr {([llength [dict get $tab index_2]] - 1) / 2}]
-        dict set arc slew [lindex [dict get $tab index_1] $i]
-        dict set arc load [lindex [dict get $tab index_2] $j]
-        dict set arc $t [lindex [dict get $tab values] $i $j]
+# The arcs of the cell's output as the library states them, at the middle
+# of their index: one per related pin, in the library's order.
+proc lib_arcs {lib cell} {
+    set out {}
+    foreach pin [liberty::children [liberty::child $lib cell $cell] pin] {
+        foreach timing [liberty::children $pin timing] {
+            set arc [dict create pin [liberty::attr $timing related_pin] out [lindex [dict get $pin args] 0] \
+                sense [liberty::attr $timing timing_sense]]
+            foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                set tab [liberty::table $lib [liberty::child $timing $t]]
+                set i [expr {([llength [dict get $tab index_1]] - 1) / 2}]
+                set j [expr {([llength [dict get $tab index_2]] - 1) / 2}]
+                dict set arc slew [lindex [dict get $tab index_1] $i]
+                dict set arc load [lindex [dict get $tab index_2] $j]
+                dict set arc $t [lindex [dict get $tab values] $i $j]
+            }
+            lappend out $arc
+        }
     }
-    return $arc
+    if {![llength $out]} {error "arc_resim: $cell has no timing arc in the library"}
+    return $out
 }
 
 lassign $argv libpath cell tag workdir
@@ -88,32 +96,59 @@ set v [liberty::attr $lib nom_voltage]
 set vth [expr {$v * [liberty::attr $lib input_threshold_pct_rise] / 100.0}]
 set vout [expr {$v * [liberty::attr $lib output_threshold_pct_rise] / 100.0}]
 set span [expr {([liberty::attr $lib slew_upper_threshold_pct_rise] - [liberty::attr $lib slew_lower_threshold_pct_rise]) / 100.0}]
-set arc [lib_arc $lib $cell]
+set arcs [lib_arcs $lib $cell]
+# the other inputs of each arc at the values that let its input control the
+# output, from the cell's function (sim::arcs)
+set cellrec [sim::cell $cell]
+set sides [dict create]
+foreach a [sim::arcs $cellrec] {dict set sides "[dict get $a pin] [dict get $a out]" [dict get $a side]}
 
-# the bench: the cell on its own supply, a pulse on A, a capacitor on Y
+# the bench: per arc a copy of the cell on the one supply, a pulse on its
+# input, the other inputs on the rails, a capacitor on its output
 if {![regexp {^([a-z]{2})_(n?)(\d{3})C$} $tag -> corner neg deg]} {error "arc_resim: corner '$tag'"}
-set fam [lasso::family_spec [dict get [sim::cell $cell] spec family]]
+set fam [lasso::family_spec [dict get $cellrec spec family]]
 dict set fam temp [expr {($neg eq "n" ? -1 : 1) * [scan $deg %d]}]
-set ramp [expr {[dict get $arc slew] * $tu / $span}]
-set times [lmap k {cell_rise cell_fall rise_transition fall_transition} {expr {abs([dict get $arc $k]) * $tu}}]
+# per arc the sum of its delays and transitions, and its transitions
+set sums {}
+set edges {}
+set ramps {}
+foreach arc $arcs {
+    lappend ramps [expr {[dict get $arc slew] * $tu / $span}]
+    set times [lmap k {cell_rise cell_fall rise_transition fall_transition} {expr {abs([dict get $arc $k]) * $tu}}]
+    lappend sums [tcl::mathop::+ {*}$times]
+    lappend edges {*}[lrange $times 2 3]
+}
+set ramp [lindex $ramps 0]
+if {[llength [lsort -unique $ramps]] > 1} {error "arc_resim: the arcs of $cell have their middle points at different slews"}
 # hold long enough for every node to settle; step a twentieth of the fastest edge
-set hold [expr {4 * [tcl::mathop::+ {*}$times] + $ramp}]
-set step [expr {min($ramp, [lindex $times 2], [lindex $times 3]) / 20}]
+set hold [expr {4 * [tcl::mathfunc::max {*}$sums] + $ramp}]
+set step [expr {min($ramp, [tcl::mathfunc::min {*}$edges]) / 20}]
 set stop [expr {3 * $hold + 2 * $ramp}]
 set net [assemble $cell $workdir]
 set lines [sim::header "arc_resim $cell $tag" $corner $fam]
-lappend lines ".include \"$net\"" "Vdd vdd 0 $v" \
-    "Va a 0 pulse(0 $v [sim::num $hold] [sim::num $ramp] [sim::num $ramp] [sim::num $hold] [sim::num [expr {4 * $hold}]])" \
-    [sim::inst x $net $cell [dict merge [sim::rails vdd 0] {A a Y y}]] \
-    "Cload y 0 [sim::num [expr {[dict get $arc load] * $cu}]]" \
-    ".control" "set noaskquit" "tran [sim::num $step] [sim::num $stop] 0 [sim::num $step]"
+lappend lines ".include \"$net\"" "Vdd vdd 0 $v"
 set probes {}
-foreach k {1 2} edge {rise fall} {
-    lappend lines "meas tran in$k when v(a)=[sim::num $vth] $edge=1" \
-        "meas tran out$k when v(y)=[sim::num $vout] cross=1 td=[sim::num [expr {$k == 1 ? $hold : 2 * $hold + $ramp}]]"
-    lappend probes "in$k=\$&in$k" "out$k=\$&out$k"
+set meas {}
+foreach arc $arcs {
+    set p [dict get $arc pin]
+    set o [dict get $arc out]
+    set key "$p $o"
+    if {![dict exists $sides $key]} {error "arc_resim: the function of $cell gives no arc $p to $o"}
+    set map [sim::rails vdd 0]
+    dict for {q x} [dict get $sides $key] {dict set map $q [expr {$x ? "vdd" : 0}]}
+    dict set map $p a_$p
+    dict set map $o y_$p
+    foreach q [lasso::pins_of $cellrec output] {if {![dict exists $map $q]} {dict set map $q y_${p}_$q}}
+    lappend lines "Va_$p a_$p 0 pulse(0 $v [sim::num $hold] [sim::num $ramp] [sim::num $ramp] [sim::num $hold] [sim::num [expr {4 * $hold}]])" \
+        [sim::inst x_$p $net $cell $map] "Cload_$p y_$p 0 [sim::num [expr {[dict get $arc load] * $cu}]]"
+    foreach k {1 2} edge {rise fall} {
+        lappend meas "meas tran in${k}_$p when v(a_$p)=[sim::num $vth] $edge=1" \
+            "meas tran out${k}_$p when v(y_$p)=[sim::num $vout] cross=1 td=[sim::num [expr {$k == 1 ? $hold : 2 * $hold + $ramp}]]"
+        lappend probes "in${k}_$p=\$&in${k}_$p" "out${k}_$p=\$&out${k}_$p"
+    }
 }
-lappend lines "echo DATA arc [join $probes]" "quit" ".endc" ".end"
+lappend lines ".control" "set noaskquit" "tran [sim::num $step] [sim::num $stop] 0 [sim::num $step]" {*}$meas \
+    "echo DATA arc [join $probes]" "quit" ".endc" ".end"
 set here [pwd]
 cd $workdir
 sim::write_file .spiceinit [sim::spiceinit]
@@ -121,27 +156,33 @@ sim::write_file $cell.$tag.sp "[join $lines \n]\n"
 set row [lindex [sim::run_deck $cell.$tag.sp $cell.$tag.log] 0]
 cd $here
 
-# input rise is edge 1; the output edge it causes depends on the sense
-set up [expr {[dict get $arc sense] eq "positive_unate" ? "cell_rise" : "cell_fall"}]
-set dn [expr {$up eq "cell_rise" ? "cell_fall" : "cell_rise"}]
 set ok 1
 set figs {}
 # "1ms" -> "ms" in the figures
 set unit [regsub {^1(\.0*)?} [liberty::attr $lib time_unit] ""]
-foreach k {1 2} t [list $up $dn] {
-    set in [sim::val $row in$k]
-    set out [sim::val $row out$k]
-    set table [dict get $arc $t]
-    if {$in eq "" || $out eq ""} {
-        set ok 0
-        lappend figs "$t: the output did not cross"
-        continue
+foreach arc $arcs {
+    set p [dict get $arc pin]
+    # input rise is edge 1; the output edge it causes depends on the sense
+    set up [expr {[dict get $arc sense] eq "positive_unate" ? "cell_rise" : "cell_fall"}]
+    set dn [expr {$up eq "cell_rise" ? "cell_fall" : "cell_rise"}]
+    set afigs {}
+    foreach k {1 2} t [list $up $dn] {
+        set in [sim::val $row in${k}_$p]
+        set out [sim::val $row out${k}_$p]
+        set table [dict get $arc $t]
+        if {$in eq "" || $out eq ""} {
+            set ok 0
+            lappend afigs "$t: the output did not cross"
+            continue
+        }
+        set sim [expr {($out - $in) / $tu}]
+        set err [expr {($sim - $table) / $table}]
+        if {abs($err) > $limit} {set ok 0}
+        lappend afigs [format "%s table %.4g resim %.4g %s (%+.1f%%)" $t $table $sim $unit [expr {100 * $err}]]
     }
-    set sim [expr {($out - $in) / $tu}]
-    set err [expr {($sim - $table) / $table}]
-    if {abs($err) > $limit} {set ok 0}
-    lappend figs [format "%s table %.4g resim %.4g %s (%+.1f%%)" $t $table $sim $unit [expr {100 * $err}]]
+    lappend figs "$p->[dict get $arc out] [join $afigs {, }]"
 }
 set status [expr {$ok ? "PASS" : "FAIL"}]
-set where "at slew [dict get $arc slew] $unit, load [dict get $arc load] fF"
-puts [format "RESULT %s %s arc_resim_%s %s %s (limit %.0f%%)" $status $cell $tag [join $figs {, }] $where [expr {100 * $limit}]]
+set a0 [lindex $arcs 0]
+set where "at slew [dict get $a0 slew] $unit, load [dict get $a0 load] fF"
+puts [format "RESULT %s %s arc_resim_%s %s %s (limit %.0f%%)" $status $cell $tag [join $figs {; }] $where [expr {100 * $limit}]]
