@@ -4,14 +4,18 @@ $(R)/%.verilog: $(VER)/%.v $(VLOG_CHECK)
 	@mkdir -p $(R) $(T)/verilog
 	tests/run_check $* verilog $(T)/verilog/$*.log -- tclsh tests/verilog_check.tcl $* $< lib $(T)/verilog/$* > $@
 
-# the specify rise delay of dls_inv_2 halved in a copy must fail the check
-$(R)/damage_verilog_delay_halved: $(VER)/lasso__dls_inv_2.v $(VLOG_CHECK)
-	@rm -rf $(T)/damage/verilog && mkdir -p $(R) $(T)/damage/verilog
-	@d=$(T)/damage/verilog; \
-	perl -pe 's{(\(A => Y\) = \()([0-9.]+)}{$$1 . $$2 / 2}e' $< > $$d/lasso__dls_inv_2.v; \
-	plant=$$(grep -o '(A => Y) = ([^)]*)' $$d/lasso__dls_inv_2.v); \
-	tclsh tests/verilog_check.tcl lasso__dls_inv_2 $$d/lasso__dls_inv_2.v lib $$d > $$d/check.log 2>&1; \
-	if grep -q '^RESULT FAIL lasso__dls_inv_2 verilog' $$d/check.log && ! cmp -s $< $$d/lasso__dls_inv_2.v; then st=PASS; else st=FAIL; fi; \
-	echo "$$st lasso__dls_inv_2 damage_verilog_delay_halved planted: specify rise delay halved, $$plant; verilog says: $$(sed -n 's/^RESULT [A-Z]* [^ ]* verilog //p' $$d/check.log)" > $@
+# a specify rise delay halved in a copy must fail the check: dls_inv_2's
+# arc from A, and nand2_1's from B (every arc of a two-input gate is checked)
+VLOG_DAMAGE_delay_halved := lasso__dls_inv_2 A
+VLOG_DAMAGE_delay_halved_b := lasso__nand2_1 B
+VLOG_DAMAGE := delay_halved delay_halved_b
+$(VLOG_DAMAGE:%=$(R)/damage_verilog_%): $(R)/damage_verilog_%: $$(VER)/$$(firstword $$(VLOG_DAMAGE_$$*)).v $(VLOG_CHECK)
+	@rm -rf $(T)/damage/verilog_$* && mkdir -p $(R) $(T)/damage/verilog_$*
+	@d=$(T)/damage/verilog_$*; c=$(word 1,$(VLOG_DAMAGE_$*)); p=$(word 2,$(VLOG_DAMAGE_$*)); \
+	perl -pe "s{(\\($$p => Y\\) = \\()([0-9.]+)}{\$$1 . \$$2 / 2}e" $< > $$d/$$c.v; \
+	plant=$$(grep -o "($$p => Y) = ([^)]*)" $$d/$$c.v); \
+	tclsh tests/verilog_check.tcl $$c $$d/$$c.v lib $$d > $$d/check.log 2>&1; \
+	if grep -q "^RESULT FAIL $$c verilog" $$d/check.log && ! cmp -s $< $$d/$$c.v; then st=PASS; else st=FAIL; fi; \
+	echo "$$st $$c damage_verilog_$* planted: specify rise delay halved, $$plant; verilog says: $$(sed -n 's/^RESULT [A-Z]* [^ ]* verilog //p' $$d/check.log)" > $@
 
-RESULTS += $(CELLS:%=$(R)/%.verilog) $(R)/damage_verilog_delay_halved
+RESULTS += $(CELLS:%=$(R)/%.verilog) $(VLOG_DAMAGE:%=$(R)/damage_verilog_%)

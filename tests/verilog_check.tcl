@@ -79,5 +79,5 @@ dict for {arc d} $want {
         lappend bad "arc $arc delays ([join [dict get $have $arc] {, }]), the Liberty's ([join $d {, }])"
     }
 }
-set fig "Icarus and Yosys read it; ports {$ports}; [dict size $want] specify arc(s)[join [lmap {a d} $want {string cat " " [join $a ->] " ([join $d {, }])"}] {, }] = tt Liberty"
+set fig "Icarus and Yosys read it; ports {$ports}; [dict size $want] specify arc(s) [join [lmap {a d} $want {string cat [join $a ->] " ([join $d {, }])"}] {, }] = tt Liberty"
 puts "RESULT [expr {[llength $bad] ? "FAIL" : "PASS"}] $name verilog [expr {[llength $bad] ? [join $bad {; }] : $fig}]"
