@@ -90,12 +90,25 @@ $(R)/%.liberty_current: $(LIBD)/%.lib $$(wildcard lib/$$*.lib) tests/liberty_cur
 	@mkdir -p $(R) $(T)/liberty
 	tests/run_check $* liberty_current $(T)/liberty/$*.current.log -- tests/liberty_current.sh lib/$*.lib $< > $@
 
-# one arc of each logic cell re-simulated by tests/arc_resim.tcl (stem CELL.CORNER)
+# every arc of each logic cell (one per input) re-simulated by tests/arc_resim.tcl (stem CELL.CORNER)
 $(R)/%.arc_resim: $$(call lib_of,$$(basename $$*),$$(subst .,,$$(suffix $$*))) $(EXT)/$$(basename $$*).spice \
                   tests/arc_resim.tcl $(LIB_TESTS)
 	@mkdir -p $(R) $(T)/arc
 	c=$(basename $*); k=$(subst .,,$(suffix $*)); \
 	tests/run_check $$c arc_resim_$$k $(T)/arc/$*.log -- env EXTDIR=$(EXT) tclsh tests/arc_resim.tcl $< $$c $$k $(T)/arc > $@
+
+# each `when` state's leakage equals the benches' operating point at that
+# input vector (stem CELL.CORNER); the benches run at 25 C, tt and ss
+LEAK_CORNERS := $(filter tt_025C ss_025C,$(CORNERS))
+proc_of = $(firstword $(subst _, ,$(1)))
+bench_dat = $(SIMD)/$(1).$(call fam_of,$(1))_$(call proc_of,$(2)).dat
+$(R)/%.leakage_when: $$(call lib_of,$$(basename $$*),$$(subst .,,$$(suffix $$*))) \
+                     $(R)/$$(basename $$*).$$(call fam_of,$$(basename $$*))_$$(call proc_of,$$(subst .,,$$(suffix $$*))).sim \
+                     tests/leakage_when.tcl $(LIB_TESTS)
+	@mkdir -p $(R) $(T)/leak
+	c=$(basename $*); k=$(subst .,,$(suffix $*)); \
+	tests/run_check $$c leakage_when_$$k $(T)/leak/$*.log -- \
+	  tclsh tests/leakage_when.tcl $< $$c $$k $(call bench_dat,$(basename $*),$(subst .,,$(suffix $*))) > $@
 
 # OpenSTA reads the library and times a chain of its cells
 $(R)/%.sta_read: $(LIBD)/%.lib tests/sta_read.tcl $(wildcard tests/cases/*_chain.*) $(FLOW_SPEC)
@@ -114,19 +127,32 @@ $(R)/damage_liberty_stale: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damag
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_stale $(T)/damage/liberty/stale.log -- \
 	  tests/damage_liberty.sh stale $< $(T)/damage/liberty > $@
+# the leakage check's damage twins on lasso__nand2_1 in the CMOS library at tt
+# (tests/damage_liberty.sh): two `when` conditions swapped; one state's
+# value just past the tolerance above and below the bench's, each beside
+# a copy just inside it that must pass
+LEAK_DAMAGE := when_swapped leak_over leak_under
+LEAK_DAMAGE_LIB := $(LIBD)/$(call lib_name,cmos,tt_025C).lib
+$(LEAK_DAMAGE:%=$(R)/damage_liberty_%): $(R)/damage_liberty_%: $(LEAK_DAMAGE_LIB) $(R)/lasso__nand2_1.cmos_tt.sim \
+        tests/damage_liberty.sh tests/damage_liberty.tcl tests/leakage_when.tcl $(LIB_TESTS)
+	@mkdir -p $(R) $(T)/damage/liberty
+	tests/run_check - damage_liberty_$* $(T)/damage/liberty/$*.log -- \
+	  tests/damage_liberty.sh $* $< $(T)/damage/liberty $(call bench_dat,lasso__nand2_1,tt_025C) > $@
 $(R)/damage_liberty_arc_removed: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damage_liberty.tcl tests/sta_read.tcl \
                                   $(FLOW_SPEC)
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_arc_removed $(T)/damage/liberty/arc_removed.log -- \
 	  tests/damage_liberty.sh arc_removed $< $(T)/damage/liberty > $@
 
-RESULTS += $(foreach k,$(CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).arc_resim))
+RESULTS += $(foreach k,$(CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).arc_resim)) \
+           $(foreach k,$(LEAK_CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).leakage_when))
 ifeq ($(NARROW),)
 RESULTS += $(LIB_CI:$(LIBD)/%.lib=$(R)/%.liberty_current) $(LIB_CI:$(LIBD)/%.lib=$(R)/%.sta_read) \
-           $(R)/damage_liberty_delay_halved $(R)/damage_liberty_stale $(R)/damage_liberty_arc_removed
+           $(R)/damage_liberty_delay_halved $(R)/damage_liberty_stale $(R)/damage_liberty_arc_removed \
+           $(LEAK_DAMAGE:%=$(R)/damage_liberty_%)
 else
 WHOLE += liberty_current sta_read
 endif
 .PHONY: liberty-results
-liberty-results: $(filter $(R)/%.liberty_current $(R)/%.sta_read $(R)/%.arc_resim $(R)/damage_liberty_%,$(RESULTS))
+liberty-results: $(filter $(R)/%.liberty_current $(R)/%.sta_read $(R)/%.arc_resim $(R)/%.leakage_when $(R)/damage_liberty_%,$(RESULTS))
 	@tests/report.sh $^

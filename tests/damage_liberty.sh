@@ -1,16 +1,25 @@
 #!/usr/bin/env bash
-# damage_liberty.sh KIND LIB DIR
+# damage_liberty.sh KIND LIB DIR [BENCH.dat]
 # Plants KIND (tests/damage_liberty.tcl) in a copy of LIB under DIR/KIND and
 # runs the check meant to catch it on the copy; prints one RESULT line that
-# PASSes only when that check FAILs.  LIB is the DLS library at tt_025C.
+# PASSes only when that check FAILs.  LIB is the DLS library at tt_025C, for
+# the leakage kinds (when_swapped, leak_over, leak_under) the CMOS one with
+# BENCH.dat, lasso__nand2_1's tt bench.  leak_over and leak_under plant the
+# value 1.02 times the tolerance past the bench's, and in a second copy 0.98
+# times, which the check must pass: the line PASSes only when both hold.
 # Env: EXTDIR (arc_resim).
-kind=$1 lib=$2 dir=$3/$1
+kind=$1 lib=$2 dir=$3/$1 bench=$4
 here=$(cd "$(dirname "$0")/.." && pwd)
 rm -rf "$dir" && mkdir -p "$dir"
 copy=$dir/$(basename "$lib")
-planted=$(tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$copy" | sed -n 's/^PLANTED //p')
+factor=1.02
+planted=$(tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$copy" "$bench" $factor | sed -n 's/^PLANTED //p')
 [ -n "$planted" ] || { echo "RESULT FAIL - damage_liberty_$kind nothing planted"; exit 0; }
 cell=${planted%% *}
+leakage() {  # LIB: the leakage check on the cell in LIB
+    tclsh "$here/tests/leakage_when.tcl" "$1" "$cell" tt_025C "$bench" 2>&1
+}
+inside=ok
 case $kind in
     delay_halved) check=arc_resim_tt_025C
                   out=$(tclsh "$here/tests/arc_resim.tcl" "$copy" "$cell" tt_025C "$dir" 2>&1) ;;
@@ -18,9 +27,18 @@ case $kind in
                   out=$("$here/tests/liberty_current.sh" "$copy" "$lib" 2>&1) ;;
     arc_removed)  check=sta_read; cell=$(basename "$lib" .lib)
                   out=$(tclsh "$here/tests/sta_read.tcl" "$copy" dls_chain "$dir" 2>&1) ;;
+    when_swapped) check=leakage_when_tt_025C; out=$(leakage "$copy") ;;
+    leak_over|leak_under)
+                  check=leakage_when_tt_025C; out=$(leakage "$copy")
+                  mkdir -p "$dir/inside"
+                  tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$dir/inside/$(basename "$lib")" "$bench" 0.98 > "$dir/inside/plant.log"
+                  leakage "$dir/inside/$(basename "$lib")" > "$dir/inside/check.log"
+                  grep -q "^RESULT PASS $cell $check " "$dir/inside/check.log" || inside="the copy 0.98 times the tolerance off did not pass" ;;
     *) echo "RESULT FAIL - damage_liberty_$kind unknown damage"; exit 0 ;;
 esac
 printf '%s\n' "$out" > "$dir/check.log"
 said=$(sed -n "s/^RESULT [A-Z]* $cell $check //p" <<< "$out" | head -1)
-if grep -q "^RESULT FAIL $cell $check " <<< "$out"; then st=PASS; else st=FAIL; fi
-echo "RESULT $st ${planted%% *} damage_liberty_$kind planted ${planted#* }; $check says: ${said:-no result}"
+if grep -q "^RESULT FAIL $cell $check " <<< "$out" && [ "$inside" = ok ]; then st=PASS; else st=FAIL; fi
+note=""
+[ "$kind" = leak_over ] || [ "$kind" = leak_under ] && note="; 0.98 times the tolerance off: ${inside/#ok/passes}"
+echo "RESULT $st ${planted%% *} damage_liberty_$kind planted ${planted#* }; $check says: ${said:-no result}$note"

@@ -1,11 +1,17 @@
 # Plant damage in a copy of a Liberty file (text edits, so the damaged file is
 # the library exactly as shipped but for the one change):
-#   tclsh tests/damage_liberty.tcl KIND IN.lib OUT.lib
+#   tclsh tests/damage_liberty.tcl KIND IN.lib OUT.lib [BENCH.dat FACTOR]
 # delay_halved: lasso__dls_inv_2's cell_rise table, every value halved
 # stale:        lasso__dls_inv_1's area changed by one in the last digit place
 # arc_removed:  lasso__dls_buf_2's timing group removed
+# when_swapped: lasso__nand2_1's `when` conditions of its most and least
+#               leaking states swapped
+# leak_over, leak_under: lasso__nand2_1's first `when` state's value set
+#               FACTOR times the leakage check's tolerance above or below
+#               the bench's value at that state (BENCH.dat, CMOS)
 # Prints "PLANTED CELL what".
-lassign $argv kind in out
+set here [file dirname [file normalize [info script]]]
+lassign $argv kind in out bench factor
 set f [open $in]
 set lines [split [read $f] \n]
 close $f
@@ -31,6 +37,21 @@ proc find_line {lines pattern from to} {
 proc cell_range {lines cell} {
     set a [find_line $lines "^\\s*cell \\($cell\\) \\\{" 0 [expr {[llength $lines] - 1}]]
     return [list $a [group_end $lines $a]]
+}
+
+# The leakage_power groups of a cell: {when value line-of-when line-of-value} each.
+proc leakage_states {lines a b} {
+    set out {}
+    for {set k $a} {$k <= $b} {incr k} {
+        if {![regexp {^\s*leakage_power \(\) \{} [lindex $lines $k]]} continue
+        set e [group_end $lines $k]
+        set kw [find_line $lines {^\s*when :} $k $e]
+        set kv [find_line $lines {^\s*value :} $k $e]
+        regexp {"([^"]*)"} [lindex $lines $kw] -> w
+        regexp {value : ([-0-9.eE+]+);} [lindex $lines $kv] -> x
+        lappend out [list $w $x $kw $kv]
+    }
+    return $out
 }
 
 switch $kind {
@@ -62,7 +83,32 @@ switch $kind {
         set lines [lreplace $lines $t [group_end $lines $t]]
         set what "its timing group (A to Y) removed"
     }
-    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved stale arc_removed)"}
+    when_swapped {
+        set cell lasso__nand2_1
+        lassign [cell_range $lines $cell] a b
+        set states [lsort -real -index 1 [leakage_states $lines $a $b]]
+        lassign [lindex $states 0] wlo xlo klo
+        lassign [lindex $states end] whi xhi khi
+        lset lines $klo [string map [list "\"$wlo\"" "\"$whi\""] [lindex $lines $klo]]
+        lset lines $khi [string map [list "\"$whi\"" "\"$wlo\""] [lindex $lines $khi]]
+        set what "the `when` of its least leaking state \"$wlo\" ($xlo) and its most leaking \"$whi\" ($xhi) swapped"
+    }
+    leak_over - leak_under {
+        source [file join [file dirname $here] sim lib.tcl]
+        if {![regexp {leakage_power_unit : "1fW"} [join $lines \n]]} {error "damage_liberty: $in states leakage in other than fW"}
+        set cell lasso__nand2_1
+        lassign [cell_range $lines $cell] a b
+        lassign [lindex [leakage_states $lines $a $b] 0] w x - kv
+        set op [lindex [dict get [string trim [sim::read_file $bench]] op] 0]
+        set s [sim::vector_of_when [lasso::pins_of [sim::cell $cell] input] $w]
+        set fw [expr {-[dict get $op vdd] * [dict get $op ileak_$s] / 1e-15}]
+        set lim [expr {[exec tclsh [file join $here leakage_when.tcl] limit cmos [expr {$fw * 1e-15}]] / 1e-15}]
+        set y [expr {$fw + ($kind eq "leak_over" ? 1 : -1) * $factor * $lim}]
+        lset lines $kv [regsub {value : [-0-9.eE+]+;} [lindex $lines $kv] "value : [format %.6g $y];"]
+        set what [format "\"%s\" %s fW set to %.6g fW, %s times the tolerance (%.4g fW) %s the bench's %.6g fW" \
+            $w $x $y $factor $lim [expr {$kind eq "leak_over" ? "above" : "below"}] $fw]
+    }
+    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved stale arc_removed when_swapped leak_over leak_under)"}
 }
 file mkdir [file dirname $out]
 set f [open $out w]
