@@ -21,6 +21,7 @@ netlist() {  # CELL SED WHAT: the cell's C-only netlist (what a support cell's b
 }
 
 drvdir=$ext/c
+want=""
 case $name in
     hyst_gate_y_to_a)  layout gate_y_to_a;  fam=dls; check=hysteresis_tt ;;
     func_n2_cut)       layout n2_cut;       fam=dls; check=function_0v40tt ;;
@@ -32,6 +33,15 @@ case $name in
         cp "$ext"/c/*.spice "$dir/c/"
         drvdir=$dir/c
         fam=dls; check=balance_tt ;;
+    unbalanced_b)
+        cell=lasso__nand2_1 what="nand2_1 with its B pull-up (the pfets gated by B) a third as wide in its netlists, A's left alone"
+        mkdir -p "$dir/c"
+        for n in $cell.spice c/$cell.spice; do
+            perl -pe 's{(w=)([0-9.]+)}{$1 . sprintf("%.3f", $2 / 3)}e if /^X\S+ \S+ B(\.\S+)? \S+ \S+ sky130_fd_pr__pfet/' "$ext/$n" > "$dir/$n"
+        done
+        # judged on the worst input, which must be B
+        want="worst B"
+        fam=cmos; check=balance_tt ;;
     inner_lost)
         cell=lasso__dls_inv_2 what="its inner net n1 renamed in the netlists, so no node n1 is there to read"
         mkdir -p "$dir/c"
@@ -52,7 +62,7 @@ tclsh "$here/gen/views.tcl" verilog "$cell" "$dir/$cell.v" "$here/lib" "$dir"
 # driver and loads from the healthy netlists; the planted copy is the cell under test
 out=$(CELLDIR=$dir EXTDIR=$dir DRVDIR=$drvdir VDIR=$dir tclsh "$here/sim/bench.tcl" "$cell" $fam tt "$dir" 2>&1 | tee "$dir/bench.log")
 line=$(grep "^RESULT [A-Z]* $cell $check " <<< "$out" | head -1)
-if grep -q "^RESULT FAIL" <<< "$line"; then
+if grep -q "^RESULT FAIL" <<< "$line" && [[ $line == *"$want"* ]]; then
     echo "RESULT PASS $cell damage_$name planted $what; caught by $check: ${line#RESULT FAIL $cell $check }"
 else
     echo "RESULT FAIL $cell damage_$name planted $what; $check said: ${line:-nothing}"
