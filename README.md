@@ -199,9 +199,18 @@ netlist, for everything a cell under test does (timing, energy, pin
 capacitance, levels, switch points: benches, Liberty, balance, skew sweeps,
 kit and clock comparisons, gate resistance), and the C-only netlist, for
 leakage and for the drivers and loads beside a cell under test.  A cell under test is driven by the family inverter
-sized to its input stage and loaded by four copies of itself; each input vector
-from the Verilog model (run in Icarus) is held until settled and levels are read
-at the end of each hold, after the first edge.  Leakage everywhere (reports,
+sized to its input stage and loaded by four copies of itself (their first
+input on the output); the inputs walk every edge of the input cube in both
+directions from all low and back (for one input 0, 1, 0; for two 00, 10,
+00, 01, 11, 10, 11, 01, 00, A first), so every input vector is held and
+every input switches from every state of the others; each vector is held
+until settled, its outputs compared with the Verilog model's (run in
+Icarus), and levels are read at the end of each hold, after the first
+edge.  Where an input controls an output depends on the others: the
+benches, the characterizer and `arc_resim` take each input's other inputs
+at the first of their vectors at which it does, found from the table's
+function (`sim::arcs`: nand2's A with B high, nor2's A with B low), and
+refuse a function that is not unate in an input.  Leakage everywhere (reports,
 figures, Liberty, datasheets) is an operating point on the C-only netlist, one
 copy of the cell per input vector on its own supply with its inputs on the
 rails (a femtoamp operating point needs no wiring resistance and converges
@@ -236,11 +245,11 @@ only.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `function_<V><corner>` | every settled output equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply, and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_tie_open` (tie's pfet removed) |
+| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply, and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_tie_open` (tie's pfet removed) |
 | `hysteresis_tt` | a quasi-static ramp up and down gives switch points at least 50 mV apart on every DLS cell at 0.40 V | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A) |
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
 | `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
-| `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42) |
+| `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B a third as wide in its netlists: must fail with B the worst input) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails) |
 | `diode_<V><corner>` | the antenna diode conducts at least 10 nA with its pin at -0.6 V and leaks at most 0.1 pA with it at VDD | `damage_diode_open` (its junction removed) |
@@ -265,7 +274,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | command | writes |
 | --- | --- |
 | `make lef`, `make update-lef` | `build/lef/lasso.lef` (SITE `lasso12t`, every macro), `lasso.tracks` (OpenROAD `make_tracks` for li1..met5 from the template) and `lasso.tapcell` (the tap rule as a `tapcell` command); `update-lef` copies them to `lib/` |
-| `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner, 6 slews x 6 loads, one transient per point from a settled state) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
+| `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, one transient per point from a settled state (a CMOS cell with a node inside a stack, nand2's s1, from its operating point: such a node creeps to its level for microseconds, and nand2's first edge from a start at 0 V fell 3-4% fast), and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells against a reference run with tight solver tolerances |
 | `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (the DLS skew sweeps too), and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
@@ -279,9 +288,10 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `lef_openroad` | OpenROAD reads the LEF, makes rows of `lasso12t` and the tracks; every li1/met1 pin of a placed grid of all cells lands on a track crossing; taps by the tap rule and fillers fill the core | `damage_lef_site` (a macro on the kit's SITE), `damage_lef_tracks` (met1 tracks moved half a pitch) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
-| `arc_resim_<corner>` | one arc of every logic cell re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_rccap_raw` (above) |
-| `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
-| `verilog` | Icarus and Yosys read each model; ports equal the table's; each specify arc's delays equal the tt Liberty's at the middle of its table | `damage_verilog_delay_halved` |
+| `arc_resim_<corner>` | every arc of every logic cell (one per input, each on a copy of its own with the other inputs on the rails where that input controls the output) re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; one line per cell and corner names each arc's figures and fails when any is off; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_rccap_raw` (above) |
+| `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
+| `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (nand2_1's and nor2_1's A and B) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
+| `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_b` (nand2_1's B arc) |
 | `clkcmp_<frame>_<corner>` | each clock-buffer comparison run gave every figure for every cell | `damage_clkcmp` (clkbuf_4's output pull-up pfets removed in its netlist) |
 
 ## Blocks
