@@ -118,11 +118,18 @@ $(R)/%.sta_read: $(LIBD)/%.lib tests/sta_read.tcl $(wildcard tests/cases/*_chain
 
 # planted damage: each must make the check named fail
 LIB_DAMAGE_LIB := $(LIBD)/$(call lib_name,dls,tt_025C).lib
+CMOS_DAMAGE_LIB := $(LIBD)/$(call lib_name,cmos,tt_025C).lib
 $(R)/damage_liberty_delay_halved: $(LIB_DAMAGE_LIB) $(EXT)/lasso__dls_inv_2.spice tests/damage_liberty.sh \
                                   tests/damage_liberty.tcl tests/arc_resim.tcl $(LIB_TESTS)
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_delay_halved $(T)/damage/liberty/delay_halved.log -- env EXTDIR=$(EXT) \
 	  tests/damage_liberty.sh delay_halved $< $(T)/damage/liberty > $@
+# the same for the B arc of nand2_1 (CMOS): arc_resim fails when either arc is off
+$(R)/damage_liberty_delay_halved_b: $(CMOS_DAMAGE_LIB) $(EXT)/lasso__nand2_1.spice $(EXT)/c/lasso__nand2_1.spice \
+                                    tests/damage_liberty.sh tests/damage_liberty.tcl tests/arc_resim.tcl $(LIB_TESTS)
+	@mkdir -p $(R) $(T)/damage/liberty
+	tests/run_check - damage_liberty_delay_halved_b $(T)/damage/liberty/delay_halved_b.log -- env EXTDIR=$(EXT) \
+	  tests/damage_liberty.sh delay_halved_b $< $(T)/damage/liberty > $@
 $(R)/damage_liberty_stale: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damage_liberty.tcl tests/liberty_current.sh
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_stale $(T)/damage/liberty/stale.log -- \
@@ -132,8 +139,7 @@ $(R)/damage_liberty_stale: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damag
 # value just past the tolerance above and below the bench's, each beside
 # a copy just inside it that must pass
 LEAK_DAMAGE := when_swapped leak_over leak_under
-LEAK_DAMAGE_LIB := $(LIBD)/$(call lib_name,cmos,tt_025C).lib
-$(LEAK_DAMAGE:%=$(R)/damage_liberty_%): $(R)/damage_liberty_%: $(LEAK_DAMAGE_LIB) $(R)/lasso__nand2_1.cmos_tt.sim \
+$(LEAK_DAMAGE:%=$(R)/damage_liberty_%): $(R)/damage_liberty_%: $(CMOS_DAMAGE_LIB) $(R)/lasso__nand2_1.cmos_tt.sim \
         tests/damage_liberty.sh tests/damage_liberty.tcl tests/leakage_when.tcl $(LIB_TESTS)
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_$* $(T)/damage/liberty/$*.log -- \
@@ -148,7 +154,7 @@ RESULTS += $(foreach k,$(CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).arc_resim)) \
            $(foreach k,$(LEAK_CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).leakage_when))
 ifeq ($(NARROW),)
 RESULTS += $(LIB_CI:$(LIBD)/%.lib=$(R)/%.liberty_current) $(LIB_CI:$(LIBD)/%.lib=$(R)/%.sta_read) \
-           $(R)/damage_liberty_delay_halved $(R)/damage_liberty_stale $(R)/damage_liberty_arc_removed \
+           $(R)/damage_liberty_delay_halved $(R)/damage_liberty_delay_halved_b $(R)/damage_liberty_stale $(R)/damage_liberty_arc_removed \
            $(LEAK_DAMAGE:%=$(R)/damage_liberty_%)
 else
 WHOLE += liberty_current sta_read

@@ -3,8 +3,8 @@
 # Plants KIND (tests/damage_liberty.tcl) in a copy of LIB under DIR/KIND and
 # runs the check meant to catch it on the copy; prints one RESULT line that
 # PASSes only when that check FAILs.  LIB is the DLS library at tt_025C, for
-# the leakage kinds (when_swapped, leak_over, leak_under) the CMOS one with
-# BENCH.dat, lasso__nand2_1's tt bench.  leak_over and leak_under plant the
+# delay_halved_b and the leakage kinds (when_swapped, leak_over, leak_under)
+# the CMOS one, for the latter with BENCH.dat, lasso__nand2_1's tt bench.  leak_over and leak_under plant the
 # value 1.02 times the tolerance past the bench's, and in a second copy 0.98
 # times, which the check must pass: the line PASSes only when both hold.
 # Env: EXTDIR (arc_resim).
@@ -21,7 +21,8 @@ leakage() {  # LIB: the leakage check on the cell in LIB
 }
 inside=ok
 case $kind in
-    delay_halved) check=arc_resim_tt_025C
+    delay_halved|delay_halved_b)
+                  check=arc_resim_tt_025C
                   out=$(tclsh "$here/tests/arc_resim.tcl" "$copy" "$cell" tt_025C "$dir" 2>&1) ;;
     stale)        check=liberty_current; cell=$(basename "$lib" .lib)
                   out=$("$here/tests/liberty_current.sh" "$copy" "$lib" 2>&1) ;;

@@ -2,6 +2,7 @@
 # the library exactly as shipped but for the one change):
 #   tclsh tests/damage_liberty.tcl KIND IN.lib OUT.lib [BENCH.dat FACTOR]
 # delay_halved: lasso__dls_inv_2's cell_rise table, every value halved
+# delay_halved_b: lasso__nand2_1's cell_rise table of its B arc halved
 # stale:        lasso__dls_inv_1's area changed by one in the last digit place
 # arc_removed:  lasso__dls_buf_2's timing group removed
 # when_swapped: lasso__nand2_1's `when` conditions of its most and least
@@ -39,6 +40,19 @@ proc cell_range {lines cell} {
     return [list $a [group_end $lines $a]]
 }
 
+# lines with the first cell_rise table from line a (up to b) halved.
+proc halve_cell_rise {lines a b} {
+    set t [find_line $lines {^\s*cell_rise \(} $a $b]
+    set e [group_end $lines $t]
+    for {set k $t} {$k <= $e} {incr k} {
+        set l [lindex $lines $k]
+        if {![regexp {values|^\s*"} $l]} continue
+        set l [regsub -all {([0-9][0-9.eE+-]*)} $l {[expr {\1 / 2.0}]}]
+        lset lines $k [subst -novariables -nobackslashes $l]
+    }
+    return $lines
+}
+
 # The leakage_power groups of a cell: {when value line-of-when line-of-value} each.
 proc leakage_states {lines a b} {
     set out {}
@@ -58,15 +72,15 @@ switch $kind {
     delay_halved {
         set cell lasso__dls_inv_2
         lassign [cell_range $lines $cell] a b
-        set t [find_line $lines {^\s*cell_rise \(} $a $b]
-        set e [group_end $lines $t]
-        for {set k $t} {$k <= $e} {incr k} {
-            set l [lindex $lines $k]
-            if {![regexp {values|^\s*"} $l]} continue
-            set l [regsub -all {([0-9][0-9.eE+-]*)} $l {[expr {\1 / 2.0}]}]
-            lset lines $k [subst -novariables -nobackslashes $l]
-        }
+        set lines [halve_cell_rise $lines $a $b]
         set what "cell_rise table, every value halved"
+    }
+    delay_halved_b {
+        set cell lasso__nand2_1
+        lassign [cell_range $lines $cell] a b
+        set t [find_line $lines {^\s*related_pin : "B";} $a $b]
+        set lines [halve_cell_rise $lines $t [group_end $lines [expr {$t - 1}]]]
+        set what "cell_rise table of its B arc, every value halved (its A arc left alone)"
     }
     stale {
         set cell lasso__dls_inv_1
@@ -108,7 +122,7 @@ switch $kind {
         set what [format "\"%s\" %s fW set to %.6g fW, %s times the tolerance (%.4g fW) %s the bench's %.6g fW" \
             $w $x $y $factor $lim [expr {$kind eq "leak_over" ? "above" : "below"}] $fw]
     }
-    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved stale arc_removed when_swapped leak_over leak_under)"}
+    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved delay_halved_b stale arc_removed when_swapped leak_over leak_under)"}
 }
 file mkdir [file dirname $out]
 set f [open $out w]
