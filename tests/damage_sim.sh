@@ -34,10 +34,11 @@ case $name in
         drvdir=$dir/c
         fam=dls; check=balance_tt ;;
     unbalanced_b)
-        cell=lasso__nand2_1 what="nand2_1 with its B pull-up (the pfets gated by B) a third as wide in its netlists, A's left alone"
+        # the narrowest width the models bin, as the template's narrowest device
+        cell=lasso__nand2_1 what="nand2_1 with its B pull-up (the pfets gated by B) at 0.42 um in its netlists, A's left alone"
         mkdir -p "$dir/c"
         for n in $cell.spice c/$cell.spice; do
-            perl -pe 's{(w=)([0-9.]+)}{$1 . sprintf("%.3f", $2 / 3)}e if /^X\S+ \S+ B(\.\S+)? \S+ \S+ sky130_fd_pr__pfet/' "$ext/$n" > "$dir/$n"
+            perl -pe 's{\bw=[0-9.]+}{w=0.42} if /^X\S+ \S+ B(\.\S+)? \S+ \S+ sky130_fd_pr__pfet/' "$ext/$n" > "$dir/$n"
         done
         # judged on the worst input, which must be B
         want="worst B"

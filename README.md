@@ -249,7 +249,7 @@ only.
 | `hysteresis_tt` | a quasi-static ramp up and down gives switch points at least 50 mV apart on every DLS cell at 0.40 V | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A) |
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
 | `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
-| `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B a third as wide in its netlists: must fail with B the worst input) |
+| `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails) |
 | `diode_<V><corner>` | the antenna diode conducts at least 10 nA with its pin at -0.6 V and leaks at most 0.1 pA with it at VDD | `damage_diode_open` (its junction removed) |
