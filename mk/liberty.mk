@@ -150,6 +150,18 @@ $(R)/damage_liberty_arc_removed: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests
 	tests/run_check - damage_liberty_arc_removed $(T)/damage/liberty/arc_removed.log -- \
 	  tests/damage_liberty.sh arc_removed $< $(T)/damage/liberty > $@
 
+# the electrical half of damage_inputs_swapped: that planted nand2_1 (A and
+# B exchanged on its series stack, tests/damage.tcl) extracted, its arcs
+# re-simulated against the library's must disagree
+SWAP := $(T)/damage/inputs_swapped
+$(R)/damage_inputs_swapped_arc: $(R)/damage_inputs_swapped $(CMOS_DAMAGE_LIB) sim/extract.tcl tests/arc_resim.tcl \
+                                tests/lef_verdict.sh $(LIB_TESTS)
+	@rm -rf $(SWAP)/arc && mkdir -p $(SWAP)/arc $(R)
+	env CELLDIR=$(SWAP) CELL=lasso__nand2_1 OUTDIR=$(SWAP)/arc $(MAGIC) sim/extract.tcl < /dev/null > $(SWAP)/arc/extract.log 2>&1
+	env EXTDIR=$(SWAP)/arc tclsh tests/arc_resim.tcl $(CMOS_DAMAGE_LIB) lasso__nand2_1 tt_025C $(SWAP)/arc > $(SWAP)/arc/check.log 2>&1 || true
+	tests/lef_verdict.sh inputs_swapped_arc arc_resim_tt_025C $(SWAP)/plant.log $(SWAP)/arc/check.log > $@
+RESULTS += $(if $(filter lasso__nand2_1,$(CELLS)),$(R)/damage_inputs_swapped_arc)
+
 RESULTS += $(foreach k,$(CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).arc_resim)) \
            $(foreach k,$(LEAK_CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).leakage_when))
 ifeq ($(NARROW),)

@@ -2,7 +2,7 @@
 # (gen/list.tcl kit), both extracted from their layout by sim/extract.tcl, in
 # one ngspice deck per pair and corner in the CMOS frame (1.80 V); a cell of
 # several inputs is measured from each input, the others held at values that
-# let it move the output (kit::sensitize, from the table's function):
+# let it move the output (sim::arcs, from the table's function):
 #   tclsh sim/kitcmp.tcl run CELL CORNER OUTDIR -> OUTDIR/kitcmp.dat and its RESULT line
 #   tclsh sim/kitcmp.tcl judge DAT              -> the RESULT line of a finished run
 #   tclsh sim/kitcmp.tcl report OUT.md DAT...   -> the report
@@ -46,35 +46,15 @@ proc kit::bench_label {b} {
     return "[string range $b 1 end] fF"
 }
 
-# The value of a one-output table function (! & | ^ and parentheses over
-# the pins) at the pin values in vals.
-proc kit::eval_fn {f vals} {
-    set e $f
-    dict for {p v} $vals {set e [regsub -all "\\m$p\\M" $e $v]}
-    if {![regexp {^[01!&|^() ]+$} $e]} {error "kitcmp: function '$f' is not ! & | ^ over the pins [dict keys $vals]"}
-    return [expr $e]
-}
-
-# How each input is measured: the other inputs held at the first values
-# (counted up, the first pin the lowest bit) that let it alone move the
-# output, and whether the output then inverts it.  pin -> {inv 0|1 tie
-# {pin value ...}}, in pin order.
-proc kit::sensitize {pins f} {
+# How each input is measured (sim::arcs, from the table's function): the
+# other inputs held at the first values that let it alone move the output,
+# and whether the output then inverts it.  pin -> {inv 0|1 tie {pin value
+# ...}}, in pin order.
+proc kit::sensitize {cell} {
     set out [dict create]
-    foreach p $pins {
-        set others [lmap q $pins {expr {$q eq $p ? [continue] : $q}}]
-        for {set k 0} {$k < (1 << [llength $others])} {incr k} {
-            set tie [dict create]
-            set i 0
-            foreach q $others {dict set tie $q [expr {($k >> $i) & 1}]; incr i}
-            set lo [eval_fn $f [dict merge $tie [dict create $p 0]]]
-            set hi [eval_fn $f [dict merge $tie [dict create $p 1]]]
-            if {$lo != $hi} {
-                dict set out $p [dict create inv $lo tie $tie]
-                break
-            }
-        }
-        if {![dict exists $out $p]} {error "kitcmp: the output of '$f' does not depend on $p"}
+    foreach arc [sim::arcs $cell] {
+        dict set out [dict get $arc pin] [dict create inv [expr {[dict get $arc sense] eq "negative_unate"}] \
+            tie [dict get $arc side]]
     }
     return $out
 }
@@ -495,7 +475,7 @@ proc kit::run {name corner outdir} {
     set fn [dict get $cell spec function]
     if {[llength $fn] != 2} {error "kitcmp: $name has outputs [dict keys $fn], not one"}
     set pins [lasso::pins_of $cell input]
-    set sense [sensitize $pins [lindex $fn 1]]
+    set sense [sensitize $cell]
     set twin [twin $name]
     # the twin has our cell's pins and function (gen/list.tcl kit), so the
     # same ties sensitize it

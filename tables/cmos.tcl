@@ -43,11 +43,11 @@ lasso::celltype clkbuf {
 # Two- and three-input gates: one stack, the pull-ups in one diffusion and the
 # pull-downs in another, each input's gates one run under its own strap
 # (gen/place.tcl).  The series side is the weak one.  A nand's series nfets
-# (A next to VGND) are wider than the inverter's: nand2_1 at 0.58 um under
-# hvt pfets at their widest has FO4 rise/fall 0.099/0.101 ns at tt (2%;
-# 0.65 um gave 12%).  A nor's series hvt pfets take two fingers per drive
-# against its nfets' one: nor2_1 0.139/0.143 ns (3%); with three the four
-# loads' pull-up gates made the fall 41% slower.  nand3 is built on request
+# (A next to VGND) are wider than the inverter's.  A nor's series hvt pfets
+# take three fingers per drive against its nfets' one: with two at their
+# widest (1.52 um) nor2_1's rise through B stayed 23% behind its fall at the
+# narrowest nfets, past the 15% limit (`make balance` on the worst input,
+# sim/bench.tcl, sets the widths below).  nand3 is built on request
 # (`library no`): the library stops at two inputs until the blocks use more.
 lasso::celltype nand2 {
     family cmos pins {A input B input Y output} function {Y !(A&B)}
@@ -102,9 +102,9 @@ lasso::size clkbuf 4 {MP1 {1.52 1} MN1 {0.42 1} MP2 {1.52 4} MN2 {0.42 4}}
 lasso::size clkbuf 16 {MP1 {1.52 4} MN1 {0.42 4} MP2 {1.52 16} MN2 {0.42 16}}
 
 lasso::size nand2 1 {MPA {1.52 1} MPB {1.52 1} MNA {0.58 1} MNB {0.58 1}}
-lasso::size nand2 2 {MPA {1.52 2} MPB {1.52 2} MNA {0.58 2} MNB {0.58 2}}
+lasso::size nand2 2 {MPA {1.52 2} MPB {1.52 2} MNA {0.64 2} MNB {0.64 2}}
 
-lasso::size nor2 1 {MPA {1.52 2} MPB {1.52 2} MNA {0.42 1} MNB {0.42 1}}
-lasso::size nor2 2 {MPA {1.52 4} MPB {1.52 4} MNA {0.42 2} MNB {0.42 2}}
+lasso::size nor2 1 {MPA {1.25 3} MPB {1.25 3} MNA {0.42 1} MNB {0.42 1}}
+lasso::size nor2 2 {MPA {1.30 6} MPB {1.30 6} MNA {0.42 2} MNB {0.42 2}}
 
 lasso::size nand3 1 {MPA {1.52 1} MPB {1.52 1} MPC {1.52 1} MNA {0.80 1} MNB {0.80 1} MNC {0.80 1}}

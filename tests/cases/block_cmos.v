@@ -6,8 +6,11 @@
 // line ends in a buffer: OpenROAD 26Q2's clock_tree_synthesis crashes
 // (SIGSEGV in TritonCTS::separateMacroRegSinks) on a clock-network inverter
 // driving an output port, with the kit's cells as with ours.
-// `held` is a line whose input is a constant, as a replica's side input
-// is held to sensitize the path: the flow ties it with a tie cell.
+// A two-input gate's side input B is held where A controls the output (a
+// nand's at 1, a nor's at 0), as a replica sensitizes its path; fed from
+// the line as well it made a net of two clock sinks, on which CTS built a
+// tree of its own.  `held` is a line whose input is a constant.  The flow
+// ties constants with tie cells.
 module block_cmos (clk, q0, q1, q2, q3, held);
   input clk;
   output q0, q1, q2, q3, held;
@@ -20,19 +23,19 @@ module block_cmos (clk, q0, q1, q2, q3, held);
   lasso__clkbuf_4  ct1c (.A(ck0), .Y(ck1c));
   lasso__clkbuf_4  ct1d (.A(ck0), .Y(ck1d));
 
-  lasso__inv_1  l0a (.A(ck1a), .Y(a1));
-  lasso__inv_1  l0b (.A(a1),   .Y(a2));
-  lasso__inv_2  l0c (.A(a2),   .Y(a3));
-  lasso__inv_2  l0d (.A(a3),   .Y(a4));
-  lasso__buf_2  l0e (.A(a4),   .Y(q0));
+  lasso__inv_1   l0a (.A(ck1a), .Y(a1));
+  lasso__nand2_1 l0b (.A(a1), .B(1'b1), .Y(a2));
+  lasso__inv_2   l0c (.A(a2),   .Y(a3));
+  lasso__nor2_1  l0d (.A(a3), .B(1'b0), .Y(a4));
+  lasso__buf_2   l0e (.A(a4),   .Y(q0));
 
-  lasso__inv_4  l1a (.A(ck1b), .Y(b1));
-  lasso__inv_4  l1b (.A(b1),   .Y(b2));
-  lasso__buf_8  l1c (.A(b2),   .Y(q1));
+  lasso__inv_4   l1a (.A(ck1b), .Y(b1));
+  lasso__nand2_2 l1b (.A(b1), .B(1'b1), .Y(b2));
+  lasso__buf_8   l1c (.A(b2),   .Y(q1));
 
-  lasso__inv_8  l2a (.A(ck1c), .Y(c1));
-  lasso__inv_8  l2b (.A(c1),   .Y(c2));
-  lasso__buf_16 l2c (.A(c2),   .Y(q2));
+  lasso__inv_8   l2a (.A(ck1c), .Y(c1));
+  lasso__nor2_2  l2b (.A(c1), .B(1'b0), .Y(c2));
+  lasso__buf_16  l2c (.A(c2),   .Y(q2));
 
   lasso__inv_16 l3a (.A(ck1d), .Y(d1));
   lasso__inv_16 l3b (.A(d1),   .Y(d2));

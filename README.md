@@ -327,7 +327,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `lef_openroad` | OpenROAD reads the LEF, makes rows of `lasso12t` and the tracks; every li1/met1 pin of a placed grid of all cells lands on a track crossing; taps by the tap rule and fillers fill the core | `damage_lef_site` (a macro on the kit's SITE), `damage_lef_tracks` (met1 tracks moved half a pitch) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
-| `arc_resim_<corner>` | every arc of every logic cell (one per input, each on a copy of its own with the other inputs on the rails where that input controls the output) re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; one line per cell and corner names each arc's figures and fails when any is off; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above) |
+| `arc_resim_<corner>` | every arc of every logic cell (one per input, each on a copy of its own with the other inputs on the rails where that input controls the output) re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; one line per cell and corner names each arc's figures and fails when any is off; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's) |
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
 | `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (nand2_1's and nor2_1's A and B) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_b` (nand2_1's B arc) |
@@ -337,8 +337,10 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 ## Blocks
 
 `tests/cases/block_dls.v` and `block_cmos.v` are a small critical-path replica
-(a clock tree of our clock buffers driving inverter and buffer chains;
-taps, decap and fill are placed by the flow) with a config each;
+(a clock tree of our clock buffers driving inverter and buffer chains,
+block_cmos's with its nand2 and nor2 cells in them, each side input B held
+by a tie where A controls the output; taps, decap and fill are placed by
+the flow) with a config each;
 block_dls also carries four paths across the die (inputs pinned left,
 outputs right) whose long input nets reach one minimum gate each.
 `flow/block.tcl` runs OpenROAD on our LEF and Liberty only, placing as

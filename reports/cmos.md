@@ -29,10 +29,27 @@ transition 20%-80%.  Output limits: VOH >= 0.90 VDD, VOL <= 0.10 VDD.
 | lasso__clkbuf_4 | ss | 1.80 | 0.183 | 0.168 | 1.09 | 0.0542 | 0.052 | 1.8000 | 0.0000 | 4.36e+03 | 1.1e+03 |
 | lasso__clkbuf_16 | tt | 1.80 | 0.148 | 0.145 | 1.02 | 0.0579 | 0.053 | 1.8000 | 0.0000 | 2.2e+04 | 5.99e+03 |
 | lasso__clkbuf_16 | ss | 1.80 | 0.182 | 0.172 | 1.06 | 0.0642 | 0.0604 | 1.8000 | 0.0000 | 1.74e+04 | 4.4e+03 |
+| lasso__nand2_1 (A) | tt | 1.80 | 0.0991 | 0.105 | 0.95 | 0.105 | 0.123 | 1.8000 | 0.0000 | 9.55 | 2.74e+03 |
+| lasso__nand2_1 (B) | tt | 1.80 | 0.0968 | 0.101 | 0.96 | 0.102 | 0.123 | 1.8000 | 0.0000 | 9.55 | 2.74e+03 |
+| lasso__nand2_1 (A) | ss | 1.80 | 0.116 | 0.123 | 0.94 | 0.117 | 0.143 | 1.8000 | 0.0000 | 5.72 | 2.18e+03 |
+| lasso__nand2_1 (B) | ss | 1.80 | 0.113 | 0.119 | 0.95 | 0.114 | 0.143 | 1.8000 | 0.0000 | 5.72 | 2.18e+03 |
+| lasso__nand2_2 (A) | tt | 1.80 | 0.103 | 0.0994 | 1.04 | 0.111 | 0.114 | 1.8000 | 0.0000 | 23.1 | 5.47e+03 |
+| lasso__nand2_2 (B) | tt | 1.80 | 0.0964 | 0.0925 | 1.04 | 0.104 | 0.114 | 1.8000 | 0.0000 | 23.1 | 5.47e+03 |
+| lasso__nand2_2 (A) | ss | 1.80 | 0.12 | 0.116 | 1.04 | 0.124 | 0.13 | 1.8000 | 0.0000 | 11.6 | 4.36e+03 |
+| lasso__nand2_2 (B) | ss | 1.80 | 0.112 | 0.107 | 1.05 | 0.115 | 0.13 | 1.8000 | 0.0000 | 11.6 | 4.36e+03 |
+| lasso__nor2_1 (A) | tt | 1.80 | 0.16 | 0.168 | 0.95 | 0.168 | 0.212 | 1.7999 | 0.0000 | 64.2 | 4.3e+03 |
+| lasso__nor2_1 (B) | tt | 1.80 | 0.144 | 0.134 | 1.07 | 0.168 | 0.178 | 1.7999 | 0.0000 | 64.2 | 4.3e+03 |
+| lasso__nor2_1 (A) | ss | 1.80 | 0.19 | 0.206 | 0.92 | 0.188 | 0.253 | 1.7999 | 0.0000 | 4.68 | 3.24e+03 |
+| lasso__nor2_1 (B) | ss | 1.80 | 0.171 | 0.165 | 1.04 | 0.188 | 0.215 | 1.7999 | 0.0000 | 4.68 | 3.24e+03 |
+| lasso__nor2_2 (A) | tt | 1.80 | 0.159 | 0.172 | 0.92 | 0.166 | 0.235 | 1.7998 | 0.0000 | 129 | 8.53e+03 |
+| lasso__nor2_2 (B) | tt | 1.80 | 0.139 | 0.135 | 1.03 | 0.165 | 0.191 | 1.7998 | 0.0000 | 129 | 8.53e+03 |
+| lasso__nor2_2 (A) | ss | 1.80 | 0.188 | 0.211 | 0.89 | 0.184 | 0.273 | 1.7999 | 0.0000 | 9.94 | 6.48e+03 |
+| lasso__nor2_2 (B) | ss | 1.80 | 0.164 | 0.166 | 0.99 | 0.183 | 0.226 | 1.7999 | 0.0000 | 9.94 | 6.48e+03 |
 
 Rise and fall are the output's edges.  Levels and inner nodes are read at the
-end of each hold after an edge (a DLS starting point drifts).  Leakage: the current
-from the supply of the cell alone, input on a rail, at the family supply: an operating
+end of each hold after an edge (a DLS starting point drifts).  A cell with several
+inputs has a row per input.  Leakage: the current from the supply of the cell alone,
+every input on the same rail, at the family supply: an operating
 point on the C-only netlist (a DC current drops nothing across the wiring), the output
 checked at the Verilog model's level.
 
@@ -50,3 +67,7 @@ checked at the Verilog model's level.
 | lasso__buf_16 | RC: extresist, 447 resistors, 45 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
 | lasso__clkbuf_4 | RC: extresist, 99 resistors, 12 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
 | lasso__clkbuf_16 | RC: extresist, 447 resistors, 45 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__nand2_1 | RC: extresist, 21 resistors, 1 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__nand2_2 | RC: extresist, 57 resistors, 3 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__nor2_1 | RC: extresist, 56 resistors, 2 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__nor2_2 | RC: extresist, 146 resistors, 10 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |

@@ -23,11 +23,11 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_inv_2 | ss | 0.55 | 142 | 203 | 0.7 | 425 | 70.5 | 0.5331 | 0.0029 | - | - |
 | lasso__dls_inv_4 | tt | 0.40 | 11 | 12.1 | 0.91 | 29.3 | 4.3 | 0.3978 | 0.0003 | 10.8 | 10.3 |
 | lasso__dls_inv_4 | tt | 0.35 | 9.57 | 9.53 | 1.0 | 24.2 | 3.78 | 0.3471 | 0.0004 | - | - |
-| lasso__dls_inv_4 | tt | 0.55 | 17.1 | 22.7 | 0.76 | 51.8 | 6.9 | 0.5480 | 0.0003 | - | - |
-| lasso__dls_inv_4 | ss | 0.40 | 71.9 | 101 | 0.71 | 194 | 39 | 0.3921 | 0.0011 | 7.5 | 6.75 |
+| lasso__dls_inv_4 | tt | 0.55 | 17.1 | 22.6 | 0.76 | 51.8 | 6.9 | 0.5480 | 0.0003 | - | - |
+| lasso__dls_inv_4 | ss | 0.40 | 71.9 | 101 | 0.71 | 195 | 39 | 0.3922 | 0.0011 | 7.5 | 6.75 |
 | lasso__dls_inv_4 | ss | 0.35 | 58.7 | 79.8 | 0.74 | 153 | 32.4 | 0.3432 | 0.0010 | - | - |
 | lasso__dls_inv_4 | ss | 0.55 | 131 | 191 | 0.69 | 378 | 71.3 | 0.5367 | 0.0026 | - | - |
-| lasso__dls_inv_8 | tt | 0.40 | 10.7 | 11.5 | 0.93 | 28.6 | 4.05 | 0.3979 | 0.0003 | 20.2 | 19.3 |
+| lasso__dls_inv_8 | tt | 0.40 | 10.7 | 11.5 | 0.93 | 28.6 | 4.06 | 0.3979 | 0.0003 | 20.2 | 19.3 |
 | lasso__dls_inv_8 | tt | 0.35 | 9.34 | 9.05 | 1.03 | 23.7 | 3.58 | 0.3472 | 0.0004 | - | - |
 | lasso__dls_inv_8 | tt | 0.55 | 16.5 | 21.6 | 0.77 | 50.5 | 6.45 | 0.5482 | 0.0002 | - | - |
 | lasso__dls_inv_8 | ss | 0.40 | 69.4 | 95.4 | 0.73 | 190 | 35.4 | 0.3931 | 0.0009 | 13.2 | 12.1 |
@@ -38,13 +38,13 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_buf_1 | tt | 0.55 | 44.7 | 45.2 | 0.99 | 76.2 | 7.48 | 0.5466 | 0.0005 | - | - |
 | lasso__dls_buf_1 | ss | 0.40 | 198 | 205 | 0.97 | 360 | 43.7 | 0.3845 | 0.0013 | 6.11 | 6.1 |
 | lasso__dls_buf_1 | ss | 0.35 | 165 | 164 | 1.0 | 294 | 38.9 | 0.3360 | 0.0010 | - | - |
-| lasso__dls_buf_1 | ss | 0.55 | 344 | 382 | 0.9 | 672 | 68.8 | 0.5254 | 0.0030 | - | - |
+| lasso__dls_buf_1 | ss | 0.55 | 344 | 382 | 0.9 | 672 | 68.9 | 0.5254 | 0.0030 | - | - |
 | lasso__dls_buf_2 | tt | 0.40 | 27.2 | 25.7 | 1.06 | 32.8 | 4.94 | 0.3960 | 0.0003 | 9.68 | 11.1 |
 | lasso__dls_buf_2 | tt | 0.35 | 23.3 | 20.9 | 1.12 | 28.7 | 4.61 | 0.3446 | 0.0004 | - | - |
 | lasso__dls_buf_2 | tt | 0.55 | 45.3 | 45.5 | 1.0 | 53.9 | 6.98 | 0.5462 | 0.0003 | - | - |
 | lasso__dls_buf_2 | ss | 0.40 | 223 | 171 | 1.31 | 314 | 40.8 | 0.3806 | 0.0010 | 7.14 | 8.17 |
 | lasso__dls_buf_2 | ss | 0.35 | 200 | 133 | 1.51 | 285 | 36.5 | 0.3313 | 0.0008 | - | - |
-| lasso__dls_buf_2 | ss | 0.55 | 364 | 318 | 1.15 | 542 | 67.5 | 0.5173 | 0.0022 | - | - |
+| lasso__dls_buf_2 | ss | 0.55 | 364 | 318 | 1.14 | 542 | 67.5 | 0.5173 | 0.0022 | - | - |
 | lasso__dls_buf_4 | tt | 0.40 | 25.3 | 24.9 | 1.02 | 12.3 | 4.13 | 0.3979 | 0.0003 | 14.9 | 15.1 |
 | lasso__dls_buf_4 | tt | 0.35 | 20.5 | 20 | 1.02 | 10.5 | 3.8 | 0.3472 | 0.0004 | - | - |
 | lasso__dls_buf_4 | tt | 0.55 | 46.2 | 45 | 1.03 | 19.7 | 5.77 | 0.5480 | 0.0003 | - | - |
@@ -54,7 +54,7 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_buf_8 | tt | 0.40 | 23 | 24.4 | 0.94 | 11.2 | 4.32 | 0.3982 | 0.0003 | 26.5 | 25.9 |
 | lasso__dls_buf_8 | tt | 0.35 | 18.6 | 19.7 | 0.94 | 9.55 | 3.92 | 0.3476 | 0.0005 | - | - |
 | lasso__dls_buf_8 | tt | 0.55 | 42 | 44.2 | 0.95 | 18.1 | 6.28 | 0.5483 | 0.0003 | - | - |
-| lasso__dls_buf_8 | ss | 0.40 | 200 | 193 | 1.04 | 68.1 | 40.3 | 0.3938 | 0.0015 | 17.4 | 18 |
+| lasso__dls_buf_8 | ss | 0.40 | 200 | 193 | 1.04 | 68.1 | 40.4 | 0.3938 | 0.0015 | 17.4 | 18 |
 | lasso__dls_buf_8 | ss | 0.35 | 158 | 153 | 1.04 | 55.1 | 34 | 0.3446 | 0.0014 | - | - |
 | lasso__dls_buf_8 | ss | 0.55 | 389 | 370 | 1.05 | 123 | 71 | 0.5393 | 0.0033 | - | - |
 | lasso__dls_clkbuf_2 | tt | 0.40 | 24.2 | 23.2 | 1.05 | 39.9 | 4.59 | 0.3970 | 0.0003 | 11.7 | 11.6 |
@@ -77,8 +77,9 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_clkbuf_8 | ss | 0.55 | 311 | 301 | 1.03 | 455 | 53.9 | 0.5256 | 0.0014 | - | - |
 
 Rise and fall are the output's edges.  Levels and inner nodes are read at the
-end of each hold after an edge (a DLS starting point drifts).  Leakage: the current
-from the supply of the cell alone, input on a rail, at the family supply: an operating
+end of each hold after an edge (a DLS starting point drifts).  A cell with several
+inputs has a row per input.  Leakage: the current from the supply of the cell alone,
+every input on the same rail, at the family supply: an operating
 point on the C-only netlist (a DC current drops nothing across the wiring), the output
 checked at the Verilog model's level.
 

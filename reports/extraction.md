@@ -18,6 +18,10 @@ netlist is furthest off on, the substrate aside (its total against the C-only ne
 | lasso__buf_16 | 15.104 | 30.293 | 15.104 | Y +97% |
 | lasso__clkbuf_4 | 5.017 | 9.440 | 5.017 | Y +93% |
 | lasso__clkbuf_16 | 15.104 | 30.293 | 15.104 | Y +97% |
+| lasso__nand2_1 | 2.512 | 4.420 | 2.512 | s1 +97% |
+| lasso__nand2_2 | 4.165 | 8.231 | 4.165 | Y +93% |
+| lasso__nor2_1 | 4.913 | 9.328 | 4.913 | s1 +98% |
+| lasso__nor2_2 | 8.917 | 17.923 | 8.917 | s1 +96% |
 | lasso__dls_inv_1 | 4.533 | 8.690 | 4.533 | n1 +92% |
 | lasso__dls_inv_2 | 6.648 | 13.346 | 6.648 | n1 +90% |
 | lasso__dls_inv_4 | 10.760 | 22.250 | 10.760 | n1 +93% |
@@ -46,3 +50,7 @@ netlist is furthest off on, the substrate aside (its total against the C-only ne
 | sky130_fd_sc_hd__buf_16 | 13.513 | 24.190 | 13.513 | X +59% |
 | sky130_fd_sc_hd__clkbuf_4 | 3.675 | 5.881 | 3.675 | X +59% |
 | sky130_fd_sc_hd__clkbuf_16 | 12.136 | 20.868 | 12.136 | X +58% |
+| sky130_fd_sc_hd__nand2_1 | 1.974 | 3.734 | 1.974 | Y +88% |
+| sky130_fd_sc_hd__nand2_2 | 3.126 | 5.857 | 3.126 | Y +81% |
+| sky130_fd_sc_hd__nor2_1 | 1.917 | 3.546 | 1.917 | Y +85% |
+| sky130_fd_sc_hd__nor2_2 | 3.137 | 5.711 | 3.137 | Y +71% |

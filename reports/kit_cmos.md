@@ -65,6 +65,13 @@ of the 50 fF energy (mean) <= 1.00, each from every input, of the leakage in eac
 | lasso__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | 1.03 | 1.01 | 1.29 | 1.20 | 0.91 | 0.92 | 2.00 | 1.00 | 1.29 | 0.94 | 1.30 |
 | lasso__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | 1.07 | 1.14 | 1.29 | 1.30 | 0.91 | 0.92 | 1.80 | 1.04 | 1.28 | 1.02 | 1.27 |
 
+| cell | kit cell | FO4 delay A | FO4 slew A | FO4 energy A | input cap A | FO4 delay B | FO4 slew B | FO4 energy B | input cap B | leakage A=0 B=0 | leakage A=0 B=1 | leakage A=1 B=0 | leakage A=1 B=1 | area | 10 fF delay A | 10 fF energy A | 10 fF delay B | 10 fF energy B | 50 fF delay A | 50 fF energy A | 50 fF delay B | 50 fF energy B |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| lasso__nand2_1 | sky130_fd_sc_hd__nand2_1 | 1.12 | 1.02 | 1.46 | 1.17 | 1.01 | 1.13 | 0.94 | 1.23 | 0.81 | 0.62 | 0.97 | 0.91 | 2.00 | 1.00 | 1.46 | 0.90 | 0.93 | 0.92 | 1.43 | 0.91 | 0.96 |
+| lasso__nand2_2 | sky130_fd_sc_hd__nand2_2 | 1.11 | 0.99 | 1.72 | 1.21 | 0.95 | 1.09 | 0.92 | 1.28 | 0.99 | 0.78 | 1.21 | 0.91 | 1.80 | 1.05 | 1.77 | 0.81 | 0.89 | 0.90 | 1.69 | 0.83 | 0.93 |
+| lasso__nor2_1 | sky130_fd_sc_hd__nor2_1 | 1.26 | 1.11 | 2.60 | 2.18 | 1.13 | 1.23 | 1.98 | 2.30 | 0.28 | 2.87 | 2.84 | 2.87 | 4.00 | 0.83 | 2.56 | 0.70 | 1.93 | 0.63 | 2.66 | 0.59 | 2.12 |
+| lasso__nor2_2 | sky130_fd_sc_hd__nor2_2 | 1.24 | 1.16 | 2.67 | 2.32 | 1.11 | 1.23 | 2.13 | 2.43 | 0.28 | 2.84 | 2.81 | 2.84 | 4.20 | 0.91 | 2.67 | 0.73 | 2.04 | 0.65 | 2.63 | 0.58 | 2.12 |
+
 ## Ratios ours/kit, ss, 25 C, 1.80 V
 
 | cell | kit cell | FO4 delay | FO4 slew | FO4 energy | input cap | leakage A=0 | leakage A=1 | area | 10 fF delay | 10 fF energy | 50 fF delay | 50 fF energy |
@@ -79,6 +86,13 @@ of the 50 fF energy (mean) <= 1.00, each from every input, of the leakage in eac
 | lasso__buf_16 | sky130_fd_sc_hd__buf_16 | 1.28 | 1.01 | 1.03 | 0.74 | 1.00 | 0.62 | 1.64 | 1.37 | 1.04 | 1.33 | 1.04 |
 | lasso__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | 1.02 | 1.01 | 1.29 | 1.20 | 1.01 | 1.02 | 2.00 | 0.99 | 1.28 | 0.93 | 1.30 |
 | lasso__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | 1.05 | 1.11 | 1.29 | 1.30 | 1.01 | 1.01 | 1.80 | 1.03 | 1.28 | 1.01 | 1.27 |
+
+| cell | kit cell | FO4 delay A | FO4 slew A | FO4 energy A | input cap A | FO4 delay B | FO4 slew B | FO4 energy B | input cap B | leakage A=0 B=0 | leakage A=0 B=1 | leakage A=1 B=0 | leakage A=1 B=1 | area | 10 fF delay A | 10 fF energy A | 10 fF delay B | 10 fF energy B | 50 fF delay A | 50 fF energy A | 50 fF delay B | 50 fF energy B |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| lasso__nand2_1 | sky130_fd_sc_hd__nand2_1 | 1.11 | 1.00 | 1.46 | 1.17 | 1.00 | 1.07 | 0.94 | 1.23 | 1.00 | 0.85 | 1.32 | 1.01 | 2.00 | 0.99 | 1.46 | 0.89 | 0.93 | 0.91 | 1.43 | 0.89 | 0.95 |
+| lasso__nand2_2 | sky130_fd_sc_hd__nand2_2 | 1.10 | 0.97 | 1.73 | 1.21 | 0.94 | 1.06 | 0.92 | 1.28 | 1.04 | 0.84 | 1.23 | 1.01 | 1.80 | 1.03 | 1.77 | 0.79 | 0.89 | 0.88 | 1.71 | 0.81 | 0.93 |
+| lasso__nor2_1 | sky130_fd_sc_hd__nor2_1 | 1.27 | 1.10 | 2.55 | 2.17 | 1.14 | 1.23 | 1.96 | 2.30 | 0.06 | 3.01 | 3.02 | 3.01 | 4.00 | 0.83 | 2.52 | 0.70 | 1.92 | 0.63 | 2.50 | 0.59 | 1.96 |
+| lasso__nor2_2 | sky130_fd_sc_hd__nor2_2 | 1.26 | 1.14 | 2.63 | 2.32 | 1.13 | 1.24 | 2.11 | 2.43 | 0.06 | 3.02 | 3.01 | 3.02 | 4.20 | 0.92 | 2.63 | 0.73 | 2.03 | 0.65 | 2.59 | 0.58 | 2.10 |
 
 ## Figures per pair
 
@@ -441,3 +455,267 @@ of the 50 fF energy (mean) <= 1.00, each from every input, of the leakage in eac
 | leakage, A=0 | pW | 39.7 | 43.6 | 0.91 | 31.4 | 30.9 | 1.01 |
 | leakage, A=1 | pW | 10.8 | 11.8 | 0.92 | 7.92 | 7.81 | 1.01 |
 | area | um2 | 45 | 25 | 1.80 | 45 | 25 | 1.80 |
+
+### lasso__nand2_1 and sky130_fd_sc_hd__nand2_1
+
+| figure | unit | tt ours | tt kit | tt ours/kit | ss ours | ss kit | ss ours/kit |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| FO4 delay from A (B=1), rise | ps | 114 | 115 | 0.99 | 136 | 139 | 0.98 |
+| FO4 delay from A (B=1), fall | ps | 107 | 81.8 | 1.30 | 126 | 96.6 | 1.30 |
+| FO4 delay from A (B=1), mean | ps | 110 | 98.5 | 1.12 | 131 | 118 | 1.11 |
+| FO4 slew 20-80% from A (B=1), rise | ps | 119 | 149 | 0.80 | 130 | 172 | 0.76 |
+| FO4 slew 20-80% from A (B=1), fall | ps | 127 | 92.7 | 1.36 | 144 | 103 | 1.40 |
+| FO4 slew 20-80% from A (B=1), mean | ps | 123 | 121 | 1.02 | 137 | 138 | 1.00 |
+| FO4 energy from A (B=1), rise | fJ | 11.9 | 8.09 | 1.47 | 11.9 | 8.09 | 1.47 |
+| FO4 energy from A (B=1), fall | fJ | 0.156 | 0.184 | 0.85 | 0.378 | 0.332 | 1.14 |
+| FO4 energy from A (B=1), mean | fJ | 6.02 | 4.14 | 1.46 | 6.14 | 4.21 | 1.46 |
+| 10 fF delay from A (B=1), rise | ps | 91.9 | 116 | 0.79 | 106 | 139 | 0.77 |
+| 10 fF delay from A (B=1), fall | ps | 109 | 84.9 | 1.28 | 129 | 99.6 | 1.30 |
+| 10 fF delay from A (B=1), mean | ps | 100 | 101 | 1.00 | 118 | 119 | 0.99 |
+| 10 fF slew 20-80% from A (B=1), rise | ps | 98.9 | 132 | 0.75 | 113 | 157 | 0.72 |
+| 10 fF slew 20-80% from A (B=1), fall | ps | 113 | 91.1 | 1.24 | 135 | 108 | 1.25 |
+| 10 fF slew 20-80% from A (B=1), mean | ps | 106 | 112 | 0.95 | 124 | 133 | 0.94 |
+| 10 fF energy from A (B=1), rise | fJ | 11.9 | 8.04 | 1.48 | 11.9 | 8.05 | 1.47 |
+| 10 fF energy from A (B=1), fall | fJ | 0.194 | 0.205 | 0.95 | 0.431 | 0.361 | 1.19 |
+| 10 fF energy from A (B=1), mean | fJ | 6.03 | 4.12 | 1.46 | 6.15 | 4.21 | 1.46 |
+| 50 fF delay from A (B=1), rise | ps | 305 | 430 | 0.71 | 355 | 517 | 0.69 |
+| 50 fF delay from A (B=1), fall | ps | 380 | 311 | 1.22 | 454 | 369 | 1.23 |
+| 50 fF delay from A (B=1), mean | ps | 342 | 371 | 0.92 | 404 | 443 | 0.91 |
+| 50 fF slew 20-80% from A (B=1), rise | ps | 405 | 581 | 0.70 | 463 | 686 | 0.68 |
+| 50 fF slew 20-80% from A (B=1), fall | ps | 481 | 396 | 1.21 | 572 | 468 | 1.22 |
+| 50 fF slew 20-80% from A (B=1), mean | ps | 443 | 489 | 0.91 | 518 | 577 | 0.90 |
+| 50 fF energy from A (B=1), rise | fJ | 11.9 | 8.28 | 1.44 | 11.9 | 8.26 | 1.44 |
+| 50 fF energy from A (B=1), fall | fJ | 0.34 | 0.313 | 1.09 | 0.548 | 0.445 | 1.23 |
+| 50 fF energy from A (B=1), mean | fJ | 6.14 | 4.3 | 1.43 | 6.24 | 4.35 | 1.43 |
+| FO4 delay from B (A=1), rise | ps | 109 | 125 | 0.88 | 130 | 151 | 0.86 |
+| FO4 delay from B (A=1), fall | ps | 102 | 85 | 1.20 | 120 | 100 | 1.20 |
+| FO4 delay from B (A=1), mean | ps | 106 | 105 | 1.01 | 125 | 126 | 1.00 |
+| FO4 slew 20-80% from B (A=1), rise | ps | 125 | 153 | 0.82 | 133 | 176 | 0.75 |
+| FO4 slew 20-80% from B (A=1), fall | ps | 144 | 84.8 | 1.70 | 160 | 96.7 | 1.65 |
+| FO4 slew 20-80% from B (A=1), mean | ps | 135 | 119 | 1.13 | 146 | 136 | 1.07 |
+| FO4 energy from B (A=1), rise | fJ | 9.61 | 10.5 | 0.92 | 9.57 | 10.6 | 0.91 |
+| FO4 energy from B (A=1), fall | fJ | 0.416 | 0.152 | 2.73 | 0.646 | 0.293 | 2.20 |
+| FO4 energy from B (A=1), mean | fJ | 5.01 | 5.32 | 0.94 | 5.11 | 5.42 | 0.94 |
+| 10 fF delay from B (A=1), rise | ps | 89.1 | 125 | 0.71 | 103 | 150 | 0.69 |
+| 10 fF delay from B (A=1), fall | ps | 104 | 89.4 | 1.17 | 123 | 105 | 1.17 |
+| 10 fF delay from B (A=1), mean | ps | 96.6 | 107 | 0.90 | 113 | 128 | 0.89 |
+| 10 fF slew 20-80% from B (A=1), rise | ps | 96 | 141 | 0.68 | 110 | 167 | 0.66 |
+| 10 fF slew 20-80% from B (A=1), fall | ps | 113 | 91.2 | 1.24 | 135 | 108 | 1.25 |
+| 10 fF slew 20-80% from B (A=1), mean | ps | 105 | 116 | 0.90 | 123 | 138 | 0.89 |
+| 10 fF energy from B (A=1), rise | fJ | 9.56 | 10.4 | 0.92 | 9.53 | 10.5 | 0.91 |
+| 10 fF energy from B (A=1), fall | fJ | 0.38 | 0.225 | 1.69 | 0.62 | 0.373 | 1.66 |
+| 10 fF energy from B (A=1), mean | fJ | 4.97 | 5.34 | 0.93 | 5.08 | 5.45 | 0.93 |
+| 50 fF delay from B (A=1), rise | ps | 308 | 439 | 0.70 | 358 | 528 | 0.68 |
+| 50 fF delay from B (A=1), fall | ps | 375 | 315 | 1.19 | 448 | 374 | 1.20 |
+| 50 fF delay from B (A=1), mean | ps | 342 | 377 | 0.91 | 403 | 451 | 0.89 |
+| 50 fF slew 20-80% from B (A=1), rise | ps | 410 | 590 | 0.70 | 469 | 696 | 0.67 |
+| 50 fF slew 20-80% from B (A=1), fall | ps | 481 | 396 | 1.21 | 572 | 468 | 1.22 |
+| 50 fF slew 20-80% from B (A=1), mean | ps | 446 | 493 | 0.90 | 520 | 582 | 0.89 |
+| 50 fF energy from B (A=1), rise | fJ | 9.78 | 10.5 | 0.93 | 9.7 | 10.6 | 0.92 |
+| 50 fF energy from B (A=1), fall | fJ | 0.57 | 0.306 | 1.86 | 0.773 | 0.438 | 1.76 |
+| 50 fF energy from B (A=1), mean | fJ | 5.17 | 5.41 | 0.96 | 5.24 | 5.51 | 0.95 |
+| input capacitance A | fF | 2.9 | 2.48 | 1.17 | 2.83 | 2.42 | 1.17 |
+| input capacitance B | fF | 2.96 | 2.42 | 1.23 | 2.89 | 2.35 | 1.23 |
+| leakage, A=0 B=0 | pW | 0.0172 | 0.0211 | 0.81 | 0.0102 | 0.0102 | 1.00 |
+| leakage, A=0 B=1 | pW | 0.129 | 0.208 | 0.62 | 0.0605 | 0.0713 | 0.85 |
+| leakage, A=1 B=0 | pW | 0.16 | 0.166 | 0.97 | 0.0766 | 0.0581 | 1.32 |
+| leakage, A=1 B=1 | pW | 4.93 | 5.42 | 0.91 | 3.92 | 3.87 | 1.01 |
+| area | um2 | 7.51 | 3.75 | 2.00 | 7.51 | 3.75 | 2.00 |
+
+### lasso__nand2_2 and sky130_fd_sc_hd__nand2_2
+
+| figure | unit | tt ours | tt kit | tt ours/kit | ss ours | ss kit | ss ours/kit |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| FO4 delay from A (B=1), rise | ps | 115 | 112 | 1.02 | 135 | 135 | 1.00 |
+| FO4 delay from A (B=1), fall | ps | 102 | 83.8 | 1.22 | 119 | 97.6 | 1.22 |
+| FO4 delay from A (B=1), mean | ps | 109 | 98.2 | 1.11 | 127 | 116 | 1.10 |
+| FO4 slew 20-80% from A (B=1), rise | ps | 133 | 147 | 0.90 | 143 | 169 | 0.85 |
+| FO4 slew 20-80% from A (B=1), fall | ps | 119 | 107 | 1.11 | 132 | 115 | 1.15 |
+| FO4 slew 20-80% from A (B=1), mean | ps | 126 | 127 | 0.99 | 138 | 142 | 0.97 |
+| FO4 energy from A (B=1), rise | fJ | 25.4 | 14.4 | 1.76 | 25.4 | 14.3 | 1.77 |
+| FO4 energy from A (B=1), fall | fJ | 0.338 | 0.539 | 0.63 | 0.798 | 0.844 | 0.95 |
+| FO4 energy from A (B=1), mean | fJ | 12.9 | 7.48 | 1.72 | 13.1 | 7.58 | 1.73 |
+| 10 fF delay from A (B=1), rise | ps | 68.8 | 76.2 | 0.90 | 79 | 90.3 | 0.87 |
+| 10 fF delay from A (B=1), fall | ps | 73.1 | 59.6 | 1.23 | 85.5 | 68.7 | 1.24 |
+| 10 fF delay from A (B=1), mean | ps | 71 | 67.9 | 1.05 | 82.2 | 79.5 | 1.03 |
+| 10 fF slew 20-80% from A (B=1), rise | ps | 65.8 | 76.2 | 0.86 | 75.1 | 89.9 | 0.83 |
+| 10 fF slew 20-80% from A (B=1), fall | ps | 62.8 | 58.7 | 1.07 | 73.9 | 68.7 | 1.08 |
+| 10 fF slew 20-80% from A (B=1), mean | ps | 64.3 | 67.4 | 0.95 | 74.5 | 79.3 | 0.94 |
+| 10 fF energy from A (B=1), rise | fJ | 25.1 | 13.9 | 1.80 | 25.2 | 13.9 | 1.81 |
+| 10 fF energy from A (B=1), fall | fJ | 0.229 | 0.363 | 0.63 | 0.76 | 0.715 | 1.06 |
+| 10 fF energy from A (B=1), mean | fJ | 12.7 | 7.15 | 1.77 | 13 | 7.31 | 1.77 |
+| 50 fF delay from A (B=1), rise | ps | 180 | 238 | 0.76 | 208 | 285 | 0.73 |
+| 50 fF delay from A (B=1), fall | ps | 201 | 187 | 1.08 | 236 | 218 | 1.08 |
+| 50 fF delay from A (B=1), mean | ps | 191 | 213 | 0.90 | 222 | 252 | 0.88 |
+| 50 fF slew 20-80% from A (B=1), rise | ps | 228 | 308 | 0.74 | 258 | 362 | 0.71 |
+| 50 fF slew 20-80% from A (B=1), fall | ps | 236 | 233 | 1.01 | 276 | 271 | 1.02 |
+| 50 fF slew 20-80% from A (B=1), mean | ps | 232 | 270 | 0.86 | 267 | 317 | 0.84 |
+| 50 fF energy from A (B=1), rise | fJ | 25.4 | 14.7 | 1.73 | 25.4 | 14.5 | 1.75 |
+| 50 fF energy from A (B=1), fall | fJ | 0.628 | 0.721 | 0.87 | 1.08 | 1 | 1.08 |
+| 50 fF energy from A (B=1), mean | fJ | 13 | 7.69 | 1.69 | 13.2 | 7.76 | 1.71 |
+| FO4 delay from B (A=1), rise | ps | 107 | 123 | 0.87 | 126 | 147 | 0.85 |
+| FO4 delay from B (A=1), fall | ps | 95.4 | 89.6 | 1.07 | 111 | 105 | 1.06 |
+| FO4 delay from B (A=1), mean | ps | 101 | 106 | 0.95 | 118 | 126 | 0.94 |
+| FO4 slew 20-80% from B (A=1), rise | ps | 131 | 154 | 0.85 | 145 | 176 | 0.82 |
+| FO4 slew 20-80% from B (A=1), fall | ps | 138 | 92.8 | 1.49 | 150 | 103 | 1.45 |
+| FO4 slew 20-80% from B (A=1), mean | ps | 134 | 123 | 1.09 | 147 | 140 | 1.06 |
+| FO4 energy from B (A=1), rise | fJ | 18.8 | 20.6 | 0.91 | 18.6 | 20.6 | 0.90 |
+| FO4 energy from B (A=1), fall | fJ | 0.585 | 0.384 | 1.52 | 1.06 | 0.677 | 1.57 |
+| FO4 energy from B (A=1), mean | fJ | 9.68 | 10.5 | 0.92 | 9.82 | 10.6 | 0.92 |
+| 10 fF delay from B (A=1), rise | ps | 61.2 | 87.1 | 0.70 | 70.1 | 104 | 0.68 |
+| 10 fF delay from B (A=1), fall | ps | 64.4 | 67.6 | 0.95 | 74.7 | 78.5 | 0.95 |
+| 10 fF delay from B (A=1), mean | ps | 62.8 | 77.4 | 0.81 | 72.4 | 91.1 | 0.79 |
+| 10 fF slew 20-80% from B (A=1), rise | ps | 57.5 | 86.8 | 0.66 | 65.8 | 102 | 0.64 |
+| 10 fF slew 20-80% from B (A=1), fall | ps | 62.7 | 58.9 | 1.06 | 73.8 | 68.9 | 1.07 |
+| 10 fF slew 20-80% from B (A=1), mean | ps | 60.1 | 72.8 | 0.82 | 69.8 | 85.6 | 0.82 |
+| 10 fF energy from B (A=1), rise | fJ | 18.2 | 20.3 | 0.90 | 18.1 | 20.4 | 0.89 |
+| 10 fF energy from B (A=1), fall | fJ | 0.202 | 0.389 | 0.52 | 0.748 | 0.723 | 1.03 |
+| 10 fF energy from B (A=1), mean | fJ | 9.2 | 10.3 | 0.89 | 9.42 | 10.6 | 0.89 |
+| 50 fF delay from B (A=1), rise | ps | 173 | 248 | 0.70 | 200 | 297 | 0.67 |
+| 50 fF delay from B (A=1), fall | ps | 192 | 195 | 0.99 | 225 | 228 | 0.99 |
+| 50 fF delay from B (A=1), mean | ps | 183 | 221 | 0.83 | 213 | 262 | 0.81 |
+| 50 fF slew 20-80% from B (A=1), rise | ps | 220 | 317 | 0.69 | 250 | 372 | 0.67 |
+| 50 fF slew 20-80% from B (A=1), fall | ps | 236 | 233 | 1.01 | 276 | 271 | 1.02 |
+| 50 fF slew 20-80% from B (A=1), mean | ps | 228 | 275 | 0.83 | 263 | 322 | 0.82 |
+| 50 fF energy from B (A=1), rise | fJ | 19 | 20.6 | 0.92 | 18.7 | 20.6 | 0.91 |
+| 50 fF energy from B (A=1), fall | fJ | 0.752 | 0.643 | 1.17 | 1.2 | 0.92 | 1.31 |
+| 50 fF energy from B (A=1), mean | fJ | 9.86 | 10.6 | 0.93 | 9.97 | 10.8 | 0.93 |
+| input capacitance A | fF | 5.85 | 4.82 | 1.21 | 5.7 | 4.7 | 1.21 |
+| input capacitance B | fF | 5.98 | 4.67 | 1.28 | 5.84 | 4.56 | 1.28 |
+| leakage, A=0 B=0 | pW | 0.0414 | 0.0419 | 0.99 | 0.0209 | 0.02 | 1.04 |
+| leakage, A=0 B=1 | pW | 0.322 | 0.415 | 0.78 | 0.118 | 0.141 | 0.84 |
+| leakage, A=1 B=0 | pW | 0.402 | 0.331 | 1.21 | 0.143 | 0.116 | 1.23 |
+| leakage, A=1 B=1 | pW | 9.86 | 10.8 | 0.91 | 7.84 | 7.73 | 1.01 |
+| area | um2 | 11.3 | 6.26 | 1.80 | 11.3 | 6.26 | 1.80 |
+
+### lasso__nor2_1 and sky130_fd_sc_hd__nor2_1
+
+| figure | unit | tt ours | tt kit | tt ours/kit | ss ours | ss kit | ss ours/kit |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| FO4 delay from A (B=0), rise | ps | 191 | 217 | 0.88 | 231 | 264 | 0.88 |
+| FO4 delay from A (B=0), fall | ps | 186 | 83.4 | 2.23 | 229 | 99.2 | 2.31 |
+| FO4 delay from A (B=0), mean | ps | 189 | 150 | 1.26 | 230 | 182 | 1.27 |
+| FO4 slew 20-80% from A (B=0), rise | ps | 169 | 273 | 0.62 | 189 | 322 | 0.59 |
+| FO4 slew 20-80% from A (B=0), fall | ps | 210 | 67.6 | 3.11 | 250 | 76.5 | 3.27 |
+| FO4 slew 20-80% from A (B=0), mean | ps | 190 | 170 | 1.11 | 220 | 199 | 1.10 |
+| FO4 energy from A (B=0), rise | fJ | 26.3 | 10.4 | 2.51 | 25.4 | 10.3 | 2.46 |
+| FO4 energy from A (B=0), fall | fJ | 2.96 | 0.814 | 3.64 | 3.35 | 0.939 | 3.56 |
+| FO4 energy from A (B=0), mean | fJ | 14.6 | 5.63 | 2.60 | 14.4 | 5.63 | 2.55 |
+| 10 fF delay from A (B=0), rise | ps | 99.9 | 226 | 0.44 | 118 | 278 | 0.42 |
+| 10 fF delay from A (B=0), fall | ps | 138 | 61.7 | 2.23 | 171 | 70.4 | 2.42 |
+| 10 fF delay from A (B=0), mean | ps | 119 | 144 | 0.83 | 144 | 174 | 0.83 |
+| 10 fF slew 20-80% from A (B=0), rise | ps | 96.1 | 259 | 0.37 | 111 | 314 | 0.35 |
+| 10 fF slew 20-80% from A (B=0), fall | ps | 126 | 58.4 | 2.15 | 155 | 67.6 | 2.29 |
+| 10 fF slew 20-80% from A (B=0), mean | ps | 111 | 159 | 0.70 | 133 | 191 | 0.70 |
+| 10 fF energy from A (B=0), rise | fJ | 25.5 | 10.2 | 2.49 | 24.7 | 10.1 | 2.43 |
+| 10 fF energy from A (B=0), fall | fJ | 3.12 | 0.929 | 3.36 | 3.59 | 1.07 | 3.35 |
+| 10 fF energy from A (B=0), mean | fJ | 14.3 | 5.58 | 2.56 | 14.1 | 5.6 | 2.52 |
+| 50 fF delay from A (B=0), rise | ps | 293 | 853 | 0.34 | 350 | 1060 | 0.33 |
+| 50 fF delay from A (B=0), fall | ps | 366 | 200 | 1.83 | 458 | 232 | 1.98 |
+| 50 fF delay from A (B=0), mean | ps | 330 | 527 | 0.63 | 404 | 644 | 0.63 |
+| 50 fF slew 20-80% from A (B=0), rise | ps | 366 | 1120 | 0.33 | 427 | 1360 | 0.31 |
+| 50 fF slew 20-80% from A (B=0), fall | ps | 426 | 242 | 1.76 | 531 | 281 | 1.89 |
+| 50 fF slew 20-80% from A (B=0), mean | ps | 396 | 682 | 0.58 | 479 | 819 | 0.58 |
+| 50 fF energy from A (B=0), rise | fJ | 25.6 | 9.86 | 2.59 | 24.7 | 10.3 | 2.41 |
+| 50 fF energy from A (B=0), fall | fJ | 3.19 | 0.948 | 3.36 | 3.65 | 1.09 | 3.35 |
+| 50 fF energy from A (B=0), mean | fJ | 14.4 | 5.41 | 2.66 | 14.2 | 5.67 | 2.50 |
+| FO4 delay from B (A=0), rise | ps | 164 | 205 | 0.80 | 199 | 248 | 0.80 |
+| FO4 delay from B (A=0), fall | ps | 155 | 78 | 1.99 | 191 | 93.2 | 2.05 |
+| FO4 delay from B (A=0), mean | ps | 160 | 142 | 1.13 | 195 | 171 | 1.14 |
+| FO4 slew 20-80% from B (A=0), rise | ps | 208 | 285 | 0.73 | 235 | 337 | 0.70 |
+| FO4 slew 20-80% from B (A=0), fall | ps | 218 | 62.5 | 3.49 | 266 | 71.2 | 3.74 |
+| FO4 slew 20-80% from B (A=0), mean | ps | 213 | 174 | 1.23 | 250 | 204 | 1.23 |
+| FO4 energy from B (A=0), rise | fJ | 18.6 | 8.35 | 2.22 | 18.3 | 8.4 | 2.18 |
+| FO4 energy from B (A=0), fall | fJ | -2.44 | -0.203 | - | -2.12 | -0.116 | - |
+| FO4 energy from B (A=0), mean | fJ | 8.07 | 4.07 | 1.98 | 8.11 | 4.14 | 1.96 |
+| 10 fF delay from B (A=0), rise | ps | 83.4 | 213 | 0.39 | 99.1 | 263 | 0.38 |
+| 10 fF delay from B (A=0), fall | ps | 105 | 57.6 | 1.83 | 131 | 65.7 | 1.99 |
+| 10 fF delay from B (A=0), mean | ps | 94.3 | 135 | 0.70 | 115 | 164 | 0.70 |
+| 10 fF slew 20-80% from B (A=0), rise | ps | 95.7 | 259 | 0.37 | 111 | 314 | 0.35 |
+| 10 fF slew 20-80% from B (A=0), fall | ps | 97.3 | 54.2 | 1.80 | 123 | 63.2 | 1.94 |
+| 10 fF slew 20-80% from B (A=0), mean | ps | 96.5 | 157 | 0.62 | 117 | 189 | 0.62 |
+| 10 fF energy from B (A=0), rise | fJ | 18.4 | 8.22 | 2.24 | 18.2 | 8.29 | 2.19 |
+| 10 fF energy from B (A=0), fall | fJ | -2.63 | -0.0621 | - | -2.22 | 0.0359 | - |
+| 10 fF energy from B (A=0), mean | fJ | 7.88 | 4.08 | 1.93 | 7.98 | 4.16 | 1.92 |
+| 50 fF delay from B (A=0), rise | ps | 278 | 841 | 0.33 | 332 | 1040 | 0.32 |
+| 50 fF delay from B (A=0), fall | ps | 331 | 196 | 1.70 | 416 | 226 | 1.84 |
+| 50 fF delay from B (A=0), mean | ps | 305 | 518 | 0.59 | 374 | 634 | 0.59 |
+| 50 fF slew 20-80% from B (A=0), rise | ps | 366 | 1120 | 0.33 | 427 | 1360 | 0.31 |
+| 50 fF slew 20-80% from B (A=0), fall | ps | 397 | 238 | 1.66 | 498 | 277 | 1.80 |
+| 50 fF slew 20-80% from B (A=0), mean | ps | 382 | 680 | 0.56 | 463 | 816 | 0.57 |
+| 50 fF energy from B (A=0), rise | fJ | 18.7 | 7.92 | 2.35 | 18.4 | 8.46 | 2.17 |
+| 50 fF energy from B (A=0), fall | fJ | -1.8 | 0.0444 | - | -1.54 | 0.12 | - |
+| 50 fF energy from B (A=0), mean | fJ | 8.43 | 3.98 | 2.12 | 8.41 | 4.29 | 1.96 |
+| input capacitance A | fF | 5.31 | 2.44 | 2.18 | 5.16 | 2.38 | 2.17 |
+| input capacitance B | fF | 5.73 | 2.5 | 2.30 | 5.59 | 2.44 | 2.30 |
+| leakage, A=0 B=0 | pW | 0.116 | 0.415 | 0.28 | 0.00847 | 0.141 | 0.06 |
+| leakage, A=0 B=1 | pW | 7.77 | 2.71 | 2.87 | 5.83 | 1.93 | 3.01 |
+| leakage, A=1 B=0 | pW | 0.377 | 0.133 | 2.84 | 0.171 | 0.0568 | 3.02 |
+| leakage, A=1 B=1 | pW | 7.75 | 2.7 | 2.87 | 5.83 | 1.93 | 3.01 |
+| area | um2 | 15 | 3.75 | 4.00 | 15 | 3.75 | 4.00 |
+
+### lasso__nor2_2 and sky130_fd_sc_hd__nor2_2
+
+| figure | unit | tt ours | tt kit | tt ours/kit | ss ours | ss kit | ss ours/kit |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| FO4 delay from A (B=0), rise | ps | 190 | 226 | 0.84 | 230 | 272 | 0.85 |
+| FO4 delay from A (B=0), fall | ps | 190 | 80.5 | 2.36 | 232 | 94.9 | 2.45 |
+| FO4 delay from A (B=0), mean | ps | 190 | 153 | 1.24 | 231 | 183 | 1.26 |
+| FO4 slew 20-80% from A (B=0), rise | ps | 167 | 279 | 0.60 | 185 | 325 | 0.57 |
+| FO4 slew 20-80% from A (B=0), fall | ps | 234 | 66.4 | 3.52 | 269 | 74.4 | 3.61 |
+| FO4 slew 20-80% from A (B=0), mean | ps | 200 | 173 | 1.16 | 227 | 200 | 1.14 |
+| FO4 energy from A (B=0), rise | fJ | 54.4 | 20.8 | 2.61 | 52.6 | 20.6 | 2.55 |
+| FO4 energy from A (B=0), fall | fJ | 5.65 | 1.66 | 3.40 | 6.39 | 1.82 | 3.51 |
+| FO4 energy from A (B=0), mean | fJ | 30 | 11.2 | 2.67 | 29.5 | 11.2 | 2.63 |
+| 10 fF delay from A (B=0), rise | ps | 73.4 | 155 | 0.47 | 86.1 | 189 | 0.46 |
+| 10 fF delay from A (B=0), fall | ps | 109 | 44.6 | 2.45 | 135 | 50.2 | 2.68 |
+| 10 fF delay from A (B=0), mean | ps | 91.2 | 99.9 | 0.91 | 110 | 120 | 0.92 |
+| 10 fF slew 20-80% from A (B=0), rise | ps | 60.4 | 159 | 0.38 | 69.2 | 190 | 0.36 |
+| 10 fF slew 20-80% from A (B=0), fall | ps | 95.8 | 36.9 | 2.59 | 115 | 42.4 | 2.72 |
+| 10 fF slew 20-80% from A (B=0), mean | ps | 78.1 | 97.8 | 0.80 | 92.2 | 116 | 0.79 |
+| 10 fF energy from A (B=0), rise | fJ | 52.5 | 20 | 2.62 | 50.8 | 19.8 | 2.56 |
+| 10 fF energy from A (B=0), fall | fJ | 5.81 | 1.86 | 3.12 | 6.74 | 2.07 | 3.26 |
+| 10 fF energy from A (B=0), mean | fJ | 29.2 | 10.9 | 2.67 | 28.8 | 11 | 2.63 |
+| 50 fF delay from A (B=0), rise | ps | 168 | 494 | 0.34 | 199 | 607 | 0.33 |
+| 50 fF delay from A (B=0), fall | ps | 229 | 117 | 1.96 | 285 | 134 | 2.12 |
+| 50 fF delay from A (B=0), mean | ps | 199 | 306 | 0.65 | 242 | 370 | 0.65 |
+| 50 fF slew 20-80% from A (B=0), rise | ps | 193 | 625 | 0.31 | 223 | 749 | 0.30 |
+| 50 fF slew 20-80% from A (B=0), fall | ps | 250 | 133 | 1.89 | 307 | 152 | 2.02 |
+| 50 fF slew 20-80% from A (B=0), mean | ps | 222 | 379 | 0.58 | 265 | 451 | 0.59 |
+| 50 fF energy from A (B=0), rise | fJ | 52.8 | 20.4 | 2.58 | 51 | 20.2 | 2.52 |
+| 50 fF energy from A (B=0), fall | fJ | 6.07 | 1.92 | 3.15 | 6.95 | 2.11 | 3.29 |
+| 50 fF energy from A (B=0), mean | fJ | 29.4 | 11.2 | 2.63 | 29 | 11.2 | 2.59 |
+| FO4 delay from B (A=0), rise | ps | 160 | 210 | 0.76 | 192 | 251 | 0.77 |
+| FO4 delay from B (A=0), fall | ps | 156 | 75.6 | 2.07 | 191 | 89.4 | 2.14 |
+| FO4 delay from B (A=0), mean | ps | 158 | 143 | 1.11 | 192 | 170 | 1.13 |
+| FO4 slew 20-80% from B (A=0), rise | ps | 207 | 295 | 0.70 | 234 | 344 | 0.68 |
+| FO4 slew 20-80% from B (A=0), fall | ps | 230 | 61.6 | 3.74 | 279 | 69.5 | 4.02 |
+| FO4 slew 20-80% from B (A=0), mean | ps | 219 | 178 | 1.23 | 257 | 207 | 1.24 |
+| FO4 energy from B (A=0), rise | fJ | 38.1 | 16.4 | 2.32 | 37.6 | 16.5 | 2.28 |
+| FO4 energy from B (A=0), fall | fJ | -6.9 | -1.78 | - | -6.28 | -1.66 | - |
+| FO4 energy from B (A=0), mean | fJ | 15.6 | 7.3 | 2.13 | 15.6 | 7.42 | 2.11 |
+| 10 fF delay from B (A=0), rise | ps | 54.4 | 136 | 0.40 | 63.7 | 167 | 0.38 |
+| 10 fF delay from B (A=0), fall | ps | 74.2 | 40.7 | 1.82 | 91.7 | 45.8 | 2.00 |
+| 10 fF delay from B (A=0), mean | ps | 64.3 | 88.2 | 0.73 | 77.7 | 106 | 0.73 |
+| 10 fF slew 20-80% from B (A=0), rise | ps | 55.2 | 159 | 0.35 | 63.9 | 190 | 0.34 |
+| 10 fF slew 20-80% from B (A=0), fall | ps | 60.7 | 31.9 | 1.90 | 76.6 | 37.2 | 2.06 |
+| 10 fF slew 20-80% from B (A=0), mean | ps | 58 | 95.3 | 0.61 | 70.3 | 113 | 0.62 |
+| 10 fF energy from B (A=0), rise | fJ | 37.2 | 15.8 | 2.36 | 36.9 | 16 | 2.31 |
+| 10 fF energy from B (A=0), fall | fJ | -8.64 | -1.76 | - | -7.68 | -1.6 | - |
+| 10 fF energy from B (A=0), mean | fJ | 14.3 | 7.02 | 2.04 | 14.6 | 7.19 | 2.03 |
+| 50 fF delay from B (A=0), rise | ps | 149 | 476 | 0.31 | 177 | 586 | 0.30 |
+| 50 fF delay from B (A=0), fall | ps | 192 | 113 | 1.70 | 239 | 130 | 1.85 |
+| 50 fF delay from B (A=0), mean | ps | 170 | 295 | 0.58 | 208 | 358 | 0.58 |
+| 50 fF slew 20-80% from B (A=0), rise | ps | 192 | 625 | 0.31 | 222 | 749 | 0.30 |
+| 50 fF slew 20-80% from B (A=0), fall | ps | 215 | 129 | 1.66 | 268 | 149 | 1.80 |
+| 50 fF slew 20-80% from B (A=0), mean | ps | 203 | 377 | 0.54 | 245 | 449 | 0.55 |
+| 50 fF energy from B (A=0), rise | fJ | 38.1 | 16.4 | 2.32 | 37.5 | 16.6 | 2.27 |
+| 50 fF energy from B (A=0), fall | fJ | -6.21 | -1.41 | - | -5.6 | -1.32 | - |
+| 50 fF energy from B (A=0), mean | fJ | 15.9 | 7.5 | 2.12 | 16 | 7.62 | 2.10 |
+| input capacitance A | fF | 10.8 | 4.67 | 2.32 | 10.5 | 4.55 | 2.32 |
+| input capacitance B | fF | 11.7 | 4.83 | 2.43 | 11.4 | 4.71 | 2.43 |
+| leakage, A=0 B=0 | pW | 0.232 | 0.83 | 0.28 | 0.0179 | 0.282 | 0.06 |
+| leakage, A=0 B=1 | pW | 15.4 | 5.42 | 2.84 | 11.7 | 3.87 | 3.02 |
+| leakage, A=1 B=0 | pW | 0.746 | 0.265 | 2.81 | 0.342 | 0.114 | 3.01 |
+| leakage, A=1 B=1 | pW | 15.4 | 5.41 | 2.84 | 11.7 | 3.87 | 3.02 |
+| area | um2 | 26.3 | 6.26 | 4.20 | 26.3 | 6.26 | 4.20 |
