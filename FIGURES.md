@@ -89,6 +89,43 @@ is tagged while a row stands.
 | lasso__clkbuf_16 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.27 | make figures CELLS=lasso__clkbuf_16 |
 | lasso__clkbuf_16 leakage / sky130_fd_sc_hd__clkbuf_16, A=0, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__clkbuf_16 |
 | lasso__clkbuf_16 leakage / sky130_fd_sc_hd__clkbuf_16, A=1, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__clkbuf_16 |
+| lasso__nand2_1 energy per transition at 50 fF from A (B=1) / sky130_fd_sc_hd__nand2_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.43 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_1 area / sky130_fd_sc_hd__nand2_1 | <= 1.50 | 2.00 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_1 energy per transition at 50 fF from A (B=1) / sky130_fd_sc_hd__nand2_1, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.43 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_1 leakage / sky130_fd_sc_hd__nand2_1, A=0 B=0, ss 25 C 1.80 V | <= 1.00 | 1.0005 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_1 leakage / sky130_fd_sc_hd__nand2_1, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 1.32 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_1 leakage / sky130_fd_sc_hd__nand2_1, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_1 B-to-gate resistance / sky130_fd_sc_hd__nand2_1, mean over its gates | <= 1.00 | 1.11 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_1 B-to-gate resistance / sky130_fd_sc_hd__nand2_1, max over its gates | <= 1.00 | 1.22 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_2 energy per transition at 50 fF from A (B=1) / sky130_fd_sc_hd__nand2_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.69 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 1.21 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 area / sky130_fd_sc_hd__nand2_2 | <= 1.50 | 1.80 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 energy per transition at 50 fF from A (B=1) / sky130_fd_sc_hd__nand2_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.71 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=0 B=0, ss 25 C 1.80 V | <= 1.00 | 1.04 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 1.23 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__nand2_2 |
+| lasso__nor2_1 energy per transition at 50 fF from A (B=0) / sky130_fd_sc_hd__nor2_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 2.66 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 energy per transition at 50 fF from B (A=0) / sky130_fd_sc_hd__nor2_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 2.12 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=0 B=1, tt 25 C 1.80 V | <= 1.00 | 2.87 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 2.84 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=1 B=1, tt 25 C 1.80 V | <= 1.00 | 2.87 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 area / sky130_fd_sc_hd__nor2_1 | <= 1.50 | 4.00 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 energy per transition at 50 fF from A (B=0) / sky130_fd_sc_hd__nor2_1, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 2.50 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 energy per transition at 50 fF from B (A=0) / sky130_fd_sc_hd__nor2_1, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.96 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=0 B=1, ss 25 C 1.80 V | <= 1.00 | 3.01 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 3.01 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_2 energy per transition at 50 fF from A (B=0) / sky130_fd_sc_hd__nor2_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 2.63 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 energy per transition at 50 fF from B (A=0) / sky130_fd_sc_hd__nor2_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 2.12 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=0 B=1, tt 25 C 1.80 V | <= 1.00 | 2.84 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 2.81 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=1, tt 25 C 1.80 V | <= 1.00 | 2.84 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 area / sky130_fd_sc_hd__nor2_2 | <= 1.50 | 4.20 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 energy per transition at 50 fF from A (B=0) / sky130_fd_sc_hd__nor2_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 2.59 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 energy per transition at 50 fF from B (A=0) / sky130_fd_sc_hd__nor2_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 2.10 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=0 B=1, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 3.01 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_2 |
 | next release, DLS: lasso__dls_nand2_1 | built | not built: no macro lasso__dls_nand2_1 in the LEF | make test CELLS=lasso__dls_nand2_1 |
 | next release, DLS: lasso__dls_nand2_2 | built | not built: no macro lasso__dls_nand2_2 in the LEF | make test CELLS=lasso__dls_nand2_2 |
 | next release, DLS: lasso__dls_nor2_1 | built | not built: no macro lasso__dls_nor2_1 in the LEF | make test CELLS=lasso__dls_nor2_1 |
@@ -97,4 +134,3 @@ is tagged while a row stands.
 | next release: NAND2 and NOR2 sized by the feedback-pair sweep | built | not built: no PASS of fbsweep for lasso__dls_nand2_1; no PASS of fbsweep for lasso__dls_nor2_1 | make test |
 | next release: make mep fits leakage to aV^b on an extracted DLS ring and reports b/2 | built | not built: no make target mep; no PASS of mep | make mep |
 | DLS: the threshold-skew sweep reports the skew at which each transition fails | built | not built: no PASS of skew_tt for lasso__dls_inv_1, lasso__dls_inv_2, lasso__dls_inv_4, lasso__dls_inv_8, lasso__dls_buf_1, lasso__dls_buf_2, lasso__dls_buf_4, lasso__dls_buf_8, lasso__dls_clkbuf_2, lasso__dls_clkbuf_4, lasso__dls_clkbuf_8 | make test |
-| damage: two inputs of an asymmetric cell swapped | built | not built: no PASS of damage_inputs_swapped | make test |
