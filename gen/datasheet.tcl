@@ -183,25 +183,25 @@ proc ds::leakage_lines {cell libdir} {
     return $L
 }
 
-# DLS figures at tt: levels, switch points and hysteresis from the Liberty
-# attributes, inner nodes from the bench, skew tolerance from the sweep.
+# DLS figures at tt: levels from the Liberty attributes; switch points and
+# hysteresis of each input, and the inner nodes at each input vector, from
+# the tt bench (whose first input's ramp draws the transfer curve); skew
+# tolerance from the sweep.
 proc ds::dls_lines {cell libdir simdir} {
     set name [dict get $cell name]
     lassign [lib_cell $libdir dls [lindex [corners $libdir dls] 0] $name] lib c
-    set up [liberty::attr $c lasso_switch_up]
-    set dn [liberty::attr $c lasso_switch_down]
-    set L [list "Output swing VOH [liberty::attr $c lasso_voh] V, VOL [liberty::attr $c lasso_vol] V;" \
-        "switch points on a quasi-static ramp $up V up, $dn V down: hysteresis [format %.0f [expr {1000 * ($up - $dn)}]] mV." ""]
     set dat [read_file [file join $simdir $name.dls_tt.dat]]
-    set tr [lindex [dict get $dat tran] 0]
-    foreach k {2 1} in {0 1} {
-        set nodes {}
-        dict for {key v} $tr {
-            if {[regexp "^(.+)_$k\$" $key -> node]} {
-                lappend nodes "$node [format %.3f $v] V"
-            }
-        }
-        lappend L "Inner nodes at input $in: [join $nodes {, }]."
+    set ramps [dict get $dat ramp]
+    set sw [lmap r $ramps {
+        set up [dict get $r sw_up]
+        set dn [dict get $r sw_dn]
+        set t [format "%.4f V up, %.4f V down: hysteresis %.0f mV" $up $dn [expr {1000 * ($up - $dn)}]]
+        expr {[llength $ramps] > 1 ? "[dict get $r pin] $t" : $t}
+    }]
+    set L [list "Output swing VOH [liberty::attr $c lasso_voh] V, VOL [liberty::attr $c lasso_vol] V;" \
+        "switch points on a quasi-static ramp [join $sw {; }]." ""]
+    dict for {state nets} [dict get $dat inner] {
+        lappend L "Inner nodes at $state: [join [lmap {n v} $nets {format "%s %.3f V" $n $v}] {, }]."
     }
     set skew [read_file [file join $simdir $name.skew.dat]]
     lappend L "" "Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):"

@@ -7,7 +7,8 @@
 #   make figures [CELLS=...]     the list for those cells, printed (the brief's
 #                                rows from the results now in build/test/res)
 #   make figures-update          the whole library's list into FIGURES.md
-FIG_CELLS := $(filter lasso__dls_inv_%,$(CELLS))
+# the DLS cells: each against its two-stack reference (sim::has_two_stack)
+FIG_CELLS := $(filter lasso__dls_%,$(CELLS))
 FIG := $(B)/FIGURES.md
 BRIEF_ROWS := $(B)/brief.rows
 BRIEF := tests/cases/brief.tcl

@@ -120,13 +120,16 @@ proc sim::logic_deck {cell family corner vecs expect outdir} {
     return "[join $lines \n]\n"
 }
 
-# Switch points: the cell alone with a slow triangular ramp on the input of
-# its first arc (quasi-static; a .dc sweep misplaces DLS switch points), held
-# at the top and at the end, the other inputs on the rails where that input
-# controls the output (sim::arcs).  The cell is read from a canonical copy (renamed_copy), so
-# the transfer curve written for the datasheet is the same from one
-# extraction to the next.
-proc sim::ramp_deck {cell family corner outdir} {
+# Switch points of one arc's input: the cell alone with a slow triangular
+# ramp on that input (quasi-static; a .dc sweep misplaces DLS switch
+# points), held at the top and at the end, the other inputs on the rails
+# where it controls the output (the arc's side, sim::arcs: their
+# non-controlling values).  One deck per input, so each input's ramp runs as
+# a one-input cell's does.  The first input's transfer curve is written for
+# the datasheet (as its Liberty's switch points are the first arc's); the
+# cell is read from a canonical copy (renamed_copy), so that curve is the
+# same from one extraction to the next.
+proc sim::ramp_deck {cell family corner outdir arc} {
     global env
     set name [dict get $cell name]
     set fam [lasso::family_spec $family]
@@ -134,45 +137,74 @@ proc sim::ramp_deck {cell family corner outdir} {
     set hold [dict get $fam hold $corner]
     set ramp [expr {40 * $hold}]
     set net [renamed_copy [file join [file normalize $env(EXTDIR)] $name.spice] ramp_$name $outdir]
-    set arc [lindex [arcs $cell] 0]
+    set pin [dict get $arc pin]
     set o [dict get $arc out]
     set map [rails vdd 0]
     dict for {q x} [dict get $arc side] {dict set map $q [expr {$x ? "vdd" : 0}]}
-    dict set map [dict get $arc pin] r_in
+    dict set map $pin r_in
     foreach q [lasso::pins_of $cell output] {dict set map $q r_$q}
     set t1 $ramp
     set t2 [expr {$t1 + $hold}]
     set t3 [expr {$t2 + $ramp}]
     set t4 [expr {$t3 + $hold}]
-    set lines [header "lasso switch points: $name $family $corner" $corner $fam]
+    set lines [header "lasso switch points: $name $family $corner, input $pin" $corner $fam]
     lappend lines ".include \"$net\"" ".param vdd=$v" "Vdd vdd 0 {vdd}" \
         "Vr r_in 0 pwl(0 0 [num $t1] {vdd} [num $t2] {vdd} [num $t3] 0 [num $t4] 0)" [inst ramp $net ramp_$name $map]
-    set probes [list "vdd=$v" "sw_up=\$&sw_up" "sw_dn=\$&sw_dn"]
+    set probes [list "pin=$pin" "vdd=$v" "sw_up=\$&sw_up" "sw_dn=\$&sw_dn"]
     lappend lines ".control" "set noaskquit" \
-        "tran [num [expr {$ramp / 2000}]] [num $t4] 0 [num [expr {$ramp / 2000}]]" \
-        "* the transfer curve, for the datasheet" \
-        "wrdata $name.${family}_$corner.ramp.data v(r_in) v(r_$o)" \
+        "tran [num [expr {$ramp / 2000}]] [num $t4] 0 [num [expr {$ramp / 2000}]]"
+    if {$pin eq [dict get [lindex [arcs $cell] 0] pin]} {
+        lappend lines "* the transfer curve, for the datasheet" \
+            "wrdata $name.${family}_$corner.ramp.data v(r_in) v(r_$o)"
+    }
+    lappend lines \
         "meas tran sw_up find v(r_in) when v(r_$o)=[num [expr {$v / 2}]] cross=1" \
         "meas tran sw_dn find v(r_in) when v(r_$o)=[num [expr {$v / 2}]] td=[num $t2] cross=1" \
         "echo DATA ramp [join $probes]" "quit" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# Reference for leakage: an inverter with two series pfet_01v8_hvt over two
-# series nfet_01v8 at minimum L, of as many 0.42 um single-stripe fingers per
-# device as the drive, with junction geometry like ours (0.145 um of diffusion
-# beyond each contact stripe), on its own supply vref$tag.
-proc sim::two_stack_lines {drive input tag} {
+# Reference for leakage (sim::has_two_stack): the plain static CMOS cell of
+# the same function and input size with every device two in series.  The
+# table's devices without the DLS feedback pair (an nfet on VPWR or a pfet
+# on VGND: a wire in plain CMOS, its inner net joined to that rail); each
+# other device two series pfet_01v8_hvt or nfet_01v8 at minimum L, of as
+# many 0.42 um single-stripe fingers as ours has (the drive, or a buffer's
+# first stage), with junction geometry like ours (0.145 um of diffusion
+# beyond each contact stripe).  A subckt with the cell's pins, VPWR and VGND.
+proc sim::two_stack_subckt {cell subname} {
     set w 0.42
     set geo [format "ad=%s as=%s pd=%s ps=%s" [num [expr {$w * 0.29}]] [num [expr {$w * 0.29}]] \
                  [num [expr {2 * ($w + 0.29)}]] [num [expr {2 * ($w + 0.29)}]]]
-    set lines [list "* two-stack reference inverter" "Vref$tag vref$tag 0 {vdd}"]
-    for {set f 1} {$f <= $drive} {incr f} {
-        lappend lines "XR1${tag}_$f m1$tag $input vref$tag vref$tag sky130_fd_pr__pfet_01v8_hvt w=$w l=0.15 $geo" \
-            "XR2${tag}_$f yref$tag $input m1$tag vref$tag sky130_fd_pr__pfet_01v8_hvt w=$w l=0.15 $geo" \
-            "XR3${tag}_$f yref$tag $input m2$tag 0 sky130_fd_pr__nfet_01v8 w=$w l=0.15 $geo" \
-            "XR4${tag}_$f m2$tag $input 0 0 sky130_fd_pr__nfet_01v8 w=$w l=0.15 $geo"
+    set rails {n VPWR p VGND}
+    set join [dict create]
+    set keep {}
+    dict for {role dev} [dict get $cell devices] {
+        set pol [lasso::polarity [dict get $dev type]]
+        set rail [dict get $rails $pol]
+        if {$rail in [list [dict get $dev d] [dict get $dev s]]} {
+            foreach t {d s} {if {[dict get $dev $t] ne $rail} {dict set join [dict get $dev $t] $rail}}
+        } else {
+            lappend keep $role $dev
+        }
     }
+    set lines [list "* two-stack hvt reference of [dict get $cell name]" \
+        ".subckt $subname [join [dict keys [dict get $cell spec pins]]] VPWR VGND"]
+    foreach {role dev} $keep {
+        set pol [lasso::polarity [dict get $dev type]]
+        set type [dict get {p pfet_01v8_hvt n nfet_01v8} $pol]
+        set body [dict get {p VPWR n VGND} $pol]
+        lassign [lmap t {d s} {
+            set n [dict get $dev $t]
+            expr {[dict exists $join $n] ? [dict get $join $n] : $n}
+        }] d s
+        set g [dict get $dev g]
+        for {set f 1} {$f <= [dict get $dev nf]} {incr f} {
+            lappend lines "X${role}_${f}a $d $g m_$role $body sky130_fd_pr__$type w=$w l=0.15 $geo" \
+                "X${role}_${f}b m_$role $g $s $body sky130_fd_pr__$type w=$w l=0.15 $geo"
+        }
+    }
+    lappend lines ".ends"
     return $lines
 }
 
@@ -181,7 +213,7 @@ proc sim::two_stack_lines {drive input tag} {
 # resistor; before the RC netlist's sub-ohm resistors were shorted its
 # supply current was off by up to 50%, sim/rccap.tcl), one copy of the cell per static input vector, each on its own supply
 # with its inputs on the rails and its outputs set towards the Verilog
-# model's levels; a DLS inverter's two-stack reference beside each.
+# model's levels; the two-stack reference beside each (sim::has_two_stack).
 proc sim::op_deck {cell family corner vecs expect outdir} {
     global env
     set name [dict get $cell name]
@@ -189,9 +221,12 @@ proc sim::op_deck {cell family corner vecs expect outdir} {
     set v [dict get $fam vdd]
     set net [renamed_copy [file join [file normalize $env(EXTDIR)] c $name.spice] op_$name $outdir]
     set ins [lasso::pins_of $cell input]
+    set ref [has_two_stack $cell]
     set lines [header "lasso leakage: $name $family $corner" $corner $fam]
     lappend lines ".include \"$net\"" ".param vdd=$v" "Vhi hi 0 {vdd}"
+    if {$ref} {lappend lines {*}[two_stack_subckt $cell ref_$name]}
     set probes [list "vdd=$v"]
+    set expect0 [lindex $expect 0]
     for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
         set map [rails vop$s 0]
         set i 0
@@ -203,23 +238,32 @@ proc sim::op_deck {cell family corner vecs expect outdir} {
         }
         lappend lines "Vop$s vop$s 0 {vdd}" [inst op$s $net op_$name $map]
         lappend probes "ileak_$s=\$&i(vop$s)"
-        if {[dict get $cell type] eq "dls_inv"} {
-            lappend lines {*}[two_stack_lines [dict get $cell drive] [dict get $map A] $s]
-            lappend probes "iref_$s=\$&i(vref$s)"
+        if {$ref} {
+            # the reference's outputs free on nodes of their own
+            set rmap [dict merge $map [dict create VPWR vref$s VGND 0]]
+            foreach o [dict keys $expect0] {dict set rmap $o ref${s}_$o}
+            lappend lines "Vref$s vref$s 0 {vdd}" \
+                "Xref$s [join [lmap p [concat [dict keys [dict get $cell spec pins]] VPWR VGND] {dict get $rmap $p}]] ref_$name"
+            lappend probes "iref_$s=\$&i(vref$s)" {*}[lmap o [dict keys $expect0] {string cat "ref${o}_$s=\$&v(ref${s}_$o)"}]
         }
     }
     lappend lines ".control" "set noaskquit" "op" "echo DATA op [join $probes]" "quit" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# The operating point's output levels against the model: "" or what is wrong.
+# The operating point's output levels against the model, the cell's and
+# the two-stack reference's where it has one: "" or what is wrong.
 proc sim::op_levels {op vecs expect fam} {
     set bad {}
     set v [dict get $op vdd]
     for {set s 0} {[dict exists $op ileak_$s]} {incr s} {
         dict for {o want} [lindex $expect [lsearch -exact $vecs $s]] {
-            set x [val $op ${o}_$s]
-            if {![level_ok $x $want $v $fam]} {lappend bad "operating point, inputs $s: $o=[fmt_v $x] want $want"}
+            set keys [list ${o}_$s "operating point"]
+            if {[dict exists $op iref_$s]} {lappend keys ref${o}_$s "two-stack reference"}
+            foreach {key what} $keys {
+                set x [val $op $key]
+                if {![level_ok $x $want $v $fam]} {lappend bad "$what, inputs $s: $o=[fmt_v $x] want $want"}
+            }
         }
     }
     return $bad
@@ -257,7 +301,7 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
         set fig "[expr {[llength $vecs] - 1}] vectors after the first edge against the Verilog model; VOH [fmt_v $voh], VOL [fmt_v $vol] (limits [dict get $fam voh]/[dict get $fam vol] VDD)"
         if {$v == $vnom} {
             lappend bad {*}[op_levels [lindex [dict get $dat op] 0] $vecs $expect $fam]
-            append fig "; every input vector's operating point at the model's levels"
+            append fig "; every input vector's operating point at the model's levels[expr {[has_two_stack $cell] ? ", and its two-stack reference's" : ""}]"
         }
         set check function_[string map {. v} [format %.2f $v]]
         lappend res [result [expr {![llength $bad]}] $name $check$corner [expr {[llength $bad] ? [join $bad {; }] : $fig}]]
@@ -266,16 +310,36 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
     set summary [balance_summary $cell $vecs $expect [lindex [dict get $dat tran] 0]]
     dict set dat summary $summary
     if {$corner eq "tt"} {lappend res [balance_result $name $summary $fam]}
-    if {$family eq "dls" && $corner eq "tt"} {
-        set ramp [lindex [dict get $dat ramp] 0]
-        set up [val $ramp sw_up]
-        set dn [val $ramp sw_dn]
-        set ok [expr {$up ne "" && $dn ne "" && abs($up - $dn) >= [dict get $fam hysteresis_min]}]
-        lappend res [result $ok $name hysteresis_tt \
-            [expr {$up ne "" && $dn ne "" ? "switch points [fmt_v $up] up, [fmt_v $dn] down: [format %.0f [expr {1000 * abs($up - $dn)}]] mV (limit [format %.0f [expr {1000 * [dict get $fam hysteresis_min]}]] mV)" : "no switch point found on the ramp"}]]
+    if {$family eq "dls" && $corner eq "tt"} {lappend res [hysteresis_result $name [dict get $dat ramp] $fam]}
+    if {$family eq "dls"} {
+        lappend res [inner_result $cell $corner $vecs [lindex [dict get $dat tran] 0] $vnom]
+        dict set dat inner [inner_levels $cell $vecs [lindex [dict get $dat tran] 0]]
     }
-    if {$family eq "dls"} {lappend res [inner_result $cell $corner $vecs [lindex [dict get $dat tran] 0] $vnom]}
     return [list $res $dat]
+}
+
+# hysteresis_tt: every input's ramp (one row each, sim::ramp_deck) shows a
+# rising and a falling switch point at least the family's hysteresis_min
+# apart; the figure names each input's (with its name when there are
+# several) and the line fails on any input that misses.
+proc sim::hysteresis_result {name ramps fam} {
+    set min [dict get $fam hysteresis_min]
+    set figs {}
+    set ok 1
+    foreach r $ramps {
+        set up [val $r sw_up]
+        set dn [val $r sw_dn]
+        if {$up eq "" || $dn eq ""} {
+            set ok 0
+            set fig "no switch point found on the ramp"
+        } else {
+            set h [expr {abs($up - $dn)}]
+            if {$h < $min} {set ok 0}
+            set fig "switch points [fmt_v $up] up, [fmt_v $dn] down: [format %.0f [expr {1000 * $h}]] mV"
+        }
+        lappend figs [expr {[llength $ramps] > 1 ? "[dict get $r pin] $fig" : $fig}]
+    }
+    return [result $ok $name hysteresis_tt "[join $figs {; }] (limit [format %.0f [expr {1000 * $min}]] mV)"]
 }
 
 # Rise and fall delays of the first output per input that controls it (the
@@ -340,8 +404,7 @@ proc sim::inner_result {cell corner vecs tr v} {
     set figs {}
     set bad {}
     for {set k 1} {$k < [llength $vecs]} {incr k} {
-        set i -1
-        set state [join [lmap p $ins {format %s=%d $p [bit [lindex $vecs $k] [incr i]]}] ,]
+        set state [state_name $ins [lindex $vecs $k]]
         set vals {}
         foreach n $nets {
             set x [val $tr ${n}_$k]
@@ -354,6 +417,20 @@ proc sim::inner_result {cell corner vecs tr v} {
     set fig "inner nodes at static input, VDD $v V: [join $figs {; }]"
     return [result [expr {![llength $bad]}] [dict get $cell name] inner_$corner \
         [expr {[llength $bad] ? "[join $bad {; }] ($fig)" : $fig}]]
+}
+
+# The inner nets at each input vector, in vector order, from its first hold
+# at the family supply, for reports and datasheets: {state {net V ...} ...}
+# (state as sim::state_name; a net not measured is "").
+proc sim::inner_levels {cell vecs tr} {
+    set ins [lasso::pins_of $cell input]
+    set out {}
+    foreach vec [lsort -integer -unique $vecs] {
+        # holds are read after the first edge: the first hold is step 1
+        set k [expr {[lsearch -exact [lrange $vecs 1 end] $vec] + 1}]
+        dict set out [state_name $ins $vec] [concat {*}[lmap n [inner_nets $cell] {list $n [val $tr ${n}_$k]}]]
+    }
+    return $out
 }
 
 proc sim::fmt_t {x fam} {
@@ -464,7 +541,9 @@ sim::write_file [file join $outdir .spiceinit] \
 set logic [lasso::is_logic [dict get $cell spec]]
 set decks [dict create $tag [expr {$logic ? [sim::logic_deck $cell $family $corner $vecs $expect $outdir] : [sim::support_deck $cell $family $corner]}]]
 if {$logic} {
-    dict set decks $tag.ramp [sim::ramp_deck $cell $family $corner $outdir]
+    foreach arc [sim::arcs $cell] {
+        dict set decks $tag.ramp_[dict get $arc pin] [sim::ramp_deck $cell $family $corner $outdir $arc]
+    }
     dict set decks $tag.op [sim::op_deck $cell $family $corner $vecs $expect $outdir]
 }
 set rows {}

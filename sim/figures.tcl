@@ -3,9 +3,10 @@
 # Each goal is measured for each named cell it applies to; a row is written
 # for every measurement that misses its goal, with the command that measures
 # it again.  Goals:
-#   DLS leakage against the two-stack hvt inverter of the same drive, each
-#   input state, each corner of the family: DLS / two-stack <= 1.00 (the
-#   DLS inverters' operating-point bench holds both, sim/bench.tcl op_deck).
+#   DLS leakage against the two-stack hvt gate of the same function and
+#   input size, each input state, each corner of the family: DLS /
+#   two-stack <= 1.00 (the operating-point bench of every DLS cell with a
+#   reference holds both, sim/bench.tcl op_deck, sim::has_two_stack).
 #   A CMOS cell against the kit's hd cell of the same function and drive,
 #   each corner (sim/kitcmp.tcl, runs in KITCMPDIR): ours / kit of the delay
 #   and of the energy per transition at 50 fF (means of rise and fall) from
@@ -21,20 +22,27 @@ source [file join $sim::root sim kitcmp.tcl]
 
 proc row {cells} {return "| [join $cells { | }] |"}
 
-# Rows {figure goal measured command} of the leakage goal for cell $name.
+# Rows {figure goal measured command} of the leakage goal for cell $name:
+# each input state against the two-stack reference in the same operating
+# point (ileak_s / iref_s, state s as sim::vectors number it).
 proc leakage_rows {name simdir} {
-    set family [dict get [sim::cell $name] spec family]
+    set cell [sim::cell $name]
+    set family [dict get $cell spec family]
     set fam [lasso::family_spec $family]
     set vdd [dict get $fam vdd]
+    set ins [lasso::pins_of $cell input]
     set out {}
     foreach corner [dict get $fam corners] {
         set path [file join $simdir $name.${family}_$corner.dat]
         if {![file exists $path]} {error "figures: no bench result $path (make $path)"}
         set r [lindex [dict get [sim::read_file $path] op] 0]
-        foreach k {0 1} {
-            set ratio [expr {abs([sim::val $r ileak_$k]) / abs([sim::val $r iref_$k])}]
+        for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
+            set a [sim::val $r ileak_$s]
+            set b [sim::val $r iref_$s]
+            if {$a eq "" || $b eq ""} {error "figures: $path has no leakage of state $s beside its reference (make $path)"}
+            set ratio [expr {abs($a) / abs($b)}]
             if {$ratio <= 1.0} continue
-            lappend out [list "$name leakage / two-stack hvt inverter, A=$k, $corner [dict get $fam temp] C $vdd V" \
+            lappend out [list "$name leakage / [sim::two_stack_name $cell], [sim::state_name $ins $s], $corner [dict get $fam temp] C $vdd V" \
                              "<= 1.00" [format %.2f $ratio] "make figures CELLS=$name"]
         }
     }
@@ -106,7 +114,7 @@ if {[info exists env(BRIEF)]} {
     set brief [split [string trim [sim::read_file $env(BRIEF)]] \n]
 }
 foreach name [lrange $argv 2 end] {
-    if {[string match lasso__dls_inv_* $name]} {lappend rows {*}[leakage_rows $name $simdir]}
+    if {[sim::has_two_stack [sim::cell $name]]} {lappend rows {*}[leakage_rows $name $simdir]}
     if {[dict get [sim::cell $name] spec family] eq "cmos"} {
         lappend rows {*}[kit_rows $name $env(KITCMPDIR)] {*}[gate_rows $name $env(GATEDIR)]
     }

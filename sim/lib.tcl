@@ -152,6 +152,11 @@ proc sim::vector_of {ins vals} {
     return $vec
 }
 
+# A vector's name in figures: "A=1,B=0".
+proc sim::state_name {ins vec} {
+    return [join [lmap {p x} [values $ins $vec] {string cat $p = $x}] ,]
+}
+
 # A vector as a Liberty `when` condition: "A&!B".
 proc sim::when {ins vec} {
     return [join [lmap {p x} [values $ins $vec] {expr {$x ? $p : "!$p"}}] &]
@@ -208,6 +213,21 @@ proc sim::arcs {cell} {
         }
     }
     return $out
+}
+
+# Whether a cell's leakage is compared with a two-stack hvt reference of
+# the same function (sim/bench.tcl two_stack_subckt): every DLS logic cell
+# of one or two inputs, the combinational cells, whose feedback pairs leave
+# a plain CMOS gate when taken out.
+proc sim::has_two_stack {cell} {
+    return [expr {[dict get $cell spec family] eq "dls" && [llength [lasso::pins_of $cell input]] <= 2}]
+}
+
+# The reference's name in figures: "two-stack hvt inverter", "... NAND2".
+proc sim::two_stack_name {cell} {
+    set base [string map {dls_ ""} [lasso::spec_get [dict get $cell spec] topology [dict get $cell type]]]
+    set words [dict create inv inverter buf buffer]
+    return "two-stack hvt [expr {[dict exists $words $base] ? [dict get $words $base] : [string toupper $base]}]"
 }
 
 # Expected outputs per vector, from the Verilog model run in Icarus.

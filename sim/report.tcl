@@ -86,25 +86,34 @@ lappend L "" "Rise and fall are the output's edges.  Levels and inner nodes are 
     "checked at the Verilog model's level." ""
 
 if {$family eq "dls"} {
-    lappend L "## Switch points, hysteresis, inner nodes (VDD $vnom V)" "" \
-        [row {cell corner "switch up (V)" "switch down (V)" "hysteresis (mV)" "inner nodes, in=0 (V)" "inner nodes, in=1 (V)"}] \
-        [row {--- --- --- --- --- --- ---}]
+    lappend L "## Switch points and hysteresis (VDD $vnom V)" "" \
+        "A quasi-static ramp up and down on each input in turn, the others at their" \
+        "non-controlling value (a cell with several inputs has a row per input)." "" \
+        [row {cell corner "switch up (V)" "switch down (V)" "hysteresis (mV)"}] [row {--- --- --- --- ---}]
+    foreach name $names {
+        set several [expr {[llength [lasso::pins_of [sim::cell $name] input]] > 1}]
+        foreach corner [dict get $fam corners] {
+            set d [dat [file join $simdir $name.${family}_$corner.dat]]
+            if {$d eq ""} continue
+            foreach r [dict get $d ramp] {
+                set up [sim::val $r sw_up]
+                set dn [sim::val $r sw_dn]
+                lappend L [row [list [expr {$several ? "$name ([dict get $r pin])" : $name}] $corner [f $up %.3f] [f $dn %.3f] \
+                    [expr {$up ne "" && $dn ne "" ? [format %.0f [expr {1000 * abs($up - $dn)}]] : "n/a"}]]]
+            }
+        }
+    }
+    lappend L "" "## Inner nodes at static input (VDD $vnom V)" "" \
+        "Every inner net of the cell's table (n1, n2, a series stack's midpoint s1, a buffer's X ...)" \
+        "at the end of the first hold of each input vector, after the first edge." "" \
+        [row {cell corner inputs "inner nodes (V)"}] [row {--- --- --- ---}]
     foreach name $names {
         foreach corner [dict get $fam corners] {
             set d [dat [file join $simdir $name.${family}_$corner.dat]]
             if {$d eq ""} continue
-            set r [lindex [dict get $d ramp] 0]
-            set up [sim::val $r sw_up]
-            set dn [sim::val $r sw_dn]
-            set tr [lindex [dict get $d tran] 0]
-            set inner {}
-            foreach k {2 1} {
-                set t {}
-                dict for {key v} $tr {if {[regexp "^(n\\w+|X)_$k\$" $key -> n]} {lappend t "$n [format %.3f $v]"}}
-                lappend inner [join $t ", "]
+            dict for {state nets} [dict get $d inner] {
+                lappend L [row [list $name $corner $state [join [lmap {n v} $nets {string cat "$n " [f $v %.3f]}] ", "]]]
             }
-            lappend L [row [list $name $corner [f $up %.3f] [f $dn %.3f] \
-                [expr {$up ne "" && $dn ne "" ? [format %.0f [expr {1000 * abs($up - $dn)}]] : "n/a"}] {*}$inner]]
         }
     }
     lappend L "" "## Threshold-skew tolerance (tt, VDD $vnom V)" "" \
@@ -127,27 +136,29 @@ if {$family eq "dls"} {
         }
         lappend L [row $cells]
     }
-    lappend L "" "## Leakage against a two-stack inverter (VDD $vnom V)" "" \
-        "Reference: two series pfet_01v8_hvt over two series nfet_01v8, minimum L, one" \
-        "0.42 um finger per drive for each device, junction geometry as ours (0.145 um of" \
-        "diffusion beyond each contact); both alone on their own supply with the input on" \
-        "the same rail, in one operating point (C-only netlist for ours).  Published for 180 nm (paper 8.2, for comparison only, not a pass" \
+    lappend L "" "## Leakage against a two-stack reference (VDD $vnom V)" "" \
+        "Reference: the cell's function in plain static CMOS (its table without the feedback" \
+        "pairs) with each device two in series, pfet_01v8_hvt or nfet_01v8, minimum L, as many" \
+        "0.42 um fingers as ours, junction geometry as ours (0.145 um of diffusion beyond each" \
+        "contact): the two-stack hvt inverter for an inverter, NAND2 for a NAND2 and so on." \
+        "Both alone on their own supply with the inputs on the rails, in one operating point" \
+        "(C-only netlist for ours), per input vector.  Published for 180 nm (paper 8.2, for comparison only, not a pass" \
         "mark): 320x lower leakage, 1.45x static noise margin." "" \
-        [row {cell corner "DLS in=0 (fA)" "2-stack in=0 (fA)" "ratio in=0" "DLS in=1 (fA)" "2-stack in=1 (fA)" "ratio in=1"}] \
-        [row {--- --- --- --- --- --- --- ---}]
+        [row {cell corner inputs "DLS (fA)" "2-stack (fA)" ratio}] [row {--- --- --- --- --- ---}]
     foreach name $names {
-        if {![string match lasso__dls_inv_* $name]} continue
+        set cell [sim::cell $name]
+        if {![sim::has_two_stack $cell]} continue
+        set ins [lasso::pins_of $cell input]
         foreach corner [dict get $fam corners] {
             set d [dat [file join $simdir $name.${family}_$corner.dat]]
             if {$d eq ""} continue
-            set cells [list $name $corner]
             set r [lindex [dict get $d op] 0]
-            foreach k {0 1} {
-                set a [expr {abs([sim::val $r ileak_$k])}]
-                set b [expr {abs([sim::val $r iref_$k])}]
-                lappend cells [format %.3g [expr {$a * 1e15}]] [format %.3g [expr {$b * 1e15}]] [format %.2f [expr {$b / $a}]]
+            for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
+                set a [expr {abs([sim::val $r ileak_$s])}]
+                set b [expr {abs([sim::val $r iref_$s])}]
+                lappend L [row [list $name $corner [sim::state_name $ins $s] [format %.3g [expr {$a * 1e15}]] \
+                    [format %.3g [expr {$b * 1e15}]] [format %.2f [expr {$b / $a}]]]]
             }
-            lappend L [row $cells]
         }
     }
     lappend L "" "ratio = two-stack / DLS (above 1: DLS leaks less)." ""

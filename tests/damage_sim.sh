@@ -43,6 +43,19 @@ case $name in
         # judged on the worst input, which must be B
         want="worst B"
         fam=cmos; check=balance_tt ;;
+    hyst_b_near_limit)
+        # B's gates fed by an ideal source, (1-k) of pin B and k of the
+        # output (a bridge to Y): B's own ramp loses hysteresis, A's keeps it
+        cell=lasso__dls_nand2_1 k=0.36
+        what="dls_nand2_1 with its B gates at $(awk "BEGIN {print 1 - $k}") of B plus $k of Y in its netlists, A's left alone"
+        mkdir -p "$dir/c"
+        for n in $cell.spice c/$cell.spice; do
+            perl -pe 's{^(X\S+ \S+ )B(\.\S+)? }{${1}bk } ; print "Bplant bk 0 V=(1-'$k')*V(B)+'$k'*V(Y)\n" if /^\.ends/' \
+                "$ext/$n" > "$dir/$n"
+        done
+        # judged per input: B just under the 50 mV limit (35-49 mV), A at or above it
+        want="^A switch points [^;]*: ([5-9][0-9]|[1-9][0-9]{2,}) mV; B switch points [^;]*: (3[5-9]|4[0-9]) mV"
+        fam=dls; check=hysteresis_tt ;;
     inner_lost)
         cell=lasso__dls_inv_2 what="its inner net n1 renamed in the netlists, so no node n1 is there to read"
         mkdir -p "$dir/c"
@@ -63,7 +76,8 @@ tclsh "$here/gen/views.tcl" verilog "$cell" "$dir/$cell.v" "$here/lib" "$dir"
 # driver and loads from the healthy netlists; the planted copy is the cell under test
 out=$(CELLDIR=$dir EXTDIR=$dir DRVDIR=$drvdir VDIR=$dir tclsh "$here/sim/bench.tcl" "$cell" $fam tt "$dir" 2>&1 | tee "$dir/bench.log")
 line=$(grep "^RESULT [A-Z]* $cell $check " <<< "$out" | head -1)
-if grep -q "^RESULT FAIL" <<< "$line" && [[ $line == *"$want"* ]]; then
+fig=${line#RESULT FAIL $cell $check }
+if grep -q "^RESULT FAIL" <<< "$line" && [[ $fig =~ $want ]]; then
     echo "RESULT PASS $cell damage_$name planted $what; caught by $check: ${line#RESULT FAIL $cell $check }"
 else
     echo "RESULT FAIL $cell damage_$name planted $what; $check said: ${line:-nothing}"

@@ -48,6 +48,23 @@ proc mapped_cells {path} {
     return $out
 }
 
+# The Liberty ABC maps onto, and how its times are read.  ABC reads
+# time_unit 1ns, 100ps, 10ps or 1ps (any other it takes for 1ns, with a
+# warning) and its mapper counts whole picoseconds.  A library in another
+# unit (DLS: 1ms) goes to ABC as a copy in OUTDIR stating 1ns: every time in
+# it reads 1e6 times smaller, one scale for all delays and slews, and a
+# 13 ms delay is 13094 ps, where in true picoseconds (1.3e10) it would
+# overflow.  The CMOS library mapped through copies at 100ps and 1ps gives
+# the same cells.  Returns {path note}.
+proc abc_lib {libpath outdir} {
+    set text [read_text $libpath]
+    if {![regexp {time_unit\s*:\s*"([^"]+)"} $text -> unit]} {error "synth_map: $libpath states no time_unit"}
+    if {$unit in {1ns 100ps 10ps 1ps}} {return [list $libpath "times in $unit"]}
+    set copy [file join $outdir abc_[file tail $libpath]]
+    write_text $copy [regsub {time_unit\s*:\s*"[^"]+"} $text {time_unit : "1ns"}]
+    return [list $copy "times in $unit read by ABC as 1ns"]
+}
+
 proc check {libpath design outdir} {
     file mkdir $outdir
     set lib [liberty::parse [read_text $libpath]]
@@ -55,8 +72,9 @@ proc check {libpath design outdir} {
     set ours [lmap c [liberty::children $lib cell] {lindex [dict get $c args] 0}]
     set top [file rootname [file tail $design]]
     set mapped [file join $outdir $top.mapped.v]
+    lassign [abc_lib $libpath $outdir] abclib units
     set err [yosys $outdir map [list "read_verilog $design" "synth -top $top -flatten" \
-        "abc -liberty $libpath" "opt_clean" "write_verilog -noattr -noexpr $mapped"]]
+        "abc -liberty $abclib" "opt_clean" "write_verilog -noattr -noexpr $mapped"]]
     if {$err ne ""} {return [list 0 $libname "$top: the mapping failed: $err"]}
     set cells [mapped_cells $mapped]
     set counts [join [lmap t [lsort [dict keys $cells]] {string cat "$t " [dict get $cells $t]}] ", "]
@@ -72,7 +90,7 @@ proc check {libpath design outdir} {
         "miter -equiv -flatten -make_assert gold gate miter" "hierarchy -top miter" "flatten" \
         "sat -verify -prove-asserts miter"]]
     if {$err ne ""} {return [list 0 $libname "$top: $n cells ($counts), not equivalent to the design: $err"]}
-    return [list 1 $libname "$top: $n cells ($counts), none generic, all the library's; equivalent to the design (Yosys sat on a miter, the cells' Liberty functions)"]
+    return [list 1 $libname "$top: $n cells ($counts), none generic, all the library's; equivalent to the design (Yosys sat on a miter, the cells' Liberty functions); $units"]
 }
 
 # The text of LIB without the cell groups whose names match the patterns.
