@@ -41,15 +41,23 @@ proc lasso::gate_offsets {nf} {
 # source contact below a strapped stack's joiner (contact_limit) at
 # ndiff_top sits as much lower as that takes, its gates reaching up to the
 # bar: balanced CMOS inverters (0.42 um nfets under 1.52 um hvt pfets) keep
-# their strap.
+# their strap.  A pfet sharing its diffusion with other devices (a stack of
+# several runs, which is always strapped) sits as much higher as its drain
+# contact takes above the joiner: the DLS gates' 0.42 um input pfets.
 proc lasso::device_y {dev} {
     set w [dict get $dev w]
+    set g [t grid]
     if {[dict get $dev side] eq "bot"} {
         set floor [expr {[contact_limit bot 0 1] - [rule licon.1] - [rule licon.5c]}]
-        set top [expr {min([t ndiff_top], round(($floor + $w) / [t grid]) * [t grid])}]
+        set top [expr {min([t ndiff_top], round(($floor + $w) / $g) * $g)}]
         return [list [expr {$top - $w}] $top]
     }
-    return [list [t pdiff_bot] [expr {[t pdiff_bot] + $w}]]
+    set bot [t pdiff_bot]
+    if {[dict get $dev shared]} {
+        set ceil [expr {[contact_limit top 0 1] + [rule licon.1] + [rule licon.5c]}]
+        set bot [expr {max($bot, round(($ceil - $w) / $g) * $g)}]
+    }
+    return [list $bot [expr {$bot + $w}]]
 }
 
 # ---- columns -------------------------------------------------------------------------
@@ -339,7 +347,10 @@ proc lasso::check_link {cell cols idx} {
 # Routes: net -> {band layer}.  Gate nets route on li1 at their bar; the net
 # a stack crosses on li1 in the middle band (jn, the lower joiner, for a
 # strapped stack); other nets with more than one terminal on met1 on the
-# side of the stack whose stripes they leave from.
+# side of the stack whose stripes they leave from, beside it (high, low).
+# A side with two such nets (a DLS gate's series stack at two fingers:
+# s1 |A| n2 |A| s1 |B| Y |B| s1) routes the one that stays within the
+# column over its diffusion (dp, dn), the other beside it.
 proc lasso::plan_routes {cell cols groups} {
     set routes [dict create]
     foreach g $groups {
@@ -357,10 +368,22 @@ proc lasso::plan_routes {cell cols groups} {
                 dict set routes $net [list [expr {[dict get $col strap] ? "jn" : "mid"}] li]
             }
         }
-        foreach side {top bot} band {high low} {
-            foreach net [dict get $col $side nets] {
-                if {[is_rail $net] || [dict exists $routes $net] || [llength [lsearch -all $terms $net]] < 2} continue
-                dict set routes $net [list $band m1]
+        set own [dict get $col gnets]
+        foreach side [col_sides $col] {lappend own {*}[dict get $col $side nets]}
+        foreach side {top bot} bands {{high dp} {low dn}} {
+            set leaving {}
+            set staying {}
+            foreach net [lsort -unique [dict get $col $side nets]] {
+                set n [llength [lsearch -all $terms $net]]
+                if {[is_rail $net] || [dict exists $routes $net] || $n < 2} continue
+                if {$n > [llength [lsearch -all $own $net]]} {lappend leaving $net} else {lappend staying $net}
+            }
+            set nets [concat $leaving $staying]
+            if {[llength $nets] > [llength $bands]} {
+                error "plan: [dict get $cell name]'s column [join [dict get $col roles] /] has more inner nets on one side than met1 rows ([join $nets {, }])"
+            }
+            foreach net $nets band $bands {
+                if {$net ne ""} {dict set routes $net [list $band m1]}
             }
         }
     }

@@ -248,6 +248,7 @@ proc lasso::resolve {type drive {opts {}}} {
         dict set dev nf $nf
         dict set dev l [dict get [t l_min] $ftype]
         dict set dev side [expr {[polarity $ftype] eq "p" ? "top" : "bot"}]
+        dict set dev shared [expr {[llength [diffusion_mates $spec $role]] > 1}]
         dict set out $role $dev
     }
     check_implants $type $spec $out

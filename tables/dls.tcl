@@ -33,6 +33,27 @@ lasso::celltype dls_clkbuf {
     plan {{stack MPT1 MNB1} {top MPB1} {bot MNT1} {stack MPT2 MNB2} {top MPB2} {bot MNT2}}
 }
 
+# Two-input gates: the inverter's stage with its input pair split, so the
+# leakage-suppressing feedback pair (MNT over the pull-up network, MPB under
+# the pull-down one) stays one pair per gate:
+#   nand2 pull-up   VPWR - MNT(g=Y) - n1 - (MPTA g=A || MPTB g=B) - Y
+#         pull-down Y - MNBB(g=B) - s1 - MNBA(g=A) - n2 - MPB(g=Y) - VGND
+#   nor2  pull-up   VPWR - MNT(g=Y) - n1 - MPTA(g=A) - s1 - MPTB(g=B) - Y
+#         pull-down Y - (MNBA g=A || MNBB g=B) - n2 - MPB(g=Y) - VGND
+# The series stacks put A next to n2 (nor2: next to n1), the position of
+# the CMOS nand2's A next to VGND (tables/cmos.tcl): the two families' stacks
+# read alike (n2 |A| s1 |B| Y) and B switches the node nearest the output.
+# Input devices at the minimum width, drive from fingers; MNT and MPB start
+# at dls_inv's widths until `make balance` sizes them.
+lasso::celltype dls_nand2 {
+    family dls pins {A input B input Y output} function {Y !(A&B)}
+    plan {{stack {MPTA MPTB} {MNBA MNBB}} {top MPB} {bot MNT}}
+}
+lasso::celltype dls_nor2 {
+    family dls pins {A input B input Y output} function {Y !(A|B)}
+    plan {{stack {MPTA MPTB} {MNBA MNBB}} {top MPB} {bot MNT}}
+}
+
 #              cell     role  type           d     g  s    b
 lasso::device  dls_inv  MNT   nfet_01v8_lvt  VPWR  Y  n1   VNB
 lasso::device  dls_inv  MPT   pfet_01v8      Y     A  n1   VPB
@@ -48,6 +69,20 @@ lasso::device  dls_buf  MPT2  pfet_01v8      Y     X  n1b  VPB
 lasso::device  dls_buf  MNB2  nfet_01v8_lvt  Y     X  n2b  VNB
 lasso::device  dls_buf  MPB2  pfet_01v8      VGND  Y  n2b  VPB
 
+lasso::device  dls_nand2 MNT  nfet_01v8_lvt  VPWR  Y  n1   VNB
+lasso::device  dls_nand2 MPTA pfet_01v8      Y     A  n1   VPB
+lasso::device  dls_nand2 MPTB pfet_01v8      Y     B  n1   VPB
+lasso::device  dls_nand2 MNBA nfet_01v8_lvt  s1    A  n2   VNB
+lasso::device  dls_nand2 MNBB nfet_01v8_lvt  Y     B  s1   VNB
+lasso::device  dls_nand2 MPB  pfet_01v8      VGND  Y  n2   VPB
+
+lasso::device  dls_nor2 MNT   nfet_01v8_lvt  VPWR  Y  n1   VNB
+lasso::device  dls_nor2 MPTA  pfet_01v8      s1    A  n1   VPB
+lasso::device  dls_nor2 MPTB  pfet_01v8      Y     B  s1   VPB
+lasso::device  dls_nor2 MNBA  nfet_01v8_lvt  Y     A  n2   VNB
+lasso::device  dls_nor2 MNBB  nfet_01v8_lvt  Y     B  n2   VNB
+lasso::device  dls_nor2 MPB   pfet_01v8      VGND  Y  n2   VPB
+
 # Sizes per drive: role {w nf}.  Written by `make balance`.
 lasso::size dls_inv 1 {MNT {0.78 1} MPT {0.42 1} MNB {0.42 1} MPB {0.52 1}}
 lasso::size dls_inv 2 {MNT {0.75 2} MPT {0.42 2} MNB {0.42 2} MPB {0.48 2}}
@@ -62,3 +97,9 @@ lasso::size dls_buf 8 {MNT1 {0.84 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.42 2} M
 lasso::size dls_clkbuf 2 {MNT1 {0.60 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.60 2} MNT2 {0.60 2} MPT2 {0.42 2} MNB2 {0.42 2} MPB2 {0.60 2}}
 lasso::size dls_clkbuf 4 {MNT1 {0.60 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.60 2} MNT2 {0.60 4} MPT2 {0.42 4} MNB2 {0.49 4} MPB2 {0.60 4}}
 lasso::size dls_clkbuf 8 {MNT1 {0.60 4} MPT1 {0.42 4} MNB1 {0.42 4} MPB1 {0.60 4} MNT2 {0.60 8} MPT2 {0.42 8} MNB2 {0.87 8} MPB2 {0.60 8}}
+
+lasso::size dls_nand2 1 {MNT {0.78 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {0.52 1}}
+lasso::size dls_nand2 2 {MNT {0.75 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {0.48 2}}
+
+lasso::size dls_nor2 1 {MNT {0.78 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {0.52 1}}
+lasso::size dls_nor2 2 {MNT {0.75 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {0.48 2}}

@@ -19,7 +19,7 @@ namespace eval lasso {
         nwell_y         1.95    \
         ndiff_top       1.59    \
         pdiff_bot       2.19    \
-        bands {low 0.51 jn 1.53 mid 1.87 ms 2.21 jp 2.55 high 3.57} \
+        bands {low 0.51 dn 1.19 jn 1.53 mid 1.87 ms 2.21 jp 2.55 dp 2.89 high 3.57} \
         route_w         0.26    \
         tap_distance    27.6    \
         ntap_y          {2.60 3.43} \
@@ -40,7 +40,11 @@ namespace eval lasso {
     # lie in low, mid or high; a strapped stack (gen/place.tcl) lays its gate
     # strap over mid and ms and joins its drains on jn and jp, one track pitch
     # (li.1 + li.3) from the strap, so every li1 of one row keeps li.3 from the
-    # next.
+    # next.  dn and dp are the met1 rows over a strapped stack's nfet and pfet
+    # diffusions, where a second inner net of one side joins when low or high
+    # holds the first: the middle of the last licon.1 of contact the
+    # narrowest device keeps clear of its joiner (jn - li.1/2 - li.3 -
+    # licon.1/2, jp + li.1/2 + li.3 + licon.1/2), each on a y track.
     # tracks_upper: {offset pitch} of the routing grid above met1, in x and y,
     # as the ORFS sky130hd platform lays it (li1 and met1 follow the pin grid).
     # tap_distance: the tap rule, `tapcell -distance` with the tap as endcap
