@@ -166,7 +166,7 @@ proc sim::ramp_deck {cell family corner outdir arc} {
 
 # Reference for leakage (sim::has_two_stack): the plain static CMOS cell of
 # the same function and input size with every device two in series.  The
-# table's devices without the DLS feedback pair (an nfet on VPWR or a pfet
+# table's devices without the DLS feedback pairs (an nfet on VPWR or a pfet
 # on VGND: a wire in plain CMOS, its inner net joined to that rail); each
 # other device two series pfet_01v8_hvt or nfet_01v8 at minimum L, of as
 # many 0.42 um single-stripe fingers as ours has (the drive, or a buffer's
@@ -325,7 +325,7 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
 proc sim::hysteresis_result {name ramps fam} {
     set min [dict get $fam hysteresis_min]
     set figs {}
-    set ok 1
+    set ok [expr {[llength $ramps] > 0}]
     foreach r $ramps {
         set up [val $r sw_up]
         set dn [val $r sw_dn]

@@ -46,7 +46,8 @@ case $name in
     hyst_b_near_limit)
         # B's gates fed by an ideal source, (1-k) of pin B and k of the
         # output (a bridge to Y): B's own ramp loses hysteresis, A's keeps it
-        cell=lasso__dls_nand2_1 k=0.36
+        # and so does the function (k 0.33: B 57 mV, passes; 0.37: 46 mV; 0.38: 43 mV)
+        cell=lasso__dls_nand2_1 k=0.37
         what="dls_nand2_1 with its B gates at $(awk "BEGIN {print 1 - $k}") of B plus $k of Y in its netlists, A's left alone"
         mkdir -p "$dir/c"
         for n in $cell.spice c/$cell.spice; do

@@ -253,7 +253,16 @@ refuse a function that is not unate in an input.  Leakage everywhere (reports,
 figures, Liberty, datasheets) is an operating point on the C-only netlist, one
 copy of the cell per input vector on its own supply with its inputs on the
 rails (a femtoamp operating point needs no wiring resistance and converges
-more surely without it).  Each operating point's outputs are checked against
+more surely without it); beside each copy of a DLS cell of one or two
+inputs, its two-stack hvt reference (`sim::two_stack_subckt`, built from the
+table: the cell without its feedback pairs, an nfet on VPWR or a pfet on
+VGND being a wire in plain CMOS, each other device two in series,
+pfet_01v8_hvt or nfet_01v8 at minimum L, as many 0.42 um fingers as ours,
+junction geometry as ours: the two-stack inverter, NAND2, NOR2 or buffer),
+on a supply of its own.  A hand-written two-stack NAND2 (x1) and NOR2 (x2)
+run apart gave the generated references' currents within 2.9% in every
+state (the same hand deck with its devices in reverse order moves up to
+1.5%: the operating point's reproducibility for femtoamps).  Each operating point's outputs are checked against
 the model (part of `function_<V><corner>`).  The family frame (supply,
 corners, supply range, VOH/VOL limits, balance limit) is `tables/families.tcl`.
 
@@ -285,9 +294,9 @@ only.
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
 | `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply, and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_tie_open` (tie's pfet removed) |
-| `hysteresis_tt` | a quasi-static ramp up and down gives switch points at least 50 mV apart on every DLS cell at 0.40 V | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A) |
+| `hysteresis_tt` | a quasi-static ramp up and down on each input in turn, the others at their non-controlling values (`sim::arcs`: nand2's other input high, nor2's low), one deck per input, gives switch points at least 50 mV apart on every input of every DLS cell at 0.40 V; the line names each input's (a cell of several inputs) and fails on any that misses | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A), `damage_hyst_b_near_limit` (dls_nand2_1's B gates fed 0.63 from B and 0.37 from Y by an ideal source in its netlists: B's hysteresis 46 mV, just under the limit, A's 131 mV and the function intact; must fail naming B between 35 and 49 mV, A at 50 or more; at 0.33 B keeps 57 mV and passes) |
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
-| `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
+| `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a series stack's midpoint s1, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails) |
@@ -300,8 +309,10 @@ levers reach the template's bounds first takes the closest point the generator
 names, if that is within the family's limit: buf_2, its hvt pfet at its widest
 (1.52 um) and its output nfet at the narrowest (0.42 um), ends 7.7% apart.  `make reports`
 regenerates `reports/dls.md` and `reports/cmos.md` (delays, transitions, levels
-and leakage per corner and supply; switch points, hysteresis, inner nodes,
-threshold-skew tolerance and the two-stack leakage comparison for DLS) from the
+and leakage per corner and supply, a cell of several inputs with a row of
+delays per input; for DLS switch points and hysteresis per input, inner
+nodes per input vector, threshold-skew tolerance and the two-stack leakage
+comparison per input vector) from the
 same benches plus `sim/skew.tcl`.
 
 ## Views
@@ -316,7 +327,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, one transient per point from a settled state (a CMOS cell with a node inside a stack, nand2's s1, from its operating point: such a node creeps to its level for microseconds, and nand2's first edge from a start at 0 V fell 3-4% fast), and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells against a reference run with tight solver tolerances |
-| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (the DLS skew sweeps too): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
+| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (the DLS skew sweeps too): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
 | `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
 | `make blocks` | a routed block per family (below) under `build/block` |
 
@@ -331,7 +342,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
 | `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (nand2_1's and nor2_1's A and B) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_b` (nand2_1's B arc) |
-| `synth_map` | Yosys synthesizes `tests/cases/nandnor.v` (a few NANDs, NORs, an AOI and an OAI, and a two-bit adder written with `&`, `\|` and `~`) and maps it with `abc -liberty` onto the committed tt CMOS Liberty (`SYNTH_LIB=` names another, mk/synth.mk; ABC reads its times in ns, that Liberty's unit): no generic `$_` cell is left, every cell is one of the library's, and the mapped netlist, with the cells' Liberty functions, is equivalent to the design (`sat` proves a miter); the line counts the cells of each type (tests/synth_map.tcl) | `damage_synth_no_nand_nor` (the Liberty without its nand2 and nor2 cells: ABC cannot map, synth_map fails) |
+| `synth_map` | Yosys synthesizes `tests/cases/nandnor.v` (a few NANDs, NORs, an AOI and an OAI, and a two-bit adder written with `&`, `\|` and `~`) and maps it with `abc -liberty` onto a committed tt Liberty: the CMOS one (result `synth_map`, `SYNTH_LIB=` names another, mk/synth.mk; ABC reads its times in ns, that Liberty's unit) and the DLS one (result `synth_map_dls`, `SYNTH_LIB_DLS=`; ABC reads no `1ms` and its mapper counts whole picoseconds, so it reads a copy stating `1ns`: one scale for every time, a 13 ms delay 13094 ps rather than an overflowing 1.3e10; the CMOS library read at 100ps and at 1ps maps to the same netlist): no generic `$_` cell is left, every cell is one of the library's, and the mapped netlist, with the cells' Liberty functions, is equivalent to the design (`sat` proves a miter); the line counts the cells of each type (tests/synth_map.tcl) | `damage_synth_no_nand_nor`, `damage_synth_dls_no_nand_nor` (each Liberty without its nand2 and nor2 cells: ABC cannot map, synth_map fails) |
 | `clkcmp_<frame>_<corner>` | each clock-buffer comparison run gave every figure for every cell | `damage_clkcmp` (clkbuf_4's output pull-up pfets removed in its netlist) |
 
 ## Blocks
@@ -466,9 +477,10 @@ its value and the command that measures it again.  `make figures` writes the
 run's list (`sim/figures.tcl`, from the benches of that run) into
 build/FIGURES.md and prints it; `make test` prints it before the closing
 count, and `make figures-update` copies it over the committed one.  Goals
-measured today: leakage of each DLS inverter against the two-stack hvt
-inverter of the same drive, each input state, tt and ss (DLS / two-stack
-<= 1.00); each CMOS cell against its kit twin (above), tt and ss: ours/kit
+measured today: leakage of each DLS cell of one or two inputs against
+its two-stack hvt reference of the same function and input size (above:
+inverter, NAND2, NOR2, buffer), each input state (named as A=1,B=0), tt and
+ss (DLS / two-stack <= 1.00); each CMOS cell against its kit twin (above), tt and ss: ours/kit
 of the delay and of the energy per transition at 50 fF (means of rise and
 fall) <= 1.00, of the leakage in each input state <= 1.00, of the area
 <= 1.50.  No release is tagged while the list holds a row.
