@@ -142,7 +142,8 @@ ABUT_RESULTS := $(foreach a,$(ABUTS),$(R)/abut_$(a).drc_magic $(R)/abut_$(a).drc
                 $(NPC_DAMAGE:%=$(R)/damage_%) $(R)/damage_tap_rule $(R)/damage_hvtp_rows
 
 # ---- planted damage: each must fail the checks named -----------------------------
-DAMAGE := li_spacing poly_spacing contact_removed n2_cut gate_y_to_a x_cut pin_off_track nwell_moved inputs_swapped
+DAMAGE := li_spacing poly_spacing contact_removed n2_cut gate_y_to_a x_cut pin_off_track nwell_moved inputs_swapped \
+          dls_nor2_gate_y_to_a dls_nand2_n2_cut dls_nand2_inputs_swapped
 li_spacing_CHECKS      := drc_magic:li.3 drc_klayout:li.3
 poly_spacing_CHECKS    := drc_magic:poly.2 drc_klayout:poly.2
 contact_removed_CHECKS := lvs
@@ -152,8 +153,11 @@ x_cut_CHECKS           := lvs
 pin_off_track_CHECKS   := pins
 nwell_moved_CHECKS     := nwell
 inputs_swapped_CHECKS  := lvs
+dls_nor2_gate_y_to_a_CHECKS     := lvs
+dls_nand2_n2_cut_CHECKS         := lvs
+dls_nand2_inputs_swapped_CHECKS := lvs
 
-DAMAGE_CELLS := lasso__inv_1 lasso__dls_inv_2 lasso__dls_buf_2 lasso__nand2_1 $(TAP)
+DAMAGE_CELLS := lasso__inv_1 lasso__dls_inv_2 lasso__dls_buf_2 lasso__nand2_1 lasso__dls_nand2_1 lasso__dls_nor2_1 $(TAP)
 $(R)/damage_%: $(DAMAGE_CELLS:%=$(C)/%.mag) $(DAMAGE_CELLS:%=$(C)/%.cdl) $(B)/template.txt $(CHECKS)
 	@mkdir -p $(R) $(T)/damage
 	tests/run_check - damage_$* $(T)/damage/$*.log -- env TEMPLATE=$(B)/template.txt \
@@ -177,12 +181,16 @@ $(R)/damage_kit_copy: tests/xor_kit.py tests/kit_copy.py
 	  "xor_kit says: $$(sed -n 's/^RESULT [A-Z]* [^ ]* xor_kit //p' $(T)/damage/kit_copy/xor.log)" > $@
 
 # electrical damage: each must fail the bench check meant for it
-SIM_DAMAGE := hyst_gate_y_to_a func_n2_cut inner_lost unbalanced unbalanced_b fill_short decap_open tie_open diode_open
+SIM_DAMAGE := hyst_gate_y_to_a func_n2_cut hyst_dls_nor2_gate_y_to_a func_dls_nand2_n2_cut inner_lost unbalanced unbalanced_b \
+              fill_short decap_open tie_open diode_open
 $(R)/simdamage_%: $(DAMAGE_CELLS:%=$(C)/%.mag) $(EXT)/lasso__dls_inv_2.spice $(EXT)/lasso__fill_1.spice $(EXT)/lasso__decap_4.spice \
                   $(EXT)/lasso__tie_1.spice $(EXT)/lasso__diode_2.spice $(DRIVERS:%=$(EXT)/c/%.spice) $(CHECKS) \
                   sim/bench.tcl sim/lib.tcl
 	@mkdir -p $(R) $(T)/simdamage
 	tests/run_check - damage_$* $(T)/simdamage/$*.log -- tests/damage_sim.sh $* $(C) $(EXT) $(T)/simdamage/$* > $@
+# the two-input DLS twins' loads are healthy copies of the cell
+$(R)/simdamage_hyst_dls_nor2_gate_y_to_a: $(EXT)/lasso__dls_nor2_1.spice
+$(R)/simdamage_func_dls_nand2_n2_cut: $(EXT)/lasso__dls_nand2_1.spice
 # nand2_1's B pull-up narrowed: balance_tt is judged on its worst input
 $(R)/simdamage_unbalanced_b: $(EXT)/lasso__nand2_1.spice $(EXT)/c/lasso__nand2_1.spice
 

@@ -293,7 +293,9 @@ proc lasso::strap_end {link} {
 
 # Groups whose bars are strapped: the runs of one stack column with room on
 # all its devices, one net crossing it and leaving to the right (the link is
-# past the column's last stripe), each group lying within the column.  Sets
+# past the column's last stripe), no group going on right of the column (the
+# link lies there; a group from the left runs its bar on to the gates there,
+# as the damage twin of dls_nor2 with MNT on A has it).  Sets
 # col strap 0/1; a column of several runs must be strapped (its inner runs
 # have no end to take a contact).
 proc lasso::mark_straps {cell cols groups} {
@@ -313,11 +315,19 @@ proc lasso::mark_straps {cell cols groups} {
     return $out
 }
 
-# Whether every group reaching column idx lies within it.
+# Whether a group reaches a strapped column.
+proc lasso::group_strapped {g cols} {
+    foreach col [lrange $cols [dict get $g first] [dict get $g last]] {
+        if {[dict get $col strap]} {return 1}
+    }
+    return 0
+}
+
+# Whether every group reaching column idx ends there.
 proc lasso::groups_within {groups idx} {
     foreach g $groups {
         lassign [list [dict get $g first] [dict get $g last]] f l
-        if {$f <= $idx && $l >= $idx && ($f < $idx || $l > $idx)} {return 0}
+        if {$f <= $idx && $l > $idx} {return 0}
     }
     return 1
 }
@@ -709,11 +719,11 @@ proc lasso::place_cell {cell} {
     set routes [plan_routes $cell $cols $groups]
     set pins [dict get $cell spec pins]
     # items in order: {contact group} or {column idx}; a strapped bar has its
-    # contacts along it, not at an end
+    # contacts along it, not at an end, and so has a group reaching it
+    set ends [lmap g $groups {expr {[group_strapped $g $cols] ? [continue] : $g}}]
     set items {}
     set idx 0
     foreach col $cols {
-        set ends [expr {[dict get $col strap] ? {} : $groups}]
         foreach g $ends {
             if {[dict get $g first] == $idx && [dict get $g side] eq "left"} {lappend items [list contact $g]}
         }

@@ -40,9 +40,11 @@ lasso::celltype dls_clkbuf {
 #         pull-down Y - MNBB(g=B) - s1 - MNBA(g=A) - n2 - MPB(g=Y) - VGND
 #   nor2  pull-up   VPWR - MNT(g=Y) - n1 - MPTA(g=A) - s1 - MPTB(g=B) - Y
 #         pull-down Y - (MNBA g=A || MNBB g=B) - n2 - MPB(g=Y) - VGND
-# The series stacks put A next to n2 (nor2: next to n1), the position of
-# the CMOS nand2's A next to VGND (tables/cmos.tcl): the two families' stacks
-# read alike (n2 |A| s1 |B| Y) and B switches the node nearest the output.
+# The series stacks put A at the outer node, n2 (nor2: n1), and B next to
+# Y, as the CMOS nand2 and nor2 put A next to the rail (tables/cmos.tcl):
+# the families' stacks read alike (n2 |A| s1 |B| Y against VGND |A| s1 |B| Y),
+# and in both B is the input that need not move s1 to switch Y, the faster
+# one for a late signal.
 # Input devices at the minimum width, drive from fingers; MNT and MPB start
 # at dls_inv's widths until `make balance` sizes them.
 lasso::celltype dls_nand2 {

@@ -21,4 +21,4 @@ foreach {type roles} {dls_inv {{MNT n} {MPT p} {MNB n} {MPB p}} inv {{MP p} {MN 
     foreach c [combos $roles] {puts "$type 1 flavour $c"}
 }
 foreach call {{dls_inv 3} {dls_buf 3} {dls_clkbuf 5} {inv 6} {buf 12} {clkbuf 6} {dls_buf 4 w MNB2=0.70}
-              {nand2 4} {nor2 3} {nand3 1}} {puts $call}
+              {nand2 4} {nor2 3} {nand3 1} {dls_nand2 4} {dls_nor2 3}} {puts $call}

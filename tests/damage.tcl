@@ -45,33 +45,71 @@ proc erase_um {layer x0 y0 x1 y1} {
     erase $layer
 }
 
+# A DLS cell drawn by the generator with its pull-up nfet MNT gated by A
+# instead of Y, from a changed table row: MNT's column moves to the front,
+# beside the gates of A, so one bar reaches them all.  LVS compares it with
+# the true CDL.
+proc gate_on_a {type drive} {
+    dict set ::lasso::devices $type MNT g A
+    set plan [dict get [lasso::type_spec $type] plan]
+    set mnt [lsearch -exact $plan {bot MNT}]
+    set plan [linsert [lreplace $plan $mnt $mnt] 0 {bot MNT}]
+    lasso::celltype $type [dict replace [lasso::type_spec $type] plan $plan]
+    set lasso::outdir $::out
+    return [lasso::build $type $drive]
+}
+
+# A two-input cell drawn by the generator with A and B exchanged on its
+# series stack (near and far: the series devices by their table gates A
+# and B), the parallel side reordered so each gate still spans its slot;
+# LVS compares it with the true CDL, whose series order is the reference.
+proc inputs_swapped {type drive near far} {
+    set ga [dict get $::lasso::devices $type $near g]
+    dict set ::lasso::devices $type $near g [dict get $::lasso::devices $type $far g]
+    dict set ::lasso::devices $type $far g $ga
+    set plan [lmap e [dict get [lasso::type_spec $type] plan] {
+        expr {[lindex $e 0] eq "stack" ? [list stack [lreverse [lindex $e 1]] [lindex $e 2]] : $e}
+    }]
+    lasso::celltype $type [dict replace [lasso::type_spec $type] plan $plan]
+    set lasso::outdir $::out
+    return [lasso::build $type $drive]
+}
+
+# The met1 route of n2 of a DLS cell cut between its input stack (the
+# column of MNB, or MNBA) and MPB.
+proc cut_n2 {type drive mnb} {
+    lassign [model_of $type $drive] cell model
+    set a [column_of $model $mnb]
+    set b [column_of $model MPB]
+    set x [expr {([stripe_x $a [dict get $a nf]] + [stripe_x $b 0]) / 2}]
+    set y [lasso::band_y low]
+    set name [lasso::cell_name $type $drive]
+    edit $name
+    erase_um metal1 [expr {$x - 0.07}] [expr {$y - 0.2}] [expr {$x + 0.07}] [expr {$y + 0.2}]
+    return [list $name "met1 of n2 cut at x=[format %.3f $x]"]
+}
+
 set out $env(OUTDIR)
 file mkdir $out
 set mid [lasso::band_y mid]
 switch $env(DAMAGE) {
     gate_y_to_a {
-        # the pull-up nfet's gate on A instead of Y, drawn by the generator
-        # from a changed table row; LVS compares it with the true CDL
-        lasso::device dls_inv MNT nfet_01v8_lvt VPWR A n1 VNB
-        lasso::celltype dls_inv [dict replace [lasso::type_spec dls_inv] plan {{bot MNT} {stack MPT MNB} {top MPB}}]
-        set lasso::outdir $out
-        lasso::build dls_inv 2
-        set name lasso__dls_inv_2
+        set name [gate_on_a dls_inv 2]
+        set what "gate of MNT moved from Y to A"
+    }
+    dls_nor2_gate_y_to_a {
+        set name [gate_on_a dls_nor2 1]
         set what "gate of MNT moved from Y to A"
     }
     inputs_swapped {
-        # A and B exchanged on nand2_1's series stack (B next to VGND, the
-        # pull-ups reordered so each gate still spans its column), drawn by
-        # the generator from the changed table rows; LVS compares it with the
-        # true CDL, whose series order is the reference.  The copy (.mag,
-        # .gds, its own .cdl) stays here for the electrical half.
-        lasso::device nand2 MNA nfet_01v8 s1 B VGND VNB
-        lasso::device nand2 MNB nfet_01v8 Y A s1 VNB
-        lasso::celltype nand2 [dict replace [lasso::type_spec nand2] plan {{stack {MPB MPA} {MNA MNB}}}]
-        set lasso::outdir $out
-        lasso::build nand2 1
-        set name lasso__nand2_1
+        # B next to VGND.  The copy (.mag, .gds, its own .cdl) stays here
+        # for the electrical half (damage_inputs_swapped_arc).
+        set name [inputs_swapped nand2 1 MNA MNB]
         set what "gates of MNA and MNB swapped: B next to VGND"
+    }
+    dls_nand2_inputs_swapped {
+        set name [inputs_swapped dls_nand2 1 MNBA MNBB]
+        set what "gates of MNBA and MNBB swapped: B next to n2"
     }
     li_spacing {
         # li1 brought 0.10 um above pin A's li1, its pad or (strapped) its
@@ -113,16 +151,10 @@ switch $env(DAMAGE) {
         set what "the $n poly contacts of A removed"
     }
     n2_cut {
-        # the met1 route of n2 cut between the input stack and MPB
-        lassign [model_of dls_inv 2] cell model
-        set a [column_of $model MNB]
-        set b [column_of $model MPB]
-        set x [expr {([stripe_x $a [dict get $a nf]] + [stripe_x $b 0]) / 2}]
-        set y [lasso::band_y low]
-        set name lasso__dls_inv_2
-        edit $name
-        erase_um metal1 [expr {$x - 0.07}] [expr {$y - 0.2}] [expr {$x + 0.07}] [expr {$y + 0.2}]
-        set what "met1 of n2 cut at x=[format %.3f $x]"
+        lassign [cut_n2 dls_inv 2 MNB] name what
+    }
+    dls_nand2_n2_cut {
+        lassign [cut_n2 dls_nand2 1 MNBA] name what
     }
     x_cut {
         # the li1 route of X, between the two stages of a buffer, cut
@@ -163,7 +195,7 @@ switch $env(DAMAGE) {
     }
 }
 # the generator wrote the cells it drew; the others are saved here
-if {$env(DAMAGE) ni {gate_y_to_a inputs_swapped}} {
+if {$env(DAMAGE) ni {gate_y_to_a dls_nor2_gate_y_to_a inputs_swapped dls_nand2_inputs_swapped}} {
     lasso::save_in $out $name
     gds write [file join $out $name]
 }

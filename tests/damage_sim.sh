@@ -25,6 +25,8 @@ want=""
 case $name in
     hyst_gate_y_to_a)  layout gate_y_to_a;  fam=dls; check=hysteresis_tt ;;
     func_n2_cut)       layout n2_cut;       fam=dls; check=function_0v40tt ;;
+    hyst_dls_nor2_gate_y_to_a) layout dls_nor2_gate_y_to_a; fam=dls; check=hysteresis_tt ;;
+    func_dls_nand2_n2_cut)     layout dls_nand2_n2_cut;     fam=dls; check=function_0v40tt ;;
     unbalanced)
         cell=lasso__dls_inv_2_unbalanced what="dls_inv_2 with MNT widened to 0.84 um and MPB narrowed to 0.42 um"
         "$here/bin/lasso" -o "$dir" dls_inv 2 w MNT=0.84 MPB=0.42 name=$cell > "$dir/gen.log" 2>&1

@@ -114,3 +114,8 @@ part "damage: a Liberty delay halved" {damage damage_liberty_delay_halved}
 part "damage: the pull-up nfet's gate moved from OUT to IN, caught by LVS and by the hysteresis check" \
     {damage damage_gate_y_to_a} {damage damage_hyst_gate_y_to_a}
 part "damage: the internal node of dls_inv_2 cut" {damage damage_n2_cut} {damage damage_func_n2_cut}
+part "damage: dls_nor2_1's pull-up nfet gate moved from Y to A, caught by LVS and by the hysteresis check" \
+    {damage damage_dls_nor2_gate_y_to_a} {damage damage_hyst_dls_nor2_gate_y_to_a}
+part "damage: the internal node n2 of dls_nand2_1 cut, caught by LVS and by the function check" \
+    {damage damage_dls_nand2_n2_cut} {damage damage_func_dls_nand2_n2_cut}
+part "damage: A and B swapped on dls_nand2_1's series stack, caught by LVS" {damage damage_dls_nand2_inputs_swapped}

@@ -142,7 +142,10 @@ they leave.  Columns and contacts are packed left to right as close as
 the per-band spacing rules allow.  The DLS inverter is
 `{stack MPT MNB} {top MPB} {bot MNT}`: the feedback pair sits in its own
 columns so the VGND strap of the pull-down pfet and the VPWR strap of the
-pull-up nfet cross the nwell edge without crossing each other.
+pull-up nfet cross the nwell edge without crossing each other.  The DLS
+two-input gates split the inverter's input pair into a stack of several
+devices (below) and keep its feedback columns:
+`{stack {MPTA MPTB} {MNBA MNBB}} {top MPB} {bot MNT}`.
 
 **Stacks of several devices.**  The table states the topology: a plan
 column `{stack {MPA MPB} {MNA MNB}}` lists each side's devices left to
@@ -171,7 +174,17 @@ last run holds one.  Input pins land on the strap's track crossing nearest
 its middle, the column moving right on the grid until every input has one.
 An inner net on one stripe (nand2_1's s1) keeps its contact and nothing
 else; on several (nand2_2's s1) it joins on met1 beside its stack (low band
-for nfets, high for pfets), as the DLS n1 and n2 do.  Two cut contacts side
+for nfets, high for pfets), as the DLS n1 and n2 do.  A side with two such
+nets (dls_nand2_2's nfets s1 |A| n2 |A| s1 |B| Y |B| s1, where n2 goes on
+to MPB; dls_nor2_2's pfets s1 |A| n1 |A| s1 |B| Y |B| s1, n1 going on to
+MNT) keeps the one leaving the column beside the stack and joins the other
+on met1 over its own diffusion (bands dn 1.19 and dp 2.89: the middle of
+the last licon.1 of contact the narrowest device keeps clear of its joiner,
+each on a y track).  A pfet sharing its diffusion with other devices sits
+as much above pdiff_bot as its drain contact needs above the pfet joiner,
+as a narrow nfet sits below ndiff_top (the DLS gates' 0.42 um input pfets
+at 2.615-3.035 um); a pfet alone in its diffusion stays at pdiff_bot, so
+the DLS inverters and buffers are drawn as before.  Two cut contacts side
 by side (nor2's VPWR and s1 under the A strap) cannot both take a widened
 pad (li.3): both are cut li.5 further and their li1 encloses their ends.
 
@@ -187,9 +200,14 @@ them, its pfet stripes one track above it, and the two joiners meet just
 past the last stripe, where an output pin lands.  Diffusion
 contacts stop clear of those rows (a source under a joiner li.3 short of it,
 on li1 widened by li.5; a drain inside its joiner by li.5), as the kit's
-large cells do.  The DLS stacks (0.42 um devices) have no room for a source
-contact beside a joiner, and a lone column's stripes all cross its bar, so
-DLS bars keep one contact at their end (with the taller bar).  inv_16's
+large cells do.  The DLS inverters' and buffers' stacks (one 0.42 um pfet
+at pdiff_bot) have no room for a drain contact beside a joiner, and a lone
+column's stripes all cross its bar, so those bars keep one contact at their
+end (with the taller bar); the DLS gates' stacks, their pfets lifted, are
+strapped.  A bar group may come into a strapped stack from the left (its
+bar runs on to those gates, the strap's contacts feeding them all, as the
+damage twin of dls_nor2_1 with MNT on A has it), never go on to its right,
+where the link lies.  inv_16's
 input sees 0.28/0.41 kohm mean/max to its 32 gates, against 1.08/1.81 fed
 from one end and the kit's 0.30/0.54 (`gate_r`, below).
 
@@ -200,6 +218,8 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `lasso__dls_inv_1, _2, _4, _8` | DLS inverters |
 | `lasso__dls_buf_1, _2, _4, _8` | DLS buffers: two DLS stages, each with its own feedback pair, stage ratio 4 |
 | `lasso__dls_clkbuf_2, _4, _8` | DLS clock buffers: stage ratio 2 and a first stage of at least 2 fingers (sharper edges on slow clock nets), balanced rise/fall |
+| `lasso__dls_nand2_1, _2` | DLS NAND2, `Y !(A&B)`: VPWR - MNT(Y) - n1 - MPTA(A) \|\| MPTB(B) - Y - MNBB(B) - s1 - MNBA(A) - n2 - MPB(Y) - VGND, input devices at 0.42 um, MNT and MPB at dls_inv's widths until the feedback-pair sweep sizes them (8 and 12 sites) |
+| `lasso__dls_nor2_1, _2` | DLS NOR2, `Y !(A\|B)`: VPWR - MNT(Y) - n1 - MPTA(A) - s1 - MPTB(B) - Y - MNBA(A) \|\| MNBB(B) - n2 - MPB(Y) - VGND, sized as the NAND2 (8 and 12 sites) |
 | `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters, pull-ups `pfet_01v8`: an hvt pull-up at the template's widest against the narrowest nfet leaves them 15.5-16.3% apart, past the family's 15% (tables/cmos.tcl), so their leakage stays in FIGURES.md |
 | `lasso__buf_2, _8, _16` | CMOS buffers, stage ratio 4, pull-ups `pfet_01v8_hvt` as in the kit's hd cells; the first stage is the balanced hvt inverter (nfet 0.42 um) |
 | `lasso__clkbuf_4, _16` | CMOS clock buffers, stage ratio 4 as the kit's (a ratio of 2 cost input capacitance and energy), balanced rise/fall |
@@ -222,12 +242,12 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
 | `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with an hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 flavour MP=pfet_01v8_hvt w MP=1.61` refused) |
-| `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped) |
+| `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped), `damage_dls_nor2_gate_y_to_a` (dls_nor2_1's pull-up nfet's gate on A), `damage_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut between its stack and MPB), `damage_dls_nand2_inputs_swapped` (dls_nand2_1 drawn with MNBA's and MNBB's gates exchanged, B next to n2) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
 | `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from each input pin (matched to the twin's pin of the same name), and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
 | `badinput_*`, `help` | bad requests (each fault listed under Generator, `-o` with no folder) end in one line naming the parameter and allowed values, exit non-zero, change no file; `-h` prints the usage and exits 0 | `badinput_twin` (a valid request must be reported as not rejected), `badinput_name_clash` (a variant named as a library cell is refused) |
-| `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6, nand2 4, nor2 3), `nand3 1` (a row outside the library) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
+| `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6, nand2 4, nor2 3, dls_nand2 4, dls_nor2 3), `nand3 1` (a row outside the library) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
 | `balance_call` | `inv 2 w MN=0.60 balance=0.12` (started 45% off) builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
 
 Electrical checks run ngspice (models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
@@ -284,8 +304,8 @@ only.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply, and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_tie_open` (tie's pfet removed) |
-| `hysteresis_tt` | a quasi-static ramp up and down gives switch points at least 50 mV apart on every DLS cell at 0.40 V | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A) |
+| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply, and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_func_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut), `damage_tie_open` (tie's pfet removed) |
+| `hysteresis_tt` | a quasi-static ramp up and down gives switch points at least 50 mV apart on every DLS cell at 0.40 V | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A), `damage_hyst_dls_nor2_gate_y_to_a` (the same on dls_nor2_1) |
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
 | `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input) |
