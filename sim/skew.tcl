@@ -83,11 +83,21 @@ set net [file join $ext $name.spice]
 set drv [lasso::driver_of $cell]
 set dnet [sim::renamed_copy [file join $hdir $drv.spice] drv_$drv $outdir]
 set lnet [sim::renamed_copy [file join $hdir $name.spice] load_$name $outdir]
-set in [lindex [lasso::pins_of $cell input] 0]
+set ins [lasso::pins_of $cell input]
 set out [lindex [lasso::pins_of $cell output] 0]
 set dat [string trim [sim::read_file [file join $env(SIMDIR) $name.${family}_tt.dat]]]
 set tnom [dict create rise [dict get $dat summary trise] fall [dict get $dat summary tfall]]
-set expect [sim::expect $cell [file join $env(VDIR) $name.v] {0 1} $outdir]
+# the input swept is the bench's worst (balance_tt's), its nominal delays
+# those above; the other inputs sit on the rails where it controls the
+# output (sim::arcs)
+set in [dict get $dat summary worst]
+foreach a [sim::arcs $cell] {
+    if {[dict get $a pin] eq $in} {set side [dict get $a side]}
+}
+set vecs [lmap x {0 1} {sim::vector_of $ins [dict merge $side [dict create $in $x]]}]
+set expect [sim::expect $cell [file join $env(VDIR) $name.v] $vecs $outdir]
+set map [dict merge [sim::rails vdd 0] [dict create $in d_in $out o]]
+dict for {p x} $side {dict set map $p [expr {$x ? "vdd" : 0}]}
 lassign [skew_subckt $net $name $out] sub widths models
 set head [sim::header "lasso skew sweep: $name" tt $fam]
 foreach f [list $net $dnet $lnet] {lappend head ".include \"$f\""}
@@ -95,9 +105,12 @@ lappend head $sub ".param vdd=$v dn=0 dp=0 sa=0" "Vdd vdd 0 {vdd}"
 # the driver inverts: its ideal input is the complement of the cell's input
 lappend head "Vs s_in 0 pwl(0 {sa*vdd} 1m {sa*vdd} 1.001m {vdd-sa*vdd})"
 lappend head [sim::inst drv $dnet drv_$drv [dict merge [sim::rails vdd 0] [dict create A s_in Y d_in]]]
-lappend head [sim::inst dut $net ${name}_skew [dict merge [sim::rails vdd 0] [dict create $in d_in $out o]]]
+lappend head [sim::inst dut $net ${name}_skew $map]
+# fanout of four as the benches load it: the first input on the output, the others low
 for {set k 1} {$k <= 4} {incr k} {
-    lappend head [sim::inst load$k $lnet load_$name [dict merge [sim::rails vdd 0] [dict create $in o $out l$k]]]
+    set lmap [sim::rails vdd 0]
+    foreach q $ins {dict set lmap $q 0}
+    lappend head [sim::inst load$k $lnet load_$name [dict merge $lmap [dict create [lindex $ins 0] o $out l$k]]]
 }
 sim::write_file [file join $outdir .spiceinit] [sim::spiceinit]
 # the output rises when the input goes to the value whose expected output is 1
