@@ -30,8 +30,8 @@ flow::corner ff {process ff temp 25 supply 1.00 rc min}
 #   and load (DLS 500 ms, CMOS 1.5 ns; 100 fF) are each pin's own limit in
 #   the Liberty; OpenSTA extrapolates beyond them.  CMOS holds half the
 #   largest slew, as the kit's flows hold sky130_fd_sc_hd (0.75 ns of its
-#   1.5 ns); DLS cannot (at ss on block_dls, dls_buf_1 and dls_buf_2 driving
-#   a port reach 0.40 s and 0.32 s, a dls_clkbuf_2 of the tree 0.30 s) and
+#   1.5 ns); DLS cannot (at ss on block_dls, its worst pin, q3 driven by a
+#   dls_buf_2 placed 38 um from the port, reaches 0.44 s) and
 #   holds the largest slew over the late derate, so that an edge 5% slower
 #   than the tables still lies in them.  Loads: half the largest, the same
 #   margin as CMOS's slews.

@@ -349,7 +349,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
 | `arc_resim_<corner>` | every arc of every logic cell (one per input, each on a copy of its own with the other inputs on the rails where that input controls the output) re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; one line per cell and corner names each arc's figures and fails when any is off; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's) |
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
-| `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (nand2_1's and nor2_1's A and B) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
+| `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (the nand2_1's and nor2_1's A and B of each family) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_b` (nand2_1's B arc) |
 | `synth_map` | Yosys synthesizes `tests/cases/nandnor.v` (a few NANDs, NORs, an AOI and an OAI, and a two-bit adder written with `&`, `\|` and `~`) and maps it with `abc -liberty` onto the committed tt CMOS Liberty (`SYNTH_LIB=` names another, mk/synth.mk; ABC reads its times in ns, that Liberty's unit): no generic `$_` cell is left, every cell is one of the library's, and the mapped netlist, with the cells' Liberty functions, is equivalent to the design (`sat` proves a miter); the line counts the cells of each type (tests/synth_map.tcl) | `damage_synth_no_nand_nor` (the Liberty without its nand2 and nor2 cells: ABC cannot map, synth_map fails) |
 | `clkcmp_<frame>_<corner>` | each clock-buffer comparison run gave every figure for every cell | `damage_clkcmp` (clkbuf_4's output pull-up pfets removed in its netlist) |
@@ -358,7 +358,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 
 `tests/cases/block_dls.v` and `block_cmos.v` are a small critical-path replica
 (a clock tree of our clock buffers driving inverter and buffer chains,
-block_cmos's with its nand2 and nor2 cells in them, each side input B held
+each block's nand2 and nor2 cells in them, each side input B held
 by a tie where A controls the output; taps, decap and fill are placed by
 the flow) with a config each;
 block_dls also carries four paths across the die (inputs pinned left,
@@ -402,7 +402,7 @@ and answers make, `flow/block.tcl` and the checks:
 | input transition | 30 ms | 0.08 ns | the edges our clock buffers give at tt |
 | output load | 5 fF | 14 fF | four minimum-gate inputs (dls_inv_1 1.19 fF, inv_1 3.31 fF) |
 | derate early / late | 0.95 / 1.05 | 0.95 / 1.05 | on-chip variation, as OpenLane derates sky130 |
-| max transition | 475 ms | 0.75 ns | inside the tables (500 ms, 1.5 ns): CMOS at half, as the kit's flows hold sky130_fd_sc_hd; DLS at the end over the late derate (at ss its weakest buffers at the ports reach 0.40 s) |
+| max transition | 475 ms | 0.75 ns | inside the tables (500 ms, 1.5 ns): CMOS at half, as the kit's flows hold sky130_fd_sc_hd; DLS at the end over the late derate (at ss a dls_buf_2 driving a port 38 um away reaches 0.44 s) |
 | max capacitance | 50 fF | 50 fF | half the tables' largest load (100 fF), the margin of CMOS's slews (block_cmos's inv_16 into inv_16: 46-48 fF) |
 | max fanout | 10 | 10 | as the kit's flows hold sky130_fd_sc_hd |
 
