@@ -347,7 +347,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, one transient per point from a settled state (a CMOS cell with a node inside a stack, nand2's s1, from its operating point: such a node creeps to its level for microseconds, and nand2's first edge from a start at 0 V fell 3-4% fast), and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells against a reference run with tight solver tolerances |
-| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (the DLS skew sweeps too): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
+| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (the DLS skew sweeps too): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state, and for a DLS cell its switch points per input and its inner nodes per input vector from the tt bench; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
 | `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
 | `make blocks` | a routed block per family (below) under `build/block` |
 

@@ -44,10 +44,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3966 V, VOL 0.0004 V;
-switch points on a quasi-static ramp 0.1898 V up, 0.0700 V down: hysteresis 120 mV.
+switch points on a quasi-static ramp 0.1897 V up, 0.0700 V down: hysteresis 120 mV.
 
-Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.169 V, n2a 0.163 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.163 V.
+Inner nodes at A=0: X 0.397 V, n1a 0.397 V, n1b 0.169 V, n2a 0.163 V, n2b 0.000 V.
+Inner nodes at A=1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.163 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 60 mV on nfet_01v8_lvt (W 0.60 um), 3.3 sigma-VTH

@@ -44,10 +44,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3982 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2291 V up, 0.0908 V down: hysteresis 138 mV.
+switch points on a quasi-static ramp 0.2290 V up, 0.0908 V down: hysteresis 138 mV.
 
-Inner nodes at input 0: X 0.398 V, n1a 0.398 V, n1b 0.174 V, n2a 0.167 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.171 V, n1b 0.398 V, n2a 0.000 V, n2b 0.167 V.
+Inner nodes at A=0: X 0.398 V, n1a 0.398 V, n1b 0.174 V, n2a 0.167 V, n2b 0.000 V.
+Inner nodes at A=1: X 0.000 V, n1a 0.171 V, n1b 0.398 V, n2a 0.000 V, n2b 0.167 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 80 mV on nfet_01v8_lvt (W 6.72 um), 14.7 sigma-VTH

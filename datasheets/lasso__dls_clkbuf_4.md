@@ -46,8 +46,8 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 Output swing VOH 0.3971 V, VOL 0.0003 V;
 switch points on a quasi-static ramp 0.1901 V up, 0.0699 V down: hysteresis 120 mV.
 
-Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.163 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.164 V.
+Inner nodes at A=0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.163 V, n2b 0.000 V.
+Inner nodes at A=1: X 0.000 V, n1a 0.169 V, n1b 0.397 V, n2a 0.000 V, n2b 0.164 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 60 mV on nfet_01v8_lvt (W 2.40 um), 6.6 sigma-VTH

@@ -46,8 +46,8 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 Output swing VOH 0.3965 V, VOL 0.0003 V;
 switch points on a quasi-static ramp 0.1906 V up, 0.0698 V down: hysteresis 121 mV.
 
-Inner nodes at input 0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.162 V, n2b 0.000 V.
-Inner nodes at input 1: X 0.000 V, n1a 0.170 V, n1b 0.397 V, n2a 0.000 V, n2b 0.169 V.
+Inner nodes at A=0: X 0.397 V, n1a 0.397 V, n1b 0.170 V, n2a 0.162 V, n2b 0.000 V.
+Inner nodes at A=1: X 0.000 V, n1a 0.170 V, n1b 0.397 V, n2a 0.000 V, n2b 0.169 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 50 mV on nfet_01v8_lvt (W 4.80 um), 7.8 sigma-VTH

@@ -44,10 +44,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3972 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2088 V up, 0.0783 V down: hysteresis 130 mV.
+switch points on a quasi-static ramp 0.2085 V up, 0.0783 V down: hysteresis 130 mV.
 
-Inner nodes at input 0: n1 0.397 V, n2 0.163 V.
-Inner nodes at input 1: n1 0.171 V, n2 0.000 V.
+Inner nodes at A=0: n1 0.397 V, n2 0.163 V.
+Inner nodes at A=1: n1 0.171 V, n2 0.000 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 70 mV on nfet_01v8_lvt (W 0.78 um), 4.4 sigma-VTH

@@ -44,10 +44,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3978 V, VOL 0.0003 V;
-switch points on a quasi-static ramp 0.2148 V up, 0.0821 V down: hysteresis 133 mV.
+switch points on a quasi-static ramp 0.2147 V up, 0.0821 V down: hysteresis 133 mV.
 
-Inner nodes at input 0: n1 0.398 V, n2 0.165 V.
-Inner nodes at input 1: n1 0.172 V, n2 0.000 V.
+Inner nodes at A=0: n1 0.398 V, n2 0.165 V.
+Inner nodes at A=1: n1 0.172 V, n2 0.000 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 70 mV on nfet_01v8_lvt (W 3.12 um), 8.8 sigma-VTH

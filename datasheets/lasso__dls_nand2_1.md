@@ -66,10 +66,12 @@ Input capacitance of B: tt_025C 1.356 fF, ss_025C 1.284 fF.
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3966 V, VOL 0.0004 V;
-switch points on a quasi-static ramp 0.2096 V up, 0.0779 V down: hysteresis 132 mV.
+switch points on a quasi-static ramp A 0.2093 V up, 0.0780 V down: hysteresis 131 mV; B 0.2093 V up, 0.0781 V down: hysteresis 131 mV.
 
-Inner nodes at input 0: n1 0.397 V, n2 0.145 V, s1 0.162 V.
-Inner nodes at input 1: n1 0.397 V, n2 0.156 V, s1 0.156 V.
+Inner nodes at A=0,B=0: n1 0.397 V, n2 0.145 V, s1 0.162 V.
+Inner nodes at A=1,B=0: n1 0.397 V, n2 0.156 V, s1 0.156 V.
+Inner nodes at A=0,B=1: n1 0.397 V, n2 0.162 V, s1 0.394 V.
+Inner nodes at A=1,B=1: n1 0.167 V, n2 0.000 V, s1 0.000 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 70 mV on nfet_01v8_lvt (W 0.78 um), 4.4 sigma-VTH

@@ -66,10 +66,12 @@ Input capacitance of B: tt_025C 2.502 fF, ss_025C 2.365 fF.
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3966 V, VOL 0.0004 V;
-switch points on a quasi-static ramp 0.2098 V up, 0.0788 V down: hysteresis 131 mV.
+switch points on a quasi-static ramp A 0.2097 V up, 0.0788 V down: hysteresis 131 mV; B 0.2101 V up, 0.0791 V down: hysteresis 131 mV.
 
-Inner nodes at input 0: n1 0.397 V, n2 0.150 V, s1 0.160 V.
-Inner nodes at input 1: n1 0.397 V, n2 0.156 V, s1 0.156 V.
+Inner nodes at A=0,B=0: n1 0.397 V, n2 0.150 V, s1 0.160 V.
+Inner nodes at A=1,B=0: n1 0.397 V, n2 0.156 V, s1 0.156 V.
+Inner nodes at A=0,B=1: n1 0.397 V, n2 0.168 V, s1 0.393 V.
+Inner nodes at A=1,B=1: n1 0.163 V, n2 0.000 V, s1 0.000 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 70 mV on nfet_01v8_lvt (W 1.50 um), 6.1 sigma-VTH

@@ -66,10 +66,12 @@ Input capacitance of B: tt_025C 2.504 fF, ss_025C 2.381 fF.
 ## DLS figures (tt, 0.40 V)
 
 Output swing VOH 0.3964 V, VOL 0.0004 V;
-switch points on a quasi-static ramp 0.2096 V up, 0.0734 V down: hysteresis 136 mV.
+switch points on a quasi-static ramp A 0.2093 V up, 0.0736 V down: hysteresis 136 mV; B 0.2093 V up, 0.0735 V down: hysteresis 136 mV.
 
-Inner nodes at input 0: n1 0.396 V, n2 0.171 V, s1 0.396 V.
-Inner nodes at input 1: n1 0.166 V, n2 0.000 V, s1 0.001 V.
+Inner nodes at A=0,B=0: n1 0.396 V, n2 0.171 V, s1 0.396 V.
+Inner nodes at A=1,B=0: n1 0.166 V, n2 0.000 V, s1 0.001 V.
+Inner nodes at A=0,B=1: n1 0.175 V, n2 0.000 V, s1 0.175 V.
+Inner nodes at A=1,B=1: n1 0.180 V, n2 0.000 V, s1 0.170 V.
 
 Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
 - rise: 50 mV on nfet_01v8_lvt (W 1.50 um), 4.3 sigma-VTH
