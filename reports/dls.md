@@ -15,66 +15,114 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_inv_1 | ss | 0.40 | 82.6 | 110 | 0.75 | 228 | 38.4 | 0.3888 | 0.0015 | 3.35 | 3.17 |
 | lasso__dls_inv_1 | ss | 0.35 | 68.4 | 85.9 | 0.8 | 181 | 32.7 | 0.3402 | 0.0012 | - | - |
 | lasso__dls_inv_1 | ss | 0.55 | 145 | 210 | 0.69 | 439 | 66.3 | 0.5315 | 0.0034 | - | - |
-| lasso__dls_inv_2 | tt | 0.40 | 12.1 | 13 | 0.93 | 32.4 | 4.52 | 0.3974 | 0.0003 | 6.22 | 5.84 |
+| lasso__dls_inv_2 | tt | 0.40 | 12.1 | 13 | 0.93 | 32.4 | 4.52 | 0.3974 | 0.0003 | 6.22 | 5.87 |
 | lasso__dls_inv_2 | tt | 0.35 | 10.6 | 10.2 | 1.04 | 26.9 | 4.01 | 0.3467 | 0.0004 | - | - |
 | lasso__dls_inv_2 | tt | 0.55 | 18.7 | 24.4 | 0.77 | 56.8 | 7.11 | 0.5474 | 0.0003 | - | - |
-| lasso__dls_inv_2 | ss | 0.40 | 79.6 | 107 | 0.75 | 220 | 39.5 | 0.3900 | 0.0013 | 4.53 | 4.13 |
+| lasso__dls_inv_2 | ss | 0.40 | 79.6 | 107 | 0.75 | 220 | 39.5 | 0.3900 | 0.0013 | 4.51 | 4.16 |
 | lasso__dls_inv_2 | ss | 0.35 | 65.6 | 83.8 | 0.78 | 174 | 33.2 | 0.3413 | 0.0011 | - | - |
 | lasso__dls_inv_2 | ss | 0.55 | 142 | 203 | 0.7 | 425 | 70.5 | 0.5331 | 0.0029 | - | - |
-| lasso__dls_inv_4 | tt | 0.40 | 11 | 12.1 | 0.91 | 29.3 | 4.3 | 0.3978 | 0.0003 | 10.8 | 10.3 |
+| lasso__dls_inv_4 | tt | 0.40 | 11 | 12.1 | 0.91 | 29.3 | 4.3 | 0.3978 | 0.0003 | 10.8 | 10.4 |
 | lasso__dls_inv_4 | tt | 0.35 | 9.57 | 9.53 | 1.0 | 24.2 | 3.78 | 0.3471 | 0.0004 | - | - |
-| lasso__dls_inv_4 | tt | 0.55 | 17.1 | 22.6 | 0.76 | 51.8 | 6.9 | 0.5480 | 0.0003 | - | - |
-| lasso__dls_inv_4 | ss | 0.40 | 71.9 | 101 | 0.71 | 195 | 39 | 0.3922 | 0.0011 | 7.5 | 6.75 |
+| lasso__dls_inv_4 | tt | 0.55 | 17.1 | 22.7 | 0.76 | 51.8 | 6.9 | 0.5480 | 0.0003 | - | - |
+| lasso__dls_inv_4 | ss | 0.40 | 71.9 | 101 | 0.71 | 195 | 39 | 0.3922 | 0.0011 | 7.5 | 6.76 |
 | lasso__dls_inv_4 | ss | 0.35 | 58.7 | 79.8 | 0.74 | 153 | 32.4 | 0.3432 | 0.0010 | - | - |
 | lasso__dls_inv_4 | ss | 0.55 | 131 | 191 | 0.69 | 378 | 71.3 | 0.5367 | 0.0026 | - | - |
-| lasso__dls_inv_8 | tt | 0.40 | 10.7 | 11.5 | 0.93 | 28.6 | 4.06 | 0.3979 | 0.0003 | 20.2 | 19.3 |
+| lasso__dls_inv_8 | tt | 0.40 | 10.7 | 11.5 | 0.93 | 28.6 | 4.05 | 0.3979 | 0.0003 | 20.1 | 19.3 |
 | lasso__dls_inv_8 | tt | 0.35 | 9.34 | 9.05 | 1.03 | 23.7 | 3.58 | 0.3472 | 0.0004 | - | - |
 | lasso__dls_inv_8 | tt | 0.55 | 16.5 | 21.6 | 0.77 | 50.5 | 6.45 | 0.5482 | 0.0002 | - | - |
 | lasso__dls_inv_8 | ss | 0.40 | 69.4 | 95.4 | 0.73 | 190 | 35.4 | 0.3931 | 0.0009 | 13.2 | 12.1 |
 | lasso__dls_inv_8 | ss | 0.35 | 57 | 75.1 | 0.76 | 150 | 29.6 | 0.3438 | 0.0008 | - | - |
 | lasso__dls_inv_8 | ss | 0.55 | 125 | 181 | 0.69 | 367 | 63.9 | 0.5381 | 0.0021 | - | - |
-| lasso__dls_buf_1 | tt | 0.40 | 27.1 | 25.8 | 1.05 | 44.2 | 5.08 | 0.3966 | 0.0004 | 7.86 | 7.82 |
+| lasso__dls_buf_1 | tt | 0.40 | 27.1 | 25.8 | 1.05 | 44.2 | 5.08 | 0.3966 | 0.0004 | 7.86 | 7.83 |
 | lasso__dls_buf_1 | tt | 0.35 | 23 | 21.2 | 1.08 | 37.3 | 4.65 | 0.3457 | 0.0004 | - | - |
 | lasso__dls_buf_1 | tt | 0.55 | 44.7 | 45.2 | 0.99 | 76.2 | 7.48 | 0.5466 | 0.0005 | - | - |
 | lasso__dls_buf_1 | ss | 0.40 | 198 | 205 | 0.97 | 360 | 43.7 | 0.3845 | 0.0013 | 6.11 | 6.1 |
 | lasso__dls_buf_1 | ss | 0.35 | 165 | 164 | 1.0 | 294 | 38.9 | 0.3360 | 0.0010 | - | - |
-| lasso__dls_buf_1 | ss | 0.55 | 344 | 382 | 0.9 | 672 | 68.9 | 0.5254 | 0.0030 | - | - |
+| lasso__dls_buf_1 | ss | 0.55 | 344 | 382 | 0.9 | 672 | 68.8 | 0.5254 | 0.0030 | - | - |
 | lasso__dls_buf_2 | tt | 0.40 | 27.2 | 25.7 | 1.06 | 32.8 | 4.94 | 0.3960 | 0.0003 | 9.68 | 11.1 |
 | lasso__dls_buf_2 | tt | 0.35 | 23.3 | 20.9 | 1.12 | 28.7 | 4.61 | 0.3446 | 0.0004 | - | - |
 | lasso__dls_buf_2 | tt | 0.55 | 45.3 | 45.5 | 1.0 | 53.9 | 6.98 | 0.5462 | 0.0003 | - | - |
-| lasso__dls_buf_2 | ss | 0.40 | 223 | 171 | 1.31 | 314 | 40.8 | 0.3806 | 0.0010 | 7.14 | 8.17 |
+| lasso__dls_buf_2 | ss | 0.40 | 223 | 171 | 1.31 | 314 | 40.8 | 0.3806 | 0.0010 | 7.13 | 8.17 |
 | lasso__dls_buf_2 | ss | 0.35 | 200 | 133 | 1.51 | 285 | 36.5 | 0.3313 | 0.0008 | - | - |
-| lasso__dls_buf_2 | ss | 0.55 | 364 | 318 | 1.14 | 542 | 67.5 | 0.5173 | 0.0022 | - | - |
+| lasso__dls_buf_2 | ss | 0.55 | 364 | 318 | 1.15 | 542 | 67.5 | 0.5173 | 0.0022 | - | - |
 | lasso__dls_buf_4 | tt | 0.40 | 25.3 | 24.9 | 1.02 | 12.3 | 4.13 | 0.3979 | 0.0003 | 14.9 | 15.1 |
 | lasso__dls_buf_4 | tt | 0.35 | 20.5 | 20 | 1.02 | 10.5 | 3.8 | 0.3472 | 0.0004 | - | - |
 | lasso__dls_buf_4 | tt | 0.55 | 46.2 | 45 | 1.03 | 19.7 | 5.77 | 0.5480 | 0.0003 | - | - |
-| lasso__dls_buf_4 | ss | 0.40 | 220 | 182 | 1.21 | 75.1 | 32.6 | 0.3927 | 0.0011 | 10.3 | 10.8 |
+| lasso__dls_buf_4 | ss | 0.40 | 220 | 182 | 1.21 | 75.1 | 32.6 | 0.3926 | 0.0011 | 10.3 | 10.8 |
 | lasso__dls_buf_4 | ss | 0.35 | 174 | 143 | 1.22 | 61.1 | 28.1 | 0.3436 | 0.0009 | - | - |
 | lasso__dls_buf_4 | ss | 0.55 | 427 | 348 | 1.23 | 134 | 53.7 | 0.5374 | 0.0024 | - | - |
 | lasso__dls_buf_8 | tt | 0.40 | 23 | 24.4 | 0.94 | 11.2 | 4.32 | 0.3982 | 0.0003 | 26.5 | 25.9 |
 | lasso__dls_buf_8 | tt | 0.35 | 18.6 | 19.7 | 0.94 | 9.55 | 3.92 | 0.3476 | 0.0005 | - | - |
 | lasso__dls_buf_8 | tt | 0.55 | 42 | 44.2 | 0.95 | 18.1 | 6.28 | 0.5483 | 0.0003 | - | - |
-| lasso__dls_buf_8 | ss | 0.40 | 200 | 193 | 1.04 | 68.1 | 40.4 | 0.3938 | 0.0015 | 17.4 | 18 |
+| lasso__dls_buf_8 | ss | 0.40 | 200 | 193 | 1.04 | 68.1 | 40.4 | 0.3938 | 0.0015 | 17.4 | 18.1 |
 | lasso__dls_buf_8 | ss | 0.35 | 158 | 153 | 1.04 | 55.1 | 34 | 0.3446 | 0.0014 | - | - |
 | lasso__dls_buf_8 | ss | 0.55 | 389 | 370 | 1.05 | 123 | 71 | 0.5393 | 0.0033 | - | - |
 | lasso__dls_clkbuf_2 | tt | 0.40 | 24.2 | 23.2 | 1.05 | 39.9 | 4.59 | 0.3970 | 0.0003 | 11.7 | 11.6 |
 | lasso__dls_clkbuf_2 | tt | 0.35 | 20.6 | 19 | 1.08 | 33.6 | 4.19 | 0.3461 | 0.0004 | - | - |
 | lasso__dls_clkbuf_2 | tt | 0.55 | 40.1 | 40.7 | 0.98 | 68.9 | 6.78 | 0.5472 | 0.0003 | - | - |
-| lasso__dls_clkbuf_2 | ss | 0.40 | 179 | 188 | 0.95 | 324 | 38.5 | 0.3868 | 0.0010 | 8.23 | 8.19 |
+| lasso__dls_clkbuf_2 | ss | 0.40 | 179 | 188 | 0.95 | 324 | 38.5 | 0.3868 | 0.0010 | 8.23 | 8.2 |
 | lasso__dls_clkbuf_2 | ss | 0.35 | 148 | 150 | 0.99 | 264 | 34.3 | 0.3381 | 0.0008 | - | - |
 | lasso__dls_clkbuf_2 | ss | 0.55 | 312 | 353 | 0.88 | 607 | 61 | 0.5292 | 0.0023 | - | - |
-| lasso__dls_clkbuf_4 | tt | 0.40 | 22 | 23.6 | 0.94 | 27.1 | 4.21 | 0.3971 | 0.0003 | 15.9 | 16.5 |
+| lasso__dls_clkbuf_4 | tt | 0.40 | 22 | 23.6 | 0.94 | 27.1 | 4.21 | 0.3971 | 0.0003 | 15.9 | 16.6 |
 | lasso__dls_clkbuf_4 | tt | 0.35 | 18.4 | 19.2 | 0.96 | 23 | 3.94 | 0.3460 | 0.0004 | - | - |
 | lasso__dls_clkbuf_4 | tt | 0.55 | 37.7 | 41.8 | 0.9 | 46.3 | 5.82 | 0.5475 | 0.0003 | - | - |
-| lasso__dls_clkbuf_4 | ss | 0.40 | 165 | 182 | 0.91 | 227 | 35 | 0.3876 | 0.0007 | 10.6 | 11.2 |
+| lasso__dls_clkbuf_4 | ss | 0.40 | 165 | 182 | 0.91 | 227 | 35 | 0.3878 | 0.0007 | 10.6 | 11.2 |
 | lasso__dls_clkbuf_4 | ss | 0.35 | 136 | 144 | 0.95 | 188 | 31.6 | 0.3384 | 0.0006 | - | - |
 | lasso__dls_clkbuf_4 | ss | 0.55 | 294 | 344 | 0.86 | 417 | 53.7 | 0.5299 | 0.0017 | - | - |
-| lasso__dls_clkbuf_8 | tt | 0.40 | 23.5 | 22.6 | 1.04 | 28.8 | 4.34 | 0.3965 | 0.0003 | 28.9 | 34.5 |
+| lasso__dls_clkbuf_8 | tt | 0.40 | 23.5 | 22.6 | 1.04 | 28.8 | 4.34 | 0.3965 | 0.0003 | 28.9 | 34.6 |
 | lasso__dls_clkbuf_8 | tt | 0.35 | 20.2 | 18.3 | 1.1 | 25.3 | 4.05 | 0.3450 | 0.0004 | - | - |
 | lasso__dls_clkbuf_8 | tt | 0.55 | 38.8 | 40.3 | 0.96 | 47.3 | 6.1 | 0.5472 | 0.0002 | - | - |
 | lasso__dls_clkbuf_8 | ss | 0.40 | 195 | 156 | 1.24 | 270 | 33.9 | 0.3847 | 0.0006 | 18.7 | 22.5 |
 | lasso__dls_clkbuf_8 | ss | 0.35 | 177 | 121 | 1.46 | 248 | 30.5 | 0.3346 | 0.0005 | - | - |
 | lasso__dls_clkbuf_8 | ss | 0.55 | 311 | 301 | 1.03 | 455 | 53.9 | 0.5256 | 0.0014 | - | - |
+| lasso__dls_nand2_1 (A) | tt | 0.40 | 15.9 | 16.1 | 0.99 | 31 | 5.72 | 0.3971 | 0.0004 | 4.3 | 4.58 |
+| lasso__dls_nand2_1 (B) | tt | 0.40 | 15.2 | 15.5 | 0.98 | 29.4 | 5.81 | 0.3971 | 0.0004 | 4.3 | 4.58 |
+| lasso__dls_nand2_1 (A) | tt | 0.35 | 14 | 12.9 | 1.09 | 26.5 | 5.13 | 0.3470 | 0.0006 | - | - |
+| lasso__dls_nand2_1 (B) | tt | 0.35 | 13.4 | 12.5 | 1.07 | 25.2 | 5.19 | 0.3470 | 0.0006 | - | - |
+| lasso__dls_nand2_1 (A) | tt | 0.55 | 23.9 | 28.9 | 0.83 | 50 | 8.83 | 0.5463 | 0.0005 | - | - |
+| lasso__dls_nand2_1 (B) | tt | 0.55 | 23 | 27.5 | 0.84 | 47.4 | 9.07 | 0.5463 | 0.0005 | - | - |
+| lasso__dls_nand2_1 (A) | ss | 0.40 | 98.5 | 125 | 0.79 | 203 | 47.9 | 0.3868 | 0.0016 | 3.76 | 3.26 |
+| lasso__dls_nand2_1 (B) | ss | 0.40 | 93.1 | 119 | 0.78 | 187 | 49.2 | 0.3868 | 0.0016 | 3.76 | 3.26 |
+| lasso__dls_nand2_1 (A) | ss | 0.35 | 82.5 | 101 | 0.82 | 164 | 41.5 | 0.3386 | 0.0014 | - | - |
+| lasso__dls_nand2_1 (B) | ss | 0.35 | 77.8 | 96.6 | 0.8 | 152 | 42.2 | 0.3386 | 0.0014 | - | - |
+| lasso__dls_nand2_1 (A) | ss | 0.55 | 165 | 224 | 0.74 | 375 | 81.1 | 0.5280 | 0.0033 | - | - |
+| lasso__dls_nand2_1 (B) | ss | 0.55 | 157 | 209 | 0.75 | 342 | 84.5 | 0.5280 | 0.0033 | - | - |
+| lasso__dls_nand2_2 (A) | tt | 0.40 | 15.1 | 15.1 | 1.0 | 29 | 5.39 | 0.3973 | 0.0004 | 6.41 | 7.11 |
+| lasso__dls_nand2_2 (B) | tt | 0.40 | 14 | 14.2 | 0.99 | 26.8 | 5.51 | 0.3973 | 0.0004 | 6.41 | 7.11 |
+| lasso__dls_nand2_2 (A) | tt | 0.35 | 13.3 | 12.1 | 1.1 | 24.9 | 4.81 | 0.3471 | 0.0006 | - | - |
+| lasso__dls_nand2_2 (B) | tt | 0.35 | 12.3 | 11.4 | 1.08 | 23 | 4.89 | 0.3471 | 0.0006 | - | - |
+| lasso__dls_nand2_2 (A) | tt | 0.55 | 22.8 | 27.5 | 0.83 | 46.9 | 8.45 | 0.5467 | 0.0004 | - | - |
+| lasso__dls_nand2_2 (B) | tt | 0.55 | 21.4 | 25.1 | 0.85 | 43.2 | 8.75 | 0.5467 | 0.0004 | - | - |
+| lasso__dls_nand2_2 (A) | ss | 0.40 | 99.4 | 125 | 0.79 | 201 | 49.5 | 0.3876 | 0.0017 | 5.33 | 4.53 |
+| lasso__dls_nand2_2 (B) | ss | 0.40 | 90.7 | 115 | 0.79 | 176 | 51.1 | 0.3876 | 0.0017 | 5.33 | 4.53 |
+| lasso__dls_nand2_2 (A) | ss | 0.35 | 82.6 | 100 | 0.82 | 162 | 42.4 | 0.3393 | 0.0015 | - | - |
+| lasso__dls_nand2_2 (B) | ss | 0.35 | 74.9 | 93.8 | 0.8 | 143 | 43.4 | 0.3393 | 0.0015 | - | - |
+| lasso__dls_nand2_2 (A) | ss | 0.55 | 173 | 228 | 0.76 | 383 | 85.5 | 0.5282 | 0.0036 | - | - |
+| lasso__dls_nand2_2 (B) | ss | 0.55 | 160 | 201 | 0.8 | 326 | 90.6 | 0.5282 | 0.0036 | - | - |
+| lasso__dls_nor2_1 (A) | tt | 0.40 | 18 | 15.3 | 1.18 | 40.8 | 5.64 | 0.3963 | 0.0003 | 4.96 | 3.96 |
+| lasso__dls_nor2_1 (B) | tt | 0.40 | 17.7 | 15.5 | 1.15 | 40.8 | 5.49 | 0.3963 | 0.0003 | 4.96 | 3.96 |
+| lasso__dls_nor2_1 (A) | tt | 0.35 | 16.7 | 12.1 | 1.38 | 35.3 | 4.97 | 0.3452 | 0.0004 | - | - |
+| lasso__dls_nor2_1 (B) | tt | 0.35 | 16.5 | 12.2 | 1.35 | 35.3 | 4.86 | 0.3452 | 0.0004 | - | - |
+| lasso__dls_nor2_1 (A) | tt | 0.55 | 25.3 | 28 | 0.9 | 67.5 | 8.99 | 0.5460 | 0.0005 | - | - |
+| lasso__dls_nor2_1 (B) | tt | 0.55 | 24.7 | 28.3 | 0.87 | 67.5 | 8.71 | 0.5460 | 0.0005 | - | - |
+| lasso__dls_nor2_1 (A) | ss | 0.40 | 109 | 115 | 0.94 | 257 | 46.8 | 0.3855 | 0.0016 | 3.83 | 3.35 |
+| lasso__dls_nor2_1 (B) | ss | 0.40 | 105 | 116 | 0.91 | 257 | 45.3 | 0.3855 | 0.0016 | 3.83 | 3.35 |
+| lasso__dls_nor2_1 (A) | ss | 0.35 | 92.8 | 91.5 | 1.01 | 209 | 39.3 | 0.3375 | 0.0013 | - | - |
+| lasso__dls_nor2_1 (B) | ss | 0.35 | 90.4 | 92 | 0.98 | 209 | 38 | 0.3375 | 0.0013 | - | - |
+| lasso__dls_nor2_1 (A) | ss | 0.55 | 178 | 211 | 0.84 | 480 | 83.6 | 0.5250 | 0.0033 | - | - |
+| lasso__dls_nor2_1 (B) | ss | 0.55 | 170 | 213 | 0.8 | 480 | 80.4 | 0.5250 | 0.0033 | - | - |
+| lasso__dls_nor2_2 (A) | tt | 0.40 | 17 | 14.3 | 1.19 | 39.9 | 5.41 | 0.3964 | 0.0003 | 7.83 | 5.81 |
+| lasso__dls_nor2_2 (B) | tt | 0.40 | 16.5 | 14.3 | 1.15 | 39.9 | 5.17 | 0.3964 | 0.0003 | 7.83 | 5.81 |
+| lasso__dls_nor2_2 (A) | tt | 0.35 | 15.7 | 11.3 | 1.39 | 34.4 | 4.74 | 0.3453 | 0.0004 | - | - |
+| lasso__dls_nor2_2 (B) | tt | 0.35 | 15.3 | 11.3 | 1.35 | 34.4 | 4.54 | 0.3453 | 0.0004 | - | - |
+| lasso__dls_nor2_2 (A) | tt | 0.55 | 24 | 26.3 | 0.91 | 66.8 | 8.76 | 0.5463 | 0.0003 | - | - |
+| lasso__dls_nor2_2 (B) | tt | 0.55 | 23.1 | 26.4 | 0.87 | 66.8 | 8.31 | 0.5463 | 0.0003 | - | - |
+| lasso__dls_nor2_2 (A) | ss | 0.40 | 108 | 114 | 0.94 | 265 | 49 | 0.3866 | 0.0014 | 5.48 | 4.71 |
+| lasso__dls_nor2_2 (B) | ss | 0.40 | 102 | 114 | 0.89 | 265 | 46.2 | 0.3866 | 0.0014 | 5.48 | 4.71 |
+| lasso__dls_nor2_2 (A) | ss | 0.35 | 91.5 | 90.9 | 1.01 | 214 | 40.7 | 0.3384 | 0.0012 | - | - |
+| lasso__dls_nor2_2 (B) | ss | 0.35 | 87.4 | 90.6 | 0.96 | 214 | 38.5 | 0.3384 | 0.0012 | - | - |
+| lasso__dls_nor2_2 (A) | ss | 0.55 | 177 | 209 | 0.85 | 499 | 90.2 | 0.5268 | 0.0028 | - | - |
+| lasso__dls_nor2_2 (B) | ss | 0.55 | 168 | 209 | 0.8 | 499 | 84 | 0.5268 | 0.0028 | - | - |
 
 Rise and fall are the output's edges.  Levels and inner nodes are read at the
 end of each hold after an edge (a DLS starting point drifts).  A cell with several
@@ -83,32 +131,135 @@ every input on the same rail, at the family supply: an operating
 point on the C-only netlist (a DC current drops nothing across the wiring), the output
 checked at the Verilog model's level.
 
-## Switch points, hysteresis, inner nodes (VDD 0.40 V)
+## Switch points and hysteresis (VDD 0.40 V)
 
-| cell | corner | switch up (V) | switch down (V) | hysteresis (mV) | inner nodes, in=0 (V) | inner nodes, in=1 (V) |
-| --- | --- | --- | --- | --- | --- | --- |
-| lasso__dls_inv_1 | tt | 0.209 | 0.078 | 130 | n1 0.397, n2 0.163 | n1 0.171, n2 0.000 |
-| lasso__dls_inv_1 | ss | 0.232 | 0.084 | 149 | n1 0.389, n2 0.149 | n1 0.152, n2 0.001 |
-| lasso__dls_inv_2 | tt | 0.209 | 0.079 | 130 | n1 0.397, n2 0.164 | n1 0.170, n2 0.000 |
-| lasso__dls_inv_2 | ss | 0.236 | 0.088 | 148 | n1 0.390, n2 0.149 | n1 0.151, n2 0.001 |
-| lasso__dls_inv_4 | tt | 0.215 | 0.082 | 133 | n1 0.398, n2 0.165 | n1 0.172, n2 0.000 |
-| lasso__dls_inv_4 | ss | 0.249 | 0.095 | 154 | n1 0.392, n2 0.149 | n1 0.159, n2 0.001 |
-| lasso__dls_inv_8 | tt | 0.213 | 0.081 | 132 | n1 0.398, n2 0.164 | n1 0.173, n2 0.000 |
-| lasso__dls_inv_8 | ss | 0.245 | 0.092 | 153 | n1 0.393, n2 0.148 | n1 0.163, n2 0.001 |
-| lasso__dls_buf_1 | tt | 0.190 | 0.070 | 120 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.163 |
-| lasso__dls_buf_1 | ss | 0.188 | 0.065 | 123 | X 0.385, n1a 0.385, n1b 0.150, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.151, n1b 0.384, n2a 0.001, n2b 0.149 |
-| lasso__dls_buf_2 | tt | 0.191 | 0.070 | 121 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.396, n2a 0.000, n2b 0.167 |
-| lasso__dls_buf_2 | ss | 0.189 | 0.065 | 125 | X 0.384, n1a 0.384, n1b 0.149, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.151, n1b 0.381, n2a 0.001, n2b 0.149 |
-| lasso__dls_buf_4 | tt | 0.229 | 0.091 | 138 | X 0.397, n1a 0.397, n1b 0.173, n2a 0.167, n2b 0.000 | X 0.000, n1a 0.171, n1b 0.398, n2a 0.000, n2b 0.164 |
-| lasso__dls_buf_4 | ss | 0.275 | 0.116 | 159 | X 0.390, n1a 0.390, n1b 0.158, n2a 0.151, n2b 0.001 | X 0.003, n1a 0.153, n1b 0.393, n2a 0.003, n2b 0.149 |
-| lasso__dls_buf_8 | tt | 0.229 | 0.091 | 138 | X 0.398, n1a 0.398, n1b 0.174, n2a 0.167, n2b 0.000 | X 0.000, n1a 0.171, n1b 0.398, n2a 0.000, n2b 0.167 |
-| lasso__dls_buf_8 | ss | 0.275 | 0.115 | 160 | X 0.391, n1a 0.391, n1b 0.164, n2a 0.150, n2b 0.001 | X 0.002, n1a 0.152, n1b 0.394, n2a 0.002, n2b 0.152 |
-| lasso__dls_clkbuf_2 | tt | 0.189 | 0.070 | 119 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.163 |
-| lasso__dls_clkbuf_2 | ss | 0.188 | 0.065 | 123 | X 0.387, n1a 0.387, n1b 0.149, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.149, n1b 0.387, n2a 0.001, n2b 0.149 |
-| lasso__dls_clkbuf_4 | tt | 0.190 | 0.070 | 120 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.163, n2b 0.000 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.164 |
-| lasso__dls_clkbuf_4 | ss | 0.189 | 0.065 | 124 | X 0.387, n1a 0.387, n1b 0.153, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.149, n1b 0.388, n2a 0.001, n2b 0.147 |
-| lasso__dls_clkbuf_8 | tt | 0.191 | 0.070 | 121 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.162, n2b 0.000 | X 0.000, n1a 0.170, n1b 0.397, n2a 0.000, n2b 0.169 |
-| lasso__dls_clkbuf_8 | ss | 0.191 | 0.065 | 126 | X 0.389, n1a 0.389, n1b 0.157, n2a 0.145, n2b 0.001 | X 0.001, n1a 0.156, n1b 0.385, n2a 0.001, n2b 0.156 |
+A quasi-static ramp up and down on each input in turn, the others at their
+non-controlling value (a cell with several inputs has a row per input).
+
+| cell | corner | switch up (V) | switch down (V) | hysteresis (mV) |
+| --- | --- | --- | --- | --- |
+| lasso__dls_inv_1 | tt | 0.209 | 0.078 | 130 |
+| lasso__dls_inv_1 | ss | 0.232 | 0.084 | 149 |
+| lasso__dls_inv_2 | tt | 0.209 | 0.079 | 130 |
+| lasso__dls_inv_2 | ss | 0.236 | 0.088 | 148 |
+| lasso__dls_inv_4 | tt | 0.215 | 0.082 | 133 |
+| lasso__dls_inv_4 | ss | 0.249 | 0.095 | 154 |
+| lasso__dls_inv_8 | tt | 0.213 | 0.081 | 132 |
+| lasso__dls_inv_8 | ss | 0.245 | 0.092 | 153 |
+| lasso__dls_buf_1 | tt | 0.190 | 0.070 | 120 |
+| lasso__dls_buf_1 | ss | 0.188 | 0.065 | 123 |
+| lasso__dls_buf_2 | tt | 0.191 | 0.070 | 121 |
+| lasso__dls_buf_2 | ss | 0.189 | 0.065 | 125 |
+| lasso__dls_buf_4 | tt | 0.229 | 0.091 | 138 |
+| lasso__dls_buf_4 | ss | 0.275 | 0.116 | 159 |
+| lasso__dls_buf_8 | tt | 0.229 | 0.091 | 138 |
+| lasso__dls_buf_8 | ss | 0.275 | 0.115 | 160 |
+| lasso__dls_clkbuf_2 | tt | 0.189 | 0.070 | 119 |
+| lasso__dls_clkbuf_2 | ss | 0.188 | 0.065 | 123 |
+| lasso__dls_clkbuf_4 | tt | 0.190 | 0.070 | 120 |
+| lasso__dls_clkbuf_4 | ss | 0.189 | 0.065 | 124 |
+| lasso__dls_clkbuf_8 | tt | 0.191 | 0.070 | 121 |
+| lasso__dls_clkbuf_8 | ss | 0.191 | 0.065 | 126 |
+| lasso__dls_nand2_1 (A) | tt | 0.209 | 0.078 | 131 |
+| lasso__dls_nand2_1 (B) | tt | 0.209 | 0.078 | 131 |
+| lasso__dls_nand2_1 (A) | ss | 0.230 | 0.083 | 147 |
+| lasso__dls_nand2_1 (B) | ss | 0.233 | 0.083 | 150 |
+| lasso__dls_nand2_2 (A) | tt | 0.210 | 0.079 | 131 |
+| lasso__dls_nand2_2 (B) | tt | 0.210 | 0.079 | 131 |
+| lasso__dls_nand2_2 (A) | ss | 0.231 | 0.087 | 144 |
+| lasso__dls_nand2_2 (B) | ss | 0.237 | 0.088 | 149 |
+| lasso__dls_nor2_1 (A) | tt | 0.209 | 0.073 | 136 |
+| lasso__dls_nor2_1 (B) | tt | 0.209 | 0.073 | 136 |
+| lasso__dls_nor2_1 (A) | ss | 0.233 | 0.080 | 153 |
+| lasso__dls_nor2_1 (B) | ss | 0.233 | 0.080 | 153 |
+| lasso__dls_nor2_2 (A) | tt | 0.209 | 0.074 | 136 |
+| lasso__dls_nor2_2 (B) | tt | 0.209 | 0.073 | 136 |
+| lasso__dls_nor2_2 (A) | ss | 0.235 | 0.085 | 149 |
+| lasso__dls_nor2_2 (B) | ss | 0.235 | 0.084 | 151 |
+
+## Inner nodes at static input (VDD 0.40 V)
+
+Every inner net of the cell's table (n1, n2, a series stack's midpoint s1, a buffer's X ...)
+at the end of the first hold of each input vector, after the first edge.
+
+| cell | corner | inputs | inner nodes (V) |
+| --- | --- | --- | --- |
+| lasso__dls_inv_1 | tt | A=0 | n1 0.397, n2 0.163 |
+| lasso__dls_inv_1 | tt | A=1 | n1 0.171, n2 0.000 |
+| lasso__dls_inv_1 | ss | A=0 | n1 0.389, n2 0.149 |
+| lasso__dls_inv_1 | ss | A=1 | n1 0.152, n2 0.001 |
+| lasso__dls_inv_2 | tt | A=0 | n1 0.397, n2 0.164 |
+| lasso__dls_inv_2 | tt | A=1 | n1 0.170, n2 0.000 |
+| lasso__dls_inv_2 | ss | A=0 | n1 0.390, n2 0.149 |
+| lasso__dls_inv_2 | ss | A=1 | n1 0.151, n2 0.001 |
+| lasso__dls_inv_4 | tt | A=0 | n1 0.398, n2 0.165 |
+| lasso__dls_inv_4 | tt | A=1 | n1 0.172, n2 0.000 |
+| lasso__dls_inv_4 | ss | A=0 | n1 0.392, n2 0.149 |
+| lasso__dls_inv_4 | ss | A=1 | n1 0.159, n2 0.001 |
+| lasso__dls_inv_8 | tt | A=0 | n1 0.398, n2 0.164 |
+| lasso__dls_inv_8 | tt | A=1 | n1 0.173, n2 0.000 |
+| lasso__dls_inv_8 | ss | A=0 | n1 0.393, n2 0.148 |
+| lasso__dls_inv_8 | ss | A=1 | n1 0.163, n2 0.001 |
+| lasso__dls_buf_1 | tt | A=0 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 |
+| lasso__dls_buf_1 | tt | A=1 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.163 |
+| lasso__dls_buf_1 | ss | A=0 | X 0.385, n1a 0.385, n1b 0.150, n2a 0.149, n2b 0.001 |
+| lasso__dls_buf_1 | ss | A=1 | X 0.001, n1a 0.151, n1b 0.384, n2a 0.001, n2b 0.149 |
+| lasso__dls_buf_2 | tt | A=0 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 |
+| lasso__dls_buf_2 | tt | A=1 | X 0.000, n1a 0.169, n1b 0.396, n2a 0.000, n2b 0.167 |
+| lasso__dls_buf_2 | ss | A=0 | X 0.384, n1a 0.384, n1b 0.149, n2a 0.149, n2b 0.001 |
+| lasso__dls_buf_2 | ss | A=1 | X 0.001, n1a 0.151, n1b 0.381, n2a 0.001, n2b 0.149 |
+| lasso__dls_buf_4 | tt | A=0 | X 0.397, n1a 0.397, n1b 0.173, n2a 0.167, n2b 0.000 |
+| lasso__dls_buf_4 | tt | A=1 | X 0.000, n1a 0.171, n1b 0.398, n2a 0.000, n2b 0.164 |
+| lasso__dls_buf_4 | ss | A=0 | X 0.390, n1a 0.390, n1b 0.158, n2a 0.151, n2b 0.001 |
+| lasso__dls_buf_4 | ss | A=1 | X 0.003, n1a 0.153, n1b 0.393, n2a 0.003, n2b 0.149 |
+| lasso__dls_buf_8 | tt | A=0 | X 0.398, n1a 0.398, n1b 0.174, n2a 0.167, n2b 0.000 |
+| lasso__dls_buf_8 | tt | A=1 | X 0.000, n1a 0.171, n1b 0.398, n2a 0.000, n2b 0.167 |
+| lasso__dls_buf_8 | ss | A=0 | X 0.391, n1a 0.391, n1b 0.164, n2a 0.150, n2b 0.001 |
+| lasso__dls_buf_8 | ss | A=1 | X 0.002, n1a 0.152, n1b 0.394, n2a 0.002, n2b 0.152 |
+| lasso__dls_clkbuf_2 | tt | A=0 | X 0.397, n1a 0.397, n1b 0.169, n2a 0.163, n2b 0.000 |
+| lasso__dls_clkbuf_2 | tt | A=1 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.163 |
+| lasso__dls_clkbuf_2 | ss | A=0 | X 0.387, n1a 0.387, n1b 0.149, n2a 0.149, n2b 0.001 |
+| lasso__dls_clkbuf_2 | ss | A=1 | X 0.001, n1a 0.149, n1b 0.387, n2a 0.001, n2b 0.149 |
+| lasso__dls_clkbuf_4 | tt | A=0 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.163, n2b 0.000 |
+| lasso__dls_clkbuf_4 | tt | A=1 | X 0.000, n1a 0.169, n1b 0.397, n2a 0.000, n2b 0.164 |
+| lasso__dls_clkbuf_4 | ss | A=0 | X 0.387, n1a 0.387, n1b 0.153, n2a 0.149, n2b 0.001 |
+| lasso__dls_clkbuf_4 | ss | A=1 | X 0.001, n1a 0.149, n1b 0.388, n2a 0.001, n2b 0.147 |
+| lasso__dls_clkbuf_8 | tt | A=0 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.162, n2b 0.000 |
+| lasso__dls_clkbuf_8 | tt | A=1 | X 0.000, n1a 0.170, n1b 0.397, n2a 0.000, n2b 0.169 |
+| lasso__dls_clkbuf_8 | ss | A=0 | X 0.389, n1a 0.389, n1b 0.157, n2a 0.145, n2b 0.001 |
+| lasso__dls_clkbuf_8 | ss | A=1 | X 0.001, n1a 0.156, n1b 0.385, n2a 0.001, n2b 0.156 |
+| lasso__dls_nand2_1 | tt | A=0,B=0 | n1 0.397, n2 0.145, s1 0.162 |
+| lasso__dls_nand2_1 | tt | A=1,B=0 | n1 0.397, n2 0.156, s1 0.156 |
+| lasso__dls_nand2_1 | tt | A=0,B=1 | n1 0.397, n2 0.162, s1 0.394 |
+| lasso__dls_nand2_1 | tt | A=1,B=1 | n1 0.167, n2 0.000, s1 0.000 |
+| lasso__dls_nand2_1 | ss | A=0,B=0 | n1 0.386, n2 0.103, s1 0.107 |
+| lasso__dls_nand2_1 | ss | A=1,B=0 | n1 0.387, n2 0.106, s1 0.106 |
+| lasso__dls_nand2_1 | ss | A=0,B=1 | n1 0.385, n2 0.145, s1 0.372 |
+| lasso__dls_nand2_1 | ss | A=1,B=1 | n1 0.185, n2 0.002, s1 0.002 |
+| lasso__dls_nand2_2 | tt | A=0,B=0 | n1 0.397, n2 0.150, s1 0.160 |
+| lasso__dls_nand2_2 | tt | A=1,B=0 | n1 0.397, n2 0.156, s1 0.156 |
+| lasso__dls_nand2_2 | tt | A=0,B=1 | n1 0.397, n2 0.168, s1 0.393 |
+| lasso__dls_nand2_2 | tt | A=1,B=1 | n1 0.163, n2 0.000, s1 0.000 |
+| lasso__dls_nand2_2 | ss | A=0,B=0 | n1 0.387, n2 0.134, s1 0.104 |
+| lasso__dls_nand2_2 | ss | A=1,B=0 | n1 0.388, n2 0.106, s1 0.106 |
+| lasso__dls_nand2_2 | ss | A=0,B=1 | n1 0.384, n2 0.185, s1 0.369 |
+| lasso__dls_nand2_2 | ss | A=1,B=1 | n1 0.160, n2 0.002, s1 0.002 |
+| lasso__dls_nor2_1 | tt | A=0,B=0 | n1 0.396, n2 0.167, s1 0.396 |
+| lasso__dls_nor2_1 | tt | A=1,B=0 | n1 0.171, n2 0.000, s1 0.001 |
+| lasso__dls_nor2_1 | tt | A=0,B=1 | n1 0.175, n2 0.000, s1 0.175 |
+| lasso__dls_nor2_1 | tt | A=1,B=1 | n1 0.183, n2 0.000, s1 0.168 |
+| lasso__dls_nor2_1 | ss | A=0,B=0 | n1 0.386, n2 0.121, s1 0.386 |
+| lasso__dls_nor2_1 | ss | A=1,B=0 | n1 0.154, n2 0.002, s1 0.003 |
+| lasso__dls_nor2_1 | ss | A=0,B=1 | n1 0.184, n2 0.002, s1 0.184 |
+| lasso__dls_nor2_1 | ss | A=1,B=1 | n1 0.169, n2 0.002, s1 0.198 |
+| lasso__dls_nor2_2 | tt | A=0,B=0 | n1 0.396, n2 0.171, s1 0.396 |
+| lasso__dls_nor2_2 | tt | A=1,B=0 | n1 0.166, n2 0.000, s1 0.001 |
+| lasso__dls_nor2_2 | tt | A=0,B=1 | n1 0.175, n2 0.000, s1 0.175 |
+| lasso__dls_nor2_2 | tt | A=1,B=1 | n1 0.180, n2 0.000, s1 0.170 |
+| lasso__dls_nor2_2 | ss | A=0,B=0 | n1 0.387, n2 0.138, s1 0.387 |
+| lasso__dls_nor2_2 | ss | A=1,B=0 | n1 0.135, n2 0.002, s1 0.004 |
+| lasso__dls_nor2_2 | ss | A=0,B=1 | n1 0.181, n2 0.001, s1 0.182 |
+| lasso__dls_nor2_2 | ss | A=1,B=1 | n1 0.151, n2 0.002, s1 0.213 |
 
 ## Threshold-skew tolerance (tt, VDD 0.40 V)
 
@@ -130,25 +281,99 @@ over sqrt(W L) of the devices swept.
 | lasso__dls_clkbuf_2 | 60 | 12.9 | 4.7 | 160 | 13.8 | 11.6 |
 | lasso__dls_clkbuf_4 | 60 | 9.1 | 6.6 | 160 | 9.8 | 16.4 |
 | lasso__dls_clkbuf_8 | 50 | 6.4 | 7.8 | 160 | 6.9 | 23.2 |
+| lasso__dls_nand2_1 | 70 | 16.0 | 4.4 | 140 | 21.0 | 6.7 |
+| lasso__dls_nand2_2 | 70 | 11.5 | 6.1 | 140 | 15.4 | 9.1 |
+| lasso__dls_nor2_1 | 50 | 16.0 | 3.1 | 150 | 21.0 | 7.2 |
+| lasso__dls_nor2_2 | 50 | 11.5 | 4.3 | 150 | 15.4 | 9.7 |
 
-## Leakage against a two-stack inverter (VDD 0.40 V)
+## Leakage against a two-stack reference (VDD 0.40 V)
 
-Reference: two series pfet_01v8_hvt over two series nfet_01v8, minimum L, one
-0.42 um finger per drive for each device, junction geometry as ours (0.145 um of
-diffusion beyond each contact); both alone on their own supply with the input on
-the same rail, in one operating point (C-only netlist for ours).  Published for 180 nm (paper 8.2, for comparison only, not a pass
+Reference: the cell's function in plain static CMOS (its table without the feedback
+pairs) with each device two in series, pfet_01v8_hvt or nfet_01v8, minimum L, as many
+0.42 um fingers as ours, junction geometry as ours (0.145 um of diffusion beyond each
+contact): the two-stack hvt inverter for an inverter, NAND2 for a NAND2 and so on.
+Both alone on their own supply with the inputs on the rails, in one operating point
+(C-only netlist for ours), per input vector.  Published for 180 nm (paper 8.2, for comparison only, not a pass
 mark): 320x lower leakage, 1.45x static noise margin.
 
-| cell | corner | DLS in=0 (fA) | 2-stack in=0 (fA) | ratio in=0 | DLS in=1 (fA) | 2-stack in=1 (fA) | ratio in=1 |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| lasso__dls_inv_1 | tt | 4.25 | 2.4 | 0.57 | 4.04 | 0.997 | 0.25 |
-| lasso__dls_inv_1 | ss | 3.35 | 0.609 | 0.18 | 3.17 | 0.508 | 0.16 |
-| lasso__dls_inv_2 | tt | 6.22 | 4.83 | 0.78 | 5.84 | 1.98 | 0.34 |
-| lasso__dls_inv_2 | ss | 4.53 | 1.23 | 0.27 | 4.13 | 0.979 | 0.24 |
-| lasso__dls_inv_4 | tt | 10.8 | 9.71 | 0.90 | 10.3 | 3.92 | 0.38 |
-| lasso__dls_inv_4 | ss | 7.5 | 2.54 | 0.34 | 6.75 | 2.01 | 0.30 |
-| lasso__dls_inv_8 | tt | 20.2 | 19 | 0.94 | 19.3 | 7.86 | 0.41 |
-| lasso__dls_inv_8 | ss | 13.2 | 4.7 | 0.36 | 12.1 | 4.23 | 0.35 |
+| cell | corner | inputs | DLS (fA) | 2-stack (fA) | ratio |
+| --- | --- | --- | --- | --- | --- |
+| lasso__dls_inv_1 | tt | A=0 | 4.25 | 2.41 | 0.57 |
+| lasso__dls_inv_1 | tt | A=1 | 4.04 | 0.997 | 0.25 |
+| lasso__dls_inv_1 | ss | A=0 | 3.35 | 0.614 | 0.18 |
+| lasso__dls_inv_1 | ss | A=1 | 3.17 | 0.5 | 0.16 |
+| lasso__dls_inv_2 | tt | A=0 | 6.22 | 4.83 | 0.78 |
+| lasso__dls_inv_2 | tt | A=1 | 5.87 | 1.98 | 0.34 |
+| lasso__dls_inv_2 | ss | A=0 | 4.51 | 1.23 | 0.27 |
+| lasso__dls_inv_2 | ss | A=1 | 4.16 | 0.992 | 0.24 |
+| lasso__dls_inv_4 | tt | A=0 | 10.8 | 9.7 | 0.90 |
+| lasso__dls_inv_4 | tt | A=1 | 10.4 | 3.91 | 0.38 |
+| lasso__dls_inv_4 | ss | A=0 | 7.5 | 2.52 | 0.34 |
+| lasso__dls_inv_4 | ss | A=1 | 6.76 | 2.05 | 0.30 |
+| lasso__dls_inv_8 | tt | A=0 | 20.1 | 19 | 0.94 |
+| lasso__dls_inv_8 | tt | A=1 | 19.3 | 7.85 | 0.41 |
+| lasso__dls_inv_8 | ss | A=0 | 13.2 | 4.68 | 0.35 |
+| lasso__dls_inv_8 | ss | A=1 | 12.1 | 4.16 | 0.34 |
+| lasso__dls_buf_1 | tt | A=0 | 7.86 | 3.42 | 0.43 |
+| lasso__dls_buf_1 | tt | A=1 | 7.83 | 3.41 | 0.44 |
+| lasso__dls_buf_1 | ss | A=0 | 6.11 | 1.12 | 0.18 |
+| lasso__dls_buf_1 | ss | A=1 | 6.1 | 1.12 | 0.18 |
+| lasso__dls_buf_2 | tt | A=0 | 9.68 | 4.38 | 0.45 |
+| lasso__dls_buf_2 | tt | A=1 | 11.1 | 5.84 | 0.52 |
+| lasso__dls_buf_2 | ss | A=0 | 7.13 | 1.62 | 0.23 |
+| lasso__dls_buf_2 | ss | A=1 | 8.17 | 1.77 | 0.22 |
+| lasso__dls_buf_4 | tt | A=0 | 14.9 | 6.33 | 0.43 |
+| lasso__dls_buf_4 | tt | A=1 | 15.1 | 10.7 | 0.71 |
+| lasso__dls_buf_4 | ss | A=0 | 10.3 | 2.67 | 0.26 |
+| lasso__dls_buf_4 | ss | A=1 | 10.8 | 3.08 | 0.29 |
+| lasso__dls_buf_8 | tt | A=0 | 26.5 | 12.5 | 0.47 |
+| lasso__dls_buf_8 | tt | A=1 | 25.9 | 20.8 | 0.80 |
+| lasso__dls_buf_8 | ss | A=0 | 17.4 | 5.38 | 0.31 |
+| lasso__dls_buf_8 | ss | A=1 | 18.1 | 5.5 | 0.30 |
+| lasso__dls_clkbuf_2 | tt | A=0 | 11.7 | 6.83 | 0.58 |
+| lasso__dls_clkbuf_2 | tt | A=1 | 11.6 | 6.83 | 0.59 |
+| lasso__dls_clkbuf_2 | ss | A=0 | 8.23 | 2.29 | 0.28 |
+| lasso__dls_clkbuf_2 | ss | A=1 | 8.2 | 2.3 | 0.28 |
+| lasso__dls_clkbuf_4 | tt | A=0 | 15.9 | 8.6 | 0.54 |
+| lasso__dls_clkbuf_4 | tt | A=1 | 16.6 | 11.5 | 0.70 |
+| lasso__dls_clkbuf_4 | ss | A=0 | 10.6 | 3.18 | 0.30 |
+| lasso__dls_clkbuf_4 | ss | A=1 | 11.2 | 3.41 | 0.31 |
+| lasso__dls_clkbuf_8 | tt | A=0 | 28.9 | 17.3 | 0.60 |
+| lasso__dls_clkbuf_8 | tt | A=1 | 34.6 | 22.9 | 0.66 |
+| lasso__dls_clkbuf_8 | ss | A=0 | 18.7 | 6.59 | 0.35 |
+| lasso__dls_clkbuf_8 | ss | A=1 | 22.5 | 6.68 | 0.30 |
+| lasso__dls_nand2_1 | tt | A=0,B=0 | 4.3 | 1.89 | 0.44 |
+| lasso__dls_nand2_1 | tt | A=1,B=0 | 4.53 | 2.4 | 0.53 |
+| lasso__dls_nand2_1 | tt | A=0,B=1 | 4.8 | 4.34 | 0.90 |
+| lasso__dls_nand2_1 | tt | A=1,B=1 | 4.58 | 1.98 | 0.43 |
+| lasso__dls_nand2_1 | ss | A=0,B=0 | 3.76 | 0.604 | 0.16 |
+| lasso__dls_nand2_1 | ss | A=1,B=0 | 3.77 | 0.6 | 0.16 |
+| lasso__dls_nand2_1 | ss | A=0,B=1 | 3.91 | 2.67 | 0.68 |
+| lasso__dls_nand2_1 | ss | A=1,B=1 | 3.26 | 0.999 | 0.31 |
+| lasso__dls_nand2_2 | tt | A=0,B=0 | 6.41 | 3.92 | 0.61 |
+| lasso__dls_nand2_2 | tt | A=1,B=0 | 6.7 | 4.87 | 0.73 |
+| lasso__dls_nand2_2 | tt | A=0,B=1 | 7.6 | 8.78 | 1.16 |
+| lasso__dls_nand2_2 | tt | A=1,B=1 | 7.11 | 3.89 | 0.55 |
+| lasso__dls_nand2_2 | ss | A=0,B=0 | 5.33 | 1.29 | 0.24 |
+| lasso__dls_nand2_2 | ss | A=1,B=0 | 5.26 | 1.29 | 0.25 |
+| lasso__dls_nand2_2 | ss | A=0,B=1 | 6.04 | 5.45 | 0.90 |
+| lasso__dls_nand2_2 | ss | A=1,B=1 | 4.53 | 2.07 | 0.46 |
+| lasso__dls_nor2_1 | tt | A=0,B=0 | 4.96 | 4.84 | 0.97 |
+| lasso__dls_nor2_1 | tt | A=1,B=0 | 4.43 | 2.8 | 0.63 |
+| lasso__dls_nor2_1 | tt | A=0,B=1 | 4.21 | 0.984 | 0.23 |
+| lasso__dls_nor2_1 | tt | A=1,B=1 | 3.96 | 0.945 | 0.24 |
+| lasso__dls_nor2_1 | ss | A=0,B=0 | 3.83 | 1.23 | 0.32 |
+| lasso__dls_nor2_1 | ss | A=1,B=0 | 3.55 | 2.32 | 0.65 |
+| lasso__dls_nor2_1 | ss | A=0,B=1 | 3.25 | 0.507 | 0.16 |
+| lasso__dls_nor2_1 | ss | A=1,B=1 | 3.35 | 0.529 | 0.16 |
+| lasso__dls_nor2_2 | tt | A=0,B=0 | 7.83 | 9.72 | 1.24 |
+| lasso__dls_nor2_2 | tt | A=1,B=0 | 6.91 | 5.53 | 0.80 |
+| lasso__dls_nor2_2 | tt | A=0,B=1 | 6.1 | 1.92 | 0.31 |
+| lasso__dls_nor2_2 | tt | A=1,B=1 | 5.81 | 1.98 | 0.34 |
+| lasso__dls_nor2_2 | ss | A=0,B=0 | 5.48 | 2.52 | 0.46 |
+| lasso__dls_nor2_2 | ss | A=1,B=0 | 5.4 | 4.62 | 0.86 |
+| lasso__dls_nor2_2 | ss | A=0,B=1 | 4.22 | 1.03 | 0.24 |
+| lasso__dls_nor2_2 | ss | A=1,B=1 | 4.71 | 1.01 | 0.21 |
 
 ratio = two-stack / DLS (above 1: DLS leaks less).
 
@@ -167,3 +392,7 @@ ratio = two-stack / DLS (above 1: DLS leaks less).
 | lasso__dls_clkbuf_2 | RC: extresist, 95 resistors, 6 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
 | lasso__dls_clkbuf_4 | RC: extresist, 232 resistors, 35 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
 | lasso__dls_clkbuf_8 | RC: extresist, 469 resistors, 73 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_nand2_1 | RC: extresist, 31 resistors, 0 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_nand2_2 | RC: extresist, 72 resistors, 3 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_nor2_1 | RC: extresist, 31 resistors, 0 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_nor2_2 | RC: extresist, 72 resistors, 3 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
