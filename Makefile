@@ -221,16 +221,14 @@ BAL := $(B)/balance
 $(BAL)/lasso__%_balanced.cdl: $(SRC) gen/balance_cell.sh $(DRIVERS:%=$(EXT)/c/%.spice) sim/bench.tcl sim/lib.tcl
 	env EXTDIR=$(EXT) gen/balance_cell.sh lasso__$* $(BAL)
 
-balance: $(LOGIC:%=$(BAL)/%_balanced.cdl)
+# the cells make sweep sizes (SWEPT, mk/sweep.mk) keep the sweep's choice
+balance: $(patsubst %,$(BAL)/%_balanced.cdl,$(filter-out $(SWEPT),$(LOGIC)))
 	tclsh sim/write_sizes.tcl $^
 
 # ---- family reports from the benches (committed; not part of the timed tests) ----
-$(SIMD)/%.skew.dat: $(R)/%.dls_tt.sim sim/skew.tcl
-	env EXTDIR=$(EXT) DRVDIR=$(EXT)/c VDIR=$(VER) SIMDIR=$(SIMD) tclsh sim/skew.tcl $* $(SIMD) > $(SIMD)/$*.skew.out 2>&1
-
 family_sims = $(filter %.$(1)_tt %.$(1)_ss,$(SIMS))
 reports: reports/dls.md reports/cmos.md
-reports/dls.md: $(patsubst %,$(R)/%.sim,$(call family_sims,dls)) $(patsubst %,$(SIMD)/%.skew.dat,$(filter lasso__dls_%,$(LOGIC))) sim/report.tcl
+reports/dls.md: $(patsubst %,$(R)/%.sim,$(call family_sims,dls)) $(SKEW_RESULTS) sim/report.tcl
 	tclsh sim/report.tcl dls $(SIMD) $(EXT) $@
 reports/cmos.md: $(patsubst %,$(R)/%.sim,$(call family_sims,cmos)) sim/report.tcl
 	tclsh sim/report.tcl cmos $(SIMD) $(EXT) $@

@@ -5,7 +5,7 @@
 #                   then rewritten with specify delays from its own Liberty
 #   OUTDIR/lib/     its Liberty at CORNER (the cell alone, in the family's
 #                   library file name) from sim/char.tcl
-#   OUTDIR/sim/     its benches at tt (and the skew sweep for DLS)
+#   OUTDIR/sim/     its benches at tt (and the skew tolerance for DLS)
 #   OUTDIR/NAME.md  its datasheet, its figures (layout, transfer curve) in OUTDIR/img
 # EXTDIR holds the family drivers' netlists (make's build/ext).  Prints a
 # progress line per step; stops at the first failure.
@@ -32,9 +32,9 @@ cp "$ext"/c/*.spice "$out/ext/c/"
 env CELLDIR="$out/cells" EXTDIR="$out/ext" DRVDIR="$out/ext/c" VDIR="$out/cells" \
     tclsh "$here/sim/bench.tcl" "$name" "$family" tt "$out/sim" | tee "$out/sim/$name.results"
 if [ "$family" = dls ]; then
-    step "threshold-skew sweep"
-    env CELLDIR="$out/cells" EXTDIR="$out/ext" DRVDIR="$out/ext/c" VDIR="$out/cells" SIMDIR="$out/sim" \
-        tclsh "$here/sim/skew.tcl" "$name" "$out/sim" > "$out/sim/$name.skew.out"
+    step "threshold-skew tolerance at tt"
+    env CELLDIR="$out/cells" EXTDIR="$out/ext" DRVDIR="$out/ext/c" SIMDIR="$out/sim" \
+        tclsh "$here/sim/skew.tcl" "$name" tt "$out/sim" | tee "$out/sim/$name.skew_tt.results"
 fi
 step "datasheet"
 klayout -b -r "$here/gen/layout_svg.py" -rd gds="$out/cells/$name.gds" -rd out="$out/img/$name.svg"

@@ -27,8 +27,8 @@ $(DSI)/%: $(DSB)/%
 	@mkdir -p $(DSI)
 	cp $< $@.tmp && mv $@.tmp $@
 
-# a page needs its figures, the benches and, for DLS logic cells, the skew sweep
-ds_skew = $(if $(filter lasso__dls_%,$(1)),$(SIMD)/$(1).skew.dat)
+# a page needs its figures, the benches and, for DLS logic cells, the skew results
+ds_skew = $(if $(filter lasso__dls_%,$(1)),$(filter $(R)/$(1).skew_%,$(SKEW_RESULTS)))
 datasheets/%.md: $$(addprefix $(DSI)/,$$(call ds_figures,$$*)) $$(call ds_benches,$$*) $$(call ds_skew,$$*) \
                  $(DS_LIBS) gen/datasheet.tcl gen/libparse.tcl
 	tclsh gen/datasheet.tcl page $* $@ lib $(SIMD) $(DSI)

@@ -7,14 +7,15 @@
 #   make figures [CELLS=...]     the list for those cells, printed (the brief's
 #                                rows from the results now in build/test/res)
 #   make figures-update          the whole library's list into FIGURES.md
-FIG_CELLS := $(filter lasso__dls_inv_%,$(CELLS))
+# the DLS logic cells in CELLS: the inverters' leakage, every one's skew tolerance
+FIG_CELLS := $(shell tclsh gen/list.tcl logic $(filter lasso__dls_%,$(CELLS)))
 FIG := $(B)/FIGURES.md
 BRIEF_ROWS := $(B)/brief.rows
 BRIEF := tests/cases/brief.tcl
 # the CMOS cells in CELLS with a kit twin: their comparison runs and gate
 # resistances (mk/kitcmp.mk, mk/gate.mk, read after this file, hence $$)
 FIG_GATE = $(KIT_OURS:%=$(GATED)/%.gate_r.dat)
-$(FIG): $(foreach c,$(FIG_CELLS),$(R)/$(c).dls_tt.sim $(R)/$(c).dls_ss.sim) $$(KCMP_DATS) $$(FIG_GATE) sim/figures.tcl \
+$(FIG): $(foreach c,$(FIG_CELLS),$(R)/$(c).dls_tt.sim $(R)/$(c).dls_ss.sim $(R)/$(c).skew_tt $(R)/$(c).skew_ss) $$(KCMP_DATS) $$(FIG_GATE) sim/figures.tcl \
         $(if $(NARROW),,$(BRIEF_ROWS))
 	env KITCMPDIR=$(KCD) GATEDIR=$(GATED) $(if $(NARROW),,BRIEF=$(BRIEF_ROWS)) \
 	  tclsh sim/figures.tcl $(SIMD) $@ $(FIG_CELLS) $(KIT_OURS)

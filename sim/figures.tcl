@@ -13,6 +13,9 @@
 #   area <= 1.50;
 #   its gate nets' resistance to their gates (sim/gate_r.tcl, in GATEDIR)
 #   against the kit's, mean and max <= 1.00.
+#   A DLS logic cell's threshold-skew tolerance (sim/skew.tcl, in SIMDIR):
+#   each transition through each input, each corner of the family, fails
+#   at no less than the goal in sigma-VTH of the devices swept (4).
 # A goal whose measurement is missing is an error: no row may vanish because
 # its bench did not run.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -98,6 +101,31 @@ proc gate_rows {name gatedir} {
     return $out
 }
 
+# Rows of the skew goal for DLS logic cell $name: each transition through
+# each input at each corner whose fail point lies below the goal in sigma
+# (one that fails with no offset: 0).
+proc skew_rows {name simdir} {
+    set fam [lasso::family_spec dls]
+    set out {}
+    foreach corner [dict get $fam corners] {
+        set path [file join $simdir $name.skew_$corner.dat]
+        if {![file exists $path]} {error "figures: no skew result $path (make it through skew_$corner)"}
+        set d [string trim [sim::read_file $path]]
+        set goal [dict get $d goal_sigma]
+        dict for {p dirs} [dict get $d inputs] {
+            dict for {dir r} $dirs {
+                set m [dict get $r fail_mv]
+                if {$m eq ""} continue
+                set sig [expr {$m / [dict get $d devices $dir sigma_mv]}]
+                if {$sig >= $goal} continue
+                lappend out [list "$name threshold-skew tolerance, $dir through $p, $corner [dict get $fam temp] C [format %.2f [dict get $d vdd]] V: fail point / sigma-VTH" \
+                                 ">= [format %.1f $goal]" [format %.2f $sig] "make figures CELLS=$name"]
+            }
+        }
+    }
+    return $out
+}
+
 lassign $argv simdir out
 set rows {}
 # the brief's parts not built yet (sim/brief.tcl), when the whole library runs
@@ -107,6 +135,7 @@ if {[info exists env(BRIEF)]} {
 }
 foreach name [lrange $argv 2 end] {
     if {[string match lasso__dls_inv_* $name]} {lappend rows {*}[leakage_rows $name $simdir]}
+    if {[dict get [sim::cell $name] spec family] eq "dls"} {lappend rows {*}[skew_rows $name $simdir]}
     if {[dict get [sim::cell $name] spec family] eq "cmos"} {
         lappend rows {*}[kit_rows $name $env(KITCMPDIR)] {*}[gate_rows $name $env(GATEDIR)]
     }

@@ -107,26 +107,39 @@ if {$family eq "dls"} {
                 [expr {$up ne "" && $dn ne "" ? [format %.0f [expr {1000 * abs($up - $dn)}]] : "n/a"}] {*}$inner]]
         }
     }
-    lappend L "" "## Threshold-skew tolerance (tt, VDD $vnom V)" "" \
-        "Gate-offset sources on the output stage's feedback pair, stepped 10 mV at a time" \
-        "in the direction that weakens each transition, until the output no longer crosses" \
-        "VDD/2 within 100 times its nominal delay.  sigma-VTH: the kit's matching constant" \
-        "over sqrt(W L) of the devices swept." "" \
-        [row {cell "rise fails at (mV)" "pull-up nfet sigma (mV)" "rise (sigma)" "fall fails at (mV)" "pull-down pfet sigma (mV)" "fall (sigma)"}] \
-        [row {--- --- --- --- --- --- ---}]
+    lappend L "" "## Threshold-skew tolerance (VDD $vnom V)" "" \
+        "Sources in series with the gates of the output stage's feedback pair (sim/skew.tcl) lower" \
+        "the pull-up nfets' gates for the rise and raise the pull-down pfets' for the fall, through" \
+        "each input (the others where it controls the output), at each corner: tried with no offset" \
+        "and at the search's end, then bisected to the resolution given; a transition fails when" \
+        "the output does not cross VDD/2 within the slowdown given times its nominal delay (the" \
+        "bench's).  The offset at which it first fails, in mV and in sigma-VTH of the devices" \
+        "swept: the kit's matching constant sw_mm_vth0 of their model (models_global.spice) over" \
+        "sqrt(W L), W their total width.  Goal: at least 4 sigma (FIGURES.md lists each miss)." ""
+    set rows {}
     foreach name $names {
-        set d [dat [file join $simdir $name.skew.dat]]
-        if {$d eq ""} continue
-        set cells [list $name]
-        foreach dir {rise fall} {
-            set r [dict get $d $dir]
-            set m [dict get $r fail_mv]
-            set s [dict get $r sigma_mv]
-            lappend cells [expr {$m eq "" ? "> 400" : $m}] [f $s %.1f] \
-                [expr {$m eq "" || $s eq "" ? "n/a" : [format %.1f [expr {$m / $s}]]}]
+        foreach corner [dict get $fam corners] {
+            set d [dat [file join $simdir $name.skew_$corner.dat]]
+            if {$d eq ""} continue
+            if {![llength $rows]} {
+                lappend L "Search: 0 to [dict get $d max_mv] mV in steps of [format %.2f [dict get $d resolution_mv]] mV;" \
+                    "slowdown [dict get $d slowdown]." ""
+                lappend rows [row {cell input corner "rise fails at (mV)" "pull-up nfet sigma (mV)" "rise (sigma)" "fall fails at (mV)" "pull-down pfet sigma (mV)" "fall (sigma)"}] \
+                    [row {--- --- --- --- --- --- --- --- ---}]
+            }
+            dict for {p dirs} [dict get $d inputs] {
+                set cells [list $name $p $corner]
+                foreach dir {rise fall} {
+                    set m [dict get $dirs $dir fail_mv]
+                    set s [dict get $d devices $dir sigma_mv]
+                    lappend cells [expr {$m eq "" ? "> [dict get $d max_mv]" : [format %.1f $m]}] [f $s %.1f] \
+                        [expr {$m eq "" ? "n/a" : [format %.2f [expr {$m / $s}]]}]
+                }
+                lappend rows [row $cells]
+            }
         }
-        lappend L [row $cells]
     }
+    lappend L {*}$rows
     lappend L "" "## Leakage against a two-stack inverter (VDD $vnom V)" "" \
         "Reference: two series pfet_01v8_hvt over two series nfet_01v8, minimum L, one" \
         "0.42 um finger per drive for each device, junction geometry as ours (0.145 um of" \

@@ -20,7 +20,7 @@
 kinds row   {drc_magic drc_klayout lvs height width rails nwell areaid_sc pins xor_kit
              ext_caps lef_layout verilog datasheet_figures_current}
 kinds dls   {function_0v40tt function_0v40ss function_0v35tt function_0v35ss function_0v55tt
-             function_0v55ss hysteresis_tt inner_tt inner_ss balance_tt arc_resim_tt_025C arc_resim_ss_025C}
+             function_0v55ss hysteresis_tt inner_tt inner_ss balance_tt skew_tt skew_ss arc_resim_tt_025C arc_resim_ss_025C}
 kinds cmos  {function_1v80tt function_1v80ss balance_tt arc_resim_tt_025C arc_resim_ss_025C}
 kinds fill  {rails_0v40tt rails_0v40ss rails_1v80tt rails_1v80ss}
 kinds tap   {rails_0v40tt rails_0v40ss rails_1v80tt rails_1v80ss}
@@ -97,7 +97,7 @@ part "CI: the whole run within 60 minutes on 2 cores" {timing 60}
 part "DLS: a DC sweep both ways shows separate switch points on every cell" {check hysteresis_tt {every dls}}
 part "DLS: function holds at 0.35 V and 0.55 V" {check function_0v35tt {every dls}} {check function_0v55tt {every dls}} \
     {check function_0v35ss {every dls}} {check function_0v55ss {every dls}}
-part "DLS: the threshold-skew sweep reports the skew at which each transition fails" {check skew_tt {every dls}}
+part "DLS: the threshold-skew sweep reports the skew at which each transition fails" {check skew_tt {every dls}} {check skew_ss {every dls}}
 part "DLS: the internal node voltage at static input is reported" {check inner_tt {every dls}} {check inner_ss {every dls}}
 part "DLS: leakage against a two-stack hvt inverter at 0.40 V, the 180 nm figures for comparison only" \
     {check function_0v40tt {every dls}} {text reports/dls.md {paper 8.2}}
