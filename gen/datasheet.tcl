@@ -218,8 +218,11 @@ proc ds::dls_lines {cell libdir simdir} {
             set cells [list $p $corner]
             foreach dir {rise fall} {
                 set m [dict get $dirs $dir fail_mv]
-                lappend cells [expr {$m eq "" ? "> [dict get $skew max_mv]" : [format %.1f $m]}] \
-                    [expr {$m eq "" ? "n/a" : [format %.2f [expr {$m / [dict get $skew devices $dir sigma_mv]}]]}]
+                if {$m eq ""} {
+                    lappend cells "> [dict get $skew max_mv]" n/a
+                } else {
+                    lappend cells [format %.1f $m] [format %.2f [expr {$m / [dict get $skew devices $dir sigma_mv]}]]
+                }
             }
             lappend L [row $cells]
         }

@@ -110,10 +110,10 @@ if {$family eq "dls"} {
     lappend L "" "## Threshold-skew tolerance (VDD $vnom V)" "" \
         "Sources in series with the gates of the output stage's feedback pair (sim/skew.tcl) lower" \
         "the pull-up nfets' gates for the rise and raise the pull-down pfets' for the fall, through" \
-        "each input (the others where it controls the output), at each corner: tried with no offset" \
-        "and at the search's end, then bisected to the resolution given; a transition fails when" \
-        "the output does not cross VDD/2 within the slowdown given times its nominal delay (the" \
-        "bench's).  The offset at which it first fails, in mV and in sigma-VTH of the devices" \
+        "each input (the others where it controls the output), at each corner: tried with no offset," \
+        "then up in coarse steps to the first offset that fails, then bisected to the resolution given;" \
+        "a transition fails when the output does not cross VDD/2 within the slowdown given times its" \
+        "nominal delay (the bench's).  The offset at which it first fails, in mV and in sigma-VTH of the devices" \
         "swept: the kit's matching constant sw_mm_vth0 of their model (models_global.spice) over" \
         "sqrt(W L), W their total width.  Goal: at least 4 sigma (FIGURES.md lists each miss)." ""
     set rows {}
@@ -122,7 +122,7 @@ if {$family eq "dls"} {
             set d [dat [file join $simdir $name.skew_$corner.dat]]
             if {$d eq ""} continue
             if {![llength $rows]} {
-                lappend L "Search: 0 to [dict get $d max_mv] mV in steps of [format %.2f [dict get $d resolution_mv]] mV;" \
+                lappend L "Search: up to [dict get $d max_mv] mV, resolution [format %.2f [dict get $d resolution_mv]] mV;" \
                     "slowdown [dict get $d slowdown]." ""
                 lappend rows [row {cell input corner "rise fails at (mV)" "pull-up nfet sigma (mV)" "rise (sigma)" "fall fails at (mV)" "pull-down pfet sigma (mV)" "fall (sigma)"}] \
                     [row {--- --- --- --- --- --- --- --- ---}]
@@ -132,8 +132,11 @@ if {$family eq "dls"} {
                 foreach dir {rise fall} {
                     set m [dict get $dirs $dir fail_mv]
                     set s [dict get $d devices $dir sigma_mv]
-                    lappend cells [expr {$m eq "" ? "> [dict get $d max_mv]" : [format %.1f $m]}] [f $s %.1f] \
-                        [expr {$m eq "" ? "n/a" : [format %.2f [expr {$m / $s}]]}]
+                    if {$m eq ""} {
+                        lappend cells "> [dict get $d max_mv]" [f $s %.1f] n/a
+                    } else {
+                        lappend cells [format %.1f $m] [f $s %.1f] [format %.2f [expr {$m / $s}]]
+                    }
                 }
                 lappend rows [row $cells]
             }

@@ -88,7 +88,7 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
   ARGS="flavour MPT=pfet_01v8_hvt MNB=nfet_01v8" [CORNER=tt_025C]` makes the call into
   build/custom: its views, its extraction, its Liberty at CORNER (the cell
   alone, in the family's library file name) with the Verilog's specify
-  delays from it, its benches at tt (and the skew sweep for DLS) and its
+  delays from it, its benches at tt (and the skew tolerance at tt for DLS) and its
   datasheet, a progress line per step.
 
 | file | what it holds |
@@ -235,7 +235,7 @@ Electrical checks run ngspice (models `$PDK_ROOT/sky130A/libs.tech/combined/sky1
 geometry ad/as/pd/ps, and resistance from extresist where it works; the first line
 of each netlist says which).  Each extraction writes two netlists: the RC
 netlist, for everything a cell under test does (timing, energy, pin
-capacitance, levels, switch points: benches, Liberty, balance, skew sweeps,
+capacitance, levels, switch points: benches, Liberty, balance, skew tolerance,
 kit and clock comparisons, gate resistance), and the C-only netlist, for
 leakage and for the drivers and loads beside a cell under test.  A cell under test is driven by the family inverter
 sized to its input stage and loaded by four copies of itself (their first
@@ -289,6 +289,8 @@ only.
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
 | `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input) |
+| `skew_<corner>` | the threshold-skew tolerance of each DLS logic cell at tt and ss (`sim/skew.tcl`, one ngspice process per cell and corner): sources in series with the gates of the output stage's feedback pair (the pull-up nfets and pull-down pfets whose gates are the output, found in the extracted netlist) lower the nfets' gates for the rise and raise the pfets' for the fall, through each input (`sim::arcs`: the others where it controls the output), each transition tried with no offset, then in 25 mV steps to the first offset at which the output no longer crosses VDD/2 within 100 times its nominal delay (the bench's, that input and edge), then bisected 4 times (1.56 mV).  The line names each input's rise and fall fail point in mV and in sigma-VTH of the devices swept (the kit's `sw_mm_vth0_<model>` in models_global.spice over sqrt(W L), W their total width) and fails when a transition fails with no offset (no margin) or still passes at 400 mV (the offset does not reach it).  The goal, 4 sigma in both transitions through every input at tt and ss, is a row of FIGURES.md where missed | `damage_skew_limit` (dls_inv_1's pull-up nfets given a fixed gate offset 2 search steps past the rise's fail point at tt: must fail, the rise failing with no offset; 2 steps short of it: must pass, its fail point moved by the offset planted, within a step) |
+| `fbsweep` | each cell the feedback-pair sweep sizes (`make sweep`, below: the DLS NAND2 and NOR2) holds the sweep's choice: the chosen widths in its committed `reports/sweep_<cell>.md` are the table's, and this run's `skew_tt`/`skew_ss` fail points at those sizes are the report's within a search step (`tests/fbsweep.tcl`; the sweep itself does not run in CI) | `damage_fbsweep_moved` (a copy of the first swept cell's report with the chosen point moved one grid step) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails) |
 | `diode_<V><corner>` | the antenna diode conducts at least 10 nA with its pin at -0.6 V and leaks at most 0.1 pA with it at VDD | `damage_diode_open` (its junction removed) |
@@ -298,11 +300,57 @@ limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
 in build/balance/log) and writes the widths found into the tables.  A cell whose
 levers reach the template's bounds first takes the closest point the generator
 names, if that is within the family's limit: buf_2, its hvt pfet at its widest
-(1.52 um) and its output nfet at the narrowest (0.42 um), ends 7.7% apart.  `make reports`
+(1.52 um) and its output nfet at the narrowest (0.42 um), ends 7.7% apart.  The
+cells `make sweep` sizes (below) are left to it.  `make reports`
 regenerates `reports/dls.md` and `reports/cmos.md` (delays, transitions, levels
 and leakage per corner and supply; switch points, hysteresis, inner nodes,
-threshold-skew tolerance and the two-stack leakage comparison for DLS) from the
-same benches plus `sim/skew.tcl`.
+threshold-skew tolerance per input and corner and the two-stack leakage
+comparison for DLS) from the same benches and the `skew_<corner>` runs.
+
+**The feedback-pair sweep.**  `make sweep CELLS=...` sizes each DLS logic
+cell named (without CELLS: the cells it sizes, `SWEPT` in mk/sweep.mk, the
+DLS NAND2 and NOR2 of the brief's next release) by its output stage's
+feedback pair (`sim/sweep.tcl`; the pair is the balance loop's first lever,
+MNT against MPB, a buffer's MNT2 against MPB2): each width from 0.42 um to
+1.27 um in 6 steps of 0.17 um, 36 points.  MNT, the lvt pull-up nfet, runs up
+to the template's widest nfet (1.29 um on the table's grid), past the 1.2 um
+where the schematic study found the stage bistable (the benches' function
+check marks the points that are); MPB over the same range.  Each point has
+a run folder of its own (build/sweep/CELL/MNT_MPB, `make -j` runs points side
+by side, one progress line each): drawn by the generator with those widths
+(`bin/lasso dls_inv 1 w MNT=0.76 MPB=0.59 name=...`, its self-check
+included), extracted (sim/extract.tcl), benched (sim/bench.tcl) and its skew
+tolerance measured (sim/skew.tcl), at tt and ss.  A point is valid when
+every check of its benches and skew runs passes but `balance_tt`, balanced
+when that passes too (rise and fall at tt within 25%, the family's limit,
+worst input).  Its margins: dLH, the least rise fail point over every input
+and corner, and dHL, the least fall fail point, in sigma-VTH; the chosen
+point is the balanced one maximizing sqrt(dLH dHL) (a tie within 0.01 sigma
+to the narrower pair), or, when none is balanced, the valid one (said so).
+Its widths are written into the table's `lasso::size` row (sim/write_sizes.tcl,
+as `make balance` does); `reports/sweep_<cell>.md` (sim/sweep_report.tcl)
+lists every point, the chosen one's fail points per input and corner and,
+for comparison, the point whose worse margin min(dLH, dHL) is largest;
+`reports/sweep_<cell>.svg` (SVG text written by the same script) draws the
+score over the grid with its contours at whole sigma, the 4-sigma goal's in
+bold, and frames the points outside the balance limit.  A point is redone
+when the generator, the template, the benches or the table's other devices
+of its cell change (build/sweep/CELL/base.txt), not when the sweep writes
+its own widths.
+
+On dls_inv_1 (`reports/sweep_lasso__dls_inv_1.md`, a demonstration: its
+table row keeps `make balance`'s widths, MNT 0.78 um and MPB 0.52 um, 4.02
+and 7.08 sigma at tt): no point of the grid is bistable (MNT up to 1.27 um
+passes the function benches at 0.35 to 0.55 V, tt and ss); the rise's margin
+grows with MNT (2.2 sigma at 0.42 um to 8.0 at 1.27 um), the fall's with
+MPB, and rise and fall stay within 25% only for MNT 0.59 to 0.93 um.  The
+rule takes MNT 0.76 um, MPB 1.27 um: dLH 4.54 sigma (tt), dHL 10.36 sigma
+(ss), score 6.86, rise and fall 9% apart; at the grid's MPB edge, since the
+fall's margin in sigma keeps growing with MPB's width (its sigma-VTH falls
+as 1/sqrt(W)) while its fail point in mV barely moves.  The point whose
+worse margin is largest is MNT 0.93 um, MPB 0.59 um (4.81 sigma, 24%
+apart).  36 points took 2933 s of CPU, 24.7 minutes at `make -j2` on two
+cores (about 82 s a point).
 
 ## Views
 
@@ -316,7 +364,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, one transient per point from a settled state (a CMOS cell with a node inside a stack, nand2's s1, from its operating point: such a node creeps to its level for microseconds, and nand2's first edge from a start at 0 V fell 3-4% fast), and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells against a reference run with tight solver tolerances |
-| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (the DLS skew sweeps too): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
+| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (and a DLS cell's skew tolerance per input, tt and ss): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
 | `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
 | `make blocks` | a routed block per family (below) under `build/block` |
 
@@ -471,7 +519,9 @@ inverter of the same drive, each input state, tt and ss (DLS / two-stack
 <= 1.00); each CMOS cell against its kit twin (above), tt and ss: ours/kit
 of the delay and of the energy per transition at 50 fF (means of rise and
 fall) <= 1.00, of the leakage in each input state <= 1.00, of the area
-<= 1.50.  No release is tagged while the list holds a row.
+<= 1.50; the threshold-skew tolerance of each DLS logic cell, each transition
+through each input, tt and ss: fail point >= 4 sigma-VTH (`skew_<corner>`).
+No release is tagged while the list holds a row.
 
 **The brief in the list.**  `tests/cases/brief.tcl` is the brief as a
 checklist, in the project's words: a row for each cell of both releases by
@@ -485,8 +535,7 @@ With the whole library, `make test` runs `sim/brief.tcl` after every other
 result and the list gains a row, `not built` and why, for every part whose
 probe fails; so the list is empty only when every part is built and every
 figure met.  Today it names the next release (DLS NAND2, NOR2 and the
-flip-flop, their sizing sweep, `make mep`) and the threshold-skew sweep (`make reports`
-runs it, CI does not yet).
+flip-flop, their sizing sweep, `make mep`).
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
