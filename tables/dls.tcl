@@ -45,8 +45,13 @@ lasso::celltype dls_clkbuf {
 # the families' stacks read alike (n2 |A| s1 |B| Y against VGND |A| s1 |B| Y),
 # and in both B is the input that need not move s1 to switch Y, the faster
 # one for a late signal.
-# Input devices at the minimum width, drive from fingers; MNT and MPB start
-# at dls_inv's widths until `make balance` sizes them.
+# Input devices at the minimum width, drive from fingers; MNT and MPB are
+# sized by the feedback-pair sweep (`make sweep`, reports/sweep_<cell>.md):
+# the balanced point of the largest sqrt(dLH dHL) in sigma-VTH on a 6 x 6
+# grid, MPB at the grid's widest (its sigma falls as 1/sqrt(W) while its
+# fail point in mV barely moves), MNT where the
+# score peaks (nand2 0.76 um; nor2 0.93 um: its series pfets leave the rise
+# 3.7 sigma at 0.76 um).
 lasso::celltype dls_nand2 {
     family dls pins {A input B input Y output} function {Y !(A&B)}
     plan {{stack {MPTA MPTB} {MNBA MNBB}} {top MPB} {bot MNT}}
@@ -85,7 +90,7 @@ lasso::device  dls_nor2 MNBA  nfet_01v8_lvt  Y     A  n2   VNB
 lasso::device  dls_nor2 MNBB  nfet_01v8_lvt  Y     B  n2   VNB
 lasso::device  dls_nor2 MPB   pfet_01v8      VGND  Y  n2   VPB
 
-# Sizes per drive: role {w nf}.  Written by `make balance`.
+# Sizes per drive: role {w nf}.  Written by `make balance`; the gates' by `make sweep`.
 lasso::size dls_inv 1 {MNT {0.78 1} MPT {0.42 1} MNB {0.42 1} MPB {0.52 1}}
 lasso::size dls_inv 2 {MNT {0.75 2} MPT {0.42 2} MNB {0.42 2} MPB {0.48 2}}
 lasso::size dls_inv 4 {MNT {0.78 4} MPT {0.42 4} MNB {0.42 4} MPB {0.46 4}}
@@ -100,8 +105,8 @@ lasso::size dls_clkbuf 2 {MNT1 {0.60 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.60 2
 lasso::size dls_clkbuf 4 {MNT1 {0.60 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.60 2} MNT2 {0.60 4} MPT2 {0.42 4} MNB2 {0.49 4} MPB2 {0.60 4}}
 lasso::size dls_clkbuf 8 {MNT1 {0.60 4} MPT1 {0.42 4} MNB1 {0.42 4} MPB1 {0.60 4} MNT2 {0.60 8} MPT2 {0.42 8} MNB2 {0.87 8} MPB2 {0.60 8}}
 
-lasso::size dls_nand2 1 {MNT {0.78 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {0.52 1}}
-lasso::size dls_nand2 2 {MNT {0.75 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {0.48 2}}
+lasso::size dls_nand2 1 {MNT {0.76 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {1.27 1}}
+lasso::size dls_nand2 2 {MNT {0.76 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {1.27 2}}
 
-lasso::size dls_nor2 1 {MNT {0.78 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {0.52 1}}
-lasso::size dls_nor2 2 {MNT {0.75 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {0.48 2}}
+lasso::size dls_nor2 1 {MNT {0.93 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {1.27 1}}
+lasso::size dls_nor2 2 {MNT {0.93 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {1.27 2}}
