@@ -237,7 +237,8 @@ proc sweep::report {name points chosen pool limit goal} {
         lappend L "| $wu | $wd | [sim::fmt [dict get $b trise] $us] | [sim::fmt [dict get $b tfall] $us] | [expr {[dict get $f skew] eq "" ? "n/a" : [format %.0f%% [expr {100 * [dict get $f skew]}]]}] | [fmt_sig [dict get $f lh]] | [fmt_sig [dict get $f hl]] | [fmt_sig [dict get $f score]] | $note |"
     }
     lappend L "" "rise/fall: how far the worst input's rise and fall at tt differ (balance_tt's figure)." \
-        [format "Time: %.0f s over the %d points, one process at a time in each (its CPU time, one thread)." $secs [expr {[dict size $points]}]] ""
+        [format "Time: %.0f s, the sum of the %d points' wall times (each point runs its tools one after another," $secs [dict size $points]] \
+        "one thread each: its CPU time when it has its core to itself)." ""
     return "[join $L \n]\n"
 }
 

@@ -100,8 +100,8 @@ lasso::size dls_clkbuf 2 {MNT1 {0.60 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.60 2
 lasso::size dls_clkbuf 4 {MNT1 {0.60 2} MPT1 {0.42 2} MNB1 {0.42 2} MPB1 {0.60 2} MNT2 {0.60 4} MPT2 {0.42 4} MNB2 {0.49 4} MPB2 {0.60 4}}
 lasso::size dls_clkbuf 8 {MNT1 {0.60 4} MPT1 {0.42 4} MNB1 {0.42 4} MPB1 {0.60 4} MNT2 {0.60 8} MPT2 {0.42 8} MNB2 {0.87 8} MPB2 {0.60 8}}
 
-lasso::size dls_nand2 1 {MNT {0.78 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {0.52 1}}
-lasso::size dls_nand2 2 {MNT {0.75 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {0.48 2}}
+lasso::size dls_nand2 1 {MNT {0.76 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {1.27 1}}
+lasso::size dls_nand2 2 {MNT {0.76 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {1.27 2}}
 
-lasso::size dls_nor2 1 {MNT {0.78 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {0.52 1}}
-lasso::size dls_nor2 2 {MNT {0.75 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {0.48 2}}
+lasso::size dls_nor2 1 {MNT {0.93 1} MPTA {0.42 1} MPTB {0.42 1} MNBA {0.42 1} MNBB {0.42 1} MPB {1.27 1}}
+lasso::size dls_nor2 2 {MNT {0.93 2} MPTA {0.42 2} MPTB {0.42 2} MNBA {0.42 2} MNBB {0.42 2} MPB {1.27 2}}

@@ -73,5 +73,6 @@ Search resolution 1.56 mV.  sigma-VTH: rise 16.2 mV (nfet_01v8_lvt, W 0.76 um), 
 | 1.27 | 1.27 | 7.99 | 16.9 | 112% | 8.00 | 7.80 | 7.90 | fail: balance_tt |
 
 rise/fall: how far the worst input's rise and fall at tt differ (balance_tt's figure).
-Time: 2945 s over the 36 points, one process at a time in each (its CPU time, one thread).
+Time: 2945 s, the sum of the 36 points' wall times (each point runs its tools one after another,
+one thread each: its CPU time when it has its core to itself).
 
