@@ -75,5 +75,6 @@ Search resolution 1.56 mV.  sigma-VTH: rise 11.4 mV (nfet_01v8_lvt, W 1.52 um), 
 | 1.27 | 1.27 | 8.27 | 17 | 105% | 11.31 | 8.23 | 9.65 | fail: balance_tt |
 
 rise/fall: how far the worst input's rise and fall at tt differ (balance_tt's figure).
-Time: 5157 s over the 36 points, one process at a time in each (its CPU time, one thread).
+Time: 5157 s, the sum of the 36 points' wall times (each point runs its tools one after another,
+one thread each: its CPU time when it has its core to itself).
 

@@ -75,5 +75,6 @@ Search resolution 1.56 mV.  sigma-VTH: rise 14.6 mV (nfet_01v8_lvt, W 0.93 um), 
 | 1.27 | 1.27 | 9.84 | 18.3 | 86% | 6.87 | 7.80 | 7.32 | fail: balance_tt |
 
 rise/fall: how far the worst input's rise and fall at tt differ (balance_tt's figure).
-Time: 4164 s over the 36 points, one process at a time in each (its CPU time, one thread).
+Time: 4164 s, the sum of the 36 points' wall times (each point runs its tools one after another,
+one thread each: its CPU time when it has its core to itself).
 

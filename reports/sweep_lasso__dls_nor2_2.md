@@ -75,5 +75,6 @@ Search resolution 1.56 mV.  sigma-VTH: rise 10.3 mV (nfet_01v8_lvt, W 1.86 um), 
 | 1.27 | 1.27 | 9.04 | 16.5 | 82% | 9.72 | 11.20 | 10.43 | fail: balance_tt |
 
 rise/fall: how far the worst input's rise and fall at tt differ (balance_tt's figure).
-Time: 5145 s over the 36 points, one process at a time in each (its CPU time, one thread).
+Time: 5145 s, the sum of the 36 points' wall times (each point runs its tools one after another,
+one thread each: its CPU time when it has its core to itself).
 
