@@ -48,8 +48,9 @@ case $name in
     hyst_b_near_limit)
         # B's gates fed by an ideal source, (1-k) of pin B and k of the
         # output (a bridge to Y): B's own ramp loses hysteresis, A's keeps it
-        # and so does the function (k 0.33: B 57 mV, passes; 0.37: 46 mV; 0.38: 43 mV)
-        cell=lasso__dls_nand2_1 k=0.37
+        # and so does the function (at the swept sizes, MNT 0.76 MPB 1.27: k 0.28:
+        # B 54 mV, passes; 0.30: 49 mV; 0.31: 46 mV; 0.32: 43 mV; 0.37: 30 mV)
+        cell=lasso__dls_nand2_1 k=0.31
         what="dls_nand2_1 with its B gates at $(awk "BEGIN {print 1 - $k}") of B plus $k of Y in its netlists, A's left alone"
         mkdir -p "$dir/c"
         for n in $cell.spice c/$cell.spice; do

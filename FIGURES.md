@@ -8,22 +8,84 @@ is tagged while a row stands.
 
 | figure | goal | measured | command |
 | --- | --- | --- | --- |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.77 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 4.06 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 5.51 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 6.24 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.76 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 4.05 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 5.46 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 6.34 | make figures CELLS=lasso__dls_inv_1 |
 | lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.29 | make figures CELLS=lasso__dls_inv_2 |
 | lasso__dls_inv_2 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.96 | make figures CELLS=lasso__dls_inv_2 |
-| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 3.67 | make figures CELLS=lasso__dls_inv_2 |
-| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 4.22 | make figures CELLS=lasso__dls_inv_2 |
+| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 3.66 | make figures CELLS=lasso__dls_inv_2 |
+| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 4.19 | make figures CELLS=lasso__dls_inv_2 |
 | lasso__dls_inv_4 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.11 | make figures CELLS=lasso__dls_inv_4 |
-| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.64 | make figures CELLS=lasso__dls_inv_4 |
-| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.96 | make figures CELLS=lasso__dls_inv_4 |
-| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 3.36 | make figures CELLS=lasso__dls_inv_4 |
+| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.65 | make figures CELLS=lasso__dls_inv_4 |
+| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.98 | make figures CELLS=lasso__dls_inv_4 |
+| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 3.30 | make figures CELLS=lasso__dls_inv_4 |
 | lasso__dls_inv_8 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.06 | make figures CELLS=lasso__dls_inv_8 |
-| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.45 | make figures CELLS=lasso__dls_inv_8 |
-| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.81 | make figures CELLS=lasso__dls_inv_8 |
-| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 2.86 | make figures CELLS=lasso__dls_inv_8 |
+| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.46 | make figures CELLS=lasso__dls_inv_8 |
+| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.83 | make figures CELLS=lasso__dls_inv_8 |
+| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 2.91 | make figures CELLS=lasso__dls_inv_8 |
+| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.30 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 2.30 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 5.45 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 5.47 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_1 threshold-skew tolerance, rise through A, tt 25 C 0.40 V: fail point / sigma-VTH | >= 4.0 | 3.09 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_1 threshold-skew tolerance, rise through A, ss 25 C 0.40 V: fail point / sigma-VTH | >= 4.0 | 3.44 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.21 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.91 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 4.40 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 4.60 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 threshold-skew tolerance, rise through A, tt 25 C 0.40 V: fail point / sigma-VTH | >= 4.0 | 3.40 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 threshold-skew tolerance, rise through A, ss 25 C 0.40 V: fail point / sigma-VTH | >= 4.0 | 2.43 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.35 | make figures CELLS=lasso__dls_buf_4 |
+| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.41 | make figures CELLS=lasso__dls_buf_4 |
+| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.86 | make figures CELLS=lasso__dls_buf_4 |
+| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.51 | make figures CELLS=lasso__dls_buf_4 |
+| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.11 | make figures CELLS=lasso__dls_buf_8 |
+| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.25 | make figures CELLS=lasso__dls_buf_8 |
+| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.23 | make figures CELLS=lasso__dls_buf_8 |
+| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.28 | make figures CELLS=lasso__dls_buf_8 |
+| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.71 | make figures CELLS=lasso__dls_clkbuf_2 |
+| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.70 | make figures CELLS=lasso__dls_clkbuf_2 |
+| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.60 | make figures CELLS=lasso__dls_clkbuf_2 |
+| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.56 | make figures CELLS=lasso__dls_clkbuf_2 |
+| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.85 | make figures CELLS=lasso__dls_clkbuf_4 |
+| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.44 | make figures CELLS=lasso__dls_clkbuf_4 |
+| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.34 | make figures CELLS=lasso__dls_clkbuf_4 |
+| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.27 | make figures CELLS=lasso__dls_clkbuf_4 |
+| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.67 | make figures CELLS=lasso__dls_clkbuf_8 |
+| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.51 | make figures CELLS=lasso__dls_clkbuf_8 |
+| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 2.84 | make figures CELLS=lasso__dls_clkbuf_8 |
+| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.37 | make figures CELLS=lasso__dls_clkbuf_8 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 2.45 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 2.00 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 1.19 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 2.64 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 6.96 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 6.84 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 1.66 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 3.91 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 1.71 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.40 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 2.03 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 4.56 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 4.19 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 1.22 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 2.64 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 1.12 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.91 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 5.20 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 5.13 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 3.56 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 1.90 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 7.88 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 7.96 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.47 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 3.80 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 3.52 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 2.40 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 1.41 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 5.13 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 5.76 | make figures CELLS=lasso__dls_nor2_2 |
 | lasso__inv_1 energy per transition at 50 fF / sky130_fd_sc_hd__inv_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.29 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=0, tt 25 C 1.80 V | <= 1.00 | 1.0002 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=1, tt 25 C 1.80 V | <= 1.00 | 221.16 | make figures CELLS=lasso__inv_1 |
@@ -126,11 +188,5 @@ is tagged while a row stands.
 | lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=0 B=1, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 3.01 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_2 |
-| next release, DLS: lasso__dls_nand2_1 | built | not built: no macro lasso__dls_nand2_1 in the LEF | make test CELLS=lasso__dls_nand2_1 |
-| next release, DLS: lasso__dls_nand2_2 | built | not built: no macro lasso__dls_nand2_2 in the LEF | make test CELLS=lasso__dls_nand2_2 |
-| next release, DLS: lasso__dls_nor2_1 | built | not built: no macro lasso__dls_nor2_1 in the LEF | make test CELLS=lasso__dls_nor2_1 |
-| next release, DLS: lasso__dls_nor2_2 | built | not built: no macro lasso__dls_nor2_2 in the LEF | make test CELLS=lasso__dls_nor2_2 |
 | next release, DLS: lasso__dls_dfrtp_1 | built | not built: no macro lasso__dls_dfrtp_1 in the LEF | make test CELLS=lasso__dls_dfrtp_1 |
-| next release: NAND2 and NOR2 sized by the feedback-pair sweep | built | not built: no PASS of fbsweep for lasso__dls_nand2_1; no PASS of fbsweep for lasso__dls_nor2_1 | make test |
 | next release: make mep fits leakage to aV^b on an extracted DLS ring and reports b/2 | built | not built: no make target mep; no PASS of mep | make mep |
-| DLS: the threshold-skew sweep reports the skew at which each transition fails | built | not built: no PASS of skew_tt for lasso__dls_inv_1, lasso__dls_inv_2, lasso__dls_inv_4, lasso__dls_inv_8, lasso__dls_buf_1, lasso__dls_buf_2, lasso__dls_buf_4, lasso__dls_buf_8, lasso__dls_clkbuf_2, lasso__dls_clkbuf_4, lasso__dls_clkbuf_8 | make test |

@@ -9,8 +9,8 @@ Area 15.01 um2: 8 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 1.285 |
-| B | input | 1.356 |
+| A | input | 1.293 |
+| B | input | 1.358 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -24,29 +24,29 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 ### From A
 
-Input capacitance of A: tt_025C 1.285 fF, ss_025C 1.219 fF.
+Input capacitance of A: tt_025C 1.293 fF, ss_025C 1.238 fF.
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 44.8 | 22.4 | 19.8 | 5.92 | 1.34 | 0.532 |
-| tt_025C | 15 | 69.8 | 39.5 | 68.4 | 12.7 | 1.57 | 0.58 |
-| tt_025C | 100 | 207 | 90.8 | 360 | 54 | 2.96 | 0.934 |
-| ss_025C | 0.5 | 86.8 | 53.7 | 123 | 20.4 | 0.608 | 0.244 |
-| ss_025C | 15 | 229 | 126 | 447 | 83.8 | 0.746 | 0.315 |
-| ss_025C | 100 | 1.09e+03 | 550 | 2.35e+03 | 458 | 1.85 | 0.8 |
+| tt_025C | 0.5 | 42 | 24.8 | 22.4 | 7.18 | 1.21 | 0.624 |
+| tt_025C | 15 | 67.3 | 41.1 | 70.6 | 15.6 | 1.36 | 0.67 |
+| tt_025C | 100 | 202 | 93.9 | 361 | 67.6 | 2.34 | 1.08 |
+| ss_025C | 0.5 | 90.8 | 60.1 | 139 | 28.9 | 0.571 | 0.332 |
+| ss_025C | 15 | 235 | 138 | 469 | 106 | 0.669 | 0.413 |
+| ss_025C | 100 | 1.1e+03 | 595 | 2.41e+03 | 559 | 1.45 | 0.939 |
 
 ### From B
 
-Input capacitance of B: tt_025C 1.356 fF, ss_025C 1.284 fF.
+Input capacitance of B: tt_025C 1.358 fF, ss_025C 1.291 fF.
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 43.7 | 21.6 | 18.3 | 5.84 | 1.26 | 0.549 |
-| tt_025C | 15 | 69 | 39.1 | 66.7 | 12.8 | 1.5 | 0.598 |
-| tt_025C | 100 | 206 | 90.6 | 357 | 54 | 2.86 | 0.949 |
-| ss_025C | 0.5 | 80.7 | 49.8 | 109 | 21.4 | 0.522 | 0.27 |
-| ss_025C | 15 | 222 | 121 | 425 | 83.8 | 0.636 | 0.329 |
-| ss_025C | 100 | 1.07e+03 | 550 | 2.27e+03 | 458 | 1.6 | 0.841 |
+| tt_025C | 0.5 | 41.2 | 24 | 20.8 | 7.13 | 1.14 | 0.639 |
+| tt_025C | 15 | 66.5 | 40.8 | 68.8 | 15.6 | 1.28 | 0.687 |
+| tt_025C | 100 | 201 | 93.7 | 358 | 67.6 | 2.24 | 1.09 |
+| ss_025C | 0.5 | 85.6 | 54.5 | 124 | 29.2 | 0.52 | 0.348 |
+| ss_025C | 15 | 228 | 132 | 443 | 106 | 0.596 | 0.427 |
+| ss_025C | 100 | 1.08e+03 | 602 | 2.31e+03 | 559 | 1.34 | 1.01 |
 
 ![transfer curve](img/lasso__dls_nand2_1.vtc.svg)
 
@@ -54,27 +54,36 @@ Input capacitance of B: tt_025C 1.356 fF, ss_025C 1.284 fF.
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A&B | 1.844 |
-| dls | tt_025C | A&!B | 1.815 |
-| dls | tt_025C | !A&B | 1.934 |
-| dls | tt_025C | !A&!B | 1.716 |
-| dls | ss_025C | A&B | 1.31 |
-| dls | ss_025C | A&!B | 1.514 |
-| dls | ss_025C | !A&B | 1.568 |
-| dls | ss_025C | !A&!B | 1.513 |
+| dls | tt_025C | A&B | 2.095 |
+| dls | tt_025C | A&!B | 1.935 |
+| dls | tt_025C | !A&B | 2.058 |
+| dls | tt_025C | !A&!B | 1.859 |
+| dls | ss_025C | A&B | 1.566 |
+| dls | ss_025C | A&!B | 1.645 |
+| dls | ss_025C | !A&B | 1.78 |
+| dls | ss_025C | !A&!B | 1.685 |
 
-## DLS figures (tt, 0.40 V)
+## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 
-Output swing VOH 0.3966 V, VOL 0.0004 V;
-switch points on a quasi-static ramp A 0.2093 V up, 0.0780 V down: hysteresis 131 mV; B 0.2093 V up, 0.0781 V down: hysteresis 131 mV.
+Output swing VOH 0.3968 V, VOL 0.0009 V;
+switch points on a quasi-static ramp A 0.2153 V up, 0.0994 V down: hysteresis 116 mV; B 0.2153 V up, 0.0994 V down: hysteresis 116 mV.
 
-Inner nodes at A=0,B=0: n1 0.397 V, n2 0.145 V, s1 0.162 V.
-Inner nodes at A=1,B=0: n1 0.397 V, n2 0.156 V, s1 0.156 V.
-Inner nodes at A=0,B=1: n1 0.397 V, n2 0.162 V, s1 0.394 V.
-Inner nodes at A=1,B=1: n1 0.167 V, n2 0.000 V, s1 0.000 V.
+Inner nodes at A=0,B=0: n1 0.397 V, n2 0.159 V, s1 0.171 V.
+Inner nodes at A=1,B=0: n1 0.397 V, n2 0.165 V, s1 0.165 V.
+Inner nodes at A=0,B=1: n1 0.397 V, n2 0.173 V, s1 0.394 V.
+Inner nodes at A=1,B=1: n1 0.167 V, n2 0.001 V, s1 0.001 V.
 
-Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
-- rise: 70 mV on nfet_01v8_lvt (W 0.78 um), 4.4 sigma-VTH
-- fall: 140 mV on pfet_01v8 (W 0.52 um), 6.7 sigma-VTH
+Threshold-skew tolerance (sim/skew.tcl): the gate offset on the output stage's feedback pair at which
+each transition through each input first fails, in mV and in sigma-VTH of the devices swept
+(the kit's sw_mm_vth0 over sqrt(W L)); goal 4 sigma:
+
+| input | corner | rise fails at (mV) | rise (sigma) | fall fails at (mV) | fall (sigma) |
+| --- | --- | --- | --- | --- | --- |
+| A | tt | 73.4 | 4.54 | 131.2 | 9.78 |
+| B | tt | 73.4 | 4.54 | 131.2 | 9.78 |
+| A | ss | 85.9 | 5.32 | 129.7 | 9.67 |
+| B | ss | 92.2 | 5.70 | 128.1 | 9.55 |
+
+Swept: the rise's nfet_01v8_lvt (W 0.76 um, sigma-VTH 16.2 mV), the fall's pfet_01v8 (W 1.27 um, 13.4 mV).
 
 Generated by gen/datasheet.tcl from the tables, lib/*.lib and the benches, with its figures in img/: the layout drawn from the cell's GDS by gen/layout_svg.py, the transfer curve from the tt ramp bench by gen/datasheet.tcl (`make datasheets`, `make cell`).

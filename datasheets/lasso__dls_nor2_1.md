@@ -9,8 +9,8 @@ Area 15.01 um2: 8 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 1.291 |
-| B | input | 1.361 |
+| A | input | 1.286 |
+| B | input | 1.363 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -24,29 +24,29 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 ### From A
 
-Input capacitance of A: tt_025C 1.291 fF, ss_025C 1.223 fF.
+Input capacitance of A: tt_025C 1.286 fF, ss_025C 1.23 fF.
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 46.4 | 21.7 | 19.5 | 5.96 | 1.37 | 0.557 |
-| tt_025C | 15 | 75 | 38.1 | 71.5 | 12.4 | 1.79 | 0.587 |
-| tt_025C | 100 | 240 | 77 | 382 | 47.7 | 4.47 | 0.733 |
-| ss_025C | 0.5 | 89.5 | 48.7 | 117 | 20.7 | 0.556 | 0.269 |
-| ss_025C | 15 | 258 | 98.8 | 446 | 73.8 | 0.79 | 0.281 |
-| ss_025C | 100 | 1.26e+03 | 400 | 2.37e+03 | 397 | 2.39 | 0.566 |
+| tt_025C | 0.5 | 39.8 | 25.8 | 18.8 | 6.96 | 1.23 | 0.702 |
+| tt_025C | 15 | 63.4 | 40.6 | 59.7 | 15 | 1.45 | 0.738 |
+| tt_025C | 100 | 191 | 79.9 | 307 | 60.8 | 2.91 | 0.951 |
+| ss_025C | 0.5 | 78 | 54.2 | 96 | 28 | 0.552 | 0.366 |
+| ss_025C | 15 | 199 | 111 | 329 | 95.6 | 0.66 | 0.403 |
+| ss_025C | 100 | 922 | 452 | 1.7e+03 | 494 | 1.48 | 0.858 |
 
 ### From B
 
-Input capacitance of B: tt_025C 1.361 fF, ss_025C 1.289 fF.
+Input capacitance of B: tt_025C 1.363 fF, ss_025C 1.299 fF.
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 46.2 | 21.7 | 19.6 | 5.7 | 1.38 | 0.523 |
-| tt_025C | 15 | 75 | 38.1 | 71.5 | 12.2 | 1.8 | 0.553 |
-| tt_025C | 100 | 240 | 77.1 | 382 | 47.5 | 4.5 | 0.7 |
-| ss_025C | 0.5 | 88.6 | 48.5 | 117 | 18.8 | 0.584 | 0.238 |
-| ss_025C | 15 | 256 | 98.9 | 446 | 72.2 | 0.826 | 0.262 |
-| ss_025C | 100 | 1.26e+03 | 400 | 2.37e+03 | 394 | 2.54 | 0.546 |
+| tt_025C | 0.5 | 39.6 | 25.8 | 18.9 | 6.68 | 1.24 | 0.666 |
+| tt_025C | 15 | 63.4 | 40.6 | 59.8 | 14.7 | 1.46 | 0.703 |
+| tt_025C | 100 | 191 | 79.9 | 307 | 60.6 | 2.93 | 0.917 |
+| ss_025C | 0.5 | 76.7 | 54 | 96.2 | 26 | 0.576 | 0.34 |
+| ss_025C | 15 | 198 | 111 | 329 | 93.6 | 0.685 | 0.387 |
+| ss_025C | 100 | 922 | 452 | 1.7e+03 | 491 | 1.6 | 0.847 |
 
 ![transfer curve](img/lasso__dls_nor2_1.vtc.svg)
 
@@ -54,27 +54,36 @@ Input capacitance of B: tt_025C 1.361 fF, ss_025C 1.289 fF.
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A&B | 1.591 |
-| dls | tt_025C | A&!B | 1.774 |
-| dls | tt_025C | !A&B | 1.69 |
-| dls | tt_025C | !A&!B | 1.988 |
-| dls | ss_025C | A&B | 1.344 |
-| dls | ss_025C | A&!B | 1.423 |
-| dls | ss_025C | !A&B | 1.308 |
-| dls | ss_025C | !A&!B | 1.538 |
+| dls | tt_025C | A&B | 1.946 |
+| dls | tt_025C | A&!B | 2.144 |
+| dls | tt_025C | !A&B | 2.051 |
+| dls | tt_025C | !A&!B | 2.174 |
+| dls | ss_025C | A&B | 1.693 |
+| dls | ss_025C | A&!B | 1.776 |
+| dls | ss_025C | !A&B | 1.646 |
+| dls | ss_025C | !A&!B | 1.765 |
 
-## DLS figures (tt, 0.40 V)
+## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 
-Output swing VOH 0.3963 V, VOL 0.0004 V;
-switch points on a quasi-static ramp A 0.2089 V up, 0.0728 V down: hysteresis 136 mV; B 0.2089 V up, 0.0728 V down: hysteresis 136 mV.
+Output swing VOH 0.3972 V, VOL 0.0009 V;
+switch points on a quasi-static ramp A 0.2277 V up, 0.1038 V down: hysteresis 124 mV; B 0.2277 V up, 0.1037 V down: hysteresis 124 mV.
 
-Inner nodes at A=0,B=0: n1 0.396 V, n2 0.167 V, s1 0.396 V.
-Inner nodes at A=1,B=0: n1 0.171 V, n2 0.000 V, s1 0.001 V.
-Inner nodes at A=0,B=1: n1 0.175 V, n2 0.000 V, s1 0.175 V.
-Inner nodes at A=1,B=1: n1 0.183 V, n2 0.000 V, s1 0.168 V.
+Inner nodes at A=0,B=0: n1 0.397 V, n2 0.175 V, s1 0.397 V.
+Inner nodes at A=1,B=0: n1 0.173 V, n2 0.001 V, s1 0.001 V.
+Inner nodes at A=0,B=1: n1 0.176 V, n2 0.001 V, s1 0.176 V.
+Inner nodes at A=1,B=1: n1 0.184 V, n2 0.001 V, s1 0.168 V.
 
-Threshold-skew tolerance (gate offset on the feedback pair until a transition fails):
-- rise: 50 mV on nfet_01v8_lvt (W 0.78 um), 3.1 sigma-VTH
-- fall: 150 mV on pfet_01v8 (W 0.52 um), 7.2 sigma-VTH
+Threshold-skew tolerance (sim/skew.tcl): the gate offset on the output stage's feedback pair at which
+each transition through each input first fails, in mV and in sigma-VTH of the devices swept
+(the kit's sw_mm_vth0 over sqrt(W L)); goal 4 sigma:
+
+| input | corner | rise fails at (mV) | rise (sigma) | fall fails at (mV) | fall (sigma) |
+| --- | --- | --- | --- | --- | --- |
+| A | tt | 65.6 | 4.49 | 139.1 | 10.36 |
+| B | tt | 65.6 | 4.49 | 139.1 | 10.36 |
+| A | ss | 87.5 | 5.99 | 131.2 | 9.78 |
+| B | ss | 87.5 | 5.99 | 132.8 | 9.90 |
+
+Swept: the rise's nfet_01v8_lvt (W 0.93 um, sigma-VTH 14.6 mV), the fall's pfet_01v8 (W 1.27 um, 13.4 mV).
 
 Generated by gen/datasheet.tcl from the tables, lib/*.lib and the benches, with its figures in img/: the layout drawn from the cell's GDS by gen/layout_svg.py, the transfer curve from the tt ramp bench by gen/datasheet.tcl (`make datasheets`, `make cell`).

@@ -33,6 +33,10 @@ netlist is furthest off on, the substrate aside (its total against the C-only ne
 | lasso__dls_clkbuf_2 | 13.033 | 26.788 | 13.033 | n1a +96% |
 | lasso__dls_clkbuf_4 | 17.139 | 35.711 | 17.139 | n1a +96% |
 | lasso__dls_clkbuf_8 | 29.904 | 63.511 | 29.904 | n1b +97% |
+| lasso__dls_nand2_1 | 5.650 | 11.413 | 5.650 | s1 +95% |
+| lasso__dls_nand2_2 | 8.830 | 18.657 | 8.830 | n1 +92% |
+| lasso__dls_nor2_1 | 5.664 | 11.464 | 5.664 | s1 +102% |
+| lasso__dls_nor2_2 | 8.856 | 18.761 | 8.856 | s1 +94% |
 | lasso__tie_1 | 2.488 | 4.129 | 2.488 | LO +73% |
 | lasso__decap_4 | 6.184 | 10.974 | 6.184 | LO +85% |
 | lasso__tap_1 | 0.423 | 0.423 | 0.423 | none |
