@@ -372,6 +372,21 @@ worse margin is largest is MNT 0.93 um, MPB 0.59 um (4.81 sigma, 24%
 apart).  36 points took 2933 s of CPU, 24.7 minutes at `make -j2` on two
 cores (about 82 s a point).
 
+The DLS gates are sized by it (`make sweep`, the four reports
+`reports/sweep_lasso__dls_{nand2,nor2}_{1,2}.md`): nand2_1 and nand2_2 take
+MNT 0.76 um, MPB 1.27 um (dLH 4.54 and 6.43 sigma, dHL 9.67 and 13.67 sigma,
+rise and fall 5% and 3% apart), nor2_1 and nor2_2 MNT 0.93 um, MPB 1.27 um
+(dLH 4.49 and 6.35, dHL 9.78 and 13.83 sigma, 12% and 11% apart); every
+gate's worse margin is the rise through A at tt.  In place of the inverter's
+0.78/0.52 um they had first, nor2_1's rise margin goes from 3.04 to 4.49
+sigma.  No point is bistable; the nor2s with MNT at 0.42 um miss the
+function check at ss (0.35 V, and 0.40 V at MPB 0.59 um): the narrow pull-up
+in series with two pfets does not switch within the hold.  As on dls_inv_1,
+every cell's choice lies at the grid's MPB edge, and the point maximizing
+the worse margin is named beside it in each report.  A gate's point takes
+110 to 160 s (two-input benches and searches); the four sweeps' 144 points
+sum to 18506 s (5.1 hours), about 2.6 hours at `make -j2` on two cores.
+
 ## Views
 
 Every cell call (`bin/lasso`) writes, next to its .mag, .gds and .cdl, a Magic

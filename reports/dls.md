@@ -27,7 +27,7 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_inv_4 | ss | 0.40 | 71.9 | 101 | 0.71 | 195 | 39 | 0.3922 | 0.0011 | 7.5 | 6.75 |
 | lasso__dls_inv_4 | ss | 0.35 | 58.7 | 79.8 | 0.74 | 153 | 32.4 | 0.3432 | 0.0010 | - | - |
 | lasso__dls_inv_4 | ss | 0.55 | 131 | 191 | 0.69 | 378 | 71.3 | 0.5367 | 0.0026 | - | - |
-| lasso__dls_inv_8 | tt | 0.40 | 10.7 | 11.5 | 0.93 | 28.6 | 4.06 | 0.3979 | 0.0003 | 20.2 | 19.3 |
+| lasso__dls_inv_8 | tt | 0.40 | 10.7 | 11.5 | 0.93 | 28.6 | 4.05 | 0.3979 | 0.0003 | 20.2 | 19.3 |
 | lasso__dls_inv_8 | tt | 0.35 | 9.34 | 9.05 | 1.03 | 23.7 | 3.58 | 0.3472 | 0.0004 | - | - |
 | lasso__dls_inv_8 | tt | 0.55 | 16.5 | 21.6 | 0.77 | 50.5 | 6.45 | 0.5482 | 0.0002 | - | - |
 | lasso__dls_inv_8 | ss | 0.40 | 69.4 | 95.4 | 0.73 | 190 | 35.4 | 0.3931 | 0.0009 | 13.2 | 12.1 |
@@ -38,13 +38,13 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_buf_1 | tt | 0.55 | 44.7 | 45.2 | 0.99 | 76.2 | 7.48 | 0.5466 | 0.0005 | - | - |
 | lasso__dls_buf_1 | ss | 0.40 | 198 | 205 | 0.97 | 360 | 43.7 | 0.3845 | 0.0013 | 6.11 | 6.1 |
 | lasso__dls_buf_1 | ss | 0.35 | 165 | 164 | 1.0 | 294 | 38.9 | 0.3360 | 0.0010 | - | - |
-| lasso__dls_buf_1 | ss | 0.55 | 344 | 382 | 0.9 | 672 | 68.9 | 0.5254 | 0.0030 | - | - |
+| lasso__dls_buf_1 | ss | 0.55 | 344 | 382 | 0.9 | 672 | 68.8 | 0.5254 | 0.0030 | - | - |
 | lasso__dls_buf_2 | tt | 0.40 | 27.2 | 25.7 | 1.06 | 32.8 | 4.94 | 0.3960 | 0.0003 | 9.68 | 11.1 |
 | lasso__dls_buf_2 | tt | 0.35 | 23.3 | 20.9 | 1.12 | 28.7 | 4.61 | 0.3446 | 0.0004 | - | - |
 | lasso__dls_buf_2 | tt | 0.55 | 45.3 | 45.5 | 1.0 | 53.9 | 6.98 | 0.5462 | 0.0003 | - | - |
 | lasso__dls_buf_2 | ss | 0.40 | 223 | 171 | 1.31 | 314 | 40.8 | 0.3806 | 0.0010 | 7.14 | 8.17 |
 | lasso__dls_buf_2 | ss | 0.35 | 200 | 133 | 1.51 | 285 | 36.5 | 0.3313 | 0.0008 | - | - |
-| lasso__dls_buf_2 | ss | 0.55 | 364 | 318 | 1.14 | 542 | 67.5 | 0.5173 | 0.0022 | - | - |
+| lasso__dls_buf_2 | ss | 0.55 | 364 | 318 | 1.15 | 542 | 67.5 | 0.5173 | 0.0022 | - | - |
 | lasso__dls_buf_4 | tt | 0.40 | 25.3 | 24.9 | 1.02 | 12.3 | 4.13 | 0.3979 | 0.0003 | 14.9 | 15.1 |
 | lasso__dls_buf_4 | tt | 0.35 | 20.5 | 20 | 1.02 | 10.5 | 3.8 | 0.3472 | 0.0004 | - | - |
 | lasso__dls_buf_4 | tt | 0.55 | 46.2 | 45 | 1.03 | 19.7 | 5.77 | 0.5480 | 0.0003 | - | - |
@@ -54,7 +54,7 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_buf_8 | tt | 0.40 | 23 | 24.4 | 0.94 | 11.2 | 4.32 | 0.3982 | 0.0003 | 26.5 | 25.9 |
 | lasso__dls_buf_8 | tt | 0.35 | 18.6 | 19.7 | 0.94 | 9.55 | 3.92 | 0.3476 | 0.0005 | - | - |
 | lasso__dls_buf_8 | tt | 0.55 | 42 | 44.2 | 0.95 | 18.1 | 6.28 | 0.5483 | 0.0003 | - | - |
-| lasso__dls_buf_8 | ss | 0.40 | 200 | 193 | 1.04 | 68.1 | 40.4 | 0.3938 | 0.0015 | 17.4 | 18 |
+| lasso__dls_buf_8 | ss | 0.40 | 200 | 193 | 1.04 | 68.1 | 40.3 | 0.3938 | 0.0015 | 17.4 | 18 |
 | lasso__dls_buf_8 | ss | 0.35 | 158 | 153 | 1.04 | 55.1 | 34 | 0.3446 | 0.0014 | - | - |
 | lasso__dls_buf_8 | ss | 0.55 | 389 | 370 | 1.05 | 123 | 71 | 0.5393 | 0.0033 | - | - |
 | lasso__dls_clkbuf_2 | tt | 0.40 | 24.2 | 23.2 | 1.05 | 39.9 | 4.59 | 0.3970 | 0.0003 | 11.7 | 11.6 |
@@ -62,7 +62,7 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_clkbuf_2 | tt | 0.55 | 40.1 | 40.7 | 0.98 | 68.9 | 6.78 | 0.5472 | 0.0003 | - | - |
 | lasso__dls_clkbuf_2 | ss | 0.40 | 179 | 188 | 0.95 | 324 | 38.5 | 0.3868 | 0.0010 | 8.23 | 8.19 |
 | lasso__dls_clkbuf_2 | ss | 0.35 | 148 | 150 | 0.99 | 264 | 34.3 | 0.3381 | 0.0008 | - | - |
-| lasso__dls_clkbuf_2 | ss | 0.55 | 312 | 353 | 0.88 | 607 | 61 | 0.5292 | 0.0023 | - | - |
+| lasso__dls_clkbuf_2 | ss | 0.55 | 312 | 353 | 0.88 | 607 | 61 | 0.5291 | 0.0023 | - | - |
 | lasso__dls_clkbuf_4 | tt | 0.40 | 22 | 23.6 | 0.94 | 27.1 | 4.21 | 0.3971 | 0.0003 | 15.9 | 16.5 |
 | lasso__dls_clkbuf_4 | tt | 0.35 | 18.4 | 19.2 | 0.96 | 23 | 3.94 | 0.3460 | 0.0004 | - | - |
 | lasso__dls_clkbuf_4 | tt | 0.55 | 37.7 | 41.8 | 0.9 | 46.3 | 5.82 | 0.5475 | 0.0003 | - | - |
@@ -75,6 +75,54 @@ transition 20%-80%.  Output limits: VOH >= 0.80 VDD, VOL <= 0.10 VDD.
 | lasso__dls_clkbuf_8 | ss | 0.40 | 195 | 156 | 1.24 | 270 | 33.9 | 0.3847 | 0.0006 | 18.7 | 22.5 |
 | lasso__dls_clkbuf_8 | ss | 0.35 | 177 | 121 | 1.46 | 248 | 30.5 | 0.3346 | 0.0005 | - | - |
 | lasso__dls_clkbuf_8 | ss | 0.55 | 311 | 301 | 1.03 | 455 | 53.9 | 0.5256 | 0.0014 | - | - |
+| lasso__dls_nand2_1 (A) | tt | 0.40 | 16.5 | 17.1 | 0.96 | 32.9 | 7.38 | 0.3974 | 0.0009 | 4.63 | 5.21 |
+| lasso__dls_nand2_1 (B) | tt | 0.40 | 15.9 | 16.6 | 0.96 | 31.4 | 7.47 | 0.3974 | 0.0009 | 4.63 | 5.21 |
+| lasso__dls_nand2_1 (A) | tt | 0.35 | 14.4 | 14.1 | 1.02 | 27.9 | 6.5 | 0.3473 | 0.0011 | - | - |
+| lasso__dls_nand2_1 (B) | tt | 0.35 | 13.8 | 13.7 | 1.01 | 26.5 | 6.56 | 0.3473 | 0.0011 | - | - |
+| lasso__dls_nand2_1 (A) | tt | 0.55 | 24.8 | 29.7 | 0.84 | 54 | 11.8 | 0.5470 | 0.0012 | - | - |
+| lasso__dls_nand2_1 (B) | tt | 0.55 | 24 | 27.9 | 0.86 | 51.4 | 12.1 | 0.5470 | 0.0012 | - | - |
+| lasso__dls_nand2_1 (A) | ss | 0.40 | 104 | 139 | 0.75 | 219 | 59.7 | 0.3888 | 0.0032 | 4.2 | 3.9 |
+| lasso__dls_nand2_1 (B) | ss | 0.40 | 98.3 | 131 | 0.75 | 202 | 61.1 | 0.3888 | 0.0032 | 4.2 | 3.9 |
+| lasso__dls_nand2_1 (A) | ss | 0.35 | 87.2 | 112 | 0.78 | 177 | 51.3 | 0.3402 | 0.0026 | - | - |
+| lasso__dls_nand2_1 (B) | ss | 0.35 | 82.6 | 108 | 0.76 | 164 | 52 | 0.3402 | 0.0026 | - | - |
+| lasso__dls_nand2_1 (A) | ss | 0.55 | 169 | 248 | 0.68 | 405 | 103 | 0.5311 | 0.0070 | - | - |
+| lasso__dls_nand2_1 (B) | ss | 0.55 | 161 | 222 | 0.73 | 364 | 109 | 0.5311 | 0.0070 | - | - |
+| lasso__dls_nand2_2 (A) | tt | 0.40 | 15.3 | 15.7 | 0.98 | 30 | 6.69 | 0.3976 | 0.0009 | 6.69 | 7.9 |
+| lasso__dls_nand2_2 (B) | tt | 0.40 | 14.3 | 14.8 | 0.97 | 27.9 | 6.8 | 0.3976 | 0.0009 | 6.69 | 7.9 |
+| lasso__dls_nand2_2 (A) | tt | 0.35 | 13.4 | 12.9 | 1.04 | 25.4 | 5.89 | 0.3474 | 0.0011 | - | - |
+| lasso__dls_nand2_2 (B) | tt | 0.35 | 12.5 | 12.2 | 1.02 | 23.6 | 5.97 | 0.3474 | 0.0011 | - | - |
+| lasso__dls_nand2_2 (A) | tt | 0.55 | 23.3 | 27.3 | 0.85 | 49.1 | 10.8 | 0.5476 | 0.0011 | - | - |
+| lasso__dls_nand2_2 (B) | tt | 0.55 | 22 | 24.8 | 0.89 | 45.5 | 11.1 | 0.5476 | 0.0011 | - | - |
+| lasso__dls_nand2_2 (A) | ss | 0.40 | 101 | 128 | 0.79 | 205 | 54.5 | 0.3902 | 0.0029 | 5.9 | 5.3 |
+| lasso__dls_nand2_2 (B) | ss | 0.40 | 92.3 | 119 | 0.77 | 179 | 55.8 | 0.3902 | 0.0029 | 5.9 | 5.3 |
+| lasso__dls_nand2_2 (A) | ss | 0.35 | 83.8 | 104 | 0.81 | 165 | 46.6 | 0.3414 | 0.0024 | - | - |
+| lasso__dls_nand2_2 (B) | ss | 0.35 | 76.6 | 98.2 | 0.78 | 145 | 47.3 | 0.3414 | 0.0024 | - | - |
+| lasso__dls_nand2_2 (A) | ss | 0.55 | 173 | 227 | 0.76 | 385 | 95.7 | 0.5331 | 0.0066 | - | - |
+| lasso__dls_nand2_2 (B) | ss | 0.55 | 160 | 202 | 0.79 | 323 | 100 | 0.5331 | 0.0066 | - | - |
+| lasso__dls_nor2_1 (A) | tt | 0.40 | 15.2 | 16.7 | 0.91 | 36.1 | 7.31 | 0.3972 | 0.0007 | 5.44 | 4.86 |
+| lasso__dls_nor2_1 (B) | tt | 0.40 | 15 | 16.9 | 0.89 | 36.1 | 7.15 | 0.3972 | 0.0007 | 5.44 | 4.86 |
+| lasso__dls_nor2_1 (A) | tt | 0.35 | 13.5 | 13.6 | 1.0 | 30.3 | 6.31 | 0.3465 | 0.0008 | - | - |
+| lasso__dls_nor2_1 (B) | tt | 0.35 | 13.4 | 13.7 | 0.97 | 30.3 | 6.17 | 0.3465 | 0.0008 | - | - |
+| lasso__dls_nor2_1 (A) | tt | 0.55 | 22.8 | 29 | 0.78 | 61 | 12.2 | 0.5469 | 0.0011 | - | - |
+| lasso__dls_nor2_1 (B) | tt | 0.55 | 22.2 | 29.3 | 0.76 | 61 | 11.9 | 0.5469 | 0.0011 | - | - |
+| lasso__dls_nor2_1 (A) | ss | 0.40 | 87.5 | 134 | 0.65 | 156 | 57.6 | 0.3906 | 0.0031 | 4.39 | 4.21 |
+| lasso__dls_nor2_1 (B) | ss | 0.40 | 84.7 | 135 | 0.63 | 156 | 55.8 | 0.3906 | 0.0031 | 4.39 | 4.21 |
+| lasso__dls_nor2_1 (A) | ss | 0.35 | 73 | 109 | 0.67 | 128 | 47.8 | 0.3419 | 0.0025 | - | - |
+| lasso__dls_nor2_1 (B) | ss | 0.35 | 71.1 | 109 | 0.65 | 128 | 46.4 | 0.3419 | 0.0025 | - | - |
+| lasso__dls_nor2_1 (A) | ss | 0.55 | 149 | 240 | 0.62 | 275 | 106 | 0.5341 | 0.0068 | - | - |
+| lasso__dls_nor2_1 (B) | ss | 0.55 | 145 | 242 | 0.6 | 275 | 102 | 0.5341 | 0.0068 | - | - |
+| lasso__dls_nor2_2 (A) | tt | 0.40 | 14.2 | 15.2 | 0.93 | 34.4 | 6.75 | 0.3973 | 0.0006 | 8.21 | 6.97 |
+| lasso__dls_nor2_2 (B) | tt | 0.40 | 13.7 | 15.2 | 0.9 | 34.4 | 6.48 | 0.3973 | 0.0006 | 8.21 | 6.97 |
+| lasso__dls_nor2_2 (A) | tt | 0.35 | 12.6 | 12.4 | 1.02 | 28.8 | 5.82 | 0.3466 | 0.0007 | - | - |
+| lasso__dls_nor2_2 (B) | tt | 0.35 | 12.2 | 12.4 | 0.99 | 28.8 | 5.59 | 0.3466 | 0.0007 | - | - |
+| lasso__dls_nor2_2 (A) | tt | 0.55 | 21.5 | 26.7 | 0.8 | 58.8 | 11.3 | 0.5472 | 0.0009 | - | - |
+| lasso__dls_nor2_2 (B) | tt | 0.55 | 20.5 | 26.7 | 0.77 | 58.9 | 10.8 | 0.5472 | 0.0009 | - | - |
+| lasso__dls_nor2_2 (A) | ss | 0.40 | 85 | 125 | 0.68 | 146 | 53.2 | 0.3908 | 0.0025 | 6.05 | 5.83 |
+| lasso__dls_nor2_2 (B) | ss | 0.40 | 80.9 | 125 | 0.65 | 146 | 50.4 | 0.3908 | 0.0025 | 6.05 | 5.83 |
+| lasso__dls_nor2_2 (A) | ss | 0.35 | 70.5 | 101 | 0.7 | 119 | 44.2 | 0.3420 | 0.0021 | - | - |
+| lasso__dls_nor2_2 (B) | ss | 0.35 | 67.3 | 100 | 0.67 | 119 | 42.1 | 0.3420 | 0.0021 | - | - |
+| lasso__dls_nor2_2 (A) | ss | 0.55 | 147 | 232 | 0.63 | 260 | 97.7 | 0.5343 | 0.0055 | - | - |
+| lasso__dls_nor2_2 (B) | ss | 0.55 | 142 | 230 | 0.62 | 260 | 91.8 | 0.5343 | 0.0055 | - | - |
 
 Rise and fall are the output's edges.  Levels and inner nodes are read at the
 end of each hold after an edge (a DLS starting point drifts).  A cell with several
@@ -109,27 +157,69 @@ checked at the Verilog model's level.
 | lasso__dls_clkbuf_4 | ss | 0.189 | 0.065 | 124 | X 0.387, n1a 0.387, n1b 0.153, n2a 0.149, n2b 0.001 | X 0.001, n1a 0.149, n1b 0.388, n2a 0.001, n2b 0.147 |
 | lasso__dls_clkbuf_8 | tt | 0.191 | 0.070 | 121 | X 0.397, n1a 0.397, n1b 0.170, n2a 0.162, n2b 0.000 | X 0.000, n1a 0.170, n1b 0.397, n2a 0.000, n2b 0.169 |
 | lasso__dls_clkbuf_8 | ss | 0.191 | 0.065 | 126 | X 0.389, n1a 0.389, n1b 0.157, n2a 0.145, n2b 0.001 | X 0.001, n1a 0.156, n1b 0.385, n2a 0.001, n2b 0.156 |
+| lasso__dls_nand2_1 | tt | 0.215 | 0.099 | 116 | n1 0.397, n2 0.159 | n1 0.397, n2 0.165 |
+| lasso__dls_nand2_1 | ss | 0.238 | 0.098 | 140 | n1 0.388, n2 0.165 | n1 0.389, n2 0.131 |
+| lasso__dls_nand2_2 | tt | 0.215 | 0.099 | 115 | n1 0.398, n2 0.164 | n1 0.398, n2 0.166 |
+| lasso__dls_nand2_2 | ss | 0.235 | 0.098 | 138 | n1 0.388, n2 0.191 | n1 0.390, n2 0.133 |
+| lasso__dls_nor2_1 | tt | 0.228 | 0.104 | 124 | n1 0.397, n2 0.175 | n1 0.173, n2 0.001 |
+| lasso__dls_nor2_1 | ss | 0.264 | 0.107 | 157 | n1 0.391, n2 0.141 | n1 0.156, n2 0.004 |
+| lasso__dls_nor2_2 | tt | 0.227 | 0.104 | 123 | n1 0.397, n2 0.179 | n1 0.169, n2 0.001 |
+| lasso__dls_nor2_2 | ss | 0.262 | 0.107 | 155 | n1 0.391, n2 0.174 | n1 0.141, n2 0.004 |
 
-## Threshold-skew tolerance (tt, VDD 0.40 V)
+## Threshold-skew tolerance (VDD 0.40 V)
 
-Gate-offset sources on the output stage's feedback pair, stepped 10 mV at a time
-in the direction that weakens each transition, until the output no longer crosses
-VDD/2 within 100 times its nominal delay.  sigma-VTH: the kit's matching constant
-over sqrt(W L) of the devices swept.
+Sources in series with the gates of the output stage's feedback pair (sim/skew.tcl) lower
+the pull-up nfets' gates for the rise and raise the pull-down pfets' for the fall, through
+each input (the others where it controls the output), at each corner: tried with no offset,
+then up in coarse steps to the first offset that fails, then bisected to the resolution given;
+a transition fails when the output does not cross VDD/2 within the slowdown given times its
+nominal delay (the bench's).  The offset at which it first fails, in mV and in sigma-VTH of the devices
+swept: the kit's matching constant sw_mm_vth0 of their model (models_global.spice) over
+sqrt(W L), W their total width.  Goal: at least 4 sigma (FIGURES.md lists each miss).
 
-| cell | rise fails at (mV) | pull-up nfet sigma (mV) | rise (sigma) | fall fails at (mV) | pull-down pfet sigma (mV) | fall (sigma) |
-| --- | --- | --- | --- | --- | --- | --- |
-| lasso__dls_inv_1 | 70 | 16.0 | 4.4 | 150 | 21.0 | 7.2 |
-| lasso__dls_inv_2 | 70 | 11.5 | 6.1 | 150 | 15.4 | 9.7 |
-| lasso__dls_inv_4 | 70 | 8.0 | 8.8 | 150 | 11.1 | 13.5 |
-| lasso__dls_inv_8 | 70 | 5.7 | 12.3 | 150 | 7.8 | 19.2 |
-| lasso__dls_buf_1 | 60 | 18.2 | 3.3 | 160 | 19.5 | 8.2 |
-| lasso__dls_buf_2 | 50 | 12.9 | 3.9 | 160 | 13.8 | 11.6 |
-| lasso__dls_buf_4 | 70 | 7.7 | 9.1 | 150 | 11.0 | 13.6 |
-| lasso__dls_buf_8 | 80 | 5.4 | 14.7 | 140 | 8.2 | 17.0 |
-| lasso__dls_clkbuf_2 | 60 | 12.9 | 4.7 | 160 | 13.8 | 11.6 |
-| lasso__dls_clkbuf_4 | 60 | 9.1 | 6.6 | 160 | 9.8 | 16.4 |
-| lasso__dls_clkbuf_8 | 50 | 6.4 | 7.8 | 160 | 6.9 | 23.2 |
+Search: up to 400 mV, resolution 1.56 mV;
+slowdown 100.
+
+| cell | input | corner | rise fails at (mV) | pull-up nfet sigma (mV) | rise (sigma) | fall fails at (mV) | pull-down pfet sigma (mV) | fall (sigma) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| lasso__dls_inv_1 | A | tt | 64.1 | 16.0 | 4.02 | 148.4 | 21.0 | 7.08 |
+| lasso__dls_inv_1 | A | ss | 81.2 | 16.0 | 5.09 | 148.4 | 21.0 | 7.08 |
+| lasso__dls_inv_2 | A | tt | 64.1 | 11.5 | 5.57 | 145.3 | 15.4 | 9.42 |
+| lasso__dls_inv_2 | A | ss | 81.2 | 11.5 | 7.06 | 140.6 | 15.4 | 9.11 |
+| lasso__dls_inv_4 | A | tt | 67.2 | 8.0 | 8.42 | 142.2 | 11.1 | 12.76 |
+| lasso__dls_inv_4 | A | ss | 87.5 | 8.0 | 10.97 | 131.2 | 11.1 | 11.77 |
+| lasso__dls_inv_8 | A | tt | 65.6 | 5.7 | 11.56 | 143.8 | 7.8 | 18.44 |
+| lasso__dls_inv_8 | A | ss | 85.9 | 5.7 | 15.14 | 135.9 | 7.8 | 17.43 |
+| lasso__dls_buf_1 | A | tt | 56.2 | 18.2 | 3.09 | 157.8 | 19.5 | 8.08 |
+| lasso__dls_buf_1 | A | ss | 62.5 | 18.2 | 3.44 | 170.3 | 19.5 | 8.72 |
+| lasso__dls_buf_2 | A | tt | 43.8 | 12.9 | 3.40 | 157.8 | 13.8 | 11.43 |
+| lasso__dls_buf_2 | A | ss | 31.2 | 12.9 | 2.43 | 179.7 | 13.8 | 13.02 |
+| lasso__dls_buf_4 | A | tt | 68.8 | 7.7 | 8.95 | 142.2 | 11.0 | 12.89 |
+| lasso__dls_buf_4 | A | ss | 90.6 | 7.7 | 11.79 | 129.7 | 11.0 | 11.76 |
+| lasso__dls_buf_8 | A | tt | 71.9 | 5.4 | 13.23 | 131.2 | 8.2 | 15.91 |
+| lasso__dls_buf_8 | A | ss | 98.4 | 5.4 | 18.11 | 107.8 | 8.2 | 13.07 |
+| lasso__dls_clkbuf_2 | A | tt | 56.2 | 12.9 | 4.37 | 157.8 | 13.8 | 11.43 |
+| lasso__dls_clkbuf_2 | A | ss | 62.5 | 12.9 | 4.86 | 170.3 | 13.8 | 12.34 |
+| lasso__dls_clkbuf_4 | A | tt | 53.1 | 9.1 | 5.84 | 157.8 | 9.8 | 16.17 |
+| lasso__dls_clkbuf_4 | A | ss | 54.7 | 9.1 | 6.01 | 171.9 | 9.8 | 17.61 |
+| lasso__dls_clkbuf_8 | A | tt | 42.2 | 6.4 | 6.56 | 157.8 | 6.9 | 22.87 |
+| lasso__dls_clkbuf_8 | A | ss | 31.2 | 6.4 | 4.86 | 178.1 | 6.9 | 25.81 |
+| lasso__dls_nand2_1 | A | tt | 73.4 | 16.2 | 4.54 | 131.2 | 13.4 | 9.78 |
+| lasso__dls_nand2_1 | B | tt | 73.4 | 16.2 | 4.54 | 131.2 | 13.4 | 9.78 |
+| lasso__dls_nand2_1 | A | ss | 85.9 | 16.2 | 5.32 | 129.7 | 13.4 | 9.67 |
+| lasso__dls_nand2_1 | B | ss | 92.2 | 16.2 | 5.70 | 129.7 | 13.4 | 9.67 |
+| lasso__dls_nand2_2 | A | tt | 73.4 | 11.4 | 6.43 | 131.2 | 9.5 | 13.83 |
+| lasso__dls_nand2_2 | B | tt | 73.4 | 11.4 | 6.43 | 131.2 | 9.5 | 13.83 |
+| lasso__dls_nand2_2 | A | ss | 82.8 | 11.4 | 7.25 | 129.7 | 9.5 | 13.67 |
+| lasso__dls_nand2_2 | B | ss | 90.6 | 11.4 | 7.93 | 129.7 | 9.5 | 13.67 |
+| lasso__dls_nor2_1 | A | tt | 65.6 | 14.6 | 4.49 | 139.1 | 13.4 | 10.36 |
+| lasso__dls_nor2_1 | B | tt | 65.6 | 14.6 | 4.49 | 139.1 | 13.4 | 10.36 |
+| lasso__dls_nor2_1 | A | ss | 87.5 | 14.6 | 5.99 | 131.2 | 13.4 | 9.78 |
+| lasso__dls_nor2_1 | B | ss | 87.5 | 14.6 | 5.99 | 132.8 | 13.4 | 9.90 |
+| lasso__dls_nor2_2 | A | tt | 65.6 | 10.3 | 6.35 | 137.5 | 9.5 | 14.49 |
+| lasso__dls_nor2_2 | B | tt | 65.6 | 10.3 | 6.35 | 139.1 | 9.5 | 14.66 |
+| lasso__dls_nor2_2 | A | ss | 85.9 | 10.3 | 8.32 | 131.2 | 9.5 | 13.83 |
+| lasso__dls_nor2_2 | B | ss | 85.9 | 10.3 | 8.32 | 134.4 | 9.5 | 14.16 |
 
 ## Leakage against a two-stack inverter (VDD 0.40 V)
 
@@ -167,3 +257,7 @@ ratio = two-stack / DLS (above 1: DLS leaks less).
 | lasso__dls_clkbuf_2 | RC: extresist, 95 resistors, 6 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
 | lasso__dls_clkbuf_4 | RC: extresist, 232 resistors, 35 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
 | lasso__dls_clkbuf_8 | RC: extresist, 469 resistors, 73 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_nand2_1 | RC: extresist, 31 resistors, 0 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_nand2_2 | RC: extresist, 72 resistors, 3 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_nor2_1 | RC: extresist, 31 resistors, 0 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
+| lasso__dls_nor2_2 | RC: extresist, 72 resistors, 3 below 1.0 ohm shorted; capacitors of the C-only extraction (sim/rccap.tcl) |
