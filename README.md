@@ -394,7 +394,9 @@ sigma.  No point is bistable; the nor2s with MNT at 0.42 um miss the
 function check at ss (0.35 V, and 0.40 V at MPB 0.59 um): the narrow pull-up
 in series with two pfets does not switch within the hold.  As on dls_inv_1,
 every cell's choice lies at the grid's MPB edge, and the point maximizing
-the worse margin is named beside it in each report.  A gate's point takes
+the worse margin is named beside it in each report.  The rule weighs no
+leakage: against the 0.78/0.52 um widths the Liberty's mean leakage rises 5%
+(nand2_2) to 18% (nor2_1) at tt and 10% to 23% at ss.  A gate's point takes
 110 to 160 s (two-input benches and searches); the four sweeps' 144 points
 sum to 18506 s (5.1 hours), about 2.6 hours at `make -j2` on two cores.
 
