@@ -214,15 +214,7 @@ proc ds::dls_lines {cell libdir simdir} {
         set skew [string trim [read_file $path]]
         lappend found $skew
         dict for {p dirs} [dict get $skew inputs] {
-            set cells [list $p $corner]
-            foreach dir {rise fall} {
-                set m [dict get $dirs $dir fail_mv]
-                if {$m eq ""} {
-                    lappend cells "> [dict get $skew max_mv]" n/a
-                } else {
-                    lappend cells [format %.1f $m] [format %.2f [expr {$m / [dict get $skew devices $dir sigma_mv]}]]
-                }
-            }
+            set cells [list $p $corner {*}[lasso::skew_cells $skew $dirs]]
             lappend L [row $cells]
         }
     }

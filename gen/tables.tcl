@@ -346,3 +346,18 @@ proc lasso::driver_of {cell} {
     }
     return [lasso::cell_name $inv [lindex $drives end]]
 }
+
+# One input's threshold-skew columns (sim/skew.tcl's .dat): rise and fall
+# fail points in mV and in sigma-VTH, for the datasheets and sweep reports.
+proc lasso::skew_cells {skew dirs} {
+    set cells {}
+    foreach dir {rise fall} {
+        set m [dict get $dirs $dir fail_mv]
+        if {$m eq ""} {
+            lappend cells "> [dict get $skew max_mv]" n/a
+        } else {
+            lappend cells [format %.1f $m] [format %.2f [expr {$m / [dict get $skew devices $dir sigma_mv]}]]
+        }
+    }
+    return $cells
+}

@@ -208,15 +208,7 @@ proc sweep::report {name points chosen pool limit goal} {
         "| --- | --- | --- | --- | --- | --- |"
     dict for {corner s} [dict get $cdat skew] {
         dict for {p dirs} [dict get $s inputs] {
-            set cells [list $corner $p]
-            foreach dir {rise fall} {
-                set m [dict get $dirs $dir fail_mv]
-                if {$m eq ""} {
-                    lappend cells "> [dict get $s max_mv]" n/a
-                } else {
-                    lappend cells [format %.1f $m] [fmt_sig [expr {$m / [dict get $s devices $dir sigma_mv]}]]
-                }
-            }
+            set cells [list $corner $p {*}[lasso::skew_cells $s $dirs]]
             lappend L "| [join $cells { | }] |"
         }
     }
