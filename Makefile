@@ -96,9 +96,11 @@ ABUT_PARTS := 1 2 3 4
 ABUTS := $(ABUT_PARTS:%=orient%) random1 random2 tapped
 abut_cells = $(if $(filter tapped,$(1)),$(filter-out $(TAP),$(CELLS)),$(CELLS))
 # $(call ABUT,celldir,cells,outdir,name,mode,part or seed,parts)
+# the cells tests/abut.tcl places besides those under test (its tap, fills and spacers)
+ABUT_AUX := $(TAP:%=$(C)/%.mag) $(patsubst %,$(C)/lasso__%.mag,fill_1 fill_2 fill_4 decap_4 tie_1)
 ABUT = env CELLDIR=$(1) TAPDIR=$(C) CELLS="$(2)" OUTDIR=$(3) NAME=$(4) MODE=$(5) PART=$(6) SEED=$(6) PARTS=$(7) \
 	  $(MAGIC) tests/abut.tcl < /dev/null
-$(T)/abut/%/abut.gds $(R)/abut_%.drc_magic &: $(CELLS:%=$(C)/%.mag) $(C)/$(TAP).mag $(CHECKS)
+$(T)/abut/%/abut.gds $(R)/abut_%.drc_magic &: $(CELLS:%=$(C)/%.mag) $(ABUT_AUX) $(CHECKS)
 	@mkdir -p $(T)/abut/$* $(R)
 	tests/run_check abut_$* drc_magic $(T)/abut/$*/magic.log -- \
 	  $(call ABUT,$(C),$(call abut_cells,$*),$(T)/abut/$*,abut_$*,$(shell echo $* | tr -d 0-9),$(shell echo $* | tr -dc 0-9),$(words $(ABUT_PARTS))) \
@@ -111,7 +113,7 @@ $(R)/abut_%.drc_klayout: $(T)/abut/%/abut.gds
 # inv_1's left edge: two left edges facing must fail npc.2 in the kit deck, in
 # the pairs (orient) and in random rows (random, seed 1)
 NPC_DAMAGE := npc_edge_orient npc_edge_random
-$(NPC_DAMAGE:%=$(R)/damage_%): $(R)/damage_npc_edge_%: $(C)/lasso__inv_1.mag $(C)/$(TAP).mag $(CHECKS)
+$(NPC_DAMAGE:%=$(R)/damage_%): $(R)/damage_npc_edge_%: $(C)/lasso__inv_1.mag $(ABUT_AUX) $(CHECKS)
 	@rm -rf $(T)/damage/npc_$* && mkdir -p $(T)/damage/npc_$* $(R)
 	tclsh tests/plant_npc.tcl $(C) lasso__inv_1 $(T)/damage/npc_$* > $(T)/damage/npc_$*/plant.log
 	{ $(call ABUT,$(T)/damage/npc_$*,lasso__inv_1,$(T)/damage/npc_$*,abut_$*,$*,1,1) && \
@@ -121,7 +123,7 @@ $(NPC_DAMAGE:%=$(R)/damage_%): $(R)/damage_npc_edge_%: $(C)/lasso__inv_1.mag $(C
 
 # two dls_clkbuf_8 side by side as one cell between two taps: beyond the tap rule,
 # Magic must find diffusion out of a tap's reach
-$(R)/damage_tap_rule: $(R)/damage_%: $(C)/lasso__dls_clkbuf_8.mag $(C)/$(TAP).mag $(CHECKS)
+$(R)/damage_tap_rule: $(R)/damage_%: $(C)/lasso__dls_clkbuf_8.mag $(ABUT_AUX) $(CHECKS)
 	@rm -rf $(T)/damage/$* && mkdir -p $(T)/damage/$* $(R)
 	echo "PLANTED lasso__dls_clkbuf_8 two copies side by side as one row cell" > $(T)/damage/$*/plant.log
 	env WIDE=2 $(call ABUT,$(C),lasso__dls_clkbuf_8,$(T)/damage/$*,abut_tapped,tapped,,) > $(T)/damage/$*/check.log 2>&1 || true
@@ -130,7 +132,7 @@ $(R)/damage_tap_rule: $(R)/damage_%: $(C)/lasso__dls_clkbuf_8.mag $(C)/$(TAP).ma
 # an hvt pfet as wide as the template's pfets: its HVTP 0.10 um below the top
 # edge faces the mirrored row's 0.20 um away; random rows must fail hvtp.2 in
 # the kit deck
-$(R)/damage_hvtp_rows: $(R)/damage_%: $(SRC) $(C)/$(TAP).mag $(CHECKS)
+$(R)/damage_hvtp_rows: $(R)/damage_%: $(SRC) $(ABUT_AUX) $(CHECKS)
 	@rm -rf $(T)/damage/$* && mkdir -p $(T)/damage/$* $(R)
 	env OUTDIR=$(T)/damage/$* $(MAGIC) tests/plant_hvtp.tcl < /dev/null 2>&1 | grep '^PLANTED' > $(T)/damage/$*/plant.log || true
 	{ $(call ABUT,$(T)/damage/$*,lasso__inv_hvtp_1,$(T)/damage/$*,abut_random,random,1,1) && \

@@ -2,7 +2,7 @@
 # kit KLayout deck).  Every row follows the library's tap rule (the template's
 # tap_distance D, tapcell with the tap as endcap): rows at a block's edge hold
 # a tap every D, inner rows every 2 D, staggered against their neighbours.
-# Env: CELLDIR (cells), TAPDIR (lasso__tap_1 and the fill cells), CELLS,
+# Env: CELLDIR (cells), TAPDIR (lasso__tap_1, the fill cells, decap and tie), CELLS,
 # OUTDIR, MODE and per mode:
 #   orient PART PARTS  every ordered pair of cells in all four left/right
 #       flips (R0|R0, R0|MY, MY|R0, MY|MY) in a middle row, rows above and
@@ -18,6 +18,8 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set tap lasso__tap_1
 set fills {lasso__fill_4 lasso__fill_2 lasso__fill_1}
+# the neighbours a placer may put beside a cell between two taps, besides the widest cells
+set spacers {lasso__decap_4 lasso__tie_1}
 set h [lasso::t cell_h]
 set sw [lasso::t site_w]
 set D [lasso::t tap_distance]
@@ -253,7 +255,7 @@ proc build_tapped {cells wide top} {
     # the widest cells first, then decap and tie: the neighbours a placer may
     # put beside a cell between two taps
     set byw [lsort -real -decreasing -index 1 [lmap c $cells {list $c [cell_width $c]}]]
-    set neighbours [concat [lmap p [lrange $byw 0 3] {lindex $p 0}] lasso__decap_4 lasso__tie_1]
+    set neighbours [concat [lmap p [lrange $byw 0 3] {lindex $p 0}] $::spacers]
     set y 0.0
     set width 0.0
     foreach c $cells {
@@ -282,6 +284,12 @@ set cells $env(CELLS)
 set out $env(OUTDIR)
 addpath $env(CELLDIR)
 addpath $env(TAPDIR)
+# Magic makes an empty cell of a name it cannot find: every cell placed must be on disk
+foreach c [concat $cells $tap $fills $spacers] {
+    if {![file exists [file join $env(CELLDIR) $c.mag]] && ![file exists [file join $env(TAPDIR) $c.mag]]} {
+        error "abut: no $c.mag in CELLDIR $env(CELLDIR) or TAPDIR $env(TAPDIR)"
+    }
+}
 set top abut
 # faults found while building, counted with the DRC errors; what was built
 set faults {}
