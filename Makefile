@@ -1,7 +1,10 @@
 # lasso-leak: build the library (`make`) and check it (`make test`).
 # CELLS= narrows either to some cells, e.g. make test CELLS="lasso__inv_1 lasso__tap_1".
 
-SHELL := bash
+# bash, through tests/timed_sh: with RECIPE_TIMES set (make test) each recipe
+# line's target and time are logged for tests/stage_times.sh
+SHELL := $(CURDIR)/tests/timed_sh
+.SHELLFLAGS = $@ -c
 export SHELLOPTS := pipefail
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -217,11 +220,13 @@ results: $(RESULTS)
 cell-results: $(CELL_RESULTS)
 
 # the figures list reads every other result (the brief's probes): it comes last
+TIMES := $(abspath $(T))/times
 test:
-	@rm -rf $(R) $(FIG) $(BRIEF_ROWS)
+	@rm -rf $(R) $(FIG) $(BRIEF_ROWS) $(TIMES) && mkdir -p $(T) && date +%s > $(TIMES).start
 	$(if $(WHOLE),@echo "make test: CELLS narrows the run; these stages need the whole library and are left out: $(strip $(WHOLE))")
-	-@$(MAKE) -s --no-print-directory -k $(JOBS) $(filter-out $(FIG_RESULTS),$(RESULTS))
-	-@$(MAKE) -s --no-print-directory -k $(JOBS) results
+	-@RECIPE_TIMES=$(TIMES) $(MAKE) -s --no-print-directory -k $(JOBS) $(filter-out $(FIG_RESULTS),$(RESULTS))
+	-@RECIPE_TIMES=$(TIMES) $(MAKE) -s --no-print-directory -k $(JOBS) results
+	@tests/stage_times.sh $(TIMES) $$(( $$(date +%s) - $$(cat $(TIMES).start) ))
 	$(if $(NARROW),@echo "FIGURES: the list covers the whole library; make figures CELLS=... lists these cells' figures", \
 	  @if [ -s $(FIG) ]; then cat $(FIG); else echo "FIGURES: no list from this run ($(FIG) missing)"; fi)
 	@tests/report.sh $(RESULTS)
