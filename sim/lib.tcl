@@ -289,10 +289,35 @@ proc sim::spiceinit {} {
     return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
 
-proc sim::header {title corner fam} {
+# The kit's models at a process corner: the lines of the `.lib CORNER`
+# section of its combined sky130.lib.spice, each .include made absolute.
+# The same files in the same order as `.lib FILE CORNER`, which ngspice
+# takes about 7 s to read (it reads every section's includes, not only the
+# one asked for), against 0.1-0.3 s for the section's own.
+proc sim::model_lines {corner} {
     global env
     set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    return [list "* $title" ".lib \"$lib\" $corner" ".temp [dict get $fam temp]" \
+    set dir [file dirname $lib]
+    set lines {}
+    set in 0
+    foreach line [split [read_file $lib] \n] {
+        if {[regexp {^\.lib\s+(\S+)\s*$} $line -> name]} {
+            set in [expr {$name eq $corner}]
+        } elseif {$in && [regexp {^\.endl} $line]} {
+            return $lines
+        } elseif {$in && [regexp {^\.include\s+(\S+)} $line -> f]} {
+            lappend lines ".include \"[file join $dir $f]\""
+        } elseif {$in && [regexp {^\.param} $line]} {
+            lappend lines $line
+        } elseif {$in && ![regexp {^\s*(\*.*)?$} $line]} {
+            error "sim: '$line' in corner $corner of $lib is neither .param nor .include"
+        }
+    }
+    error "sim: corner '$corner' has no section in $lib"
+}
+
+proc sim::header {title corner fam} {
+    return [list "* $title" {*}[model_lines $corner] ".temp [dict get $fam temp]" \
         ".option [dict get $fam spice]"]
 }
 
