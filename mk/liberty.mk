@@ -69,14 +69,38 @@ char-bench: $(ALL_CELLS:%=$(EXT)/%.spice) $(ALL_CELLS:%=$(C)/%.mag)
 	echo "char-bench: $(BENCH_CORNER), both families ($(words $(ALL_CELLS)) cells) on $(NPROC) cores:" \
 	  "$$(awk -v a=$$t0 -v b=$$t1 'BEGIN {printf "%.2f", (b - a) / 60}') min"
 
-# Accuracy of the step control: the fine reference (sim/char.tcl with
-# CHAR_REFERENCE=1) of a few cells at tt against the library's runs.
+# Accuracy of the step control: a cell's tables at tt against the fine-step
+# reference (sim/char.tcl with CHAR_REFERENCE=1), each entry within its
+# stated error (sim/char_compare.tcl).  CI checks ACC_CI and the check's
+# damage twins; make char-accuracy checks ACC_CELLS.
 ACC_CELLS ?= lasso__dls_inv_1 lasso__dls_buf_8 lasso__inv_1 lasso__buf_16
-char-accuracy: $(foreach c,$(ACC_CELLS),$(CHAR)/$(if $(filter lasso__dls_%,$(c)),dls,cmos)/tt_025C/$(c).dat)
-	@mkdir -p $(B)/char-ref
-	@for d in $^; do c=$$(basename $$d .dat); f=$$(basename $$(dirname $$(dirname $$d))); \
-	  [ -f $(B)/char-ref/$$c.dat ] || env CHAR_REFERENCE=1 EXTDIR=$(EXT) tclsh sim/char.tcl $$f tt_025C $(B)/char-ref/$$c.dat $$c || exit 1; \
-	  tclsh sim/char_compare.tcl $$d $(B)/char-ref/$$c.dat; done
+ACC_CI := $(filter lasso__dls_inv_1,$(CELLS))
+REF := $(CHAR)/ref/tt_025C
+$(REF)/%.dat: $(EXT)/%.spice $(EXT)/c/%.spice $(CHAR_SRC)
+	@mkdir -p $(@D)
+	@env CHAR_REFERENCE=1 EXTDIR=$(EXT) tclsh sim/char.tcl $(call fam_of,$*) tt_025C $@ $* \
+	  > $(@:.dat=.out) 2>&1 || { tail -5 $(@:.dat=.out); exit 1; }
+$(R)/%.char_accuracy: $(CHAR)/$$(call fam_of,$$*)/tt_025C/$$*.dat $(REF)/%.dat sim/char_compare.tcl
+	@mkdir -p $(R) $(T)/char
+	tests/run_check $* char_accuracy_tt_025C $(T)/char/$*.accuracy.log -- \
+	  tclsh sim/char_compare.tcl $(word 1,$^) $(word 2,$^) > $@
+char-accuracy: $(ACC_CELLS:%=$(R)/%.char_accuracy)
+	@tests/report.sh $^
+
+# a copy of sim/char.tcl with half the breakpoints per edge must fail
+# char_accuracy; so must an entry 1.02 times the stated error off, each
+# quantity above and below (and pass at 0.98 times)
+$(R)/damage_char_steps_halved: $(REF)/lasso__dls_inv_1.dat $(EXT)/lasso__dls_inv_1.spice $(EXT)/c/lasso__dls_inv_1.spice \
+                               $(CHAR_SRC) sim/char_compare.tcl tests/damage_char.tcl
+	@rm -rf $(T)/damage/char_steps && mkdir -p $(R) $(T)/damage/char_steps
+	tests/run_check lasso__dls_inv_1 damage_char_steps_halved $(T)/damage/char_steps/check.log -- env EXTDIR=$(EXT) \
+	  tclsh tests/damage_char.tcl steps lasso__dls_inv_1 dls tt_025C $< $(T)/damage/char_steps > $@
+$(R)/damage_char_accuracy_limits: $(CHAR)/dls/tt_025C/lasso__dls_inv_1.dat $(REF)/lasso__dls_inv_1.dat sim/char_compare.tcl \
+                                  tests/damage_char.tcl
+	@rm -rf $(T)/damage/char_limits && mkdir -p $(R) $(T)/damage/char_limits
+	tests/run_check lasso__dls_inv_1 - $(T)/damage/char_limits/check.log -- \
+	  tclsh tests/damage_char.tcl limits $(word 1,$^) $(word 2,$^) $(T)/damage/char_limits > $@
+RESULTS += $(ACC_CI:%=$(R)/%.char_accuracy) $(if $(ACC_CI),$(R)/damage_char_steps_halved $(R)/damage_char_accuracy_limits)
 
 # ---- checks ------------------------------------------------------------------------
 LIB_CI := $(call lib_files,$(CORNERS))

@@ -48,7 +48,9 @@ namespace eval char {
     #   past the energy window.
     # Against the reference (CHAR_REFERENCE=1, make char-accuracy:
     # breakpoints five times denser over the whole run, three times the
-    # tail) delays are within 0.6% and transitions within 1.5% on dls_inv_1.
+    # tail) dls_inv_1's delays are within 0.9% and its transitions within
+    # 2.3% at tt; char_accuracy (sim/char_compare.tcl) holds each entry to
+    # its stated error.
     variable edge_steps 10
     # Breakpoint spacing in output transitions per edge_steps: after each
     # breakpoint ngspice takes a tenth of the gap and grows, about four

@@ -1,44 +1,89 @@
 # Compare the tables of two characterizations of one cell (sim/char.tcl
-# output), e.g. the library's step control against a fine-step reference:
+# output), the library's step control against the fine-step reference
+# (CHAR_REFERENCE=1):
 #   tclsh sim/char_compare.tcl RUN.dat REFERENCE.dat
-# Prints, per input (arc), quantity and edge, the largest relative
-# difference and where.
-proc read_dat {path} {
+# Prints, per input (arc), quantity and edge, the largest difference and
+# where, then a RESULT line, char_accuracy_CORNER: every entry within its
+# stated error.
+namespace eval cmp {
+    # stated error per quantity: delays and transitions relative to the
+    # reference entry; energy and input charge, which pass through zero,
+    # relative to the largest entry of their table.  On dls_inv_1, inv_1,
+    # dls_nand2_1 and buf_16 at tt the library's runs came within 0.9%
+    # (delay), 2.3% (transition), 1.0% and 1.3% of the reference; with half
+    # the breakpoints per edge dls_inv_1 came 3.5% and 9.2% off.
+    variable stated {delay 0.015 transition 0.03 energy 0.03 qin 0.03}
+    variable relative_to_entry {delay transition}
+}
+
+proc cmp::read_dat {path} {
     set f [open $path]
     set d [read $f]
     close $f
     return $d
 }
 
+# Largest |entry| of quantity q, edge e over a table (the scale).
+proc cmp::scale {tables q e} {
+    set m 0.0
+    dict for {i row} $tables {
+        dict for {j pt} $row {set m [expr {max($m, abs([dict get $pt $e $q]))}]}
+    }
+    return $m
+}
+
+# Error of x against reference y in a table of scale s.
+proc cmp::error_of {q x y s} {
+    variable relative_to_entry
+    set den [expr {$q in $relative_to_entry ? abs($y) : $s}]
+    return [expr {abs($x - $y) / max($den, 1e-30)}]
+}
+
+# {worst where over} of quantity q, edge e: the largest error, its entry,
+# and the entries beyond the stated error.
+proc cmp::worst {run ref q e} {
+    set lim [dict get $cmp::stated $q]
+    set s [scale $ref $q $e]
+    set worst 0.0
+    set at ""
+    set over {}
+    dict for {i row} $ref {
+        dict for {j pt} $row {
+            set x [dict get $run $i $j $e $q]
+            set y [dict get $pt $e $q]
+            set err [error_of $q $x $y $s]
+            set where "($i,$j) [format %.4g $x] vs [format %.4g $y]"
+            if {$err > $worst} {set worst $err; set at $where}
+            if {$err > $lim} {lappend over "$q $e $where [format %.2f%% [expr {100 * $err}]]"}
+        }
+    }
+    return [list $worst $at $over]
+}
+
 lassign $argv run ref
-set a [read_dat $run]
-set b [read_dat $ref]
+set a [cmp::read_dat $run]
+set b [cmp::read_dat $ref]
 if {[dict get $a index] ne [dict get $b index]} {error "compare: $run and $ref have different indexes"}
-puts "[dict get $a name] [dict get $a corner]: $run against $ref"
-# the point the Liberty input capacitance is read at (gen/liberty.tcl)
-set mid [expr {([llength [dict get $b index slew]] - 1) / 2}]
+set cell [dict get $b name]
+set corner [dict get $b corner]
+puts "$cell $corner: $run against $ref"
+set over {}
+set figs {}
 dict for {pin arc} [dict get $b arcs] {
     puts " input $pin:"
     set tables [dict get $a arcs $pin tables]
     foreach q {delay transition energy qin} {
+        set qw 0.0
         foreach e {rise fall} {
-            set worst 0.0
-            set at ""
-            dict for {i row} [dict get $arc tables] {
-                dict for {j pt} $row {
-                    set x [dict get $tables $i $j $e $q]
-                    set y [dict get $pt $e $q]
-                    # energies can pass through zero: relative to the table's scale
-                    set err [expr {abs($x - $y) / max(abs($y), 1e-30)}]
-                    if {$err > $worst} {set worst $err; set at "($i,$j) [format %.4g $x] vs [format %.4g $y]"}
-                }
-            }
-            puts [format "  %-10s %-4s max %6.2f%% at %s" $q $e [expr {100 * $worst}] $at]
+            lassign [cmp::worst $tables [dict get $arc tables] $q $e] w at o
+            puts [format "  %-10s %-4s max %6.2f%% at %s" $q $e [expr {100 * $w}] $at]
+            lappend over {*}[lmap x $o {string cat "$pin " $x}]
+            set qw [expr {max($qw, $w)}]
         }
-    }
-    foreach e {rise fall} {
-        set x [dict get $tables $mid 0 $e qin]
-        set y [dict get $arc tables $mid 0 $e qin]
-        puts [format "  %-10s %-4s at (%d,0), the input capacitance point: %.2f%%" qin $e $mid [expr {100 * abs($x - $y) / abs($y)}]]
+        dict set figs $q [expr {max([expr {[dict exists $figs $q] ? [dict get $figs $q] : 0.0}], $qw)}]
     }
 }
+set limits [join [lmap {q l} $cmp::stated {format "%s %.1f%%" $q [expr {100 * $l}]}] ", "]
+set worst [join [lmap {q w} $figs {format "%s %.2f%%" $q [expr {100 * $w}]}] ", "]
+set n [llength $over]
+puts "RESULT [expr {$n ? "FAIL" : "PASS"}] $cell char_accuracy_$corner against the fine-step reference, worst $worst (stated $limits)[expr {$n ? "; $n entries beyond: [join [lrange $over 0 3] {; }][expr {$n > 4 ? "; ..." : ""}]" : ""}]"

@@ -1,0 +1,90 @@
+# Damage twins of char_accuracy (sim/char_compare.tcl), each a RESULT line
+# that PASSes only when the check catches the plant:
+#   tclsh tests/damage_char.tcl steps CELL FAMILY CORNER REF.dat DIR
+#       a copy of sim/char.tcl with half the breakpoints per edge
+#       (edge_steps) characterizes CELL: its tables must fail against REF
+#   tclsh tests/damage_char.tcl limits RUN.dat REF.dat DIR
+#       RUN with one entry (first arc, point (0,0), rise) moved to 1.02 times
+#       the stated error past the reference, above and below, for each
+#       quantity: each must fail on that quantity, and a copy at 0.98 times
+#       must pass
+# Env (steps): EXTDIR.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sim lib.tcl]
+
+proc compare {run ref} {
+    set out [exec tclsh [file join $::root sim char_compare.tcl] $run $ref]
+    if {![regexp -line {^RESULT (\S+) \S+ \S+ (.*)$} $out -> st fig]} {error "damage_char: no RESULT from char_compare"}
+    return [list $st $fig]
+}
+
+proc plant_steps {cell family corner ref dir} {
+    set copy [file join $dir plant]
+    file mkdir [file join $copy sim]
+    foreach d {tech gen tables} {file link -symbolic [file join $copy $d] [file join $::root $d]}
+    file copy -force [file join $::root sim lib.tcl] [file join $copy sim lib.tcl]
+    set text [sim::read_file [file join $::root sim char.tcl]]
+    if {![regexp {variable edge_steps (\d+)} $text all n]} {error "damage_char: no edge_steps in sim/char.tcl"}
+    set half [expr {$n / 2}]
+    sim::write_file [file join $copy sim char.tcl] [string map [list $all "variable edge_steps $half"] $text]
+    set run [file join $dir $cell.dat]
+    exec tclsh [file join $copy sim char.tcl] $family $corner $run $cell
+    lassign [compare $run $ref] st fig
+    set ok [expr {$st eq "FAIL"}]
+    puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_steps_halved planted sim/char.tcl with $half breakpoints per edge instead of $n; char_accuracy says $st: $fig"
+}
+
+# run with the first arc's (0,0) rise entry of q at f times the stated
+# error past the reference's, on side (+1 above, -1 below)
+proc plant_entry {run ref q side f} {
+    set lim [dict get $::cmp_stated $q]
+    set pin [lindex [dict keys [dict get $ref arcs]] 0]
+    set tables [dict get $ref arcs $pin tables]
+    set y [dict get $tables 0 0 rise $q]
+    if {$q in {delay transition}} {
+        set x [expr {$y * (1 + $side * $f * $lim)}]
+    } else {
+        set s 0.0
+        dict for {i row} $tables {dict for {j pt} $row {set s [expr {max($s, abs([dict get $pt rise $q]))}]}}
+        set x [expr {$y + $side * $f * $lim * $s}]
+    }
+    dict set run arcs $pin tables 0 0 rise $q $x
+    return $run
+}
+
+proc plant_limits {runf reff dir} {
+    set run [sim::read_file $runf]
+    set ref [sim::read_file $reff]
+    set cell [dict get $ref name]
+    foreach q {delay transition energy qin} {
+        foreach side {1 -1} name {over under} {
+            set got {}
+            foreach f {1.02 0.98} {
+                set copy [file join $dir $q.$name.$f.dat]
+                sim::write_file $copy "[plant_entry $run $ref $q $side $f]\n"
+                dict set got $f [compare $copy $reff]
+            }
+            lassign [dict get $got 1.02] st fig
+            lassign [dict get $got 0.98] st_in fig_in
+            set ok [expr {$st eq "FAIL" && [string match "*$q rise (0,0)*" $fig] && $st_in eq "PASS"}]
+            puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_accuracy_${q}_$name planted $q rise at (0,0) 1.02 times the stated error [expr {$side > 0 ? "above" : "below"}] the reference (0.98 times in a second copy); char_accuracy says $st: [lindex [split $fig ";"] end]; inside: $st_in"
+        }
+    }
+}
+
+# the stated errors, as sim/char_compare.tcl holds them
+regexp {variable stated \{([^\}]*)\}} [sim::read_file [file join $root sim char_compare.tcl]] -> cmp_stated
+set mode [lindex $argv 0]
+switch $mode {
+    steps {
+        lassign [lrange $argv 1 end] cell family corner ref dir
+        file mkdir $dir
+        plant_steps $cell $family $corner [file normalize $ref] [file normalize $dir]
+    }
+    limits {
+        lassign [lrange $argv 1 end] run ref dir
+        file mkdir $dir
+        plant_limits $run $ref $dir
+    }
+    default {error "damage_char: mode '$mode' is unknown (allowed: steps limits)"}
+}
