@@ -6,14 +6,19 @@
 # where, then a RESULT line, char_accuracy_CORNER: every entry within its
 # stated error.
 namespace eval cmp {
-    # stated error per quantity: delays and transitions relative to the
-    # reference entry; energy and input charge, which pass through zero,
-    # relative to the largest entry of their table.  On dls_inv_1, inv_1,
-    # dls_nand2_1 and buf_16 at tt the library's runs came within 0.9%
-    # (delay), 2.3% (transition), 1.0% and 1.3% of the reference; with half
-    # the breakpoints per edge dls_inv_1 came 3.5% and 9.2% off.
+    # stated error per quantity of the Liberty: delays and transitions
+    # relative to the reference entry, internal energy (which passes through
+    # zero) relative to the largest entry of its table, and input charge
+    # where the pin capacitance is read (the middle slew at the smallest
+    # load, gen/liberty.tcl) relative to the entry.  At tt the library's
+    # runs came within 0.9% (delay), 2.3% (transition), 0.4% (energy) and
+    # 1.1% (capacitance) of the reference on dls_inv_1, within 0.7%, 1.8%,
+    # 2.1%, 0.5% on dls_nand2_1, dls_buf_8, inv_1 and buf_16; with half the
+    # breakpoints per edge dls_inv_1 came 3.5% and 9.2% off.  (Input
+    # charge at the slowest slew and smallest load, which no view uses,
+    # came 4-6% off on dls_buf_8 and inv_1.)
     variable stated {delay 0.015 transition 0.03 energy 0.03 qin 0.03}
-    variable relative_to_entry {delay transition}
+    variable relative_to_entry {delay transition qin}
 }
 
 proc cmp::read_dat {path} {
@@ -39,6 +44,15 @@ proc cmp::error_of {q x y s} {
     return [expr {abs($x - $y) / max($den, 1e-30)}]
 }
 
+# The table points a quantity is judged at: every one, or for the input
+# charge the pin capacitance's, {i j}.
+proc cmp::points {ref q} {
+    if {$q eq "qin"} {return [list [list [expr {([dict size $ref] - 1) / 2}] 0]]}
+    set pts {}
+    dict for {i row} $ref {dict for {j pt} $row {lappend pts [list $i $j]}}
+    return $pts
+}
+
 # {worst where over} of quantity q, edge e: the largest error, its entry,
 # and the entries beyond the stated error.
 proc cmp::worst {run ref q e} {
@@ -47,15 +61,14 @@ proc cmp::worst {run ref q e} {
     set worst 0.0
     set at ""
     set over {}
-    dict for {i row} $ref {
-        dict for {j pt} $row {
-            set x [dict get $run $i $j $e $q]
-            set y [dict get $pt $e $q]
-            set err [error_of $q $x $y $s]
-            set where "($i,$j) [format %.4g $x] vs [format %.4g $y]"
-            if {$err > $worst} {set worst $err; set at $where}
-            if {$err > $lim} {lappend over "$q $e $where [format %.2f%% [expr {100 * $err}]]"}
-        }
+    foreach ij [points $ref $q] {
+        lassign $ij i j
+        set x [dict get $run $i $j $e $q]
+        set y [dict get $ref $i $j $e $q]
+        set err [error_of $q $x $y $s]
+        set where "($i,$j) [format %.4g $x] vs [format %.4g $y]"
+        if {$err > $worst} {set worst $err; set at $where}
+        if {$err > $lim} {lappend over "$q $e $where [format %.2f%% [expr {100 * $err}]]"}
     }
     return [list $worst $at $over]
 }

@@ -4,9 +4,9 @@
 #       a copy of sim/char.tcl with half the breakpoints per edge
 #       (edge_steps) characterizes CELL: its tables must fail against REF
 #   tclsh tests/damage_char.tcl limits RUN.dat REF.dat DIR
-#       RUN with one entry (first arc, point (0,0), rise) moved to 1.02 times
-#       the stated error past the reference, above and below, for each
-#       quantity: each must fail on that quantity, and a copy at 0.98 times
+#       RUN with one entry (first arc, plant_point) moved to 1.02 times the
+#       stated error past the reference, above and below, for each quantity
+#       and edge: each must fail on that entry, and a copy at 0.98 times
 #       must pass
 # Env (steps): EXTDIR.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -34,21 +34,30 @@ proc plant_steps {cell family corner ref dir} {
     puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_steps_halved planted sim/char.tcl with $half breakpoints per edge instead of $n; char_accuracy says $st: $fig"
 }
 
-# run with the first arc's (0,0) rise entry of q at f times the stated
-# error past the reference's, on side (+1 above, -1 below)
-proc plant_entry {run ref q side f} {
+# The entry planted for quantity q: the first arc's rise at (0,0), or for
+# the input charge at the pin capacitance's point (the middle slew at the
+# smallest load), {i j}.
+proc plant_point {tables q} {
+    return [expr {$q eq "qin" ? [list [expr {([dict size $tables] - 1) / 2}] 0] : {0 0}}]
+}
+
+# run with that entry at f times the stated error past the reference's, on
+# side (+1 above, -1 below): relative to the entry, or for the energy to
+# its table's largest entry
+proc plant_entry {run ref q e side f} {
     set lim [dict get $::cmp_stated $q]
     set pin [lindex [dict keys [dict get $ref arcs]] 0]
     set tables [dict get $ref arcs $pin tables]
-    set y [dict get $tables 0 0 rise $q]
-    if {$q in {delay transition}} {
+    lassign [plant_point $tables $q] i j
+    set y [dict get $tables $i $j $e $q]
+    if {$q ne "energy"} {
         set x [expr {$y * (1 + $side * $f * $lim)}]
     } else {
         set s 0.0
-        dict for {i row} $tables {dict for {j pt} $row {set s [expr {max($s, abs([dict get $pt rise $q]))}]}}
+        dict for {a row} $tables {dict for {b pt} $row {set s [expr {max($s, abs([dict get $pt $e $q]))}]}}
         set x [expr {$y + $side * $f * $lim * $s}]
     }
-    dict set run arcs $pin tables 0 0 rise $q $x
+    dict set run arcs $pin tables $i $j $e $q $x
     return $run
 }
 
@@ -57,17 +66,20 @@ proc plant_limits {runf reff dir} {
     set ref [sim::read_file $reff]
     set cell [dict get $ref name]
     foreach q {delay transition energy qin} {
-        foreach side {1 -1} name {over under} {
-            set got {}
-            foreach f {1.02 0.98} {
-                set copy [file join $dir $q.$name.$f.dat]
-                sim::write_file $copy "[plant_entry $run $ref $q $side $f]\n"
-                dict set got $f [compare $copy $reff]
+        foreach e {rise fall} {
+            foreach side {1 -1} name {over under} {
+                set got {}
+                foreach f {1.02 0.98} {
+                    set copy [file join $dir $q.$e.$name.$f.dat]
+                    sim::write_file $copy "[plant_entry $run $ref $q $e $side $f]\n"
+                    dict set got $f [compare $copy $reff]
+                }
+                lassign [dict get $got 1.02] st fig
+                lassign [dict get $got 0.98] st_in fig_in
+                set at "([join [plant_point [dict get $ref arcs [lindex [dict keys [dict get $ref arcs]] 0] tables] $q] ,])"
+                set ok [expr {$st eq "FAIL" && [string match "*$q $e $at*" $fig] && $st_in eq "PASS"}]
+                puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_accuracy_${q}_${e}_$name planted $q $e at $at 1.02 times the stated error [expr {$side > 0 ? "above" : "below"}] the reference (0.98 times in a second copy); char_accuracy says $st: [lindex [split $fig ";"] end]; inside: $st_in"
             }
-            lassign [dict get $got 1.02] st fig
-            lassign [dict get $got 0.98] st_in fig_in
-            set ok [expr {$st eq "FAIL" && [string match "*$q rise (0,0)*" $fig] && $st_in eq "PASS"}]
-            puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_accuracy_${q}_$name planted $q rise at (0,0) 1.02 times the stated error [expr {$side > 0 ? "above" : "below"}] the reference (0.98 times in a second copy); char_accuracy says $st: [lindex [split $fig ";"] end]; inside: $st_in"
         }
     }
 }

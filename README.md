@@ -250,7 +250,10 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6, nand2 4, nor2 3, dls_nand2 4, dls_nor2 3), `nand3 1` (a row outside the library) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
 | `balance_call` | `inv 2 w MN=0.60 balance=0.12` (started 45% off) builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
 
-Electrical checks run ngspice (models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
+Electrical checks run ngspice (models: the `.lib` section of the corner in
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, its `.param` and
+`.include` lines written into the deck by `sim::model_lines`: ngspice reads
+every section's includes for a `.lib` line, 7 s a process against 0.1-0.3 s;
 25 C) on Magic-extracted netlists (`sim/extract.tcl`: flat, parasitic C, junction
 geometry ad/as/pd/ps, and resistance from extresist where it works; the first line
 of each netlist says which).  Each extraction writes two netlists: the RC
@@ -411,7 +414,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `make lef`, `make update-lef` | `build/lef/lasso.lef` (SITE `lasso12t`, every macro), `lasso.tracks` (OpenROAD `make_tracks` for li1..met5 from the template) and `lasso.tapcell` (the tap rule as a `tapcell` command); `update-lef` copies them to `lib/` |
 | `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, one transient per point from a settled state (a CMOS cell with a node inside a stack, nand2's s1, from its operating point: such a node creeps to its level for microseconds, and nand2's first edge from a start at 0 V fell 3-4% fast), and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
-| `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells against a reference run with tight solver tolerances |
+| `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells (`ACC_CELLS`) against the fine-step reference run (`CHAR_REFERENCE=1`: breakpoints five times denser over the whole run, three times the tail), each entry within its stated error (`sim/char_compare.tcl`; CI checks dls_inv_1, `char_accuracy`) |
 | `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (and a DLS cell's skew tolerance per input, tt and ss): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state, and for a DLS cell its switch points per input and its inner nodes per input vector from the tt bench; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
 | `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
 | `make blocks` | a routed block per family (below) under `build/block` |
@@ -422,6 +425,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `lef_current` | `lib/lasso.lef`, `lib/lasso.tracks` and `lib/lasso.tapcell` equal `make lef`'s byte for byte | `damage_lef_stale` (a pin rect moved 5 nm) |
 | `lef_openroad` | OpenROAD reads the LEF, makes rows of `lasso12t` and the tracks; every li1/met1 pin of a placed grid of all cells lands on a track crossing; taps by the tap rule and fillers fill the core | `damage_lef_site` (a macro on the kit's SITE), `damage_lef_tracks` (met1 tracks moved half a pitch) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
+| `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_halved` (a copy of sim/char.tcl with half the breakpoints per edge: delay and transition entries off by up to 3.5% and 9.2%), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
 | `arc_resim_<corner>` | every arc of every logic cell (one per input, each on a copy of its own with the other inputs on the rails where that input controls the output) re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; one line per cell and corner names each arc's figures and fails when any is off; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's) |
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
@@ -602,9 +606,15 @@ ngspice 45, openroad 26Q2, sta 3.1, yosys 0.69, iverilog 13.0) and that
 `PDK_ROOT` holds sky130A and `FLOW_HOME` ORFS's sky130hd platform: each
 one missing is one line and a non-zero exit before any stage starts.  It
 passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`).
-`tests/time_stages.sh OUT.md`
-times each stage from an empty build/ (run it pinned, `taskset -c 0,1`, for
-the two cores CI may have); `reports/ci_timing.md` is its last run.
+`make test` runs every recipe line through `tests/timed_sh`, which logs
+its target and its wall and CPU time; at the end it prints the run's
+recipe time in core-minutes and the five longest stages (`tests/stages.txt`
+puts every result and build file in one stage).  `tests/time_stages.sh
+OUT.md` runs `make test` from an empty build/ with every ngspice process
+profiled (`tests/ngspice_shim`: netlist load, analyses, transient points
+from ngspice's `rusage`) and writes the stage table, the ngspice time per
+kind of run and per logic cell and corner (run it pinned, `taskset -c 0,1`,
+for the two cores CI may have); `reports/ci_timing.md` is its last run.
 
 Build output lives under `build/` (ignored by git, as are `*.spef`, `*.def`
 and `*.log` anywhere; a fixture a test reads is committed all the same).
