@@ -10,10 +10,16 @@ proc lasso_um {v} {format %.3fum $v}
 # left-right) or MXY.  Returns the x after it.  A cell's bounding box is
 # symmetric about its boundary (rails and nwell overhang equally), so
 # flipping in place keeps the boundary where it was.
+# Widths are kept per cell name (a load per placement made abut.tcl's rows
+# 20 times slower); check_cell forgets the width of the cell it checks,
+# which a generator run may have redrawn.
 proc cell_width {c} {
-    load $c -silent
-    lassign [property FIXED_BBOX] bx0 by0 bx1 by1
-    return [expr {($bx1 - $bx0) * [lasso::t grid]}]
+    if {![info exists ::cell_widths($c)]} {
+        load $c -silent
+        lassign [property FIXED_BBOX] bx0 by0 bx1 by1
+        set ::cell_widths($c) [expr {($bx1 - $bx0) * [lasso::t grid]}]
+    }
+    return $::cell_widths($c)
 }
 
 proc place_at {c x y orient} {
@@ -96,6 +102,7 @@ proc lasso::check_cell {name celldir tapdir work {cdl ""}} {
         if {[cellname list exists $c] ne "0"} {cellname delete $c}
     }
     set ::top $top
+    unset -nocomplain ::cell_widths($name)
     load $top -silent
     set x 0.0
     foreach c [list lasso__tap_1 $name lasso__tap_1] {
