@@ -28,9 +28,13 @@ $(BRIEF_ROWS): $$(LEFB)/lasso.lef $(BRIEF) sim/brief.tcl
 .PHONY: figures figures-update
 figures: $(FIG)
 	@cat $<
-figures-update: $(FIG)
+# the list again from the results now in build/test/res (a run of some of
+# them since the last list would leave it stale)
+figures-update:
 	$(if $(NARROW),$(error figures-update needs the whole library: run it without CELLS))
-	cp $< FIGURES.md
+	rm -f $(FIG) $(BRIEF_ROWS)
+	$(MAKE) --no-print-directory $(FIG)
+	cp $(FIG) FIGURES.md
 
 $(R)/figures_current: $(FIG) FIGURES.md tests/figures_current.sh
 	@mkdir -p $(R)
