@@ -612,9 +612,15 @@ recipe time in core-minutes and the five longest stages (`tests/stages.txt`
 puts every result and build file in one stage).  `tests/time_stages.sh
 OUT.md` runs `make test` from an empty build/ with every ngspice process
 profiled (`tests/ngspice_shim`: netlist load, analyses, transient points
-from ngspice's `rusage`) and writes the stage table, the ngspice time per
-kind of run and per logic cell and corner (run it pinned, `taskset -c 0,1`,
-for the two cores CI may have); `reports/ci_timing.md` is its last run.
+from ngspice's `rusage`), then `tests/timing_report.sh OUT.md [BEFORE.md]`
+writes the stage table, the ngspice time per kind of run and per logic cell
+and corner, beside an earlier report when given (run it pinned, `taskset -c
+0,1`, for the two cores CI may have).  `reports/ci_timing.md` is its last
+run, against `reports/ci_timing_before.md`, the run before the models were
+read by their corner's section and the rows of the abutment arrays were
+placed without a load per cell: 70.8 min and 141 core-minutes on two cores
+then, 34.7 min and 69 core-minutes now, benches plus characterization per
+logic cell at 0.41 of their time before.
 
 Build output lives under `build/` (ignored by git, as are `*.spef`, `*.def`
 and `*.log` anywhere; a fixture a test reads is committed all the same).
