@@ -21,6 +21,8 @@ set devices [regexp {<< (sc)?[np]mos} [read $f]]
 close $f
 set here [pwd]
 cd $out
+# .ext files here, not beside the .mag (the kit's cells lie in PDK_ROOT)
+extract do local
 extract all
 # `ext2spice lvs` resets the thresholds and extresist, so it comes first
 ext2spice lvs
