@@ -98,9 +98,12 @@ proc brief::probe {p macros res} {
         }
         timing {
             set path [file join $root reports ci_timing.md]
-            if {![regexp {make test` from an empty build/: (\d+) min (\d+) s} [read_file $path] -> m s]} {
+            # tests/timing_report.sh: "... from an empty build/ with\nJ make jobs on C cores (CPU): M min S s,"
+            if {![regexp {make test` from an empty build/ with\s+(\d+) make jobs on (\d+) cores [^:]*: (\d+) min (\d+) s} \
+                    [read_file $path] -> jobs cores m s]} {
                 return "no whole-run time in reports/ci_timing.md"
             }
+            if {$cores != 2} {return "reports/ci_timing.md: measured on $cores cores, not 2"}
             if {$m * 60 + $s > [lindex $args 0] * 60} {return "reports/ci_timing.md: $m min $s s"}
         }
         text {
