@@ -69,8 +69,26 @@ $(R)/damage_brief_probe: $(BRIEF_ROWS) $$(LEFB)/lasso.lef $(BRIEF) sim/brief.tcl
 	if [ -n "$$row" ]; then st=PASS; else st=FAIL; fi; \
 	echo "$$st - damage_brief_probe planted a checklist row probed by check no_such_check; the list shows: $${row:-no row}" > $@
 
+# the timing row's probe against copies of reports/ci_timing.md: the whole run
+# 1 s past 60 minutes, and measured on 3 cores, must each list it "not built";
+# at 60 minutes on 2 cores it must hold
+$(R)/damage_brief_timing: $(BRIEF_ROWS) $$(LEFB)/lasso.lef $(BRIEF) sim/brief.tcl reports/ci_timing.md
+	@rm -rf $(BRIEF_DMG)/timing && mkdir -p $(R) $(BRIEF_DMG)/timing
+	d=$(BRIEF_DMG)/timing; \
+	sed -E 's/(make jobs on [0-9]+ cores [^:]*): [0-9]+ min [0-9]+ s,/\1: 60 min 1 s,/' reports/ci_timing.md > $$d/past.md; \
+	sed -E 's/(make jobs on [0-9]+ cores [^:]*): [0-9]+ min [0-9]+ s,/\1: 60 min 0 s,/' reports/ci_timing.md > $$d/limit.md; \
+	sed -E 's/make jobs on [0-9]+ cores/make jobs on 3 cores/' reports/ci_timing.md > $$d/cores.md; \
+	for k in past limit cores; do echo "part \"planted: timing $$k\" {timing 60 $$d/$$k.md}"; done > $$d/brief.tcl; \
+	tclsh sim/brief.tcl $$d/brief.tcl $(LEFB)/lasso.lef $(R) $$d/rows > /dev/null; \
+	past=$$(grep -c '^| planted: timing past | built | not built: .*60 min 1 s' $$d/rows); \
+	cores=$$(grep -c '^| planted: timing cores | built | not built: .*on 3 cores, not 2' $$d/rows); \
+	limit=$$(grep -c '^| planted: timing limit |' $$d/rows); \
+	if [ "$$past$$cores$$limit" = 110 ]; then st=PASS; else st=FAIL; fi; \
+	echo "$$st - damage_brief_timing planted reports/ci_timing.md with the whole run at 60 min 1 s, and measured on 3 cores; the timing probe lists them $$past, $$cores times not built, and 60 min 0 s on 2 cores $$limit times" > $@
+
 # the list and the checks that read it or the run's results: after every other result
-FIG_RESULTS := $(R)/figures_current $(R)/damage_figures_row_dropped $(R)/damage_brief_lef $(R)/damage_brief_probe
+FIG_RESULTS := $(R)/figures_current $(R)/damage_figures_row_dropped $(R)/damage_brief_lef $(R)/damage_brief_probe \
+               $(R)/damage_brief_timing
 ifeq ($(NARROW),)
 RESULTS += $(FIG_RESULTS)
 else

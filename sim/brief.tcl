@@ -97,14 +97,14 @@ proc brief::probe {p macros res} {
             if {![regexp -line "^[lindex $args 0]\\s*:(\[^=\]|$)" $text]} {return "no make target [lindex $args 0]"}
         }
         timing {
-            set path [file join $root reports ci_timing.md]
+            lassign $args minutes file
             # tests/timing_report.sh: "... from an empty build/ with\nJ make jobs on C cores (CPU): M min S s,"
             if {![regexp {make test` from an empty build/ with\s+(\d+) make jobs on (\d+) cores [^:]*: (\d+) min (\d+) s} \
-                    [read_file $path] -> jobs cores m s]} {
-                return "no whole-run time in reports/ci_timing.md"
+                    [read_file [file join $root $file]] -> jobs cores m s]} {
+                return "no whole-run time in $file"
             }
-            if {$cores != 2} {return "reports/ci_timing.md: measured on $cores cores, not 2"}
-            if {$m * 60 + $s > [lindex $args 0] * 60} {return "reports/ci_timing.md: $m min $s s"}
+            if {$cores != 2} {return "$file: measured on $cores cores, not 2"}
+            if {$m * 60 + $s > $minutes * 60} {return "$file: $m min $s s"}
         }
         text {
             lassign $args file pattern
@@ -121,7 +121,7 @@ proc brief::command {probes} {
         switch [lindex $p 0] {
             cell {return "make test CELLS=[lindex $p 1]"}
             target {return "make [lindex $p 1]"}
-            timing {return "taskset -c 0,1 tests/time_stages.sh reports/ci_timing.md"}
+            timing {return "taskset -c 0,1 tests/time_stages.sh [lindex $p 2]"}
         }
     }
     return "make test"

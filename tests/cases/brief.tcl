@@ -14,7 +14,9 @@
 #                             LEF, at least one)
 #     {damage NAME}           the planted fault's damage line is a PASS
 #     {target NAME}           a make target NAME is defined (Makefile, mk/*.mk)
-#     {timing MINUTES}        reports/ci_timing.md's whole run on 2 cores within MINUTES
+#     {timing MINUTES FILE}   the whole run a timing report (FILE, from
+#                             tests/timing_report.sh) gives, on 2 cores,
+#                             within MINUTES
 #     {text FILE PATTERN}     the committed FILE holds PATTERN
 
 kinds row   {drc_magic drc_klayout lvs height width rails nwell areaid_sc pins xor_kit
@@ -91,7 +93,7 @@ foreach b {block_dls block_cmos} {
     part "CI: $b read by OpenSTA with its parasitics at tt and ss" [list check block_sta_tt $b] [list check block_sta_ss $b]
     part "CI: $b, a critical-path replica, uses every row cell of its family" [list check block_cells $b]
 }
-part "CI: the whole run within 60 minutes on 2 cores" {timing 60}
+part "CI: the whole run within 60 minutes on 2 cores" {timing 60 reports/ci_timing.md}
 
 # ---- what must pass -----------------------------------------------------------------------
 part "DLS: a DC sweep both ways shows separate switch points on every cell" {check hysteresis_tt {every dls}}

@@ -593,7 +593,7 @@ flip-flop, their sizing sweep, `make mep`).
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
 | `figures_current` | the committed FIGURES.md names the same rows as this run's list (values move in their last digits between runs; a figure met or newly missed, or a part built, changes the file) | `damage_figures_row_dropped` (the committed list without its first row) |
-| (the brief's rows) | each part of the checklist whose probe fails in the run is a `not built` row of the list | `damage_brief_lef` (the LEF without lasso__dls_inv_8's macro: that cell's row appears), `damage_brief_probe` (a row probed by a check no run makes is listed `not built`) |
+| (the brief's rows) | each part of the checklist whose probe fails in the run is a `not built` row of the list | `damage_brief_lef` (the LEF without lasso__dls_inv_8's macro: that cell's row appears), `damage_brief_probe` (a row probed by a check no run makes is listed `not built`), `damage_brief_timing` (copies of reports/ci_timing.md with the whole run at 60 min 1 s, and measured on 3 cores, are each listed `not built`; at 60 min 0 s on 2 cores the row holds) |
 
 ## CI
 
