@@ -73,30 +73,33 @@ proc cmp::worst {run ref q e} {
     return [list $worst $at $over]
 }
 
-lassign $argv run ref
-set a [cmp::read_dat $run]
-set b [cmp::read_dat $ref]
-if {[dict get $a index] ne [dict get $b index]} {error "compare: $run and $ref have different indexes"}
-set cell [dict get $b name]
-set corner [dict get $b corner]
-puts "$cell $corner: $run against $ref"
-set over {}
-set figs {}
-dict for {pin arc} [dict get $b arcs] {
-    puts " input $pin:"
-    set tables [dict get $a arcs $pin tables]
-    foreach q {delay transition energy qin} {
-        set qw 0.0
-        foreach e {rise fall} {
-            lassign [cmp::worst $tables [dict get $arc tables] $q $e] w at o
-            puts [format "  %-10s %-4s max %6.2f%% at %s" $q $e [expr {100 * $w}] $at]
-            lappend over {*}[lmap x $o {string cat "$pin " $x}]
-            set qw [expr {max($qw, $w)}]
+# Main (sourced for its procs by tests/damage_char.tcl) ----------------------
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    lassign $argv run ref
+    set a [cmp::read_dat $run]
+    set b [cmp::read_dat $ref]
+    if {[dict get $a index] ne [dict get $b index]} {error "compare: $run and $ref have different indexes"}
+    set cell [dict get $b name]
+    set corner [dict get $b corner]
+    puts "$cell $corner: $run against $ref"
+    set over {}
+    set figs {}
+    dict for {pin arc} [dict get $b arcs] {
+        puts " input $pin:"
+        set tables [dict get $a arcs $pin tables]
+        foreach q {delay transition energy qin} {
+            set qw 0.0
+            foreach e {rise fall} {
+                lassign [cmp::worst $tables [dict get $arc tables] $q $e] w at o
+                puts [format "  %-10s %-4s max %6.2f%% at %s" $q $e [expr {100 * $w}] $at]
+                lappend over {*}[lmap x $o {string cat "$pin " $x}]
+                set qw [expr {max($qw, $w)}]
+            }
+            dict set figs $q [expr {max([expr {[dict exists $figs $q] ? [dict get $figs $q] : 0.0}], $qw)}]
         }
-        dict set figs $q [expr {max([expr {[dict exists $figs $q] ? [dict get $figs $q] : 0.0}], $qw)}]
     }
+    set limits [join [lmap {q l} $cmp::stated {format "%s %.1f%%" $q [expr {100 * $l}]}] ", "]
+    set worst [join [lmap {q w} $figs {format "%s %.2f%%" $q [expr {100 * $w}]}] ", "]
+    set n [llength $over]
+    puts "RESULT [expr {$n ? "FAIL" : "PASS"}] $cell char_accuracy_$corner against the fine-step reference, worst $worst (stated $limits)[expr {$n ? "; $n entries beyond: [join [lrange $over 0 3] {; }][expr {$n > 4 ? "; ..." : ""}]" : ""}]"
 }
-set limits [join [lmap {q l} $cmp::stated {format "%s %.1f%%" $q [expr {100 * $l}]}] ", "]
-set worst [join [lmap {q w} $figs {format "%s %.2f%%" $q [expr {100 * $w}]}] ", "]
-set n [llength $over]
-puts "RESULT [expr {$n ? "FAIL" : "PASS"}] $cell char_accuracy_$corner against the fine-step reference, worst $worst (stated $limits)[expr {$n ? "; $n entries beyond: [join [lrange $over 0 3] {; }][expr {$n > 4 ? "; ..." : ""}]" : ""}]"

@@ -4,13 +4,14 @@
 #       a copy of sim/char.tcl with half the breakpoints per edge
 #       (edge_steps) characterizes CELL: its tables must fail against REF
 #   tclsh tests/damage_char.tcl limits RUN.dat REF.dat DIR
-#       RUN with one entry (first arc, plant_point) moved to 1.02 times the
+#       RUN with one entry (first arc, plant_entry) moved to 1.02 times the
 #       stated error past the reference, above and below, for each quantity
 #       and edge: each must fail on that entry, and a copy at 0.98 times
 #       must pass
 # Env (steps): EXTDIR.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sim lib.tcl]
+source [file join $root sim char_compare.tcl]
 
 proc compare {run ref} {
     set out [exec tclsh [file join $::root sim char_compare.tcl] $run $ref]
@@ -34,30 +35,22 @@ proc plant_steps {cell family corner ref dir} {
     puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_steps_halved planted sim/char.tcl with $half breakpoints per edge instead of $n; char_accuracy says $st: $fig"
 }
 
-# The entry planted for quantity q: the first arc's rise at (0,0), or for
-# the input charge at the pin capacitance's point (the middle slew at the
-# smallest load), {i j}.
-proc plant_point {tables q} {
-    return [expr {$q eq "qin" ? [list [expr {([dict size $tables] - 1) / 2}] 0] : {0 0}}]
+# The first arc's table and the entry {i j} planted for quantity q: the
+# first point char_compare judges it at.
+proc plant_table {ref} {
+    return [dict get $ref arcs [lindex [dict keys [dict get $ref arcs]] 0] tables]
 }
 
-# run with that entry at f times the stated error past the reference's, on
-# side (+1 above, -1 below): relative to the entry, or for the energy to
-# its table's largest entry
+# run with that entry (edge e) at f times the stated error past the
+# reference's, on side (+1 above, -1 below), in char_compare's measure
 proc plant_entry {run ref q e side f} {
-    set lim [dict get $::cmp_stated $q]
+    set lim [dict get $cmp::stated $q]
     set pin [lindex [dict keys [dict get $ref arcs]] 0]
-    set tables [dict get $ref arcs $pin tables]
-    lassign [plant_point $tables $q] i j
+    set tables [plant_table $ref]
+    lassign [lindex [cmp::points $tables $q] 0] i j
     set y [dict get $tables $i $j $e $q]
-    if {$q ne "energy"} {
-        set x [expr {$y * (1 + $side * $f * $lim)}]
-    } else {
-        set s 0.0
-        dict for {a row} $tables {dict for {b pt} $row {set s [expr {max($s, abs([dict get $pt $e $q]))}]}}
-        set x [expr {$y + $side * $f * $lim * $s}]
-    }
-    dict set run arcs $pin tables $i $j $e $q $x
+    set den [expr {$q in $cmp::relative_to_entry ? abs($y) : [cmp::scale $tables $q $e]}]
+    dict set run arcs $pin tables $i $j $e $q [expr {$y + $side * $f * $lim * $den}]
     return $run
 }
 
@@ -76,7 +69,7 @@ proc plant_limits {runf reff dir} {
                 }
                 lassign [dict get $got 1.02] st fig
                 lassign [dict get $got 0.98] st_in fig_in
-                set at "([join [plant_point [dict get $ref arcs [lindex [dict keys [dict get $ref arcs]] 0] tables] $q] ,])"
+                set at "([join [lindex [cmp::points [plant_table $ref] $q] 0] ,])"
                 set ok [expr {$st eq "FAIL" && [string match "*$q $e $at*" $fig] && $st_in eq "PASS"}]
                 puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_accuracy_${q}_${e}_$name planted $q $e at $at 1.02 times the stated error [expr {$side > 0 ? "above" : "below"}] the reference (0.98 times in a second copy); char_accuracy says $st: [lindex [split $fig ";"] end]; inside: $st_in"
             }
@@ -84,8 +77,6 @@ proc plant_limits {runf reff dir} {
     }
 }
 
-# the stated errors, as sim/char_compare.tcl holds them
-regexp {variable stated \{([^\}]*)\}} [sim::read_file [file join $root sim char_compare.tcl]] -> cmp_stated
 set mode [lindex $argv 0]
 switch $mode {
     steps {
