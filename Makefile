@@ -99,9 +99,13 @@ ABUT_PARTS := 1 2 3 4
 ABUTS := $(ABUT_PARTS:%=orient%) random1 random2 tapped
 abut_cells = $(if $(filter tapped,$(1)),$(filter-out $(TAP),$(CELLS)),$(CELLS))
 # $(call ABUT,celldir,cells,outdir,name,mode,part or seed,parts)
-# the cells tests/abut.tcl places besides those under test (its tap, fills and spacers)
-ABUT_AUX := $(TAP:%=$(C)/%.mag) $(patsubst %,$(C)/lasso__%.mag,fill_1 fill_2 fill_4 decap_4 tie_1)
-ABUT = env CELLDIR=$(1) TAPDIR=$(C) CELLS="$(2)" OUTDIR=$(3) NAME=$(4) MODE=$(5) PART=$(6) SEED=$(6) PARTS=$(7) \
+# the cells tests/abut.tcl places besides those under test: the tap, the fill
+# cells (widest first) and the spacers a placer puts beside a cell between taps
+ABUT_FILLS := lasso__fill_4 lasso__fill_2 lasso__fill_1
+ABUT_SPACERS := lasso__decap_4 lasso__tie_1
+ABUT_AUX := $(patsubst %,$(C)/%.mag,$(TAP) $(ABUT_FILLS) $(ABUT_SPACERS))
+ABUT = env CELLDIR=$(1) TAPDIR=$(C) TAP=$(TAP) FILLS="$(ABUT_FILLS)" SPACERS="$(ABUT_SPACERS)" \
+	  CELLS="$(2)" OUTDIR=$(3) NAME=$(4) MODE=$(5) PART=$(6) SEED=$(6) PARTS=$(7) \
 	  $(MAGIC) tests/abut.tcl < /dev/null
 $(T)/abut/%/abut.gds $(R)/abut_%.drc_magic &: $(CELLS:%=$(C)/%.mag) $(ABUT_AUX) $(CHECKS)
 	@mkdir -p $(T)/abut/$* $(R)

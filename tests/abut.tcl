@@ -2,7 +2,9 @@
 # kit KLayout deck).  Every row follows the library's tap rule (the template's
 # tap_distance D, tapcell with the tap as endcap): rows at a block's edge hold
 # a tap every D, inner rows every 2 D, staggered against their neighbours.
-# Env: CELLDIR (cells), TAPDIR (lasso__tap_1, the fill cells, decap and tie), CELLS,
+# Env: CELLDIR (cells), TAPDIR (the cells below), TAP, FILLS (widest first),
+# SPACERS (the neighbours a placer may put beside a cell between two taps,
+# besides the widest cells), CELLS,
 # OUTDIR, MODE and per mode:
 #   orient PART PARTS  every ordered pair of cells in all four left/right
 #       flips (R0|R0, R0|MY, MY|R0, MY|MY) in a middle row, rows above and
@@ -16,10 +18,9 @@
 # Writes $OUTDIR/abut.{mag,gds}; prints the Magic full-DRC RESULT line.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-set tap lasso__tap_1
-set fills {lasso__fill_4 lasso__fill_2 lasso__fill_1}
-# the neighbours a placer may put beside a cell between two taps, besides the widest cells
-set spacers {lasso__decap_4 lasso__tie_1}
+set tap $env(TAP)
+set fills $env(FILLS)
+set spacers $env(SPACERS)
 set h [lasso::t cell_h]
 set sw [lasso::t site_w]
 set D [lasso::t tap_distance]
