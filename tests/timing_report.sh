@@ -17,8 +17,7 @@ summary=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" build/test.out || echo "no cl
 times=build/test/times
 
 # stage, recipe lines, core-min (recipe wall), CPU-min
-stages=$(awk '{print $1}' "$times" | tests/stage_of.sh | paste -d' ' - "$times" |
-    awk '{w[$1] += $4; c[$1] += $5; k[$1]++} END {for (s in w) printf "%s %d %.2f %.2f\n", s, k[s], w[s] / 60, c[s] / 60}' | sort -k3 -rn)
+stages=$(tests/stage_times.sh --table "$times")
 
 # kind of an ngspice run from its deck's path
 kind_awk='function kind(p) {
