@@ -3,8 +3,9 @@
 # Reads the corner's Liberty, the routed netlist and the SPEF of the corner's
 # RC corner; reports the critical path, the clock skew (report_clock_skew)
 # and, as the replica's tree ends in delay lines rather than registers, the
-# latency spread of the tree's leaves; checks that timing is met, that there
-# is no unconstrained endpoint and no net without parasitics, and that no pin
+# latency spread of the tree's leaves; checks that timing is met, that every
+# output port the netlist feeds from an input port is timed, that there is
+# no unconstrained endpoint and no net without parasitics, and that no pin
 # passes the transition, capacitance and fanout limits OpenSTA applies (the
 # SDC's, or a pin's own in the Liberty where tighter).  Prints RESULT
 # PASS|FAIL BLOCK block_sta_CORNER ... with the figures.
@@ -45,7 +46,53 @@ if {$pe eq ""} {
     set slack_txt "worst slack [t $slack] $unit ($from -> $to)"
     if {$slack < 0} {lappend fails "negative slack"}
 }
-set ends [llength [find_timing_paths -path_delay max -group_path_count 1000 -endpoint_path_count 1 -unique_paths_to_endpoint]]
+
+# The endpoints the design holds: every output port whose fan-in in the
+# routed netlist (through every instance from its input pins to its outputs,
+# whatever its Liberty function says) reaches an input port.  A side input
+# is held where it sensitizes the path, so each must be timed; a Liberty
+# function that makes a tied gate constant drops its paths, which OpenSTA
+# does not list as unconstrained.  An output fed only by ties (`held`) is
+# constant by design.
+proc inputs_feeding {port} {
+    set todo [list [[sta::top_instance] find_pin $port]]
+    set seen {}
+    set found {}
+    while {[llength $todo]} {
+        set todo [lassign $todo load]
+        set it [$load connected_pin_iterator]
+        while {[$it has_next]} {
+            set p [$it next]
+            set name [get_full_name $p]
+            if {![$p is_driver] || $name in $seen} continue
+            lappend seen $name
+            if {[$p is_top_level_port]} {
+                lappend found $name
+            } else {
+                lappend todo {*}[get_pins -of_objects [$p instance] -filter "direction == input"]
+            }
+        }
+        $it finish
+    }
+    return [lsort $found]
+}
+puts "== expected endpoints"
+set expected {}
+set untimed {}
+foreach port [lsort [lmap p [get_ports -filter "direction == output" *] {get_full_name $p}]] {
+    set from [inputs_feeding $port]
+    if {![llength $from]} {
+        puts "$port: fed by no input port, not expected"
+        continue
+    }
+    lappend expected $port
+    set timed [llength [find_timing_paths -to [get_ports $port] -path_delay max]]
+    puts "$port: fed from [join $from], [expr {$timed ? "timed" : "NOT TIMED"}]"
+    if {!$timed} {lappend untimed $port}
+}
+set ends [expr {[llength $expected] - [llength $untimed]}]
+if {![llength $expected]} {lappend fails "no output port fed from an input port"}
+if {[llength $untimed]} {lappend fails "expected endpoints not timed: [join $untimed]"}
 
 # endpoints without a constraint.  The supply ports (VPWR, VGND) are ports of
 # the routed netlist whose nets reach no pin (the rails carry them): they are
@@ -142,6 +189,6 @@ foreach {rule kind unit} [list slew max_transition [unit_of time] capacitance ma
 }
 
 set st [expr {[llength $fails] ? "FAIL" : "PASS"}]
-puts "RESULT $st $block $check $slack_txt; $ends endpoints, $nunc unconstrained\
+puts "RESULT $st $block $check $slack_txt; $ends of [llength $expected] expected endpoints timed (output ports fed from an input port), $nunc unconstrained\
  (bare supply ports: [expr {[llength $bare] ? [join $bare] : "none"}]); $skew_txt; leaf latency spread over $nleaves leaves: [join $spread_txt {, }];\
  [join $limits_txt {, }][expr {[llength $fails] ? "; [join $fails {; }]" : ""}]"
