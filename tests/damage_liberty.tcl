@@ -10,6 +10,10 @@
 # leak_over, leak_under: lasso__nand2_1's first `when` state's value set
 #               FACTOR times the leakage check's tolerance above or below
 #               the bench's value at that state (BENCH.dat, CMOS)
+# set:          tclsh tests/damage_liberty.tcl set IN.lib OUT.lib CELL PIN ATTR FROM TO
+#               CELL's output PIN (PIN/INPUT: its timing group from INPUT)
+#               stating ATTR as TO where it stated FROM (a function or a
+#               timing_sense; tests/damage_liberty_function.sh)
 # Prints "PLANTED CELL what".
 set here [file dirname [file normalize [info script]]]
 lassign $argv kind in out bench factor
@@ -68,7 +72,37 @@ proc leakage_states {lines a b} {
     return $out
 }
 
+# The group opened at the first line from a to b matching pattern whose
+# lines hold the line `want`: {first last}.
+proc group_holding {lines pattern want a b} {
+    for {set k $a} {$k <= $b} {incr k} {
+        if {![regexp $pattern [lindex $lines $k]]} continue
+        set e [group_end $lines $k]
+        if {[lsearch -exact [lmap l [lrange $lines $k $e] {string trim $l}] $want] >= 0} {return [list $k $e]}
+    }
+    error "damage_liberty: no group with '$want' in lines $a to $b"
+}
+
 switch $kind {
+    set {
+        lassign [lrange $argv 3 end] cell pin attr from to
+        lassign [split $pin /] opin rel
+        lassign [cell_range $lines $cell] a b
+        lassign [group_holding $lines "^\\s*pin \\($opin\\) \\\{" "direction : output;" $a $b] a b
+        if {$rel ne ""} {lassign [group_holding $lines {^\s*timing \(\) \{} "related_pin : \"$rel\";" $a $b] a b}
+        # the value as the writer states it: a function quoted, a timing_sense bare
+        set done 0
+        for {set k $a} {$k <= $b} {incr k} {
+            set l [lindex $lines $k]
+            foreach q {\" ""} {
+                if {[string trim $l] ne "$attr : $q$from$q;"} continue
+                lset lines $k [string map [list "$q$from$q" "$q$to$q"] $l]
+                incr done
+            }
+        }
+        if {$done != 1} {error "damage_liberty: $done lines state $attr $from in $cell's pin $pin"}
+        set what "$attr of $pin stated \"$to\" for \"$from\" in a copy of [file tail $in]"
+    }
     delay_halved {
         set cell lasso__dls_inv_2
         lassign [cell_range $lines $cell] a b
@@ -122,7 +156,7 @@ switch $kind {
         set what [format "\"%s\" %s fW set to %.6g fW, %s times the tolerance (%.4g fW) %s the bench's %.6g fW" \
             $w $x $y $factor $lim [expr {$kind eq "leak_over" ? "above" : "below"}] $fw]
     }
-    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved delay_halved_b stale arc_removed when_swapped leak_over leak_under)"}
+    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved delay_halved_b stale arc_removed when_swapped leak_over leak_under set)"}
 }
 file mkdir [file dirname $out]
 set f [open $out w]

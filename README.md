@@ -429,6 +429,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
 | `arc_resim_<corner>` | every arc of every logic cell (one per input, each on a copy of its own with the other inputs on the rails where that input controls the output) re-simulated outside the characterizer, both edges, is within 10% of the table's delay at that slew and load; one line per cell and corner names each arc's figures and fails when any is off; its netlist is assembled apart from the characterizer's (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node), so a fault of the extraction shows as a disagreement | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's) |
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
+| `liberty_function_<corner>`, `liberty_function_committed_<corner>` | what each library states of a cell's logic is what the cell does in simulation (tests/liberty_function.tcl, one line per cell with an output and library, tt and ss, both families; `_committed` reads `lib/*.lib`, the other the library this run writes): each output's `function`, evaluated in every input state by a parser of the Liberty boolean syntax (`!` `'` `^` `&` `*` juxtaposition `\|` `+`, parentheses, 0 and 1, OpenSTA's precedence), equals the level the cell's bench settled to in that state (sim/bench.tcl's transient at the library's supply, each step's settled `s<k>_<out>` judged against the family's VOH/VOL as the benches judge it; the tie's operating point), and each input the simulated output depends on has a timing arc whose `timing_sense` (unstated: the one the function implies, as OpenSTA reads it) is that input's unateness in the simulated table, positive, negative or non-unate; no arc from an input the output ignores, and every cell of the library with an output is benched.  The truth is the simulation of the extracted cell, never the table's function the Liberty writer and the Verilog model both come from; no table value is read.  Measured: 124 lines, 31 cells (29 logic cells and the tie in each family) per library, all pass | the case `tests/fixtures/c-liberty-function` (copied from `shared/cases`), its plants a table (`plants.txt`: library, cell, pin or arc, attribute, from, to) each planted in a copy of a committed library by `tests/damage_liberty_function.sh`, which passes when the planted cell's line fails on the planted attribute and every other cell's passes: `damage_liberty_function_nor2_as_nand2` (nor2_1 stated `!(A&B)`, tt CMOS), `_dls_nand2_as_nor2` (dls_nand2_2 stated `!(A\|B)`, ss DLS), `_buf_inverting` (buf_8 stated `!A`, ss CMOS), `_inv_positive` (inv_1's arc positive_unate, tt CMOS), `_dls_nor2_b_positive` (dls_nor2_1's B arc positive_unate, tt DLS) |
 | `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (the nand2_1's and nor2_1's A and B of each family) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_b` (nand2_1's B arc) |
 | `synth_map` | Yosys synthesizes `tests/cases/nandnor.v` (a few NANDs, NORs, an AOI and an OAI, and a two-bit adder written with `&`, `\|` and `~`) and maps it with `abc -liberty` onto a committed tt Liberty: the CMOS one (result `synth_map`, `SYNTH_LIB=` names another, mk/synth.mk; ABC reads its times in ns, that Liberty's unit) and the DLS one (result `synth_map_dls`, `SYNTH_LIB_DLS=`; ABC reads no `1ms` and its mapper counts whole picoseconds, so it reads a copy stating `1ns`: one scale for every time, a 13 ms delay 13094 ps rather than an overflowing 1.3e10; the CMOS library read at 100ps and at 1ps maps to the same netlist): no generic `$_` cell is left, every cell is one of the library's, and the mapped netlist, with the cells' Liberty functions, is equivalent to the design (`sat` proves a miter); the line counts the cells of each type (tests/synth_map.tcl) | `damage_synth_no_nand_nor`, `damage_synth_dls_no_nand_nor` (each Liberty without its nand2 and nor2 cells: ABC cannot map, synth_map fails) |
