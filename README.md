@@ -44,7 +44,7 @@ or, inside Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/m
 The inputs are the cell type, the drive (fingers of the output stage: any
 whole number from 1 for logic cells; widths come from the table row of the
 nearest listed drive, and fingers as many per drive as that row has, so a
-nor2's series pull-ups take two per drive; a buffer's first stage takes the
+nor2's series pull-ups keep their row's fingers per drive (tables/cmos.tcl); a buffer's first stage takes the
 drive over its stage ratio, at least its minimum), device flavours and widths per role (a flavour
 swap keeps the table's width, at most that flavour's widest: an hvt pfet in
 place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
@@ -74,7 +74,7 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
   after 8 simulations, or once no lever can move on the 0.01 um grid, it
   stops with an error naming the closest point and writes nothing.  The CDL
   records the widths found.  `dls_buf 4 balance=0.10` takes 1 iteration,
-  about a minute on one core.  `make balance` runs the same call (T half the
+  about 15 s on one core.  `make balance` runs the same call (T half the
   family limit) for every library logic cell and writes the widths into the
   tables.
 - **Self-check on every call.**  The views (.mag, .gds, .lef, .cdl from the
@@ -83,7 +83,7 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
   tap | cell | tap, the kit KLayout deck and netgen LVS against the CDL run
   there (gen/check.tcl, the same procs the tests use) and print one RESULT
   line each into `NAME.check`; only when all pass do the views move into the
-  output folder.  A dls_inv_1 takes about 7 s on one core.
+  output folder.  A dls_inv_1 takes about 5 s on one core.
 - **A custom cell, finished.**  `make cell TYPE=dls_inv DRIVE=3
   ARGS="flavour MPT=pfet_01v8_hvt MNB=nfet_01v8" [CORNER=tt_025C]` makes the call into
   build/custom: its views, its extraction, its Liberty at CORNER (the cell
@@ -161,7 +161,7 @@ one bar and one strap (mirrored, A B B A, the outer A gates would need a
 route across B's strap and over its pin's landing).  A slot is as wide as its longer run;
 the shorter side starts flush with the end of slot 0 and its runs follow
 side by side, so its gates line up with the other side's (nor2_1: pull-ups
-of two fingers each, s1 |A| VPWR |A| s1 |B| Y |B| s1 with the pull-downs
+of three fingers each, VPWR |A| s1 |A| VPWR |A| s1 |B| Y |B| s1 |B| Y with the pull-downs
 VGND |A| Y |B| VGND under the middle two).  A run of even fingers ends on
 the net it started on, so three devices in series take odd fingers (nand3 3,
 not nand3 2: the generator says so).  Such a stack is always strapped (below):
@@ -208,8 +208,9 @@ strapped.  A bar group may come into a strapped stack from the left (its
 bar runs on to those gates, the strap's contacts feeding them all, as the
 damage twin of dls_nor2_1 with MNT on A has it), never go on to its right,
 where the link lies.  inv_16's
-input sees 0.28/0.41 kohm mean/max to its 32 gates, against 1.08/1.81 fed
-from one end and the kit's 0.30/0.54 (`gate_r`, below).
+input sees 0.28/0.41 kohm mean/max to its 32 gates, against 0.78/1.24 fed
+from one end (`damage_gate_r`'s cell: `tclsh sim/gate_r.tcl report` on its
+netlist in build/test/damage/gate_r/ext) and the kit's 0.30/0.54 (`gate_r`, below).
 
 ## Cells
 
@@ -218,13 +219,13 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `lasso__dls_inv_1, _2, _4, _8` | DLS inverters |
 | `lasso__dls_buf_1, _2, _4, _8` | DLS buffers: two DLS stages, each with its own feedback pair, stage ratio 4 |
 | `lasso__dls_clkbuf_2, _4, _8` | DLS clock buffers: stage ratio 2 and a first stage of at least 2 fingers (sharper edges on slow clock nets), balanced rise/fall |
-| `lasso__dls_nand2_1, _2` | DLS NAND2, `Y !(A&B)`: VPWR - MNT(Y) - n1 - MPTA(A) \|\| MPTB(B) - Y - MNBB(B) - s1 - MNBA(A) - n2 - MPB(Y) - VGND, input devices at 0.42 um, MNT and MPB at dls_inv's widths until the feedback-pair sweep sizes them (8 and 12 sites) |
+| `lasso__dls_nand2_1, _2` | DLS NAND2, `Y !(A&B)`: VPWR - MNT(Y) - n1 - MPTA(A) \|\| MPTB(B) - Y - MNBB(B) - s1 - MNBA(A) - n2 - MPB(Y) - VGND, input devices at 0.42 um, MNT and MPB sized by the feedback-pair sweep (below) (8 and 12 sites) |
 | `lasso__dls_nor2_1, _2` | DLS NOR2, `Y !(A\|B)`: VPWR - MNT(Y) - n1 - MPTA(A) - s1 - MPTB(B) - Y - MNBA(A) \|\| MNBB(B) - n2 - MPB(Y) - VGND, sized as the NAND2 (8 and 12 sites) |
-| `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters, pull-ups `pfet_01v8`: an hvt pull-up at the template's widest against the narrowest nfet leaves them 15.5-16.3% apart, past the family's 15% (tables/cmos.tcl), so their leakage stays in FIGURES.md |
+| `lasso__inv_1, _2, _4, _8, _16` | CMOS inverters, pull-ups `pfet_01v8`: an hvt pull-up at the template's widest against the narrowest nfet leaves inv_2 to inv_16 17% to 40% apart, past the family's 15%, and inv_1 12% (`make cell TYPE=inv DRIVE=N ARGS="flavour MP=pfet_01v8_hvt w MN=0.42"`, its `balance_tt`); their leakage stays in FIGURES.md |
 | `lasso__buf_2, _8, _16` | CMOS buffers, stage ratio 4, pull-ups `pfet_01v8_hvt` as in the kit's hd cells; the first stage is the balanced hvt inverter (nfet 0.42 um) |
 | `lasso__clkbuf_4, _16` | CMOS clock buffers, stage ratio 4 as the kit's (a ratio of 2 cost input capacitance and energy), balanced rise/fall |
 | `lasso__nand2_1, _2` | CMOS NAND2, `Y !(A&B)`: hvt pull-ups in parallel, nfets in series with A next to VGND (4 and 6 sites against the kit's 3 and 5) |
-| `lasso__nor2_1, _2` | CMOS NOR2, `Y !(A\|B)`: hvt pull-ups in series with A next to VPWR, two fingers per drive against the nfets' one (6 and 10 sites against the kit's 3 and 5) |
+| `lasso__nor2_1, _2` | CMOS NOR2, `Y !(A\|B)`: hvt pull-ups in series with A next to VPWR, more fingers per drive than the nfets (tables/cmos.tcl) (8 and 14 sites against the kit's 3 and 5) |
 | `nand3` (on request) | `Y !(A&B&C)`, a table row outside the library (`library no`): `bin/lasso nand3 1` makes `lasso__nand3_1` (5 sites) |
 | `lasso__tap_1` | n+ tap to VPWR, p+ tap to VGND; row cells carry no taps |
 | `lasso__tie_1` | HI and LO outputs (cross-coupled pfet/nfet) |
@@ -248,7 +249,7 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from each input pin (matched to the twin's pin of the same name), and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
 | `badinput_*`, `help` | bad requests (each fault listed under Generator, `-o` with no folder) end in one line naming the parameter and allowed values, exit non-zero, change no file; `-h` prints the usage and exits 0 | `badinput_twin` (a valid request must be reported as not rejected), `badinput_name_clash` (a variant named as a library cell is refused) |
 | `generator_call` | every flavour combination of dls_inv 1 (16) and inv 1 (4) and drives the library does not list (dls_inv 3, dls_buf 3, dls_clkbuf 5, inv 6, buf 12, clkbuf 6, nand2 4, nor2 3, dls_nand2 4, dls_nor2 3), `nand3 1` (a row outside the library) and `dls_buf 4 w MNB2=0.70` (tests/calls.tcl) either build every view with a passing self-check or are refused in one line by the flavour rule; one call into a folder with spaces, dots and a trailing slash (`call_path`) | `damage_gen_implant` (the flavour rule removed: the hvt-over-lvt call must fail its self-check on lvtn.9 and leave nothing), `damage_call_judge` (a call refused by the w rule is judged FAIL), `damage_gen_gencell_hash` (each device left in the cell gencell names by a hash of its parameters: MNB2 of `dls_buf 4 w MNB2=0.70` shares MNT1's and is drawn into it; the call must fail its self-check) |
-| `balance_call` | `inv 2 w MN=0.60 balance=0.12` (started 45% off) builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
+| `balance_call` | `inv 2 w MN=0.60 balance=0.12` (its first point already 0.8% apart: 1 iteration, the line says) builds, and its CDL records the widths and the rise and fall it met | `damage_gen_balance` (`inv 1 balance=0.0001`, finer than the width grid allows: the stated error, nothing written) |
 
 Electrical checks run ngspice (models: the `.lib` section of the corner in
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, its `.param` and
@@ -282,10 +283,7 @@ table: the cell without its feedback pairs, an nfet on VPWR or a pfet on
 VGND being a wire in plain CMOS, each other device two in series,
 pfet_01v8_hvt or nfet_01v8 at minimum L, as many 0.42 um fingers as ours,
 junction geometry as ours: the two-stack inverter, NAND2, NOR2 or buffer),
-on a supply of its own.  A hand-written two-stack NAND2 (x1) and NOR2 (x2)
-run apart gave the generated references' currents within 2.9% in every
-state (the same hand deck with its devices in reverse order moves up to
-1.5%: the operating point's reproducibility for femtoamps).  Each operating point's outputs are checked against
+on a supply of its own.  Each operating point's outputs are checked against
 the model (part of `function_<V><corner>`).  The family frame (supply,
 corners, supply range, VOH/VOL limits, balance limit) is `tables/families.tcl`.
 
@@ -294,11 +292,13 @@ adds every coupling capacitor to both of its nodes' capacitance to
 substrate, and `ext2spice` keeps the coupling capacitor too where a subnode
 keeps the net's name (Magic issue #550, open): in every RC netlist each
 net's capacitance to substrate was the C-only value plus that net's whole
-coupling, to four digits (lasso__inv_1 3.01 fF in all against 1.86 fF,
-dls_inv_1 8.65 against 4.52, dls_clkbuf_8 63.5 against 29.9).  Where
+coupling, to four digits (`make ext-report`, reports/extraction.md:
+lasso__inv_1 3.01 fF in all against 1.86 fF, dls_inv_1 8.69 against 4.53,
+dls_clkbuf_8 63.5 against 29.9).  Where
 `extresist` kills a net's node instead (an unlabelled inner net of a kit
 cell: `killnode` in its .res.ext), that net's coupling is lost
-(sky130_fd_sc_hd__clkbuf_4's a_27_47#: 1.04 fF against 1.44 fF).  So the
+(sky130_fd_sc_hd__clkbuf_4's a_27_47#: 1.04 fF against 1.44 fF, tests/ext_caps.tcl
+on that report's extresist netlist, build/ext_raw/kit).  So the
 RC netlist keeps extresist's devices and resistors and takes its
 capacitors from the C-only netlist of the same extraction: each net's
 capacitance to substrate spread over its subnodes in the shares extresist
@@ -306,11 +306,8 @@ gave them, its coupling capacitors on the node that bears the net's name
 (a killed net: its subnode with the largest share).  Resistors below 1 ohm
 (met1 rail segments of 0.06 and 0.12 ohm) are shorted: each bounds a
 supply current's precision to about its conductance times 2e-16 times VDD,
-which made a DLS cell's femtoamp supply current noisy by several fA
-(dls_buf_8's energy at ss, 100 fF: 6.6 fJ against a smooth 3.7 fJ), while
-at 1.8 V they drop under a millivolt (inv_16's delays move 0.3% at most
-when they are shorted; dls_buf_8's energy then agrees with the C-only
-netlist's within 1.1%, and its characterization takes half the time).
+too coarse for a DLS cell's femtoamp supply current, while at 1.8 V they
+drop under a millivolt.
 `EXTRESIST_CAPS=raw` keeps extresist's own netlist, for the damage twin
 only.
 
@@ -383,7 +380,7 @@ rule takes MNT 0.76 um, MPB 1.27 um: dLH 4.54 sigma (tt), dHL 10.36 sigma
 fall's margin in sigma keeps growing with MPB's width (its sigma-VTH falls
 as 1/sqrt(W)) while its fail point in mV barely moves.  The point whose
 worse margin is largest is MNT 0.93 um, MPB 0.59 um (4.81 sigma, 24%
-apart).  36 points took 2933 s of CPU, 24.7 minutes at `make -j2` on two
+apart).  36 points took 2945 s (the report's sum of their times), 24.7 minutes at `make -j2` on two
 cores (about 82 s a point).
 
 The DLS gates are sized by it (`make sweep`, the four reports
@@ -392,15 +389,17 @@ MNT 0.76 um, MPB 1.27 um (dLH 4.54 and 6.43 sigma, dHL 9.67 and 13.67 sigma,
 rise and fall 5% and 3% apart), nor2_1 and nor2_2 MNT 0.93 um, MPB 1.27 um
 (dLH 4.49 and 6.35, dHL 9.78 and 13.83 sigma, 12% and 11% apart); every
 gate's worse margin is the rise through A at tt.  In place of the inverter's
-0.78/0.52 um they had first, nor2_1's rise margin goes from 3.04 to 4.49
-sigma.  No point is bistable; the nor2s with MNT at 0.42 um miss the
-function check at ss (0.35 V, and 0.40 V at MPB 0.59 um): the narrow pull-up
+0.78/0.52 um they had first, nor2_1's rise margin goes from 3.04 (`make cell
+TYPE=dls_nor2 DRIVE=1 ARGS="w MNT=0.78 MPB=0.52"`, its `skew_tt`) to 4.49
+sigma.  No point is bistable; the nor2s with MNT at 0.42 um and MPB 0.59 to
+0.93 um miss the function check at ss (0.35 V, and 0.40 V at MPB 0.59 um): the narrow pull-up
 in series with two pfets does not switch within the hold.  As on dls_inv_1,
 every cell's choice lies at the grid's MPB edge, and the point maximizing
 the worse margin is named beside it in each report.  The rule weighs no
-leakage: against the 0.78/0.52 um widths the Liberty's mean leakage rises 5%
-(nand2_2) to 18% (nor2_1) at tt and 10% to 23% at ss.  A gate's point takes
-110 to 160 s (two-input benches and searches); the four sweeps' 144 points
+leakage: against the 0.78/0.52 um widths the Liberty's mean leakage rises 3%
+(nand2_2) to 18% (nor2_1) at tt and 7% to 23% at ss (each gate's `make cell`
+with those widths and `CORNER=tt_025C` or `ss_025C`, against lib/).  A gate's point takes
+112 to 143 s on average (each report's time over its 36 points: two-input benches and searches); the four sweeps' 144 points
 sum to 18506 s (5.1 hours), about 2.6 hours at `make -j2` on two cores.
 
 ## Views
@@ -455,9 +454,7 @@ left-right), global routing, `repair_antennas` with `lasso__diode_2`
 checked and repaired again, mirrored again), fill and decap, one SPEF per
 RC corner; `flow/merge_gds.py` merges our cells' GDS into the routed DEF.
 `flow.rpt` counts the row cells (taps aside) flipped left-right in the
-final DEF: block_dls 12, block_cmos 8 (before the second mirroring
-block_dls kept none of its own; the 25 it counted were the right-hand end
-caps tapcell flips).
+final DEF: block_dls 12, block_cmos 6 (each `block_route` line gives it).
 
 **The flow spec.**  `flow/constraints.tcl` holds every constraint of the
 flow, in SI, one `flow::` call per entry, each number with its reason;
@@ -526,10 +523,7 @@ let that input alone move the output, found from the table's function
 all four states; a one-input cell's bench deck is the one it always had.
 The leakage `op` runs in a deck of its own, solved to abstol 1e-17 A: the
 frame's 1e-14 A, kept for the benches, lies above two off nfets' leakage at
-ss (nand2_1, a few fA).  Alone, the leakage instances give the same currents
-to six digits at 1e-14 and at 1e-19 A; solved inside the bench deck they had
-been up to 3.3e-4 of themselves off (inv_4's A=0 at ss), the only change to
-a one-input pair's figures.
+ss (nand2_1, a few fA).
 One ngspice run per pair and corner (`sim/kitcmp.tcl`, under build/kitcmp;
 `make -j` runs pairs side by side); the report's Method section says how
 each figure is taken.
