@@ -423,6 +423,7 @@ LEF macro and a Verilog model.  The library-wide views are committed under
 | `lef_layout` | each macro's pin rectangles lie on the cell's li1 pin shapes, pins+OBS equal the GDS li1/met1 (XOR 0), SIZE equals the boundary, CLASS and SITE right | `damage_lef_pin_moved` (a rect of pin A moved one site) |
 | `lef_current` | `lib/lasso.lef`, `lib/lasso.tracks` and `lib/lasso.tapcell` equal `make lef`'s byte for byte | `damage_lef_stale` (a pin rect moved 5 nm) |
 | `lef_openroad` | OpenROAD reads the LEF, makes rows of `lasso12t` and the tracks; every li1/met1 pin of a placed grid of all cells lands on a track crossing; taps by the tap rule and fillers fill the core | `damage_lef_site` (a macro on the kit's SITE), `damage_lef_tracks` (met1 tracks moved half a pitch) |
+| `readme_sites` | each width the Cells table above states in sites ("(N and M sites", the row's cells in order; "against the kit's P and Q", their kit twins) equals its macro's SIZE over the 0.46 um site: in `lib/lasso.lef`, in a generator call's LEF for a cell outside the library (`lasso__nand3_1`), in the kit's `sky130_fd_sc_hd.lef` for a twin; the line names each cell that differs, and fails when the table states none (tests/readme_sites.tcl) | `damage_readme_sites` (a copy of README.md with the table's first count one higher: must fail naming that cell) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_halved` (a copy of sim/char.tcl with half the breakpoints per edge: delay and transition entries off by up to 3.5% and 9.2%), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
