@@ -150,11 +150,14 @@ $(R)/damage_hvtp_rows: $(R)/damage_%: $(SRC) $(ABUT_AUX) $(CHECKS)
 ABUT_RESULTS := $(foreach a,$(ABUTS),$(R)/abut_$(a).drc_magic $(R)/abut_$(a).drc_klayout) \
                 $(NPC_DAMAGE:%=$(R)/damage_%) $(R)/damage_tap_rule $(R)/damage_hvtp_rows
 
-# ---- planted damage: each must fail the checks named -----------------------------
-DAMAGE := li_spacing poly_spacing contact_removed n2_cut gate_y_to_a x_cut pin_off_track nwell_moved inputs_swapped \
+# ---- planted damage: each must fail the checks named (CHECK=PASS: must pass) --------
+# the spacing plants one grid step past the rule and at the rule itself
+DAMAGE := li_spacing_past li_spacing_inside poly_spacing_past poly_spacing_inside contact_removed n2_cut gate_y_to_a x_cut pin_off_track nwell_moved inputs_swapped \
           dls_nor2_gate_y_to_a dls_nand2_n2_cut dls_nand2_inputs_swapped
-li_spacing_CHECKS      := drc_magic:li.3 drc_klayout:li.3
-poly_spacing_CHECKS    := drc_magic:poly.2 drc_klayout:poly.2
+li_spacing_past_CHECKS      := drc_magic:li.3 drc_klayout:li.3
+li_spacing_inside_CHECKS    := drc_magic=PASS drc_klayout=PASS
+poly_spacing_past_CHECKS    := drc_magic:poly.2 drc_klayout:poly.2
+poly_spacing_inside_CHECKS  := drc_magic=PASS drc_klayout=PASS
 contact_removed_CHECKS := lvs
 n2_cut_CHECKS          := lvs
 gate_y_to_a_CHECKS     := lvs

@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
-# damage.sh NAME CELLDIR DIR CHECK[:RULE]...   (env TEMPLATE: build/template.txt)
+# damage.sh NAME CELLDIR DIR CHECK[:RULE|=PASS]...   (env TEMPLATE: build/template.txt)
 # Plants damage NAME (tests/damage.tcl) on a copy in DIR, runs every cell check
 # on the copy and prints one RESULT line: PASS only when each listed check
-# fails on it (naming RULE, when given).
+# fails on it (naming RULE, when given), or passes on it where written
+# CHECK=PASS (a plant just inside the check's limit); the line ends with what
+# each listed check said.
 name=$1 cells=$2 dir=$3
 shift 3
 here=$(cd "$(dirname "$0")" && pwd)
@@ -21,19 +23,21 @@ results=$(sed -n 's/^RESULT //p' "$dir/magic.log"
           klayout -b -r "$here/invariants.py" -rd gds="$dir/$cell.gds" -rd template="$TEMPLATE" \
               2>&1 | sed -n 's/^RESULT //p')
 echo "$results" > "$dir/results.txt"
-caught=() missed=()
+ok=() bad=() said=()
 for want in "$@"; do
-    check=${want%%:*} rule=${want#*:}
+    check=${want%%[:=]*} rule=${want#*:}
     [ "$rule" = "$want" ] && rule=""
-    line=$(grep "^FAIL $cell $check " <<< "$results")
-    if [ -n "$line" ] && { [ -z "$rule" ] || grep -qF "$rule" <<< "$line"; }; then
-        caught+=("$check${rule:+ ($rule)}")
+    line=$(grep "^[A-Z]* $cell $check " <<< "$results")
+    said+=("$check says ${line:+${line%% *}: ${line#* $cell $check }}")
+    if [ "$want" = "$check=PASS" ]; then
+        if [[ $line == PASS* ]]; then ok+=("$check passed"); else bad+=("$check did not pass"); fi
+    elif [[ $line == FAIL* ]] && { [ -z "$rule" ] || grep -qF "$rule" <<< "$line"; }; then
+        ok+=("caught by $check${rule:+ ($rule)}")
     else
-        missed+=("$check${rule:+ ($rule)}")
+        bad+=("not caught by $check${rule:+ ($rule)}")
     fi
 done
-if [ ${#missed[@]} -eq 0 ]; then
-    echo "RESULT PASS $cell damage_$name planted $what; caught by $(IFS=,; echo "${caught[*]}")"
-else
-    echo "RESULT FAIL $cell damage_$name planted $what; not caught by $(IFS=,; echo "${missed[*]}")"
-fi
+if [ ${#bad[@]} -eq 0 ]; then st=PASS verdict=$(printf '%s, ' "${ok[@]}")
+else st=FAIL verdict=$(printf '%s, ' "${bad[@]}"); fi
+figures=$(printf '%s; ' "${said[@]}")
+echo "RESULT $st $cell damage_$name planted $what; ${verdict%, }; ${figures%; }"

@@ -23,6 +23,28 @@ proc contact_of {model net} {
     error "damage: no contact for $net"
 }
 
+# The li1 stripe of NET on a side (top, bot) of the placed model: x, y0, y1.
+proc stripe_of {cell model net side} {
+    foreach col [dict get $model columns] {
+        foreach s [lasso::column_stripes $cell $col [dict get $model routes]] {
+            lassign $s x n y0 y1 mcon sd
+            if {$n eq $net && $sd eq $side} {return [list [expr {[dict get $col x] + $x}] $y0 $y1]}
+        }
+    }
+    error "damage: no $side stripe of $net"
+}
+
+# The gap of a spacing plant: its rule's limit (DAMAGE *_inside: the check
+# must pass) or one grid step less (*_past: the check must fail).
+proc gap_to {rule} {
+    set gap [lasso::rule $rule]
+    switch -glob $::env(DAMAGE) {
+        *_inside {return $gap}
+        *_past {return [expr {$gap - [lasso::t grid]}]}
+    }
+    error "damage: $::env(DAMAGE) is neither a *_past nor an *_inside plant"
+}
+
 proc stripe_x {col i} {
     return [expr {[dict get $col x] + [lindex [lasso::stripe_offsets [dict get $col nf]] $i]}]
 }
@@ -111,30 +133,32 @@ switch $env(DAMAGE) {
         set name [inputs_swapped dls_nand2 1 MNBA MNBB]
         set what "gates of MNBA and MNBB swapped: B next to n2"
     }
-    li_spacing {
-        # li1 brought 0.10 um above pin A's li1, its pad or (strapped) its
-        # strap (li.3 is 0.17)
+    li_spacing_past - li_spacing_inside {
+        # li1, li.1 wide and twice that tall (li.6's area), below the foot of
+        # pin Y's li1 over the nfet's drain, at the spacing plant's gap
         lassign [model_of inv 1] cell model
-        set c [contact_of $model A]
-        set x [dict get $c x]
-        set top [lasso::band_y [expr {[lasso::is_strapped $model A] ? "ms" : "mid"}]]
-        set y0 [expr {$top + [lasso::rule li.1] / 2 + 0.10}]
+        lassign [stripe_of $cell $model Y bot] x foot
+        set gap [gap_to li.3]
+        set w [lasso::rule li.1]
         set name lasso__inv_1
         edit $name
-        paint_um locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] [expr {$y0 + 0.17}]
-        set what "li1 0.10 um from pin A's li1"
+        paint_um locali [expr {$x - $w / 2}] [expr {$foot - $gap - 2 * $w}] [expr {$x + $w / 2}] [expr {$foot - $gap}]
+        set what "li1 [format %.3f $gap] um below pin Y's li1 (li.3 [lasso::rule li.3])"
     }
-    poly_spacing {
-        # a poly strip 0.10 um beside the gate's endcap above the pfet (poly.2 is 0.21)
+    poly_spacing_past - poly_spacing_inside {
+        # poly, poly.1a wide and twice that tall, below the nfet's gate,
+        # facing the end of its endcap at the spacing plant's gap
         lassign [model_of inv 1] cell model
-        set col [column_of $model MP]
+        set col [column_of $model MN]
         set g [expr {[dict get $col x] + [lindex [lasso::gate_offsets 1] 0]}]
-        lassign [lasso::device_y [dict get $cell devices MP]] d0 d1
-        set x0 [expr {$g + [lasso::rule poly.1a] / 2 + 0.10}]
+        lassign [lasso::device_y [dict get $cell devices MN]] d0 d1
+        set end [expr {$d0 - [lasso::t poly_endcap]}]
+        set gap [gap_to poly.2]
+        set w [lasso::rule poly.1a]
         set name lasso__inv_1
         edit $name
-        paint_um poly $x0 [expr {$d1 + 0.11}] [expr {$x0 + 0.15}] [expr {$d1 + 0.41}]
-        set what "poly 0.10 um from the gate endcap"
+        paint_um poly [expr {$g - $w / 2}] [expr {$end - $gap - 2 * $w}] [expr {$g + $w / 2}] [expr {$end - $gap}]
+        set what "poly [format %.3f $gap] um below the end of MN's gate (poly.2 [lasso::rule poly.2])"
     }
     contact_removed {
         # every poly contact of A: the gates lose the pin

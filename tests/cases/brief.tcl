@@ -107,7 +107,7 @@ part "clock buffers: insertion delay and rise/fall skew against the kit's clkbuf
     {check clkcmp_cmos_tt clkcmp} {check clkcmp_dls_tt clkcmp}
 
 # ---- planted damage -----------------------------------------------------------------------
-part "damage: a spacing cut below the rule" {damage damage_li_spacing} {damage damage_poly_spacing}
+part "damage: a spacing cut below the rule" {damage damage_li_spacing_past} {damage damage_poly_spacing_past}
 part "damage: the only contact of a node removed" {damage damage_contact_removed}
 part "damage: two inputs of an asymmetric cell swapped, caught by LVS and by the per-input arcs" {damage damage_inputs_swapped} {damage damage_inputs_swapped_arc}
 part "damage: an inner node cut" {damage damage_n2_cut} {damage damage_x_cut}

@@ -236,8 +236,8 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `drc_magic` | the build's self-check (`NAME.check`): Magic full-style DRC of tap, cell, tap (flattened; errors counted from `drc listall why`) is 0 | `damage_li_spacing` (li1 0.10 um from pin A), `damage_poly_spacing` (poly 0.10 um from a gate) |
-| `drc_klayout` | the kit deck `sky130A_mr.drc` with feol, beol and offgrid on reports 0 on the same array | the same two damages |
+| `drc_magic` | the build's self-check (`NAME.check`): Magic full-style DRC of tap, cell, tap (flattened; errors counted from `drc listall why`) is 0 | `damage_li_spacing_past` (li1 0.165 um, li.3 less one 5 nm grid step, below the foot of pin Y's li1 in inv_1: fails on li.3 alone), `damage_poly_spacing_past` (poly 0.205 um, poly.2 less a grid step, below the end of the nfet's gate: poly.2 alone); their twins `damage_li_spacing_inside`, `damage_poly_spacing_inside` (the same plant at li.3, 0.170 um, and poly.2, 0.210 um: 0 errors in both decks, must pass); the gaps are read from `tech/template.tcl` |
+| `drc_klayout` | the kit deck `sky130A_mr.drc` with feol, beol and offgrid on reports 0 on the same array | the same four plants |
 | `abut_orient1..4 drc_magic`, `drc_klayout` | every ordered pair of cells (taps, fill and diode included) in all four left/right flips, R0\|R0, R0\|MY, MY\|R0, MY\|MY: an Eulerian circuit of the complete directed graph on {cell, flip}, cut into segments between taps that overlap by one cell, in three rows sharing rails (the outer two in MX/MXY, taps at most 27.6 um apart; the middle one takes the pairs too wide for that, its neighbours' taps reaching it), dealt over four parts; clean in both decks | `damage_npc_edge_orient` (inv_1 with an NPC box 0.085 um from its left edge, the contact's own NPC before NPC bands: npc.2 in the kit deck) |
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
