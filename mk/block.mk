@@ -161,21 +161,18 @@ $(R)/damage_block_moved: $(R)/damage_%: $(DB)/route.odb $(DB)/drt.rpt tests/bloc
 	tests/lef_verdict.sh $* block_route $(LD)/plant.log $(LD)/check.log > $@
 
 # planted in a copy of block_dls's SDC (awk program) or its timing inputs, each must
-# make its check fail (on RULE, when given): block_sta at tt on a clock period a
-# hundredth, and on q0 without an output delay; flow_spec at ss on a period 1% long,
+# make its check fail (on RULE, when given): block_sta at tt on q0 without an
+# output delay (its slack limit: mk/block_slack.mk); flow_spec at ss on a period 1% long,
 # on tt's SPEF (nom) in place of ss's (max), and on the late derate dropped
-STA_DAMAGE := block_sta_slack block_sta_unconstrained block_spec_period block_spec_spef block_spec_derate
-DMG_AWK_block_sta_slack := /^create_clock/ { for (i = 2; i <= NF; i++) if ($$(i-1) == "-period") $$i /= 100 } 1
+STA_DAMAGE := block_sta_unconstrained block_spec_period block_spec_spef block_spec_derate
 DMG_AWK_block_sta_unconstrained := /^set_output_delay/ { sub(/\[all_outputs\]/, "[get_ports -filter {direction == output \\&\\& name != q0} *]") } 1
 DMG_AWK_block_spec_period := /^create_clock/ { for (i = 2; i <= NF; i++) if ($$(i-1) == "-period") $$i *= 1.01 } 1
 DMG_AWK_block_spec_spef := 1
 DMG_AWK_block_spec_derate := !/^set_timing_derate -late/
-DMG_WHAT_block_sta_slack := clock period a hundredth
 DMG_WHAT_block_sta_unconstrained := no output delay on q0
 DMG_WHAT_block_spec_period := clock period 1% long in the SDC
 DMG_WHAT_block_spec_spef := the ss STA given tt's SPEF ($(corner_rc_tt) for $(corner_rc_ss))
 DMG_WHAT_block_spec_derate := set_timing_derate -late dropped from the SDC
-DMG_CHECK_block_sta_slack := block_sta_tt
 DMG_CHECK_block_sta_unconstrained := block_sta_tt
 DMG_CHECK_block_spec_period := flow_spec_ss:period
 DMG_CHECK_block_spec_spef := flow_spec_ss:SPEF

@@ -506,7 +506,7 @@ sim/char.tcl finds no end level, `ve`, for one dls_inv_8 edge at ff):
 | `block_route` | detailed routing ends with 0 violations and every net routed; some row cells are flipped left-right in the final DEF (flow.rpt, after antenna repair and fill); `check_antennas` finds no net on the final db (the line gives the antenna nets after global routing and the diodes inserted) | `damage_block_moved` (an instance moved two sites off its routed pins) |
 | `block_drc_magic`, `block_drc_klayout` | the merged GDS is clean in Magic full DRC and the kit deck | `damage_block_spacing_magic`, `damage_block_spacing_klayout` (met1 planted too close beside a routed net) |
 | `block_lvs` | the extracted merged GDS matches the routed Verilog (our CDL per cell) uniquely, with no property error in any subcircuit | `damage_block_net_cut` (a routed net cut), `damage_block_width` (a pfet of dls_inv_1 widened by 0.1 um in the merged GDS) |
-| `block_sta_<corner>` | OpenSTA on the routed netlist with the corner's Liberty and the SPEF of its RC corner meets the SDC (derates and uncertainty in) with no unconstrained endpoint, and no pin passes the max transition, capacitance or fanout OpenSTA holds it to (`report_check_types`: the spec's, or the pin's own in the Liberty); the line gives the worst pin of each against its limit | `damage_block_sta_slack` (period a hundredth), `damage_block_sta_unconstrained` (no output delay on q0) |
+| `block_sta_<corner>` | OpenSTA on the routed netlist with the corner's Liberty and the SPEF of its RC corner meets the SDC (derates and uncertainty in) with no unconstrained endpoint, and no pin passes the max transition, capacitance or fanout OpenSTA holds it to (`report_check_types`: the spec's, or the pin's own in the Liberty); the line gives the worst pin of each against its limit | `damage_<block>_sta_<corner>_past` and `_inside`, each block at each corner (`tests/damage_sta_slack.tcl`, `mk/block_slack.mk`): a copy of the SDC whose clock period gives a worst slack of -1% of the period (must fail on negative slack) and +1% (must pass), the period found from the slope of slack against period, measured by two runs of the check (0.500 per unit of period in block_dls, 0.499 and 0.501 in block_cmos: the worst path is launched by the falling edge), and the plant counted only where the slack it gave is within half the margin of the one planted (block_dls tt: period 875.561 ms, slack -8.756 ms, fails; 911.298 ms, +9.113 ms, passes; block_cmos ss: 2.718 ns, -0.026 ns; 2.828 ns, +0.029 ns); `damage_block_sta_unconstrained` (no output delay on q0) |
 | `flow_spec_<corner>` | what OpenSTA read equals the spec, each read back from the tool: the clock's period and source (`get_property`) and its setup uncertainty (the worst setup path's report), the limits it holds the worst pin to, the library it holds (its own name) and that library's voltage and temperature, the derates as applied (the worst late and early arrival over the same with the derates unset), and the RC corner of the parasitics it holds (every net's wire capacitance that of the corner's SPEF, each RC corner's read apart) | `damage_block_spec_period` (the SDC's period 1% long: fails on the period), `damage_block_spec_spef` (the ss checks given tt's SPEF, nom: fails on the RC corner), `damage_block_spec_derate` (the SDC's late derate dropped: fails on the derate) |
 
 ## CMOS cells against the kit
