@@ -237,8 +237,8 @@ netlist in build/test/damage/gate_r/ext) and the kit's 0.30/0.54 (`gate_r`, belo
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `drc_magic` | the build's self-check (`NAME.check`): Magic full-style DRC of tap, cell, tap (flattened; errors counted from `drc listall why`) is 0 | `damage_li_spacing` (li1 0.10 um from pin A), `damage_poly_spacing` (poly 0.10 um from a gate) |
-| `drc_klayout` | the kit deck `sky130A_mr.drc` with feol, beol and offgrid on reports 0 on the same array | the same two damages |
+| `drc_magic` | the build's self-check (`NAME.check`): Magic full-style DRC of tap, cell, tap (flattened; errors counted from `drc listall why`) is 0 | `damage_li_spacing_past` (li1 0.165 um, li.3 less one 5 nm grid step, below the foot of pin Y's li1 in inv_1: fails on li.3 alone), `damage_poly_spacing_past` (poly 0.205 um, poly.2 less a grid step, below the end of the nfet's gate: poly.2 alone); their twins `damage_li_spacing_inside`, `damage_poly_spacing_inside` (the same plant at li.3, 0.170 um, and poly.2, 0.210 um: 0 errors in both decks, must pass); the gaps are read from `tech/template.tcl` |
+| `drc_klayout` | the kit deck `sky130A_mr.drc` with feol, beol and offgrid on reports 0 on the same array | the same four plants |
 | `abut_orient1..4 drc_magic`, `drc_klayout` | every ordered pair of cells (taps, fill and diode included) in all four left/right flips, R0\|R0, R0\|MY, MY\|R0, MY\|MY: an Eulerian circuit of the complete directed graph on {cell, flip}, cut into segments between taps that overlap by one cell, in three rows sharing rails (the outer two in MX/MXY, taps at most 27.6 um apart; the middle one takes the pairs too wide for that, its neighbours' taps reaching it), dealt over four parts; clean in both decks | `damage_npc_edge_orient` (inv_1 with an NPC box 0.085 um from its left edge, the contact's own NPC before NPC bands: npc.2 in the kit deck) |
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
@@ -505,7 +505,7 @@ sim/char.tcl finds no end level, `ve`, for one dls_inv_8 edge at ff):
 | `block_route` | detailed routing ends with 0 violations and every net routed; some row cells are flipped left-right in the final DEF (flow.rpt, after antenna repair and fill); `check_antennas` finds no net on the final db (the line gives the antenna nets after global routing and the diodes inserted) | `damage_block_moved` (an instance moved two sites off its routed pins) |
 | `block_drc_magic`, `block_drc_klayout` | the merged GDS is clean in Magic full DRC and the kit deck | `damage_block_spacing_magic`, `damage_block_spacing_klayout` (met1 planted too close beside a routed net) |
 | `block_lvs` | the extracted merged GDS matches the routed Verilog (our CDL per cell) uniquely, with no property error in any subcircuit | `damage_block_net_cut` (a routed net cut), `damage_block_width` (a pfet of dls_inv_1 widened by 0.1 um in the merged GDS) |
-| `block_sta_<corner>` | OpenSTA on the routed netlist with the corner's Liberty and the SPEF of its RC corner meets the SDC (derates and uncertainty in) with no unconstrained endpoint, every endpoint the design holds is timed, and no pin passes the max transition, capacitance or fanout OpenSTA holds it to (`report_check_types`: the spec's, or the pin's own in the Liberty); the line gives the worst pin of each against its limit.  The endpoints expected are read from the routed netlist, not typed in: every output port whose fan-in (through every instance, input pins to outputs, whatever its Liberty function) reaches an input port; each must have a constrained path (`find_timing_paths -to` the port), and the line counts those timed against those expected (block_dls 8 of 8, `held` fed by a tie alone; block_cmos 4 of 4).  A Liberty function that holds a gate with a tied side input constant makes OpenSTA drop its paths without listing them unconstrained (check_setup, `report_checks -unconstrained` say nothing of them) | `damage_block_sta_slack` (period a hundredth), `damage_block_sta_unconstrained` (no output delay on q0), `damage_liberty_function_block_dls_nor2_as_nand2` (block_dls at tt with a copy of its Liberty stating dls_nor2_2, side input B tied low, as `!(A&B)`: fails naming q2, 7 of 8 timed) |
+| `block_sta_<corner>` | OpenSTA on the routed netlist with the corner's Liberty and the SPEF of its RC corner meets the SDC (derates and uncertainty in) with no unconstrained endpoint, every endpoint the design holds is timed, and no pin passes the max transition, capacitance or fanout OpenSTA holds it to (`report_check_types`: the spec's, or the pin's own in the Liberty); the line gives the worst pin of each against its limit.  The endpoints expected are read from the routed netlist, not typed in: every output port whose fan-in (through every instance, input pins to outputs, whatever its Liberty function) reaches an input port; each must have a constrained path (`find_timing_paths -to` the port), and the line counts those timed against those expected (block_dls 8 of 8, `held` fed by a tie alone; block_cmos 4 of 4).  A Liberty function that holds a gate with a tied side input constant makes OpenSTA drop its paths without listing them unconstrained (check_setup, `report_checks -unconstrained` say nothing of them) | `damage_<block>_sta_<corner>_past` and `_inside`, each block at each corner (`tests/damage_sta_slack.tcl`, `mk/block_slack.mk`): a copy of the SDC whose clock period gives a worst slack of -1% of the period (must fail on negative slack) and +1% (must pass), the period found from the slope of slack against period, measured by two runs of the check (0.500 per unit of period in block_dls, 0.499 and 0.501 in block_cmos: the worst path is launched by the falling edge), and the plant counted only where the slack it gave is within half the margin of the one planted (block_dls tt: period 875.561 ms, slack -8.756 ms, fails; 911.298 ms, +9.113 ms, passes; block_cmos ss: 2.718 ns, -0.026 ns; 2.828 ns, +0.029 ns); `damage_block_sta_unconstrained` (no output delay on q0), `damage_liberty_function_block_dls_nor2_as_nand2` (block_dls at tt with a copy of its Liberty stating dls_nor2_2, side input B tied low, as `!(A&B)`: fails naming q2, 7 of 8 timed) |
 | `flow_spec_<corner>` | what OpenSTA read equals the spec, each read back from the tool: the clock's period and source (`get_property`) and its setup uncertainty (the worst setup path's report), the limits it holds the worst pin to, the library it holds (its own name) and that library's voltage and temperature, the derates as applied (the worst late and early arrival over the same with the derates unset), and the RC corner of the parasitics it holds (every net's wire capacitance that of the corner's SPEF, each RC corner's read apart) | `damage_block_spec_period` (the SDC's period 1% long: fails on the period), `damage_block_spec_spef` (the ss checks given tt's SPEF, nom: fails on the RC corner), `damage_block_spec_derate` (the SDC's late derate dropped: fails on the derate) |
 
 ## CMOS cells against the kit
