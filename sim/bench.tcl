@@ -486,13 +486,44 @@ proc sim::support_deck {cell family corner} {
     return "[join $lines \n]\n"
 }
 
+# Sites a cell spans.
+proc sim::sites {cell} {
+    return [expr {round([dict get [lasso::place_cell $cell] width] / [lasso::t site_w])}]
+}
+
+# The gates on a support cell's figures, by name: the check whose line
+# judges it, "min" or "max" and the limit (tests/damage_support.tcl plants
+# just past and just inside each).
+proc sim::support_gates {cell} {
+    switch [dict get $cell type] {
+        decap {return [dict create decap [list decap min [expr {[sites $cell] * $sim::decap_min_per_site}]]]}
+        diode {return [dict create diode_fwd [list diode min $sim::diode_fwd_min] diode_rev [list diode max $sim::diode_rev_max]]}
+        fill - tap {return [dict create rails [list rails max $sim::rail_current_max]]}
+    }
+    return {}
+}
+
+# A gate's figure from the bench's rows by kind (op, ac, dc); "" where not measured.
+proc sim::support_figure {dat gate} {
+    lassign [dict get {rails {op idc} decap {ac c} diode_fwd {dc fwd} diode_rev {dc rev}} $gate] kind key
+    set x [val [dict get $dat $kind] $key]
+    # the supply's current is negative (it flows out): the rails' figure is its size
+    return [expr {$x ne "" && $gate eq "rails" ? abs($x) : $x}]
+}
+
+proc sim::within {x bound limit} {
+    return [expr {$x ne "" && ($bound eq "min" ? $x >= $limit : $x <= $limit)}]
+}
+
 proc sim::judge_support {cell family corner expect rows} {
     set name [dict get $cell name]
     set fam [lasso::family_spec $family]
-    foreach row $rows {set [dict get $row kind] $row}
-    set v [dict get $op vdd]
-    set i [expr {abs([val $op idc])}]
-    set c [val $ac c]
+    set dat [dict create]
+    foreach row $rows {dict set dat [dict get $row kind] $row}
+    set v [dict get $dat op vdd]
+    set i [expr {abs([val [dict get $dat op] idc])}]
+    set c [val [dict get $dat ac] c]
+    set ok [dict map {g gate} [support_gates $cell] {within [support_figure $dat $g] {*}[lrange $gate 1 2]}]
     set res {}
     set type [dict get $cell type]
     set tag [string map {. v} [format %.2f $v]]$corner
@@ -500,7 +531,7 @@ proc sim::judge_support {cell family corner expect rows} {
         set bad {}
         set figs {}
         foreach o [lasso::pins_of $cell output] {
-            set x [val $op $o]
+            set x [val [dict get $dat op] $o]
             set want [dict get [lindex $expect 0] $o]
             lappend figs "$o [fmt_v $x]"
             if {![level_ok $x $want $v $fam]} {lappend bad "$o=[fmt_v $x] want $want"}
@@ -509,26 +540,25 @@ proc sim::judge_support {cell family corner expect rows} {
             [expr {[llength $bad] ? [join $bad {; }] : "[join $figs {, }] at VDD $v (limits [dict get $fam voh]/[dict get $fam vol] VDD)"}]]
     }
     if {$type eq "decap"} {
-        set sites [expr {round([dict get [lasso::place_cell $cell] width] / [lasso::t site_w])}]
-        set cmin [expr {$sites * $sim::decap_min_per_site}]
-        lappend res [result [expr {$c ne "" && $c >= $cmin}] $name decap_$tag \
-            [format "%.2f fF between the rails (at least %.2f fF: %d sites), leakage %.3g A" [expr {$c * 1e15}] [expr {$cmin * 1e15}] $sites $i]]
+        set sites [sites $cell]
+        lappend res [result [dict get $ok decap] $name decap_$tag \
+            [format "%.2f fF between the rails, %.3f fF per site over %d sites (at least %.2f fF per site), leakage %.3g A" \
+                [expr {$c * 1e15}] [expr {$c * 1e15 / $sites}] $sites [expr {$sim::decap_min_per_site * 1e15}] $i]]
     }
     if {$type eq "diode"} {
-        set fwd [val $dc fwd]
-        set rev [val $dc rev]
-        lappend res [result [expr {$fwd ne "" && $fwd >= $sim::diode_fwd_min && $rev ne "" && $rev <= $sim::diode_rev_max}] \
+        lappend res [result [expr {[dict get $ok diode_fwd] && [dict get $ok diode_rev]}] \
             $name diode_$tag [format "%.3g A forward at %.1f V (at least %.0e), %.3g A reverse at %.2f V (at most %.0e)" \
-                $fwd $sim::diode_forward $sim::diode_fwd_min $rev $v $sim::diode_rev_max]]
+                [support_figure $dat diode_fwd] $sim::diode_forward $sim::diode_fwd_min [support_figure $dat diode_rev] $v $sim::diode_rev_max]]
     }
     if {$type in {fill tap}} {
-        lappend res [result [expr {$i <= $sim::rail_current_max}] $name rails_$tag \
+        lappend res [result [dict get $ok rails] $name rails_$tag \
             [format "%.3g A between the rails (at most %.0e A), %.3f fF" $i $sim::rail_current_max [expr {$c * 1e15}]]]
     }
-    return [list $res [dict create op $op ac $ac {*}[expr {[info exists dc] ? [list dc $dc] : {}}]]]
+    return [list $res $dat]
 }
 
-# Main ----------------------------------------------------------------------------
+# Main (sourced for its procs and limits by tests/damage_support.tcl) ------------
+if {[file normalize [info script]] ne [file normalize $argv0]} return
 lassign $argv name family corner outdir
 file mkdir $outdir
 set cell [sim::cell $name]
