@@ -323,9 +323,22 @@ only.
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input) |
 | `skew_<corner>` | the threshold-skew tolerance of each DLS logic cell at tt and ss (`sim/skew.tcl`, one ngspice process per cell and corner): sources in series with the gates of the output stage's feedback pair (the pull-up nfets and pull-down pfets whose gates are the output, found in the extracted netlist) lower the nfets' gates for the rise and raise the pfets' for the fall, through each input (`sim::arcs`: the others where it controls the output), each transition tried with no offset, then in 25 mV steps to the first offset at which the output no longer crosses VDD/2 within 100 times its nominal delay (the bench's, that input and edge), then bisected 4 times (1.56 mV).  The line names each input's rise and fall fail point in mV and in sigma-VTH of the devices swept (the kit's `sw_mm_vth0_<model>` in models_global.spice over sqrt(W L), W their total width) and fails when a transition fails with no offset (no margin) or still passes at 400 mV (the offset does not reach it).  The goal, 4 sigma in both transitions through every input at tt and ss, is a row of FIGURES.md where missed | `damage_skew_limit` (dls_inv_1's pull-up nfets given a fixed gate offset 2 search steps past the rise's fail point at tt: must fail, the rise failing with no offset; 2 steps short of it: must pass, its fail point moved by the offset planted, within a step) |
 | `fbsweep` | each cell the feedback-pair sweep sizes (`make sweep`, below: the DLS NAND2 and NOR2) holds the sweep's choice: the chosen widths in its committed `reports/sweep_<cell>.md` are the table's, and this run's `skew_tt`/`skew_ss` fail points at those sizes are the report's within a search step (`tests/fbsweep.tcl`; the sweep itself does not run in CI) | `damage_fbsweep_moved` (a copy of the first swept cell's report with the chosen point moved one grid step) |
-| `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
-| `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails) |
-| `diode_<V><corner>` | the antenna diode conducts at least 10 nA with its pin at -0.6 V and leaks at most 0.1 pA with it at VDD | `damage_diode_open` (its junction removed) |
+| `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's); the line names its total and per site | `damage_decap_open` (its devices removed: 2.89 fF, 0.241 per site); `damage_limit_decap_0v40ss`, `damage_limit_decap_1v80tt` (devices removed and an ideal capacitor across the rails sized from those 2.89 fF: 0.630 fF per site must fail, 0.650 must pass) |
+| `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails: 400 pA); `damage_limit_rails_0v40tt` (fill_1), `damage_limit_rails_1v80ss` (tap_1): a resistor across the rails sized from the healthy cell's current (0 A) for 1.05 fA must fail, for 0.95 fA must pass |
+| `diode_<V><corner>` | the antenna diode conducts at least 10 nA with its pin at -0.6 V and leaks at most 0.1 pA with it at VDD | `damage_diode_open` (its junction removed); `damage_limit_diode_fwd_0v40tt`, `damage_limit_diode_fwd_1v80ss` (the junction replaced by an ideal diode sized for 9.9 nA forward: must fail; 10.1 nA: must pass; its reverse current under 2 fA, so the line fails on the forward figure alone); `damage_limit_diode_rev_0v40ss`, `damage_limit_diode_rev_1v80tt` (the junction kept, a resistor beside it sized from its own reverse current, 1.51 fA at 0.40 V, 3.27 fA at 1.80 V, for 0.11 pA: must fail; 0.09 pA: must pass; forward stays 103 nA) |
+
+The `damage_limit_` plants (one result, `simdamage_support_limits`) are rows
+of `tests/cases/support_limits.tcl` run by `tests/damage_support.tcl`: each
+edits a copy of the cell's C-only netlist and runs sim/bench.tcl on it; the
+gate's check, side and limit are the bench's own (`sim::support_gates`), the
+rows give the plants as multiples of the limit.  Each figure is affine in the
+element planted (conductance, capacitance, saturation current), so a run
+without it and one with a probe value size it; each plant must land within a
+tenth of its distance from the limit, and past the limit the check's other
+figure must stay within its own (the diode's line fails for the side planted
+alone).  The limits are the same at every family and corner; each gate is
+planted at one corner of each family (8 rows, 32 bench runs, about 9
+core-seconds).
 
 `make balance` calls the generator with a balance target of half the family's
 limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
