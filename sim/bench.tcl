@@ -46,7 +46,10 @@ proc sim::inner_nodes {cell netlist} {
 # The deck for a logic cell.  Every level and inner node is read at
 # the end of a hold after an edge: a DLS starting point drifts, and an
 # unsteered .op may settle a DLS chain into a state no transient reaches.
-proc sim::logic_deck {cell family corner vecs expect outdir} {
+# supplies: those to run ("" the family's: its supply and, DLS, its
+# range); points: time points per hold (the step's bound).  A reduced run
+# (tests/damage_limits.tcl: a plant's search, the step study) sets them.
+proc sim::logic_deck {cell family corner vecs expect outdir {supplies ""} {points 1500}} {
     global env
     set name [dict get $cell name]
     set fam [lasso::family_spec $family]
@@ -88,9 +91,9 @@ proc sim::logic_deck {cell family corner vecs expect outdir} {
             lappend lines [inst load${k}_$p $lnet load_$name $lmap]
         }
     }
-    set supplies [concat $vnom [expr {$family eq "dls" ? [dict get $fam supplies] : {}}]]
+    if {$supplies eq ""} {set supplies [concat $vnom [expr {$family eq "dls" ? [dict get $fam supplies] : {}}]]}
     set stop [expr {[llength $vecs] * $hold}]
-    set step [expr {$hold / 1500.0}]
+    set step [expr {$hold / double($points)}]
     lappend lines ".control" "set noaskquit"
     foreach v $supplies {
         lappend lines "alterparam vdd=$v" "reset"
@@ -262,7 +265,7 @@ proc sim::op_levels {op vecs expect fam} {
             if {[dict exists $op iref_$s]} {lappend keys ref${o}_$s "two-stack reference"}
             foreach {key what} $keys {
                 set x [val $op $key]
-                if {![level_ok $x $want $v $fam]} {lappend bad "$what, inputs $s: $o=[fmt_v $x] want $want"}
+                if {![level_ok $x $want $v $fam]} {lappend bad "$what, inputs $s: $o=[fmt_level $x $v] want $want"}
             }
         }
     }
@@ -282,23 +285,22 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
     foreach tr [dict get $dat tran] {
         set v [dict get $tr vdd]
         set bad {}
-        set voh 1e9
-        set vol -1e9
+        set voh ""
+        set vol ""
         for {set k 1} {$k < [llength $vecs]} {incr k} {
             foreach o $outs {
                 set x [val $tr s${k}_$o]
                 set want [dict get [lindex $expect $k] $o]
-                if {$x ne ""} {
-                    if {$want} {set voh [expr {min($voh, $x)}]} else {set vol [expr {max($vol, $x)}]}
-                }
-                if {![level_ok $x $want $v $fam]} {lappend bad "vec $k $o=[fmt_v $x] want $want"}
+                if {$x ne "" && $want} {set voh [expr {$voh eq "" ? $x : min($voh, $x)}]}
+                if {$x ne "" && !$want} {set vol [expr {$vol eq "" ? $x : max($vol, $x)}]}
+                if {![level_ok $x $want $v $fam]} {lappend bad "vec $k $o=[fmt_level $x $v] want $want"}
                 set d [val $tr d${k}_$o]
                 if {$want != [dict get [lindex $expect $k-1] $o] && ($d eq "" || $d > $hold / 5)} {
                     lappend bad "vec $k $o did not switch within [fmt_t [expr {$hold / 5}] $fam]"
                 }
             }
         }
-        set fig "[expr {[llength $vecs] - 1}] vectors after the first edge against the Verilog model; VOH [fmt_v $voh], VOL [fmt_v $vol] (limits [dict get $fam voh]/[dict get $fam vol] VDD)"
+        set fig "[expr {[llength $vecs] - 1}] vectors after the first edge against the Verilog model; VOH [fmt_level $voh $v], VOL [fmt_level $vol $v] (limits [dict get $fam voh]/[dict get $fam vol] VDD)"
         if {$v == $vnom} {
             lappend bad {*}[op_levels [lindex [dict get $dat op] 0] $vecs $expect $fam]
             append fig "; every input vector's operating point at the model's levels[expr {[has_two_stack $cell] ? ", and its two-stack reference's" : ""}]"
@@ -383,7 +385,7 @@ proc sim::balance_result {name summary fam} {
         lassign $rf trise tfall
         set skew [skew_of $trise $tfall]
         set fig "rise [fmt_t $trise $fam], fall [fmt_t $tfall $fam]"
-        append fig [expr {$skew eq "" ? ": not both measured" : ", differ by [format %.0f [expr {100 * $skew}]]%"}]
+        append fig [expr {$skew eq "" ? ": not both measured" : ", differ by [format %.1f [expr {100 * $skew}]]%"}]
         lappend figs [expr {[dict size $inputs] > 1 ? "$p $fig" : $fig}]
     }
     set worst [dict get $summary worst]
@@ -431,6 +433,12 @@ proc sim::inner_levels {cell vecs tr} {
         dict set out [state_name $ins $vec] [concat {*}[lmap n [inner_nets $cell] {list $n [val $tr ${n}_$k]}]]
     }
     return $out
+}
+
+# A level in volts and as a fraction of the supply v, as the limits are.
+proc sim::fmt_level {x v} {
+    if {$x eq ""} {return "n/a"}
+    return "[fmt_v $x] ([format %.3f [expr {$x / $v}]] VDD)"
 }
 
 proc sim::fmt_t {x fam} {
@@ -529,6 +537,8 @@ proc sim::judge_support {cell family corner expect rows} {
 }
 
 # Main ----------------------------------------------------------------------------
+# (sourced by another script, e.g. tests/damage_limits.tcl: the procs only)
+if {[file normalize [info script]] ne [file normalize $argv0]} return
 lassign $argv name family corner outdir
 file mkdir $outdir
 set cell [sim::cell $name]
