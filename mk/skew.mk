@@ -20,7 +20,7 @@ $(foreach c,$(sort $(patsubst .skew_%,%,$(suffix $(SKEW_RUNS)))),$(eval $(call S
 # rise fails with no offset); two steps short of it must pass, its fail point
 # moved by the offset planted
 SKEW_DMG_CELL := lasso__dls_inv_1
-$(R)/damage_skew_limit: $(R)/$(SKEW_DMG_CELL).skew_tt tests/damage_skew.tcl $(SKEW_SRC)
+$(R)/damage_skew_limit: $(R)/$(SKEW_DMG_CELL).skew_tt tests/damage_skew.tcl tests/plants.tcl $(SKEW_SRC)
 	@mkdir -p $(R) $(T)/damage
 	tests/run_check - damage_skew_limit $(T)/damage/skew_limit.log -- \
 	  tclsh tests/damage_skew.tcl $(SKEW_DMG_CELL) tt $(EXT) $(SIMD) $(T)/damage/skew_limit > $@

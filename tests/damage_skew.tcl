@@ -11,29 +11,16 @@
 # delays.  Prints one RESULT line: PASS only when both hold.
 set here [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here sim lib.tcl]
+source [file join $here tests plants.tcl]
 lassign $argv name corner ext simdir dir
 
 # A copy of NETLIST whose pull-up feedback nfets (gate on out, drain or
-# source on VPWR) see their gate mv millivolts below the net: each gate moved
-# to a new subnode of out (out.t9K) fed by a source from the old one.
+# source on VPWR) see their gate mv millivolts below the net.
 proc plant {netlist outpath out mv} {
-    set lines {}
-    set extra {}
-    set k 0
-    foreach line [split [sim::read_file $netlist] \n] {
-        if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__nfet\S*) (.*)$} $line -> inst d g s b model params]
-            && [regsub {\.[tn]\d+$} $g {}] eq $out
-            && "VPWR" in [lmap n [list $d $s] {regsub {\.[tn]\d+$} $n {}}]} {
-            incr k
-            lappend extra "Vplant$k $out.t9$k $g dc [format %.4f [expr {-$mv / 1000.0}]]"
-            set line "$inst $d $out.t9$k $s $b $model $params"
-        }
-        if {[regexp -nocase {^\.ends} $line]} {lappend lines {*}$extra}
-        lappend lines $line
-    }
+    set k [plants::offset_gates $netlist $outpath [list apply {{out d g s b model} {
+        expr {[string match *nfet* $model] && $g eq $out && "VPWR" in [list $d $s]}
+    }} $out] [expr {-$mv / 1000.0}]]
     if {!$k} {error "damage_skew: no pull-up feedback nfet on $out in $netlist"}
-    file mkdir [file dirname $outpath]
-    sim::write_file $outpath [join $lines \n]
     return $k
 }
 
