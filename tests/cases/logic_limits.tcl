@@ -1,0 +1,53 @@
+# Plants just past and just inside the limits of the logic-cell gates of
+# sim/bench.tcl (issue 46, case c-gate-limits), read by tests/limits.tcl.
+# Each row is one damage line (build/test/res/limit_NAME) and runs the real
+# bench on a planted copy of the cell's extracted netlists; the limits are
+# the family's (tables/families.tcl), the plant sits margin from them.
+#
+#   margin GATE X        level: X VDD; balance: X (a fraction of the delay)
+#   level NAME CELL LEVEL SIDE WHERE
+#       every output's settled LEVEL (high: VOH, low: VOL) clamped by an
+#       ideal element at the limit less (past, must fail) or more (inside,
+#       must pass) the margin, at WHERE: {CORNER SUPPLY} only (that one
+#       function line fails, the others pass), or all (every corner and
+#       supply: every line passes at the planted level)
+#   balance NAME CELL PIN EDGE SIDE
+#       PIN's EDGE (rise or fall) at tt slowed by a gate offset on the
+#       devices that drive that edge from PIN (ideal sources in series with
+#       their gates), searched until PIN's rise and fall differ by the limit
+#       plus (past, must fail) or less (inside, must pass) the margin; PIN
+#       must be the worst input
+
+margin level 0.01
+margin balance 0.01
+
+# DLS: VOH 0.80, VOL 0.10 VDD at 0.40 V and over 0.35-0.55 V, tt and ss;
+# one line failing at each corner and supply in turn
+foreach corner {tt ss} {
+    foreach v {0.40 0.35 0.55} {
+        set at ${corner}_[string map {. v} $v]
+        level dls_voh_past_$at lasso__dls_inv_1 high past [list $corner $v]
+        level dls_vol_past_$at lasso__dls_inv_1 low past [list $corner $v]
+    }
+}
+level dls_voh_inside lasso__dls_inv_1 high inside all
+level dls_vol_inside lasso__dls_inv_1 low inside all
+
+# CMOS: the same check against VOH 0.90 (and VOL 0.10) VDD at 1.80 V
+foreach corner {tt ss} {
+    level cmos_voh_past_$corner lasso__inv_1 high past [list $corner 1.80]
+    level cmos_vol_past_$corner lasso__inv_1 low past [list $corner 1.80]
+}
+level cmos_voh_inside lasso__inv_1 high inside all
+level cmos_vol_inside lasso__inv_1 low inside all
+
+# balance_tt, DLS 25% and CMOS 15%: the worse input A (B fine), then B (A
+# fine), by its rise (a NAND2's pull-ups are parallel: the other input's
+# edges keep their devices); the fall the slower edge on an inverter
+foreach {fam nand inv} {dls lasso__dls_nand2_1 lasso__dls_inv_1 cmos lasso__nand2_1 lasso__inv_1} {
+    foreach side {past inside} {
+        balance ${fam}_bal_a_rise_$side $nand A rise $side
+        balance ${fam}_bal_b_rise_$side $nand B rise $side
+        balance ${fam}_bal_fall_$side $inv A fall $side
+    }
+}

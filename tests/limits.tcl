@@ -1,0 +1,313 @@
+# The logic-cell gates of sim/bench.tcl planted just past and just inside
+# their limits (the rows of tests/cases/logic_limits.tcl), and the bench's
+# time step against the balance figure:
+#   tclsh tests/limits.tcl rows                       NAME:CELL:GATE of every row
+#   tclsh tests/limits.tcl plant NAME EXTDIR VDIR DIR  one RESULT line
+#   tclsh tests/limits.tcl steps CELL EXTDIR VDIR DIR [NETDIR]  the step study
+# plant: the row's planted copies of the cell's netlists (RC and C-only) in
+# DIR, the real bench (sim/bench.tcl) on them beside the healthy driver and
+# loads (EXTDIR/c), and a verdict: PASS only when the check fails just past
+# the limit, or passes just inside it, at the level or skew planted, and
+# every other line of that check passes.  steps: each input's rise, fall and
+# balance figure at tt, the family supply, at 1500 (the bench's), 3000, 6000
+# and 15000 time points per hold, and at 1500 with the cell's capacitors in
+# reverse order (ngspice's rounding follows the element order); the cell's
+# netlist from NETDIR (a row's planted copy, DIR/planted) or EXTDIR.
+set here [file dirname [file dirname [file normalize [info script]]]]
+source [file join $here sim bench.tcl]
+source [file join $here tests plants.tcl]
+
+namespace eval limits {
+    variable rows {}
+    variable margins {}
+}
+proc limits::margin {gate x} {dict set limits::margins $gate $x}
+proc limits::level {name cell level side where} {
+    dict set limits::rows $name [dict create gate level cell $cell level $level side $side where $where]
+}
+proc limits::balance {name cell pin edge side} {
+    dict set limits::rows $name [dict create gate balance cell $cell pin $pin edge $edge side $side]
+}
+namespace eval limits {source [file join $::here tests cases logic_limits.tcl]}
+
+# The function line's name at a supply and corner, as sim::judge_logic
+# names it.
+proc limits::function_check {v corner} {
+    return function_[string map {. v} [format %.2f $v]]$corner
+}
+
+# Run the real bench; its RESULT lines as {status check figure} and its .dat.
+proc limits::bench {name family corner ext drv vdir dir} {
+    global here
+    file mkdir $dir
+    set out [exec env EXTDIR=$ext DRVDIR=$drv VDIR=$vdir \
+                 tclsh [file join $here sim bench.tcl] $name $family $corner $dir 2>@1]
+    set lines {}
+    foreach l [split $out \n] {
+        if {[regexp "^RESULT (PASS|FAIL) $name (\\S+) (.*)\$" $l -> st check fig]} {lappend lines [list $st $check $fig]}
+    }
+    set dat [string trim [sim::read_file [file join $dir $name.${family}_$corner.dat]]]
+    return [list $lines $dat]
+}
+
+# Level plant: a copy of each netlist with an ideal clamp on every output,
+# a current of 1 A/V of the output beyond frac of VDD (above it for the
+# high level, below it for the low one), only when VDD is supply when one
+# is given.  The clamp holds the settled level there to microvolts.
+proc limits::plant_clamp {cell ext dir level frac supply} {
+    set name [dict get $cell name]
+    set vdd "V(VPWR,VGND)"
+    set on [expr {$supply eq "" ? "" : "(abs($vdd-$supply)<0.005)*"}]
+    set extra [lmap o [lasso::pins_of $cell output] {
+        set beyond [expr {$level eq "high" ? "V($o,VGND)-$frac*$vdd" : "$frac*$vdd-V($o,VGND)"}]
+        set sign [expr {$level eq "high" ? "" : "-"}]
+        string cat "Bplant_$o $o VGND I=$sign${on}max($beyond,0)"
+    }]
+    foreach sub {. c} {
+        set text [sim::read_file [file join $ext $sub $name.spice]]
+        if {![regsub -line -nocase {^\.ends} $text "[join $extra \n]\n.ends" text]} {error "limits: no .ends in $name's netlist"}
+        file mkdir [file join $dir $sub]
+        sim::write_file [file join $dir $sub $name.spice] $text
+    }
+}
+
+# Balance plant: copies of each netlist whose devices of polarity pol
+# gated by pin see their gate volts weaker (a pfet's raised, an nfet's
+# lowered).
+proc limits::plant_offset {cell ext dir pin pol volts} {
+    set name [dict get $cell name]
+    set pick [list apply {{pin pol d g s b model} {expr {$g eq $pin && [string match *__${pol}fet* $model]}}} $pin $pol]
+    foreach sub {. c} {
+        set k [plants::offset_gates [file join $ext $sub $name.spice] [file join $dir $sub $name.spice] $pick \
+                   [expr {$pol eq "p" ? $volts : -$volts}]]
+        if {!$k} {error "limits: no ${pol}fet gated by $pin in $name's netlist"}
+    }
+}
+
+# A reduced bench run: the transient of the walk's first steps (up to the
+# last that pin's balance reads) at the family supply and tt, points per
+# hold; pin's {rise fall}.
+proc limits::rise_fall {cell family pin ext drv dir {points 1500}} {
+    global env
+    set ins [lasso::pins_of $cell input]
+    set o [lindex [lasso::pins_of $cell output] 0]
+    set vecs [sim::vectors [llength $ins]]
+    set expect [sim::expect $cell [file join $env(VDIR) [dict get $cell name].v] $vecs $dir]
+    set kmax [tcl::mathfunc::max {*}[sim::switch_steps $vecs $ins $expect $o $pin]]
+    set vecs [lrange $vecs 0 $kmax]
+    set expect [lrange $expect 0 $kmax]
+    set env(EXTDIR) $ext
+    set env(DRVDIR) $drv
+    set deck [sim::logic_deck $cell $family tt $vecs $expect $dir [dict get [lasso::family_spec $family] vdd] $points]
+    set cwd [pwd]
+    cd $dir
+    sim::write_file .spiceinit [sim::spiceinit]
+    sim::write_file reduced.sp $deck
+    set tr [lsearch -inline -index 1 [sim::run_deck reduced.sp reduced.log] tran]
+    cd $cwd
+    return [sim::rise_fall $tr $vecs $ins $expect $o $pin]
+}
+
+# How far pin's planted edge exceeds its other edge (the slower over the
+# faster less 1 when the planted one is slower; negative when it is faster).
+proc limits::excess {rf edge} {
+    lassign $rf r f
+    if {$r eq "" || $f eq ""} {error "limits: an edge not measured ($rf)"}
+    return [expr {$edge eq "rise" ? $r / $f - 1 : $f / $r - 1}]
+}
+
+# The gate offset at which pin's planted edge exceeds the other by target
+# (within tol), on the log of their ratio (a delay grows about
+# exponentially with a gate offset): from no offset and a tenth of VDD, the
+# offset interpolated through the last points (inverse quadratic through
+# three, a secant through two) and kept inside the bracket once the target
+# is bracketed (halving it when the interpolation leaves it).  Returns
+# {volts excess runs}.
+proc limits::search {cell family pin edge target tol ext drv dir} {
+    set pol [dict get {rise p fall n} $edge]
+    set vdd [dict get [lasso::family_spec $family] vdd]
+    set goal [expr {log(1 + $target)}]
+    set pts {}
+    set x 0.0
+    for {set n 1} {$n <= 10} {incr n} {
+        plant_offset $cell $ext $dir $pin $pol $x
+        set q [excess [rise_fall $cell $family $pin $dir $drv $dir] $edge]
+        puts stderr "limits: $pin $edge offset [format %.6g $x] V: [format %.4f $q]"
+        if {abs($q - $target) <= $tol} {return [list $x $q $n]}
+        lappend pts [list $x [expr {log(1 + $q)}]]
+        if {$n == 1} {
+            set x [expr {0.1 * $vdd}]
+            continue
+        }
+        lassign [lindex $pts end-1] x0 y0
+        lassign [lindex $pts end] x1 y1
+        set lo [lindex [lsort -real -index 0 [lmap p $pts {expr {[lindex $p 1] < $goal ? $p : [continue]}}]] end 0]
+        set hi [lindex [lsort -real -index 0 [lmap p $pts {expr {[lindex $p 1] > $goal ? $p : [continue]}}]] 0 0]
+        set x [interpolate [lrange $pts end-2 end] $goal]
+        if {$hi eq ""} {
+            if {$y1 <= $y0 || $x eq ""} {error "limits: a larger offset on $pin's ${pol}fets does not slow its $edge ($pts)"}
+            set x [expr {min($x, 4 * $x1)}]
+        } elseif {$x eq "" || !($x > $lo && $x < $hi)} {
+            set x [expr {($lo + $hi) / 2}]
+        }
+        if {$x > $vdd} {error "limits: the search for $pin's $edge needs more than VDD ($pts)"}
+    }
+    error "limits: no offset on $pin's ${pol}fets gives $edge $target within $tol in 10 runs ($pts)"
+}
+
+# x where y reaches goal through the points {x y}: Lagrange in y (the inverse
+# interpolation), "" when two share a y.
+proc limits::interpolate {pts goal} {
+    set x 0.0
+    foreach pi $pts {
+        lassign $pi xi yi
+        set w 1.0
+        foreach pj $pts {
+            if {$pj eq $pi} continue
+            set yj [lindex $pj 1]
+            if {$yi == $yj} {return ""}
+            set w [expr {$w * ($goal - $yj) / ($yi - $yj)}]
+        }
+        set x [expr {$x + $w * $xi}]
+    }
+    return $x
+}
+
+proc limits::pct {x} {format %.1f%% [expr {100 * $x}]}
+
+proc limits::plant_level {name row ext vdir dir} {
+    set cell [sim::cell [dict get $row cell]]
+    set family [dict get $cell spec family]
+    set fam [lasso::family_spec $family]
+    set level [dict get $row level]
+    set side [dict get $row side]
+    set limit [dict get $fam [dict get {high voh low vol} $level]]
+    # past: below VOH or above VOL
+    set sign [expr {($level eq "high") == ($side eq "past") ? -1 : 1}]
+    set frac [format %.3f [expr {$limit + $sign * [dict get $limits::margins level]}]]
+    set where [dict get $row where]
+    lassign [expr {$where eq "all" ? {"" ""} : $where}] pcorner psupply
+    plant_clamp $cell $ext [file join $dir planted] $level $frac $psupply
+    set lines {}
+    foreach corner [dict get $fam corners] {
+        set planted [expr {$where eq "all" || $corner eq $pcorner}]
+        set e [expr {$planted ? [file join $dir planted] : $ext}]
+        lappend lines {*}[lindex [bench [dict get $cell name] $family $corner $e [file join $ext c] $vdir [file join $dir $corner]] 0]
+    }
+    set supplies [concat [dict get $fam vdd] [dict get $fam supplies]]
+    set tags [concat {*}[lmap c [dict get $fam corners] {lmap v $supplies {function_check $v $c}}]]
+    set hit [expr {$where eq "all" ? $tags : [list [function_check $psupply $pcorner]]}]
+    set what "every output's settled $level level held at $frac VDD by an ideal clamp (limit $limit VDD), [expr {$where eq "all" ? "at every corner and supply" : "at $pcorner, $psupply V only"}]"
+    set want "($frac VDD) want [expr {$level eq "high"}]"
+    set ok 1
+    set said {}
+    foreach t $tags {
+        set l [lsearch -inline -index 1 $lines $t]
+        if {$l eq ""} {
+            set ok 0
+            lappend said "$t: no line"
+            continue
+        }
+        lassign $l st check fig
+        if {$t in $hit && $side eq "past"} {
+            # every complaint the planted level, nothing else
+            set only [expr {[llength [lmap b [split $fig ";"] {expr {[string match "*$want" [string trim $b]] ? [continue] : $b}}]] == 0}]
+            if {$st ne "FAIL" || !$only} {set ok 0}
+            lappend said "$t [expr {$st eq "FAIL" ? "fails" : "PASSES"}]: $fig"
+        } elseif {$t in $hit} {
+            set got [regexp [format {%s [0-9.]+ V \(%.3f VDD\)} [dict get {high VOH low VOL} $level] $frac] $fig]
+            if {$st ne "PASS" || !$got} {set ok 0}
+            if {$st ne "PASS" || !$got || $t eq [lindex $hit 0]} {lappend said "$t [expr {$st eq "PASS" ? "passes" : "FAILS"}]: $fig"}
+        } elseif {$st ne "PASS"} {
+            set ok 0
+            lappend said "$t FAILS: $fig"
+        }
+    }
+    set rest [expr {[llength $tags] - ($side eq "past" ? [llength $hit] : 0)}]
+    if {$ok} {lappend said [expr {$side eq "past" ? "the other $rest function line[expr {$rest > 1 ? "s pass" : " passes"}]" : "all $rest function lines pass at the planted level"}]}
+    return [sim::result $ok [dict get $cell name] damage_$name "planted $what; [join $said {; }]"]
+}
+
+proc limits::plant_balance {name row ext vdir dir} {
+    global env
+    set env(VDIR) $vdir
+    set cell [sim::cell [dict get $row cell]]
+    set family [dict get $cell spec family]
+    set fam [lasso::family_spec $family]
+    set pin [dict get $row pin]
+    set edge [dict get $row edge]
+    set side [dict get $row side]
+    set sense ""
+    foreach a [sim::arcs $cell] {if {[dict get $a pin] eq $pin} {set sense [dict get $a sense]}}
+    if {$sense ne "negative_unate"} {
+        error "limits: $pin of [dict get $cell name] is not a negative-unate input (its pfets drive the rise, its nfets the fall)"
+    }
+    set limit [dict get $fam balance]
+    set m [dict get $limits::margins balance]
+    set target [expr {$limit + ($side eq "past" ? $m : -$m)}]
+    set pdir [file join $dir planted]
+    file mkdir $pdir
+    lassign [search $cell $family $pin $edge $target [expr {$m / 10}] $ext [file join $ext c] $pdir] volts q runs
+    lassign [bench [dict get $cell name] $family tt $pdir [file join $ext c] $vdir [file join $dir tt]] lines dat
+    set l [lsearch -inline -index 1 $lines balance_tt]
+    lassign $l st check fig
+    set s [dict get $dat summary]
+    set got [excess [dict get $s inputs $pin] $edge]
+    set worst [dict get $s worst]
+    set ok [expr {$l ne "" && $worst eq $pin && ($side eq "past" ?
+        $st eq "FAIL" && $got > $limit && $got <= $limit + 2 * $m :
+        $st eq "PASS" && $got <= $limit && $got >= $limit - 2 * $m)}]
+    set pol [dict get {rise p fall n} $edge]
+    set what [format "%s's %s slowed: its %sfets' gates %.2f mV %s %s (searched in %d reduced runs to %s against the limit %s; the reduced run's figure %s)" \
+        $pin $edge $pol [expr {1000 * $volts}] [dict get {p above n below} $pol] $pin $runs [pct $target] [pct $limit] [pct $q]]
+    return [sim::result $ok [dict get $cell name] damage_$name \
+        "planted $what; balance_tt [expr {$l eq "" ? "gave no line" : "[expr {$st eq "PASS" ? "passes" : "fails"}]: $fig"}]"]
+}
+
+proc limits::steps {name ext net vdir dir} {
+    global env
+    set env(VDIR) $vdir
+    set cell [sim::cell $name]
+    set family [dict get $cell spec family]
+    set rev [file join $dir reversed]
+    file mkdir $rev
+    # the cell's netlist with its capacitors in reverse order
+    set lines [split [sim::read_file [file join $net $name.spice]] \n]
+    set caps [lmap l $lines {expr {[string match C* $l] ? $l : [continue]}}]
+    set i 0
+    set caps [lreverse $caps]
+    sim::write_file [file join $rev $name.spice] [join [lmap l $lines {expr {[string match C* $l] ? [lindex $caps [incr i]-1] : $l}}] \n]
+    set out {}
+    foreach {points e} [list 1500 $net 3000 $net 6000 $net 15000 $net 1500 $rev] {
+        set figs {}
+        foreach a [sim::arcs $cell] {
+            set p [dict get $a pin]
+            lassign [rise_fall $cell $family $p $e [file join $ext c] $dir $points] r f
+            lappend figs [format "%s rise %.6g fall %.6g differ %.3f%%" $p $r $f [expr {100 * [sim::skew_of $r $f]}]]
+        }
+        lappend out "$name $points points per hold[expr {$e eq $rev ? ", capacitors reversed" : ""}]: [join $figs {; }]"
+    }
+    return [join $out \n]
+}
+
+set cmd [lindex $argv 0]
+switch $cmd {
+    rows {puts [join [lmap {n r} $limits::rows {string cat $n : [dict get $r cell] : [dict get $r gate]}] \n]}
+    plant {
+        lassign [lrange $argv 1 end] name ext vdir dir
+        set row [dict get $limits::rows $name]
+        file delete -force $dir
+        file mkdir $dir
+        set ext [file normalize $ext]
+        set vdir [file normalize $vdir]
+        set dir [file normalize $dir]
+        puts [limits::plant_[dict get $row gate] $name $row $ext $vdir $dir]
+    }
+    steps {
+        lassign [lrange $argv 1 end] name ext vdir dir net
+        file mkdir $dir
+        set ext [file normalize $ext]
+        puts [limits::steps $name $ext [file normalize [expr {$net eq "" ? $ext : $net}]] [file normalize $vdir] [file normalize $dir]]
+    }
+    default {error "limits: rows, plant NAME EXTDIR VDIR DIR, or steps CELL EXTDIR VDIR DIR \[NETDIR\]"}
+}
