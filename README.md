@@ -316,16 +316,45 @@ only.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply (and those of a DLS cell's two-stack reference, below), and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_func_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut), `damage_tie_open` (tie's pfet removed) |
+| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply (and those of a DLS cell's two-stack reference, below), and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_func_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut), `damage_tie_open` (tie's pfet removed); at the limits (below, Gates at their limits): dls_inv_1's settled high held at 0.79 VDD at one corner and supply only, each of the six in turn (`damage_dls_voh_past_<corner>_<V>`), and its low at 0.11 VDD (`damage_dls_vol_past_<corner>_<V>`): that line must fail naming only the planted level, the other five pass; at 0.81 and 0.09 VDD everywhere (`damage_dls_voh_inside`, `damage_dls_vol_inside`): all six pass, reporting the planted level.  CMOS is judged the same way against its own VOH, so inv_1 has its own: 0.89 and 0.11 VDD at tt, then at ss (`damage_cmos_voh_past_<corner>`, `damage_cmos_vol_past_<corner>`), 0.91 and 0.09 everywhere (`damage_cmos_voh_inside`, `damage_cmos_vol_inside`) |
 | `hysteresis_tt` | a quasi-static ramp up and down on each input in turn, the others at their non-controlling values (`sim::arcs`: nand2's other input high, nor2's low), one deck per input, gives switch points at least 50 mV apart on every input of every DLS cell at 0.40 V; the line names each input's (a cell of several inputs) and fails on any that misses | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A), `damage_hyst_dls_nor2_gate_y_to_a` (the same on dls_nor2_1), `damage_hyst_b_near_limit` (dls_nand2_1's B gates fed 0.69 from B and 0.31 from Y by an ideal source in its netlists: B's hysteresis 46 mV, just under the limit, A's 116 mV and the function intact; must fail naming B between 35 and 49 mV, A at 50 or more; at 0.28 B keeps 54 mV and passes) |
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
 | `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a series stack's midpoint s1, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
-| `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input) |
+| `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input); at the limits (below, Gates at their limits), one input's edge slowed until its rise and fall differ by the limit and one point: dls_nand2_1's A rise 26.0% (its pfets' gates about 71 mV above A) must fail with A the worst and B at 5%, 24.0% (69 mV) pass, the same through B (`damage_dls_bal_a_rise_past`, `_inside`, `damage_dls_bal_b_rise_past`, `_inside`); dls_inv_1's fall, its nfets' gates 15.7 and 14.0 mV below A (`damage_dls_bal_fall_past`, `_inside`); CMOS nand2_1's A and B rise at 16% and 14% (137/127 and 132/121 mV) and inv_1's fall (178/165 mV) (`damage_cmos_bal_...`) |
 | `skew_<corner>` | the threshold-skew tolerance of each DLS logic cell at tt and ss (`sim/skew.tcl`, one ngspice process per cell and corner): sources in series with the gates of the output stage's feedback pair (the pull-up nfets and pull-down pfets whose gates are the output, found in the extracted netlist) lower the nfets' gates for the rise and raise the pfets' for the fall, through each input (`sim::arcs`: the others where it controls the output), each transition tried with no offset, then in 25 mV steps to the first offset at which the output no longer crosses VDD/2 within 100 times its nominal delay (the bench's, that input and edge), then bisected 4 times (1.56 mV).  The line names each input's rise and fall fail point in mV and in sigma-VTH of the devices swept (the kit's `sw_mm_vth0_<model>` in models_global.spice over sqrt(W L), W their total width) and fails when a transition fails with no offset (no margin) or still passes at 400 mV (the offset does not reach it).  The goal, 4 sigma in both transitions through every input at tt and ss, is a row of FIGURES.md where missed | `damage_skew_limit` (dls_inv_1's pull-up nfets given a fixed gate offset 2 search steps past the rise's fail point at tt: must fail, the rise failing with no offset; 2 steps short of it: must pass, its fail point moved by the offset planted, within a step) |
 | `fbsweep` | each cell the feedback-pair sweep sizes (`make sweep`, below: the DLS NAND2 and NOR2) holds the sweep's choice: the chosen widths in its committed `reports/sweep_<cell>.md` are the table's, and this run's `skew_tt`/`skew_ss` fail points at those sizes are the report's within a search step (`tests/fbsweep.tcl`; the sweep itself does not run in CI) | `damage_fbsweep_moved` (a copy of the first swept cell's report with the chosen point moved one grid step) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's) | `damage_decap_open` (its devices removed) |
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails) |
 | `diode_<V><corner>` | the antenna diode conducts at least 10 nA with its pin at -0.6 V and leaks at most 0.1 pA with it at VDD | `damage_diode_open` (its junction removed) |
+
+**Gates at their limits** (issue 46).  Each row of
+`tests/cases/logic_limits.tcl` is one damage line (`tests/limits.tcl
+plant`, mk/limits.mk): a planted copy of the cell's two netlists run
+through the real bench beside the healthy driver and loads.  A level row
+adds an ideal clamp on each output, a current of 1 A/V of the output beyond
+the limit less (past) or more (inside) 0.01 VDD, switched on only at the
+supply planted; the bench reads the corner planted on the copy and the
+other corner on the cell's own netlist, and the line must report that
+level to three places (it holds the level within 0.1 mV, 0.0001 VDD, at
+1.8 V).  A balance row puts an ideal source in series with each gate of
+the pfets (rise) or nfets (fall) an input drives, which moves the other
+input's edges by under 0.5% (a NAND2's pull-ups are parallel: A's pfets
+are off, only further off, while B switches), and searches the offset: reduced runs of the bench's deck (the
+input walk up to that input's edges, the family supply, tt), on the log of
+the ratio of its edges, from no offset and a tenth of VDD by inverse
+quadratic interpolation kept within the bracket, to within a tenth of the
+margin (3 to 6 runs); the full bench must then fail (pass) with that input
+the worst and its figure between the limit and two margins past (inside)
+it.  The bench resolves the one-point margin: `make balance_steps` runs
+each balance cell's deck at the bench's step (hold/1500, 0.4 ms on a 13-21
+ms DLS delay, 1.3 ps on 67-120 ps at 1.8 V) and at 3000, 6000 and 15000
+points per hold; a DLS figure moves by at most 0.17 points on the healthy
+cells and 0.26 on the planted copies (`tclsh tests/limits.tcl steps CELL
+build/ext build/verilog DIR build/test/limits/ROW/planted`; 26.00% at the
+bench's step is 26.10-26.19% at 15000), a CMOS figure by 0.02; the
+capacitors in reverse order move it 0.035 points.  The same deck gives the
+same figure to the last digit.  The 32 rows take 255 core-seconds (each
+DLS level row two benches of dls_inv_1, 5-6 s; a DLS NAND2 balance row 22-28 s).
 
 `make balance` calls the generator with a balance target of half the family's
 limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
