@@ -353,8 +353,9 @@ cells and 0.26 on the planted copies (`tclsh tests/limits.tcl steps CELL
 build/ext build/verilog DIR build/test/limits/ROW/planted`; 26.00% at the
 bench's step is 26.10-26.19% at 15000), a CMOS figure by 0.02; the
 capacitors in reverse order move it 0.035 points.  The same deck gives the
-same figure to the last digit.  The 32 rows take 255 core-seconds (each
-DLS level row two benches of dls_inv_1, 5-6 s; a DLS NAND2 balance row 22-28 s).
+same figure to the last digit.  The 32 rows take about 4.5 core-minutes
+(255 and 276 core-seconds in two runs with `make -j2`: each DLS level row
+two benches of dls_inv_1, 5-6 s; a DLS NAND2 balance row 22-28 s).
 
 `make balance` calls the generator with a balance target of half the family's
 limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
