@@ -69,9 +69,12 @@ proc lib::header {family tag corner temp idx} {
     set what [dict get {dls "DLS (dynamic leakage suppression) family" cmos "CMOS reference family"} $family]
     set out [list "/* lasso-leak standard cells for sky130A: $what, process corner $corner, $temp C, VDD $v V." \
         " * Characterized by sim/char.tcl: ngspice on Magic RC-extracted netlists (sky130A models, corner $corner)," \
-        " * an ideal input ramp and a capacitor on the output.  Delays from 50% of VDD at the input to 50% at the" \
-        " * output; transitions 20%-80% of VDD; internal_power in fJ per edge (fF x V^2): supply energy less" \
-        " * the leakage over the edge and, on a rising output, the charge put on the load." \
+        " * an ideal input ramp and a capacitor on the output, each input edge from the operating point of the" \
+        " * input state before it.  Delays from 50% of VDD at the input to 50% at the output; transitions 20%-80%" \
+        " * of VDD; internal_power in fJ per edge (fF x V^2): supply energy from the start of the input ramp until" \
+        " * five output transitions past the output's 50% or the ramp's end, whichever is later, less the leakage" \
+        " * of the state before the edge until the output's 50% and of the state after from then on, and on a" \
+        " * rising output less the charge put on the load." \
         " * Input capacitance: charge into the pin over an edge / VDD (slew [lindex [dict get $idx slew] [mid_slew $idx]] $unit, load [lindex [dict get $idx load] 0] fF)." \
         " * A quasi-static ramp up and down with a settling hold at each input state gives the switch points and the" \
         " * output levels; leakage per input state is an operating point of the C-only netlist (0 where below the" \

@@ -18,15 +18,18 @@ namespace eval char {
         cmos {slew {0.01 0.03 0.1 0.3 0.8 1.5} load {0.5 1.5 5 15 40 100}}
     }
     # Each arc (an input, the others held where it controls the output) is
-    # characterized in turn.  Each table point is one transient: from all
-    # nodes at 0 (uic: the operating point of a DLS cell at ss takes seconds
-    # of source stepping and may land in a state no transient reaches,
-    # dls_buf_4 with A high at 0.365 V against 0.393 V after an edge; a CMOS
-    # cell with a node inside a stack starts from its operating point, see
-    # start_option) with the input low, a hold (DLS: the
-    # family's settling hold, see start_hold, plus the output's settling at
-    # this load), the input rising, the output settling and the hold again,
-    # the input falling.  Step control per edge, from the same edge at the
+    # characterized in turn.  Each table point is a transient per input
+    # edge, each from the operating point of the input state before it: the
+    # state a block holds when that input has been still, where a max-delay
+    # table must start.  A node that settles through devices in series or
+    # off creeps for microseconds (CMOS nor2's s1) to seconds (a DLS cell's
+    # inner nodes at ss) after an edge, and an edge run after another, or
+    # after a hold from all nodes at 0, came out fast: nor2_2's rise
+    # through A by up to 12%, dls_nand2_1's fall through B by 4% at ss.
+    # Each DLS cell's operating point, each input and state, tt and ss, is
+    # within 0.3 mV on every node of where a transient settles 30 s after
+    # an edge (sim/settle.tcl; dls_buf_4 with A high at ss: 0.12 mV).
+    # Step control per edge, from the same edge at the
     # point before (the next smaller load, or at the smallest load the next
     # smaller slew; a coarse pilot before the first point):
     # - the output is expected to move in a window around the crossing there
@@ -44,8 +47,11 @@ namespace eval char {
     #   run again with breakpoints throughout and the tails twice as long
     #   (counted in the progress line);
     # - each edge's part ends out_settle output transitions (scaled by the
-    #   load step) past its window: near its settled level (checked) and
-    #   past the energy window.
+    #   load step) past its window or past the end of the input ramp,
+    #   whichever is later: near its settled level (checked) and past the
+    #   energy window (an output that crosses early in a slow ramp left the
+    #   rest of the ramp out: inv_4's energy at ss, 1.5 ns, came 5% low and
+    #   its input charge 9%).
     # Against the reference (CHAR_REFERENCE=1, make char-accuracy:
     # breakpoints five times denser over the whole run, three times the
     # tail) dls_inv_1's delays are within 0.9% and its transitions within
@@ -55,8 +61,9 @@ namespace eval char {
     # Breakpoint spacing in output transitions per edge_steps: after each
     # breakpoint ngspice takes a tenth of the gap and grows, about four
     # steps a gap.  Against the reference on dls_inv_1, transitions: 0.3
-    # transition 1.8% off, 0.5 transition 5.3% off.
-    variable spacing 3
+    # transition 1.8% off, 0.5 transition 5.3% off; on dls_nor2_1 at ss,
+    # delays 1.6% off at 0.3 transition, 0.7% at 0.2 (20% more time).
+    variable spacing 2
     variable out_settle 6
     variable settle_scale 1
     variable full_window 0
@@ -97,11 +104,18 @@ proc char::hold_of {fam corner} {
     return [tcl::mathfunc::max {*}[dict values $holds]]
 }
 
-# The family frame at this corner's temperature.
+# The family frame at this corner's temperature, its solver on the
+# trapezoidal rule: ngspice's gear (the family's method, which the benches
+# keep) holds these runs near first order, where an output lags by about
+# half a step: dls_nand2_1's fall through B at ss (1 ms slew, 0.5 fF) came
+# out 19.00 ms against 19.90 ms at steps fine enough for either rule
+# (tests/arc_resim.tcl), 19.77 ms on the trapezoidal rule with the same
+# breakpoints.
 proc char::frame {family tag} {
     lassign [parse_corner $tag] corner temp
     set fam [lasso::family_spec $family]
     dict set fam temp $temp
+    dict set fam spice [regsub {method=\S+} [dict get $fam spice] method=trap]
     return [list $corner $fam]
 }
 
@@ -174,15 +188,18 @@ proc char::far {family} {
     return [sim::num [expr {1e6 * [start_ramp $family]}]]
 }
 
-# The input of a run, set with `alter` (no deck reload per run): low until
-# ta, a ramp to VDD over r, high until tb, a ramp back over r, each ramp
-# with edge_steps - 1 collinear breakpoints between its ends (see above).
-# ta, tb and r let.  src: the source of the input that moves.
-proc char::input_lines {v src} {
+# The input of a run, set with `alter` (no deck reload per run): from the
+# level before its first edge, a ramp over r at ta (and, for a second
+# edge, back at tb), each ramp with edge_steps - 1 collinear breakpoints
+# between its ends (see above).  ta, tb and r let.  src: the source of the
+# input that moves; edges: the input edges in order (rise, fall).
+proc char::input_lines {v src edges} {
     set n $char::edge_steps
-    set lines [list "let pw = vector([expr {2 * (1 + 2 * ($n + 1))}])" "let pw\[0\] = 0" "let pw\[1\] = 0"]
+    set v0 [expr {[lindex $edges 0] eq "rise" ? 0 : $v}]
+    set lines [list "let pw = vector([expr {2 * (1 + [llength $edges] * ($n + 1))}])" "let pw\[0\] = 0" "let pw\[1\] = [sim::num $v0]"]
     set k 2
-    foreach t0 {ta tb} a [list 0 $v] b [list $v 0] {
+    foreach in $edges t0 [lrange {ta tb} 0 [llength $edges]-1] {
+        lassign [expr {$in eq "rise" ? [list 0 $v] : [list $v 0]}] a b
         for {set m 0} {$m <= $n} {incr m} {
             set f [sim::num [expr {double($m) / $n}]]
             lappend lines "let pw\[$k\] = $t0 + $f * r" "let pw\[[expr {$k + 1}]\] = [sim::num [expr {$a + ($b - $a) * double($m) / $n}]]"
@@ -212,7 +229,9 @@ proc char::cmax {a b} {return "(($a) + ($b) + abs(($a) - ($b))) / 2"}
 # Measurements of edge k of a point run: the input moves at t0 over r and
 # the output edge `out` follows; the edge's part of the run ends at t1.
 # Supply and input charge are integrated until energy_slews output
-# transitions past the crossing.  w10_k and w90_k (10% and 90% of the output
+# transitions past the output's crossing or the end of the input ramp,
+# whichever is later; the supply's and the input's currents at the start
+# (the operating point) are the state's before the edge.  w10_k and w90_k (10% and 90% of the output
 # swing) keep their "missed" values when the output does not get there.
 proc char::edge_meas {k v arc in t0 t1} {
     set out [out_edge [dict get $arc sense] $in]
@@ -225,7 +244,8 @@ proc char::edge_meas {k v arc in t0 t1} {
     return [list \
         "meas tran d$k trig v($a) val=$vh $in=1 td=\$&$t0 targ v(y) val=$vh $out=1 td=\$&$t0" \
         "meas tran t$k trig v(y) val=$from $out=1 td=\$&$t0 targ v(y) val=$to $out=1 td=\$&$t0" \
-        "let e$k = [cmin "$t0 + r + abs(d$k) + $char::energy_slews * t$k" $t1]" \
+        "let e$k = [cmin "[cmax "$t0 + r / 2 + d$k" "$t0 + r"] + $char::energy_slews * t$k" $t1]" \
+        "meas tran id$k find i(vdut) at=0" "meas tran ia$k find i([dict get $arc src]) at=0" \
         "meas tran q$k integ i(vdut) from=\$&$t0 to=\$&e$k" \
         "meas tran qa$k integ i([dict get $arc src]) from=\$&$t0 to=\$&e$k" \
         "meas tran ql$k integ i(vl) from=\$&$t0 to=\$&e$k" \
@@ -235,61 +255,45 @@ proc char::edge_meas {k v arc in t0 t1} {
         "meas tran w90_$k when v(y)=[sim::num [expr {$f90 * $v}]] $out=1 td=\$&$t0"]
 }
 
-# The sources and the transient of a point run, from r, ta, tb, te, tm and
-# each window's wa, ws, np already let (in the const plot, where a later
-# plot still finds them); start: uic or "" (start_option).
-proc char::run_lines {v arc start} {
-    set lines [input_lines $v [dict get $arc src]]
-    foreach k {1 2} {
+# The sources and the transient of a run, from r, the edges' times
+# (edge_times), tm and each window's wa, ws, np already let (in the const
+# plot, where a later plot still finds them).  edges: the input edges it
+# moves, in order; the trains of an edge it does not move are off.  A run of
+# both edges (the pilot) starts from all nodes at 0 (uic), a run of one from
+# the operating point.
+proc char::run_lines {v arc edges far} {
+    set lines [input_lines $v [dict get $arc src] $edges]
+    foreach in {rise fall} {
+        set k [edge_k $in]
         foreach x {"" i} {
-            lappend lines "let p4 = 4 * ws$x$k" \
-                "alter @vb$x$k\[pulse\] = \[ 0 1 \$&wa$x$k \$&ws$x$k \$&ws$x$k \$&ws$x$k \$&p4 \$&np$x$k \]"
+            if {$in in $edges} {
+                lappend lines "let p4 = 4 * ws$x$k" \
+                    "alter @vb$x$k\[pulse\] = \[ 0 1 \$&wa$x$k \$&ws$x$k \$&ws$x$k \$&ws$x$k \$&p4 \$&np$x$k \]"
+            } else {
+                lappend lines "alter @vb$x$k\[pulse\] = \[ 0 1 $far 1 1 1 4 1 \]"
+            }
         }
     }
-    lappend lines "let tstop = te + tm" [string trim "tran \$&tm \$&tstop 0 \$&tm $start"]
+    lappend lines "let tstop = [lindex [edge_times $edges] end end] + tm" \
+        [string trim "tran \$&tm \$&tstop 0 \$&tm [expr {[llength $edges] > 1 ? "uic" : ""}]"]
     return $lines
+}
+
+# The number of an input edge in the deck's names (trains, measurements).
+proc char::edge_k {in} {
+    return [dict get {rise 1 fall 2} $in]
+}
+
+# The start and end of each edge's part of a run, by its place in the run:
+# {ta tb} and {tb te}.
+proc char::edge_times {edges} {
+    return [lrange {{ta tb} {tb te}} 0 [llength $edges]-1]
 }
 
 # The load of a run.
 proc char::load_lines {load} {
     set c [sim::num [expr {$load * 1e-15}]]
     return [list "alter cl = $c"]
-}
-
-# The hold before each measured edge (besides the output's settling at the
-# load): a cell that holds state in feedback (a family with hysteresis, DLS)
-# gets the family's settling hold, after which its delays no longer move;
-# others none.
-proc char::start_hold {fam corner} {
-    return [expr {[dict exists $fam hysteresis_min] ? [hold_of $fam $corner] : 0.0}]
-}
-
-# How a point run starts: from all nodes at 0 (uic, see above), or from the
-# operating point for a cell with a node inside a stack (nand2's s1) and no
-# feedback.  Such a node, set through a device in series, creeps towards
-# its level for microseconds: s1 of a nand2_1 with A low and B high from 0
-# reached 1.09 V in 0.6 ns, 1.14 V in 2 ns, 1.22 V in 20 ns, against 1.51 V
-# at the operating point, and the first edge (A rising) from a run started
-# at 0 fell 3-4% faster than from the operating point (arc_resim's start).
-proc char::start_option {fam cell} {
-    return [expr {[dict exists $fam hysteresis_min] || [stack_nodes $cell] eq "" ? "uic" : ""}]
-}
-
-# Nets of a cell between devices in series: neither a pin, a rail nor any
-# device's gate (a stage's output, a buffer's X, drives gates).
-proc char::stack_nodes {cell} {
-    set pins [dict keys [dict get $cell spec pins]]
-    set gates {}
-    dict for {role dev} [dict get $cell devices] {lappend gates [dict get $dev g]}
-    set out {}
-    dict for {role dev} [dict get $cell devices] {
-        foreach t {d s} {
-            set n [dict get $dev $t]
-            if {$n in $pins || $n in {VPWR VGND VPB VNB} || $n in $gates || $n in $out} continue
-            lappend out $n
-        }
-    }
-    return $out
 }
 
 # The window of edge k, from the estimates in shell variables SRC_c and
@@ -320,52 +324,50 @@ proc char::whole_window_lines {k t0 t1 far} {
         "let np$k = ceil(($t1 - $t0) / (4 * ws$k))" "let wai$k = $far" "let npi$k = 1"]
 }
 
-# Control lines of table point (i, j) of an arc: one transient from all
-# nodes at 0 with its input low (uic; or from the operating point there,
-# start_option): a hold, the input rising (edge 1), the output settling
-# and a hold, the input falling (edge 2).  Estimates come in shell
-# variables per input edge: est_* from the point before in the row, row_*
-# from the row's first point (c: the output crossing after the start of the
-# ramp; t: the output transition); q is the load step, rho the slew step.
-proc char::point_lines {i j slew load family arc v pre staged start} {
+# Control lines of table point (i, j) of an arc: a run per input edge,
+# each from the operating point of the input state before it (see above),
+# the edge, the output settling.  Estimates come in shell variables per
+# input edge: est_* from the point before in the row, row_* from the row's
+# first point (c: the output crossing after the start of the ramp; t: the
+# output transition); q is the load step, rho the slew step.
+proc char::point_lines {i j slew load family arc v staged} {
+    set idx [dict get $char::index $family]
+    set q [expr {$j == 0 ? 1.0 : $load / [lindex [dict get $idx load] $j-1]}]
+    set rho [expr {$j == 0 && $i > 0 ? $slew / [lindex [dict get $idx slew] $i-1] : 1.0}]
+    set lines [list "* point $i $j: slew $slew, load $load fF" "setplot const" \
+        {*}[load_lines $load] "let r = [sim::num [ramp_of $slew $family]]"]
+    foreach in {rise fall} {
+        lappend lines {*}[point_edge_lines $i $j $q $rho $in $family $arc $v $staged]
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# The run of one input edge at a point: its window, the transient, its
+# measurements (run again with breakpoints throughout and its part twice as
+# long when the output swing fell outside the window), the estimates for
+# the next point and its DATA line.
+proc char::point_edge_lines {i j q rho in family arc v staged} {
     variable out_settle
     variable settle_scale
     set far [far $family]
-    set idx [dict get $char::index $family]
     set src [expr {$j == 0 ? "row" : "est"}]
-    set q [expr {$j == 0 ? 1.0 : $load / [lindex [dict get $idx load] $j-1]}]
-    set rho [expr {$j == 0 && $i > 0 ? $slew / [lindex [dict get $idx slew] $i-1] : 1.0}]
-    set tail "$settle_scale * $out_settle * [sim::num $q] * t"
-    set lines [list "* point $i $j: slew $slew, load $load fF" "setplot const" \
-        {*}[load_lines $load] "let r = [sim::num [ramp_of $slew $family]]" \
-        "let ta = [sim::num [expr {[start_ramp $family] + $pre}]] + $settle_scale * $out_settle * [sim::num $q] * [cmax \$${src}_rise_t \$${src}_fall_t] + r / 10" \
-        {*}[window_lines 1 ta ${src}_rise $q $rho rise $staged $far] \
-        "let tb = wb1 + $tail + [sim::num $pre] + r / 10" \
-        {*}[window_lines 2 tb ${src}_fall $q $rho fall $staged $far] \
-        "let te = wb2 + $tail" "let tm = te / 50"]
-    if {$char::full_window} {
-        lappend lines {*}[whole_window_lines 1 ta tb $far] {*}[whole_window_lines 2 tb te $far]
-    }
-    set meas {}
-    foreach k {1 2} in {rise fall} t0 {ta tb} t1 {tb te} {
-        lappend meas {*}[edge_meas $k $v $arc $in $t0 $t1]
-    }
-    lappend lines {*}[run_lines $v $arc $start] {*}$meas \
-        "let miss = (w10_1 lt wa1) + (w90_1 gt wb1) + (w10_2 lt wa2) + (w90_2 gt wb2)" "set missed = \$&miss" \
-        "if miss > 0" "setplot const" \
-        "let tb = ta + 2 * (tb - ta)" "let te = tb + 2 * (te - tb)" "let tm = te / 50" \
-        {*}[whole_window_lines 1 ta tb $far] {*}[whole_window_lines 2 tb te $far] \
-        {*}[run_lines $v $arc $start] {*}$meas "end"
-    foreach k {1 2} in {rise fall} {
-        lappend lines "let c = r / 2 + d$k" "set est_${in}_c = \$&c" "set est_${in}_t = \$&t$k"
-        if {$j == 0} {lappend lines "set row_${in}_c = \$&c" "set row_${in}_t = \$&t$k"}
-        if {$i == 0 && $j == 0} {lappend lines "set d0_$in = \$&d$k"}
-    }
-    set keys {d t q qa ql vs ve e}
-    foreach k {1 2} in {rise fall} t0 {ta tb} t1 {tb te} {
-        lappend lines "echo DATA edge arc=[dict get $arc pin] i=$i j=$j in=$in [join [lmap x $keys {string cat $x = \$& $x$k}]] r=\$&r ta=\$&$t0 te=\$&$t1 wa=\$&wa$k wb=\$&wb$k miss=\$missed"
-    }
-    lappend lines "destroy all"
+    set k [edge_k $in]
+    set meas [edge_meas $k $v $arc $in ta tb]
+    set whole [whole_window_lines $k ta tb $far]
+    set lines [list "setplot const" "let ta = [sim::num [start_ramp $family]] + r / 10" \
+        {*}[window_lines $k ta ${src}_$in $q $rho $in $staged $far] \
+        "let tb = [cmax wb$k "ta + r"] + $settle_scale * $out_settle * [sim::num $q] * t" "let tm = tb / 50"]
+    if {$char::full_window} {lappend lines {*}$whole}
+    lappend lines {*}[run_lines $v $arc $in $far] {*}$meas \
+        "let miss = (w10_$k lt wa$k) + (w90_$k gt wb$k)" "set missed = \$&miss" \
+        "if miss > 0" "setplot const" "let tb = ta + 2 * (tb - ta)" "let tm = tb / 50" {*}$whole \
+        {*}[run_lines $v $arc $in $far] {*}$meas "end" \
+        "let c = r / 2 + d$k" "set est_${in}_c = \$&c" "set est_${in}_t = \$&t$k"
+    if {$j == 0} {lappend lines "set row_${in}_c = \$&c" "set row_${in}_t = \$&t$k"}
+    if {$i == 0 && $j == 0} {lappend lines "set d0_$in = \$&d$k"}
+    set keys {d t q qa ql vs ve e id ia}
+    lappend lines "echo DATA edge arc=[dict get $arc pin] i=$i j=$j in=$in [join [lmap x $keys {string cat $x = \$& $x$k}]] r=\$&r ta=\$&ta te=\$&tb wa=\$&wa$k wb=\$&wb$k miss=\$missed"
     return $lines
 }
 
@@ -381,7 +383,7 @@ proc char::pilot_lines {slew load family arc v hold} {
         foreach w {wa wai} {lappend lines "let $w$k = [far $family]"}
         lappend lines "let ws$k = 1" "let np$k = 1" "let wsi$k = 1" "let npi$k = 1"
     }
-    lappend lines {*}[run_lines $v $arc uic]
+    lappend lines {*}[run_lines $v $arc {rise fall} [far $family]]
     foreach k {1 2} in {rise fall} t0 {ta tb} t1 {tb te} {
         lappend lines {*}[edge_meas $k $v $arc $in $t0 $t1] \
             "let c = r / 2 + d$k" "set row_${in}_c = \$&c" "set row_${in}_t = \$&t$k" "set d0_$in = \$&d$k"
@@ -392,11 +394,7 @@ proc char::pilot_lines {slew load family arc v hold} {
 
 # Quasi-static ramp up and down of an arc's input with holds (as the
 # benches), at the smallest load: switch points, and per state of that input
-# the output level and the supply
-# and input currents averaged over the second half of the hold: the settled
-# states, whose currents the edges' energy subtracts over the edge (the
-# same transient solution as the edges', not the operating point: a DLS
-# operating point at ss settles apart from where a transient holds).
+# the output level at the end of its hold.
 proc char::static_lines {family corner v arc} {
     set a [dict get $arc node]
     set src [dict get $arc src]
@@ -411,15 +409,13 @@ proc char::static_lines {family corner v arc} {
     set step [sim::num [expr {$ramp / 2000}]]
     set lines [list "* static: ramps of [sim::num $ramp] s, holds of [sim::num $hold] s" "setplot const" \
         "let r = [sim::num $ramp]" "let ta = [sim::num $ta]" "let tb = [sim::num $tb]" \
-        {*}[load_lines $load] {*}[input_lines $v $src] "tran $step [sim::num $te] 0 $step uic" \
+        {*}[load_lines $load] {*}[input_lines $v $src {rise fall}] "tran $step [sim::num $te] 0 $step uic" \
         "meas tran sw_up find v($a) when v(y)=$vh td=[sim::num $ta] cross=1" \
         "meas tran sw_dn find v($a) when v(y)=$vh td=[sim::num $tb] cross=1"]
     foreach k {1 0} t [list $tb $te] {
-        set from [sim::num [expr {$t - $hold / 2}]]
-        lappend lines "meas tran idd_$k avg i(vdut) from=$from to=[sim::num $t]" \
-            "meas tran iin_$k avg i($src) from=$from to=[sim::num $t]" "meas tran vy_$k find v(y) at=[sim::num $t]"
+        lappend lines "meas tran vy_$k find v(y) at=[sim::num $t]"
     }
-    lappend lines "echo DATA static arc=[dict get $arc pin] [join [lmap k {sw_up sw_dn idd_1 idd_0 iin_1 iin_0 vy_1 vy_0} {string cat $k = \$& $k}]]" \
+    lappend lines "echo DATA static arc=[dict get $arc pin] [join [lmap k {sw_up sw_dn vy_1 vy_0} {string cat $k = \$& $k}]]" \
         "destroy all"
     return $lines
 }
@@ -464,8 +460,6 @@ proc char::logic_deck {name family tag dir} {
     set idx [dict get $char::index $family]
     set slews [dict get $idx slew]
     set hold [hold_of $fam $corner]
-    set pre [start_hold $fam $corner]
-    set start [start_option $fam $cell]
     set far [far $family]
     set lines [sim::header "lasso characterization: $name $family $tag" $corner $fam]
     set map [dict create $out y]
@@ -491,7 +485,7 @@ proc char::logic_deck {name family tag dir} {
         foreach slew $slews {
             set j 0
             foreach load [dict get $idx load] {
-                lappend lines {*}[point_lines $i $j $slew $load $family $arc $v $pre $staged $start]
+                lappend lines {*}[point_lines $i $j $slew $load $family $arc $v $staged]
                 incr j
             }
             incr i
@@ -594,6 +588,15 @@ proc char::edge_result {row v sense states} {
         qin [expr {-$net(iin)}] in $in]
 }
 
+# The run of an arc's first table point whose input edge is `in`.
+proc char::first_run {rows pin in} {
+    foreach row $rows {
+        if {[dict get $row kind] eq "edge" && [dict get $row arc] eq $pin && [dict get $row i] == 0
+            && [dict get $row j] == 0 && [dict get $row in] eq $in} {return $row}
+    }
+    error "char: no run of input $pin's first point, input $in"
+}
+
 # The row of a kind for one arc (its pin), or "".
 proc char::arc_row {rows kind pin} {
     foreach row $rows {
@@ -624,7 +627,9 @@ proc char::logic_results {name family tag rows} {
         if {$static eq ""} {error "char: no static results for $name, input $p"}
         set states [dict create]
         foreach in {0 1} {
-            dict set states $in [dict create level [need $static vy_$in] idd [need $static idd_$in] iin [need $static iin_$in]]
+            # the state's currents: the operating point each run starts from
+            set start [first_run $rows $p [expr {$in ? "fall" : "rise"}]]
+            dict set states $in [dict create level [need $static vy_$in] idd [need $start id] iin [need $start ia]]
             set s [sim::vector_of $ins [dict merge [dict get $arc side] [dict create $p $in]]]
             if {![dict exists $held $s]} {dict set held $s [need $static vy_$in]}
         }
