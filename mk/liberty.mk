@@ -114,12 +114,20 @@ $(R)/%.liberty_current: $(LIBD)/%.lib $$(wildcard lib/$$*.lib) tests/liberty_cur
 	@mkdir -p $(R) $(T)/liberty
 	tests/run_check $* liberty_current $(T)/liberty/$*.current.log -- tests/liberty_current.sh lib/$*.lib $< > $@
 
-# every arc of each logic cell (one per input) re-simulated by tests/arc_resim.tcl (stem CELL.CORNER)
-$(R)/%.arc_resim: $$(call lib_of,$$(basename $$*),$$(subst .,,$$(suffix $$*))) $(EXT)/$$(basename $$*).spice \
-                  tests/arc_resim.tcl $(LIB_TESTS)
-	@mkdir -p $(R) $(T)/arc
+# every Liberty entry of each logic cell's arcs against a simulation of its
+# own (tests/arc_resim.tcl, stem CELL.CORNER): measured at the library's
+# conditions (ARC/CELL.CORNER.resim), then the library judged against it
+ARC := $(T)/arc
+$(ARC)/%.resim: $$(call lib_of,$$(basename $$*),$$(subst .,,$$(suffix $$*))) $(EXT)/$$(basename $$*).spice \
+                $(EXT)/c/$$(basename $$*).spice tests/arc_resim.tcl $(LIB_TESTS)
+	@mkdir -p $(ARC)
 	c=$(basename $*); k=$(subst .,,$(suffix $*)); \
-	tests/run_check $$c arc_resim_$$k $(T)/arc/$*.log -- env EXTDIR=$(EXT) tclsh tests/arc_resim.tcl $< $$c $$k $(T)/arc > $@
+	env EXTDIR=$(EXT) tclsh tests/arc_resim.tcl measure $< $$c $$k $@ $(ARC)/$* > $(ARC)/$*.measure.log 2>&1 \
+	  || { tail -3 $(ARC)/$*.measure.log; exit 1; }
+$(R)/%.arc_resim: $$(call lib_of,$$(basename $$*),$$(subst .,,$$(suffix $$*))) $(ARC)/%.resim
+	@mkdir -p $(R)
+	c=$(basename $*); k=$(subst .,,$(suffix $*)); \
+	tests/run_check $$c arc_resim_$$k $(ARC)/$*.log -- tclsh tests/arc_resim.tcl judge $< $$c $$k $(ARC)/$*.resim > $@
 
 # each `when` state's leakage equals the benches' operating point at that
 # input vector (stem CELL.CORNER); the benches run at 25 C, tt and ss
@@ -143,17 +151,17 @@ $(R)/%.sta_read: $(LIBD)/%.lib tests/sta_read.tcl $(wildcard tests/cases/*_chain
 # planted damage: each must make the check named fail
 LIB_DAMAGE_LIB := $(LIBD)/$(call lib_name,dls,tt_025C).lib
 CMOS_DAMAGE_LIB := $(LIBD)/$(call lib_name,cmos,tt_025C).lib
-$(R)/damage_liberty_delay_halved: $(LIB_DAMAGE_LIB) $(EXT)/lasso__dls_inv_2.spice tests/damage_liberty.sh \
+$(R)/damage_liberty_delay_halved: $(LIB_DAMAGE_LIB) $(ARC)/lasso__dls_inv_2.tt_025C.resim tests/damage_liberty.sh \
                                   tests/damage_liberty.tcl tests/arc_resim.tcl $(LIB_TESTS)
 	@mkdir -p $(R) $(T)/damage/liberty
-	tests/run_check - damage_liberty_delay_halved $(T)/damage/liberty/delay_halved.log -- env EXTDIR=$(EXT) \
-	  tests/damage_liberty.sh delay_halved $< $(T)/damage/liberty > $@
+	tests/run_check - damage_liberty_delay_halved $(T)/damage/liberty/delay_halved.log -- \
+	  tests/damage_liberty.sh delay_halved $< $(T)/damage/liberty $(word 2,$^) > $@
 # the same for the B arc of nand2_1 (CMOS): arc_resim fails when either arc is off
-$(R)/damage_liberty_delay_halved_b: $(CMOS_DAMAGE_LIB) $(EXT)/lasso__nand2_1.spice $(EXT)/c/lasso__nand2_1.spice \
+$(R)/damage_liberty_delay_halved_b: $(CMOS_DAMAGE_LIB) $(ARC)/lasso__nand2_1.tt_025C.resim \
                                     tests/damage_liberty.sh tests/damage_liberty.tcl tests/arc_resim.tcl $(LIB_TESTS)
 	@mkdir -p $(R) $(T)/damage/liberty
-	tests/run_check - damage_liberty_delay_halved_b $(T)/damage/liberty/delay_halved_b.log -- env EXTDIR=$(EXT) \
-	  tests/damage_liberty.sh delay_halved_b $< $(T)/damage/liberty > $@
+	tests/run_check - damage_liberty_delay_halved_b $(T)/damage/liberty/delay_halved_b.log -- \
+	  tests/damage_liberty.sh delay_halved_b $< $(T)/damage/liberty $(word 2,$^) > $@
 $(R)/damage_liberty_stale: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damage_liberty.tcl tests/liberty_current.sh
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_stale $(T)/damage/liberty/stale.log -- \
@@ -182,7 +190,8 @@ $(R)/damage_inputs_swapped_arc: $(R)/damage_inputs_swapped $(CMOS_DAMAGE_LIB) si
                                 tests/lef_verdict.sh $(LIB_TESTS)
 	@rm -rf $(SWAP)/arc && mkdir -p $(SWAP)/arc $(R)
 	env CELLDIR=$(SWAP) CELL=lasso__nand2_1 OUTDIR=$(SWAP)/arc $(MAGIC) sim/extract.tcl < /dev/null > $(SWAP)/arc/extract.log 2>&1
-	env EXTDIR=$(SWAP)/arc tclsh tests/arc_resim.tcl $(CMOS_DAMAGE_LIB) lasso__nand2_1 tt_025C $(SWAP)/arc > $(SWAP)/arc/check.log 2>&1 || true
+	{ env EXTDIR=$(SWAP)/arc tclsh tests/arc_resim.tcl measure $(CMOS_DAMAGE_LIB) lasso__nand2_1 tt_025C $(SWAP)/arc/nand2_1.resim $(SWAP)/arc && \
+	  tclsh tests/arc_resim.tcl judge $(CMOS_DAMAGE_LIB) lasso__nand2_1 tt_025C $(SWAP)/arc/nand2_1.resim; } > $(SWAP)/arc/check.log 2>&1 || true
 	tests/lef_verdict.sh inputs_swapped_arc arc_resim_tt_025C $(SWAP)/plant.log $(SWAP)/arc/check.log > $@
 RESULTS += $(if $(filter lasso__nand2_1,$(CELLS)),$(R)/damage_inputs_swapped_arc)
 

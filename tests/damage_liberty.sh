@@ -1,29 +1,30 @@
 #!/usr/bin/env bash
-# damage_liberty.sh KIND LIB DIR [BENCH.dat]
+# damage_liberty.sh KIND LIB DIR [DATA]
 # Plants KIND (tests/damage_liberty.tcl) in a copy of LIB under DIR/KIND and
 # runs the check meant to catch it on the copy; prints one RESULT line that
 # PASSes only when that check FAILs.  LIB is the DLS library at tt_025C, for
 # delay_halved_b and the leakage kinds (when_swapped, leak_over, leak_under)
-# the CMOS one, for the latter with BENCH.dat, lasso__nand2_1's tt bench.  leak_over and leak_under plant the
+# the CMOS one.  DATA: for the delay kinds the cell's arc_resim measurement
+# at tt (build/test/arc/CELL.tt_025C.resim), for the leakage kinds
+# lasso__nand2_1's tt bench.  leak_over and leak_under plant the
 # value 1.02 times the tolerance past the bench's, and in a second copy 0.98
 # times, which the check must pass: the line PASSes only when both hold.
-# Env: EXTDIR (arc_resim).
-kind=$1 lib=$2 dir=$3/$1 bench=$4
+kind=$1 lib=$2 dir=$3/$1 data=$4
 here=$(cd "$(dirname "$0")/.." && pwd)
 rm -rf "$dir" && mkdir -p "$dir"
 copy=$dir/$(basename "$lib")
 factor=1.02
-planted=$(tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$copy" "$bench" $factor | sed -n 's/^PLANTED //p')
+planted=$(tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$copy" "$data" $factor | sed -n 's/^PLANTED //p')
 [ -n "$planted" ] || { echo "RESULT FAIL - damage_liberty_$kind nothing planted"; exit 0; }
 cell=${planted%% *}
 leakage() {  # LIB: the leakage check on the cell in LIB
-    tclsh "$here/tests/leakage_when.tcl" "$1" "$cell" tt_025C "$bench" 2>&1
+    tclsh "$here/tests/leakage_when.tcl" "$1" "$cell" tt_025C "$data" 2>&1
 }
 inside=ok
 case $kind in
     delay_halved|delay_halved_b)
                   check=arc_resim_tt_025C
-                  out=$(tclsh "$here/tests/arc_resim.tcl" "$copy" "$cell" tt_025C "$dir" 2>&1) ;;
+                  out=$(tclsh "$here/tests/arc_resim.tcl" judge "$copy" "$cell" tt_025C "$data" 2>&1) ;;
     stale)        check=liberty_current; cell=$(basename "$lib" .lib)
                   out=$("$here/tests/liberty_current.sh" "$copy" "$lib" 2>&1) ;;
     arc_removed)  check=sta_read; cell=$(basename "$lib" .lib)
@@ -32,7 +33,7 @@ case $kind in
     leak_over|leak_under)
                   check=leakage_when_tt_025C; out=$(leakage "$copy")
                   mkdir -p "$dir/inside"
-                  tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$dir/inside/$(basename "$lib")" "$bench" 0.98 > "$dir/inside/plant.log"
+                  tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$dir/inside/$(basename "$lib")" "$data" 0.98 > "$dir/inside/plant.log"
                   leakage "$dir/inside/$(basename "$lib")" > "$dir/inside/check.log"
                   grep -q "^RESULT PASS $cell $check " "$dir/inside/check.log" || inside="the copy 0.98 times the tolerance off did not pass" ;;
     *) echo "RESULT FAIL - damage_liberty_$kind unknown damage"; exit 0 ;;

@@ -10,6 +10,9 @@
 # leak_over, leak_under: lasso__nand2_1's first `when` state's value set
 #               FACTOR times the leakage check's tolerance above or below
 #               the bench's value at that state (BENCH.dat, CMOS)
+# scale, swap, entry: tclsh tests/damage_liberty.tcl KIND IN.lib OUT.lib CELL ...
+#               (below): attributes or tables scaled, two tables
+#               exchanged, one entry set (tests/damage_entries.tcl)
 # set:          tclsh tests/damage_liberty.tcl set IN.lib OUT.lib CELL PIN ATTR FROM TO
 #               CELL's output PIN (PIN/INPUT: its timing group from INPUT)
 #               stating ATTR as TO where it stated FROM (a function or a
@@ -83,7 +86,84 @@ proc group_holding {lines pattern want a b} {
     error "damage_liberty: no group with '$want' in lines $a to $b"
 }
 
+# The table group `t` (cell_rise ... fall_power) of the arc from input pin
+# in cell lines a..b: {first last}.
+proc arc_table {lines a b pin t} {
+    foreach g {timing internal_power} {
+        for {set k $a} {$k <= $b} {incr k} {
+            if {![regexp "^\\s*$g \\(\\) \\\{" [lindex $lines $k]]} continue
+            set e [group_end $lines $k]
+            set body [lmap l [lrange $lines $k $e] {string trim $l}]
+            if {[lsearch -exact $body "related_pin : \"$pin\";"] < 0} continue
+            set at [lsearch -regexp $body "^$t \\("]
+            if {$at >= 0} {return [list [expr {$k + $at}] [group_end $lines [expr {$k + $at}]]]}
+        }
+    }
+    error "damage_liberty: no $t table of the arc from $pin in lines $a to $b"
+}
+
+# The values lines of a table group, one per row.
+proc table_rows {lines t e} {
+    return [lmap k [lsearch -all -regexp [lrange $lines $t $e] {"}] {expr {$t + $k}}]
+}
+
+# A line with every number scaled.
+proc scale_numbers {l factor} {
+    return [subst -novariables -nobackslashes [regsub -all {(-?[0-9][0-9.eE+-]*)} $l "\[format %.6g \[expr {\\1 * $factor}\]\]"]]
+}
+
+# Lines a..b of where in cell: pin:P the input pin's group, arc:P the cell
+# (tables are found per arc), cell the cell's own attributes.
+proc scope {lines cell where} {
+    lassign [cell_range $lines $cell] a b
+    lassign [split $where :] kind pin
+    if {$kind eq "pin"} {return [group_holding $lines "^\\s*pin \\($pin\\) \\\{" "direction : input;" $a $b]}
+    return [list $a $b]
+}
+
 switch $kind {
+    scale {
+        # scale IN OUT CELL WHERE NAMES FACTOR: pin:P or cell attributes
+        # NAMES (comma list), or arc:P tables NAMES, every value times FACTOR
+        lassign [lrange $argv 3 end] cell where names factor
+        lassign [scope $lines $cell $where] a b
+        set pin [lindex [split $where :] 1]
+        foreach n [split $names ,] {
+            if {[string match arc:* $where]} {
+                lassign [arc_table $lines $a $b $pin $n] t e
+                foreach k [table_rows $lines $t $e] {lset lines $k [scale_numbers [lindex $lines $k] $factor]}
+            } else {
+                set k [find_line $lines "^\\s*$n : " $a $b]
+                lset lines $k [scale_numbers [lindex $lines $k] $factor]
+            }
+        }
+        set what "[string map {: " "} $where] $names times $factor in a copy of [file tail $in]"
+    }
+    swap {
+        # swap IN OUT CELL arc:P T1 T2: the two tables' values exchanged
+        lassign [lrange $argv 3 end] cell where t1 t2
+        lassign [cell_range $lines $cell] a b
+        set pin [lindex [split $where :] 1]
+        set r1 [table_rows $lines {*}[arc_table $lines $a $b $pin $t1]]
+        set r2 [table_rows $lines {*}[arc_table $lines $a $b $pin $t2]]
+        set v1 [lmap k $r1 {lindex $lines $k}]
+        foreach k1 $r1 k2 $r2 {lset lines $k1 [lindex $lines $k2]}
+        foreach k2 $r2 x $v1 {lset lines $k2 $x}
+        set what "arc from $pin: $t1 and $t2 exchanged in a copy of [file tail $in]"
+    }
+    entry {
+        # entry IN OUT CELL arc:P T I J VALUE: one table entry set
+        lassign [lrange $argv 3 end] cell where t i j x
+        lassign [cell_range $lines $cell] a b
+        set pin [lindex [split $where :] 1]
+        set k [lindex [table_rows $lines {*}[arc_table $lines $a $b $pin $t]] $i]
+        regexp {^([^"]*")([^"]*)(".*)$} [lindex $lines $k] -> pre vals post
+        set vals [split $vals ,]
+        set old [string trim [lindex $vals $j]]
+        lset vals $j " $x"
+        lset lines $k "$pre[string trimleft [join $vals ,]]$post"
+        set what "arc from $pin: $t entry ($i, $j) $old set to $x in a copy of [file tail $in]"
+    }
     set {
         lassign [lrange $argv 3 end] cell pin attr from to
         lassign [split $pin /] opin rel
@@ -156,7 +236,7 @@ switch $kind {
         set what [format "\"%s\" %s fW set to %.6g fW, %s times the tolerance (%.4g fW) %s the bench's %.6g fW" \
             $w $x $y $factor $lim [expr {$kind eq "leak_over" ? "above" : "below"}] $fw]
     }
-    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved delay_halved_b stale arc_removed when_swapped leak_over leak_under set)"}
+    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved delay_halved_b stale arc_removed when_swapped leak_over leak_under set scale swap entry)"}
 }
 file mkdir [file dirname $out]
 set f [open $out w]

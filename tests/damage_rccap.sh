@@ -30,7 +30,8 @@ case $kind in
         env EXTDIR="$dir" tclsh "$here/sim/char.tcl" dls tt_025C "$dir/$cell.dat" $cell > "$dir/char.log" 2>&1
         lib=$dir/$(tclsh "$here/gen/liberty.tcl" name dls tt_025C).lib
         tclsh "$here/gen/liberty.tcl" write dls tt_025C "$cells" "$lib" "$dir/$cell.dat" >> "$dir/char.log" 2>&1
-        env EXTDIR="$dir" tclsh "$here/tests/arc_resim.tcl" "$lib" $cell tt_025C "$dir" > "$dir/arc.log" 2>&1
+        { env EXTDIR="$dir" tclsh "$here/tests/arc_resim.tcl" measure "$lib" $cell tt_025C "$dir/$cell.resim" "$dir/arc" &&
+          tclsh "$here/tests/arc_resim.tcl" judge "$lib" $cell tt_025C "$dir/$cell.resim"; } > "$dir/arc.log" 2>&1
         "$here/tests/lef_verdict.sh" rccap_raw_arc arc_resim_tt_025C "$dir/plant.log" "$dir/arc.log" ;;
     killed)
         plant sky130_fd_sc_hd__clkbuf_4 "$kit" 'a_27_47#' 0

@@ -1,5 +1,6 @@
 # leakage_when: each `when` state's leakage_power of a logic cell in a
-# Liberty equals the leakage the benches found at that input vector: the
+# Liberty, and its cell_leakage_power the mean of them, equals the leakage
+# the benches found at that input vector (their mean): the
 # operating point of sim/bench.tcl's op deck (a run of its own, apart from
 # the characterizer's: every input vector's copy of the C-only netlist on
 # its own supply, its output checked against the Verilog model), VDD times
@@ -91,5 +92,13 @@ foreach group [liberty::children [liberty::child $lib cell $name] leakage_power]
 }
 set n [expr {1 << [llength $ins]}]
 if {[llength $seen] != $n} {lappend bad "[llength $seen] states of $n"}
+# cell_leakage_power: the mean of the states (as the library states it)
+set sum 0.0
+for {set s 0} {$s < $n} {incr s} {set sum [expr {$sum - $v * [sim::val $op ileak_$s]}]}
+set b [expr {$sum / $n}]
+set x [expr {[liberty::attr [liberty::child $lib cell $name] cell_leakage_power] * $scale}]
+set lim [limit $family $b]
+lappend figs [format "cell_leakage_power %s, the bench's mean %s (%+.2f%%, limit %s)" [power $x] [power $b] [expr {100 * ($x - $b) / $b}] [power $lim]]
+if {abs($x - $b) > $lim} {lappend bad "cell_leakage_power out of tolerance"}
 set fig "[join $figs {; }] (tolerance [format %.0f [expr {100 * $relative}]]% + VDD x abstol)"
 puts "RESULT [expr {[llength $bad] ? "FAIL" : "PASS"}] $name leakage_when_$tag [join [concat $bad [list $fig]] {; }]"

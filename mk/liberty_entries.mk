@@ -1,0 +1,27 @@
+# ---- Liberty entries planted (tests/damage_entries.tcl) and cases of entries -----
+# each row of tests/cases/liberty_entries.plants: a fault in a copy of a
+# committed library that arc_resim or leakage_when must catch (the case
+# tests/fixtures/c-liberty-entries), the committed libraries unchanged (must
+# pass), and one entry per table at arc_resim's limit, each corner
+ENTRY_PLANTS := tests/cases/liberty_entries.plants
+ENTRY_DAMAGE := $(shell awk '!/^\#/ && NF {print $$1}' $(ENTRY_PLANTS))
+ENTRY_DEPS := $(ENTRY_PLANTS) $(wildcard lib/*.lib) tests/damage_entries.tcl tests/damage_liberty.tcl \
+              tests/arc_resim.tcl tests/leakage_when.tcl $(LIB_TESTS) \
+              $(foreach k,$(LEAK_CORNERS),$(LIB_LOGIC:%=$(ARC)/%.$(k).resim) $(LIB_LOGIC:%=$(R)/%.$(k).leakage_when))
+$(ENTRY_DAMAGE:%=$(R)/damage_entries_%): $(R)/damage_entries_%: $(ENTRY_DEPS)
+	@mkdir -p $(R) $(T)/damage/entries
+	tests/run_check - damage_entries_$* $(T)/damage/entries/$*.log -- \
+	  tclsh tests/damage_entries.tcl $* $(ENTRY_PLANTS) $(ARC) $(SIMD) $(T)/damage/entries/$* > $@
+
+# the case c-nor2-settled: each committed library's entry within its row's
+# tolerance of the value simulated outside the project from a settled start
+NOR2_CASE := tests/fixtures/c-nor2-settled/cases.tsv
+$(R)/case_nor2_settled: $(NOR2_CASE) $(wildcard lib/*.lib) tests/lib_cases.tcl gen/libparse.tcl
+	@mkdir -p $(R) $(T)/liberty
+	tests/run_check - case_nor2_settled $(T)/liberty/case_nor2_settled.log -- tclsh tests/lib_cases.tcl $< case_nor2_settled > $@
+
+ifeq ($(NARROW),)
+RESULTS += $(ENTRY_DAMAGE:%=$(R)/damage_entries_%) $(R)/case_nor2_settled
+else
+WHOLE += damage_entries case_nor2_settled
+endif
