@@ -2,15 +2,6 @@
 
 namespace eval lasso {}
 
-# Port order: signal pins as the table lists them, then the kit's power order.
-proc lasso::cell_ports {cell} {
-    set ports [dict keys [dict get $cell spec pins]]
-    if {[spec_get [dict get $cell spec] draw ""] eq "tap"} {
-        return [concat $ports VGND VPWR]
-    }
-    return [concat $ports VGND VNB VPB VPWR]
-}
-
 # A variant's header states its overrides and the call that makes it again
 # (lasso::record reads it back); notes add lines (a balance's result).
 proc lasso::cdl_text {cell {notes {}}} {

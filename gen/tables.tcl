@@ -69,6 +69,18 @@ proc lasso::spec_get {spec key default} {
     return $default
 }
 
+# The library's port order, one for every view that lists ports by position
+# (the CDL's .subckt line, the Verilog module; Magic's LEF follows
+# draw_labels, and the LVS check compares them all): signal pins as the table
+# lists them, then the supplies in the kit CDL's order.
+proc lasso::cell_ports {cell} {
+    set ports [dict keys [dict get $cell spec pins]]
+    if {[spec_get [dict get $cell spec] draw ""] eq "tap"} {
+        return [concat $ports VGND VPWR]
+    }
+    return [concat $ports VGND VNB VPB VPWR]
+}
+
 proc lasso::cell_name {type drive} {
     return "lasso__${type}_$drive"
 }

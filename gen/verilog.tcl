@@ -33,8 +33,8 @@ proc lasso::verilog_text {cell {delays {}}} {
     set spec [dict get $cell spec]
     set pins [dict get $spec pins]
     set sig [dict keys $pins]
-    set power {VPWR VGND VPB VNB}
-    if {[spec_get $spec draw ""] eq "tap"} {set power {VPWR VGND}}
+    # the supplies in the library's port order (the CDL's), after the signals
+    set power [lrange [cell_ports $cell] [llength $sig] end]
     set family [dict get $spec family]
     set unit [expr {$family eq "support" ? "ns" : [dict get [family_spec $family] unit]}]
     set lines [list "// $name: from tables/$family.tcl by gen/verilog.tcl" \
