@@ -1,7 +1,8 @@
 # Checks of a built cell, in Magic: the generator's self-check on every call
 # and the test suite's damage runs use these same procs.  Magic full DRC of
 # tap | cell | tap (flattened), extraction for LVS, then the kit KLayout deck
-# (gen/drc_klayout.sh) and netgen LVS against the table's CDL (gen/lvs.sh).
+# (gen/drc_klayout.sh) and netgen LVS against the table's CDL, whose port
+# order must be the cell's Verilog model's and LEF macro's (gen/lvs.sh).
 
 proc lasso_um {v} {format %.3fum $v}
 
@@ -88,9 +89,27 @@ proc extract_lvs {c dir} {
     if {![file exists [file join $dir $c.spice]]} {error "extract_lvs: no netlist for $c"}
 }
 
-# Run the checks of cell $name (its .mag in $celldir, the tap's .mag in
-# $tapdir) in folder $work, LVS against $cdl (default: the cell's own CDL).
-# Returns the RESULT lines.
+# The views beside a cell's layout whose port order its CDL must follow: the
+# Verilog model and the LEF macro (a Liberty comes later, from the library's
+# characterization, and is read by pin name).
+proc lasso::port_views {name celldir} {
+    set views [lmap ext {v lef} {file join $celldir $name.$ext}]
+    foreach v $views {
+        if {![file exists $v]} {error "check: no $v (the CDL's port order is compared with it)"}
+    }
+    return $views
+}
+
+# The lvs check of cell $name: its extracted netlist $spice against $cdl,
+# and $cdl's port order against $views (gen/lvs.sh); returns its output.
+proc lasso::run_lvs {name spice cdl views log} {
+    variable root
+    return [exec [file join $root gen lvs.sh] $name $spice $cdl $log lvs {*}$views 2>@1]
+}
+
+# Run the checks of cell $name (its .mag, .v and .lef in $celldir, the tap's
+# .mag in $tapdir) in folder $work, LVS against $cdl (default: the cell's
+# own CDL).  Returns the RESULT lines.
 proc lasso::check_cell {name celldir tapdir work {cdl ""}} {
     variable root
     if {$cdl eq ""} {set cdl [file join $celldir $name.cdl]}
@@ -114,8 +133,8 @@ proc lasso::check_cell {name celldir tapdir work {cdl ""}} {
     extract_lvs $name $work
     append out [exec [file join $root gen drc_klayout.sh] $name [file join $work $top.gds] \
                     [file join $work $name.lyrdb] 2>@1] \n
-    append out [exec [file join $root gen lvs.sh] $name [file join $work $name.spice] \
-                    $cdl [file join $work $name.lvs.log] 2>@1] \n
+    append out [run_lvs $name [file join $work $name.spice] $cdl [port_views $name $celldir] \
+                    [file join $work $name.lvs.log]] \n
     foreach line [split $out \n] {
         if {[string match "RESULT *" $line]} {lappend lines $line}
     }

@@ -1,10 +1,19 @@
 #!/usr/bin/env bash
-# lvs.sh CELL LAYOUT_SPICE CDL LOG [CHECK]: netgen LVS with the kit setup;
-# prints one RESULT line for CHECK (default lvs) with the device count of the
-# top circuit (compared last).  Pass: unique match without property errors in
-# any circuit; a cell without devices passes when its pin lists are equivalent
-# (netgen has nothing else).
-cell=$1 lay=$2 cdl=$3 log=$4 check=${5:-lvs}
+# lvs.sh CELL LAYOUT_SPICE CDL LOG CHECK VIEW...: netgen LVS with the kit
+# setup, and the CDL's port order against the VIEWs (gen/ports.tcl: Verilog
+# models, LEF); prints one RESULT line for CHECK with the device count of the
+# top circuit (compared last) and the ports compared.  Pass: unique match
+# without property errors in any circuit (a cell without devices: its pin
+# lists equivalent, netgen has nothing else), and every subckt a VIEW defines
+# lists its ports in the VIEW's order (netgen matches a top circuit's pins by
+# name, a netlister reading the CDL goes by position).
+cell=$1 lay=$2 cdl=$3 log=$4 check=$5
+shift 5
+if [ $# -eq 0 ]; then
+    echo "lvs.sh: no VIEW to compare the CDL's port order with (allowed: Verilog models .v, LEF .lef)" >&2; exit 2
+fi
+here=$(cd "$(dirname "$0")" && pwd)
+ports=$(tclsh "$here/ports.tcl" "$cdl" "$@") || { echo "lvs.sh: gen/ports.tcl could not compare (its error above)" >&2; exit 1; }
 # netgen splits its file arguments at spaces: it runs in a folder of its own
 # on links with plain names
 run=$(mktemp -d)
@@ -20,12 +29,14 @@ devs=$(grep -o 'Number of devices: [0-9]*' "$log" | tail -1 | grep -o '[0-9]*$')
 # circuit compared with property errors is listed after "had property errors"
 bad=$(sed -n '/had property errors:/,/^$/p' "$log" | sed 1d | tr -s ' \n' ' ' | sed 's/^ //; s/ $//')
 if [ -n "$bad" ] || grep -q 'with property errors' "$log"; then
-    echo "RESULT FAIL $cell $check property errors in ${bad:-?}: $(grep -m1 -A2 'with property errors' "$log" | sed 1d | tr -s ' \n' ' ' | cut -c1-160)"
+    st=FAIL said="property errors in ${bad:-?}: $(grep -m1 -A2 'with property errors' "$log" | sed 1d | tr -s ' \n' ' ' | cut -c1-160 | sed 's/ *$//')"
 elif grep -q 'Final result: Circuits match uniquely\.' "$log"; then
-    echo "RESULT PASS $cell $check match uniquely, ${devs:-0} devices"
+    st=PASS said="match uniquely, ${devs:-0} devices"
 elif grep -q 'has no elements' "$log" && grep -q 'Cell pin lists are equivalent' "$log" \
         && ! grep -q 'Mismatch\|mismatch' "$log"; then
-    echo "RESULT PASS $cell $check no devices, pin lists equivalent"
+    st=PASS said="no devices, pin lists equivalent"
 else
-    echo "RESULT FAIL $cell $check $(grep -m1 'Final result: [A-Za-z]\|mismatch\|Mismatch' "$log" | tr -s ' ' | cut -c1-200 | sed 's/ *$//')"
+    st=FAIL said=$(grep -m1 'Final result: [A-Za-z]\|mismatch\|Mismatch' "$log" | tr -s ' ' | cut -c1-200 | sed 's/ *$//')
 fi
+[ "${ports%% *}" = PASS ] || st=FAIL
+echo "RESULT $st $cell $check $said; ${ports#* }"

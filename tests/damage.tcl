@@ -198,6 +198,10 @@ switch $env(DAMAGE) {
 if {$env(DAMAGE) ni {gate_y_to_a dls_nor2_gate_y_to_a inputs_swapped dls_nand2_inputs_swapped}} {
     lasso::save_in $out $name
     gds write [file join $out $name]
+    # the lvs check compares the CDL's port order with the cell's Verilog
+    # model (the table's, unchanged) and the copy's LEF
+    lasso::write_lef $out $name
+    file copy -force [file join $env(CELLDIR) $name.v] $out
 }
 puts "PLANTED $name $what"
 quit -noprompt
