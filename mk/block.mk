@@ -79,9 +79,13 @@ $(R)/%.block_drc_klayout: $(BLK)/%/merged.gds gen/drc_klayout.sh
 $(BLK)/%/reference.cdl: $(BLK)/%/route.cdl $(ALL_CDL)
 	cat $(ALL_CDL) $< > $@
 
-$(R)/%.block_lvs: $(BLK)/%/magic/extracted.spice $(BLK)/%/reference.cdl gen/lvs.sh
+# the cells' subckts list their ports in the order of the LEF the block was
+# placed with (a netlister reading a CDL by position would join wrong nets)
+BLOCK_LVS = gen/lvs.sh $(1) $(2) $(3) $(4) block_lvs lib/lasso.lef
+BLOCK_LVS_DEPS := gen/lvs.sh gen/ports.tcl lib/lasso.lef
+$(R)/%.block_lvs: $(BLK)/%/magic/extracted.spice $(BLK)/%/reference.cdl $(BLOCK_LVS_DEPS)
 	tests/run_check $* block_lvs $(BLK)/$*/lvs.out -- \
-	  gen/lvs.sh $* $< $(BLK)/$*/reference.cdl $(BLK)/$*/lvs.log block_lvs > $@
+	  $(call BLOCK_LVS,$*,$<,$(BLK)/$*/reference.cdl,$(BLK)/$*/lvs.log) > $@
 
 # ---- timing per corner with the routed parasitics ----------------------------------------
 # A result per block and corner, stem BLOCK.CHECK_CORNER: block_sta_CORNER
@@ -121,11 +125,11 @@ $(R)/damage_block_cells: $(R)/damage_%: $(DB)/route.def tests/block_cells.tcl te
 	tclsh tests/block_cells.tcl $(DMG_BLOCK) $(LD)/route.def $(call block_uses,$(DMG_BLOCK)) > $(LD)/check.log 2>&1 || true
 	tests/lef_verdict.sh $* block_cells:lasso__dls_inv_4 $(LD)/plant.log $(LD)/check.log > $@
 
-$(R)/damage_block_net_cut: $(R)/damage_%: $(BLOCK_DAMAGE_DEPS) $(DB)/reference.cdl tests/block_magic.tcl gen/lvs.sh
+$(R)/damage_block_net_cut: $(R)/damage_%: $(BLOCK_DAMAGE_DEPS) $(DB)/reference.cdl tests/block_magic.tcl $(BLOCK_LVS_DEPS)
 	@rm -rf $(LD) && mkdir -p $(LD) $(R)
 	$(call BLOCK_PLANT,cut)
 	{ $(call BLOCK_MAGIC,$(LD)/damaged.gds,$(DMG_BLOCK),$(LD)/magic,) && \
-	  gen/lvs.sh $(DMG_BLOCK) $(LD)/magic/extracted.spice $(DB)/reference.cdl $(LD)/lvs.log block_lvs; \
+	  $(call BLOCK_LVS,$(DMG_BLOCK),$(LD)/magic/extracted.spice,$(DB)/reference.cdl,$(LD)/lvs.log); \
 	} > $(LD)/check.log 2>&1 || true
 	tests/lef_verdict.sh $* block_lvs $(LD)/plant.log $(LD)/check.log > $@
 
@@ -144,14 +148,24 @@ $(R)/damage_block_spacing_klayout: $(R)/damage_%: $(BLOCK_DAMAGE_DEPS) gen/drc_k
 # a pfet of dls_inv_1 widened in the merged GDS: block LVS must see the property
 # error inside that subcircuit, all nets as routed
 $(R)/damage_block_width: $(R)/damage_%: $(DB)/merged.gds $(DB)/reference.cdl tests/block_widen.py \
-        tests/block_magic.tcl gen/lvs.sh tests/lef_verdict.sh $(B)/template.txt
+        tests/block_magic.tcl $(BLOCK_LVS_DEPS) tests/lef_verdict.sh $(B)/template.txt
 	@rm -rf $(LD) && mkdir -p $(LD) $(R)
 	klayout -b -r tests/block_widen.py -rd gds=$< -rd cell=lasso__dls_inv_1 -rd by=0.1 \
 	  -rd nwell_y=$$(sed -n 's/^nwell_y //p' $(B)/template.txt) -rd out=$(LD)/damaged.gds > $(LD)/plant.log 2>&1 || true
 	{ $(call BLOCK_MAGIC,$(LD)/damaged.gds,$(DMG_BLOCK),$(LD)/magic,) && \
-	  gen/lvs.sh $(DMG_BLOCK) $(LD)/magic/extracted.spice $(DB)/reference.cdl $(LD)/lvs.log block_lvs; \
+	  $(call BLOCK_LVS,$(DMG_BLOCK),$(LD)/magic/extracted.spice,$(DB)/reference.cdl,$(LD)/lvs.log); \
 	} > $(LD)/check.log 2>&1 || true
 	tests/lef_verdict.sh $* block_lvs:property $(LD)/plant.log $(LD)/check.log > $@
+
+# dls_nand2_1's A and B swapped on its subckt line in block_dls's reference,
+# and on its instance's line as a netlister reading that line writes it: netgen
+# matches, block_lvs must fail on the port order, the extraction as routed
+$(R)/damage_block_lvs_ports: $(R)/damage_%: $(DB)/magic/extracted.spice $(DB)/reference.cdl tests/cdl_plant.tcl \
+        $(BLOCK_LVS_DEPS) tests/lef_verdict.sh
+	@rm -rf $(LD) && mkdir -p $(LD) $(R)
+	tclsh tests/cdl_plant.tcl $(DB)/reference.cdl $(LD)/reference.cdl $(DMG_BLOCK) swap lasso__dls_nand2_1 A B > $(LD)/plant.log 2>&1 || true
+	$(call BLOCK_LVS,$(DMG_BLOCK),$<,$(LD)/reference.cdl,$(LD)/lvs.log) > $(LD)/check.log 2>&1 || true
+	tests/lef_verdict.sh $* "block_lvs:port order" $(LD)/plant.log $(LD)/check.log > $@
 
 # an instance moved two sites off its routed pins must fail the route check
 $(R)/damage_block_moved: $(R)/damage_%: $(DB)/route.odb $(DB)/drt.rpt tests/block_move.tcl tests/block_route.tcl tests/lef_verdict.sh
@@ -192,7 +206,7 @@ $(STA_DAMAGE:%=$(R)/damage_%): $(R)/damage_%: $$(foreach c,tt ss,$$(call block_s
 	  sta -no_init -exit tests/$(patsubst %_$(dmg_corner),%,$(dmg_check)).tcl > $(LD)/check.log 2>&1 || true
 	tests/lef_verdict.sh $* $(DMG_CHECK_$*) $(LD)/plant.log $(LD)/check.log > $@
 
-BLOCK_DAMAGE := block_moved block_cells block_net_cut block_width block_spacing_magic block_spacing_klayout $(STA_DAMAGE)
+BLOCK_DAMAGE := block_moved block_cells block_net_cut block_width block_lvs_ports block_spacing_magic block_spacing_klayout $(STA_DAMAGE)
 BLOCK_CHECKS := block_route block_cells block_drc_magic block_drc_klayout block_lvs
 BLOCK_RESULTS := $(foreach b,$(BLOCKS),$(BLOCK_CHECKS:%=$(R)/$(b).%)) $(BLOCK_CORNER_RESULTS) $(BLOCK_DAMAGE:%=$(R)/damage_%)
 ifeq ($(NARROW),)
