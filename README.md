@@ -80,7 +80,8 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
 - **Self-check on every call.**  The views (.mag, .gds, .lef, .cdl from the
   table, .v from the table with specify delays from the library's tt Liberty
   when it holds the cell) are written to a scratch folder; Magic full DRC of
-  tap | cell | tap, the kit KLayout deck and netgen LVS against the CDL run
+  tap | cell | tap, the kit KLayout deck and netgen LVS against the CDL
+  (with the CDL's port order against the .v and .lef) run
   there (gen/check.tcl, the same procs the tests use) and print one RESULT
   line each into `NAME.check`; only when all pass do the views move into the
   output folder.  A dls_inv_1 takes about 7 s on one core.
@@ -101,7 +102,7 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
 | `gen/support.tcl` | tap, antenna diode and fill cells |
 | `gen/cdl.tcl` | CDL from the table, never from the layout |
 | `gen/verilog.tcl` | Verilog model from the table, specify delays from a Liberty |
-| `gen/check.tcl`, `gen/drc_klayout.sh`, `gen/lvs.sh` | the self-check: Magic DRC between taps and extraction, the kit KLayout deck, netgen LVS |
+| `gen/check.tcl`, `gen/drc_klayout.sh`, `gen/lvs.sh`, `gen/ports.tcl` | the self-check: Magic DRC between taps and extraction, the kit KLayout deck, netgen LVS and the CDL's port order against the Verilog model and LEF macro |
 | `gen/balance.tcl` | the balance target's loop |
 | `gen/lasso.tcl` | the entry: `lasso::build`, one command per cell type |
 
@@ -242,7 +243,7 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
 | `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with an hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 flavour MP=pfet_01v8_hvt w MP=1.61` refused) |
-| `lvs` | the self-check's netgen run with the kit setup: the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent) | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped), `damage_dls_nor2_gate_y_to_a` (dls_nor2_1's pull-up nfet's gate on A), `damage_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut between its stack and MPB), `damage_dls_nand2_inputs_swapped` (dls_nand2_1 drawn with MNBA's and MNBB's gates exchanged, B next to n2) |
+| `lvs` | the self-check's netgen run with the kit setup (w and l held to 1%): the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent); and the CDL's `.subckt` line lists the ports in the order of the cell's Verilog module and LEF macro, both written beside it (gen/ports.tcl; netgen matches a top circuit's pins by name, so LVS alone passed a subckt line out of order, and a netlister reading the CDL by position would join B's net to A).  The line names the ports and the views compared; the same check (gen/check.tcl `run_lvs`) runs on every library cell, every variant a call makes and, in `block_lvs`, on the block's CDL | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped), `damage_dls_nor2_gate_y_to_a` (dls_nor2_1's pull-up nfet's gate on A), `damage_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut between its stack and MPB), `damage_dls_nand2_inputs_swapped` (dls_nand2_1 drawn with MNBA's and MNBB's gates exchanged, B next to n2); `damage_lvs_*` (the case tests/fixtures/c-lvs-cdl, a copy of shared/cases/c-lvs-cdl: copies of nand2_1's CDL, each edit a line of tests/cases/lvs_cdl.plants applied by tests/cdl_plant.tcl, run through `run_lvs` against the unchanged layout (tests/lvs_cdl.tcl), one line each, PASS when lvs gave the case's verdict): `damage_lvs_ports_a_b`, `damage_lvs_ports_b_y` (A and B, B and Y swapped on the subckt line, devices unchanged: port order), `damage_lvs_w_past_up`, `damage_lvs_w_past_down` (MNA's w 0.586 and 0.574 against 0.580, +-1.03%: property error), `damage_lvs_l_past_up` (MNA's l 0.1516, +1.07%), and just inside, which must pass: `damage_lvs_w_inside_up`, `damage_lvs_w_inside_down` (0.585, 0.575: +-0.86%), `damage_lvs_l_inside_up` (0.1514, +0.93%), `damage_lvs_unchanged`; the device is found by name, and a case value that no longer sits at its stated offset from the CDL's (MNA redrawn) fails its line as stale |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
 | `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from each input pin (matched to the twin's pin of the same name), and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
@@ -409,6 +410,22 @@ Every cell call (`bin/lasso`) writes, next to its .mag, .gds and .cdl, a Magic
 LEF macro and a Verilog model.  The library-wide views are committed under
 `lib/` and checked to equal what the sources regenerate.
 
+**Port order.**  The CDL's `.subckt` line, the Verilog module (its supplies
+under `USE_POWER_PINS`) and the LEF macro's PINs list a cell's ports in one
+order: its signal pins as the table lists them, then `VGND VNB VPB VPWR`
+(the tap: `VGND VPWR`; `lasso::cell_ports`, which gen/cdl.tcl and
+gen/verilog.tcl both write from; Magic's LEF follows the labels' order in
+gen/draw.tcl).  A netlister that reads a CDL by position (OpenROAD's
+`write_cdl`) joins nets in that order, and netgen matches a top circuit's
+pins by name, so the `lvs` check compares the orders itself (gen/ports.tcl).
+The kit's own views disagree (its CDL and LEF: `A B VGND VNB VPB VPWR Y`, its
+Verilog `Y A B VPWR VGND VPB VNB`); ours followed the kit's Verilog supplies
+order (`VPWR VGND VPB VNB`) until the check came.  The Liberty lists its
+`pg_pin`s first (`VPWR VGND VPB VNB`), then the signal pins in the table's
+order: Liberty is read by pin name, is not among a cell's views when its
+self-check runs (the library's characterization comes later), and is not
+compared.
+
 | command | writes |
 | --- | --- |
 | `make lef`, `make update-lef` | `build/lef/lasso.lef` (SITE `lasso12t`, every macro), `lasso.tracks` (OpenROAD `make_tracks` for li1..met5 from the template) and `lasso.tapcell` (the tap rule as a `tapcell` command); `update-lef` copies them to `lib/` |
@@ -505,7 +522,7 @@ sim/char.tcl finds no end level, `ve`, for one dls_inv_8 edge at ff):
 | `block_cells` | the routed DEF holds every logic cell of the block's family, tap, tie, decap and the three fills, and in block_dls the antenna diode (its four paths across the die make the nets that need one); the line counts each | `damage_block_cells` (block_dls's dls_inv_4 made dls_inv_2 in a copy of its DEF) |
 | `block_route` | detailed routing ends with 0 violations and every net routed; some row cells are flipped left-right in the final DEF (flow.rpt, after antenna repair and fill); `check_antennas` finds no net on the final db (the line gives the antenna nets after global routing and the diodes inserted) | `damage_block_moved` (an instance moved two sites off its routed pins) |
 | `block_drc_magic`, `block_drc_klayout` | the merged GDS is clean in Magic full DRC and the kit deck | `damage_block_spacing_magic`, `damage_block_spacing_klayout` (met1 planted too close beside a routed net) |
-| `block_lvs` | the extracted merged GDS matches the routed Verilog (our CDL per cell) uniquely, with no property error in any subcircuit | `damage_block_net_cut` (a routed net cut), `damage_block_width` (a pfet of dls_inv_1 widened by 0.1 um in the merged GDS) |
+| `block_lvs` | the extracted merged GDS matches the routed Verilog (our CDL per cell) uniquely, with no property error in any subcircuit; every cell's subckt in the reference lists its ports in the order of its macro in lib/lasso.lef, the LEF the block was placed with (the lvs check's port comparison; the block's own top, which OpenROAD's write_cdl lists sorted, is matched by name) | `damage_block_net_cut` (a routed net cut), `damage_block_width` (a pfet of dls_inv_1 widened by 0.1 um in the merged GDS), `damage_block_lvs_ports` (dls_nand2_1's A and B swapped on its subckt line in block_dls's reference, and its instance's nets with them, as write_cdl writes from that line: netgen matches, the port order fails) |
 | `block_sta_<corner>` | OpenSTA on the routed netlist with the corner's Liberty and the SPEF of its RC corner meets the SDC (derates and uncertainty in) with no unconstrained endpoint, and no pin passes the max transition, capacitance or fanout OpenSTA holds it to (`report_check_types`: the spec's, or the pin's own in the Liberty); the line gives the worst pin of each against its limit | `damage_block_sta_slack` (period a hundredth), `damage_block_sta_unconstrained` (no output delay on q0) |
 | `flow_spec_<corner>` | what OpenSTA read equals the spec, each read back from the tool: the clock's period and source (`get_property`) and its setup uncertainty (the worst setup path's report), the limits it holds the worst pin to, the library it holds (its own name) and that library's voltage and temperature, the derates as applied (the worst late and early arrival over the same with the derates unset), and the RC corner of the parasitics it holds (every net's wire capacitance that of the corner's SPEF, each RC corner's read apart) | `damage_block_spec_period` (the SDC's period 1% long: fails on the period), `damage_block_spec_spef` (the ss checks given tt's SPEF, nom: fails on the RC corner), `damage_block_spec_derate` (the SDC's late derate dropped: fails on the derate) |
 
