@@ -130,7 +130,8 @@ proc lasso::build {type drive {opts {}}} {
         puts [join $lines \n]
         set fails [lsearch -all -inline -glob $lines "RESULT FAIL*"]
         if {[llength $fails]} {
-            error "self-check: $name failed [join [lmap l $fails {lindex $l 3}] {, }] (nothing written)"
+            # a line is text, not a list (lvs names its ports in braces)
+            error "self-check: $name failed [join [lmap l $fails {lindex [split $l] 3}] {, }] (nothing written)"
         }
         foreach ext {mag gds lef cdl v check} {
             file rename -force [file join $tmp $name.$ext] [file join $outdir $name.$ext]
