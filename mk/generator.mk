@@ -5,7 +5,8 @@
 # balance_call: a balance target met and recorded; damage twins: a planted
 # implant fault must fail the self-check, an unreachable target must end in
 # its error, neither leaving a file; devices left in gencell's hashed cells
-# must fail the self-check of a call whose two devices share a hash.
+# must fail the self-check of a call whose two devices share a hash, and a
+# CDL writer that swaps two ports on the .subckt line must fail lvs.
 CALLS := $(shell tclsh tests/calls.tcl | wc -l)
 CALL_IDS := $(shell seq 1 $(CALLS))
 GEN := $(T)/gen
@@ -32,7 +33,7 @@ $(R)/damage_call_judge: $(SRC) tests/call.sh
 	case $$v in FAIL*) st=PASS;; *) st=FAIL;; esac; \
 	echo "$$st - damage_call_judge planted a call refused by the w rule; generator_call says: $${v#* * }" > $@
 
-GEN_DAMAGE := implant gencell_hash
+GEN_DAMAGE := implant gencell_hash cdl_ports
 $(GEN_DAMAGE:%=$(R)/damage_gen_%): $(R)/damage_gen_%: $(SRC) tests/gen_damage.tcl
 	@mkdir -p $(R) $(GEN)
 	{ env DAMAGE=$* OUTDIR=$(GEN)/$* $(MAGIC) tests/gen_damage.tcl < /dev/null > $(GEN)/damage_$*.log 2>&1; \

@@ -243,7 +243,7 @@ from one end and the kit's 0.30/0.54 (`gate_r`, below).
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
 | `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with an hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 flavour MP=pfet_01v8_hvt w MP=1.61` refused) |
-| `lvs` | the self-check's netgen run with the kit setup (w and l held to 1%): the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent); and the CDL's `.subckt` line lists the ports in the order of the cell's Verilog module and LEF macro, both written beside it (gen/ports.tcl; netgen matches a top circuit's pins by name, so LVS alone passed a subckt line out of order, and a netlister reading the CDL by position would join B's net to A).  The line names the ports and the views compared; the same check (gen/check.tcl `run_lvs`) runs on every library cell, every variant a call makes and, in `block_lvs`, on the block's CDL | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped), `damage_dls_nor2_gate_y_to_a` (dls_nor2_1's pull-up nfet's gate on A), `damage_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut between its stack and MPB), `damage_dls_nand2_inputs_swapped` (dls_nand2_1 drawn with MNBA's and MNBB's gates exchanged, B next to n2); `damage_lvs_*` (the case tests/fixtures/c-lvs-cdl, a copy of shared/cases/c-lvs-cdl: copies of nand2_1's CDL, each edit a line of tests/cases/lvs_cdl.plants applied by tests/cdl_plant.tcl, run through `run_lvs` against the unchanged layout (tests/lvs_cdl.tcl), one line each, PASS when lvs gave the case's verdict): `damage_lvs_ports_a_b`, `damage_lvs_ports_b_y` (A and B, B and Y swapped on the subckt line, devices unchanged: port order), `damage_lvs_w_past_up`, `damage_lvs_w_past_down` (MNA's w 0.586 and 0.574 against 0.580, +-1.03%: property error), `damage_lvs_l_past_up` (MNA's l 0.1516, +1.07%), and just inside, which must pass: `damage_lvs_w_inside_up`, `damage_lvs_w_inside_down` (0.585, 0.575: +-0.86%), `damage_lvs_l_inside_up` (0.1514, +0.93%), `damage_lvs_unchanged`; the device is found by name, and a case value that no longer sits at its stated offset from the CDL's (MNA redrawn) fails its line as stale |
+| `lvs` | the self-check's netgen run with the kit setup (w and l held to 1%): the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent); and the CDL's `.subckt` line lists the ports in the order of the cell's Verilog module and LEF macro, both written beside it (gen/ports.tcl; netgen matches a top circuit's pins by name, so LVS alone passed a subckt line out of order, and a netlister reading the CDL by position would join B's net to A).  The line names the ports and the views compared; the same check (gen/check.tcl `run_lvs`) runs on every library cell, every variant a call makes and, in `block_lvs`, on the block's CDL | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped), `damage_dls_nor2_gate_y_to_a` (dls_nor2_1's pull-up nfet's gate on A), `damage_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut between its stack and MPB), `damage_dls_nand2_inputs_swapped` (dls_nand2_1 drawn with MNBA's and MNBB's gates exchanged, B next to n2); `damage_lvs_*` (the case tests/fixtures/c-lvs-cdl, a copy of shared/cases/c-lvs-cdl: copies of nand2_1's CDL, each edit a line of tests/cases/lvs_cdl.plants applied by tests/cdl_plant.tcl, run through `run_lvs` against the unchanged layout (tests/lvs_cdl.tcl), one line each, PASS when lvs gave the case's verdict): `damage_lvs_ports_a_b`, `damage_lvs_ports_b_y` (A and B, B and Y swapped on the subckt line, devices unchanged: port order), `damage_lvs_w_past_up`, `damage_lvs_w_past_down` (MNA's w 0.586 and 0.574 against 0.580, +-1.03%: property error), `damage_lvs_l_past_up` (MNA's l 0.1516, +1.07%), and just inside, which must pass: `damage_lvs_w_inside_up`, `damage_lvs_w_inside_down` (0.585, 0.575: +-0.86%), `damage_lvs_l_inside_up` (0.1514, +0.93%), `damage_lvs_unchanged`; the device is found by name, and a case value that no longer sits at its stated offset from the CDL's (MNA redrawn) fails its line as stale; `damage_gen_cdl_ports` (the issue's input: the generator's CDL writer swapping the first two ports on the .subckt line; `nand2 1` must fail its self-check on lvs and leave nothing) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
 | `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from each input pin (matched to the twin's pin of the same name), and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
