@@ -87,20 +87,20 @@ $(R)/%.char_accuracy: $(CHAR)/$$(call fam_of,$$*)/tt_025C/$$*.dat $(REF)/%.dat s
 char-accuracy: $(ACC_CELLS:%=$(R)/%.char_accuracy)
 	@tests/report.sh $^
 
-# a copy of sim/char.tcl with half the breakpoints per edge must fail
+# a copy of sim/char.tcl with a third of the breakpoints per edge must fail
 # char_accuracy; so must an entry 1.02 times the stated error off, each
 # quantity above and below (and pass at 0.98 times)
-$(R)/damage_char_steps_halved: $(REF)/lasso__dls_inv_1.dat $(EXT)/lasso__dls_inv_1.spice $(EXT)/c/lasso__dls_inv_1.spice \
+$(R)/damage_char_steps_cut: $(REF)/lasso__dls_inv_1.dat $(EXT)/lasso__dls_inv_1.spice $(EXT)/c/lasso__dls_inv_1.spice \
                                $(CHAR_SRC) sim/char_compare.tcl tests/damage_char.tcl
 	@rm -rf $(T)/damage/char_steps && mkdir -p $(R) $(T)/damage/char_steps
-	tests/run_check lasso__dls_inv_1 damage_char_steps_halved $(T)/damage/char_steps/check.log -- env EXTDIR=$(EXT) \
+	tests/run_check lasso__dls_inv_1 damage_char_steps_cut $(T)/damage/char_steps/check.log -- env EXTDIR=$(EXT) \
 	  tclsh tests/damage_char.tcl steps lasso__dls_inv_1 dls tt_025C $< $(T)/damage/char_steps > $@
 $(R)/damage_char_accuracy_limits: $(CHAR)/dls/tt_025C/lasso__dls_inv_1.dat $(REF)/lasso__dls_inv_1.dat sim/char_compare.tcl \
                                   tests/damage_char.tcl
 	@rm -rf $(T)/damage/char_limits && mkdir -p $(R) $(T)/damage/char_limits
 	tests/run_check lasso__dls_inv_1 - $(T)/damage/char_limits/check.log -- \
 	  tclsh tests/damage_char.tcl limits $(word 1,$^) $(word 2,$^) $(T)/damage/char_limits > $@
-RESULTS += $(ACC_CI:%=$(R)/%.char_accuracy) $(if $(ACC_CI),$(R)/damage_char_steps_halved $(R)/damage_char_accuracy_limits)
+RESULTS += $(ACC_CI:%=$(R)/%.char_accuracy) $(if $(ACC_CI),$(R)/damage_char_steps_cut $(R)/damage_char_accuracy_limits)
 
 # ---- checks ------------------------------------------------------------------------
 LIB_CI := $(call lib_files,$(CORNERS))

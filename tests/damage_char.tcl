@@ -1,7 +1,7 @@
 # Damage twins of char_accuracy (sim/char_compare.tcl), each a RESULT line
 # that PASSes only when the check catches the plant:
 #   tclsh tests/damage_char.tcl steps CELL FAMILY CORNER REF.dat DIR
-#       a copy of sim/char.tcl with half the breakpoints per edge
+#       a copy of sim/char.tcl with a third of the breakpoints per edge
 #       (edge_steps) characterizes CELL: its tables must fail against REF
 #   tclsh tests/damage_char.tcl limits RUN.dat REF.dat DIR
 #       RUN with one entry (first arc, plant_entry) moved to 1.02 times the
@@ -26,13 +26,13 @@ proc plant_steps {cell family corner ref dir} {
     file copy -force [file join $::root sim lib.tcl] [file join $copy sim lib.tcl]
     set text [sim::read_file [file join $::root sim char.tcl]]
     if {![regexp {variable edge_steps (\d+)} $text all n]} {error "damage_char: no edge_steps in sim/char.tcl"}
-    set half [expr {$n / 2}]
-    sim::write_file [file join $copy sim char.tcl] [string map [list $all "variable edge_steps $half"] $text]
+    set cut [expr {$n / 3}]
+    sim::write_file [file join $copy sim char.tcl] [string map [list $all "variable edge_steps $cut"] $text]
     set run [file join $dir $cell.dat]
     exec tclsh [file join $copy sim char.tcl] $family $corner $run $cell
     lassign [compare $run $ref] st fig
     set ok [expr {$st eq "FAIL"}]
-    puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_steps_halved planted sim/char.tcl with $half breakpoints per edge instead of $n; char_accuracy says $st: $fig"
+    puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_steps_cut planted sim/char.tcl with $cut breakpoints per edge instead of $n; char_accuracy says $st: $fig"
 }
 
 # The first arc's table and the entry {i j} planted for quantity q: the

@@ -4,7 +4,7 @@
 #   tclsh tests/lib_cases.tcl CASES.tsv NAME
 # Rows (tab-separated): library, cell, related_pin, side, table, index_1 and
 # index_2 positions, expected value (the library's time unit), tolerance
-# "max(P%,ABS)".  Prints one RESULT line per row, check NAME.
+# "max(P%,ABS)".  Prints one RESULT line, check NAME, naming each row off.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] gen libparse.tcl]
 lassign $argv cases name
@@ -18,6 +18,9 @@ proc read_text {path} {
 
 set libs [dict create]
 set n 0
+set bad {}
+set worst 0.0
+set worst_at ""
 foreach line [split [read_text $cases] \n] {
     if {[regexp {^\s*(#|$)} $line]} continue
     incr n
@@ -32,13 +35,14 @@ foreach line [split [read_text $cases] \n] {
             set x [lindex [dict get [liberty::table $lib [liberty::child $timing $table]] values] $i $j]
         }
     }
+    set where "row $n, [file rootname [file tail $libpath]] $cell $pin ($side) $table \[$i\]\[$j\]"
     if {$x eq ""} {
-        puts "RESULT FAIL $cell $name row $n: no $table of the arc from $pin in [file tail $libpath]"
+        lappend bad "$where: not in the library"
         continue
     }
-    set lim [expr {max($pct / 100.0 * $want, $abs)}]
-    set ok [expr {abs($x - $want) <= $lim}]
-    puts [format "RESULT %s %s %s row %d: %s %s (%s) %s \[%d\]\[%d\] %.4g against %.4g (%+.1f%%, limit %s)" \
-        [expr {$ok ? "PASS" : "FAIL"}] $cell $name $n [file rootname [file tail $libpath]] $pin $side $table $i $j \
-        $x $want [expr {100.0 * ($x - $want) / $want}] $tol]
+    set err [expr {($x - $want) / $want}]
+    if {abs($x - $want) > max($pct / 100.0 * $want, $abs)} {lappend bad [format "%s %.4g against %.4g (%+.1f%%)" $where $x $want [expr {100 * $err}]]}
+    if {abs($err) > abs($worst)} {set worst $err; set worst_at $where}
 }
+set fig [format "%d rows within their tolerance of the simulated value, worst %+.1f%% (%s)" $n [expr {100 * $worst}] $worst_at]
+puts "RESULT [expr {[llength $bad] ? "FAIL" : "PASS"}] - $name [expr {[llength $bad] ? "off: [join $bad {; }] | " : ""}]$fig"

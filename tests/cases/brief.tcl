@@ -121,3 +121,6 @@ part "damage: dls_nor2_1's pull-up nfet gate moved from Y to A, caught by LVS an
 part "damage: the internal node n2 of dls_nand2_1 cut, caught by LVS and by the function check" \
     {damage damage_dls_nand2_n2_cut} {damage damage_func_dls_nand2_n2_cut}
 part "damage: A and B swapped on dls_nand2_1's series stack, caught by LVS" {damage damage_dls_nand2_inputs_swapped}
+
+# ---- the issues' cases ---------------------------------------------------------------------
+source [file join [file dirname [info script]] issue_cases.tcl]

@@ -9,7 +9,7 @@ Area 24.40 um2: 13 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 1.191 |
+| A | input | 1.182 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 28.5 | 58.3 | 18.4 | 3.6 | 0.915 | 1.67 |
+| tt_025C | 0.5 | 28.5 | 58.3 | 18.4 | 3.59 | 0.913 | 1.65 |
 | tt_025C | 15 | 59.9 | 70.7 | 83.5 | 9.98 | 1.28 | 1.71 |
-| tt_025C | 100 | 245 | 109 | 466 | 45.6 | 3.55 | 1.94 |
-| ss_025C | 0.5 | 121 | 197 | 157 | 31.9 | 0.588 | 0.915 |
-| ss_025C | 15 | 364 | 301 | 701 | 82 | 0.873 | 0.963 |
-| ss_025C | 100 | 1.79e+03 | 628 | 3.89e+03 | 354 | 2.63 | 1.16 |
+| tt_025C | 100 | 245 | 109 | 466 | 45.6 | 3.53 | 1.94 |
+| ss_025C | 0.5 | 121 | 197 | 157 | 31.8 | 0.587 | 0.906 |
+| ss_025C | 15 | 364 | 301 | 701 | 82 | 0.857 | 0.963 |
+| ss_025C | 100 | 1.79e+03 | 628 | 3.89e+03 | 354 | 2.49 | 1.17 |
 
 ![transfer curve](img/lasso__dls_buf_1.vtc.svg)
 

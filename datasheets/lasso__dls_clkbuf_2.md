@@ -9,7 +9,7 @@ Area 37.54 um2: 20 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.206 |
+| A | input | 2.185 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 25.6 | 55.5 | 15.2 | 3.06 | 1.66 | 3.12 |
-| tt_025C | 15 | 41.3 | 62.9 | 47.8 | 6.49 | 2.01 | 3.17 |
+| tt_025C | 0.5 | 25.6 | 55.6 | 15.2 | 3.06 | 1.66 | 3.07 |
+| tt_025C | 15 | 41.3 | 62.9 | 47.7 | 6.47 | 2.01 | 3.17 |
 | tt_025C | 100 | 134 | 84.5 | 239 | 24 | 4.27 | 3.38 |
-| ss_025C | 0.5 | 107 | 178 | 130 | 26.6 | 1.04 | 1.64 |
-| ss_025C | 15 | 228 | 240 | 402 | 53.5 | 1.31 | 1.7 |
-| ss_025C | 100 | 943 | 426 | 1.99e+03 | 186 | 2.98 | 1.89 |
+| ss_025C | 0.5 | 107 | 178 | 130 | 26.6 | 1.03 | 1.61 |
+| ss_025C | 15 | 228 | 240 | 401 | 53.6 | 1.29 | 1.7 |
+| ss_025C | 100 | 944 | 426 | 1.99e+03 | 186 | 2.99 | 1.89 |
 
 ![transfer curve](img/lasso__dls_clkbuf_2.vtc.svg)
 
