@@ -110,12 +110,14 @@ proc char::hold_of {fam corner} {
 # half a step: dls_nand2_1's fall through B at ss (1 ms slew, 0.5 fF) came
 # out 19.00 ms against 19.90 ms at steps fine enough for either rule
 # (tests/arc_resim.tcl), 19.77 ms on the trapezoidal rule with the same
-# breakpoints.
+# breakpoints.  The rule damped a little (xmu 0.49 for 0.5): undamped, its
+# ringing on a source that drives capacitors alone stopped buf_16's
+# fine-step reference run (time step too small at vinc_a's branch).
 proc char::frame {family tag} {
     lassign [parse_corner $tag] corner temp
     set fam [lasso::family_spec $family]
     dict set fam temp $temp
-    dict set fam spice [regsub {method=\S+} [dict get $fam spice] method=trap]
+    dict set fam spice [regsub {method=\S+} [dict get $fam spice] "method=trap xmu=0.49"]
     return [list $corner $fam]
 }
 

@@ -11,12 +11,12 @@ namespace eval cmp {
     # zero) relative to the largest entry of its table, and input charge
     # where the pin capacitance is read (the middle slew at the smallest
     # load, gen/liberty.tcl) relative to the entry.  At tt the library's
-    # runs came within 0.9% (delay), 2.3% (transition), 0.4% (energy) and
-    # 1.1% (capacitance) of the reference on dls_inv_1, within 0.7%, 1.8%,
-    # 2.1%, 0.5% on dls_nand2_1, dls_buf_8, inv_1 and buf_16; with half the
-    # breakpoints per edge dls_inv_1 came 3.5% and 9.2% off.  (Input
-    # charge at the slowest slew and smallest load, which no view uses,
-    # came 4-6% off on dls_buf_8 and inv_1.)
+    # runs (make char-accuracy) came within 0.29% (delay), 0.37%
+    # (transition), 0.26% (energy) and 0.12% (input charge) of the
+    # reference on dls_inv_1, within 0.18%, 0.30%, 0.44%, 0.08% on
+    # dls_buf_8, inv_1 and buf_16; with a third of the breakpoints per edge
+    # dls_inv_1 came 2.4% and 7.1% off (tests/damage_char.tcl), with half
+    # 0.9% and 1.9%.
     variable stated {delay 0.015 transition 0.03 energy 0.03 qin 0.03}
     variable relative_to_entry {delay transition qin}
 }

@@ -28,7 +28,7 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | tt_025C | 100 | 0.275 | 0.305 | 0.109 | 0.0895 | 107 | 128 |
 | ss_025C | 0.5 | 0.251 | 0.28 | 0.0391 | 0.0348 | 99.6 | 119 |
 | ss_025C | 15 | 0.267 | 0.294 | 0.0502 | 0.045 | 102 | 122 |
-| ss_025C | 100 | 0.326 | 0.349 | 0.119 | 0.104 | 107 | 128 |
+| ss_025C | 100 | 0.326 | 0.349 | 0.119 | 0.105 | 107 | 128 |
 
 ![transfer curve](img/lasso__clkbuf_16.vtc.svg)
 

@@ -28,7 +28,7 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | tt_025C | 100 | 152 | 89.7 | 256 | 24.2 | 5.51 | 2.61 |
 | ss_025C | 0.5 | 155 | 176 | 180 | 34.5 | 1.42 | 1.47 |
 | ss_025C | 15 | 319 | 235 | 520 | 61.1 | 2.32 | 1.57 |
-| ss_025C | 100 | 1.29e+03 | 391 | 2.52e+03 | 176 | 7.67 | 1.69 |
+| ss_025C | 100 | 1.29e+03 | 391 | 2.52e+03 | 176 | 7.75 | 1.69 |
 
 ![transfer curve](img/lasso__dls_buf_2.vtc.svg)
 

@@ -9,7 +9,7 @@ Area 18.77 um2: 10 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 2.207 |
+| A | input | 2.208 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 40.9 | 18.9 | 13.7 | 4.83 | 2.19 | 0.892 |
+| tt_025C | 0.5 | 40.8 | 18.9 | 13.7 | 4.83 | 2.18 | 0.892 |
 | tt_025C | 15 | 55.2 | 30.9 | 38.6 | 9.05 | 2.51 | 0.966 |
 | tt_025C | 100 | 126 | 57.6 | 189 | 26.4 | 3.77 | 1.05 |
-| ss_025C | 0.5 | 70.2 | 47.2 | 82.2 | 15.9 | 0.779 | 0.347 |
-| ss_025C | 15 | 146 | 78.7 | 251 | 47.9 | 0.876 | 0.364 |
-| ss_025C | 100 | 596 | 263 | 1.24e+03 | 244 | 1.76 | 0.71 |
+| ss_025C | 0.5 | 70.2 | 47.1 | 82.2 | 15.9 | 0.779 | 0.347 |
+| ss_025C | 15 | 146 | 78.6 | 251 | 47.9 | 0.878 | 0.364 |
+| ss_025C | 100 | 596 | 263 | 1.24e+03 | 245 | 1.76 | 0.709 |
 
 ![transfer curve](img/lasso__dls_inv_2.vtc.svg)
 
