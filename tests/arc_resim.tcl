@@ -32,8 +32,8 @@ namespace eval resim {
     # the internal energy is taken from, less the load's and the leakage's:
     # a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ, and the
     # characterizer's own fine-step reference moves it 0.13 fJ.  Measured
-    # (every logic cell, tt and ss): delays within 0.7%, transitions 1.3%,
-    # capacitances 0.4%, energies at most 0.75 of their limit.
+    # (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%,
+    # capacitances 0.4%, energies at most 0.52 of their limit.
     variable limit {delay 0.02 transition 0.03 energy 0.05 gross 0.01 capacitance 0.02}
     # steps per the shorter of the output transition and the delay (each
     # fine run): ngspice's gear, the family's method, holds

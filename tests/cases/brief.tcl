@@ -123,4 +123,6 @@ part "damage: the internal node n2 of dls_nand2_1 cut, caught by LVS and by the 
 part "damage: A and B swapped on dls_nand2_1's series stack, caught by LVS" {damage damage_dls_nand2_inputs_swapped}
 
 # ---- the issues' cases ---------------------------------------------------------------------
-source [file join [file dirname [info script]] issue_cases.tcl]
+# (from the project's root, sim/brief.tcl's `root`: the damage twins read
+# copies of this file from elsewhere)
+source [file join $::root tests cases issue_cases.tcl]

@@ -487,7 +487,7 @@ compared.
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
-| `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.8%, transitions 0.6%, capacitances 0.4%, energies at most 0.71 of their limit (dls_clkbuf_4's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every cell must pass both checks), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the table) and 0.95 times (must pass) |
+| `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%, capacitances 0.4%, energies at most 0.52 of their limit (a DLS buffer's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every cell must pass both checks), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the table) and 0.95 times (must pass) |
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector, and its cell_leakage_power their mean, (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
 | `case_nor2_settled` | the case tests/fixtures/c-nor2-settled (cases.tsv): each committed library's entry it names (CMOS NOR2's rise through A with B low, and control entries) within max(5%, 2 ps) of the value simulated outside the project from the settled start; one line per row | its first fifteen rows failed on the libraries characterized before every edge started from its operating point (nor2_2's cell_rise at the first point 10.8% fast) |
 | `liberty_function_<corner>`, `liberty_function_committed_<corner>` | what each library states of a cell's logic is what the cell does in simulation (tests/liberty_function.tcl, one line per cell with an output and library, tt and ss, both families; `_committed` reads `lib/*.lib`, the other the library this run writes): each output's `function`, evaluated in every input state by a parser of the Liberty boolean syntax (`!` `'` `^` `&` `*` juxtaposition `\|` `+`, parentheses, 0 and 1, OpenSTA's precedence), equals the level the cell's bench settled to in that state (sim/bench.tcl's transient at the library's supply, each step's settled `s<k>_<out>` judged against the family's VOH/VOL as the benches judge it; the tie's operating point), and each input the simulated output depends on has a timing arc whose `timing_sense` (unstated: the one the function implies, as OpenSTA reads it) is that input's unateness in the simulated table, positive, negative or non-unate; no arc from an input the output ignores, and every cell of the library with an output is benched.  The truth is the simulation of the extracted cell, never the table's function the Liberty writer and the Verilog model both come from; no table value is read.  Measured: 124 lines, 31 cells (29 logic cells and the tie in each family) per library, all pass | the case `tests/fixtures/c-liberty-function` (copied from `shared/cases`), its plants a table (`plants.txt`: library, cell, pin or arc, attribute, from, to) each planted in a copy of a committed library by `tests/damage_liberty_function.sh`, which passes when the planted cell's line fails on the planted attribute and every other cell's passes: `damage_liberty_function_nor2_as_nand2` (nor2_1 stated `!(A&B)`, tt CMOS), `_dls_nand2_as_nor2` (dls_nand2_2 stated `!(A\|B)`, ss DLS), `_buf_inverting` (buf_8 stated `!A`, ss CMOS), `_inv_positive` (inv_1's arc positive_unate, tt CMOS), `_dls_nor2_b_positive` (dls_nor2_1's B arc positive_unate, tt DLS) |
