@@ -67,7 +67,7 @@ percell=$(awk "$kind_awk"' {
         echo
         echo "| stage | recipe lines | core-min | CPU-min | before core-min |"
         echo "| --- | --- | --- | --- | --- |"
-        awk -F'|' '/^## Stages/ {f = 1} /^## ngspice/ {f = 0} f && NF == 6 && $2 ~ /^ [a-z]+ $/ {gsub(/ /, "", $2); print "B", $2, $4 + 0}' "$before" |
+        awk -F'|' '/^## Stages/ {f = 1} /^## ngspice/ {f = 0} f && NF >= 6 && $2 ~ /^ [a-z]+ $/ {gsub(/ /, "", $2); print "B", $2, $4 + 0}' "$before" |
             cat - <(sed 's/^/A /' <<< "$stages") |
             awk '$1 == "B" {b[$2] = $3; next}
                  {printf "| %s | %d | %.1f | %.1f | %s |\n", $2, $3, $4, $5, ($2 in b) ? sprintf("%.1f", b[$2]) : "-"; w += $4; c += $5; k += $3; bw += b[$2]}
