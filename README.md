@@ -675,11 +675,11 @@ from ngspice's `rusage`), then `tests/timing_report.sh OUT.md [BEFORE.md]`
 writes the stage table, the ngspice time per kind of run and per logic cell
 and corner, beside an earlier report when given (run it pinned, `taskset -c
 0,1`, for the two cores CI may have).  `reports/ci_timing.md` is its last
-run, against `reports/ci_timing_before.md`, the run before the models were
-read by their corner's section and the rows of the abutment arrays were
-placed without a load per cell: 70.8 min and 141 core-minutes on two cores
-then, 34.7 min and 69 core-minutes now, benches plus characterization per
-logic cell at 0.41 of their time before.
+run (commit 9925fbc: 31.2 min and 62 core-minutes on two cores, 1358
+checks), against `reports/ci_timing_before.md`, the run before (970449f:
+34.7 min, 69 core-minutes, 1137 checks); of the checks added since, every
+Liberty entry's re-simulation (`arc_resim`, ngspice kind "arc") takes 7.6
+core-minutes and the logic gates' limit plants ("limits") 3.3.
 
 Build output lives under `build/` (ignored by git, as are `*.spef`, `*.def`
 and `*.log` anywhere; a fixture a test reads is committed all the same).
