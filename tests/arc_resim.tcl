@@ -51,13 +51,6 @@ namespace eval resim {
     variable settle 12
 }
 
-proc resim::read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
 # "1ms" -> 1e-3; "1ff" with base "f" (farad)
 proc resim::unit_value {s base} {
     if {![regexp {^([0-9.]+)\s*([a-zA-Z]*)$} $s -> n u]} {error "arc_resim: unit '$s'"}
@@ -72,7 +65,7 @@ proc resim::unit_value {s base} {
 # unit) and the point {i j} of that index its header states the input
 # capacitance at.
 proc resim::conditions {libpath cell} {
-    set text [read_text $libpath]
+    set text [sim::read_file $libpath]
     set lib [liberty::parse $text]
     lassign [lindex [dict get $lib calls capacitive_load_unit] 0] cn cu
     set c [dict create lib $lib tu [unit_value [liberty::attr $lib time_unit] s] \
@@ -133,7 +126,7 @@ proc resim::lib_arcs {lib cell} {
 proc resim::assemble {cell workdir} {
     global env
     set ext [file normalize $env(EXTDIR)]
-    set rc [read_text [file join $ext $cell.spice]]
+    set rc [sim::read_file [file join $ext $cell.spice]]
     set nodes {}
     set keep {}
     foreach line [split $rc \n] {
@@ -144,7 +137,7 @@ proc resim::assemble {cell workdir} {
         if {[regexp -nocase {^\.ends} $line]} break
         lappend keep $line
     }
-    foreach line [split [read_text [file join $ext c $cell.spice]] \n] {
+    foreach line [split [sim::read_file [file join $ext c $cell.spice]] \n] {
         if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+\S+\s*$} $line -> a b]} continue
         foreach n [list $a $b] {
             if {$n ni $nodes} {error "arc_resim: net $n of the C-only netlist has no node of its name in the RC netlist of $cell"}
@@ -331,7 +324,7 @@ proc resim::entry {arc t pt} {
 # pin:P ATTR), and what is wrong beside them (an arc or a table missing).
 proc resim::entries {libpath cell tag out} {
     variable limit
-    set m [read_text $out]
+    set m [sim::read_file $out]
     set c [conditions $libpath $cell]
     foreach k {v slews loads tu cu cap_point} {
         if {[dict get $c $k] ne [dict get $m $k]} {

@@ -12,14 +12,8 @@
 #         simulation (each must FAIL naming T) and 0.95 times (each must PASS)
 # Prints one RESULT line.
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] sim lib.tcl]
 lassign $argv name plants arcdir simdir dir
-
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 proc run {args} {
     return [exec {*}$args 2>@1]
@@ -61,7 +55,7 @@ proc plant {lib plant tag} {
 }
 
 set row ""
-foreach line [split [read_text $plants] \n] {
+foreach line [split [sim::read_file $plants] \n] {
     if {[regexp {^\s*(#|$)} $line]} continue
     if {[lindex $line 0] eq $name} {set row $line}
 }

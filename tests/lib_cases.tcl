@@ -7,26 +7,20 @@
 # "max(P%,ABS)".  Prints one RESULT line, check NAME, naming each row off.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] gen libparse.tcl]
+source [file join [file dirname $here] sim lib.tcl]
 lassign $argv cases name
-
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 set libs [dict create]
 set n 0
 set bad {}
 set worst 0.0
 set worst_at ""
-foreach line [split [read_text $cases] \n] {
+foreach line [split [sim::read_file $cases] \n] {
     if {[regexp {^\s*(#|$)} $line]} continue
     incr n
     lassign [split $line \t] libpath cell pin side table i j want tol
     if {![regexp {^max\(([0-9.]+)%,([0-9.]+)\)$} $tol -> pct abs]} {error "lib_cases: row $n: tolerance '$tol'"}
-    if {![dict exists $libs $libpath]} {dict set libs $libpath [liberty::parse [read_text $libpath]]}
+    if {![dict exists $libs $libpath]} {dict set libs $libpath [liberty::parse [sim::read_file $libpath]]}
     set lib [dict get $libs $libpath]
     set x ""
     foreach p [liberty::children [liberty::child $lib cell $cell] pin] {
