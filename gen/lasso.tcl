@@ -15,7 +15,7 @@ namespace eval lasso {
     variable outdir [file join $root build cells]
 }
 
-foreach f {tech/template.tcl gen/tables.tcl gen/place.tcl gen/draw.tcl gen/support.tcl gen/cdl.tcl
+foreach f {tech/template.tcl gen/files.tcl gen/tables.tcl gen/place.tcl gen/draw.tcl gen/support.tcl gen/cdl.tcl
            gen/libparse.tcl gen/verilog.tcl gen/check.tcl gen/balance.tcl} {
     source [file join $lasso::root $f]
 }
@@ -96,8 +96,8 @@ proc lasso::write_views {cell dir {notes {}}} {
     variable root
     set name [dict get $cell name]
     draw_cell $cell [cell_geometry $cell] $dir
-    write_text [file join $dir $name.cdl] [cdl_text $cell $notes]
-    write_text [file join $dir $name.v] [verilog_text $cell [liberty_delays $cell [file join $root lib]]]
+    write_file [file join $dir $name.cdl] [cdl_text $cell $notes]
+    write_file [file join $dir $name.v] [verilog_text $cell [liberty_delays $cell [file join $root lib]]]
 }
 
 # Build one cell into $outdir: resolve (every input checked first), balance
@@ -126,7 +126,7 @@ proc lasso::build {type drive {opts {}}} {
         file mkdir $taps
         draw_cell [resolve tap 1] [cell_geometry [resolve tap 1]] $taps
         set lines [check_cell $name $tmp $taps [file join $tmp check]]
-        write_text [file join $tmp $name.check] "[join $lines \n]\n"
+        write_file [file join $tmp $name.check] "[join $lines \n]\n"
         puts [join $lines \n]
         set fails [lsearch -all -inline -glob $lines "RESULT FAIL*"]
         if {[llength $fails]} {
@@ -151,12 +151,6 @@ proc lasso::cell_width_of {name dir} {
     regexp {string FIXED_BBOX 0 0 (\d+) (\d+)} [read $f] -> fw fh
     close $f
     return [expr {$fw * [t cell_h] / $fh}]
-}
-
-proc lasso::write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
 }
 
 # One command per cell type: `dls_inv 2 ?flavour {ROLE TYPE ..}? ?w {ROLE W ..}?

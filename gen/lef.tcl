@@ -6,23 +6,8 @@
 # Output is a pure function of its inputs (no dates, no paths) and is written
 # to a temp file then renamed.
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {tech/template.tcl gen/tables.tcl} {source [file join $root $f]}
+foreach f {tech/template.tcl gen/files.tcl gen/tables.tcl} {source [file join $root $f]}
 lasso::load_tables [file join $root tables]
-
-proc lasso::write_file {path text} {
-    set tmp $path.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $path
-}
-
-proc lasso::read_text {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
 
 proc lasso::library_names {} {
     return [lmap c [library_cells] {cell_name {*}$c}]
@@ -30,7 +15,7 @@ proc lasso::library_names {} {
 
 # The MACRO ... END block of $name from a Magic-written cell LEF.
 proc lasso::macro_text {path name} {
-    set text [read_text $path]
+    set text [read_file $path]
     set re "\nMACRO [string map {_ \\_} $name]\n.*?\nEND $name\n"
     if {![regexp $re \n$text block]} {
         error "lef: $path holds no MACRO $name"

@@ -6,20 +6,13 @@
 #   tclsh gen/liberty.tcl name FAMILY CORNER_TAG    -> the library's file name
 # Output is deterministic: fixed number formats, no paths, no date.
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {tech/template.tcl gen/tables.tcl} {source [file join $root $f]}
+foreach f {tech/template.tcl gen/files.tcl gen/tables.tcl} {source [file join $root $f]}
 lasso::load_tables [file join $root tables]
 
 namespace eval lib {
     # leakage at DLS is femtowatts; 1fW is the smallest unit OpenSTA reads
     variable units {time_unit "1%s" voltage_unit "1V" current_unit "1uA"
         pulling_resistance_unit "1kohm" leakage_power_unit "1fW"}
-}
-
-proc lib::read_dat {path} {
-    set f [open $path]
-    set d [read $f]
-    close $f
-    return $d
 }
 
 # 0.40 -> 0v40
@@ -50,7 +43,7 @@ proc lib::num_list {xs} {
 # Width and height of a cell from its layout's FIXED_BBOX (Magic internal
 # units: 0.01 um lambda scaled by magscale).
 proc lib::cell_area {celldir name} {
-    set text [read_dat [file join $celldir $name.mag]]
+    set text [lasso::read_file [file join $celldir $name.mag]]
     if {![regexp -line {^magscale (\d+) (\d+)} $text -> mn md]} {set mn 1; set md 1}
     if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text -> x0 y0 x1 y1]} {
         error "liberty: $name.mag has no FIXED_BBOX"
@@ -244,7 +237,7 @@ proc lib::write {family tag celldir out dats} {
     set logic {}
     set support {}
     foreach path $dats {
-        set d [read_dat $path]
+        set d [lasso::read_file $path]
         if {[dict get $d family] ne $family || [dict get $d corner] ne $tag} {
             error "liberty: $path holds [dict get $d family] [dict get $d corner], not $family $tag"
         }

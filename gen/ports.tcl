@@ -7,14 +7,8 @@
 # ports with USE_POWER_PINS defined, a LEF macro's PINs in turn).  Prints
 # "PASS what was compared" or "FAIL what differs"; an unreadable file raises.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval ports {}
-
-proc ports::read_file {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # name -> ports of each .subckt (continuation lines "+" joined; parameters
 # name=value dropped)
@@ -63,8 +57,8 @@ proc ports::lef {text} {
 
 proc ports::view {path} {
     switch [file extension $path] {
-        .v      {return [list "Verilog module" [verilog [read_file $path]]]}
-        .lef    {return [list "LEF macro" [lef [read_file $path]]]}
+        .v      {return [list "Verilog module" [verilog [lasso::read_file $path]]]}
+        .lef    {return [list "LEF macro" [lef [lasso::read_file $path]]]}
         default {error "ports: view '$path' is not understood (allowed: .v, .lef)"}
     }
 }
@@ -73,7 +67,7 @@ proc ports::view {path} {
 # block's own top, in no cell view, is matched by name in netgen); each must
 # be in every view.
 proc ports::compare {cdlpath viewpaths} {
-    set cdl [cdl [read_file $cdlpath]]
+    set cdl [cdl [lasso::read_file $cdlpath]]
     set views {}
     foreach p $viewpaths {lappend views [list $p {*}[view $p]]}
     set names [lsort -unique [concat {*}[lmap v $views {

@@ -4,16 +4,8 @@
 # delays of a logic cell are its tt Liberty's (in LIBDIR) at the middle point
 # of the tables (input transition and load), in the family's time unit.
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {tech/template.tcl gen/tables.tcl gen/libparse.tcl gen/verilog.tcl} {source [file join $root $f]}
+foreach f {tech/template.tcl gen/files.tcl gen/tables.tcl gen/libparse.tcl gen/verilog.tcl} {source [file join $root $f]}
 lasso::load_tables [file join $root tables]
-
-proc lasso::write_file {path text} {
-    set tmp $path.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $path
-}
 
 lassign $argv view name out libdir celldir
 set cell [lasso::record $name $celldir]

@@ -82,7 +82,7 @@ $(BLK)/%/reference.cdl: $(BLK)/%/route.cdl $(ALL_CDL)
 # the cells' subckts list their ports in the order of the LEF the block was
 # placed with (a netlister reading a CDL by position would join wrong nets)
 BLOCK_LVS = gen/lvs.sh $(1) $(2) $(3) $(4) block_lvs lib/lasso.lef
-BLOCK_LVS_DEPS := gen/lvs.sh gen/ports.tcl lib/lasso.lef
+BLOCK_LVS_DEPS := gen/lvs.sh gen/ports.tcl gen/files.tcl lib/lasso.lef
 $(R)/%.block_lvs: $(BLK)/%/magic/extracted.spice $(BLK)/%/reference.cdl $(BLOCK_LVS_DEPS)
 	tests/run_check $* block_lvs $(BLK)/$*/lvs.out -- \
 	  $(call BLOCK_LVS,$*,$<,$(BLK)/$*/reference.cdl,$(BLK)/$*/lvs.log) > $@

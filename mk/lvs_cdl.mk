@@ -6,7 +6,7 @@
 LVS_CDL_PLANTS := tests/cases/lvs_cdl.plants
 LVS_CDL_CASE := tests/fixtures/c-lvs-cdl/README.md
 LVS_CDL_CELL := $(shell sed -n 's/^cell //p' $(LVS_CDL_PLANTS))
-LVS_TOOLS := gen/lvs.sh gen/ports.tcl gen/check.tcl
+LVS_TOOLS := gen/lvs.sh gen/ports.tcl gen/files.tcl gen/check.tcl
 $(R)/damage_lvs_cdl: $(foreach e,mag cdl lef,$(C)/$(LVS_CDL_CELL).$(e)) $(LVS_CDL_PLANTS) $(LVS_CDL_CASE) \
         $(LVS_TOOLS) tests/lvs_cdl.tcl tests/cdl_plant.tcl tests/lib.tcl
 	@mkdir -p $(R)

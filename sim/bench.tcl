@@ -39,7 +39,7 @@ proc sim::inner_nets {cell} {
 
 # Those of them the netlist carries.
 proc sim::inner_nodes {cell netlist} {
-    set text [read_file $netlist]
+    set text [lasso::read_file $netlist]
     return [lmap n [inner_nets $cell] {expr {[regexp "\\s$n\\s" $text] ? $n : [continue]}}]
 }
 
@@ -574,7 +574,7 @@ set ins [lasso::pins_of $cell input]
 set vecs [sim::vectors [llength $ins]]
 set expect [sim::expect $cell [file join $env(VDIR) $name.v] $vecs $outdir]
 set tag $name.${family}_$corner
-sim::write_file [file join $outdir .spiceinit] \
+lasso::write_file [file join $outdir .spiceinit] \
     [sim::spiceinit]
 set logic [lasso::is_logic [dict get $cell spec]]
 set decks [dict create $tag [expr {$logic ? [sim::logic_deck $cell $family $corner $vecs $expect $outdir] : [sim::support_deck $cell $family $corner]}]]
@@ -588,7 +588,7 @@ set rows {}
 set here [pwd]
 cd $outdir
 dict for {t deck} $decks {
-    sim::write_file $t.sp $deck
+    lasso::write_file $t.sp $deck
     lappend rows {*}[sim::run_deck $t.sp $t.log]
 }
 cd $here
@@ -597,5 +597,5 @@ if {$logic} {
 } else {
     lassign [sim::judge_support $cell $family $corner $expect $rows] res dat
 }
-sim::write_file [file join $outdir $tag.dat] "$dat\n"
+lasso::write_file [file join $outdir $tag.dat] "$dat\n"
 puts [join $res \n]

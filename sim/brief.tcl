@@ -5,18 +5,12 @@
 # fails, "not built" and why, with the command that shows it once built.
 # Prints how many parts of how many are not built.
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root gen files.tcl]
 
 namespace eval brief {
     variable kinds [dict create]
     variable parts {}
     variable support {fill tap tie decap diode}
-}
-
-proc brief::read_file {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
 }
 
 # the checklist's two commands, read in a namespace of their own
@@ -43,7 +37,7 @@ proc brief::classes {name} {
 proc brief::results {dir} {
     set out [dict create]
     foreach f [glob -nocomplain -directory $dir *] {
-        foreach line [split [read_file $f] \n] {
+        foreach line [split [lasso::read_file $f] \n] {
             if {[regexp {^(PASS|FAIL) (\S+) (\S+)} $line -> st who check]} {
                 dict lappend out $check $who $st
             }
@@ -93,14 +87,14 @@ proc brief::probe {p macros res} {
             if {![passed $res [lindex $args 0] -]} {return "no PASS of [lindex $args 0]"}
         }
         target {
-            set text [join [lmap f [concat [file join $root Makefile] [glob -directory [file join $root mk] *.mk]] {read_file $f}] \n]
+            set text [join [lmap f [concat [file join $root Makefile] [glob -directory [file join $root mk] *.mk]] {lasso::read_file $f}] \n]
             if {![regexp -line "^[lindex $args 0]\\s*:(\[^=\]|$)" $text]} {return "no make target [lindex $args 0]"}
         }
         timing {
             lassign $args minutes file
             # tests/timing_report.sh: "... from an empty build/ with\nJ make jobs on C cores (CPU): M min S s,"
             if {![regexp {make test` from an empty build/ with\s+(\d+) make jobs on (\d+) cores [^:]*: (\d+) min (\d+) s} \
-                    [read_file [file join $root $file]] -> jobs cores m s]} {
+                    [lasso::read_file [file join $root $file]] -> jobs cores m s]} {
                 return "no whole-run time in $file"
             }
             if {$cores != 2} {return "$file: measured on $cores cores, not 2"}
@@ -108,7 +102,7 @@ proc brief::probe {p macros res} {
         }
         text {
             lassign $args file pattern
-            if {[string first $pattern [read_file [file join $root $file]]] < 0} {return "$file does not hold '$pattern'"}
+            if {[string first $pattern [lasso::read_file [file join $root $file]]] < 0} {return "$file does not hold '$pattern'"}
         }
         default {error "brief: unknown probe '$p'"}
     }
@@ -129,7 +123,7 @@ proc brief::command {probes} {
 
 lassign $argv checklist lef resdir out
 brief::load $checklist
-set macros [regexp -all -inline -line {^MACRO (\S+)} [brief::read_file $lef]]
+set macros [regexp -all -inline -line {^MACRO (\S+)} [lasso::read_file $lef]]
 set macros [lmap {- m} $macros {set m}]
 set res [brief::results $resdir]
 set rows {}

@@ -725,14 +725,14 @@ proc char::run {family tag outfile names} {
     set base [file rootname [file tail $outfile]]
     set logic [expr {[llength $names] == 1 && [lasso::is_logic [dict get [sim::cell [lindex $names 0]] spec]]}]
     set deck [expr {$logic ? [logic_deck [lindex $names 0] $family $tag $dir] : [support_deck $names $family $tag $dir]}]
-    sim::write_file [file join $dir .spiceinit] [sim::spiceinit]
+    lasso::write_file [file join $dir .spiceinit] [sim::spiceinit]
     set here [pwd]
     cd $dir
-    sim::write_file $base.sp $deck
+    lasso::write_file $base.sp $deck
     set rows [sim::run_deck $base.sp $base.log]
     cd $here
     set res [expr {$logic ? [logic_results [lindex $names 0] $family $tag $rows] : [support_results $names $family $tag $rows]}]
-    sim::write_file $outfile "$res\n"
+    lasso::write_file $outfile "$res\n"
     return $res
 }
 

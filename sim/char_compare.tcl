@@ -5,6 +5,7 @@
 # Prints, per input (arc), quantity and edge, the largest difference and
 # where, then a RESULT line, char_accuracy_CORNER: every entry within its
 # stated error.
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen files.tcl]
 namespace eval cmp {
     # stated error per quantity of the Liberty: delays and transitions
     # relative to the reference entry, internal energy (which passes through
@@ -19,13 +20,6 @@ namespace eval cmp {
     # 0.9% and 1.9%.
     variable stated {delay 0.015 transition 0.03 energy 0.03 qin 0.03}
     variable relative_to_entry {delay transition qin}
-}
-
-proc cmp::read_dat {path} {
-    set f [open $path]
-    set d [read $f]
-    close $f
-    return $d
 }
 
 # Largest |entry| of quantity q, edge e over a table (the scale).
@@ -76,8 +70,8 @@ proc cmp::worst {run ref q e} {
 # Main (sourced for its procs by tests/damage_char.tcl) ----------------------
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     lassign $argv run ref
-    set a [cmp::read_dat $run]
-    set b [cmp::read_dat $ref]
+    set a [lasso::read_file $run]
+    set b [lasso::read_file $ref]
     if {[dict get $a index] ne [dict get $b index]} {error "compare: $run and $ref have different indexes"}
     set cell [dict get $b name]
     set corner [dict get $b corner]

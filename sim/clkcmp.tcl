@@ -40,7 +40,7 @@ namespace eval clk {
 
 # Capacitance (F) of pin PIN of kit cell CELL in the tt 1.80 V Liberty.
 proc clk::pin_cap {cell pin} {
-    set text [sim::read_file [sim::kit_path lib]]
+    set text [lasso::read_file [sim::kit_path lib]]
     if {![regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"(\w+)"} $text -> n u]} {
         error "clkcmp: no capacitive_load_unit in [sim::kit_path lib]"
     }
@@ -57,7 +57,7 @@ proc clk::pin_cap {cell pin} {
 # Capacitance per um (F) of a minimum-width met1 wire, area plus both edges,
 # from the kit's nominal tech LEF (pF/um^2 and pF/um).
 proc clk::met1_cap_per_um {} {
-    set text [sim::read_file [sim::kit_path tlef]]
+    set text [lasso::read_file [sim::kit_path tlef]]
     if {![regexp {LAYER met1\s(.*?)END met1} $text -> body] ||
         ![regexp {\sWIDTH\s+([0-9.]+)\s*;} $body -> w] ||
         ![regexp {CPERSQDIST\s+([0-9.eE+-]+)} $body -> ca] ||
@@ -213,11 +213,11 @@ proc clk::run {frame corner outdir} {
         error "clkcmp: corner '$corner' is not one of [dict get [lasso::family_spec $frame] corners]"
     }
     lassign [deck $frame $corner $outdir] text load infos
-    sim::write_file [file join $outdir .spiceinit] [sim::spiceinit]
+    lasso::write_file [file join $outdir .spiceinit] [sim::spiceinit]
     set tag clkcmp.${frame}_$corner
     set here [pwd]
     cd $outdir
-    sim::write_file $tag.sp $text
+    lasso::write_file $tag.sp $text
     puts stderr "clkcmp: $frame $corner: [dict size $infos] cells x 2 loads, ngspice $tag.sp"
     set t0 [clock seconds]
     set rows [sim::run_deck $tag.sp $tag.log]
@@ -225,7 +225,7 @@ proc clk::run {frame corner outdir} {
     set dat [dict create frame $frame corner $corner vdd [dict get [lasso::family_spec $frame] vdd] \
         ramp [dict get $clk::ramp $frame] load $load \
         seconds [expr {[clock seconds] - $t0}] rows [lmap r $rows {dict remove $r kind}]]
-    sim::write_file [file join $outdir clkcmp.dat] "$dat\n"
+    lasso::write_file [file join $outdir clkcmp.dat] "$dat\n"
     puts [judge $dat]
 }
 
@@ -252,7 +252,7 @@ proc clk::figures {r s} {
 
 proc clk::report {out dats} {
     variable unit
-    set dats [lmap f $dats {string trim [sim::read_file $f]}]
+    set dats [lmap f $dats {string trim [lasso::read_file $f]}]
     set load [dict get [lindex $dats 0] load]
     set ramps {}
     dict for {frame r} $clk::ramp {
@@ -302,7 +302,7 @@ proc clk::report {out dats} {
             lappend L "| [dict get $r cell] | [join [figures $r $s] { | }] | [join [figures $t $s] { | }] |"
         }
     }
-    sim::write_file $out "[join $L \n]\n"
+    lasso::write_file $out "[join $L \n]\n"
 }
 
 # Main -----------------------------------------------------------------------------
@@ -314,7 +314,7 @@ switch -- [lindex $argv 0] {
     }
     judge {
         if {[llength $argv] != 2} {error $usage}
-        puts [clk::judge [string trim [sim::read_file [lindex $argv 1]]]]
+        puts [clk::judge [string trim [lasso::read_file [lindex $argv 1]]]]
     }
     report {
         if {[llength $argv] < 3} {error $usage}

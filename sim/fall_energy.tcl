@@ -49,10 +49,10 @@ foreach r $ramps {
 }
 lappend lines ".control" "set noaskquit" "tran 1p [sim::num $stop] 0 1p" {*}$meas \
     "echo DATA fe [join $probes]" "quit" ".endc" ".end"
-sim::write_file [file join $outdir .spiceinit] [sim::spiceinit]
+lasso::write_file [file join $outdir .spiceinit] [sim::spiceinit]
 set here [pwd]
 cd $outdir
-sim::write_file fe_$name.$corner.sp "[join $lines \n]\n"
+lasso::write_file fe_$name.$corner.sp "[join $lines \n]\n"
 set row [lindex [sim::run_deck fe_$name.$corner.sp fe_$name.$corner.log] 0]
 cd $here
 # the leakage over the run is below the last digit printed (0.1 pA x 5 ns)

@@ -38,7 +38,7 @@ proc leakage_rows {name simdir} {
     foreach corner [dict get $fam corners] {
         set path [file join $simdir $name.${family}_$corner.dat]
         if {![file exists $path]} {error "figures: no bench result $path (make $path)"}
-        set r [lindex [dict get [sim::read_file $path] op] 0]
+        set r [lindex [dict get [lasso::read_file $path] op] 0]
         for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
             set a [sim::val $r ileak_$s]
             set b [sim::val $r iref_$s]
@@ -60,7 +60,7 @@ proc kit_rows {name kcdir} {
     foreach corner $corners {
         set path [file join $kcdir $name.$corner kitcmp.dat]
         if {![file exists $path]} {error "figures: no kit comparison $path (make $path)"}
-        set d [string trim [sim::read_file $path]]
+        set d [string trim [lasso::read_file $path]]
         set at "$corner [dict get $d temp] C [format %.2f [dict get $d vdd]] V"
         set sense [dict get $d sense]
         set goals {}
@@ -94,7 +94,7 @@ proc kit_rows {name kcdir} {
 proc gate_rows {name gatedir} {
     set path [file join $gatedir $name.gate_r.dat]
     if {![file exists $path]} {error "figures: no gate resistance $path (make it through gate_r)"}
-    set d [string trim [sim::read_file $path]]
+    set d [string trim [lasso::read_file $path]]
     set out {}
     dict for {net r} [dict get $d nets] {
         foreach what {mean max} o [dict get $r ours] k [dict get $r kit] {
@@ -118,7 +118,7 @@ proc skew_rows {name simdir} {
     foreach corner [dict get $fam corners] {
         set path [file join $simdir $name.skew_$corner.dat]
         if {![file exists $path]} {error "figures: no skew result $path (make it through skew_$corner)"}
-        set d [string trim [sim::read_file $path]]
+        set d [string trim [lasso::read_file $path]]
         set goal [dict get $d goal_sigma]
         dict for {p dirs} [dict get $d inputs] {
             dict for {dir r} $dirs {
@@ -139,7 +139,7 @@ set rows {}
 # the brief's parts not built yet (sim/brief.tcl), when the whole library runs
 set brief {}
 if {[info exists env(BRIEF)]} {
-    set brief [split [string trim [sim::read_file $env(BRIEF)]] \n]
+    set brief [split [string trim [lasso::read_file $env(BRIEF)]] \n]
 }
 foreach name [lrange $argv 2 end] {
     if {[sim::has_two_stack [sim::cell $name]]} {lappend rows {*}[leakage_rows $name $simdir]}
@@ -158,5 +158,5 @@ set L [list "# Figures not yet met" "" \
 foreach r $rows {lappend L [row $r]}
 lappend L {*}$brief
 if {![llength $rows] && ![llength $brief]} {lappend L "" "(none)"}
-sim::write_file $out "[join $L \n]\n"
+lasso::write_file $out "[join $L \n]\n"
 puts "figures: [llength $rows] not met, [llength $brief] parts of the brief not built, written to $out"

@@ -25,7 +25,7 @@ proc gate_r::net_of {node} {
 # The first subcircuit of a netlist: {name ports devices resistors}; a device
 # is {d g s b}, a resistor {a b ohm}.  Lines continued with "+" are joined.
 proc gate_r::parse {path} {
-    set text [regsub -all {\n\+} [sim::read_file $path] " "]
+    set text [regsub -all {\n\+} [lasso::read_file $path] " "]
     set name ""
     set devices {}
     set res {}
@@ -237,12 +237,12 @@ proc gate_r::compare {ourpath kitpath datpath} {
         dict set nets $on [dict create kitnet $kn ours [lrange [dict get [lindex $ours 2] $on] 0 1] \
                                         kit [lrange [dict get [lindex $kit 2] $kn] 0 1]]
     }
-    sim::write_file $datpath "[dict create ours [lindex $ours 0] kit [lindex $kit 0] nets $nets]\n"
+    lasso::write_file $datpath "[dict create ours [lindex $ours 0] kit [lindex $kit 0] nets $nets]\n"
 }
 
 # PASS when every gate net of the comparison has both cells' resistances.
 proc gate_r::judge {datpath} {
-    set d [string trim [sim::read_file $datpath]]
+    set d [string trim [lasso::read_file $datpath]]
     set parts {}
     set ok [expr {[dict size [dict get $d nets]] > 0}]
     dict for {net r} [dict get $d nets] {

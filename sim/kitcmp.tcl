@@ -134,7 +134,7 @@ proc kit::twin {name} {
 
 # Width and height (um) of MACRO in a LEF file.
 proc kit::lef_size {lef macro} {
-    set text [sim::read_file $lef]
+    set text [lasso::read_file $lef]
     if {![regexp -line -indices "^MACRO $macro\\s*$" $text at] ||
         [set end [string first "\nEND $macro" $text [lindex $at 1]]] < 0 ||
         ![regexp {\sSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text [lindex $at 1] $end] -> w h]} {
@@ -482,12 +482,12 @@ proc kit::run {name corner outdir} {
     set infos [dict create o [cell_info $name $pins $outdir] k [cell_info $twin $pins $outdir]]
     set v [dict get $fam vdd]
     set hold [dict get $fam hold $corner]
-    sim::write_file [file join $outdir .spiceinit] [sim::spiceinit]
+    lasso::write_file [file join $outdir .spiceinit] [sim::spiceinit]
     set here [pwd]
     cd $outdir
     set t0 [clock milliseconds]
-    sim::write_file kitcmp.sp [deck $infos $corner $sense]
-    sim::write_file leak.sp [leak_deck $infos $corner $sense]
+    lasso::write_file kitcmp.sp [deck $infos $corner $sense]
+    lasso::write_file leak.sp [leak_deck $infos $corner $sense]
     set rows [concat [sim::run_deck kitcmp.sp kitcmp.log] [sim::run_deck leak.sp leak.log]]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     cd $here
@@ -510,7 +510,7 @@ proc kit::run {name corner outdir} {
         ramp $kit::ramp loads $kit::loads hold $hold first $kit::first growth $kit::growth \
         coarse $kit::coarse op_abstol $kit::op_abstol sense $sense seconds $secs \
         size [dict map {s i} $infos {dict get $i size}] fig $figs ratio $ratio levels $levels]
-    sim::write_file [file join $outdir kitcmp.dat] "$dat\n"
+    lasso::write_file [file join $outdir kitcmp.dat] "$dat\n"
     puts [judge $dat]
 }
 
@@ -547,7 +547,7 @@ proc kit::report {out files} {
     # dats by our cell, in the order given, then by corner
     set by [dict create]
     foreach f $files {
-        set d [string trim [sim::read_file $f]]
+        set d [string trim [lasso::read_file $f]]
         dict set by [dict get $d ours] [dict get $d corner] $d
     }
     set d0 [lindex [dict values [lindex [dict values $by] 0]] 0]
@@ -638,7 +638,7 @@ proc kit::report {out files} {
             lappend L $row
         }
     }
-    sim::write_file $out "[join $L \n]\n"
+    lasso::write_file $out "[join $L \n]\n"
 }
 
 # Main: run, judge and the report; sourcing the file only defines the procs.
@@ -649,7 +649,7 @@ if {[file normalize [info script]] ne [file normalize $argv0]} return
 proc kit::drive {files} {
     set by {}
     foreach f $files {
-        set d [string trim [sim::read_file $f]]
+        set d [string trim [lasso::read_file $f]]
         set corner [dict get $d corner]
         if {![regexp {^lasso__(.+)_(\d+)$} [dict get $d ours] -> type n]} {error "kitcmp: no drive in [dict get $d ours]"}
         set sense [dict get $d sense]
@@ -682,7 +682,7 @@ switch -- [lindex $argv 0] {
     }
     judge {
         if {[llength $argv] != 2} {error $usage}
-        puts [kit::judge [string trim [sim::read_file [lindex $argv 1]]]]
+        puts [kit::judge [string trim [lasso::read_file [lindex $argv 1]]]]
     }
     drive {
         if {[llength $argv] < 2} {error $usage}

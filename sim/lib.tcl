@@ -4,7 +4,7 @@
 namespace eval sim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {tech/template.tcl gen/tables.tcl gen/place.tcl} {source [file join $sim::root $f]}
+foreach f {tech/template.tcl gen/files.tcl gen/tables.tcl gen/place.tcl} {source [file join $sim::root $f]}
 lasso::load_tables [file join $sim::root tables]
 
 
@@ -25,24 +25,9 @@ proc sim::kit_path {what} {
         lef [file join $r lef sky130_fd_sc_hd.lef]] $what]
 }
 
-proc sim::read_file {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-proc sim::write_file {path text} {
-    set tmp $path.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $path
-}
-
 # Ports of the first .subckt in a netlist, or of the one named, in order.
 proc sim::ports {netlist {name ""}} {
-    foreach line [split [read_file $netlist] \n] {
+    foreach line [split [lasso::read_file $netlist] \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> sub ports] && $name in [list "" $sub]} {
             return [string trim $ports]
         }
@@ -61,7 +46,7 @@ proc sim::renamed_copy {netlist newname dir} {
     set caps {}
     set out {}
     set at -1
-    foreach line [split [regsub -line -nocase {^\.subckt\s+\S+} [read_file $netlist] ".subckt $newname"] \n] {
+    foreach line [split [regsub -line -nocase {^\.subckt\s+\S+} [lasso::read_file $netlist] ".subckt $newname"] \n] {
         if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b val]} {
             if {$at < 0} {set at [llength $out]}
             lappend caps [list {*}[lsort [list $a $b]] $val]
@@ -73,7 +58,7 @@ proc sim::renamed_copy {netlist newname dir} {
     set sorted [lmap c [lsort $caps] {format "C%d %s %s %s" [incr k] {*}$c}]
     if {$at >= 0} {set out [linsert $out $at {*}$sorted]}
     set path [file join [file normalize $dir] $newname.spice]
-    write_file $path [join $out \n]
+    lasso::write_file $path [join $out \n]
     return $path
 }
 
@@ -248,7 +233,7 @@ proc sim::expect {cell vfile vecs workdir} {
     lappend tb "    \$finish;" "  end" "endmodule"
     # per process: benches of one cell at two corners share the folder
     set stem [file join $workdir tb_$name.[pid]]
-    write_file $stem.v "[join $tb \n]\n"
+    lasso::write_file $stem.v "[join $tb \n]\n"
     exec iverilog -o $stem.vvp $stem.v $vfile
     set run [exec vvp -n $stem.vvp]
     file delete $stem.v $stem.vvp
@@ -269,7 +254,7 @@ proc sim::expect {cell vfile vecs workdir} {
 proc sim::run_deck {deck log} {
     catch {exec ngspice -b $deck > $log 2>@1}
     set rows {}
-    foreach line [split [read_file $log] \n] {
+    foreach line [split [lasso::read_file $log] \n] {
         if {![regexp {^DATA (\S+) (.*)$} $line -> kind rest]} continue
         set row [dict create kind $kind]
         foreach kv $rest {
@@ -300,7 +285,7 @@ proc sim::model_lines {corner} {
     set dir [file dirname $lib]
     set lines {}
     set in 0
-    foreach line [split [read_file $lib] \n] {
+    foreach line [split [lasso::read_file $lib] \n] {
         if {[regexp {^\.lib\s+(\S+)\s*$} $line -> name]} {
             set in [expr {$name eq $corner}]
         } elseif {$in && [regexp {^\.endl} $line]} {

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc dat {path} {
     if {![file exists $path]} {return ""}
-    return [string trim [sim::read_file $path]]
+    return [string trim [lasso::read_file $path]]
 }
 
 proc f {x fmt {scale 1}} {
@@ -182,7 +182,7 @@ if {$family eq "dls"} {
 
 lappend L "## Extraction" "" [row {cell "netlist simulated"}] [row {--- ---}]
 foreach name $names {
-    set first [lindex [split [sim::read_file [file join $extdir $name.spice]] \n] 0]
+    set first [lindex [split [lasso::read_file [file join $extdir $name.spice]] \n] 0]
     lappend L [row [list $name [regsub {^\* extraction: } $first {}]]]
 }
-sim::write_file $out "[join $L \n]\n"
+lasso::write_file $out "[join $L \n]\n"

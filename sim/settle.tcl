@@ -33,8 +33,8 @@ lappend lines "alter va dc $x1" "op" "echo DATA op [join [lmap n $nets {string c
     "quit" ".endc" ".end"
 file mkdir $dir
 cd $dir
-sim::write_file .spiceinit [sim::spiceinit]
-sim::write_file $name.settle.sp "[join $lines \n]\n"
+lasso::write_file .spiceinit [sim::spiceinit]
+lasso::write_file $name.settle.sp "[join $lines \n]\n"
 set rows [sim::run_deck $name.settle.sp $name.settle.log]
 set op [lindex $rows end]
 set worst 0.0

@@ -53,7 +53,7 @@ proc skew::subckt {netlist name out} {
     set extra {}
     set k 0
     set devs [dict create]
-    foreach line [split [sim::read_file $netlist] \n] {
+    foreach line [split [lasso::read_file $netlist] \n] {
         if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
             lappend lines ".subckt ${name}_skew $ports"
             continue
@@ -94,7 +94,7 @@ proc skew::subckt {netlist name out} {
 proc skew::sigma_vth {model w l} {
     global env
     set f [file join $env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
-    if {![regexp "sw_mm_vth0_sky130_fd_pr__$model = (\[0-9.eE+-\]+)" [sim::read_file $f] -> a]} {
+    if {![regexp "sw_mm_vth0_sky130_fd_pr__$model = (\[0-9.eE+-\]+)" [lasso::read_file $f] -> a]} {
         error "skew: no sw_mm_vth0_sky130_fd_pr__$model in $f"
     }
     return [expr {$a / sqrt($w * $l)}]
@@ -188,7 +188,7 @@ proc skew::nominal {name family corner arcs} {
     global env
     set path [file join $env(SIMDIR) $name.${family}_$corner.dat]
     if {![file exists $path]} {error "skew: no bench result $path for the nominal delays"}
-    set inputs [dict get [string trim [sim::read_file $path]] summary inputs]
+    set inputs [dict get [string trim [lasso::read_file $path]] summary inputs]
     set out [dict create]
     foreach arc $arcs {
         set p [dict get $arc pin]
@@ -286,11 +286,11 @@ lassign [skew::subckt $net $name [dict get [lindex $arcs 0] out]] sub devs
 dict for {dir d} $devs {
     dict set devs $dir sigma_mv [expr {1000 * [skew::sigma_vth [dict get $d model] [dict get $d w] [dict get $d l]]}]
 }
-sim::write_file [file join $outdir .spiceinit] [sim::spiceinit]
+lasso::write_file [file join $outdir .spiceinit] [sim::spiceinit]
 set tag $name.skew_$corner
 set here [pwd]
 cd $outdir
-sim::write_file $tag.sp [skew::deck $cell $corner $net $dnet $lnet $sub $arcs $tnom $outdir]
+lasso::write_file $tag.sp [skew::deck $cell $corner $net $dnet $lnet $sub $arcs $tnom $outdir]
 set rows [sim::run_deck $tag.sp $tag.log]
 cd $here
 set inputs [dict create]
@@ -306,5 +306,5 @@ set dat [dict create cell $name corner $corner vdd [dict get $fam vdd] max_mv $s
     resolution_mv [expr {$skew::coarse_mv / double(1 << $skew::steps)}] slowdown $skew::slowdown \
     goal_sigma $skew::goal_sigma sigma_source "sw_mm_vth0_<model> / sqrt(W L), models_global.spice" \
     devices $devs inputs $inputs]
-sim::write_file [file join $outdir $tag.dat] "$dat\n"
+lasso::write_file [file join $outdir $tag.dat] "$dat\n"
 puts [skew::judge $name $corner $dat]

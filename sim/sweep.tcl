@@ -76,7 +76,7 @@ proc sweep::base {cell} {
 # keeps either.
 proc sweep::run {log args} {
     set ok [expr {![catch {exec {*}$args 2>@1} out]}]
-    sim::write_file $log "$out\n"
+    lasso::write_file $log "$out\n"
     return [list $ok $out]
 }
 
@@ -110,16 +110,16 @@ proc sweep::point {name id dir} {
                          tclsh [file join $sim::root sim bench.tcl] $var $family $corner $dir] ok out
             dict lappend dat results {*}[result_lines $out $ok bench_$corner]
             set bdat [file join $dir $var.${family}_$corner.dat]
-            if {[file exists $bdat]} {dict set dat bench $corner [dict get [string trim [sim::read_file $bdat]] summary]}
+            if {[file exists $bdat]} {dict set dat bench $corner [dict get [string trim [lasso::read_file $bdat]] summary]}
             lassign [run [file join $dir skew_$corner.log] env CELLDIR=$dir EXTDIR=$dir DRVDIR=[file join $dir c] SIMDIR=$dir \
                          tclsh [file join $sim::root sim skew.tcl] $var $corner $dir] ok out
             dict lappend dat results {*}[result_lines $out $ok skew_$corner]
             set sdat [file join $dir $var.skew_$corner.dat]
-            if {$ok && [file exists $sdat]} {dict set dat skew $corner [string trim [sim::read_file $sdat]]}
+            if {$ok && [file exists $sdat]} {dict set dat skew $corner [string trim [lasso::read_file $sdat]]}
         }
     }
     dict set dat seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-    sim::write_file [file join $dir point.dat] "$dat\n"
+    lasso::write_file [file join $dir point.dat] "$dat\n"
     puts "sweep: $name [progress $dat]"
 }
 
@@ -200,9 +200,9 @@ switch [lindex $argv 0] {
     base {
         lassign [lrange $argv 1 end] name out
         set row [sweep::base [sim::cell $name]]
-        if {![file exists $out] || [string trim [sim::read_file $out]] ne $row} {
+        if {![file exists $out] || [string trim [lasso::read_file $out]] ne $row} {
             file mkdir [file dirname $out]
-            sim::write_file $out "$row\n"
+            lasso::write_file $out "$row\n"
         }
     }
     point {

@@ -241,7 +241,7 @@ set points [dict create]
 foreach id [sweep::grid] {
     set path [file join $swdir $name $id point.dat]
     if {![file exists $path]} {error "sweep: no point $path (make sweep CELLS=$name)"}
-    dict set points $id [string trim [sim::read_file $path]]
+    dict set points $id [string trim [lasso::read_file $path]]
 }
 lassign [sweep::choose $points] chosen pool
 set limit [dict get [lasso::family_spec dls] balance]
@@ -249,7 +249,7 @@ set cdat [dict get $points $chosen]
 set goal [dict get $cdat skew tt goal_sigma]
 lassign [sweep::pair $cell] up down
 file mkdir $repdir
-sim::write_file [file join $repdir sweep_$name.md] [sweep::report $name $points $chosen $pool $limit $goal]
-sim::write_file [file join $repdir sweep_$name.svg] [sweep::svg $name $points $chosen $up $down $limit $goal]
-sim::write_file [file join $swdir $name chosen] "[file join $swdir $name $chosen [dict get $cdat variant].cdl]\n"
+lasso::write_file [file join $repdir sweep_$name.md] [sweep::report $name $points $chosen $pool $limit $goal]
+lasso::write_file [file join $repdir sweep_$name.svg] [sweep::svg $name $points $chosen $up $down $limit $goal]
+lasso::write_file [file join $swdir $name chosen] "[file join $swdir $name $chosen [dict get $cdat variant].cdl]\n"
 puts "sweep: $name chosen [sweep::widths_text $cdat] ($pool): [sweep::progress $cdat]"

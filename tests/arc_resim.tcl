@@ -65,7 +65,7 @@ proc resim::unit_value {s base} {
 # unit) and the point {i j} of that index its header states the input
 # capacitance at.
 proc resim::conditions {libpath cell} {
-    set text [sim::read_file $libpath]
+    set text [lasso::read_file $libpath]
     set lib [liberty::parse $text]
     lassign [lindex [dict get $lib calls capacitive_load_unit] 0] cn cu
     set c [dict create lib $lib tu [unit_value [liberty::attr $lib time_unit] s] \
@@ -126,7 +126,7 @@ proc resim::lib_arcs {lib cell} {
 proc resim::assemble {cell workdir} {
     global env
     set ext [file normalize $env(EXTDIR)]
-    set rc [sim::read_file [file join $ext $cell.spice]]
+    set rc [lasso::read_file [file join $ext $cell.spice]]
     set nodes {}
     set keep {}
     foreach line [split $rc \n] {
@@ -137,7 +137,7 @@ proc resim::assemble {cell workdir} {
         if {[regexp -nocase {^\.ends} $line]} break
         lappend keep $line
     }
-    foreach line [split [sim::read_file [file join $ext c $cell.spice]] \n] {
+    foreach line [split [lasso::read_file [file join $ext c $cell.spice]] \n] {
         if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+\S+\s*$} $line -> a b]} continue
         foreach n [list $a $b] {
             if {$n ni $nodes} {error "arc_resim: net $n of the C-only netlist has no node of its name in the RC netlist of $cell"}
@@ -145,7 +145,7 @@ proc resim::assemble {cell workdir} {
         lappend keep $line
     }
     set path [file join [file normalize $workdir] arc_$cell.spice]
-    sim::write_file $path "[join [lreplace $keep 0 0 "* arc_resim: RC netlist's resistors, C-only netlist's capacitors"] \n]\n.ends\n"
+    lasso::write_file $path "[join [lreplace $keep 0 0 "* arc_resim: RC netlist's resistors, C-only netlist's capacitors"] \n]\n.ends\n"
     return $path
 }
 
@@ -269,8 +269,8 @@ proc resim::measure {libpath cell tag out workdir} {
     set deck [deck $cell $tag $c $workdir]
     set here [pwd]
     cd $workdir
-    sim::write_file .spiceinit [sim::spiceinit]
-    sim::write_file $cell.$tag.sp $deck
+    lasso::write_file .spiceinit [sim::spiceinit]
+    lasso::write_file $cell.$tag.sp $deck
     set rows [sim::run_deck $cell.$tag.sp $cell.$tag.log]
     cd $here
     set res [dict create cell $cell corner $tag v [dict get $c v] slews [dict get $c slews] loads [dict get $c loads] \
@@ -287,7 +287,7 @@ proc resim::measure {libpath cell tag out workdir} {
                 [edge_result $row $p $c $load $before $after]
         }
     }
-    sim::write_file $out "$res\n"
+    lasso::write_file $out "$res\n"
 }
 
 proc resim::edge_result {row p c load before after} {
@@ -324,7 +324,7 @@ proc resim::entry {arc t pt} {
 # pin:P ATTR), and what is wrong beside them (an arc or a table missing).
 proc resim::entries {libpath cell tag out} {
     variable limit
-    set m [sim::read_file $out]
+    set m [lasso::read_file $out]
     set c [conditions $libpath $cell]
     foreach k {v slews loads tu cu cap_point} {
         if {[dict get $c $k] ne [dict get $m $k]} {

@@ -12,14 +12,8 @@
 #   tclsh tests/cdl_plant.tcl IN OUT NAME EDIT...
 # writes the planted copy of IN to OUT and prints "PLANTED NAME what".
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen files.tcl]
 namespace eval cdl_plant {}
-
-proc cdl_plant::read_file {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # The records of a CDL: a line with its "+" continuation lines, as written
 # (a record left alone is written back unchanged).
@@ -106,7 +100,7 @@ proc cdl_plant::set_param {text cell role key value {off ""}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv in path name
-    lassign [cdl_plant::apply [cdl_plant::read_file $in] [lrange $argv 3 end]] text what stale
+    lassign [cdl_plant::apply [lasso::read_file $in] [lrange $argv 3 end]] text what stale
     if {$stale ne ""} {error "cdl_plant: $stale"}
     set f [open $path w]
     puts -nonewline $f $text

@@ -24,10 +24,10 @@ proc plant_steps {cell family corner ref dir} {
     file mkdir [file join $copy sim]
     foreach d {tech gen tables} {file link -symbolic [file join $copy $d] [file join $::root $d]}
     file copy -force [file join $::root sim lib.tcl] [file join $copy sim lib.tcl]
-    set text [sim::read_file [file join $::root sim char.tcl]]
+    set text [lasso::read_file [file join $::root sim char.tcl]]
     if {![regexp {variable edge_steps (\d+)} $text all n]} {error "damage_char: no edge_steps in sim/char.tcl"}
     set cut [expr {$n / 3}]
-    sim::write_file [file join $copy sim char.tcl] [string map [list $all "variable edge_steps $cut"] $text]
+    lasso::write_file [file join $copy sim char.tcl] [string map [list $all "variable edge_steps $cut"] $text]
     set run [file join $dir $cell.dat]
     exec tclsh [file join $copy sim char.tcl] $family $corner $run $cell
     lassign [compare $run $ref] st fig
@@ -55,8 +55,8 @@ proc plant_entry {run ref q e side f} {
 }
 
 proc plant_limits {runf reff dir} {
-    set run [sim::read_file $runf]
-    set ref [sim::read_file $reff]
+    set run [lasso::read_file $runf]
+    set ref [lasso::read_file $reff]
     set cell [dict get $ref name]
     foreach q {delay transition energy qin} {
         foreach e {rise fall} {
@@ -64,7 +64,7 @@ proc plant_limits {runf reff dir} {
                 set got {}
                 foreach f {1.02 0.98} {
                     set copy [file join $dir $q.$e.$name.$f.dat]
-                    sim::write_file $copy "[plant_entry $run $ref $q $e $side $f]\n"
+                    lasso::write_file $copy "[plant_entry $run $ref $q $e $side $f]\n"
                     dict set got $f [compare $copy $reff]
                 }
                 lassign [dict get $got 1.02] st fig

@@ -55,7 +55,7 @@ proc plant {lib plant tag} {
 }
 
 set row ""
-foreach line [split [sim::read_file $plants] \n] {
+foreach line [split [lasso::read_file $plants] \n] {
     if {[regexp {^\s*(#|$)} $line]} continue
     if {[lindex $line 0] eq $name} {set row $line}
 }

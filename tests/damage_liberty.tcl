@@ -227,7 +227,7 @@ switch $kind {
         set cell lasso__nand2_1
         lassign [cell_range $lines $cell] a b
         lassign [lindex [leakage_states $lines $a $b] 0] w x - kv
-        set op [lindex [dict get [string trim [sim::read_file $bench]] op] 0]
+        set op [lindex [dict get [string trim [lasso::read_file $bench]] op] 0]
         set s [sim::vector_of_when [lasso::pins_of [sim::cell $cell] input] $w]
         set fw [expr {-[dict get $op vdd] * [dict get $op ileak_$s] / 1e-15}]
         set lim [expr {[exec tclsh [file join $here leakage_when.tcl] limit cmos [expr {$fw * 1e-15}]] / 1e-15}]

@@ -28,7 +28,7 @@ file delete -force $dir
 file mkdir $dir
 set cell [sim::cell $name]
 set out [lindex [lasso::pins_of $cell output] 0]
-set healthy [string trim [sim::read_file [file join $simdir $name.skew_$corner.dat]]]
+set healthy [string trim [lasso::read_file [file join $simdir $name.skew_$corner.dat]]]
 set step [dict get $healthy resolution_mv]
 set p [lindex [dict keys [dict get $healthy inputs]] 0]
 set r [dict get $healthy inputs $p rise]
@@ -46,7 +46,7 @@ foreach {kind mv} [list past [expr {$fail + 2 * $step}] short [expr {$pass - 2 *
     set res [exec env EXTDIR=$d DRVDIR=[file join $ext c] SIMDIR=$simdir \
                  tclsh [file join $here sim skew.tcl] $name $corner $d 2>@1]
     set line [lindex [regexp -all -inline -line "^RESULT \[A-Z\]+ $name skew_$corner .*\$" $res] 0]
-    set got [string trim [sim::read_file [file join $d $name.skew_$corner.dat]]]
+    set got [string trim [lasso::read_file [file join $d $name.skew_$corner.dat]]]
     set f [dict get $got inputs $p rise fail_mv]
     if {$kind eq "past"} {
         set good [expr {[string match "RESULT FAIL*" $line] && [string match "*$p rise fails with no offset*" $line]}]

@@ -51,20 +51,20 @@ proc bench {row x dir} {
     lassign $row cell family corner gate remove element
     set removed 0
     set lines {}
-    foreach line [split [sim::read_file [file join $env(EXTDIR) c $cell.spice]] \n] {
+    foreach line [split [lasso::read_file [file join $env(EXTDIR) c $cell.spice]] \n] {
         if {$remove ne "" && [regexp $remove $line]} {incr removed; continue}
         if {$x != 0 && [regexp -nocase {^\.ends} $line]} {lappend lines {*}[element {*}$element $x]}
         lappend lines $line
     }
     if {$remove ne "" && !$removed} {error "damage_support: no line of $cell matches /$remove/"}
     file mkdir [file join $dir c]
-    sim::write_file [file join $dir c $cell.spice] [join $lines \n]
+    lasso::write_file [file join $dir c $cell.spice] [join $lines \n]
     set out [exec env EXTDIR=$dir tclsh [file join $root sim bench.tcl] $cell $family $corner $dir]
     set check [lindex [dict get [sim::support_gates [sim::cell $cell]] $gate] 0]
     if {![regexp -line "^RESULT (PASS|FAIL) $cell (${check}_\\S+) (.*)$" $out -> st name fig]} {
         error "damage_support: no $check line from the bench on $dir"
     }
-    set dat [string trim [sim::read_file [file join $dir $cell.${family}_$corner.dat]]]
+    set dat [string trim [lasso::read_file [file join $dir $cell.${family}_$corner.dat]]]
     return [dict create status $st check $name figure $fig dat $dat]
 }
 
@@ -109,7 +109,7 @@ lassign $argv rowsfile dir
 file delete -force $dir
 set lines {}
 set k 0
-foreach row [split [sim::read_file $rowsfile] \n] {
+foreach row [split [lasso::read_file $rowsfile] \n] {
     if {[regexp {^\s*(#|$)} $row]} continue
     if {[llength $row] != 8} {error "damage_support: $rowsfile: '$row' is not cell family corner gate remove element past inside"}
     lappend lines [plant_row $row [file join $dir [incr k]_[join [lrange $row 0 3] _]]]

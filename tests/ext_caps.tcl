@@ -4,19 +4,13 @@
 #   tclsh tests/ext_caps.tcl CELL RC.spice C.spice
 # Prints one RESULT line naming the nets off the limit.
 source [file join [file dirname [file dirname [file normalize [info script]]]] sim rccap.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen files.tcl]
 
 set limit 0.01
 
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
 lassign $argv cell rcpath cpath
-set c [rccap::parse [read_text $cpath]]
-set rc [rccap::parse [read_text $rcpath]]
+set c [rccap::parse [lasso::read_file $cpath]]
+set rc [rccap::parse [lasso::read_file $rcpath]]
 set nets [rccap::nets $c]
 set want [rccap::totals $c $nets]
 set have [rccap::totals $rc $nets]

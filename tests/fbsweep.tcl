@@ -18,7 +18,7 @@ proc verdict {ok name fig} {
 }
 
 if {![file exists $report]} {verdict 0 $name "no sweep report $report (make sweep CELLS=$name)"}
-set text [sim::read_file $report]
+set text [lasso::read_file $report]
 if {![regexp -line {^## Chosen\s*\n\s*\n((?:\S+=[0-9.]+ ?)+) \(} $text -> chosen]} {
     verdict 0 $name "$report names no chosen point under \"## Chosen\""
 }
@@ -46,7 +46,7 @@ foreach {- corner p rise fall} $rows {
         lappend bad "no skew result $path for the report's $corner rows"
         continue
     }
-    set d [string trim [sim::read_file $path]]
+    set d [string trim [lasso::read_file $path]]
     set tol [expr {[dict get $d resolution_mv] + 0.05}]
     lappend listed $corner,$p
     foreach dir {rise fall} want [list $rise $fall] {
@@ -64,7 +64,7 @@ foreach {- corner p rise fall} $rows {
 foreach corner [dict get [lasso::family_spec dls] corners] {
     set path [file join $simdir $name.skew_$corner.dat]
     if {![file exists $path]} continue
-    foreach p [dict keys [dict get [string trim [sim::read_file $path]] inputs]] {
+    foreach p [dict keys [dict get [string trim [lasso::read_file $path]] inputs]] {
         if {"$corner,$p" ni $listed} {lappend bad "the report lists no $corner row for $p"}
     }
 }

@@ -37,13 +37,6 @@ proc limit {family watts} {
     return [expr {$::relative * abs($watts) + [dict get $fam vdd] * $abstol}]
 }
 
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
 # "1fW" -> 1e-15
 proc watts {unit} {
     if {![regexp {^1([munpf]?)W$} $unit -> p]} {error "leakage_when: leakage_power_unit '$unit'"}
@@ -64,13 +57,13 @@ if {[lindex $argv 0] eq "limit"} {
     exit
 }
 lassign $argv libpath name tag datpath
-set lib [liberty::parse [read_text $libpath]]
+set lib [liberty::parse [lasso::read_file $libpath]]
 set scale [watts [liberty::attr $lib leakage_power_unit]]
 set v [liberty::attr $lib nom_voltage]
 set cell [sim::cell $name]
 set family [dict get $cell spec family]
 set ins [lasso::pins_of $cell input]
-set op [lindex [dict get [string trim [read_text $datpath]] op] 0]
+set op [lindex [dict get [string trim [lasso::read_file $datpath]] op] 0]
 if {abs([dict get $op vdd] - $v) > 1e-9} {error "leakage_when: the bench ran at [dict get $op vdd] V, the library is at $v V"}
 set bad {}
 set figs {}

@@ -15,12 +15,12 @@ set n 0
 set bad {}
 set worst 0.0
 set worst_at ""
-foreach line [split [sim::read_file $cases] \n] {
+foreach line [split [lasso::read_file $cases] \n] {
     if {[regexp {^\s*(#|$)} $line]} continue
     incr n
     lassign [split $line \t] libpath cell pin side table i j want tol
     if {![regexp {^max\(([0-9.]+)%,([0-9.]+)\)$} $tol -> pct abs]} {error "lib_cases: row $n: tolerance '$tol'"}
-    if {![dict exists $libs $libpath]} {dict set libs $libpath [liberty::parse [sim::read_file $libpath]]}
+    if {![dict exists $libs $libpath]} {dict set libs $libpath [liberty::parse [lasso::read_file $libpath]]}
     set lib [dict get $libs $libpath]
     set x ""
     foreach p [liberty::children [liberty::child $lib cell $cell] pin] {

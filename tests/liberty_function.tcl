@@ -254,14 +254,14 @@ proc check_cell {lib check name dat family bench} {
 }
 
 lassign $argv libpath check
-set lib [liberty::parse [sim::read_file $libpath]]
+set lib [liberty::parse [lasso::read_file $libpath]]
 set benched {}
 foreach datpath [lrange $argv 2 end] {
     if {![regexp {^(lasso__\w+)\.(\w+)_(\w+)\.dat$} [file tail $datpath] -> name family -]} {
         error "liberty_function: '$datpath' is not a bench's CELL.FAMILY_PROCESS.dat"
     }
     lappend benched $name
-    set line [check_cell $lib $check $name [string trim [sim::read_file $datpath]] $family [file rootname [file tail $datpath]]]
+    set line [check_cell $lib $check $name [string trim [lasso::read_file $datpath]] $family [file rootname [file tail $datpath]]]
     if {$line ne ""} {puts $line}
 }
 foreach g [liberty::children $lib cell] {

@@ -46,7 +46,7 @@ proc limits::bench {name family corner ext drv vdir dir} {
     foreach l [split $out \n] {
         if {[regexp "^RESULT (PASS|FAIL) $name (\\S+) (.*)\$" $l -> st check fig]} {lappend lines [list $st $check $fig]}
     }
-    set dat [string trim [sim::read_file [file join $dir $name.${family}_$corner.dat]]]
+    set dat [string trim [lasso::read_file [file join $dir $name.${family}_$corner.dat]]]
     return [list $lines $dat]
 }
 
@@ -64,10 +64,10 @@ proc limits::plant_clamp {cell ext dir level frac supply} {
         string cat "Bplant_$o $o VGND I=$sign${on}max($beyond,0)"
     }]
     foreach sub {. c} {
-        set text [sim::read_file [file join $ext $sub $name.spice]]
+        set text [lasso::read_file [file join $ext $sub $name.spice]]
         if {![regsub -line -nocase {^\.ends} $text "[join $extra \n]\n.ends" text]} {error "limits: no .ends in $name's netlist"}
         file mkdir [file join $dir $sub]
-        sim::write_file [file join $dir $sub $name.spice] $text
+        lasso::write_file [file join $dir $sub $name.spice] $text
     }
 }
 
@@ -101,8 +101,8 @@ proc limits::rise_fall {cell family pin ext drv dir {points 1500}} {
     set deck [sim::logic_deck $cell $family tt $vecs $expect $dir [dict get [lasso::family_spec $family] vdd] $points]
     set cwd [pwd]
     cd $dir
-    sim::write_file .spiceinit [sim::spiceinit]
-    sim::write_file reduced.sp $deck
+    lasso::write_file .spiceinit [sim::spiceinit]
+    lasso::write_file reduced.sp $deck
     set tr [lsearch -inline -index 1 [sim::run_deck reduced.sp reduced.log] tran]
     cd $cwd
     return [sim::rise_fall $tr $vecs $ins $expect $o $pin]
@@ -272,11 +272,11 @@ proc limits::steps {name ext net vdir dir} {
     set rev [file join $dir reversed]
     file mkdir $rev
     # the cell's netlist with its capacitors in reverse order
-    set lines [split [sim::read_file [file join $net $name.spice]] \n]
+    set lines [split [lasso::read_file [file join $net $name.spice]] \n]
     set caps [lmap l $lines {expr {[string match C* $l] ? $l : [continue]}}]
     set i 0
     set caps [lreverse $caps]
-    sim::write_file [file join $rev $name.spice] [join [lmap l $lines {expr {[string match C* $l] ? [lindex $caps [incr i]-1] : $l}}] \n]
+    lasso::write_file [file join $rev $name.spice] [join [lmap l $lines {expr {[string match C* $l] ? [lindex $caps [incr i]-1] : $l}}] \n]
     set out {}
     foreach {points e} [list 1500 $net 3000 $net 6000 $net 15000 $net 1500 $rev] {
         set figs {}

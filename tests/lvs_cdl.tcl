@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] cdl_plant.tcl]
 
 proc read_lines {path} {
-    return [split [string trimright [cdl_plant::read_file $path] \n] \n]
+    return [split [string trimright [lasso::read_file $path] \n] \n]
 }
 
 # The verdicts of the case's table ("| plant | verdict |"), by row from 1.
@@ -50,7 +50,7 @@ file mkdir $out
 addpath $env(CELLDIR)
 extract_lvs $cell $out
 set views [lasso::port_views $cell $env(CELLDIR)]
-set text [cdl_plant::read_file [file join $env(CELLDIR) $cell.cdl]]
+set text [lasso::read_file [file join $env(CELLDIR) $cell.cdl]]
 set lines {}
 foreach p $plants {
     lassign $p row name edit want why
@@ -61,7 +61,7 @@ foreach p $plants {
         continue
     }
     set cdl [file join $out $name.cdl]
-    lasso::write_text $cdl $planted
+    lasso::write_file $cdl $planted
     set res [lindex [lsearch -inline -all -regexp [split [lasso::run_lvs $cell [file join $out $cell.spice] $cdl $views \
                  [file join $out $name.lvs.log]] \n] "^RESULT \[A-Z\]+ $cell lvs "] 0]
     if {![regexp "^RESULT (\[A-Z\]+) $cell lvs (.*)$" $res -> got said]} {

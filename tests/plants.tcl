@@ -11,7 +11,7 @@ proc plants::offset_gates {netlist outpath pick volts} {
     set lines {}
     set extra {}
     set k 0
-    foreach line [split [sim::read_file $netlist] \n] {
+    foreach line [split [lasso::read_file $netlist] \n] {
         if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) (.*)$} $line -> inst d g s b model params]
             && [{*}$pick {*}[lmap n [list $d $g $s $b] {regsub {\.[tn]\d+$} $n {}}] $model]} {
             incr k
@@ -23,6 +23,6 @@ proc plants::offset_gates {netlist outpath pick volts} {
         lappend lines $line
     }
     file mkdir [file dirname $outpath]
-    sim::write_file $outpath [join $lines \n]
+    lasso::write_file $outpath [join $lines \n]
     return $k
 }

@@ -11,13 +11,7 @@
 # naming its cell, and so does a row whose counts do not match its cells.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
-
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
+source [file join $root gen files.tcl]
 
 # The Cells table's rows with site counts: {line_index cells counts kit_counts}
 proc rows {text} {
@@ -43,7 +37,7 @@ proc rows {text} {
 proc lef_widths {path var} {
     upvar $var w
     set m ""
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [lasso::read_file $path] \n] {
         if {[regexp {^MACRO (\S+)} $line -> m]} continue
         if {$m ne "" && [regexp {^\s+SIZE ([0-9.]+) BY} $line -> x]} {set w($m) $x; set m ""}
     }
@@ -54,7 +48,7 @@ proc sites {w} {
 }
 
 lassign $argv mode readme
-set rows [rows [read_text $readme]]
+set rows [rows [lasso::read_file $readme]]
 switch -- $mode {
     check {
         foreach lef [lrange $argv 2 end] {lef_widths $lef width}
@@ -91,7 +85,7 @@ switch -- $mode {
     plant {
         set out [lindex $argv 2]
         lassign [lindex $rows 0] i cells counts
-        set lines [split [read_text $readme] \n]
+        set lines [split [lasso::read_file $readme] \n]
         set line [lindex $lines $i]
         regexp -indices {\(([0-9]+)(?:(?:, | and )[0-9]+)* sites} $line -> at
         set new [expr {[lindex $counts 0] + 1}]

@@ -11,28 +11,16 @@
 # The cell of the RESULT line is the library's name.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen libparse.tcl]
-
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
+source [file join $root gen files.tcl]
 
 # Runs a Yosys script written to OUTDIR/NAME.ys, its log OUTDIR/NAME.log;
 # "" or the first ERROR line.
 proc yosys {outdir name script} {
     set ys [file join $outdir $name.ys]
     set log [file join $outdir $name.log]
-    write_text $ys "[join $script \n]\n"
+    lasso::write_file $ys "[join $script \n]\n"
     if {![catch {exec yosys -q -l $log $ys 2>@1}]} {return ""}
-    foreach line [split [read_text $log] \n] {
+    foreach line [split [lasso::read_file $log] \n] {
         if {[regexp {ERROR: (.*)} $line -> msg]} {return $msg}
     }
     return "yosys failed (see $log)"
@@ -42,7 +30,7 @@ proc yosys {outdir name script} {
 # -noexpr`, type -> count (generic gates as $_AND_ ...).
 proc mapped_cells {path} {
     set out [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [lasso::read_file $path] \n] {
         if {[regexp {^\s*\\?(\$?[A-Za-z_][\w$]*)\s+\S+\s*\($} $line -> type]} {dict incr out $type}
     }
     return $out
@@ -57,17 +45,17 @@ proc mapped_cells {path} {
 # overflow.  The CMOS library mapped through copies at 100ps and 1ps gives
 # the same cells.  Returns {path note}.
 proc abc_lib {libpath outdir} {
-    set text [read_text $libpath]
+    set text [lasso::read_file $libpath]
     if {![regexp {time_unit\s*:\s*"([^"]+)"} $text -> unit]} {error "synth_map: $libpath states no time_unit"}
     if {$unit in {1ns 100ps 10ps 1ps}} {return [list $libpath "times in $unit"]}
     set copy [file join $outdir abc_[file tail $libpath]]
-    write_text $copy [regsub {time_unit\s*:\s*"[^"]+"} $text {time_unit : "1ns"}]
+    lasso::write_file $copy [regsub {time_unit\s*:\s*"[^"]+"} $text {time_unit : "1ns"}]
     return [list $copy "times in $unit read by ABC as 1ns"]
 }
 
 proc check {libpath design outdir} {
     file mkdir $outdir
-    set lib [liberty::parse [read_text $libpath]]
+    set lib [liberty::parse [lasso::read_file $libpath]]
     set libname [lindex [dict get $lib args] 0]
     set ours [lmap c [liberty::children $lib cell] {lindex [dict get $c args] 0}]
     set top [file rootname [file tail $design]]
@@ -95,7 +83,7 @@ proc check {libpath design outdir} {
 
 # The text of LIB without the cell groups whose names match the patterns.
 proc plant {libpath out patterns} {
-    set text [read_text $libpath]
+    set text [lasso::read_file $libpath]
     set removed {}
     set keep ""
     set at 0
@@ -114,7 +102,7 @@ proc plant {libpath out patterns} {
     }
     append keep [string range $text $at end]
     if {![llength $removed]} {error "synth_map: no cell of $libpath matches $patterns"}
-    write_text $out $keep
+    lasso::write_file $out $keep
     puts "PLANTED $libpath without [join $removed {, }]"
 }
 

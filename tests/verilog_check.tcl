@@ -5,15 +5,8 @@
 # pins under USE_POWER_PINS); its specify arcs are exactly the tt Liberty's
 # timing arcs, with the Liberty's delays at the middle point of the tables.
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {tech/template.tcl gen/tables.tcl gen/libparse.tcl} {source [file join $root $f]}
+foreach f {tech/template.tcl gen/files.tcl gen/tables.tcl gen/libparse.tcl} {source [file join $root $f]}
 lasso::load_tables [file join $root tables]
-
-proc read_text {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # Tool runs; returns "" or the first complaint.
 proc tool_errors {name model work} {
@@ -40,7 +33,7 @@ proc liberty_arcs {name family libdir} {
     if {$family eq "support"} {return {}}
     set v [string map {. v} [format %.2f [dict get [lasso::family_spec $family] vdd]]]
     set prefix [expr {$family eq "dls" ? "lasso_dls" : "lasso"}]
-    set lib [liberty::parse [read_text [file join $libdir ${prefix}__tt_025C_$v.lib]]]
+    set lib [liberty::parse [lasso::read_file [file join $libdir ${prefix}__tt_025C_$v.lib]]]
     set out {}
     foreach pin [liberty::children [liberty::child $lib cell $name] pin] {
         foreach tim [liberty::children $pin timing] {
@@ -61,7 +54,7 @@ file mkdir $work
 regexp {^lasso__(.+)_(\d+)$} $name -> type drive
 set cell [lasso::resolve $type $drive]
 set family [dict get $cell spec family]
-set text [read_text $model]
+set text [lasso::read_file $model]
 set bad {}
 set err [tool_errors $name $model $work]
 if {$err ne ""} {lappend bad $err}

@@ -97,6 +97,7 @@ place of a 1.61 um pfet_01v8 is drawn 1.52 um), and a balance target.
 | `tech/template.tcl` | every number: grid, site `lasso12t` (0.46 x 4.08 um), 12 tracks of 0.34 um, rails, nwell edge, bands, and each design rule used, with its rule name |
 | `tables/dls.tcl`, `tables/cmos.tcl`, `tables/support.tcl` | topology tables, the single source: devices (role, type, d g s b), sizes per drive (w, nf), the column plan (each side of a column a list of devices in one diffusion) |
 | `gen/tables.tcl` | loading the tables and validating a request |
+| `gen/files.tcl` | reading and writing a whole file (written beside it and renamed), the one pair every script sources |
 | `gen/place.tcl` | placement: columns, bars, routes and the geometry model (pure Tcl) |
 | `gen/draw.tcl` | Magic: gencell devices, rectangles, labels, mask hints |
 | `gen/support.tcl` | tap, antenna diode and fill cells |
