@@ -193,7 +193,7 @@ $(R)/damage_kit_copy: tests/xor_kit.py tests/kit_copy.py
 	  "xor_kit says: $$(sed -n 's/^RESULT [A-Z]* [^ ]* xor_kit //p' $(T)/damage/kit_copy/xor.log)" > $@
 
 # electrical damage: each must fail the bench check meant for it
-SIM_DAMAGE := hyst_gate_y_to_a hyst_b_near_limit func_n2_cut hyst_dls_nor2_gate_y_to_a func_dls_nand2_n2_cut inner_lost \
+SIM_DAMAGE := hyst_gate_y_to_a func_n2_cut hyst_dls_nor2_gate_y_to_a func_dls_nand2_n2_cut inner_lost \
               unbalanced unbalanced_b fill_short decap_open tie_open diode_open
 $(R)/simdamage_%: $(DAMAGE_CELLS:%=$(C)/%.mag) $(EXT)/lasso__dls_inv_2.spice $(EXT)/lasso__fill_1.spice $(EXT)/lasso__decap_4.spice \
                   $(EXT)/lasso__tie_1.spice $(EXT)/lasso__diode_2.spice $(DRIVERS:%=$(EXT)/c/%.spice) $(CHECKS) \
@@ -205,8 +205,6 @@ $(R)/simdamage_hyst_dls_nor2_gate_y_to_a: $(EXT)/lasso__dls_nor2_1.spice
 $(R)/simdamage_func_dls_nand2_n2_cut: $(EXT)/lasso__dls_nand2_1.spice
 # nand2_1's B pull-up narrowed: balance_tt is judged on its worst input
 $(R)/simdamage_unbalanced_b: $(EXT)/lasso__nand2_1.spice $(EXT)/c/lasso__nand2_1.spice
-# dls_nand2_1's B gates partly on Y: hysteresis_tt is judged per input
-$(R)/simdamage_hyst_b_near_limit: $(EXT)/lasso__dls_nand2_1.spice $(EXT)/c/lasso__dls_nand2_1.spice $(VER)/lasso__dls_nand2_1.v
 
 $(R)/badinput: $(SRC) $(C)/lasso__inv_1.mag tests/badinput.sh
 	@mkdir -p $(R)

@@ -329,19 +329,24 @@ proc sim::hysteresis_result {name ramps fam} {
     set figs {}
     set ok [expr {[llength $ramps] > 0}]
     foreach r $ramps {
-        set up [val $r sw_up]
-        set dn [val $r sw_dn]
-        if {$up eq "" || $dn eq ""} {
+        set h [hysteresis_of $r]
+        if {$h eq ""} {
             set ok 0
             set fig "no switch point found on the ramp"
         } else {
-            set h [expr {abs($up - $dn)}]
             if {$h < $min} {set ok 0}
-            set fig "switch points [fmt_v $up] up, [fmt_v $dn] down: [format %.0f [expr {1000 * $h}]] mV"
+            set fig "switch points [fmt_v [val $r sw_up]] up, [fmt_v [val $r sw_dn]] down: [format %.0f [expr {1000 * $h}]] mV"
         }
         lappend figs [expr {[llength $ramps] > 1 ? "[dict get $r pin] $fig" : $fig}]
     }
     return [result $ok $name hysteresis_tt "[join $figs {; }] (limit [format %.0f [expr {1000 * $min}]] mV)"]
+}
+
+# One ramp's hysteresis: its switch points apart, "" when one is missing.
+proc sim::hysteresis_of {ramp} {
+    set up [val $ramp sw_up]
+    set dn [val $ramp sw_dn]
+    return [expr {$up eq "" || $dn eq "" ? "" : abs($up - $dn)}]
 }
 
 # Rise and fall delays of the first output per input that controls it (the

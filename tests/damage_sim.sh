@@ -45,21 +45,6 @@ case $name in
         # judged on the worst input, which must be B
         want="worst B"
         fam=cmos; check=balance_tt ;;
-    hyst_b_near_limit)
-        # B's gates fed by an ideal source, (1-k) of pin B and k of the
-        # output (a bridge to Y): B's own ramp loses hysteresis, A's keeps it
-        # and so does the function (at the swept sizes, MNT 0.76 MPB 1.27: k 0.28:
-        # B 54 mV, passes; 0.30: 49 mV; 0.31: 46 mV; 0.32: 43 mV; 0.37: 30 mV)
-        cell=lasso__dls_nand2_1 k=0.31
-        what="dls_nand2_1 with its B gates at $(awk "BEGIN {print 1 - $k}") of B plus $k of Y in its netlists, A's left alone"
-        mkdir -p "$dir/c"
-        for n in $cell.spice c/$cell.spice; do
-            perl -pe 's{^(X\S+ \S+ )B(\.\S+)? }{${1}bk } ; print "Bplant bk 0 V=(1-'$k')*V(B)+'$k'*V(Y)\n" if /^\.ends/' \
-                "$ext/$n" > "$dir/$n"
-        done
-        # judged per input: B just under the 50 mV limit (35-49 mV), A at or above it
-        want="^A switch points [^;]*: ([5-9][0-9]|[1-9][0-9]{2,}) mV; B switch points [^;]*: (3[5-9]|4[0-9]) mV"
-        fam=dls; check=hysteresis_tt ;;
     inner_lost)
         cell=lasso__dls_inv_2 what="its inner net n1 renamed in the netlists, so no node n1 is there to read"
         mkdir -p "$dir/c"

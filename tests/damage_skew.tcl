@@ -19,7 +19,7 @@ lassign $argv name corner ext simdir dir
 proc plant {netlist outpath out mv} {
     set k [plants::offset_gates $netlist $outpath [list apply {{out d g s b model} {
         expr {[string match *nfet* $model] && $g eq $out && "VPWR" in [list $d $s]}
-    }} $out] [expr {-$mv / 1000.0}]]
+    }} $out] [list plants::dc [expr {-$mv / 1000.0}]]]
     if {!$k} {error "damage_skew: no pull-up feedback nfet on $out in $netlist"}
     return $k
 }

@@ -28,6 +28,9 @@ proc limits::level {name cell level side where} {
 proc limits::balance {name cell pin edge side} {
     dict set limits::rows $name [dict create gate balance cell $cell pin $pin edge $edge side $side]
 }
+proc limits::hysteresis {name cell pin side} {
+    dict set limits::rows $name [dict create gate hysteresis cell $cell pin $pin side $side]
+}
 namespace eval limits {source [file join $::here tests cases logic_limits.tcl]}
 
 # The function line's name at a supply and corner, as sim::judge_logic
@@ -71,17 +74,32 @@ proc limits::plant_clamp {cell ext dir level frac supply} {
     }
 }
 
+# Copies of each netlist whose devices the command prefix pick accepts
+# (plants::offset_gates) have their gates fed by the element source gives.
+proc limits::plant_gates {cell ext dir pick source what} {
+    set name [dict get $cell name]
+    foreach sub {. c} {
+        if {![plants::offset_gates [file join $ext $sub $name.spice] [file join $dir $sub $name.spice] $pick $source]} {
+            error "limits: no $what in $name's netlist"
+        }
+    }
+}
+
 # Balance plant: copies of each netlist whose devices of polarity pol
 # gated by pin see their gate volts weaker (a pfet's raised, an nfet's
 # lowered).
 proc limits::plant_offset {cell ext dir pin pol volts} {
-    set name [dict get $cell name]
     set pick [list apply {{pin pol d g s b model} {expr {$g eq $pin && [string match *__${pol}fet* $model]}}} $pin $pol]
-    foreach sub {. c} {
-        set k [plants::offset_gates [file join $ext $sub $name.spice] [file join $dir $sub $name.spice] $pick \
-                   [expr {$pol eq "p" ? $volts : -$volts}]]
-        if {!$k} {error "limits: no ${pol}fet gated by $pin in $name's netlist"}
-    }
+    plant_gates $cell $ext $dir $pick [list plants::dc [expr {$pol eq "p" ? $volts : -$volts}]] "${pol}fet gated by $pin"
+}
+
+# Hysteresis plant: copies of each netlist whose devices gated by pin see
+# share of the way from pin to the output (a bridge to it): the output's
+# feedback through pin's own gates narrows pin's hysteresis alone.
+proc limits::plant_feed {cell ext dir pin share} {
+    set o [lindex [lasso::pins_of $cell output] 0]
+    plant_gates $cell $ext $dir [list apply {{pin d g s b model} {expr {$g eq $pin}}} $pin] \
+        [list plants::toward $o $share] "device gated by $pin"
 }
 
 # A reduced bench run: the transient of the walk's first steps (up to the
@@ -116,27 +134,24 @@ proc limits::excess {rf edge} {
     return [expr {$edge eq "rise" ? $r / $f - 1 : $f / $r - 1}]
 }
 
-# The gate offset at which pin's planted edge exceeds the other by target
-# (within tol), on the log of their ratio (a delay grows about
-# exponentially with a gate offset): from no offset and a tenth of VDD, the
-# offset interpolated through the last points (inverse quadratic through
-# three, a secant through two) and kept inside the bracket once the target
-# is bracketed (halving it when the interpolation leaves it).  Returns
-# {volts excess runs}.
-proc limits::search {cell family pin edge target tol ext drv dir} {
-    set pol [dict get {rise p fall n} $edge]
-    set vdd [dict get [lasso::family_spec $family] vdd]
-    set goal [expr {log(1 + $target)}]
+# The x at which the figure the command prefix measure gives for x (it
+# plants x and measures) lies within tol of target, searched on the command
+# prefix scale's view of the figure, which must grow with x: from 0 and
+# first, the next x interpolated through the last points (inverse quadratic
+# through three, a secant through two) and kept inside the bracket once the
+# target is bracketed (halving it when the interpolation leaves it), never
+# past most; what names the plant.  Returns {x figure runs}.
+proc limits::search {measure scale target tol first most what} {
+    set goal [{*}$scale $target]
     set pts {}
     set x 0.0
     for {set n 1} {$n <= 10} {incr n} {
-        plant_offset $cell $ext $dir $pin $pol $x
-        set q [excess [rise_fall $cell $family $pin $dir $drv $dir] $edge]
-        puts stderr "limits: $pin $edge offset [format %.6g $x] V: [format %.4f $q]"
+        set q [{*}$measure $x]
+        puts stderr "limits: $what [format %.6g $x]: [format %.4f $q]"
         if {abs($q - $target) <= $tol} {return [list $x $q $n]}
-        lappend pts [list $x [expr {log(1 + $q)}]]
+        lappend pts [list $x [{*}$scale $q]]
         if {$n == 1} {
-            set x [expr {0.1 * $vdd}]
+            set x $first
             continue
         }
         lassign [lindex $pts end-1] x0 y0
@@ -145,14 +160,37 @@ proc limits::search {cell family pin edge target tol ext drv dir} {
         set hi [lindex [lsort -real -index 0 [lmap p $pts {expr {[lindex $p 1] > $goal ? $p : [continue]}}]] 0 0]
         set x [interpolate [lrange $pts end-2 end] $goal]
         if {$hi eq ""} {
-            if {$y1 <= $y0 || $x eq ""} {error "limits: a larger offset on $pin's ${pol}fets does not slow its $edge ($pts)"}
+            if {$y1 <= $y0 || $x eq ""} {error "limits: a larger $what does not move its figure toward $target ($pts)"}
             set x [expr {min($x, 4 * $x1)}]
         } elseif {$x eq "" || !($x > $lo && $x < $hi)} {
             set x [expr {($lo + $hi) / 2}]
         }
-        if {$x > $vdd} {error "limits: the search for $pin's $edge needs more than VDD ($pts)"}
+        if {$x > $most} {error "limits: the $what needed for $target is more than $most ($pts)"}
     }
-    error "limits: no offset on $pin's ${pol}fets gives $edge $target within $tol in 10 runs ($pts)"
+    error "limits: no $what gives $target within $tol in 10 runs ($pts)"
+}
+
+# Balance search's figure: pin's planted edge's excess at a gate offset of volts.
+proc limits::balance_figure {cell family pin edge ext drv dir volts} {
+    plant_offset $cell $ext $dir $pin [dict get {rise p fall n} $edge] $volts
+    return [excess [rise_fall $cell $family $pin $dir $drv $dir] $edge]
+}
+
+# Hysteresis search's figure: pin's hysteresis at tt (the bench's own ramp
+# deck, sim::ramp_deck) with its gates fed share of the way to the output.
+proc limits::hysteresis_figure {cell pin ext dir share} {
+    global env
+    plant_feed $cell $ext $dir $pin $share
+    set env(EXTDIR) $dir
+    foreach a [sim::arcs $cell] {if {[dict get $a pin] eq $pin} {set arc $a}}
+    set cwd [pwd]
+    cd $dir
+    lasso::write_file .spiceinit [sim::spiceinit]
+    lasso::write_file ramp.sp [sim::ramp_deck $cell dls tt $dir $arc]
+    set h [sim::hysteresis_of [lsearch -inline -index 1 [sim::run_deck ramp.sp ramp.log] ramp]]
+    cd $cwd
+    if {$h eq ""} {error "limits: no switch point on $pin's ramp with its gates fed $share of the way to the output"}
+    return $h
 }
 
 # x where y reaches goal through the points {x y}: Lagrange in y (the inverse
@@ -247,7 +285,10 @@ proc limits::plant_balance {name row ext vdir dir} {
     set target [expr {$limit + ($side eq "past" ? $m : -$m)}]
     set pdir [file join $dir planted]
     file mkdir $pdir
-    lassign [search $cell $family $pin $edge $target [expr {$m / 10}] $ext [file join $ext c] $pdir] volts q runs
+    set pol [dict get {rise p fall n} $edge]
+    lassign [search [list limits::balance_figure $cell $family $pin $edge $ext [file join $ext c] $pdir] \
+                 {apply {q {expr {log(1 + $q)}}}} $target [expr {$m / 10}] [expr {0.1 * [dict get $fam vdd]}] [dict get $fam vdd] \
+                 "offset (V) on $pin's ${pol}fets"] volts q runs
     lassign [bench [dict get $cell name] $family tt $pdir [file join $ext c] $vdir [file join $dir tt]] lines dat
     set l [lsearch -inline -index 1 $lines balance_tt]
     lassign $l st check fig
@@ -257,11 +298,52 @@ proc limits::plant_balance {name row ext vdir dir} {
     set ok [expr {$l ne "" && $worst eq $pin && ($side eq "past" ?
         $st eq "FAIL" && $got > $limit && $got <= $limit + 2 * $m :
         $st eq "PASS" && $got <= $limit && $got >= $limit - 2 * $m)}]
-    set pol [dict get {rise p fall n} $edge]
     set what [format "%s's %s slowed: its %sfets' gates %.2f mV %s %s (searched in %d reduced runs to %s against the limit %s; the reduced run's figure %s)" \
         $pin $edge $pol [expr {1000 * $volts}] [dict get {p above n below} $pol] $pin $runs [pct $target] [pct $limit] [pct $q]]
     return [sim::result $ok [dict get $cell name] damage_$name \
         "planted $what; balance_tt [expr {$l eq "" ? "gave no line" : "[expr {$st eq "PASS" ? "passes" : "fails"}]: $fig"}]"]
+}
+
+# Hysteresis row: pin's gates fed a share of the way to the output,
+# searched until pin's hysteresis is the limit less (past) or more (inside)
+# the margin within a quarter of it; the full bench at tt must then fail
+# (pass) hysteresis_tt with pin's figure the one searched and every other
+# input's at the limit or above.
+proc limits::plant_hysteresis {name row ext vdir dir} {
+    global env
+    set env(VDIR) $vdir
+    set cell [sim::cell [dict get $row cell]]
+    set family [dict get $cell spec family]
+    set fam [lasso::family_spec $family]
+    set pin [dict get $row pin]
+    set side [dict get $row side]
+    set limit [dict get $fam hysteresis_min]
+    set m [dict get $limits::margins hysteresis]
+    set target [expr {$limit + ($side eq "past" ? -$m : $m)}]
+    set tol [expr {$m / 4}]
+    set pdir [file join $dir planted]
+    file mkdir $pdir
+    lassign [search [list limits::hysteresis_figure $cell $pin $ext $pdir] {apply {h {expr {-$h}}}} \
+                 $target $tol 0.25 1.0 "share of the output on $pin's gates"] share h runs
+    lassign [bench [dict get $cell name] $family tt $pdir [file join $ext c] $vdir [file join $dir tt]] lines dat
+    set l [lsearch -inline -index 1 $lines hysteresis_tt]
+    lassign $l st check fig
+    set ok [expr {$l ne "" && $st eq ($side eq "past" ? "FAIL" : "PASS")}]
+    set seen 0
+    foreach r [dict get $dat ramp] {
+        set x [sim::hysteresis_of $r]
+        if {[dict get $r pin] eq $pin} {
+            set seen 1
+            if {$x eq "" || abs($x - $target) > $tol} {set ok 0}
+        } elseif {$x eq "" || $x < $limit} {
+            set ok 0
+        }
+    }
+    set o [lindex [lasso::pins_of $cell output] 0]
+    set what [format "%s's gates fed %.4g of %s and %.4g of %s (searched in %d ramp runs to %.1f mV against the limit %.0f mV, within %.1f; the ramp's figure %.1f mV)" \
+        $pin [expr {1 - $share}] $pin $share $o $runs [expr {1000 * $target}] [expr {1000 * $limit}] [expr {1000 * $tol}] [expr {1000 * $h}]]
+    return [sim::result [expr {$ok && $seen}] [dict get $cell name] damage_$name \
+        "planted $what; hysteresis_tt [expr {$l eq "" ? "gave no line" : "[expr {$st eq "PASS" ? "passes" : "fails"}]: $fig"}]"]
 }
 
 proc limits::steps {name ext net vdir dir} {

@@ -50,3 +50,12 @@ part "case c-lvs-cdl: each planted CDL of nand2_1 gets the expected LVS verdict"
 
 # c-nor2-settled: the committed libraries against the settled start
 part "case c-nor2-settled: every row within its tolerance" {check case_nor2_settled -}
+
+# c-hyst-order: hysteresis_tt's least over the inputs, the input just under
+# the limit in each order (tests/cases/logic_limits.tcl, the share of the
+# output on its gates searched)
+part "case c-hyst-order: dls_nand2_1, B just under 50 mV, A untouched: fails naming B" {damage damage_hyst_b_near_limit}
+part "case c-hyst-order: dls_nand2_1, A just under 50 mV, B untouched: fails naming A" {damage damage_hyst_a_near_limit}
+part "case c-hyst-order: dls_nand2_1, A just over 50 mV: passes, A between 50 and 55 mV" {damage damage_hyst_a_inside}
+part "case c-hyst-order: dls_nor2_1, A just under 50 mV, then B: each fails naming its input" \
+    {damage damage_hyst_dls_nor2_a_near_limit} {damage damage_hyst_dls_nor2_b_near_limit}

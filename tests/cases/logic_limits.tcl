@@ -11,6 +11,11 @@
 #       must pass) the margin, at WHERE: {CORNER SUPPLY} only (that one
 #       function line fails, the others pass), or all (every corner and
 #       supply: every line passes at the planted level)
+#   hysteresis NAME CELL PIN SIDE
+#       PIN's gates at tt fed a share of the way to the output (ideal
+#       sources in series with them), searched until PIN's hysteresis is the
+#       limit less (past, must fail) or more (inside, must pass) the margin;
+#       every other input must keep the limit
 #   balance NAME CELL PIN EDGE SIDE
 #       PIN's EDGE (rise or fall) at tt slowed by a gate offset on the
 #       devices that drive that edge from PIN (ideal sources in series with
@@ -20,6 +25,7 @@
 
 margin level 0.01
 margin balance 0.01
+margin hysteresis 0.004
 
 # DLS: VOH 0.80, VOL 0.10 VDD at 0.40 V and over 0.35-0.55 V, tt and ss;
 # one line failing at each corner and supply in turn
@@ -51,3 +57,14 @@ foreach {fam nand inv} {dls lasso__dls_nand2_1 lasso__dls_inv_1 cmos lasso__nand
         balance ${fam}_bal_fall_$side $inv A fall $side
     }
 }
+
+# hysteresis_tt, at least 50 mV on every input of a DLS cell: the least over
+# the inputs, so each input of each DLS gate just under the limit alone, the
+# other untouched (A the failing input first, then B), and dls_nand2_1's
+# just over it
+foreach {cell tag} {lasso__dls_nand2_1 "" lasso__dls_nor2_1 dls_nor2_} {
+    hysteresis hyst_${tag}a_near_limit $cell A past
+    hysteresis hyst_${tag}b_near_limit $cell B past
+}
+hysteresis hyst_a_inside lasso__dls_nand2_1 A inside
+hysteresis hyst_b_inside lasso__dls_nand2_1 B inside

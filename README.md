@@ -316,7 +316,7 @@ only.
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
 | `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply (and those of a DLS cell's two-stack reference, below), and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_func_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut), `damage_tie_open` (tie's pfet removed); at the limits (below, Gates at their limits): dls_inv_1's settled high held at 0.79 VDD at one corner and supply only, each of the six in turn (`damage_dls_voh_past_<corner>_<V>`), and its low at 0.11 VDD (`damage_dls_vol_past_<corner>_<V>`): that line must fail naming only the planted level, the other five pass; at 0.81 and 0.09 VDD everywhere (`damage_dls_voh_inside`, `damage_dls_vol_inside`): all six pass, reporting the planted level.  CMOS is judged the same way against its own VOH, so inv_1 has its own: 0.89 and 0.11 VDD at tt, then at ss (`damage_cmos_voh_past_<corner>`, `damage_cmos_vol_past_<corner>`), 0.91 and 0.09 everywhere (`damage_cmos_voh_inside`, `damage_cmos_vol_inside`) |
-| `hysteresis_tt` | a quasi-static ramp up and down on each input in turn, the others at their non-controlling values (`sim::arcs`: nand2's other input high, nor2's low), one deck per input, gives switch points at least 50 mV apart on every input of every DLS cell at 0.40 V; the line names each input's (a cell of several inputs) and fails on any that misses | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A), `damage_hyst_dls_nor2_gate_y_to_a` (the same on dls_nor2_1), `damage_hyst_b_near_limit` (dls_nand2_1's B gates fed 0.69 from B and 0.31 from Y by an ideal source in its netlists: B's hysteresis 46 mV, just under the limit, A's 116 mV and the function intact; must fail naming B between 35 and 49 mV, A at 50 or more; at 0.28 B keeps 54 mV and passes) |
+| `hysteresis_tt` | a quasi-static ramp up and down on each input in turn, the others at their non-controlling values (`sim::arcs`: nand2's other input high, nor2's low), one deck per input, gives switch points at least 50 mV apart on every input of every DLS cell at 0.40 V; the line names each input's (a cell of several inputs) and fails on any that misses | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A), `damage_hyst_dls_nor2_gate_y_to_a` (the same on dls_nor2_1), at the limit (below, Gates at their limits; the case tests/fixtures/c-hyst-order), one input's gates fed a share of the way to Y by ideal sources in series with them in the cell's netlists, the share searched on that input's own ramp deck until its hysteresis is 46 mV (past) or 54 mV (inside), within 1 mV, the other input untouched: `damage_hyst_a_near_limit`, `damage_hyst_b_near_limit` (dls_nand2_1's A, then B, at 0.31 of Y: 46 mV, the other 116 mV; must fail, every other input at 50 mV or more), `damage_hyst_a_inside`, `damage_hyst_b_inside` (0.28 of Y: 54 mV; must pass), `damage_hyst_dls_nor2_a_near_limit`, `damage_hyst_dls_nor2_b_near_limit` (dls_nor2_1's A, then B, at 0.35: 46 mV, the other 123 mV): the least is taken over the inputs, so a verdict kept from one input alone (the first or the last) passes one of each pair |
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
 | `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a series stack's midpoint s1, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input); at the limits (below, Gates at their limits), one input's edge slowed until its rise and fall differ by the limit and one point: dls_nand2_1's A rise 26.0% (its pfets' gates about 71 mV above A) must fail with A the worst and B at 5%, 24.0% (69 mV) pass, the same through B (`damage_dls_bal_a_rise_past`, `_inside`, `damage_dls_bal_b_rise_past`, `_inside`); dls_inv_1's fall, its nfets' gates 15.7 and 14.0 mV below A (`damage_dls_bal_fall_past`, `_inside`); CMOS nand2_1's A and B rise at 16% and 14% (137/127 and 132/121 mV) and inv_1's fall (178/165 mV) (`damage_cmos_bal_...`) |
