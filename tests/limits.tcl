@@ -22,8 +22,8 @@ namespace eval limits {
     variable margins {}
 }
 proc limits::margin {gate x} {dict set limits::margins $gate $x}
-proc limits::level {name cell level side where} {
-    dict set limits::rows $name [dict create gate level cell $cell level $level side $side where $where]
+proc limits::level {name cell level side where {vector all}} {
+    dict set limits::rows $name [dict create gate level cell $cell level $level side $side where $where vector $vector]
 }
 proc limits::balance {name cell pin edge side} {
     dict set limits::rows $name [dict create gate balance cell $cell pin $pin edge $edge side $side]
@@ -56,11 +56,13 @@ proc limits::bench {name family corner ext drv vdir dir} {
 # Level plant: a copy of each netlist with an ideal clamp on every output,
 # a current of 1 A/V of the output beyond frac of VDD (above it for the
 # high level, below it for the low one), only when VDD is supply when one
-# is given.  The clamp holds the settled level there to microvolts.
-proc limits::plant_clamp {cell ext dir level frac supply} {
+# is given, and only from t0 to t1 when window {t0 t1} is given.  The clamp
+# holds the settled level there to microvolts.
+proc limits::plant_clamp {cell ext dir level frac supply window} {
     set name [dict get $cell name]
     set vdd "V(VPWR,VGND)"
     set on [expr {$supply eq "" ? "" : "(abs($vdd-$supply)<0.005)*"}]
+    if {$window ne ""} {append on [format "(time>=%.6g)*(time<%.6g)*" {*}$window]}
     set extra [lmap o [lasso::pins_of $cell output] {
         set beyond [expr {$level eq "high" ? "V($o,VGND)-$frac*$vdd" : "$frac*$vdd-V($o,VGND)"}]
         set sign [expr {$level eq "high" ? "" : "-"}]
@@ -72,6 +74,21 @@ proc limits::plant_clamp {cell ext dir level frac supply} {
         file mkdir [file join $dir $sub]
         lasso::write_file [file join $dir $sub $name.spice] $text
     }
+}
+
+# The bench's step (sim::logic_deck: vector k held from k holds) of the
+# first or last vector after the first edge whose settled output is level
+# (high 1, low 0).
+proc limits::level_step {cell vdir dir level which} {
+    set vecs [sim::vectors [llength [lasso::pins_of $cell input]]]
+    set expect [sim::expect $cell [file join $vdir [dict get $cell name].v] $vecs $dir]
+    set o [lindex [lasso::pins_of $cell output] 0]
+    set ks {}
+    for {set k 1} {$k < [llength $vecs]} {incr k} {
+        if {[dict get [lindex $expect $k] $o] == ($level eq "high")} {lappend ks $k}
+    }
+    if {[llength $ks] < 2} {error "limits: [dict get $cell name] settles $level after one vector at most: no first and last to plant apart"}
+    return [lindex $ks [dict get {first 0 last end} $which]]
 }
 
 # Copies of each netlist whose devices the command prefix pick accepts
@@ -225,7 +242,18 @@ proc limits::plant_level {name row ext vdir dir} {
     set frac [format %.3f [expr {$limit + $sign * [dict get $limits::margins level]}]]
     set where [dict get $row where]
     lassign [expr {$where eq "all" ? {"" ""} : $where}] pcorner psupply
-    plant_clamp $cell $ext [file join $dir planted] $level $frac $psupply
+    set vector [dict get $row vector]
+    if {$vector ne "all" && $where eq "all"} {error "limits: $name plants one vector: it needs one corner and supply"}
+    set window ""
+    set on ""
+    if {$vector ne "all"} {
+        # the second half of that vector's hold, where the bench reads it
+        set k [level_step $cell $vdir $dir $level $vector]
+        set hold [dict get $fam hold $pcorner]
+        set window [list [expr {($k + 0.5) * $hold}] [expr {($k + 1) * $hold}]]
+        set on ", in the $vector vector whose output settles $level (vec $k) only"
+    }
+    plant_clamp $cell $ext [file join $dir planted] $level $frac $psupply $window
     set lines {}
     foreach corner [dict get $fam corners] {
         set planted [expr {$where eq "all" || $corner eq $pcorner}]
@@ -235,7 +263,7 @@ proc limits::plant_level {name row ext vdir dir} {
     set supplies [concat [dict get $fam vdd] [dict get $fam supplies]]
     set tags [concat {*}[lmap c [dict get $fam corners] {lmap v $supplies {function_check $v $c}}]]
     set hit [expr {$where eq "all" ? $tags : [list [function_check $psupply $pcorner]]}]
-    set what "every output's settled $level level held at $frac VDD by an ideal clamp (limit $limit VDD), [expr {$where eq "all" ? "at every corner and supply" : "at $pcorner, $psupply V only"}]"
+    set what "every output's settled $level level held at $frac VDD by an ideal clamp (limit $limit VDD), [expr {$where eq "all" ? "at every corner and supply" : "at $pcorner, $psupply V only"}]$on"
     set want "($frac VDD) want [expr {$level eq "high"}]"
     set ok 1
     set said {}
@@ -250,6 +278,7 @@ proc limits::plant_level {name row ext vdir dir} {
         if {$t in $hit && $side eq "past"} {
             # every complaint the planted level, nothing else
             set only [expr {[llength [lmap b [split $fig ";"] {expr {[string match "*$want" [string trim $b]] ? [continue] : $b}}]] == 0}]
+            if {$vector ne "all" && !([string match "vec $k *" $fig] && [llength [split $fig ";"]] == 1)} {set only 0}
             if {$st ne "FAIL" || !$only} {set ok 0}
             lappend said "$t [expr {$st eq "FAIL" ? "fails" : "PASSES"}]: $fig"
         } elseif {$t in $hit} {

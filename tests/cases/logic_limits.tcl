@@ -5,12 +5,14 @@
 # the family's (tables/families.tcl), the plant sits margin from them.
 #
 #   margin GATE X        level: X VDD; balance: X (a fraction of the delay)
-#   level NAME CELL LEVEL SIDE WHERE
+#   level NAME CELL LEVEL SIDE WHERE [VECTOR]
 #       every output's settled LEVEL (high: VOH, low: VOL) clamped by an
 #       ideal element at the limit less (past, must fail) or more (inside,
 #       must pass) the margin, at WHERE: {CORNER SUPPLY} only (that one
 #       function line fails, the others pass), or all (every corner and
-#       supply: every line passes at the planted level)
+#       supply: every line passes at the planted level); VECTOR first or
+#       last: only in the hold of the first or last vector of the walk whose
+#       output settles at LEVEL (the line must fail on that vector alone)
 #   hysteresis NAME CELL PIN SIDE
 #       PIN's gates at tt fed a share of the way to the output (ideal
 #       sources in series with them), searched until PIN's hysteresis is the
@@ -46,6 +48,18 @@ foreach corner {tt ss} {
 }
 level cmos_voh_inside lasso__inv_1 high inside all
 level cmos_vol_inside lasso__inv_1 low inside all
+
+# function's levels are judged over every vector of the walk: a NAND2's
+# high level in one vector alone, the first of the walk's six, then the
+# last, and its low level in the first of its two, then the last, at tt and
+# the family supply
+foreach {fam cell v} {dls lasso__dls_nand2_1 0.40 cmos lasso__nand2_1 1.80} {
+    foreach l {voh vol} {
+        foreach which {first last} {
+            level ${fam}_${l}_past_$which $cell [dict get {voh high vol low} $l] past [list tt $v] $which
+        }
+    }
+}
 
 # balance_tt, DLS 25% and CMOS 15%: the worse input A (B fine), then B (A
 # fine), by its rise (a NAND2's pull-ups are parallel: the other input's
