@@ -167,10 +167,10 @@ $(R)/damage_liberty_stale: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damag
 	tests/run_check - damage_liberty_stale $(T)/damage/liberty/stale.log -- \
 	  tests/damage_liberty.sh stale $< $(T)/damage/liberty > $@
 # the leakage check's damage twins on lasso__nand2_1 in the CMOS library at tt
-# (tests/damage_liberty.sh): two `when` conditions swapped; one state's
-# value just past the tolerance above and below the bench's, each beside
-# a copy just inside it that must pass
-LEAK_DAMAGE := when_swapped leak_over leak_under
+# (tests/damage_liberty.sh): two `when` conditions swapped; the first
+# state's value, then the last's, just past the tolerance above and below
+# the bench's, each beside a copy just inside it that must pass
+LEAK_DAMAGE := when_swapped leak_over leak_under leak_over_last leak_under_last
 $(LEAK_DAMAGE:%=$(R)/damage_liberty_%): $(R)/damage_liberty_%: $(CMOS_DAMAGE_LIB) $(R)/lasso__nand2_1.cmos_tt.sim \
         tests/damage_liberty.sh tests/damage_liberty.tcl tests/leakage_when.tcl $(LIB_TESTS)
 	@mkdir -p $(R) $(T)/damage/liberty

@@ -3,10 +3,10 @@
 # Plants KIND (tests/damage_liberty.tcl) in a copy of LIB under DIR/KIND and
 # runs the check meant to catch it on the copy; prints one RESULT line that
 # PASSes only when that check FAILs.  LIB is the DLS library at tt_025C, for
-# delay_halved_b and the leakage kinds (when_swapped, leak_over, leak_under)
-# the CMOS one.  DATA: for the delay kinds the cell's arc_resim measurement
+# delay_halved_b and the leakage kinds (when_swapped, leak_over, leak_under
+# and their _last twins) the CMOS one.  DATA: for the delay kinds the cell's arc_resim measurement
 # at tt (build/test/arc/CELL.tt_025C.resim), for the leakage kinds
-# lasso__nand2_1's tt bench.  leak_over and leak_under plant the
+# lasso__nand2_1's tt bench.  The leak_ kinds plant the
 # value 1.02 times the tolerance past the bench's, and in a second copy 0.98
 # times, which the check must pass: the line PASSes only when both hold.
 kind=$1 lib=$2 dir=$3/$1 data=$4
@@ -30,7 +30,7 @@ case $kind in
     arc_removed)  check=sta_read; cell=$(basename "$lib" .lib)
                   out=$(tclsh "$here/tests/sta_read.tcl" "$copy" dls_chain "$dir" 2>&1) ;;
     when_swapped) check=leakage_when_tt_025C; out=$(leakage "$copy") ;;
-    leak_over|leak_under)
+    leak_over*|leak_under*)
                   check=leakage_when_tt_025C; out=$(leakage "$copy")
                   mkdir -p "$dir/inside"
                   tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$dir/inside/$(basename "$lib")" "$data" 0.98 > "$dir/inside/plant.log"
@@ -42,5 +42,5 @@ printf '%s\n' "$out" > "$dir/check.log"
 said=$(sed -n "s/^RESULT [A-Z]* $cell $check //p" <<< "$out" | head -1)
 if grep -q "^RESULT FAIL $cell $check " <<< "$out" && [ "$inside" = ok ]; then st=PASS; else st=FAIL; fi
 note=""
-[ "$kind" = leak_over ] || [ "$kind" = leak_under ] && note="; 0.98 times the tolerance off: ${inside/#ok/passes}"
+[[ $kind == leak_* ]] && note="; 0.98 times the tolerance off: ${inside/#ok/passes}"
 echo "RESULT $st ${planted%% *} damage_liberty_$kind planted ${planted#* }; $check says: ${said:-no result}$note"
