@@ -4,10 +4,10 @@
 #       a copy of sim/char.tcl with a third of the breakpoints per edge
 #       (edge_steps) characterizes CELL: its tables must fail against REF
 #   tclsh tests/damage_char.tcl limits RUN.dat REF.dat DIR
-#       RUN with one entry (first arc, plant_entry) moved to 1.02 times the
-#       stated error past the reference, above and below, for each quantity
-#       and edge: each must fail on that entry, and a copy at 0.98 times
-#       must pass
+#       RUN with one entry (the first arc's first point, then its last:
+#       plant_entry) moved to 1.02 times the stated error past the
+#       reference, above and below, for each quantity and edge: each must
+#       fail on that entry, and a copy at 0.98 times must pass
 # Env (steps): EXTDIR.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sim lib.tcl]
@@ -35,19 +35,24 @@ proc plant_steps {cell family corner ref dir} {
     puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_steps_cut planted sim/char.tcl with $cut breakpoints per edge instead of $n; char_accuracy says $st: $fig"
 }
 
-# The first arc's table and the entry {i j} planted for quantity q: the
-# first point char_compare judges it at.
+# The first arc's table.
 proc plant_table {ref} {
     return [dict get $ref arcs [lindex [dict keys [dict get $ref arcs]] 0] tables]
 }
 
+# The entry {i j} planted for quantity q: the first (which 0) or last (end)
+# point char_compare judges it at.
+proc plant_point {ref q which} {
+    return [lindex [cmp::points [plant_table $ref] $q] $which]
+}
+
 # run with that entry (edge e) at f times the stated error past the
 # reference's, on side (+1 above, -1 below), in char_compare's measure
-proc plant_entry {run ref q e side f} {
+proc plant_entry {run ref q e side f which} {
     set lim [dict get $cmp::stated $q]
     set pin [lindex [dict keys [dict get $ref arcs]] 0]
     set tables [plant_table $ref]
-    lassign [lindex [cmp::points $tables $q] 0] i j
+    lassign [plant_point $ref $q $which] i j
     set y [dict get $tables $i $j $e $q]
     set den [expr {$q in $cmp::relative_to_entry ? abs($y) : [cmp::scale $tables $q $e]}]
     dict set run arcs $pin tables $i $j $e $q [expr {$y + $side * $f * $lim * $den}]
@@ -59,19 +64,23 @@ proc plant_limits {runf reff dir} {
     set ref [lasso::read_file $reff]
     set cell [dict get $ref name]
     foreach q {delay transition energy qin} {
-        foreach e {rise fall} {
-            foreach side {1 -1} name {over under} {
-                set got {}
-                foreach f {1.02 0.98} {
-                    set copy [file join $dir $q.$e.$name.$f.dat]
-                    lasso::write_file $copy "[plant_entry $run $ref $q $e $side $f]\n"
-                    dict set got $f [compare $copy $reff]
+        # the first entry judged, then the last (the input charge is judged at one)
+        foreach which [expr {[llength [cmp::points [plant_table $ref] $q]] > 1 ? {0 end} : 0}] {
+            set tag [expr {$which eq "end" ? "_last" : ""}]
+            foreach e {rise fall} {
+                foreach side {1 -1} name {over under} {
+                    set got {}
+                    foreach f {1.02 0.98} {
+                        set copy [file join $dir $q.$e.$name$tag.$f.dat]
+                        lasso::write_file $copy "[plant_entry $run $ref $q $e $side $f $which]\n"
+                        dict set got $f [compare $copy $reff]
+                    }
+                    lassign [dict get $got 1.02] st fig
+                    lassign [dict get $got 0.98] st_in fig_in
+                    set at "([join [plant_point $ref $q $which] ,])"
+                    set ok [expr {$st eq "FAIL" && [string match "*$q $e $at*" $fig] && $st_in eq "PASS"}]
+                    puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_accuracy_${q}_${e}_$name$tag planted $q $e at $at 1.02 times the stated error [expr {$side > 0 ? "above" : "below"}] the reference (0.98 times in a second copy); char_accuracy says $st: [lindex [split $fig ";"] end]; inside: $st_in"
                 }
-                lassign [dict get $got 1.02] st fig
-                lassign [dict get $got 0.98] st_in fig_in
-                set at "([join [lindex [cmp::points [plant_table $ref] $q] 0] ,])"
-                set ok [expr {$st eq "FAIL" && [string match "*$q $e $at*" $fig] && $st_in eq "PASS"}]
-                puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_accuracy_${q}_${e}_$name planted $q $e at $at 1.02 times the stated error [expr {$side > 0 ? "above" : "below"}] the reference (0.98 times in a second copy); char_accuracy says $st: [lindex [split $fig ";"] end]; inside: $st_in"
             }
         }
     }
