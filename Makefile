@@ -153,7 +153,7 @@ ABUT_RESULTS := $(foreach a,$(ABUTS),$(R)/abut_$(a).drc_magic $(R)/abut_$(a).drc
 # ---- planted damage: each must fail the checks named (CHECK=PASS: must pass) --------
 # the spacing plants one grid step past the rule and at the rule itself
 DAMAGE := li_spacing_past li_spacing_inside poly_spacing_past poly_spacing_inside contact_removed n2_cut gate_y_to_a x_cut pin_off_track nwell_moved inputs_swapped \
-          dls_nor2_gate_y_to_a dls_nand2_n2_cut dls_nand2_inputs_swapped
+          dls_nor2_gate_y_to_a dls_nand2_n2_cut dls_nand2_inputs_swapped rail_vgnd_narrow rail_vpwr_narrow
 li_spacing_past_CHECKS      := drc_magic:li.3 drc_klayout:li.3
 li_spacing_inside_CHECKS    := drc_magic=PASS drc_klayout=PASS
 poly_spacing_past_CHECKS    := drc_magic:poly.2 drc_klayout:poly.2
@@ -164,6 +164,8 @@ gate_y_to_a_CHECKS     := lvs
 x_cut_CHECKS           := lvs
 pin_off_track_CHECKS   := pins
 nwell_moved_CHECKS     := nwell
+rail_vgnd_narrow_CHECKS := rails:VGND
+rail_vpwr_narrow_CHECKS := rails:VPWR
 inputs_swapped_CHECKS  := lvs
 dls_nor2_gate_y_to_a_CHECKS     := lvs
 dls_nand2_n2_cut_CHECKS         := lvs

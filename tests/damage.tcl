@@ -206,6 +206,17 @@ switch $env(DAMAGE) {
         port make 1
         set what "pin A label moved 0.05 um off its track crossing"
     }
+    rail_vgnd_narrow - rail_vpwr_narrow {
+        # one rail's inner edge moved in by a grid step, the other rail
+        # untouched: the rails check judges both (VGND at y 0 first, then VPWR)
+        set name lasso__inv_1
+        edit $name
+        set g [lasso::t grid]
+        set hr [expr {[lasso::t rail_w] / 2}]
+        set y [expr {$env(DAMAGE) eq "rail_vgnd_narrow" ? $hr - $g : [lasso::t cell_h] - $hr}]
+        erase_um metal1 -1 $y 10 [expr {$y + $g}]
+        set what "its [expr {$env(DAMAGE) eq "rail_vgnd_narrow" ? "VGND" : "VPWR"}] met1 rail one grid step ([format %.3f $g] um) narrower at its inner edge, the other rail untouched"
+    }
     nwell_moved {
         # the nwell's lower edge raised by 0.05 um
         set name lasso__inv_1

@@ -35,12 +35,14 @@ result("width", bb.left == 0 and bb.width() > 0 and bb.width() % SITE == 0,
 # Rails: the met1 shape on each cell edge is the full width, rail_w high, centred.
 RW = um(tmpl["rail_w"])
 m1 = region(68, 20)
-rails_ok = True
-for y in (0, H):
+rails_off = []
+for net, y in (("VGND", 0), ("VPWR", H)):
     probe = db.Region(db.Box(bb.left, y - 1, bb.right, y + 1))
     rail = m1.interacting(probe).bbox()
-    rails_ok &= rail == db.Box(bb.left, y - RW // 2, bb.right, y + RW // 2)
-result("rails", rails_ok, f"met1 {RW * dbu:.3f} um centred on y=0 and y={tmpl['cell_h']}")
+    if rail != db.Box(bb.left, y - RW // 2, bb.right, y + RW // 2):
+        rails_off.append(f"{net} {rail.left * dbu:.3f},{rail.bottom * dbu:.3f} to {rail.right * dbu:.3f},{rail.top * dbu:.3f}")
+result("rails", not rails_off, f"met1 {RW * dbu:.3f} um centred on y=0 and y={tmpl['cell_h']}"
+       + (f"; off: {', '.join(rails_off)}" if rails_off else ""))
 
 NW = um(tmpl["nwell_y"])
 nwell = region(64, 20)
