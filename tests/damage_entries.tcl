@@ -92,7 +92,8 @@ switch -- [lindex $what 0] {
             lassign [plant $lib $args $times] copy planted
             lassign [check arc_resim $copy $cell] verdict fig
             set want [expr {abs($times) > 1 ? "FAIL" : "PASS"}]
-            set named [expr {$want eq "PASS" || [regexp "off: \[^|\]*[lindex [split $t :] 1]" $fig]}]
+            # the entry named by its arc's (or pin's) input and its table
+            set named [expr {$want eq "PASS" || [regexp "off: \[^|\]*[string map {: { }} $t]" $fig]}]
             if {$verdict ne $want || !$named} {set ok 0}
             lappend figs "$times times: $planted: $verdict"
         }
