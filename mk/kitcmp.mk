@@ -66,19 +66,25 @@ $(KCMP_DRIVE): $(R)/kitcmp_drive_%: $$(KCMP_DATS_$$*) sim/kitcmp.tcl
 	@mkdir -p $(R)
 	tests/run_check - kitcmp_drive_$* $(KCD)/drive_$*.log -- tclsh sim/kitcmp.tcl drive $(filter %.dat,$^) > $@
 
-# inv_16's run replaced by inv_8's figures (an inv_16 no faster than inv_8,
-# as with its gates fed from one end): kitcmp_drive_tt must fail on inv 16
-$(R)/damage_kitcmp_drive: $(KCMP_DATS_tt) sim/kitcmp.tcl
-	@rm -rf $(T)/damage/kitcmp_drive && mkdir -p $(R) $(T)/damage/kitcmp_drive
-	d=$(T)/damage/kitcmp_drive; \
-	for f in $(filter-out %/lasso__inv_16.tt/kitcmp.dat,$(filter %.dat,$^)); do cp $$f $$d/$$(basename $$(dirname $$f)).dat; done; \
-	sed 's/^ours lasso__inv_8 /ours lasso__inv_16 /' $(KCD)/lasso__inv_8.tt/kitcmp.dat > $$d/lasso__inv_16.tt.dat; \
+# a drive's run replaced by the figures of the drive below it (an inverter
+# no faster than the one before, as with its gates fed from one end):
+# kitcmp_drive_tt must fail on that drive, the last of the inverters
+# (inv_16 given inv_8's), then the first compared (inv_2 given inv_1's)
+KCMP_DRIVE_DAMAGE_drive := 16 8
+KCMP_DRIVE_DAMAGE_drive_first := 2 1
+KCMP_DRIVE_DAMAGE := drive drive_first
+$(KCMP_DRIVE_DAMAGE:%=$(R)/damage_kitcmp_%): $(R)/damage_kitcmp_%: $(KCMP_DATS_tt) sim/kitcmp.tcl
+	@rm -rf $(T)/damage/kitcmp_$* && mkdir -p $(R) $(T)/damage/kitcmp_$*
+	d=$(T)/damage/kitcmp_$*; n=$(word 1,$(KCMP_DRIVE_DAMAGE_$*)); m=$(word 2,$(KCMP_DRIVE_DAMAGE_$*)); \
+	for f in $(filter %.dat,$^); do \
+	  case $$f in */lasso__inv_$$n.tt/kitcmp.dat) ;; *) cp $$f $$d/$$(basename $$(dirname $$f)).dat;; esac; done; \
+	sed "s/^ours lasso__inv_$$m /ours lasso__inv_$$n /" $(KCD)/lasso__inv_$$m.tt/kitcmp.dat > $$d/lasso__inv_$$n.tt.dat; \
 	v=$$(tclsh sim/kitcmp.tcl drive $$d/*.dat 2>&1); \
-	case $$v in "RESULT FAIL"*"inv 16"*) st=PASS;; *) st=FAIL;; esac; \
-	echo "$$st lasso__inv_16 damage_kitcmp_drive planted inv_16's run replaced by inv_8's figures; kitcmp_drive_tt says: $${v#RESULT }" > $@
+	case $$v in "RESULT FAIL"*"inv $$n "*) st=PASS;; *) st=FAIL;; esac; \
+	echo "$$st lasso__inv_$$n damage_kitcmp_$* planted inv_$$n's run replaced by inv_$$m's figures; kitcmp_drive_tt says: $${v#RESULT }" > $@
 
 ifeq ($(filter-out $(KIT_PAIRS),$(KIT_ALL)),)
-RESULTS += $(KCMP_DRIVE) $(R)/damage_kitcmp_drive
+RESULTS += $(KCMP_DRIVE) $(KCMP_DRIVE_DAMAGE:%=$(R)/damage_kitcmp_%)
 else
 WHOLE += kitcmp_drive
 endif
