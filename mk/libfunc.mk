@@ -26,16 +26,17 @@ $(R)/%.liberty_function_committed: lib/%.lib $$(foreach b,$$(call lib_benches,$$
 	@mkdir -p $(R) $(T)/liberty
 	$(call FUNC_RUN,$<,_committed) > $@
 
-# the case c-liberty-function (tests/fixtures/c-liberty-function): each planted
-# statement in a copy of a committed library must make liberty_function fail
-# naming the cell, the library's other cells passing
-FUNC_PLANTS := tests/fixtures/c-liberty-function/plants.txt
+# the case c-liberty-function (tests/fixtures/c-liberty-function) and the
+# project's own plants beside it: each planted statement in a copy of a
+# committed library must make liberty_function fail naming the cell, the
+# library's other cells passing
+FUNC_PLANTS := tests/fixtures/c-liberty-function/plants.txt tests/cases/liberty_function.plants
 FUNC_DAMAGE := $(shell awk '!/^\#/ && NF {print $$1}' $(FUNC_PLANTS))
 $(FUNC_DAMAGE:%=$(R)/damage_liberty_function_%): $(R)/damage_liberty_function_%: $(FUNC_PLANTS) $(wildcard lib/*.lib) \
         $(SIMS:%=$(R)/%.sim) tests/damage_liberty_function.sh tests/damage_liberty.tcl $(FUNC_TESTS)
 	@mkdir -p $(R) $(T)/damage/liberty_function
 	tests/run_check - damage_liberty_function_$* $(T)/damage/liberty_function/$*.log -- \
-	  tests/damage_liberty_function.sh $* $(FUNC_PLANTS) $(T)/damage/liberty_function $(SIMD) > $@
+	  tests/damage_liberty_function.sh $* $$(grep -l '^$* ' $(FUNC_PLANTS)) $(T)/damage/liberty_function $(SIMD) > $@
 
 # block_dls timed at tt with a copy of its Liberty stating dls_nor2_2 (l2b,
 # side input B tied low, on the path to q2) as a NAND2: OpenSTA holds its

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # damage_liberty_function.sh NAME PLANTS DIR SIMDIR
-# Plants row NAME of PLANTS (tests/fixtures/c-liberty-function/plants.txt:
-# library, cell, pin, attribute, from, to) in a copy of the library under
+# Plants row NAME of PLANTS (tests/fixtures/c-liberty-function/plants.txt or
+# tests/cases/liberty_function.plants: library, cell, pin, attribute, from,
+# to) in a copy of the library under
 # DIR/NAME (tests/damage_liberty.tcl set) and runs liberty_function on the
 # copy against the benches of the library's family and process in SIMDIR.
 # One RESULT line: PASS only when the planted cell's line FAILs on the
-# planted attribute and every other cell's PASSes.
+# planted attribute (an arc's: naming its input) and every other cell's PASSes.
 name=$1 plants=$2 dir=$3/$1 simdir=$4
 here=$(cd "$(dirname "$0")/.." && pwd)
 rm -rf "$dir" && mkdir -p "$dir"
@@ -23,5 +24,7 @@ tclsh "$here/tests/liberty_function.tcl" "$copy" "$check" "$simdir"/*."${family}
 said=$(sed -n "s/^RESULT \([A-Z]*\) $cell $check /\1: /p" "$dir/check.log")
 nothers=$(grep '^RESULT ' "$dir/check.log" | grep -vc "^RESULT [A-Z]* $cell ")
 npass=$(grep '^RESULT PASS ' "$dir/check.log" | grep -vc "^RESULT [A-Z]* $cell ")
-if [[ $said == FAIL:*"$attr"* ]] && [ "$nothers" -gt 0 ] && [ "$npass" -eq "$nothers" ]; then st=PASS; else st=FAIL; fi
+want=$attr
+[[ $pin == */* ]] && want="${pin#*/}->${pin%/*} $attr"
+if [[ $said == FAIL:*"$want"* ]] && [ "$nothers" -gt 0 ] && [ "$npass" -eq "$nothers" ]; then st=PASS; else st=FAIL; fi
 echo "RESULT $st $cell damage_liberty_function_$name planted $planted; $check says ${said:-nothing of $cell (see $dir/check.log)}; the other cells: $npass of $nothers pass"
