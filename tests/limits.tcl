@@ -55,18 +55,15 @@ proc limits::bench {name family corner ext drv vdir dir} {
 
 # Level plant: a copy of each netlist with an ideal clamp on every output,
 # a current of 1 A/V of the output beyond frac of VDD (above it for the
-# high level, below it for the low one), only when VDD is supply when one
-# is given, and only from t0 to t1 when window {t0 t1} is given.  The clamp
-# holds the settled level there to microvolts.
-proc limits::plant_clamp {cell ext dir level frac supply window} {
+# high level, below it for the low one), switched by gate (B-source factors,
+# each "(...)*": "" always on).  The clamp holds the settled level there to
+# microvolts.
+proc limits::plant_clamp {cell ext dir level frac gate} {
     set name [dict get $cell name]
-    set vdd "V(VPWR,VGND)"
-    set on [expr {$supply eq "" ? "" : "(abs($vdd-$supply)<0.005)*"}]
-    if {$window ne ""} {append on [format "(time>=%.6g)*(time<%.6g)*" {*}$window]}
     set extra [lmap o [lasso::pins_of $cell output] {
-        set beyond [expr {$level eq "high" ? "V($o,VGND)-$frac*$vdd" : "$frac*$vdd-V($o,VGND)"}]
+        set beyond [expr {$level eq "high" ? "V($o,VGND)-$frac*V(VPWR,VGND)" : "$frac*V(VPWR,VGND)-V($o,VGND)"}]
         set sign [expr {$level eq "high" ? "" : "-"}]
-        string cat "Bplant_$o $o VGND I=$sign${on}max($beyond,0)"
+        string cat "Bplant_$o $o VGND I=$sign${gate}max($beyond,0)"
     }]
     foreach sub {. c} {
         set text [lasso::read_file [file join $ext $sub $name.spice]]
@@ -76,19 +73,44 @@ proc limits::plant_clamp {cell ext dir level frac supply window} {
     }
 }
 
-# The bench's step (sim::logic_deck: vector k held from k holds) of the
-# first or last vector after the first edge whose settled output is level
-# (high 1, low 0).
-proc limits::level_step {cell vdir dir level which} {
-    set vecs [sim::vectors [llength [lasso::pins_of $cell input]]]
-    set expect [sim::expect $cell [file join $vdir [dict get $cell name].v] $vecs $dir]
+# Where a one-element level row's clamp acts: {gate complaint what}, the
+# gate's factors, the start of the one complaint the function line must make
+# and the words for the plant.  which: first or last, of the vectors of the
+# walk after its first edge whose output settles at level (the clamp on
+# only in the second half of that vector's hold, where the bench reads it),
+# or op_first, op_last, of the input states whose operating point's output
+# is at level (on at time 0 only, with the cell's inputs in that state).
+proc limits::one_element {cell vdir dir hold level which} {
+    set ins [lasso::pins_of $cell input]
     set o [lindex [lasso::pins_of $cell output] 0]
+    set vecs [sim::vectors [llength $ins]]
+    set expect [sim::expect $cell [file join $vdir [dict get $cell name].v] $vecs $dir]
+    set want [expr {$level eq "high"}]
     set ks {}
-    for {set k 1} {$k < [llength $vecs]} {incr k} {
-        if {[dict get [lindex $expect $k] $o] == ($level eq "high")} {lappend ks $k}
+    if {[string match op_* $which]} {
+        foreach st [lsort -integer -unique $vecs] {
+            if {[dict get [lindex $expect [lsearch -exact $vecs $st]] $o] == $want} {lappend ks $st}
+        }
+        set at [dict get {op_first 0 op_last end} $which]
+    } else {
+        for {set k 1} {$k < [llength $vecs]} {incr k} {
+            if {[dict get [lindex $expect $k] $o] == $want} {lappend ks $k}
+        }
+        set at [dict get {first 0 last end} $which]
     }
-    if {[llength $ks] < 2} {error "limits: [dict get $cell name] settles $level after one vector at most: no first and last to plant apart"}
-    return [lindex $ks [dict get {first 0 last end} $which]]
+    if {[llength $ks] < 2} {error "limits: [dict get $cell name] is $level in one [expr {[string match op_* $which] ? "input state" : "vector"}] at most: no first and last to plant apart"}
+    set k [lindex $ks $at]
+    if {[string match op_* $which]} {
+        set gate "(time<=0)*"
+        set i 0
+        foreach p $ins {
+            append gate "(V($p,VGND)[expr {[sim::bit $k $i] ? ">" : "<"}]0.5*V(VPWR,VGND))*"
+            incr i
+        }
+        return [list $gate "operating point, inputs $k: " ", in the operating point of the [string range $which 3 end] input state whose output is $level ([sim::state_name $ins $k]) only"]
+    }
+    return [list [format "(time>=%.6g)*(time<%.6g)*" [expr {($k + 0.5) * $hold}] [expr {($k + 1) * $hold}]] \
+                "vec $k " ", in the $which vector whose output settles $level (vec $k) only"]
 }
 
 # Copies of each netlist whose devices the command prefix pick accepts
@@ -244,16 +266,13 @@ proc limits::plant_level {name row ext vdir dir} {
     lassign [expr {$where eq "all" ? {"" ""} : $where}] pcorner psupply
     set vector [dict get $row vector]
     if {$vector ne "all" && $where eq "all"} {error "limits: $name plants one vector: it needs one corner and supply"}
-    set window ""
+    set gate [expr {$psupply eq "" ? "" : "(abs(V(VPWR,VGND)-$psupply)<0.005)*"}]
     set on ""
     if {$vector ne "all"} {
-        # the second half of that vector's hold, where the bench reads it
-        set k [level_step $cell $vdir $dir $level $vector]
-        set hold [dict get $fam hold $pcorner]
-        set window [list [expr {($k + 0.5) * $hold}] [expr {($k + 1) * $hold}]]
-        set on ", in the $vector vector whose output settles $level (vec $k) only"
+        lassign [one_element $cell $vdir $dir [dict get $fam hold $pcorner] $level $vector] g complaint on
+        append gate $g
     }
-    plant_clamp $cell $ext [file join $dir planted] $level $frac $psupply $window
+    plant_clamp $cell $ext [file join $dir planted] $level $frac $gate
     set lines {}
     foreach corner [dict get $fam corners] {
         set planted [expr {$where eq "all" || $corner eq $pcorner}]
@@ -278,7 +297,7 @@ proc limits::plant_level {name row ext vdir dir} {
         if {$t in $hit && $side eq "past"} {
             # every complaint the planted level, nothing else
             set only [expr {[llength [lmap b [split $fig ";"] {expr {[string match "*$want" [string trim $b]] ? [continue] : $b}}]] == 0}]
-            if {$vector ne "all" && !([string match "vec $k *" $fig] && [llength [split $fig ";"]] == 1)} {set only 0}
+            if {$vector ne "all" && !([string match "$complaint*" $fig] && [llength [split $fig ";"]] == 1)} {set only 0}
             if {$st ne "FAIL" || !$only} {set ok 0}
             lappend said "$t [expr {$st eq "FAIL" ? "fails" : "PASSES"}]: $fig"
         } elseif {$t in $hit} {

@@ -12,7 +12,9 @@
 #       function line fails, the others pass), or all (every corner and
 #       supply: every line passes at the planted level); VECTOR first or
 #       last: only in the hold of the first or last vector of the walk whose
-#       output settles at LEVEL (the line must fail on that vector alone)
+#       output settles at LEVEL, op_first or op_last: only in the operating
+#       point of the first or last input state whose output is at LEVEL (the
+#       line must fail on that one alone)
 #   hysteresis NAME CELL PIN SIDE
 #       PIN's gates at tt fed a share of the way to the output (ideal
 #       sources in series with them), searched until PIN's hysteresis is the
@@ -49,16 +51,22 @@ foreach corner {tt ss} {
 level cmos_voh_inside lasso__inv_1 high inside all
 level cmos_vol_inside lasso__inv_1 low inside all
 
-# function's levels are judged over every vector of the walk: a NAND2's
-# high level in one vector alone, the first of the walk's six, then the
-# last, and its low level in the first of its two, then the last, at tt and
-# the family supply
+# function's levels are judged over every vector of the walk and every
+# input state's operating point: a NAND2's high level in one vector alone,
+# the first of the walk's six, then the last, and its low level in the first
+# of its two, then the last, at tt and the family supply; the operating
+# points' (CMOS) in the first of a NAND2's three high states, then the last,
+# and in the first of a NOR2's three low ones, then the last
 foreach {fam cell v} {dls lasso__dls_nand2_1 0.40 cmos lasso__nand2_1 1.80} {
     foreach l {voh vol} {
         foreach which {first last} {
             level ${fam}_${l}_past_$which $cell [dict get {voh high vol low} $l] past [list tt $v] $which
         }
     }
+}
+foreach which {op_first op_last} {
+    level cmos_voh_past_$which lasso__nand2_1 high past {tt 1.80} $which
+    level cmos_vol_past_$which lasso__nor2_1 low past {tt 1.80} $which
 }
 
 # balance_tt, DLS 25% and CMOS 15%: the worse input A (B fine), then B (A
