@@ -273,14 +273,17 @@ proc limits::plant_level {name row ext vdir dir} {
         append gate $g
     }
     plant_clamp $cell $ext [file join $dir planted] $level $frac $gate
+    # a one-element row is judged at its own corner (the others' benches are
+    # the healthy cell's, which the all-vector rows already run)
+    set corners [expr {$vector eq "all" ? [dict get $fam corners] : [list $pcorner]}]
     set lines {}
-    foreach corner [dict get $fam corners] {
+    foreach corner $corners {
         set planted [expr {$where eq "all" || $corner eq $pcorner}]
         set e [expr {$planted ? [file join $dir planted] : $ext}]
         lappend lines {*}[lindex [bench [dict get $cell name] $family $corner $e [file join $ext c] $vdir [file join $dir $corner]] 0]
     }
     set supplies [concat [dict get $fam vdd] [dict get $fam supplies]]
-    set tags [concat {*}[lmap c [dict get $fam corners] {lmap v $supplies {function_check $v $c}}]]
+    set tags [concat {*}[lmap c $corners {lmap v $supplies {function_check $v $c}}]]
     set hit [expr {$where eq "all" ? $tags : [list [function_check $psupply $pcorner]]}]
     set what "every output's settled $level level held at $frac VDD by an ideal clamp (limit $limit VDD), [expr {$where eq "all" ? "at every corner and supply" : "at $pcorner, $psupply V only"}]$on"
     set want "($frac VDD) want [expr {$level eq "high"}]"
