@@ -246,7 +246,7 @@ netlist in build/test/damage/gate_r/ext) and the kit's 0.30/0.54 (`gate_r`, belo
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
 | `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with an hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 flavour MP=pfet_01v8_hvt w MP=1.61` refused) |
 | `lvs` | the self-check's netgen run with the kit setup (w and l held to 1%): the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent); and the CDL's `.subckt` line lists the ports in the order of the cell's Verilog module and LEF macro, both written beside it (gen/ports.tcl; netgen matches a top circuit's pins by name, so LVS alone passed a subckt line out of order, and a netlister reading the CDL by position would join B's net to A).  The line names the ports and the views compared; the same check (gen/check.tcl `run_lvs`) runs on every library cell, every variant a call makes and, in `block_lvs`, on the block's CDL | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped), `damage_dls_nor2_gate_y_to_a` (dls_nor2_1's pull-up nfet's gate on A), `damage_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut between its stack and MPB), `damage_dls_nand2_inputs_swapped` (dls_nand2_1 drawn with MNBA's and MNBB's gates exchanged, B next to n2); `damage_lvs_*` (the case tests/fixtures/c-lvs-cdl, a copy of shared/cases/c-lvs-cdl: copies of nand2_1's CDL, each edit a line of tests/cases/lvs_cdl.plants applied by tests/cdl_plant.tcl, run through `run_lvs` against the unchanged layout (tests/lvs_cdl.tcl), one line each, PASS when lvs gave the case's verdict): `damage_lvs_ports_a_b`, `damage_lvs_ports_b_y` (A and B, B and Y swapped on the subckt line, devices unchanged: port order), `damage_lvs_w_past_up`, `damage_lvs_w_past_down` (MNA's w 0.586 and 0.574 against 0.580, +-1.03%: property error), `damage_lvs_l_past_up` (MNA's l 0.1516, +1.07%), and just inside, which must pass: `damage_lvs_w_inside_up`, `damage_lvs_w_inside_down` (0.585, 0.575: +-0.86%), `damage_lvs_l_inside_up` (0.1514, +0.93%), `damage_lvs_unchanged`; the device is found by name, and a case value that no longer sits at its stated offset from the CDL's (MNA redrawn) fails its line as stale; `damage_gen_cdl_ports` (the issue's input: the generator's CDL writer swapping the first two ports on the .subckt line; `nand2 1` must fail its self-check on lvs and leave nothing) |
-| `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
+| `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS; `rails` names each rail off | `damage_pin_off_track`, `damage_nwell_moved`, `damage_rail_vgnd_narrow`, `damage_rail_vpwr_narrow` (inv_1's VGND rail, then its VPWR rail, one grid step narrower at its inner edge, the other untouched: `rails` must fail naming it) |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
 | `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from each input pin (matched to the twin's pin of the same name), and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
 | `badinput_*`, `help` | bad requests (each fault listed under Generator, `-o` with no folder) end in one line naming the parameter and allowed values, exit non-zero, change no file; `-h` prints the usage and exits 0 | `badinput_twin` (a valid request must be reported as not rejected), `badinput_name_clash` (a variant named as a library cell is refused) |
@@ -315,7 +315,7 @@ only.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply (and those of a DLS cell's two-stack reference, below), and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_func_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut), `damage_tie_open` (tie's pfet removed); at the limits (below, Gates at their limits): dls_inv_1's settled high held at 0.79 VDD at one corner and supply only, each of the six in turn (`damage_dls_voh_past_<corner>_<V>`), and its low at 0.11 VDD (`damage_dls_vol_past_<corner>_<V>`): that line must fail naming only the planted level, the other five pass; at 0.81 and 0.09 VDD everywhere (`damage_dls_voh_inside`, `damage_dls_vol_inside`): all six pass, reporting the planted level.  CMOS is judged the same way against its own VOH, so inv_1 has its own: 0.89 and 0.11 VDD at tt, then at ss (`damage_cmos_voh_past_<corner>`, `damage_cmos_vol_past_<corner>`), 0.91 and 0.09 everywhere (`damage_cmos_voh_inside`, `damage_cmos_vol_inside`) |
+| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply (and those of a DLS cell's two-stack reference, below), and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_func_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut), `damage_tie_open` (tie's pfet removed); at the limits (below, Gates at their limits): dls_inv_1's settled high held at 0.79 VDD at one corner and supply only, each of the six in turn (`damage_dls_voh_past_<corner>_<V>`), and its low at 0.11 VDD (`damage_dls_vol_past_<corner>_<V>`): that line must fail naming only the planted level, the other five pass; at 0.81 and 0.09 VDD everywhere (`damage_dls_voh_inside`, `damage_dls_vol_inside`): all six pass, reporting the planted level; the levels are judged over every vector of the walk, so dls_nand2_1's high level is planted in the first of its six high vectors alone, then the last, and its low level in the first of its two, then the last (`damage_dls_voh_past_first`, `_last`, `damage_dls_vol_past_first`, `_last`: tt, 0.40 V; the line must fail on that vector alone), and nand2_1's the same at 1.80 V (`damage_cmos_voh_past_first` ...); the operating points' levels the same way, in one input state alone, the first at that level, then the last: nand2_1's high (A=0,B=0, then A=0,B=1) and nor2_1's low (A=1,B=0, then A=1,B=1) at tt (`damage_cmos_voh_past_op_first`, `_op_last`, `damage_cmos_vol_past_op_first`, `_op_last`).  CMOS is judged the same way against its own VOH, so inv_1 has its own: 0.89 and 0.11 VDD at tt, then at ss (`damage_cmos_voh_past_<corner>`, `damage_cmos_vol_past_<corner>`), 0.91 and 0.09 everywhere (`damage_cmos_voh_inside`, `damage_cmos_vol_inside`) |
 | `hysteresis_tt` | a quasi-static ramp up and down on each input in turn, the others at their non-controlling values (`sim::arcs`: nand2's other input high, nor2's low), one deck per input, gives switch points at least 50 mV apart on every input of every DLS cell at 0.40 V; the line names each input's (a cell of several inputs) and fails on any that misses | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A), `damage_hyst_dls_nor2_gate_y_to_a` (the same on dls_nor2_1), at the limit (below, Gates at their limits; the case tests/fixtures/c-hyst-order), one input's gates fed a share of the way to Y by ideal sources in series with them in the cell's netlists, the share searched on that input's own ramp deck until its hysteresis is 46 mV (past) or 54 mV (inside), within 1 mV, the other input untouched: `damage_hyst_a_near_limit`, `damage_hyst_b_near_limit` (dls_nand2_1's A, then B, at 0.31 of Y: 46 mV, the other 116 mV; must fail, every other input at 50 mV or more), `damage_hyst_a_inside`, `damage_hyst_b_inside` (0.28 of Y: 54 mV; must pass), `damage_hyst_dls_nor2_a_near_limit`, `damage_hyst_dls_nor2_b_near_limit` (dls_nor2_1's A, then B, at 0.35: 46 mV, the other 123 mV): the least is taken over the inputs, so a verdict kept from one input alone (the first or the last) passes one of each pair |
 | `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
 | `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a series stack's midpoint s1, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
@@ -348,7 +348,18 @@ the limit less (past) or more (inside) 0.01 VDD, switched on only at the
 supply planted; the bench reads the corner planted on the copy and the
 other corner on the cell's own netlist, and the line must report that
 level to three places (it holds the level within 0.1 mV, 0.0001 VDD, at
-1.8 V).  A balance row puts an ideal source in series with each gate of
+1.8 V).  A level row of one element switches its clamp on in one vector of
+the walk alone (the second half of its hold, where the bench reads it: a
+`time` window) or in one input state's operating point alone (at time 0,
+with the cell's inputs in that state), the first at that level, then the
+last: the line must fail on that element and nothing else.  A hysteresis
+row feeds each gate of one input a share of the way to the output (an ideal
+source in series with it: (1 - k) of its net plus k of Y) and searches k on
+that input's own ramp deck (sim::ramp_deck, the bench's) as the balance
+rows search their offset (from 0 and 0.25, by inverse interpolation, 4
+ramp runs), until its hysteresis is 46 mV (past) or 54 mV (inside), within
+1 mV; the full bench must then fail (pass) with that input's figure the one
+searched and every other input at 50 mV or more.  A balance row puts an ideal source in series with each gate of
 the pfets (rise) or nfets (fall) an input drives, which moves the other
 input's edges by under 0.5% (a NAND2's pull-ups are parallel: A's pfets
 are off, only further off, while B switches), and searches the offset: reduced runs of the bench's deck (the
@@ -365,9 +376,14 @@ cells and 0.26 on the planted copies (`tclsh tests/limits.tcl steps CELL
 build/ext build/verilog DIR build/test/limits/ROW/planted`; 26.00% at the
 bench's step is 26.10-26.19% at 15000), a CMOS figure by 0.02; the
 capacitors in reverse order move it 0.035 points.  The same deck gives the
-same figure to the last digit.  The 32 rows take about 4.5 core-minutes
-(255 and 276 core-seconds in two runs with `make -j2`: each DLS level row
-two benches of dls_inv_1, 5-6 s; a DLS NAND2 balance row 22-28 s).
+same figure to the last digit.  The 32 rows of issue 46 take about 4.5
+core-minutes (255 and 276 core-seconds in two runs with `make -j2`: each DLS
+level row two benches of dls_inv_1, 5-6 s; a DLS NAND2 balance row 22-28
+s); the 18 rows of issue 54 (the hysteresis rows and the one-element level
+rows, a one-element row benched at its own corner only) 151 core-seconds
+in a run of all 50 with `make -j2` on a shared machine (399 core-seconds
+in all): a hysteresis row 12-16 s, a DLS NAND2 level row 9-10 s, a CMOS
+one 3-6 s.
 
 `make balance` calls the generator with a balance target of half the family's
 limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
@@ -486,14 +502,14 @@ compared.
 | `lef_openroad` | OpenROAD reads the LEF, makes rows of `lasso12t` and the tracks; every li1/met1 pin of a placed grid of all cells lands on a track crossing; taps by the tap rule and fillers fill the core | `damage_lef_site` (a macro on the kit's SITE), `damage_lef_tracks` (met1 tracks moved half a pitch) |
 | `readme_sites` | each width the Cells table above states in sites ("(N and M sites", the row's cells in order; "against the kit's P and Q", their kit twins) equals its macro's SIZE over the 0.46 um site: in `lib/lasso.lef`, in a generator call's LEF for a cell outside the library (`lasso__nand3_1`), in the kit's `sky130_fd_sc_hd.lef` for a twin; the line names each cell that differs, and fails when the table states none (tests/readme_sites.tcl) | `damage_readme_sites` (a copy of README.md with the table's first count one higher: must fail naming that cell) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
-| `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes) |
+| `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry, the table's first point, 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes), and the same at its last point (`..._over_last`/`_under_last`; the input charge is judged at one point) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
-| `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%, capacitances 0.4%, energies at most 0.52 of their limit (a DLS buffer's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every cell must pass both checks), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the table) and 0.95 times (must pass) |
-| `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector, and its cell_leakage_power their mean, (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
+| `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%, capacitances 0.4%, energies at most 0.52 of their limit (a DLS buffer's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every cell must pass both checks), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the input and the table) and 0.95 times (must pass), and the same on their A arcs (`damage_entries_limit_a_*`: the last arc, then the first, the other left alone) |
+| `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector, and its cell_leakage_power their mean, (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (nand2_1's first state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass), `damage_liberty_leak_over_last`, `damage_liberty_leak_under_last` (its last state's) |
 | `case_nor2_settled` | the case tests/fixtures/c-nor2-settled (cases.tsv): each committed library's entry it names (CMOS NOR2's rise through A with B low, and control entries) within max(5%, 2 ps) of the value simulated outside the project from the settled start; one line per row | its first fifteen rows failed on the libraries characterized before every edge started from its operating point (nor2_2's cell_rise at the first point 10.8% fast) |
-| `liberty_function_<corner>`, `liberty_function_committed_<corner>` | what each library states of a cell's logic is what the cell does in simulation (tests/liberty_function.tcl, one line per cell with an output and library, tt and ss, both families; `_committed` reads `lib/*.lib`, the other the library this run writes): each output's `function`, evaluated in every input state by a parser of the Liberty boolean syntax (`!` `'` `^` `&` `*` juxtaposition `\|` `+`, parentheses, 0 and 1, OpenSTA's precedence), equals the level the cell's bench settled to in that state (sim/bench.tcl's transient at the library's supply, each step's settled `s<k>_<out>` judged against the family's VOH/VOL as the benches judge it; the tie's operating point), and each input the simulated output depends on has a timing arc whose `timing_sense` (unstated: the one the function implies, as OpenSTA reads it) is that input's unateness in the simulated table, positive, negative or non-unate; no arc from an input the output ignores, and every cell of the library with an output is benched.  The truth is the simulation of the extracted cell, never the table's function the Liberty writer and the Verilog model both come from; no table value is read.  Measured: 124 lines, 31 cells (29 logic cells and the tie in each family) per library, all pass | the case `tests/fixtures/c-liberty-function` (copied from `shared/cases`), its plants a table (`plants.txt`: library, cell, pin or arc, attribute, from, to) each planted in a copy of a committed library by `tests/damage_liberty_function.sh`, which passes when the planted cell's line fails on the planted attribute and every other cell's passes: `damage_liberty_function_nor2_as_nand2` (nor2_1 stated `!(A&B)`, tt CMOS), `_dls_nand2_as_nor2` (dls_nand2_2 stated `!(A\|B)`, ss DLS), `_buf_inverting` (buf_8 stated `!A`, ss CMOS), `_inv_positive` (inv_1's arc positive_unate, tt CMOS), `_dls_nor2_b_positive` (dls_nor2_1's B arc positive_unate, tt DLS) |
+| `liberty_function_<corner>`, `liberty_function_committed_<corner>` | what each library states of a cell's logic is what the cell does in simulation (tests/liberty_function.tcl, one line per cell with an output and library, tt and ss, both families; `_committed` reads `lib/*.lib`, the other the library this run writes): each output's `function`, evaluated in every input state by a parser of the Liberty boolean syntax (`!` `'` `^` `&` `*` juxtaposition `\|` `+`, parentheses, 0 and 1, OpenSTA's precedence), equals the level the cell's bench settled to in that state (sim/bench.tcl's transient at the library's supply, each step's settled `s<k>_<out>` judged against the family's VOH/VOL as the benches judge it; the tie's operating point), and each input the simulated output depends on has a timing arc whose `timing_sense` (unstated: the one the function implies, as OpenSTA reads it) is that input's unateness in the simulated table, positive, negative or non-unate; no arc from an input the output ignores, and every cell of the library with an output is benched.  The truth is the simulation of the extracted cell, never the table's function the Liberty writer and the Verilog model both come from; no table value is read.  Measured: 124 lines, 31 cells (29 logic cells and the tie in each family) per library, all pass | the case `tests/fixtures/c-liberty-function` (copied from `shared/cases`), its plants a table (`plants.txt`: library, cell, pin or arc, attribute, from, to) each planted in a copy of a committed library by `tests/damage_liberty_function.sh`, which passes when the planted cell's line fails on the planted attribute and every other cell's passes: `damage_liberty_function_nor2_as_nand2` (nor2_1 stated `!(A&B)`, tt CMOS), `_dls_nand2_as_nor2` (dls_nand2_2 stated `!(A\|B)`, ss DLS), `_buf_inverting` (buf_8 stated `!A`, ss CMOS), `_inv_positive` (inv_1's arc positive_unate, tt CMOS), `_dls_nor2_b_positive` (dls_nor2_1's B arc positive_unate, tt DLS); beside the case, `_dls_nor2_a_positive` (its A arc: tests/cases/liberty_function.plants); an arc's plant must fail naming its input |
 | `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (the nand2_1's and nor2_1's A and B of each family) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
-| `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_b` (nand2_1's B arc) |
+| `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_a`, `damage_verilog_delay_halved_b` (nand2_1's A arc, then its B arc, the other left alone) |
 | `synth_map` | Yosys synthesizes `tests/cases/nandnor.v` (a few NANDs, NORs, an AOI and an OAI, and a two-bit adder written with `&`, `\|` and `~`) and maps it with `abc -liberty` onto a committed tt Liberty: the CMOS one (result `synth_map`, `SYNTH_LIB=` names another, mk/synth.mk; ABC reads its times in ns, that Liberty's unit) and the DLS one (result `synth_map_dls`, `SYNTH_LIB_DLS=`; ABC reads no `1ms` and its mapper counts whole picoseconds, so it reads a copy stating `1ns`: one scale for every time, a 13 ms delay 13094 ps rather than an overflowing 1.3e10; the CMOS library read at 100ps and at 1ps maps to the same netlist): no generic `$_` cell is left, every cell is one of the library's, and the mapped netlist, with the cells' Liberty functions, is equivalent to the design (`sat` proves a miter); the line counts the cells of each type (tests/synth_map.tcl) | `damage_synth_no_nand_nor`, `damage_synth_dls_no_nand_nor` (each Liberty without its nand2 and nor2 cells: ABC cannot map, synth_map fails) |
 | `clkcmp_<frame>_<corner>` | each clock-buffer comparison run gave every figure for every cell | `damage_clkcmp` (clkbuf_4's output pull-up pfets removed in its netlist) |
 
@@ -595,7 +611,7 @@ each figure is taken.
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
 | `kitcmp_<corner>` | each pair's run gave every figure of both cells, from every input and in every input state (positive, but for one edge's signed energy; leakage above the op's abstol) and full-swing outputs after every hold | `damage_kitcmp_output_open` (buf_2's output port cut from the cell in its netlist), `damage_kitcmp_pullup_lvt` (buf_2's pull-ups back on pfet_01v8: its leakage must enter the figures list at tt and ss), `damage_kitcmp_input_open` (nand2_1's input B cut from the cell in its netlist: kitcmp_tt fails on the figures from B) |
-| `kitcmp_drive_<corner>` | within each CMOS cell type the delay at 50 fF falls with drive (inv 1 to 16, buf 2 to 16, clkbuf 4 to 16, nand2 and nor2 1 to 2 from each input): a large cell whose gates are fed through kilohms of poly is not faster | `damage_kitcmp_drive` (inv_16's run replaced by inv_8's figures) |
+| `kitcmp_drive_<corner>` | within each CMOS cell type the delay at 50 fF falls with drive (inv 1 to 16, buf 2 to 16, clkbuf 4 to 16, nand2 and nor2 1 to 2 from each input): a large cell whose gates are fed through kilohms of poly is not faster | `damage_kitcmp_drive` (inv_16's run replaced by inv_8's figures), `damage_kitcmp_drive_first` (inv_2's by inv_1's: the first inverter compared) |
 
 ### Energy in the Liberty
 
@@ -680,7 +696,12 @@ run (commit 9925fbc: 31.2 min and 62 core-minutes on two cores, 1358
 checks), against `reports/ci_timing_before.md`, the run before (970449f:
 34.7 min, 69 core-minutes, 1137 checks); of the checks added since, every
 Liberty entry's re-simulation (`arc_resim`, ngspice kind "arc") takes 7.6
-core-minutes and the logic gates' limit plants ("limits") 3.3.
+core-minutes and the logic gates' limit plants ("limits") 3.3.  The plants in
+both orders of issue 54 (each gate that judges a worst or least over
+inputs, vectors, states, points or rails planted on the first element, then
+the last) add about 3 core-minutes, measured apart at `make -j2`: the
+limit rows 151 core-seconds, the rest 26 (the two rail plants 16), less
+the 8 of the hysteresis plant they replace.
 
 Build output lives under `build/` (ignored by git, as are `*.spef`, `*.def`
 and `*.log` anywhere; a fixture a test reads is committed all the same).
