@@ -265,7 +265,7 @@ proc limits::plant_level {name row ext vdir dir} {
     set where [dict get $row where]
     lassign [expr {$where eq "all" ? {"" ""} : $where}] pcorner psupply
     set vector [dict get $row vector]
-    if {$vector ne "all" && $where eq "all"} {error "limits: $name plants one vector: it needs one corner and supply"}
+    if {$vector ne "all" && $where eq "all"} {error "limits: $name plants one element: it needs one corner and supply"}
     set gate [expr {$psupply eq "" ? "" : "(abs(V(VPWR,VGND)-$psupply)<0.005)*"}]
     set on ""
     if {$vector ne "all"} {
