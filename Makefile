@@ -9,7 +9,8 @@ export SHELLOPTS := pipefail
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 NPROC ?= $(shell nproc)
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic on a script (its last word), exiting 1 when the script raises
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc gen/magic_run.tcl
 
 ALL_CELLS := $(shell tclsh gen/list.tcl cells)
 CELLS ?= $(ALL_CELLS)
