@@ -8,20 +8,19 @@
 name=$1 cells=$2 dir=$3
 shift 3
 here=$(cd "$(dirname "$0")" && pwd)
-magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $here/../gen/magic_run.tcl"
+set -o pipefail
 rm -rf "$dir" && mkdir -p "$dir"
 planted=$(DAMAGE=$name CELLDIR=$cells OUTDIR=$dir $magic "$here/damage.tcl" </dev/null 2>&1 \
-          | tee "$dir/plant.log" | sed -n 's/^PLANTED //p')
+          | tee "$dir/plant.log" | sed -n 's/^PLANTED //p') || { echo "damage.sh: $name could not plant (see $dir/plant.log)" >&2; exit 1; }
 cell=${planted%% *} what=${planted#* }
-if [ -z "$planted" ] || [ ! -f "$dir/$cell.mag" ]; then
-    echo "RESULT FAIL ${cell:-?} damage_$name could not plant (see $dir/plant.log)"
-    exit 0
-fi
+[ -n "$planted" ] && [ -f "$dir/$cell.mag" ] || { echo "damage.sh: $name planted no cell (see $dir/plant.log)" >&2; exit 1; }
 CELLDIR=$dir TAPDIR=$cells CELL=$cell OUTDIR=$dir/check CDL=$cells/$cell.cdl \
-    $magic "$here/../gen/check_cell.tcl" </dev/null > "$dir/magic.log" 2>&1
+    $magic "$here/../gen/check_cell.tcl" </dev/null > "$dir/magic.log" 2>&1 \
+    || { echo "damage.sh: the self-check stopped on $cell (see $dir/magic.log)" >&2; exit 1; }
 results=$(sed -n 's/^RESULT //p' "$dir/magic.log"
           klayout -b -r "$here/invariants.py" -rd gds="$dir/$cell.gds" -rd template="$TEMPLATE" \
-              2>&1 | sed -n 's/^RESULT //p')
+              2>&1 | sed -n 's/^RESULT //p') || { echo "damage.sh: the invariants stopped on $cell" >&2; exit 1; }
 echo "$results" > "$dir/results.txt"
 ok=() bad=() said=()
 for want in "$@"; do

@@ -15,10 +15,12 @@
 #                in its RC netlist: kitcmp_tt must fail on the figures from PIN
 damage=$1 cell=$2 ext=$3 kit=$4 cells=$5 healthy=$6 dir=$7
 here=$(cd "$(dirname "$0")/.." && pwd)
+die() { echo "damage_kitcmp: $damage: $*" >&2; exit 1; }
 rm -rf "$dir" && mkdir -p "$dir/ext/c"
 run() {  # CORNER: the comparison on the planted copy; its RESULT line
     env EXTDIR="$dir/ext" LOADDIR="$ext/c" KITDIR="$kit" CELLDIR="$cells" \
-        tclsh "$here/sim/kitcmp.tcl" run "$cell" "$1" "$dir/$cell.$1" > "$dir/$cell.$1.out" 2>&1
+        tclsh "$here/sim/kitcmp.tcl" run "$cell" "$1" "$dir/$cell.$1" > "$dir/$cell.$1.out" 2>&1 \
+        || die "the comparison stopped (see $dir/$cell.$1.out)"
     grep "^RESULT [A-Z]* $cell kitcmp_$1 " "$dir/$cell.$1.out"
 }
 case $damage in
@@ -28,14 +30,12 @@ case $damage in
         done
         n=$(grep -c 'sky130_fd_pr__pfet_01v8 ' "$dir/ext/$cell.spice")
         what="its $n pfet_01v8_hvt on pfet_01v8"
-        if [ "$n" -eq 0 ]; then
-            echo "RESULT FAIL $cell damage_kitcmp_$damage nothing planted: no pfet_01v8_hvt in $ext/$cell.spice"
-            exit 0
-        fi
-        corners=$(tclsh "$here/sim/kitcmp.tcl" corners)
-        for c in $corners; do run "$c" > /dev/null; done
+        [ "$n" -gt 0 ] || die "nothing planted: no pfet_01v8_hvt in $ext/$cell.spice"
+        corners=$(tclsh "$here/sim/kitcmp.tcl" corners) || die "no corners"
+        for c in $corners; do run "$c" > /dev/null || exit 1; done
         list() {  # KITCMPDIR OUT: CELL's leakage rows of that list, "figure measured" each
-            KITCMPDIR=$1 tclsh "$here/sim/figures.tcl" "$dir" "$2" "$cell" > "$2.log" 2>&1  # GATEDIR from the caller
+            KITCMPDIR=$1 tclsh "$here/sim/figures.tcl" "$dir" "$2" "$cell" > "$2.log" 2>&1 \
+                || die "the figures list stopped (see $2.log)"  # GATEDIR from the caller
             grep "^| $cell leakage " "$2" | awk -F' [|] ' '{print $1 " | " $3}' | sed 's/^| //'
         }
         # the output is low with A high in an inverter, with A low in a buffer
@@ -65,11 +65,8 @@ case $damage in
              {for (i = 2; i <= NF; i++) if ($i == out) $i = out "_open"; print}' "$ext/$cell.spice" > "$dir/ext/$cell.spice"
         n=$(grep -c '_open' "$dir/ext/$cell.spice")
         what="its output port cut from $n elements"
-        if [ "$n" -eq 0 ]; then
-            echo "RESULT FAIL $cell damage_kitcmp_$damage nothing planted in $ext/$cell.spice"
-            exit 0
-        fi
-        line=$(run tt)
+        [ "$n" -gt 0 ] || die "nothing planted in $ext/$cell.spice"
+        line=$(run tt) || exit 1
         if grep -q "^RESULT FAIL" <<< "$line"; then
             echo "RESULT PASS $cell damage_kitcmp_$damage planted $what; caught by kitcmp_tt: ${line#RESULT FAIL $cell kitcmp_tt }"
         else
@@ -81,15 +78,12 @@ case $damage in
             "$ext/$cell.spice" > "$dir/ext/$cell.spice"
         n=$(grep -c '_open' "$dir/ext/$cell.spice")
         what="its input $PIN cut from $n elements"
-        if [ -z "$PIN" ] || [ "$n" -eq 0 ]; then
-            echo "RESULT FAIL $cell damage_kitcmp_$damage nothing planted in $ext/$cell.spice (PIN '$PIN')"
-            exit 0
-        fi
-        line=$(run tt)
+        [ -n "$PIN" ] && [ "$n" -gt 0 ] || die "nothing planted in $ext/$cell.spice (PIN '$PIN')"
+        line=$(run tt) || exit 1
         if grep -q "^RESULT FAIL .* from $PIN " <<< "$line"; then
             echo "RESULT PASS $cell damage_kitcmp_$damage planted $what; caught by kitcmp_tt: $(cut -c1-300 <<< "${line#RESULT FAIL $cell kitcmp_tt }")"
         else
             echo "RESULT FAIL $cell damage_kitcmp_$damage planted $what; kitcmp_tt said: $(cut -c1-300 <<< "${line:-nothing}")"
         fi ;;
-    *) echo "RESULT FAIL $cell damage_kitcmp_$damage unknown damage"; exit 0 ;;
+    *) die "unknown damage (allowed: pullup_lvt output_open input_open)" ;;
 esac

@@ -11,32 +11,35 @@
 # times, which the check must pass: the line PASSes only when both hold.
 kind=$1 lib=$2 dir=$3/$1 data=$4
 here=$(cd "$(dirname "$0")/.." && pwd)
+die() { echo "damage_liberty: $kind: $*" >&2; exit 1; }
 rm -rf "$dir" && mkdir -p "$dir"
 copy=$dir/$(basename "$lib")
 factor=1.02
-planted=$(tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$copy" "$data" $factor | sed -n 's/^PLANTED //p')
-[ -n "$planted" ] || { echo "RESULT FAIL - damage_liberty_$kind nothing planted"; exit 0; }
+planted=$(tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$copy" "$data" $factor) || die "could not plant"
+planted=$(sed -n 's/^PLANTED //p' <<< "$planted")
+[ -n "$planted" ] || die "nothing planted"
 cell=${planted%% *}
 leakage() {  # LIB: the leakage check on the cell in LIB
-    tclsh "$here/tests/leakage_when.tcl" "$1" "$cell" tt_025C "$data" 2>&1
+    tclsh "$here/tests/leakage_when.tcl" "$1" "$cell" tt_025C "$data" 2>&1 || die "leakage_when stopped on $1"
 }
 inside=ok
 case $kind in
     delay_halved|delay_halved_b)
                   check=arc_resim_tt_025C
-                  out=$(tclsh "$here/tests/arc_resim.tcl" judge "$copy" "$cell" tt_025C "$data" 2>&1) ;;
+                  out=$(tclsh "$here/tests/arc_resim.tcl" judge "$copy" "$cell" tt_025C "$data" 2>&1) || die "arc_resim stopped: $out" ;;
     stale)        check=liberty_current; cell=$(basename "$lib" .lib)
-                  out=$("$here/tests/liberty_current.sh" "$copy" "$lib" 2>&1) ;;
+                  out=$("$here/tests/liberty_current.sh" "$copy" "$lib" 2>&1) || die "liberty_current stopped: $out" ;;
     arc_removed)  check=sta_read; cell=$(basename "$lib" .lib)
-                  out=$(tclsh "$here/tests/sta_read.tcl" "$copy" dls_chain "$dir" 2>&1) ;;
-    when_swapped) check=leakage_when_tt_025C; out=$(leakage "$copy") ;;
+                  out=$(tclsh "$here/tests/sta_read.tcl" "$copy" dls_chain "$dir" 2>&1) || die "sta_read stopped: $out" ;;
+    when_swapped) check=leakage_when_tt_025C; out=$(leakage "$copy") || exit 1 ;;
     leak_over|leak_under)
-                  check=leakage_when_tt_025C; out=$(leakage "$copy")
+                  check=leakage_when_tt_025C; out=$(leakage "$copy") || exit 1
                   mkdir -p "$dir/inside"
-                  tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$dir/inside/$(basename "$lib")" "$data" 0.98 > "$dir/inside/plant.log"
-                  leakage "$dir/inside/$(basename "$lib")" > "$dir/inside/check.log"
+                  tclsh "$here/tests/damage_liberty.tcl" "$kind" "$lib" "$dir/inside/$(basename "$lib")" "$data" 0.98 > "$dir/inside/plant.log" \
+                      || die "could not plant the copy inside (see $dir/inside/plant.log)"
+                  leakage "$dir/inside/$(basename "$lib")" > "$dir/inside/check.log" || exit 1
                   grep -q "^RESULT PASS $cell $check " "$dir/inside/check.log" || inside="the copy 0.98 times the tolerance off did not pass" ;;
-    *) echo "RESULT FAIL - damage_liberty_$kind unknown damage"; exit 0 ;;
+    *) die "unknown damage (allowed: delay_halved delay_halved_b stale arc_removed when_swapped leak_over leak_under)" ;;
 esac
 printf '%s\n' "$out" > "$dir/check.log"
 said=$(sed -n "s/^RESULT [A-Z]* $cell $check //p" <<< "$out" | head -1)

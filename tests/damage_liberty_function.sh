@@ -8,18 +8,22 @@
 # planted attribute and every other cell's PASSes.
 name=$1 plants=$2 dir=$3/$1 simdir=$4
 here=$(cd "$(dirname "$0")/.." && pwd)
+die() { echo "damage_liberty_function: $name: $*" >&2; exit 1; }
 rm -rf "$dir" && mkdir -p "$dir"
 read -r lib cell pin attr from to < <(awk -v n="$name" '$1 == n {$1 = ""; print}' "$plants")
-[ -n "$lib" ] || { echo "RESULT FAIL - damage_liberty_function_$name no row $name in $plants"; exit 0; }
+[ -n "$lib" ] || die "no row $name in $plants"
 base=$(basename "$lib" .lib)        # lasso_dls__tt_025C_0v40: family dls, corner tt_025C
 rest=${base#*__} corner=${rest%_*}
 family=$([[ $base == lasso_dls__* ]] && echo dls || echo cmos)
 check=liberty_function_$corner
 copy=$dir/$base.lib
-tclsh "$here/tests/damage_liberty.tcl" set "$lib" "$copy" "$cell" "$pin" "$attr" "$from" "$to" > "$dir/plant.log" 2>&1
+tclsh "$here/tests/damage_liberty.tcl" set "$lib" "$copy" "$cell" "$pin" "$attr" "$from" "$to" > "$dir/plant.log" 2>&1 \
+    || die "could not plant (see $dir/plant.log)"
 planted=$(sed -n 's/^PLANTED [^ ]* //p' "$dir/plant.log")
-[ -n "$planted" ] || { echo "RESULT FAIL $cell damage_liberty_function_$name could not plant (see $dir/plant.log)"; exit 0; }
-tclsh "$here/tests/liberty_function.tcl" "$copy" "$check" "$simdir"/*."${family}_${corner%%_*}".dat > "$dir/check.log" 2>&1
+[ -n "$planted" ] || die "nothing planted (see $dir/plant.log)"
+# a check that stops part way judged only the cells before: no verdict
+tclsh "$here/tests/liberty_function.tcl" "$copy" "$check" "$simdir"/*."${family}_${corner%%_*}".dat > "$dir/check.log" 2>&1 \
+    || die "liberty_function stopped (see $dir/check.log)"
 said=$(sed -n "s/^RESULT \([A-Z]*\) $cell $check /\1: /p" "$dir/check.log")
 nothers=$(grep '^RESULT ' "$dir/check.log" | grep -vc "^RESULT [A-Z]* $cell ")
 npass=$(grep '^RESULT PASS ' "$dir/check.log" | grep -vc "^RESULT [A-Z]* $cell ")

@@ -5,19 +5,22 @@
 # and prints one RESULT line: PASS only when the check meant for it fails.
 name=$1 cells=$2 ext=$3 dir=$4
 here=$(cd "$(dirname "$0")/.." && pwd)
-magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $here/gen/magic_run.tcl"
+set -o pipefail
 rm -rf "$dir" && mkdir -p "$dir"
+die() { echo "damage_sim: $name: $*" >&2; exit 1; }
 
 layout() {  # DAMAGE: plant with tests/damage.tcl, then extract the copy
     planted=$(DAMAGE=$1 CELLDIR=$cells OUTDIR=$dir $magic "$here/tests/damage.tcl" </dev/null 2>&1 \
-              | tee "$dir/plant.log" | sed -n 's/^PLANTED //p')
+              | tee "$dir/plant.log" | sed -n 's/^PLANTED //p') && [ -n "$planted" ] || die "could not plant (see $dir/plant.log)"
     cell=${planted%% *} what=${planted#* }
-    CELLDIR=$dir CELL=$cell OUTDIR=$dir $magic "$here/sim/extract.tcl" </dev/null > "$dir/extract.log" 2>&1
+    CELLDIR=$dir CELL=$cell OUTDIR=$dir $magic "$here/sim/extract.tcl" </dev/null > "$dir/extract.log" 2>&1 \
+        || die "the extraction stopped (see $dir/extract.log)"
 }
 netlist() {  # CELL SED WHAT: the cell's C-only netlist (what a support cell's bench reads) edited by SED
     cell=$1 what=$3
     mkdir -p "$dir/c"
-    sed "$2" "$ext/c/$cell.spice" > "$dir/c/$cell.spice"
+    sed "$2" "$ext/c/$cell.spice" > "$dir/c/$cell.spice" || die "no netlist $ext/c/$cell.spice"
 }
 
 drvdir=$ext/c
@@ -29,8 +32,10 @@ case $name in
     func_dls_nand2_n2_cut)     layout dls_nand2_n2_cut;     fam=dls; check=function_0v40tt ;;
     unbalanced)
         cell=lasso__dls_inv_2_unbalanced what="dls_inv_2 with MNT widened to 0.84 um and MPB narrowed to 0.42 um"
-        "$here/bin/lasso" -o "$dir" dls_inv 2 w MNT=0.84 MPB=0.42 name=$cell > "$dir/gen.log" 2>&1
-        CELLDIR=$dir CELL=$cell OUTDIR=$dir $magic "$here/sim/extract.tcl" </dev/null > "$dir/extract.log" 2>&1
+        "$here/bin/lasso" -o "$dir" dls_inv 2 w MNT=0.84 MPB=0.42 name=$cell > "$dir/gen.log" 2>&1 \
+            || die "the generator stopped (see $dir/gen.log)"
+        CELLDIR=$dir CELL=$cell OUTDIR=$dir $magic "$here/sim/extract.tcl" </dev/null > "$dir/extract.log" 2>&1 \
+            || die "the extraction stopped (see $dir/extract.log)"
         # its loads are copies of itself, beside the healthy drivers
         cp "$ext"/c/*.spice "$dir/c/"
         drvdir=$dir/c
@@ -74,11 +79,12 @@ case $name in
                  fam=dls; check=function_0v40tt ;;
     diode_open)  netlist lasso__diode_2 '/^X.*sky130_fd_pr__diode/d' "its junction removed"
                  fam=dls; check=diode_0v40tt ;;
-    *) echo "RESULT FAIL - damage_$name unknown damage"; exit 0 ;;
+    *) die "unknown damage (allowed: the names in this script's case)" ;;
 esac
-tclsh "$here/gen/views.tcl" verilog "$cell" "$dir/$cell.v" "$here/lib" "$dir"
+tclsh "$here/gen/views.tcl" verilog "$cell" "$dir/$cell.v" "$here/lib" "$dir" || die "no Verilog model of $cell"
 # driver and loads from the healthy netlists; the planted copy is the cell under test
-out=$(CELLDIR=$dir EXTDIR=$dir DRVDIR=$drvdir VDIR=$dir tclsh "$here/sim/bench.tcl" "$cell" $fam tt "$dir" 2>&1 | tee "$dir/bench.log")
+out=$(CELLDIR=$dir EXTDIR=$dir DRVDIR=$drvdir VDIR=$dir tclsh "$here/sim/bench.tcl" "$cell" $fam tt "$dir" 2>&1 | tee "$dir/bench.log") \
+    || die "the bench stopped on $cell (see $dir/bench.log)"
 line=$(grep "^RESULT [A-Z]* $cell $check " <<< "$out" | head -1)
 fig=${line#RESULT FAIL $cell $check }
 if grep -q "^RESULT FAIL" <<< "$line" && [[ $fig =~ $want ]]; then
