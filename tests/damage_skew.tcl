@@ -35,8 +35,7 @@ set r [dict get $healthy inputs $p rise]
 set pass [dict get $r pass_mv]
 set fail [dict get $r fail_mv]
 if {$pass eq "" || $fail eq ""} {
-    puts "RESULT FAIL $name damage_skew_limit the healthy $p rise has no pass and fail point to plant beside ($simdir/$name.skew_$corner.dat)"
-    exit
+    error "damage_skew: the healthy $p rise has no pass and fail point to plant beside ($simdir/$name.skew_$corner.dat)"
 }
 set said {}
 set ok 1
