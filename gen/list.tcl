@@ -3,6 +3,7 @@
 # tclsh gen/list.tcl benches CELL...  -> CELL.FAMILY_CORNER for each bench a
 #     cell gets: logic cells in their family, support cells in both
 # tclsh gen/list.tcl logic CELL...  -> the logic cells among them (not support)
+# tclsh gen/list.tcl outputs CELL... -> the cells among them with an output pin
 # tclsh gen/list.tcl balance CELL    -> the balance target make balance gives it
 # tclsh gen/list.tcl limit CELL      -> its family's rise/fall limit
 # tclsh gen/list.tcl family CELL [CELLDIR] -> its family
@@ -35,6 +36,12 @@ switch [lindex $argv 0] {
             if {[lasso::is_logic [lasso::type_spec $type]]} {puts $name}
         }
     }
+    outputs {
+        foreach name [lrange $argv 1 end] {
+            regexp {^lasso__(.+)_(\d+)$} $name -> type drive
+            if {[llength [lasso::pins_of [lasso::resolve $type $drive] output]]} {puts $name}
+        }
+    }
     family {
         # the family a cell is characterized in (a variant read by its CDL in CELLDIR)
         puts [dict get [lasso::record [lindex $argv 1] [lindex $argv 2]] spec family]
@@ -57,7 +64,7 @@ switch [lindex $argv 0] {
         }
     }
     default {
-        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL..|balance CELL|limit CELL|family CELL [CELLDIR]|kit CELL.."
+        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL..|outputs CELL..|balance CELL|limit CELL|family CELL [CELLDIR]|kit CELL.."
         exit 2
     }
 }

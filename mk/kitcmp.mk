@@ -62,9 +62,17 @@ RESULTS += $(foreach d,$(KCMP_DAMAGE),$(if $(filter $(KCMP_PLANT_$(d)),$(KIT_OUR
 # whole set of pairs only
 KCMP_DRIVE := $(KCMP_CORNERS:%=$(R)/kitcmp_drive_%)
 $(foreach c,$(KCMP_CORNERS),$(eval KCMP_DATS_$(c) := $(filter %.$(c)/kitcmp.dat,$(KCMP_DATS))))
+# $(call KCMP_DRIVE_RUN,CORNER,DAT...,LOG)
+KCMP_DRIVE_RUN = tests/run_check - kitcmp_drive_$(1) $(3) -- tclsh sim/kitcmp.tcl drive $(2)
 $(KCMP_DRIVE): $(R)/kitcmp_drive_%: $$(KCMP_DATS_$$*) sim/kitcmp.tcl
 	@mkdir -p $(R)
-	tests/run_check - kitcmp_drive_$* $(KCD)/drive_$*.log -- tclsh sim/kitcmp.tcl drive $(filter %.dat,$^) > $@
+	$(call KCMP_DRIVE_RUN,$*,$(filter %.dat,$^),$(KCD)/drive_$*.log) > $@
+# the case c-crash-midway's row on it (mk/crash_midway.mk): one run of a
+# corner (its CHECK's) truncated
+MW_KCMP := $(call mw_rows,kitcmp_drive_)
+mw_kcmp_corner = $(patsubst kitcmp_drive_%,%,$(call mw_field,$(1),2))
+$(MW_KCMP:%=$(R)/damage_midway_%): $(R)/damage_midway_%: $(MW_DEPS) $(KCMP_DATS) sim/kitcmp.tcl
+	$(call MW_RECIPE,$(call KCMP_DRIVE_RUN,$(call mw_kcmp_corner,$*),$(call mw_sub,$*,$(KCMP_DATS_$(call mw_kcmp_corner,$*))),$(MW)/$*/drive.log))
 
 # inv_16's run replaced by inv_8's figures (an inv_16 no faster than inv_8,
 # as with its gates fed from one end): kitcmp_drive_tt must fail on inv 16
@@ -78,7 +86,7 @@ $(R)/damage_kitcmp_drive: $(KCMP_DATS_tt) sim/kitcmp.tcl
 	echo "$$st lasso__inv_16 damage_kitcmp_drive planted inv_16's run replaced by inv_8's figures; kitcmp_drive_tt says: $${v#RESULT }" > $@
 
 ifeq ($(filter-out $(KIT_PAIRS),$(KIT_ALL)),)
-RESULTS += $(KCMP_DRIVE) $(R)/damage_kitcmp_drive
+RESULTS += $(KCMP_DRIVE) $(R)/damage_kitcmp_drive $(MW_KCMP:%=$(R)/damage_midway_%)
 else
 WHOLE += kitcmp_drive
 endif

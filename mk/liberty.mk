@@ -98,7 +98,7 @@ $(R)/damage_char_steps_cut: $(REF)/lasso__dls_inv_1.dat $(EXT)/lasso__dls_inv_1.
 $(R)/damage_char_accuracy_limits: $(CHAR)/dls/tt_025C/lasso__dls_inv_1.dat $(REF)/lasso__dls_inv_1.dat sim/char_compare.tcl \
                                   tests/damage_char.tcl
 	@rm -rf $(T)/damage/char_limits && mkdir -p $(R) $(T)/damage/char_limits
-	tests/run_check lasso__dls_inv_1 - $(T)/damage/char_limits/check.log -- \
+	tests/run_check lasso__dls_inv_1 - $(T)/damage/char_limits/check.log $$(tclsh tests/damage_char.tcl names | sed 's/^/:/') -- \
 	  tclsh tests/damage_char.tcl limits $(word 1,$^) $(word 2,$^) $(T)/damage/char_limits > $@
 RESULTS += $(ACC_CI:%=$(R)/%.char_accuracy) $(if $(ACC_CI),$(R)/damage_char_steps_cut $(R)/damage_char_accuracy_limits)
 

@@ -16,12 +16,17 @@ $(ENTRY_DAMAGE:%=$(R)/damage_entries_%): $(R)/damage_entries_%: $(ENTRY_DEPS)
 # the case c-nor2-settled: each committed library's entry within its row's
 # tolerance of the value simulated outside the project from a settled start
 NOR2_CASE := tests/fixtures/c-nor2-settled/cases.tsv
+NOR2_CASE_RUN = tests/run_check - case_nor2_settled $(2) -- tclsh tests/lib_cases.tcl $(1) case_nor2_settled
 $(R)/case_nor2_settled: $(NOR2_CASE) $(wildcard lib/*.lib) tests/lib_cases.tcl gen/libparse.tcl
 	@mkdir -p $(R) $(T)/liberty
-	tests/run_check - case_nor2_settled $(T)/liberty/case_nor2_settled.log -- tclsh tests/lib_cases.tcl $< case_nor2_settled > $@
+	$(call NOR2_CASE_RUN,$<,$(T)/liberty/case_nor2_settled.log) > $@
+# the case c-crash-midway's row on it (mk/crash_midway.mk)
+MW_NOR2 := $(call mw_rows,nor2_settled_)
+$(MW_NOR2:%=$(R)/damage_midway_%): $(R)/damage_midway_%: $(MW_DEPS) $(NOR2_CASE) $(wildcard lib/*.lib) tests/lib_cases.tcl gen/libparse.tcl
+	$(call MW_RECIPE,$(call NOR2_CASE_RUN,$(call mw_sub,$*,$(NOR2_CASE)),$(MW)/$*/check.log))
 
 ifeq ($(NARROW),)
-RESULTS += $(ENTRY_DAMAGE:%=$(R)/damage_entries_%) $(R)/case_nor2_settled
+RESULTS += $(ENTRY_DAMAGE:%=$(R)/damage_entries_%) $(R)/case_nor2_settled $(MW_NOR2:%=$(R)/damage_midway_%)
 else
 WHOLE += damage_entries case_nor2_settled
 endif

@@ -15,16 +15,29 @@ first_two = $(word 1,$(1))_$(word 2,$(1))
 # the benches of every cell a library holds (its family's logic cells, the
 # support cells) at its process
 lib_benches = $(foreach c,$(LIB_$(call stem_fam,$(1))) $(LIB_SUPPORT),$(c).$(call stem_fam,$(1))_$(call proc_of,$(call stem_lib_corner,$(1))))
-FUNC_RUN = tests/run_check - liberty_function$(2)_$(call stem_lib_corner,$*) $(T)/liberty/$*.function$(2).log -- \
-	  tclsh tests/liberty_function.tcl $(1) liberty_function$(2)_$(call stem_lib_corner,$*) $(patsubst %,$(SIMD)/%.dat,$(call lib_benches,$*))
+func_dats = $(patsubst %,$(SIMD)/%.dat,$(call lib_benches,$(1)))
+# the cells with an output pin: each gets a line
+LIB_OUTPUTS := $(shell tclsh gen/list.tcl outputs $(ALL_CELLS))
+# $(call FUNC_RUN,LIB,CHECK,LOG,BENCH.dat...): the check on the library file
+# LIB, a line expected for every benched cell with an output
+FUNC_RUN = tests/run_check - $(2) $(3) $(filter $(LIB_OUTPUTS),$(basename $(basename $(notdir $(4))))) -- \
+	  tclsh tests/liberty_function.tcl $(1) $(2) $(4)
 
 $(R)/%.liberty_function: $(LIBD)/%.lib $$(foreach b,$$(call lib_benches,$$*),$(R)/$$(b).sim) $(FUNC_TESTS)
 	@mkdir -p $(R) $(T)/liberty
-	$(call FUNC_RUN,$<,) > $@
+	$(call FUNC_RUN,$<,liberty_function_$(call stem_lib_corner,$*),$(T)/liberty/$*.function.log,$(call func_dats,$*)) > $@
 
 $(R)/%.liberty_function_committed: lib/%.lib $$(foreach b,$$(call lib_benches,$$*),$(R)/$$(b).sim) $(FUNC_TESTS)
 	@mkdir -p $(R) $(T)/liberty
-	$(call FUNC_RUN,$<,_committed) > $@
+	$(call FUNC_RUN,$<,liberty_function_committed_$(call stem_lib_corner,$*),$(T)/liberty/$*.function_committed.log,$(call func_dats,$*)) > $@
+
+# the case c-crash-midway's rows on this check (mk/crash_midway.mk): a copy
+# of the committed library LIB or of one of its benches garbled
+MW_FUNC := $(call mw_rows,function_)
+mw_func_lib = $(call mw_sub,$(1),lib/$(call mw_field,$(1),3).lib)
+mw_func_dats = $(call mw_sub,$(1),$(call func_dats,$(call mw_field,$(1),3)))
+$(MW_FUNC:%=$(R)/damage_midway_%): $(R)/damage_midway_%: $(MW_DEPS) $(FUNC_TESTS) $(wildcard lib/*.lib) $(SIMS:%=$(R)/%.sim)
+	$(call MW_RECIPE,$(call FUNC_RUN,$(call mw_func_lib,$*),$(call mw_field,$*,2),$(MW)/$*/check.log,$(call mw_func_dats,$*)))
 
 # the case c-liberty-function (tests/fixtures/c-liberty-function): each planted
 # statement in a copy of a committed library must make liberty_function fail
@@ -53,7 +66,7 @@ $(R)/damage_liberty_function_block_dls_nor2_as_nand2: $(R)/damage_%: $(call bloc
 RESULTS += $(foreach k,$(FUNC_CORNERS),$(foreach f,$(LIB_FAMILIES),$(R)/$(call lib_name,$(f),$(k)).liberty_function))
 ifeq ($(NARROW),)
 RESULTS += $(foreach k,$(FUNC_CORNERS),$(foreach f,$(LIB_FAMILIES),$(R)/$(call lib_name,$(f),$(k)).liberty_function_committed)) \
-           $(FUNC_DAMAGE:%=$(R)/damage_liberty_function_%) \
+           $(FUNC_DAMAGE:%=$(R)/damage_liberty_function_%) $(MW_FUNC:%=$(R)/damage_midway_%) \
            $(if $(filter tt,$(BLOCK_CORNERS)),$(R)/damage_liberty_function_block_dls_nor2_as_nand2)
 else
 WHOLE += liberty_function_committed

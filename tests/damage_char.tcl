@@ -8,6 +8,7 @@
 #       stated error past the reference, above and below, for each quantity
 #       and edge: each must fail on that entry, and a copy at 0.98 times
 #       must pass
+#   tclsh tests/damage_char.tcl names  -> the check of each limits line
 # Env (steps): EXTDIR.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sim lib.tcl]
@@ -54,31 +55,42 @@ proc plant_entry {run ref q e side f} {
     return $run
 }
 
+# The limits plants: {quantity edge side name} each, side +1 above, -1 below.
+proc limit_plants {} {
+    set out {}
+    foreach q {delay transition energy qin} {
+        foreach e {rise fall} {
+            foreach side {1 -1} name {over under} {lappend out [list $q $e $side damage_char_accuracy_${q}_${e}_$name]}
+        }
+    }
+    return $out
+}
+
 proc plant_limits {runf reff dir} {
     set run [lasso::read_file $runf]
     set ref [lasso::read_file $reff]
     set cell [dict get $ref name]
-    foreach q {delay transition energy qin} {
-        foreach e {rise fall} {
-            foreach side {1 -1} name {over under} {
-                set got {}
-                foreach f {1.02 0.98} {
-                    set copy [file join $dir $q.$e.$name.$f.dat]
-                    lasso::write_file $copy "[plant_entry $run $ref $q $e $side $f]\n"
-                    dict set got $f [compare $copy $reff]
-                }
-                lassign [dict get $got 1.02] st fig
-                lassign [dict get $got 0.98] st_in fig_in
-                set at "([join [lindex [cmp::points [plant_table $ref] $q] 0] ,])"
-                set ok [expr {$st eq "FAIL" && [string match "*$q $e $at*" $fig] && $st_in eq "PASS"}]
-                puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell damage_char_accuracy_${q}_${e}_$name planted $q $e at $at 1.02 times the stated error [expr {$side > 0 ? "above" : "below"}] the reference (0.98 times in a second copy); char_accuracy says $st: [lindex [split $fig ";"] end]; inside: $st_in"
-            }
+    foreach plant [limit_plants] {
+        lassign $plant q e side check
+        set got {}
+        foreach f {1.02 0.98} {
+            set copy [file join $dir $check.$f.dat]
+            lasso::write_file $copy "[plant_entry $run $ref $q $e $side $f]\n"
+            dict set got $f [compare $copy $reff]
         }
+        lassign [dict get $got 1.02] st fig
+        lassign [dict get $got 0.98] st_in fig_in
+        set at "([join [lindex [cmp::points [plant_table $ref] $q] 0] ,])"
+        set ok [expr {$st eq "FAIL" && [string match "*$q $e $at*" $fig] && $st_in eq "PASS"}]
+        puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $cell $check planted $q $e at $at 1.02 times the stated error [expr {$side > 0 ? "above" : "below"}] the reference (0.98 times in a second copy); char_accuracy says $st: [lindex [split $fig ";"] end]; inside: $st_in"
     }
 }
 
 set mode [lindex $argv 0]
 switch $mode {
+    names {
+        foreach plant [limit_plants] {puts [lindex $plant 3]}
+    }
     steps {
         lassign [lrange $argv 1 end] cell family corner ref dir
         file mkdir $dir
@@ -89,5 +101,5 @@ switch $mode {
         file mkdir $dir
         plant_limits $run $ref $dir
     }
-    default {error "damage_char: mode '$mode' is unknown (allowed: steps limits)"}
+    default {error "damage_char: mode '$mode' is unknown (allowed: names steps limits)"}
 }

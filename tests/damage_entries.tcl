@@ -6,7 +6,8 @@
 # Rows: NAME LIBRARY CELL PLANT CHECK NAMES
 #   PLANT a damage_liberty.tcl kind and its arguments past the cell;
 #         the check must FAIL on CELL, its figure matching the regexp NAMES
-#   none  the library unchanged: both checks must PASS on every logic cell
+#   none  the library unchanged: both checks must PASS on every logic cell of
+#         its family (a measurement or bench missing raises)
 #   limit P:T: input P's table T (or capacitance attribute) one entry at
 #         1.05 times arc_resim's allowed difference above and below the
 #         simulation (each must FAIL naming T) and 0.95 times (each must PASS)
@@ -68,9 +69,10 @@ switch -- [lindex $what 0] {
         lassign [lib_frame $lib] fam corner
         set figs {}
         set bad {}
-        foreach f [lsort [glob -directory $arcdir *.$corner.resim]] {
-            set c [lindex [split [file tail $f] .] 0]
-            if {[string match lasso__dls_* $c] != ($fam eq "dls")} continue
+        foreach tc [lasso::library_cells] {
+            set spec [lasso::type_spec [lindex $tc 0]]
+            if {![lasso::is_logic $spec] || [dict get $spec family] ne $fam} continue
+            set c [lasso::cell_name {*}$tc]
             foreach k {arc_resim leakage_when} {
                 lassign [check $k $lib $c] verdict
                 if {$verdict ne "PASS"} {lappend bad "$c $k"}

@@ -1,5 +1,6 @@
 # The support cells' gates planted just past their limit and just inside it:
 #   tclsh tests/damage_support.tcl ROWS DIR
+#   tclsh tests/damage_support.tcl names ROWS  -> CELL:CHECK of each row's line
 # Env: EXTDIR (the healthy extraction, EXTDIR/c/CELL.spice), VDIR, PDK_ROOT.
 # Each row of ROWS (tests/cases/support_limits.tcl) plants an element in a
 # copy of the cell's C-only netlist and runs sim/bench.tcl on the copy; the
@@ -11,7 +12,8 @@
 # must FAIL, the figure on its target and the check's other figures within
 # their limits (it fails for the plant alone); inside, the check must PASS,
 # the figure on its target.  On target: within a tenth of the target's
-# distance from the limit.  Prints one RESULT line a row, once all are run.
+# distance from the limit.  Prints one RESULT line a row as it is run; a row
+# that cannot be run raises (tests/run_check fails it and the rows after it).
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sim bench.tcl]
 
@@ -68,6 +70,25 @@ proc bench {row x dir} {
     return [dict create status $st check $name figure $fig dat $dat]
 }
 
+# The rows of ROWS, each checked for its eight fields.
+proc rows {path} {
+    set out {}
+    foreach row [split [lasso::read_file $path] \n] {
+        if {[regexp {^\s*(#|$)} $row]} continue
+        if {[llength $row] != 8} {error "damage_support: $path: '$row' is not cell family corner gate remove element past inside"}
+        lappend out $row
+    }
+    return $out
+}
+
+# A row's cell and check, as the bench names the gate's check at the
+# family's supply and the corner: {CELL damage_limit_GATE_<V><corner>}
+proc row_name {row} {
+    lassign $row cell family corner gate
+    set v [dict get [lasso::family_spec $family] vdd]
+    return [list $cell damage_limit_${gate}_[string map {. v} [format %.2f $v]]$corner]
+}
+
 proc plant_row {row dir} {
     lassign $row cell family corner gate remove element past inside
     set gates [sim::support_gates [sim::cell $cell]]
@@ -100,18 +121,21 @@ proc plant_row {row dir} {
         lappend said "at $f of the limit ([fmt $gate $t]) [describe {*}$element $x]: $name [dict get $r status]: [dict get $r figure]"
     }
     set what [expr {$remove eq "" ? "" : "lines /$remove/ removed, "}]
-    set tag [string range $name [string length ${check}_] end]
-    return [sim::result [expr {![llength $bad]}] $cell damage_limit_${gate}_$tag \
+    set damage [lindex [row_name $row] 1]
+    if {"damage_limit_${gate}_[string range $name [string length ${check}_] end]" ne $damage} {
+        error "damage_support: the bench named $cell's check $name, not the one of $damage"
+    }
+    return [sim::result [expr {![llength $bad]}] $cell $damage \
         "planted $what[join $said {; }] (sized from [fmt $gate $f0] without it)[expr {[llength $bad] ? "; wrong: [join $bad {; }]" : ""}]"]
 }
 
+if {[lindex $argv 0] eq "names"} {
+    foreach row [rows [lindex $argv 1]] {puts [join [row_name $row] :]}
+    exit
+}
 lassign $argv rowsfile dir
 file delete -force $dir
-set lines {}
 set k 0
-foreach row [split [lasso::read_file $rowsfile] \n] {
-    if {[regexp {^\s*(#|$)} $row]} continue
-    if {[llength $row] != 8} {error "damage_support: $rowsfile: '$row' is not cell family corner gate remove element past inside"}
-    lappend lines [plant_row $row [file join $dir [incr k]_[join [lrange $row 0 3] _]]]
+foreach row [rows $rowsfile] {
+    puts [plant_row $row [file join $dir [incr k]_[join [lrange $row 0 3] _]]]
 }
-puts [join $lines \n]

@@ -3,8 +3,9 @@
 #   env CELLDIR PLANTS CASE OUTDIR magic ... tests/lvs_cdl.tcl
 # PLANTS: the table (tests/cases/lvs_cdl.plants) of edits (tests/cdl_plant.tcl);
 # CASE: the case README whose table's verdicts they must match, row for row.
-# Prints one RESULT line a plant, PASS when lvs gave the expected verdict; all
-# lines come at the end, so a run that stops short prints none.
+# Prints one RESULT line a plant as it is run, PASS when lvs gave the expected
+# verdict; a plant that cannot be run raises (tests/run_check fails it and the
+# plants after it).
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] cdl_plant.tcl]
 
@@ -51,13 +52,12 @@ addpath $env(CELLDIR)
 extract_lvs $cell $out
 set views [lasso::port_views $cell $env(CELLDIR)]
 set text [lasso::read_file [file join $env(CELLDIR) $cell.cdl]]
-set lines {}
 foreach p $plants {
     lassign $p row name edit want why
     lassign [cdl_plant::apply $text $edit] planted what stale
     set head "$cell damage_lvs_$name planted $what ($why; case row $row, expected $want)"
     if {$stale ne ""} {
-        lappend lines "RESULT FAIL $head: stale plant: $stale"
+        puts "RESULT FAIL $head: stale plant: $stale"
         continue
     }
     set cdl [file join $out $name.cdl]
@@ -69,7 +69,6 @@ foreach p $plants {
     }
     lassign [split $want :] wst wtext
     set ok [expr {$got eq $wst && ($wtext eq "" || [string first $wtext $said] >= 0)}]
-    lappend lines "RESULT [expr {$ok ? "PASS" : "FAIL"}] $head; lvs says $got: $said"
+    puts "RESULT [expr {$ok ? "PASS" : "FAIL"}] $head; lvs says $got: $said"
 }
-puts [join $lines \n]
 quit -noprompt
