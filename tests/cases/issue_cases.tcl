@@ -50,3 +50,14 @@ part "case c-lvs-cdl: each planted CDL of nand2_1 gets the expected LVS verdict"
 
 # c-nor2-settled: the committed libraries against the settled start
 part "case c-nor2-settled: every row within its tolerance" {check case_nor2_settled -}
+
+# c-crash-midway: a check that stops part way through its cells fails from there on
+part "case c-crash-midway: liberty_function_tt_025C with nor2_1's function unparsable fails nor2_1, nor2_2 and tie_1" \
+    {damage damage_midway_function_paren}
+part "case c-crash-midway: liberty_function_committed_ss_025C with dls_nand2_2's function !(A&&B) fails it and the cells after" \
+    {damage damage_midway_function_committed_and}
+part "case c-crash-midway: the support limits with the fourth row's cell one that does not exist fail that row and the rows after" \
+    {damage damage_midway_support_limits_cell}
+part "case c-crash-midway: each multi-cell gate garbled part way (a bench missing or cut, a factor, a tolerance, a CDL edit)" \
+    {*}[lmap n {support_limits_factor function_bench_missing function_bench_cut nor2_settled_tolerance kitcmp_drive_cut lvs_cdl_edit} {
+        list damage damage_midway_$n}]
