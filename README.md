@@ -237,15 +237,31 @@ netlist in build/test/damage/gate_r/ext) and the kit's 0.30/0.54 (`gate_r`, belo
 
 ## Checks (`make test`)
 
+A check's command runs through `tests/run_check CELL CHECK LOG [WANT...]
+-- COMMAND` (every check but the damage twins whose verdict a script of
+their own reads from a check's log), which prints its `RESULT` lines and fails what the
+command could not judge, whatever it printed before: a command that exits
+non-zero (a script that raised part way: an unparsable line, a missing
+file, a truncated table) adds a FAIL line for the check; each cell the
+caller gave it (WANT: the cells a multi-cell check is given, `liberty_function`'s
+benched cells with an output, the support limit rows, the planted CDLs, the
+`char_accuracy` plants) that got no line gets a FAIL line of its own; and a
+`RESULT` line that is not `PASS|FAIL CELL CHECK ...` is a FAIL.  The scripts
+raise on an input they cannot read rather than printing a verdict, and
+Magic, which reports an error in a script it loads and exits 0, runs each
+script through `gen/magic_run.tcl`, which exits 1.  The case
+tests/fixtures/c-crash-midway (`damage_midway_*`, below) holds it to that.
+
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
+| (every multi-cell check) | a check that stops part way through the cells it is given fails from there on; the cells before it still pass | `damage_midway_*` (tests/cases/crash_midway.plants, mk/crash_midway.mk: one input garbled in a copy by tests/midway_plant.tcl, the check run on it through run_check as make runs it; PASS when every line before the garbled cell passes and its line and every line after fail, tests/midway_verdict.sh): the case's rows, `damage_midway_function_paren` (liberty_function_tt_025C on the committed CMOS tt library with nor2_1's function `!(A\|B`: 12 cells pass, nor2_1, nor2_2 and tie_1 fail), `_function_committed_and` (liberty_function_committed_ss_025C, the DLS ss library with dls_nand2_2's `!(A&&B)`), `_support_limits_cell` (the support limits with the fourth row's cell `lasso__nocell_4`: rows 1 to 3 pass, 4 to 8 fail); and `_support_limits_factor` (the sixth row's factor `0.9g`), `_function_bench_missing` (nand2_1's ss bench missing), `_function_bench_cut` (dls_buf_2's tt bench cut in half), `_nor2_settled_tolerance` (a row's tolerance `max(5%,0.002`), `_kitcmp_drive_cut` (inv_8's tt comparison cut in half), `_lvs_cdl_edit` (the fifth planted CDL's edit `reset`: four plants pass, five fail) |
 | `drc_magic` | the build's self-check (`NAME.check`): Magic full-style DRC of tap, cell, tap (flattened; errors counted from `drc listall why`) is 0 | `damage_li_spacing_past` (li1 0.165 um, li.3 less one 5 nm grid step, below the foot of pin Y's li1 in inv_1: fails on li.3 alone), `damage_poly_spacing_past` (poly 0.205 um, poly.2 less a grid step, below the end of the nfet's gate: poly.2 alone); their twins `damage_li_spacing_inside`, `damage_poly_spacing_inside` (the same plant at li.3, 0.170 um, and poly.2, 0.210 um: 0 errors in both decks, must pass); the gaps are read from `tech/template.tcl` |
 | `drc_klayout` | the kit deck `sky130A_mr.drc` with feol, beol and offgrid on reports 0 on the same array | the same four plants |
 | `abut_orient1..4 drc_magic`, `drc_klayout` | every ordered pair of cells (taps, fill and diode included) in all four left/right flips, R0\|R0, R0\|MY, MY\|R0, MY\|MY: an Eulerian circuit of the complete directed graph on {cell, flip}, cut into segments between taps that overlap by one cell, in three rows sharing rails (the outer two in MX/MXY, taps at most 27.6 um apart; the middle one takes the pairs too wide for that, its neighbours' taps reaching it), dealt over four parts; clean in both decks | `damage_npc_edge_orient` (inv_1 with an NPC box 0.085 um from its left edge, the contact's own NPC before NPC bands: npc.2 in the kit deck) |
 | `abut_random1..2 drc_magic`, `drc_klayout` | six rows of random cells and flips (seeds 1 and 2) with taps where `tapcell` puts them under the tap rule: clean in both decks | `damage_npc_edge_random` (the same inv_1 in random rows) |
 | `abut_tapped drc_magic`, `drc_klayout` | every row cell in both flips, centred between two taps 27.6 um apart in a row of its own (no neighbour row's taps), with the widest cells, decap and tie beside it: LU-clean in Magic, and no cell wider than the gap | `damage_tap_rule` (two dls_clkbuf_8 as one 41.4 um cell between two taps: LU.2/LU.3) |
 | `abut_random1..2 drc_klayout` (hvtp) | rows mirrored about VPWR face each other's HVTP: an hvt pfet is at most 1.52 um wide (`lasso::w_max`: its HVTP, the gate grown by hvtp.3, keeps half of hvtp.2 below the top edge) | `damage_hvtp_rows` (inv 1 drawn with an hvt pfet 1.61 um wide, the rule removed: hvtp.2 in random rows); `badinput_w_hvtp` (`inv 1 flavour MP=pfet_01v8_hvt w MP=1.61` refused) |
-| `lvs` | the self-check's netgen run with the kit setup (w and l held to 1%): the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent); and the CDL's `.subckt` line lists the ports in the order of the cell's Verilog module and LEF macro, both written beside it (gen/ports.tcl; netgen matches a top circuit's pins by name, so LVS alone passed a subckt line out of order, and a netlister reading the CDL by position would join B's net to A).  The line names the ports and the views compared; the same check (gen/check.tcl `run_lvs`) runs on every library cell, every variant a call makes and, in `block_lvs`, on the block's CDL | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped), `damage_dls_nor2_gate_y_to_a` (dls_nor2_1's pull-up nfet's gate on A), `damage_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut between its stack and MPB), `damage_dls_nand2_inputs_swapped` (dls_nand2_1 drawn with MNBA's and MNBB's gates exchanged, B next to n2); `damage_lvs_*` (the case tests/fixtures/c-lvs-cdl, a copy of shared/cases/c-lvs-cdl: copies of nand2_1's CDL, each edit a line of tests/cases/lvs_cdl.plants applied by tests/cdl_plant.tcl, run through `run_lvs` against the unchanged layout (tests/lvs_cdl.tcl), one line each, PASS when lvs gave the case's verdict): `damage_lvs_ports_a_b`, `damage_lvs_ports_b_y` (A and B, B and Y swapped on the subckt line, devices unchanged: port order), `damage_lvs_w_past_up`, `damage_lvs_w_past_down` (MNA's w 0.586 and 0.574 against 0.580, +-1.03%: property error), `damage_lvs_l_past_up` (MNA's l 0.1516, +1.07%), and just inside, which must pass: `damage_lvs_w_inside_up`, `damage_lvs_w_inside_down` (0.585, 0.575: +-0.86%), `damage_lvs_l_inside_up` (0.1514, +0.93%), `damage_lvs_unchanged`; the device is found by name, and a case value that no longer sits at its stated offset from the CDL's (MNA redrawn) fails its line as stale; `damage_gen_cdl_ports` (the issue's input: the generator's CDL writer swapping the first two ports on the .subckt line; `nand2 1` must fail its self-check on lvs and leave nothing) |
+| `lvs` | the self-check's netgen run with the kit setup (w and l held to 1%): the extracted cell matches its table CDL uniquely with no property errors in any circuit (cells without devices: pin lists equivalent); and the CDL's `.subckt` line lists the ports in the order of the cell's Verilog module and LEF macro, both written beside it (gen/ports.tcl; netgen matches a top circuit's pins by name, so LVS alone passed a subckt line out of order, and a netlister reading the CDL by position would join B's net to A).  The line names the ports and the views compared; the same check (gen/check.tcl `run_lvs`) runs on every library cell, every variant a call makes and, in `block_lvs`, on the block's CDL | `damage_contact_removed` (A's poly contacts), `damage_n2_cut` (n2 of dls_inv_2), `damage_gate_y_to_a` (pull-up nfet's gate on A), `damage_x_cut` (X between the stages of dls_buf_2), `damage_inputs_swapped` (nand2_1 drawn with MNA's and MNB's gates exchanged, B next to VGND: the CDL's series order is the reference; the copy's .mag, .gds and .cdl stay in build/test/damage/inputs_swapped), `damage_dls_nor2_gate_y_to_a` (dls_nor2_1's pull-up nfet's gate on A), `damage_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut between its stack and MPB), `damage_dls_nand2_inputs_swapped` (dls_nand2_1 drawn with MNBA's and MNBB's gates exchanged, B next to n2); `damage_lvs_*` (the case tests/fixtures/c-lvs-cdl, a copy of shared/cases/c-lvs-cdl: copies of nand2_1's CDL, each edit a line of tests/cases/lvs_cdl.plants applied by tests/cdl_plant.tcl, run through `run_lvs` against the unchanged layout (tests/lvs_cdl.tcl), one line each, PASS when lvs gave the case's verdict): `damage_lvs_ports_a_b`, `damage_lvs_ports_b_y` (A and B, B and Y swapped on the subckt line, devices unchanged: port order), `damage_lvs_w_past_up`, `damage_lvs_w_past_down` (MNA's w 0.586 and 0.574 against 0.580, +-1.03%: property error), `damage_lvs_l_past_up` (MNA's l 0.1516, +1.07%), and just inside, which must pass: `damage_lvs_w_inside_up`, `damage_lvs_w_inside_down` (0.585, 0.575: +-0.86%), `damage_lvs_l_inside_up` (0.1514, +0.93%), `damage_lvs_unchanged` (a line a plant as it is run: a plant that cannot be run fails with those after it, `damage_midway_lvs_cdl_edit`); the device is found by name, and a case value that no longer sits at its stated offset from the CDL's (MNA redrawn) fails its line as stale; `damage_gen_cdl_ports` (the issue's input: the generator's CDL writer swapping the first two ports on the .subckt line; `nand2 1` must fail its self-check on lvs and leave nothing) |
 | `height`, `width`, `rails`, `nwell`, `areaid_sc`, `pins` | template invariants read back from each cell's GDS | `damage_pin_off_track`, `damage_nwell_moved` |
 | `xor_kit` | XOR of diff, poly, li1 and met1 against every `sky130_fd_sc_hd` cell, lower-left aligned, four orientations: the nearest kit cell and the XOR area as a fraction of ours; no pair may XOR to nothing | `damage_kit_copy` (a kit buffer mirrored and renamed `lasso__kitcopy_1`) |
 | `gate_r` | for each CMOS cell with a kit twin (`gen/list.tcl kit`): the effective resistance from each input pin (matched to the twin's pin of the same name), and from the drivers of a buffer's X, to every transistor gate, the extracted RC netlist's resistors solved as a DC network (`sim/gate_r.tcl`; `tclsh sim/gate_r.tcl report NETLIST...` prints mean and max per gate net), beside the twin's, extracted from the kit's .mag the same way (mk/kit.mk): every net measured in both; each mean or max above the twin's is a row of FIGURES.md | `damage_gate_r` (inv_16 drawn with its bar unstrapped, one contact at its end: its A-to-gate rows enter the figures list), `damage_gate_r_missing` (inv_1's comparison without the kit's figures) |
@@ -326,7 +342,8 @@ only.
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails: 400 pA); `damage_limit_rails_0v40tt` (fill_1), `damage_limit_rails_1v80ss` (tap_1): a resistor across the rails sized from the healthy cell's current (0 A) for 1.05 fA must fail, for 0.95 fA must pass |
 | `diode_<V><corner>` | the antenna diode conducts at least 10 nA with its pin at -0.6 V and leaks at most 0.1 pA with it at VDD | `damage_diode_open` (its junction removed); `damage_limit_diode_fwd_0v40tt`, `damage_limit_diode_fwd_1v80ss` (the junction replaced by an ideal diode sized for 9.9 nA forward: must fail; 10.1 nA: must pass; its reverse current under 2 fA, so the line fails on the forward figure alone); `damage_limit_diode_rev_0v40ss`, `damage_limit_diode_rev_1v80tt` (the junction kept, a resistor beside it sized from its own reverse current, 1.51 fA at 0.40 V, 3.27 fA at 1.80 V, for 0.11 pA: must fail; 0.09 pA: must pass; forward stays 103 nA) |
 
-The `damage_limit_` plants (one result, `simdamage_support_limits`) are rows
+The `damage_limit_` plants (one result, `simdamage_support_limits`, a line a
+row as it is run; a row that cannot be run fails with the rows after it) are rows
 of `tests/cases/support_limits.tcl` run by `tests/damage_support.tcl`: each
 edits a copy of the cell's C-only netlist and runs sim/bench.tcl on it; the
 gate's check, side and limit are the bench's own (`sim::support_gates`), the
@@ -488,10 +505,10 @@ compared.
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
-| `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%, capacitances 0.4%, energies at most 0.52 of their limit (a DLS buffer's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every cell must pass both checks), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the table) and 0.95 times (must pass) |
+| `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%, capacitances 0.4%, energies at most 0.52 of their limit (a DLS buffer's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every logic cell of its family must pass both checks; a measurement or bench missing fails the line), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the table) and 0.95 times (must pass) |
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector, and its cell_leakage_power their mean, (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
 | `case_nor2_settled` | the case tests/fixtures/c-nor2-settled (cases.tsv): each committed library's entry it names (CMOS NOR2's rise through A with B low, and control entries) within max(5%, 2 ps) of the value simulated outside the project from the settled start; one line per row | its first fifteen rows failed on the libraries characterized before every edge started from its operating point (nor2_2's cell_rise at the first point 10.8% fast) |
-| `liberty_function_<corner>`, `liberty_function_committed_<corner>` | what each library states of a cell's logic is what the cell does in simulation (tests/liberty_function.tcl, one line per cell with an output and library, tt and ss, both families; `_committed` reads `lib/*.lib`, the other the library this run writes): each output's `function`, evaluated in every input state by a parser of the Liberty boolean syntax (`!` `'` `^` `&` `*` juxtaposition `\|` `+`, parentheses, 0 and 1, OpenSTA's precedence), equals the level the cell's bench settled to in that state (sim/bench.tcl's transient at the library's supply, each step's settled `s<k>_<out>` judged against the family's VOH/VOL as the benches judge it; the tie's operating point), and each input the simulated output depends on has a timing arc whose `timing_sense` (unstated: the one the function implies, as OpenSTA reads it) is that input's unateness in the simulated table, positive, negative or non-unate; no arc from an input the output ignores, and every cell of the library with an output is benched.  The truth is the simulation of the extracted cell, never the table's function the Liberty writer and the Verilog model both come from; no table value is read.  Measured: 124 lines, 31 cells (29 logic cells and the tie in each family) per library, all pass | the case `tests/fixtures/c-liberty-function` (copied from `shared/cases`), its plants a table (`plants.txt`: library, cell, pin or arc, attribute, from, to) each planted in a copy of a committed library by `tests/damage_liberty_function.sh`, which passes when the planted cell's line fails on the planted attribute and every other cell's passes: `damage_liberty_function_nor2_as_nand2` (nor2_1 stated `!(A&B)`, tt CMOS), `_dls_nand2_as_nor2` (dls_nand2_2 stated `!(A\|B)`, ss DLS), `_buf_inverting` (buf_8 stated `!A`, ss CMOS), `_inv_positive` (inv_1's arc positive_unate, tt CMOS), `_dls_nor2_b_positive` (dls_nor2_1's B arc positive_unate, tt DLS) |
+| `liberty_function_<corner>`, `liberty_function_committed_<corner>` | what each library states of a cell's logic is what the cell does in simulation (tests/liberty_function.tcl, one line per cell with an output and library, tt and ss, both families; `_committed` reads `lib/*.lib`, the other the library this run writes): each output's `function`, evaluated in every input state by a parser of the Liberty boolean syntax (`!` `'` `^` `&` `*` juxtaposition `\|` `+`, parentheses, 0 and 1, OpenSTA's precedence), equals the level the cell's bench settled to in that state (sim/bench.tcl's transient at the library's supply, each step's settled `s<k>_<out>` judged against the family's VOH/VOL as the benches judge it; the tie's operating point), and each input the simulated output depends on has a timing arc whose `timing_sense` (unstated: the one the function implies, as OpenSTA reads it) is that input's unateness in the simulated table, positive, negative or non-unate; no arc from an input the output ignores, and every cell of the library with an output is benched; a cell given whose function or bench cannot be read stops the check, and it and every cell after it fail (run_check: a line expected for each benched cell with an output).  The truth is the simulation of the extracted cell, never the table's function the Liberty writer and the Verilog model both come from; no table value is read.  Measured: 124 lines, 31 cells (29 logic cells and the tie in each family) per library, all pass | the case `tests/fixtures/c-liberty-function` (copied from `shared/cases`), its plants a table (`plants.txt`: library, cell, pin or arc, attribute, from, to) each planted in a copy of a committed library by `tests/damage_liberty_function.sh`, which passes when the planted cell's line fails on the planted attribute and every other cell's passes: `damage_liberty_function_nor2_as_nand2` (nor2_1 stated `!(A&B)`, tt CMOS), `_dls_nand2_as_nor2` (dls_nand2_2 stated `!(A\|B)`, ss DLS), `_buf_inverting` (buf_8 stated `!A`, ss CMOS), `_inv_positive` (inv_1's arc positive_unate, tt CMOS), `_dls_nor2_b_positive` (dls_nor2_1's B arc positive_unate, tt DLS) |
 | `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (the nand2_1's and nor2_1's A and B of each family) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_b` (nand2_1's B arc) |
 | `synth_map` | Yosys synthesizes `tests/cases/nandnor.v` (a few NANDs, NORs, an AOI and an OAI, and a two-bit adder written with `&`, `\|` and `~`) and maps it with `abc -liberty` onto a committed tt Liberty: the CMOS one (result `synth_map`, `SYNTH_LIB=` names another, mk/synth.mk; ABC reads its times in ns, that Liberty's unit) and the DLS one (result `synth_map_dls`, `SYNTH_LIB_DLS=`; ABC reads no `1ms` and its mapper counts whole picoseconds, so it reads a copy stating `1ns`: one scale for every time, a 13 ms delay 13094 ps rather than an overflowing 1.3e10; the CMOS library read at 100ps and at 1ps maps to the same netlist): no generic `$_` cell is left, every cell is one of the library's, and the mapped netlist, with the cells' Liberty functions, is equivalent to the design (`sat` proves a miter); the line counts the cells of each type (tests/synth_map.tcl) | `damage_synth_no_nand_nor`, `damage_synth_dls_no_nand_nor` (each Liberty without its nand2 and nor2 cells: ABC cannot map, synth_map fails) |
