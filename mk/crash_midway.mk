@@ -14,8 +14,10 @@ MIDWAY := $(foreach r,$(MIDWAY_ROWS),$(firstword $(subst |, ,$(r))))
 mw_rows = $(filter $(1)%,$(MIDWAY))
 # field $(2) of row $(1): 2 CHECK, 3 LIB, 4 FILE
 mw_field = $(word $(2),$(subst |, ,$(filter $(1)|%,$(MIDWAY_ROWS))))
-# the words $(2) with row $(1)'s garbled copy in place of its FILE
+# the words $(2) with row $(1)'s garbled copy in place of its FILE, and
+# with the folder holding it in place of FILE's folder
 mw_sub = $(patsubst $(call mw_field,$(1),4),$(MW)/$(1)/$(notdir $(call mw_field,$(1),4)),$(2))
+mw_sub_dir = $(patsubst $(patsubst %/,%,$(dir $(call mw_field,$(1),4))),$(MW)/$(1)/folder,$(2))
 MW_DEPS := $(MIDWAY_PLANTS) tests/midway_plant.tcl tests/midway_verdict.sh tests/run_check gen/files.tcl
 # the recipe of row $*: plant, the check's run $(1) (its inputs through
 # mw_sub), the verdict

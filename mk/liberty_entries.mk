@@ -8,10 +8,16 @@ ENTRY_DAMAGE := $(shell awk '!/^\#/ && NF {print $$1}' $(ENTRY_PLANTS))
 ENTRY_DEPS := $(ENTRY_PLANTS) $(wildcard lib/*.lib) tests/damage_entries.tcl tests/damage_liberty.tcl \
               tests/arc_resim.tcl tests/leakage_when.tcl $(LIB_TESTS) \
               $(foreach k,$(LEAK_CORNERS),$(LIB_LOGIC:%=$(ARC)/%.$(k).resim) $(LIB_LOGIC:%=$(R)/%.$(k).leakage_when))
+# $(call ENTRY_RUN,NAME,ARCDIR,LOG,DIR)
+ENTRY_RUN = tests/run_check - damage_entries_$(1) $(3) -- tclsh tests/damage_entries.tcl $(1) $(ENTRY_PLANTS) $(2) $(SIMD) $(4)
 $(ENTRY_DAMAGE:%=$(R)/damage_entries_%): $(R)/damage_entries_%: $(ENTRY_DEPS)
 	@mkdir -p $(R) $(T)/damage/entries
-	tests/run_check - damage_entries_$* $(T)/damage/entries/$*.log -- \
-	  tclsh tests/damage_entries.tcl $* $(ENTRY_PLANTS) $(ARC) $(SIMD) $(T)/damage/entries/$* > $@
+	$(call ENTRY_RUN,$*,$(ARC),$(T)/damage/entries/$*.log,$(T)/damage/entries/$*) > $@
+# the case c-crash-midway's row on an unchanged library (mk/crash_midway.mk):
+# a measurement missing from the folder it reads
+MW_ENTRIES := $(call mw_rows,entries_)
+$(MW_ENTRIES:%=$(R)/damage_midway_%): $(R)/damage_midway_%: $(MW_DEPS) $(ENTRY_DEPS)
+	$(call MW_RECIPE,$(call ENTRY_RUN,$(patsubst damage_entries_%,%,$(call mw_field,$*,2)),$(call mw_sub_dir,$*,$(ARC)),$(MW)/$*/check.log,$(MW)/$*/run))
 
 # the case c-nor2-settled: each committed library's entry within its row's
 # tolerance of the value simulated outside the project from a settled start
@@ -26,7 +32,8 @@ $(MW_NOR2:%=$(R)/damage_midway_%): $(R)/damage_midway_%: $(MW_DEPS) $(NOR2_CASE)
 	$(call MW_RECIPE,$(call NOR2_CASE_RUN,$(call mw_sub,$*,$(NOR2_CASE)),$(MW)/$*/check.log))
 
 ifeq ($(NARROW),)
-RESULTS += $(ENTRY_DAMAGE:%=$(R)/damage_entries_%) $(R)/case_nor2_settled $(MW_NOR2:%=$(R)/damage_midway_%)
+RESULTS += $(ENTRY_DAMAGE:%=$(R)/damage_entries_%) $(R)/case_nor2_settled $(MW_NOR2:%=$(R)/damage_midway_%) \
+           $(MW_ENTRIES:%=$(R)/damage_midway_%)
 else
 WHOLE += damage_entries case_nor2_settled
 endif

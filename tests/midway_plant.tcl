@@ -2,7 +2,9 @@
 # tests/fixtures/c-crash-midway, rows in tests/cases/crash_midway.plants):
 #   tclsh tests/midway_plant.tcl NAME PLANTS DIR
 # Row NAME of PLANTS (NAME CHECK LIB FILE AT EDIT) names the FILE the check
-# reads; its copy DIR/<FILE's name> is written garbled by EDIT:
+# reads; its copy DIR/<FILE's name> is written garbled by EDIT, and DIR/folder
+# holds FILE's folder as a check reading the whole folder sees it (every
+# other entry linked, the copy in FILE's place):
 #   {after ANCHOR OLD NEW}  the first OLD from the first line holding ANCHOR
 #                           on, written NEW (an unparsable line, a cell
 #                           that does not exist)
@@ -43,4 +45,10 @@ switch -- [lindex $edit 0] {
     }
     default {error "midway_plant: $name: edit '[lindex $edit 0]' is unknown (allowed: after cut drop)"}
 }
+set folder [file join $dir folder]
+file mkdir $folder
+foreach f [glob -nocomplain -directory [file dirname $file] *] {
+    if {[file tail $f] ne [file tail $file]} {file link -symbolic [file join $folder [file tail $f]] [file normalize $f]}
+}
+if {[file exists $copy]} {file link -symbolic [file join $folder [file tail $file]] [file normalize $copy]}
 puts "PLANTED $at [file tail $file] $what, in a copy read by $check"

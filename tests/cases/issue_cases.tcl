@@ -58,6 +58,7 @@ part "case c-crash-midway: liberty_function_committed_ss_025C with dls_nand2_2's
     {damage damage_midway_function_committed_and}
 part "case c-crash-midway: the support limits with the fourth row's cell one that does not exist fail that row and the rows after" \
     {damage damage_midway_support_limits_cell}
-part "case c-crash-midway: each multi-cell gate garbled part way (a bench missing or cut, a factor, a tolerance, a CDL edit)" \
-    {*}[lmap n {support_limits_factor function_bench_missing function_bench_cut nor2_settled_tolerance kitcmp_drive_cut lvs_cdl_edit} {
+part "case c-crash-midway: each multi-cell gate garbled part way (a bench missing or cut, a factor, a tolerance, a CDL edit, a measurement missing)" \
+    {*}[lmap n {support_limits_factor function_bench_missing function_bench_cut nor2_settled_tolerance kitcmp_drive_cut lvs_cdl_edit
+                entries_resim_missing} {
         list damage damage_midway_$n}]

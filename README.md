@@ -254,7 +254,7 @@ tests/fixtures/c-crash-midway (`damage_midway_*`, below) holds it to that.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| (every multi-cell check) | a check that stops part way through the cells it is given fails from there on; the cells before it still pass | `damage_midway_*` (tests/cases/crash_midway.plants, mk/crash_midway.mk: one input garbled in a copy by tests/midway_plant.tcl, the check run on it through run_check as make runs it; PASS when every line before the garbled cell passes and its line and every line after fail, tests/midway_verdict.sh): the case's rows, `damage_midway_function_paren` (liberty_function_tt_025C on the committed CMOS tt library with nor2_1's function `!(A\|B`: 12 cells pass, nor2_1, nor2_2 and tie_1 fail), `_function_committed_and` (liberty_function_committed_ss_025C, the DLS ss library with dls_nand2_2's `!(A&&B)`), `_support_limits_cell` (the support limits with the fourth row's cell `lasso__nocell_4`: rows 1 to 3 pass, 4 to 8 fail); and `_support_limits_factor` (the sixth row's factor `0.9g`), `_function_bench_missing` (nand2_1's ss bench missing), `_function_bench_cut` (dls_buf_2's tt bench cut in half), `_nor2_settled_tolerance` (a row's tolerance `max(5%,0.002`), `_kitcmp_drive_cut` (inv_8's tt comparison cut in half), `_lvs_cdl_edit` (the fifth planted CDL's edit `reset`: four plants pass, five fail) |
+| (every multi-cell check) | a check that stops part way through the cells it is given fails from there on; the cells before it still pass | `damage_midway_*` (tests/cases/crash_midway.plants, mk/crash_midway.mk: one input garbled in a copy by tests/midway_plant.tcl, the check run on it through run_check as make runs it; PASS when every line before the garbled cell passes and its line and every line after fail, tests/midway_verdict.sh): the case's rows, `damage_midway_function_paren` (liberty_function_tt_025C on the committed CMOS tt library with nor2_1's function `!(A\|B`: 12 cells pass, nor2_1, nor2_2 and tie_1 fail), `_function_committed_and` (liberty_function_committed_ss_025C, the DLS ss library with dls_nand2_2's `!(A&&B)`), `_support_limits_cell` (the support limits with the fourth row's cell `lasso__nocell_4`: rows 1 to 3 pass, 4 to 8 fail); and `_support_limits_factor` (the sixth row's factor `0.9g`), `_function_bench_missing` (nand2_1's ss bench missing), `_function_bench_cut` (dls_buf_2's tt bench cut in half), `_nor2_settled_tolerance` (a row's tolerance `max(5%,0.002`), `_kitcmp_drive_cut` (inv_8's tt comparison cut in half), `_lvs_cdl_edit` (the fifth planted CDL's edit `reset`: four plants pass, five fail), `_entries_resim_missing` (`damage_entries_unchanged_cmos_tt` reading a folder of measurements without nand2_1's: it judged the 13 cells it found and passed before) |
 | `drc_magic` | the build's self-check (`NAME.check`): Magic full-style DRC of tap, cell, tap (flattened; errors counted from `drc listall why`) is 0 | `damage_li_spacing_past` (li1 0.165 um, li.3 less one 5 nm grid step, below the foot of pin Y's li1 in inv_1: fails on li.3 alone), `damage_poly_spacing_past` (poly 0.205 um, poly.2 less a grid step, below the end of the nfet's gate: poly.2 alone); their twins `damage_li_spacing_inside`, `damage_poly_spacing_inside` (the same plant at li.3, 0.170 um, and poly.2, 0.210 um: 0 errors in both decks, must pass); the gaps are read from `tech/template.tcl` |
 | `drc_klayout` | the kit deck `sky130A_mr.drc` with feol, beol and offgrid on reports 0 on the same array | the same four plants |
 | `abut_orient1..4 drc_magic`, `drc_klayout` | every ordered pair of cells (taps, fill and diode included) in all four left/right flips, R0\|R0, R0\|MY, MY\|R0, MY\|MY: an Eulerian circuit of the complete directed graph on {cell, flip}, cut into segments between taps that overlap by one cell, in three rows sharing rails (the outer two in MX/MXY, taps at most 27.6 um apart; the middle one takes the pairs too wide for that, its neighbours' taps reaching it), dealt over four parts; clean in both decks | `damage_npc_edge_orient` (inv_1 with an NPC box 0.085 um from its left edge, the contact's own NPC before NPC bands: npc.2 in the kit deck) |
