@@ -62,9 +62,17 @@ RESULTS += $(foreach d,$(KCMP_DAMAGE),$(if $(filter $(KCMP_PLANT_$(d)),$(KIT_OUR
 # whole set of pairs only
 KCMP_DRIVE := $(KCMP_CORNERS:%=$(R)/kitcmp_drive_%)
 $(foreach c,$(KCMP_CORNERS),$(eval KCMP_DATS_$(c) := $(filter %.$(c)/kitcmp.dat,$(KCMP_DATS))))
+# $(call KCMP_DRIVE_RUN,CORNER,DAT...,LOG)
+KCMP_DRIVE_RUN = tests/run_check - kitcmp_drive_$(1) $(3) -- tclsh sim/kitcmp.tcl drive $(2)
 $(KCMP_DRIVE): $(R)/kitcmp_drive_%: $$(KCMP_DATS_$$*) sim/kitcmp.tcl
 	@mkdir -p $(R)
-	tests/run_check - kitcmp_drive_$* $(KCD)/drive_$*.log -- tclsh sim/kitcmp.tcl drive $(filter %.dat,$^) > $@
+	$(call KCMP_DRIVE_RUN,$*,$(filter %.dat,$^),$(KCD)/drive_$*.log) > $@
+# the case c-crash-midway's row on it (mk/crash_midway.mk): one run of a
+# corner (its CHECK's) truncated
+MW_KCMP := $(call mw_rows,kitcmp_drive_)
+mw_kcmp_corner = $(patsubst kitcmp_drive_%,%,$(call mw_field,$(1),2))
+$(MW_KCMP:%=$(R)/damage_midway_%): $(R)/damage_midway_%: $(MW_DEPS) $(KCMP_DATS) sim/kitcmp.tcl
+	$(call MW_RECIPE,$(call KCMP_DRIVE_RUN,$(call mw_kcmp_corner,$*),$(call mw_sub,$*,$(KCMP_DATS_$(call mw_kcmp_corner,$*))),$(MW)/$*/drive.log))
 
 # a drive's run replaced by the figures of the drive below it (an inverter
 # no faster than the one before, as with its gates fed from one end):
@@ -84,7 +92,7 @@ $(KCMP_DRIVE_DAMAGE:%=$(R)/damage_kitcmp_%): $(R)/damage_kitcmp_%: $(KCMP_DATS_t
 	echo "$$st lasso__inv_$$n damage_kitcmp_$* planted inv_$$n's run replaced by inv_$$m's figures; kitcmp_drive_tt says: $${v#RESULT }" > $@
 
 ifeq ($(filter-out $(KIT_PAIRS),$(KIT_ALL)),)
-RESULTS += $(KCMP_DRIVE) $(KCMP_DRIVE_DAMAGE:%=$(R)/damage_kitcmp_%)
+RESULTS += $(KCMP_DRIVE) $(KCMP_DRIVE_DAMAGE:%=$(R)/damage_kitcmp_%) $(MW_KCMP:%=$(R)/damage_midway_%)
 else
 WHOLE += kitcmp_drive
 endif

@@ -59,3 +59,15 @@ part "case c-hyst-order: dls_nand2_1, A just under 50 mV, B untouched: fails nam
 part "case c-hyst-order: dls_nand2_1, A just over 50 mV: passes, A between 50 and 55 mV" {damage damage_hyst_a_inside}
 part "case c-hyst-order: dls_nor2_1, A just under 50 mV, then B: each fails naming its input" \
     {damage damage_hyst_dls_nor2_a_near_limit} {damage damage_hyst_dls_nor2_b_near_limit}
+
+# c-crash-midway: a check that stops part way through its cells fails from there on
+part "case c-crash-midway: liberty_function_tt_025C with nor2_1's function unparsable fails nor2_1, nor2_2 and tie_1" \
+    {damage damage_midway_function_paren}
+part "case c-crash-midway: liberty_function_committed_ss_025C with dls_nand2_2's function !(A&&B) fails it and the cells after" \
+    {damage damage_midway_function_committed_and}
+part "case c-crash-midway: the support limits with the fourth row's cell one that does not exist fail that row and the rows after" \
+    {damage damage_midway_support_limits_cell}
+part "case c-crash-midway: each multi-cell gate garbled part way (a bench missing or cut, a factor, a tolerance, a CDL edit, a measurement missing)" \
+    {*}[lmap n {support_limits_factor function_bench_missing function_bench_cut nor2_settled_tolerance kitcmp_drive_cut lvs_cdl_edit
+                entries_resim_missing} {
+        list damage damage_midway_$n}]
