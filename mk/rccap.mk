@@ -13,13 +13,15 @@ $(KIT_TWINS:%=$(R)/%.ext_caps): $(R)/%.ext_caps: $(KEXT)/%.spice $(KEXT)/c/%.spi
 
 # planted (tests/damage_rccap.sh): dls_buf_2 extracted with extresist's own
 # capacitors must fail ext_caps and, characterized, arc_resim; the kit's
-# clkbuf_4 with its inner net's capacitance dropped, and inv_1's Y 2% above
-# and below, must fail ext_caps
-RCCAP_DAMAGE := raw killed over under
+# clkbuf_4 with its inner net's capacitance dropped must fail ext_caps;
+# inv_1's Y just past the 1% limit above and below (1.0101 and 0.9899 times
+# the C-only total) must fail it, just inside (1.0099, 0.9901) pass
+RCCAP_LIMITS := over_past over_inside under_past under_inside
+RCCAP_DAMAGE := raw killed $(RCCAP_LIMITS)
 RCCAP_DEPS := tests/damage_rccap.sh tests/plant_caps.tcl tests/ext_caps.tcl tests/lef_verdict.sh sim/rccap.tcl
 $(R)/damage_rccap_raw: $(C)/lasso__dls_buf_2.mag sim/extract.tcl $(CHAR_SRC) gen/liberty.tcl tests/arc_resim.tcl $(RCCAP_DEPS)
 $(R)/damage_rccap_killed: $(KEXT)/sky130_fd_sc_hd__clkbuf_4.spice $(KEXT)/c/sky130_fd_sc_hd__clkbuf_4.spice $(RCCAP_DEPS)
-$(R)/damage_rccap_over $(R)/damage_rccap_under: $(EXT)/lasso__inv_1.spice $(EXT)/c/lasso__inv_1.spice $(RCCAP_DEPS)
+$(RCCAP_LIMITS:%=$(R)/damage_rccap_%): $(EXT)/lasso__inv_1.spice $(EXT)/c/lasso__inv_1.spice $(RCCAP_DEPS)
 $(RCCAP_DAMAGE:%=$(R)/damage_rccap_%):
 	@mkdir -p $(R) $(T)/damage/rccap
 	env MAGIC="$(MAGIC)" tests/damage_rccap.sh $(@:$(R)/damage_rccap_%=%) $(C) $(EXT) $(KEXT) $(T)/damage/rccap > $@
@@ -27,7 +29,7 @@ $(RCCAP_DAMAGE:%=$(R)/damage_rccap_%):
 RESULTS += $(EXT_CAPS)
 RESULTS += $(if $(filter lasso__dls_buf_2,$(CELLS)),$(R)/damage_rccap_raw) \
            $(if $(filter lasso__clkbuf_4,$(CELLS)),$(R)/damage_rccap_killed) \
-           $(if $(filter lasso__inv_1,$(CELLS)),$(R)/damage_rccap_over $(R)/damage_rccap_under)
+           $(if $(filter lasso__inv_1,$(CELLS)),$(RCCAP_LIMITS:%=$(R)/damage_rccap_%))
 
 # reports/extraction.md: each cell's and kit twin's capacitance in the C-only,
 # extresist's own and the repaired RC netlist (the twins only with the whole library)

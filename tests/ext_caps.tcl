@@ -23,7 +23,7 @@ foreach n $nets {
     set sum_c [expr {$sum_c + $a}]
     set sum_rc [expr {$sum_rc + $b}]
     if {abs($b - $a) > $limit * $a} {
-        lappend bad [format "%s %.3f fF against %.3f fF (%+.1f%%)" $n [expr {$b * 1e15}] [expr {$a * 1e15}] [expr {$a > 0 ? 100 * ($b - $a) / $a : 100}]]
+        lappend bad [format "%s %.3f fF against %.3f fF (%+.2f%%)" $n [expr {$b * 1e15}] [expr {$a * 1e15}] [expr {$a > 0 ? 100 * ($b - $a) / $a : 100}]]
     }
 }
 # each capacitor counts at both of its nets
