@@ -49,10 +49,13 @@ $(R)/lef_openroad: $(LIB_LEF) $(B)/template.txt tests/lef_openroad.sh tests/lef_
 	tests/run_check lib lef_openroad $(T)/lef/openroad.log -- $(LEF_OR) lib/lasso.lef lib/lasso.tracks lib/lasso.tapcell $(T)/lef/openroad > $@
 
 # ---- planted damage: each copy must fail its check ---------------------------------
-LEF_DAMAGE := lef_pin_moved lef_stale lef_site lef_tracks
+# a pin rect at its li1 shape's edge (inside: must pass) and one 5 nm grid
+# step past it (past: must fail on the rect off its shape), right and top
+LEF_EDGE := $(foreach s,right top,lef_pin_edge_$(s)_inside lef_pin_edge_$(s)_past)
+LEF_DAMAGE := lef_pin_moved lef_stale lef_site lef_tracks $(LEF_EDGE)
 LD = $(T)/damage/$*
 PLANT = python3 tests/lef_plant.py
-VERDICT = tests/lef_verdict.sh $* $(1) $(LD)/plant.log $(LD)/check.log > $@
+VERDICT = tests/lef_verdict.sh $* "$(1)" $(LD)/plant.log $(LD)/check.log > $@
 
 # pin A of dls_inv_2 one site off its li1, read against the cell's GDS
 $(R)/damage_lef_pin_moved: $(R)/damage_%: $(C)/lasso__dls_inv_2.lef $(C)/lasso__dls_inv_2.gds $(LEFB)/expect/lasso__dls_inv_2 \
@@ -62,6 +65,19 @@ $(R)/damage_lef_pin_moved: $(R)/damage_%: $(C)/lasso__dls_inv_2.lef $(C)/lasso__
 	klayout -b -r tests/lef_layout.py -rd lef=$(LD)/lasso__dls_inv_2.lef -rd gds=$(C)/lasso__dls_inv_2.gds \
 	  -rd expect=$(LEFB)/expect/lasso__dls_inv_2 -rd template=$(B)/template.txt > $(LD)/check.log 2>&1 || true
 	$(call VERDICT,lef_layout)
+
+# pin A of dls_inv_2 with a second rect touching its shape's right (top) edge, or
+# 5 nm past it (tests/lef_plant.py pin_edge)
+edge_side = $(word 4,$(subst _, ,$*))
+edge_off = $(if $(filter %_past,$*),0.005,0)
+edge_want = $(if $(filter %_past,$*),lef_layout:off its li1 shape,lef_layout=PASS)
+$(LEF_EDGE:%=$(R)/damage_%): $(R)/damage_%: $(C)/lasso__dls_inv_2.lef $(C)/lasso__dls_inv_2.gds $(LEFB)/expect/lasso__dls_inv_2 \
+                             $(B)/template.txt tests/lef_layout.py tests/lef_plant.py tests/lef_verdict.sh
+	@rm -rf $(LD) && mkdir -p $(LD) $(R)
+	$(PLANT) pin_edge $< $(LD)/lasso__dls_inv_2.lef lasso__dls_inv_2 A $(edge_side) $(edge_off) > $(LD)/plant.log
+	klayout -b -r tests/lef_layout.py -rd lef=$(LD)/lasso__dls_inv_2.lef -rd gds=$(C)/lasso__dls_inv_2.gds \
+	  -rd expect=$(LEFB)/expect/lasso__dls_inv_2 -rd template=$(B)/template.txt > $(LD)/check.log 2>&1 || true
+	$(call VERDICT,$(edge_want))
 
 # a committed library LEF that no longer matches the layout
 $(R)/damage_lef_stale: $(R)/damage_%: $(LIB_LEF) $(LEF_FILES:%=$(LEFB)/%) tests/lef_current.sh tests/lef_plant.py tests/lef_verdict.sh
