@@ -175,24 +175,41 @@ $(R)/damage_block_moved: $(R)/damage_%: $(DB)/route.odb $(DB)/drt.rpt tests/bloc
 	tests/lef_verdict.sh $* block_route $(LD)/plant.log $(LD)/check.log > $@
 
 # planted in a copy of block_dls's SDC (awk program) or its timing inputs, each must
-# make its check fail (on RULE, when given): block_sta at tt on q0 without an
-# output delay (its slack limit: mk/block_slack.mk); flow_spec at ss on a period 1% long,
-# on tt's SPEF (nom) in place of ss's (max), and on the late derate dropped
-STA_DAMAGE := block_sta_unconstrained block_spec_period block_spec_spef block_spec_derate
+# make its check fail (on RULE, when given; CHECK=PASS: must pass): block_sta at tt on
+# q0 without an output delay (its slack limit: mk/block_slack.mk); flow_spec at ss on
+# tt's SPEF (nom) in place of ss's (max), and on the late derate dropped
+STA_DAMAGE := block_sta_unconstrained block_spec_spef block_spec_derate
 DMG_AWK_block_sta_unconstrained := /^set_output_delay/ { sub(/\[all_outputs\]/, "[get_ports -filter {direction == output \\&\\& name != q0} *]") } 1
-DMG_AWK_block_spec_period := /^create_clock/ { for (i = 2; i <= NF; i++) if ($$(i-1) == "-period") $$i *= 1.01 } 1
 DMG_AWK_block_spec_spef := 1
 DMG_AWK_block_spec_derate := !/^set_timing_derate -late/
 DMG_WHAT_block_sta_unconstrained := no output delay on q0
-DMG_WHAT_block_spec_period := clock period 1% long in the SDC
 DMG_WHAT_block_spec_spef := the ss STA given tt's SPEF ($(corner_rc_tt) for $(corner_rc_ss))
 DMG_WHAT_block_spec_derate := set_timing_derate -late dropped from the SDC
 DMG_CHECK_block_sta_unconstrained := block_sta_tt
-DMG_CHECK_block_spec_period := flow_spec_ss:period
 DMG_CHECK_block_spec_spef := flow_spec_ss:SPEF
 DMG_CHECK_block_spec_derate := flow_spec_ss:derate
 DMG_ENV_block_spec_spef := SPEF=$(call block_spef,$(DMG_BLOCK),tt)
-dmg_check = $(firstword $(subst :, ,$(DMG_CHECK_$*)))
+# flow_spec's relative 1e-4 at each corner: the SDC's period, setup uncertainty
+# and late derate each 1.0002 times the spec's (past: must fail on that item)
+# and 1.00005 times (inside: must pass)
+SPEC_ITEMS := period uncertainty derate
+SPEC_SDC_period := create_clock -period
+SPEC_SDC_uncertainty := set_clock_uncertainty -setup
+SPEC_SDC_derate := set_timing_derate -late
+SPEC_RULE_period := period
+SPEC_RULE_uncertainty := setup uncertainty
+SPEC_RULE_derate := derate late
+SPEC_BY_past := 1.0002
+SPEC_BY_inside := 1.00005
+# $(call spec_plant,ITEM,SIDE,CORNER)
+define spec_plant
+STA_DAMAGE += block_spec_$(1)_$(2)_$(3)
+DMG_AWK_block_spec_$(1)_$(2)_$(3) := $$$$1 == "$(firstword $(SPEC_SDC_$(1)))" { for (i = 2; i < NF; i++) if ($$$$i == "$(lastword $(SPEC_SDC_$(1)))") $$$$(i+1) = sprintf("%.10g", $$$$(i+1) * $(SPEC_BY_$(2))) } 1
+DMG_WHAT_block_spec_$(1)_$(2)_$(3) := $(lastword $(SPEC_SDC_$(1))) of $(firstword $(SPEC_SDC_$(1))) $(SPEC_BY_$(2)) times the spec's in the SDC, read at $(3)
+DMG_CHECK_block_spec_$(1)_$(2)_$(3) := flow_spec_$(3)$(if $(filter past,$(2)),:$(SPEC_RULE_$(1)),=PASS)
+endef
+$(foreach i,$(SPEC_ITEMS),$(foreach s,past inside,$(foreach c,tt ss,$(eval $(call spec_plant,$(i),$(s),$(c))))))
+dmg_check = $(firstword $(subst :, ,$(subst =, ,$(DMG_CHECK_$*))))
 dmg_corner = $(lastword $(subst _, ,$(dmg_check)))
 $(STA_DAMAGE:%=$(R)/damage_%): $(R)/damage_%: $$(foreach c,tt ss,$$(call block_sta_inputs,$(DMG_BLOCK),$$(c))) \
         tests/block_sta.tcl tests/flow_spec.tcl tests/lef_verdict.sh
@@ -201,7 +218,7 @@ $(STA_DAMAGE:%=$(R)/damage_%): $(R)/damage_%: $$(foreach c,tt ss,$$(call block_s
 	echo "PLANTED $(DMG_BLOCK) $(DMG_WHAT_$*)" > $(LD)/plant.log
 	env $(call BLOCK_STA_ENV,$(DMG_BLOCK),$(dmg_corner)) SDC=$(LD)/damaged.sdc $(DMG_ENV_$*) \
 	  sta -no_init -exit tests/$(patsubst %_$(dmg_corner),%,$(dmg_check)).tcl > $(LD)/check.log 2>&1 || true
-	tests/lef_verdict.sh $* $(DMG_CHECK_$*) $(LD)/plant.log $(LD)/check.log > $@
+	tests/lef_verdict.sh $* "$(DMG_CHECK_$*)" $(LD)/plant.log $(LD)/check.log > $@
 
 BLOCK_DAMAGE := block_moved block_cells block_net_cut block_width block_lvs_ports block_spacing_magic block_spacing_klayout $(STA_DAMAGE)
 BLOCK_CHECKS := block_route block_cells block_drc_magic block_drc_klayout block_lvs

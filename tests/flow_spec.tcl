@@ -100,8 +100,8 @@ lassign [span max] late_pin late_derated
 lassign [span min] early_pin early_derated
 unset_timing_derate
 set derate [dict get $spec derate]
-item "derate late" [expr {$late_derated / [lindex [span max $late_pin] 1]}] [dict get $derate late] [list format %.4f]
-item "derate early" [expr {$early_derated / [lindex [span min $early_pin] 1]}] [dict get $derate early] [list format %.4f]
+item "derate late" [expr {$late_derated / [lindex [span max $late_pin] 1]}] [dict get $derate late] [list format %.6f]
+item "derate early" [expr {$early_derated / [lindex [span min $early_pin] 1]}] [dict get $derate early] [list format %.6f]
 
 # ---- the SPEF: which RC corner's parasitics OpenSTA holds -------------------------------------
 proc wire_caps {scene} {
