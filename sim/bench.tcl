@@ -12,6 +12,14 @@
 # Prints RESULT lines (checks) and writes OUTDIR/NAME.FAMILY_CORNER.dat.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
+namespace eval sim {
+    # function_<V><corner>: each output switches within this fraction of the
+    # hold after its input; inner_<corner>: inner nodes within the rails
+    # widened by this fraction of VDD (tests/limits.tcl plants both limits)
+    variable switch_within 0.2
+    variable inner_beyond 0.05
+}
+
 # PWL text of an ideal source stepping through values (deck tokens), one per hold.
 proc sim::pwl {values hold edge} {
     set pts [list 0 [lindex $values 0]]
@@ -295,8 +303,8 @@ proc sim::judge_logic {cell family corner vecs expect rows} {
                 if {$x ne "" && !$want} {set vol [expr {$vol eq "" ? $x : max($vol, $x)}]}
                 if {![level_ok $x $want $v $fam]} {lappend bad "vec $k $o=[fmt_level $x $v] want $want"}
                 set d [val $tr d${k}_$o]
-                if {$want != [dict get [lindex $expect $k-1] $o] && ($d eq "" || $d > $hold / 5)} {
-                    lappend bad "vec $k $o did not switch within [fmt_t [expr {$hold / 5}] $fam]"
+                if {$want != [dict get [lindex $expect $k-1] $o] && ($d eq "" || $d > $sim::switch_within * $hold)} {
+                    lappend bad "vec $k $o did not switch within [fmt_t [expr {$sim::switch_within * $hold}] $fam]"
                 }
             }
         }
@@ -399,7 +407,7 @@ proc sim::balance_result {name summary fam} {
 
 # Every inner net of the table at each static input (end of its hold, the
 # family supply), reported; it fails when one is not measured or lies
-# outside the rails (5% of VDD beyond them).
+# outside the rails (more than inner_beyond, 5% of VDD, beyond them).
 proc sim::inner_result {cell corner vecs tr v} {
     set ins [lasso::pins_of $cell input]
     set nets [inner_nets $cell]
@@ -410,7 +418,7 @@ proc sim::inner_result {cell corner vecs tr v} {
         set vals {}
         foreach n $nets {
             set x [val $tr ${n}_$k]
-            if {$x eq "" || $x < -0.05 * $v || $x > 1.05 * $v} {lappend bad "$n at $state: [fmt_v $x]"}
+            if {$x eq "" || $x < -$sim::inner_beyond * $v || $x > (1 + $sim::inner_beyond) * $v} {lappend bad "$n at $state: [fmt_v $x]"}
             lappend vals "$n [fmt_v $x]"
         }
         lappend figs "$state: [join $vals {, }]"

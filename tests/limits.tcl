@@ -28,6 +28,12 @@ proc limits::level {name cell level side where} {
 proc limits::balance {name cell pin edge side} {
     dict set limits::rows $name [dict create gate balance cell $cell pin $pin edge $edge side $side]
 }
+proc limits::inner {name cell net rail side corner} {
+    dict set limits::rows $name [dict create gate inner cell $cell net $net rail $rail side $side corner $corner]
+}
+proc limits::switching {name cell side corner} {
+    dict set limits::rows $name [dict create gate switch cell $cell side $side corner $corner]
+}
 namespace eval limits {source [file join $::here tests cases logic_limits.tcl]}
 
 # The function line's name at a supply and corner, as sim::judge_logic
@@ -55,7 +61,6 @@ proc limits::bench {name family corner ext drv vdir dir} {
 # high level, below it for the low one), only when VDD is supply when one
 # is given.  The clamp holds the settled level there to microvolts.
 proc limits::plant_clamp {cell ext dir level frac supply} {
-    set name [dict get $cell name]
     set vdd "V(VPWR,VGND)"
     set on [expr {$supply eq "" ? "" : "(abs($vdd-$supply)<0.005)*"}]
     set extra [lmap o [lasso::pins_of $cell output] {
@@ -63,12 +68,45 @@ proc limits::plant_clamp {cell ext dir level frac supply} {
         set sign [expr {$level eq "high" ? "" : "-"}]
         string cat "Bplant_$o $o VGND I=$sign${on}max($beyond,0)"
     }]
-    foreach sub {. c} {
-        set text [lasso::read_file [file join $ext $sub $name.spice]]
-        if {![regsub -line -nocase {^\.ends} $text "[join $extra \n]\n.ends" text]} {error "limits: no .ends in $name's netlist"}
-        file mkdir [file join $dir $sub]
-        lasso::write_file [file join $dir $sub $name.spice] $text
-    }
+    foreach sub {. c} {write_planted $cell $ext $dir $sub $extra}
+}
+
+# The cell's netlist EXT/SUB/NAME.spice written to DIR/SUB with the lines
+# extra before its .ends, each line first through the command prefix edit
+# (when given).
+proc limits::write_planted {cell ext dir sub extra {edit ""}} {
+    set name [dict get $cell name]
+    set text [lasso::read_file [file join $ext $sub $name.spice]]
+    if {$edit ne ""} {set text [join [lmap l [split $text \n] {{*}$edit $l}] \n]}
+    if {![regsub -line -nocase {^\.ends} $text "[join $extra \n]\n.ends" text]} {error "limits: no .ends in $name's netlist"}
+    file mkdir [file join $dir $sub]
+    lasso::write_file [file join $dir $sub $name.spice] $text
+}
+
+# Inner plant: net held at frac of VDD in both netlists by an ideal
+# conductance of 1 S to that level (the cell's femtoamps to nanoamps move it
+# by nanovolts).
+proc limits::plant_hold {cell ext dir net frac} {
+    set extra [list "Bplant_$net $net VGND I=V($net,VGND)-$frac*V(VPWR,VGND)"]
+    foreach sub {. c} {write_planted $cell $ext $dir $sub $extra}
+}
+
+# Switch plant: the RC netlist's output o moved to an inner net ${o}_late,
+# and o driven by an ideal copy of it delayed by td seconds (a matched
+# lossless line between ideal sources): each switch of the output comes td
+# later than the cell's own, which no longer carries the load.  The C-only
+# netlist (leakage) is the cell's.
+proc limits::plant_delay {cell ext dir o td} {
+    set extra [list "Eplant_send ${o}_s VGND ${o}_late VGND 1" "Rplant_send ${o}_s ${o}_l 50" \
+        "Tplant ${o}_l VGND ${o}_r VGND Z0=50 TD=[sim::num $td]" "Rplant_end ${o}_r VGND 50" \
+        "Eplant_out $o VGND ${o}_r VGND 2"]
+    set rename [list apply {{o l} {
+        if {[regexp -nocase {^\.subckt} $l]} {return $l}
+        regsub -all "(^|\\s)${o}(\\.\[tn\]\[0-9\]+)?(?=\\s|\$)" $l "\\1${o}_late\\2"
+    }} $o]
+    write_planted $cell $ext $dir . $extra $rename
+    file mkdir [file join $dir c]
+    file copy -force [file join $ext c [dict get $cell name].spice] [file join $dir c]
 }
 
 # Balance plant: copies of each netlist whose devices of polarity pol
@@ -262,6 +300,107 @@ proc limits::plant_balance {name row ext vdir dir} {
         $pin $edge $pol [expr {1000 * $volts}] [dict get {p above n below} $pol] $pin $runs [pct $target] [pct $limit] [pct $q]]
     return [sim::result $ok [dict get $cell name] damage_$name \
         "planted $what; balance_tt [expr {$l eq "" ? "gave no line" : "[expr {$st eq "PASS" ? "passes" : "fails"}]: $fig"}]"]
+}
+
+# The longest delay, input to output, of any switch of output o in a bench's
+# .dat (every supply).
+proc limits::slowest {dat o} {
+    set ds {}
+    foreach tr [dict get $dat tran] {
+        dict for {k v} $tr {
+            if {[regexp "^d\\d+_$o\$" $k] && [sim::val $tr $k] ne ""} {lappend ds $v}
+        }
+    }
+    if {![llength $ds]} {error "limits: no switch of $o measured"}
+    return [tcl::mathfunc::max {*}$ds]
+}
+
+proc limits::plant_inner {name row ext vdir dir} {
+    set cell [sim::cell [dict get $row cell]]
+    set family [dict get $cell spec family]
+    set fam [lasso::family_spec $family]
+    set net [dict get $row net]
+    set side [dict get $row side]
+    set pcorner [dict get $row corner]
+    if {$net ni [sim::inner_nets $cell]} {error "limits: $net is no inner net of [dict get $cell name] (allowed: [sim::inner_nets $cell])"}
+    set beyond [expr {$sim::inner_beyond + ($side eq "past" ? 1 : -1) * [dict get $limits::margins inner]}]
+    set frac [format %.3f [expr {[dict get $row rail] eq "high" ? 1 + $beyond : -$beyond}]]
+    plant_hold $cell $ext [file join $dir planted] $net $frac
+    set shown [sim::fmt_v [expr {$frac * [dict get $fam vdd]}]]
+    set ok 1
+    set said {}
+    foreach corner [dict get $fam corners] {
+        set planted [expr {$corner eq $pcorner}]
+        set e [expr {$planted ? [file join $dir planted] : $ext}]
+        set lines [lindex [bench [dict get $cell name] $family $corner $e [file join $ext c] $vdir [file join $dir $corner]] 0]
+        set l [lsearch -inline -index 1 $lines inner_$corner]
+        if {$l eq ""} {
+            set ok 0
+            lappend said "inner_$corner: no line"
+            continue
+        }
+        lassign $l st check fig
+        if {$planted && $side eq "past"} {
+            # every complaint the planted net at the planted level, at each state
+            set bad [split [lindex [split $fig (] 0] ";"]
+            set only [expr {[llength $bad] && ![llength [lmap b $bad {
+                expr {[regexp "^$net at \\S+: [string map {. \\.} $shown]\$" [string trim $b]] ? [continue] : $b}}]]}]
+            if {$st ne "FAIL" || !$only} {set ok 0}
+            lappend said "$check [expr {$st eq "FAIL" ? "fails" : "PASSES"}]: $fig"
+        } elseif {$planted} {
+            if {$st ne "PASS" || ![string match "*$net $shown*" $fig]} {set ok 0}
+            lappend said "$check [expr {$st eq "PASS" ? "passes" : "FAILS"}]: $fig"
+        } elseif {$st ne "PASS"} {
+            set ok 0
+            lappend said "$check FAILS: $fig"
+        } else {
+            lappend said "$check passes"
+        }
+    }
+    set what "$net held at $frac VDD ($shown at [dict get $fam vdd] V) by an ideal 1 S conductance at $pcorner only (limit [expr {[dict get $row rail] eq "high" ? 1 + $sim::inner_beyond : -$sim::inner_beyond}] VDD)"
+    return [sim::result $ok [dict get $cell name] damage_$name "planted $what; [join $said {; }]"]
+}
+
+proc limits::plant_switch {name row ext vdir dir} {
+    set cell [sim::cell [dict get $row cell]]
+    set family [dict get $cell spec family]
+    set fam [lasso::family_spec $family]
+    set side [dict get $row side]
+    set corner [dict get $row corner]
+    set limit [expr {$sim::switch_within * [dict get $fam hold $corner]}]
+    set target [expr {$limit * (1 + ($side eq "past" ? 1 : -1) * [dict get $limits::margins switch])}]
+    set o [lindex [lasso::pins_of $cell output] 0]
+    set pdir [file join $dir planted]
+    set name_c [dict get $cell name]
+    # the cell's own slowest switch, unloaded: a first run with half the limit's delay
+    set t1 [expr {$limit / 2}]
+    plant_delay $cell $ext $pdir $o $t1
+    set own [expr {[slowest [lindex [bench $name_c $family $corner $pdir [file join $ext c] $vdir [file join $dir probe]] 1] $o] - $t1}]
+    set td [expr {$target - $own}]
+    plant_delay $cell $ext $pdir $o $td
+    lassign [bench $name_c $family $corner $pdir [file join $ext c] $vdir [file join $dir $corner]] lines dat
+    set got [slowest $dat $o]
+    set on [expr {abs($got / $target - 1) <= [dict get $limits::margins switch] / 10}]
+    set ok $on
+    set fails 0
+    set said {}
+    foreach l $lines {
+        lassign $l st check fig
+        if {![string match function_* $check]} continue
+        if {$st eq "FAIL"} {
+            incr fails
+            # a late switch and nothing else
+            set other [lmap b [split $fig ";"] {expr {[string match "*did not switch within*" $b] ? [continue] : $b}}]
+            if {$side eq "inside" || [llength $other]} {set ok 0}
+            lappend said "$check fails: $fig"
+        } else {
+            lappend said "$check passes"
+        }
+    }
+    if {$side eq "past" && !$fails} {set ok 0}
+    set what [format "%s's switches delayed by %s at %s (an ideal line after the cell, its own slowest switch unloaded %s): the slowest %s, %.4f of the limit %s" \
+        $o [sim::fmt_t $td $fam] $corner [sim::fmt_t $own $fam] [sim::fmt_t $got $fam] [expr {$got / $limit}] [sim::fmt_t $limit $fam]]
+    return [sim::result $ok $name_c damage_$name "planted $what; [join $said {; }]"]
 }
 
 proc limits::steps {name ext net vdir dir} {

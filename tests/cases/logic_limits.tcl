@@ -4,7 +4,8 @@
 # bench on a planted copy of the cell's extracted netlists; the limits are
 # the family's (tables/families.tcl), the plant sits margin from them.
 #
-#   margin GATE X        level: X VDD; balance: X (a fraction of the delay)
+#   margin GATE X        level, inner: X VDD; balance: X (a fraction of the
+#                        delay); switch: X (a fraction of the limit)
 #   level NAME CELL LEVEL SIDE WHERE
 #       every output's settled LEVEL (high: VOH, low: VOL) clamped by an
 #       ideal element at the limit less (past, must fail) or more (inside,
@@ -17,6 +18,16 @@
 #       their gates), searched until PIN's rise and fall differ by the limit
 #       plus (past, must fail) or less (inside, must pass) the margin; PIN
 #       must be the worst input
+#   inner NAME CELL NET RAIL SIDE CORNER
+#       inner_<corner>: NET held by an ideal element beyond RAIL (high: VDD,
+#       low: 0) by the limit plus (past: the CORNER's line must fail naming
+#       NET alone) or less (inside: must pass, reporting NET there) the
+#       margin, at CORNER only (the other corner's line passes)
+#   switching NAME CELL SIDE CORNER
+#       function_<V><corner>'s switching time at CORNER: the output's slowest
+#       switch delayed by an ideal line to the limit times 1 plus (past: a
+#       function line fails, on late switches alone) or less (inside: every
+#       line passes) the margin
 
 margin level 0.01
 margin balance 0.01
@@ -50,4 +61,22 @@ foreach {fam nand inv} {dls lasso__dls_nand2_1 lasso__dls_inv_1 cmos lasso__nand
         balance ${fam}_bal_b_rise_$side $nand B rise $side
         balance ${fam}_bal_fall_$side $inv A fall $side
     }
+}
+
+# inner_<corner>, DLS: an inner net more than 5% of VDD outside the rails
+# (sim::inner_beyond); n1 (the pull-up side) held above VDD at tt, n2 (the
+# pull-down side) below 0 at ss, the other corner on the cell's own netlist
+margin inner 0.01
+foreach side {past inside} {
+    inner dls_inner_high_$side lasso__dls_inv_1 n1 high $side tt
+    inner dls_inner_low_$side lasso__dls_inv_1 n2 low $side ss
+}
+
+# function_<V><corner>'s switching time: every switch within a fifth of the
+# hold (sim::switch_within); the output's slowest switch delayed to 1.05
+# (past) and 0.95 (inside) times that, DLS at tt (each supply), CMOS at ss
+margin switch 0.05
+foreach side {past inside} {
+    switching dls_switch_$side lasso__dls_inv_1 $side tt
+    switching cmos_switch_$side lasso__inv_1 $side ss
 }
