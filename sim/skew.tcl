@@ -122,10 +122,13 @@ proc skew::search {p dir v stop tnom} {
     variable coarse_mv
     variable steps
     set probe [probe $p $dir $v $stop $tnom]
+    # the coarse tries counted, kc steps of c: a sum of steps compared with
+    # max_mv stopped one short of it (0.025 added 16 times exceeds 0.4)
+    set c [sim::num [expr {$coarse_mv / 1000.0}]]
     return [list "setplot const" "let x = 0" {*}$probe "if hit" \
-        "let lo = 0" "let hi = 0" "let x = [sim::num [expr {$coarse_mv / 1000.0}]]" "let go = 1" "while go" \
-        {*}$probe "if hit" "let lo = x" "let x = x + [sim::num [expr {$coarse_mv / 1000.0}]]" \
-        "if x gt [sim::num [expr {$max_mv / 1000.0 + 1e-9}]]" "let go = 0" "end" \
+        "let lo = 0" "let hi = 0" "let kc = 1" "let x = kc * $c" "let go = 1" "while go" \
+        {*}$probe "if hit" "let lo = x" "let kc = kc + 1" "let x = kc * $c" \
+        "if kc gt [expr {int(round($max_mv / $coarse_mv))}]" "let go = 0" "end" \
         "else" "let hi = x" "let go = 0" "end" "end" \
         "if hi gt 0" "let k = 0" "while k lt $steps" \
         "let x = (lo + hi) / 2" {*}$probe \

@@ -6,7 +6,9 @@ namespace eval plants {}
 # command prefix pick accepts, called with its drain, gate, source, bulk (nets
 # without an extraction subnode's suffix .tN or .nN) and model, sees its gate
 # volts above its net: the gate moved to a new subnode of the net (NET.t9K)
-# fed by a source from the old one.  Returns how many gates were moved.
+# fed by a source from the old one: a fixed one when volts is a number, else
+# a behavioural source of that expression (an offset that follows other
+# nodes of the cell).  Returns how many gates were moved.
 proc plants::offset_gates {netlist outpath pick volts} {
     set lines {}
     set extra {}
@@ -16,7 +18,8 @@ proc plants::offset_gates {netlist outpath pick volts} {
             && [{*}$pick {*}[lmap n [list $d $g $s $b] {regsub {\.[tn]\d+$} $n {}}] $model]} {
             incr k
             set net [regsub {\.[tn]\d+$} $g {}]
-            lappend extra "Vplant$k $net.t9$k $g dc [format %.6g $volts]"
+            lappend extra [expr {[string is double -strict $volts] ? "Vplant$k $net.t9$k $g dc [format %.6g $volts]"
+                                 : "Bplant$k $net.t9$k $g V=$volts"}]
             set line "$inst $d $net.t9$k $s $b $model $params"
         }
         if {[regexp -nocase {^\.ends} $line]} {lappend lines {*}$extra}
