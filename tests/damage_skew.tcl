@@ -21,11 +21,12 @@
 #     stops the cell switching at all.
 #   tclsh tests/damage_skew.tcl input CELL CORNER PIN SIDE EXTDIR SIMDIR DIR OTHER
 #     one input of several: the pull-up feedback nfets' gates lowered only
-#     while PIN is low (an offset following PIN: full at 0, none at VDD), so
-#     only PIN's rise sees it, by fail_mv + 2 steps of PIN's rise (past: skew
-#     must FAIL on PIN's rise alone, the other inputs' fail points as the
-#     healthy cell's within a step) or pass_mv - 2 steps (inside: must PASS,
-#     PIN's rise moved by the offset); OTHER is the cell's own skew result
+#     while PIN is low (an offset following PIN: full below VDD/2, none
+#     above), so of the rises only PIN's sees it, by fail_mv + 2 steps of
+#     PIN's rise (past: skew must FAIL on PIN alone, its rise failing with no
+#     offset, the other inputs' fail points as the healthy cell's within a
+#     step) or pass_mv - 2 steps (inside: must PASS, PIN's rise moved by the
+#     offset, every other edge as healthy); OTHER is the cell's own skew result
 #     at its other corner (a results file), which must pass: the plant is
 #     at CORNER only
 set here [file dirname [file dirname [file normalize [info script]]]]
@@ -60,6 +61,12 @@ proc damage_skew::run {name corner ext simdir d} {
                  tclsh [file join $::here sim skew.tcl] $name $corner $d 2>@1]
     set line [lindex [regexp -all -inline -line "^RESULT \[A-Z\]+ $name skew_$corner .*\$" $res] 0]
     return [list $line [string trim [lasso::read_file [file join $d $name.skew_$corner.dat]]]]
+}
+
+# The fail points a skew line names.
+proc damage_skew::points {line} {
+    regexp {fail points ([^(]*)} $line -> pts
+    return "fail points [string trim $pts]"
 }
 
 # The complaints of a skew line ("" when it passed): what precedes the figure.
@@ -128,6 +135,7 @@ proc damage_skew::ceiling {name corner ext simdir dir out healthy step edge side
         set ok [expr {[string match "RESULT PASS*" $line] && $f ne "" && $f > $lo && $f <= $hi + $step + 1e-6}]
         set did [expr {$ok ? [format "passes, the %s failing at %.1f mV" $edge $f] : "says: $line"}]
     }
+    if {$ok} {append did " ([points $line])"}
     set what [format "%s's %s feedback devices seeing %.4f of the sweep's offset (its fail point, %.1f-%.1f mV healthy, at %.1f-%.1f mV, %s the %s mV ceiling)" \
         $p $edge $g $pass $fail $lo $hi [expr {$side eq "past" ? "past" : "short of"}] $max_mv]
     return "RESULT [expr {$ok ? "PASS" : "FAIL"}] $name $tag planted $what: skew_$corner $did"
@@ -140,15 +148,18 @@ proc damage_skew::input {name corner ext simdir dir out healthy step pin side ot
     set fail [dict get $r fail_mv]
     if {$pass eq "" || $fail eq ""} {return "RESULT FAIL $name $tag the healthy $pin rise has no pass and fail point to plant beside"}
     set mv [expr {$side eq "past" ? $fail + 2 * $step : $pass - 2 * $step}]
+    # full below VDD/2 on pin, none above, a step VDD/20 wide: the family
+    # driver's levels sit a few mV inside the rails, which a linear share
+    # of pin's level would carry into the other inputs' edges
     plant [file join $ext $name.spice] [file join $dir $name.spice] $out rise $mv \
-        [format "-%.6g*(1-V(%s,VGND)/V(VPWR,VGND))" [expr {$mv / 1000.0}] $pin]
+        [format "-%.6g*0.5*(1-tanh((V(%s,VGND)-0.5*V(VPWR,VGND))/(0.05*V(VPWR,VGND))))" [expr {$mv / 1000.0}] $pin]
     lassign [run $name $corner $ext $simdir $dir] line got
     set bad [complaints $line]
-    # every other input and edge as the healthy cell's
+    # the other inputs' edges (and, inside, pin's fall) as the healthy cell's
     set same 1
     dict for {q dirs} [dict get $healthy inputs] {
         dict for {e h} $dirs {
-            if {$q eq $pin && $e eq "rise"} continue
+            if {$q eq $pin && ($e eq "rise" || $side eq "past")} continue
             set a [dict get $h fail_mv]
             set b [dict get $got inputs $q $e fail_mv]
             if {$a eq "" || $b eq "" || abs($a - $b) > $step + 1e-6} {set same 0}
@@ -156,14 +167,19 @@ proc damage_skew::input {name corner ext simdir dir out healthy step pin side ot
     }
     set f [dict get $got inputs $pin rise fail_mv]
     if {$side eq "past"} {
-        set ok [expr {$same && [llength $bad] == 1 && [string match "$pin rise fails with no offset*" [lindex $bad 0]]}]
-        set did [expr {$ok ? "fails on $pin's rise alone, failing with no offset" : "says: $line"}]
+        # pin's fall starts where pin's low input holds the output: high
+        # only without the plant, so it may fail with the rise
+        set mine [lmap b $bad {expr {[string match "$pin *" $b] ? $b : [continue]}}]
+        set ok [expr {$same && [llength $mine] == [llength $bad]
+                      && [llength [lsearch -all -glob $bad "$pin rise fails with no offset*"]] == 1}]
+        set did [expr {$ok ? "fails on $pin alone, its rise failing with no offset[expr {[llength $bad] > 1 ? " (and its fall, from the level the rise could not reach)" : ""}]" : "says: $line"}]
     } else {
-        set want [expr {[dict get $r fail_mv] - $mv}]
+        set want [expr {$fail - $mv}]
         set ok [expr {$same && [string match "RESULT PASS*" $line] && $f ne "" && abs($f - $want) <= $step + 1e-6}]
         set did [expr {$ok ? [format "passes, %s's rise failing at %.1f mV (healthy less planted: %.1f)" $pin $f $want] : "says: $line"}]
     }
-    if {$same} {append did ", every other input and edge within a step of the healthy cell's"}
+    if {$same} {append did ", the other input's edges within a step of the healthy cell's"}
+    append did " ([points $line])"
     # the results file's line: STATUS CELL CHECK FIGURE
     set own [split [lindex [split [string trim [lasso::read_file $other]] \n] 0] " "]
     if {[lindex $own 0] ne "PASS"} {set ok 0}
