@@ -11,7 +11,7 @@
 #     with no offset) and by pass_mv - 2 steps (skew must PASS, the rise's
 #     fail point moved by the offset planted, within one step); one line
 #   tclsh tests/damage_skew.tcl ceiling CELL CORNER EDGE SIDE EXTDIR SIMDIR DIR
-#     the search's ceiling (skew::max_mv): the first input's EDGE's feedback
+#     the search's ceiling (400 mV, the README's): the first input's EDGE's feedback
 #     devices (rise: the pull-up nfets; fall: the pull-down pfets) made to
 #     see a fraction of the sweep's offset, so that its fail point lies
 #     ceiling_mv above the ceiling (SIDE past: skew must FAIL, that edge
@@ -33,12 +33,11 @@ set here [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here sim lib.tcl]
 source [file join $here tests plants.tcl]
 namespace eval damage_skew {
-    # how far past or short of the search's ceiling a ceiling plant puts
-    # the fail point
+    # the search's ceiling as the README states it, not read from
+    # sim/skew.tcl: a ceiling moved there must fail the ceiling plants
+    variable max_mv 400
+    # how far past or short of it a ceiling plant puts the fail point
     variable ceiling_mv 10.0
-    # the search's ceiling, sim/skew.tcl's max_mv (read from it: sourcing
-    # it would run it)
-    regexp {variable max_mv (\S+)} [lasso::read_file [file join $::here sim skew.tcl]] -> max_mv
 }
 
 # A copy of NETLIST in which the feedback devices of edge dir on output out

@@ -20,8 +20,10 @@ source [file join $here tests plants.tcl]
 namespace eval limits {
     variable rows {}
     variable margins {}
+    variable limits {}
 }
 proc limits::margin {gate x} {dict set limits::margins $gate $x}
+proc limits::limit {gate x} {dict set limits::limits $gate $x}
 proc limits::level {name cell level side where} {
     dict set limits::rows $name [dict create gate level cell $cell level $level side $side where $where]
 }
@@ -323,7 +325,8 @@ proc limits::plant_inner {name row ext vdir dir} {
     set side [dict get $row side]
     set pcorner [dict get $row corner]
     if {$net ni [sim::inner_nets $cell]} {error "limits: $net is no inner net of [dict get $cell name] (allowed: [sim::inner_nets $cell])"}
-    set beyond [expr {$sim::inner_beyond + ($side eq "past" ? 1 : -1) * [dict get $limits::margins inner]}]
+    set limit [dict get $limits::limits inner]
+    set beyond [expr {$limit + ($side eq "past" ? 1 : -1) * [dict get $limits::margins inner]}]
     set frac [format %.3f [expr {[dict get $row rail] eq "high" ? 1 + $beyond : -$beyond}]]
     plant_hold $cell $ext [file join $dir planted] $net $frac
     set shown [sim::fmt_v [expr {$frac * [dict get $fam vdd]}]]
@@ -357,7 +360,7 @@ proc limits::plant_inner {name row ext vdir dir} {
             lappend said "$check passes"
         }
     }
-    set what "$net held at $frac VDD ($shown at [dict get $fam vdd] V) by an ideal 1 S conductance at $pcorner only (limit [expr {[dict get $row rail] eq "high" ? 1 + $sim::inner_beyond : -$sim::inner_beyond}] VDD)"
+    set what "$net held at $frac VDD ($shown at [dict get $fam vdd] V) by an ideal 1 S conductance at $pcorner only (limit [expr {[dict get $row rail] eq "high" ? 1 + $limit : -$limit}] VDD)"
     return [sim::result $ok [dict get $cell name] damage_$name "planted $what; [join $said {; }]"]
 }
 
@@ -367,7 +370,7 @@ proc limits::plant_switch {name row ext vdir dir} {
     set fam [lasso::family_spec $family]
     set side [dict get $row side]
     set corner [dict get $row corner]
-    set limit [expr {$sim::switch_within * [dict get $fam hold $corner]}]
+    set limit [expr {[dict get $limits::limits switch] * [dict get $fam hold $corner]}]
     set target [expr {$limit * (1 + ($side eq "past" ? 1 : -1) * [dict get $limits::margins switch])}]
     set o [lindex [lasso::pins_of $cell output] 0]
     set pdir [file join $dir planted]

@@ -6,6 +6,10 @@
 #
 #   margin GATE X        level, inner: X VDD; balance: X (a fraction of the
 #                        delay); switch: X (a fraction of the limit)
+#   limit GATE X         the limit of a gate whose limit the family frame
+#                        does not hold, as the README states it (inner: X VDD
+#                        beyond a rail; switch: X of the hold), apart from
+#                        sim/bench.tcl's own: a limit moved there fails the rows
 #   level NAME CELL LEVEL SIDE WHERE
 #       every output's settled LEVEL (high: VOH, low: VOL) clamped by an
 #       ideal element at the limit less (past, must fail) or more (inside,
@@ -64,8 +68,9 @@ foreach {fam nand inv} {dls lasso__dls_nand2_1 lasso__dls_inv_1 cmos lasso__nand
 }
 
 # inner_<corner>, DLS: an inner net more than 5% of VDD outside the rails
-# (sim::inner_beyond); n1 (the pull-up side) held above VDD at tt, n2 (the
+# (sim/bench.tcl's inner_beyond); n1 (the pull-up side) held above VDD at tt, n2 (the
 # pull-down side) below 0 at ss, the other corner on the cell's own netlist
+limit inner 0.05
 margin inner 0.01
 foreach side {past inside} {
     inner dls_inner_high_$side lasso__dls_inv_1 n1 high $side tt
@@ -73,8 +78,9 @@ foreach side {past inside} {
 }
 
 # function_<V><corner>'s switching time: every switch within a fifth of the
-# hold (sim::switch_within); the output's slowest switch delayed to 1.05
+# hold (sim/bench.tcl's switch_within); the output's slowest switch delayed to 1.05
 # (past) and 0.95 (inside) times that, DLS at tt (each supply), CMOS at ss
+limit switch 0.2
 margin switch 0.05
 foreach side {past inside} {
     switching dls_switch_$side lasso__dls_inv_1 $side tt
