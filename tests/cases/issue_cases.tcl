@@ -50,3 +50,30 @@ part "case c-lvs-cdl: each planted CDL of nand2_1 gets the expected LVS verdict"
 
 # c-nor2-settled: the committed libraries against the settled start
 part "case c-nor2-settled: every row within its tolerance" {check case_nor2_settled -}
+
+# c-gate-limits-2: the gates c-gate-limits left planted far past their limit
+# or on one side only, each just past (must fail) and just inside (must pass)
+foreach s {over under} {
+    part "case c-gate-limits-2: ext_caps, a net $s the C-only total by 1.01 and 0.99 times the 1% limit" \
+        [list damage damage_rccap_${s}_past] [list damage damage_rccap_${s}_inside]
+}
+part "case c-gate-limits-2: skew, a transition failing 10 mV past and short of the 400 mV ceiling, rise and fall" \
+    {*}[lmap n {rise_past rise_inside fall_past fall_inside} {list damage damage_skew_ceiling_$n}]
+part "case c-gate-limits-2: skew, dls_nand2_1's B rise failing with no offset and A passing, at ss only" \
+    {damage damage_skew_b_rise_past_ss} {damage damage_skew_b_rise_inside_ss}
+foreach r {high low} {
+    part "case c-gate-limits-2: inner, a node 1.06 and 1.04 VDD beyond the $r rail at one corner" \
+        [list damage damage_dls_inner_${r}_past] [list damage damage_dls_inner_${r}_inside]
+}
+foreach f {dls cmos} {
+    part "case c-gate-limits-2: function, $f, the slowest switch at 1.05 and 0.95 times hold/5" \
+        [list damage damage_${f}_switch_past] [list damage damage_${f}_switch_inside]
+}
+foreach s {right top} {
+    part "case c-gate-limits-2: lef_layout, a pin rect 5 nm past its li1 shape's $s edge and one touching it" \
+        [list damage damage_lef_pin_edge_${s}_past] [list damage damage_lef_pin_edge_${s}_inside]
+}
+foreach i {period uncertainty derate} {
+    part "case c-gate-limits-2: flow_spec, the SDC's $i 1.0002 and 1.00005 times the spec's, tt and ss" \
+        {*}[lmap k {past_tt inside_tt past_ss inside_ss} {list damage damage_block_spec_${i}_$k}]
+}

@@ -315,12 +315,12 @@ only.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply (and those of a DLS cell's two-stack reference, below), and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_func_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut), `damage_tie_open` (tie's pfet removed); at the limits (below, Gates at their limits): dls_inv_1's settled high held at 0.79 VDD at one corner and supply only, each of the six in turn (`damage_dls_voh_past_<corner>_<V>`), and its low at 0.11 VDD (`damage_dls_vol_past_<corner>_<V>`): that line must fail naming only the planted level, the other five pass; at 0.81 and 0.09 VDD everywhere (`damage_dls_voh_inside`, `damage_dls_vol_inside`): all six pass, reporting the planted level.  CMOS is judged the same way against its own VOH, so inv_1 has its own: 0.89 and 0.11 VDD at tt, then at ss (`damage_cmos_voh_past_<corner>`, `damage_cmos_vol_past_<corner>`), 0.91 and 0.09 everywhere (`damage_cmos_voh_inside`, `damage_cmos_vol_inside`) |
+| `function_<V><corner>` | every settled output, after every input change of the walk above (each edge of the input cube, both directions), equals the Verilog model's and clears VOH/VOL (DLS 0.80/0.10 VDD, CMOS 0.90/0.10), so do the leakage operating points' at the family supply (and those of a DLS cell's two-stack reference, below), and each switch happens within a fifth of the hold: DLS at 0.40 V and over the supply range 0.35 and 0.55 V, CMOS at 1.80 V, tt and ss; tie outputs at the rails | `damage_func_n2_cut` (n2 of dls_inv_2 cut), `damage_func_dls_nand2_n2_cut` (n2 of dls_nand2_1 cut), `damage_tie_open` (tie's pfet removed); at the limits (below, Gates at their limits): dls_inv_1's settled high held at 0.79 VDD at one corner and supply only, each of the six in turn (`damage_dls_voh_past_<corner>_<V>`), and its low at 0.11 VDD (`damage_dls_vol_past_<corner>_<V>`): that line must fail naming only the planted level, the other five pass; at 0.81 and 0.09 VDD everywhere (`damage_dls_voh_inside`, `damage_dls_vol_inside`): all six pass, reporting the planted level.  CMOS is judged the same way against its own VOH, so inv_1 has its own: 0.89 and 0.11 VDD at tt, then at ss (`damage_cmos_voh_past_<corner>`, `damage_cmos_vol_past_<corner>`), 0.91 and 0.09 everywhere (`damage_cmos_voh_inside`, `damage_cmos_vol_inside`); the switching time (a fifth of the hold, `sim::switch_within`): the output's slowest switch delayed to 1.05 times the limit (`damage_dls_switch_past`, dls_inv_1 at tt, `damage_cmos_switch_past`, inv_1 at ss: a function line must fail, on late switches alone) and to 0.95 times (`_inside`: every line passes) |
 | `hysteresis_tt` | a quasi-static ramp up and down on each input in turn, the others at their non-controlling values (`sim::arcs`: nand2's other input high, nor2's low), one deck per input, gives switch points at least 50 mV apart on every input of every DLS cell at 0.40 V; the line names each input's (a cell of several inputs) and fails on any that misses | `damage_hyst_gate_y_to_a` (the pull-up nfet's gate on A), `damage_hyst_dls_nor2_gate_y_to_a` (the same on dls_nor2_1), `damage_hyst_b_near_limit` (dls_nand2_1's B gates fed 0.69 from B and 0.31 from Y by an ideal source in its netlists: B's hysteresis 46 mV, just under the limit, A's 116 mV and the function intact; must fail naming B between 35 and 49 mV, A at 50 or more; at 0.28 B keeps 54 mV and passes) |
-| `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over`, `damage_rccap_under` (inv_1's Y 2% above and below) |
-| `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a series stack's midpoint s1, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read) |
+| `ext_caps` | each cell's RC netlist, and each kit twin's (mk/kit.mk), holds every net's total capacitance of the C-only netlist within 1% (tests/ext_caps.tcl) | `damage_rccap_raw` (dls_buf_2 extracted with extresist's own capacitors: ext_caps fails on the nets it names, and a Liberty characterized from it fails `arc_resim`), `damage_rccap_killed` (sky130_fd_sc_hd__clkbuf_4's inner net a_27_47# without its capacitance), `damage_rccap_over_past`, `damage_rccap_under_past` (inv_1's Y, its capacitors scaled so that its total is 1.0101 and 0.9899 times the C-only netlist's, `tests/plant_caps.tcl` sizing the scale from both netlists: must fail naming Y), `damage_rccap_over_inside`, `damage_rccap_under_inside` (1.0099 and 0.9901 times: must pass) |
+| `inner_<corner>` | every inner net of a DLS cell's table (n1, n2, a series stack's midpoint s1, a buffer's X ...) read at the end of each static input's hold at 0.40 V, tt and ss, and reported; each measured and within the rails | `damage_inner_lost` (dls_inv_2's n1 renamed in its netlists: nothing to read); at the limit, more than 5% of VDD beyond a rail (`sim::inner_beyond`; below, Gates at their limits): dls_inv_1's n1 held at 1.06 VDD at tt only (`damage_dls_inner_high_past`: inner_tt must fail naming n1 alone, inner_ss pass) and at 1.04 VDD (`_inside`: must pass, reporting it), its n2 at -0.06 and -0.04 VDD at ss only (`damage_dls_inner_low_past`, `_inside`) |
 | `balance_tt` | extracted rise and fall delays at tt, fanout 4, differ by at most 25% (DLS, 0.40 V) or 15% (CMOS, 1.80 V): the committed sizes still meet the limit.  Per input, the first edges its change makes the output rise and fall; the line names each input's rise and fall and is judged on the worst input (the one whose rise and fall differ most), whose delays the balance loop and the skew sweep read | `damage_unbalanced` (dls_inv_2 drawn with MNT 0.84, MPB 0.42), `damage_unbalanced_b` (nand2_1's pfets gated by B at 0.42 um in its netlists: must fail with B the worst input); at the limits (below, Gates at their limits), one input's edge slowed until its rise and fall differ by the limit and one point: dls_nand2_1's A rise 26.0% (its pfets' gates about 71 mV above A) must fail with A the worst and B at 5%, 24.0% (69 mV) pass, the same through B (`damage_dls_bal_a_rise_past`, `_inside`, `damage_dls_bal_b_rise_past`, `_inside`); dls_inv_1's fall, its nfets' gates 15.7 and 14.0 mV below A (`damage_dls_bal_fall_past`, `_inside`); CMOS nand2_1's A and B rise at 16% and 14% (137/127 and 132/121 mV) and inv_1's fall (178/165 mV) (`damage_cmos_bal_...`) |
-| `skew_<corner>` | the threshold-skew tolerance of each DLS logic cell at tt and ss (`sim/skew.tcl`, one ngspice process per cell and corner): sources in series with the gates of the output stage's feedback pair (the pull-up nfets and pull-down pfets whose gates are the output, found in the extracted netlist) lower the nfets' gates for the rise and raise the pfets' for the fall, through each input (`sim::arcs`: the others where it controls the output), each transition tried with no offset, then in 25 mV steps to the first offset at which the output no longer crosses VDD/2 within 100 times its nominal delay (the bench's, that input and edge), then bisected 4 times (1.56 mV).  The line names each input's rise and fall fail point in mV and in sigma-VTH of the devices swept (the kit's `sw_mm_vth0_<model>` in models_global.spice over sqrt(W L), W their total width) and fails when a transition fails with no offset (no margin) or still passes at 400 mV (the offset does not reach it).  The goal, 4 sigma in both transitions through every input at tt and ss, is a row of FIGURES.md where missed | `damage_skew_limit` (dls_inv_1's pull-up nfets given a fixed gate offset 2 search steps past the rise's fail point at tt: must fail, the rise failing with no offset; 2 steps short of it: must pass, its fail point moved by the offset planted, within a step) |
+| `skew_<corner>` | the threshold-skew tolerance of each DLS logic cell at tt and ss (`sim/skew.tcl`, one ngspice process per cell and corner): sources in series with the gates of the output stage's feedback pair (the pull-up nfets and pull-down pfets whose gates are the output, found in the extracted netlist) lower the nfets' gates for the rise and raise the pfets' for the fall, through each input (`sim::arcs`: the others where it controls the output), each transition tried with no offset, then in 25 mV steps to the first offset at which the output no longer crosses VDD/2 within 100 times its nominal delay (the bench's, that input and edge), then bisected 4 times (1.56 mV); the coarse tries are counted, 400 mV the last.  The line names each input's rise and fall fail point in mV and in sigma-VTH of the devices swept (the kit's `sw_mm_vth0_<model>` in models_global.spice over sqrt(W L), W their total width) and fails when a transition fails with no offset (no margin) or still passes at 400 mV (the offset does not reach it).  The goal, 4 sigma in both transitions through every input at tt and ss, is a row of FIGURES.md where missed | `damage_skew_limit` (dls_inv_1's pull-up nfets given a fixed gate offset 2 search steps past the rise's fail point at tt: must fail, the rise failing with no offset; 2 steps short of it: must pass, its fail point moved by the offset planted, within a step); the search's 400 mV ceiling: dls_inv_1's first input's rise (its pull-up feedback nfets) and fall (the pull-down pfets) made to see a fraction of the sweep's offset (a source taking the rest back off; a fixed offset of over 300 mV stops the cell switching) so that the fail point lies 10 mV past the ceiling (`damage_skew_ceiling_rise_past`, `_fall_past`: must fail, that edge still passing at 400 mV and nothing else) and 10 mV short of it (`_inside`: must pass, the fail point where the fraction puts the healthy one, within a step); one input of two at one corner: dls_nand2_1's pull-up feedback nfets lowered only while B is low (an ideal source following B), 2 steps past B's rise fail point at ss (`damage_skew_b_rise_past_ss`: skew_ss must fail on B's rise alone, every other input and edge within a step of the healthy cell's, and the cell's own skew_tt passes) and 2 steps short of it (`damage_skew_b_rise_inside_ss`: must pass) |
 | `fbsweep` | each cell the feedback-pair sweep sizes (`make sweep`, below: the DLS NAND2 and NOR2) holds the sweep's choice: the chosen widths in its committed `reports/sweep_<cell>.md` are the table's, and this run's `skew_tt`/`skew_ss` fail points at those sizes are the report's within a search step (`tests/fbsweep.tcl`; the sweep itself does not run in CI) | `damage_fbsweep_moved` (a copy of the first swept cell's report with the chosen point moved one grid step) |
 | `decap_<V><corner>` | the decap holds at least 0.64 fF per site between the rails (twice a fill cell's); the line names its total and per site | `damage_decap_open` (its devices removed: 2.89 fF, 0.241 per site); `damage_limit_decap_0v40ss`, `damage_limit_decap_1v80tt` (devices removed and an ideal capacitor across the rails sized from those 2.89 fF: 0.630 fF per site must fail, 0.650 must pass) |
 | `rails_<V><corner>` | fill and tap cells pass no more than 1 fA between the rails | `damage_fill_short` (1 Gohm across the rails: 400 pA); `damage_limit_rails_0v40tt` (fill_1), `damage_limit_rails_1v80ss` (tap_1): a resistor across the rails sized from the healthy cell's current (0 A) for 1.05 fA must fail, for 0.95 fA must pass |
@@ -368,6 +368,29 @@ capacitors in reverse order move it 0.035 points.  The same deck gives the
 same figure to the last digit.  The 32 rows take about 4.5 core-minutes
 (255 and 276 core-seconds in two runs with `make -j2`: each DLS level row
 two benches of dls_inv_1, 5-6 s; a DLS NAND2 balance row 22-28 s).
+
+**Gates at their limits, the rest** (issue 55, the case
+`tests/fixtures/c-gate-limits-2`, a row of `tests/cases/issue_cases.tcl`
+per row of it).  Each gate planted only far past its limit, or on one side,
+now has a plant just past (must fail) and just inside (must pass), each a
+damage line (the check tables above name them): `ext_caps` at 1.0101 and
+0.9899 against 1.0099 and 0.9901 times the C-only total; `skew_<corner>`'s
+400 mV ceiling, a fail point 10 mV past and short of it, rise and fall, and
+one input of dls_nand2_1 failing at ss alone; `inner_<corner>` at 1.06 and
+1.04 VDD above the rail, -0.06 and -0.04 VDD below it, at one corner; the
+function check's switching time at 1.05 and 0.95 times a fifth of the hold,
+DLS and CMOS (rows `inner` and `switching` of `tests/cases/logic_limits.tcl`);
+`lef_layout`, a pin rect touching its li1 shape's edge and one 5 nm past it;
+`flow_spec`, the period, setup uncertainty and late derate 1.0002 and
+1.00005 times the spec's at tt and ss.  The plants take the limits as this
+README states them (the rows' `limit` lines, `tests/damage_skew.tcl`'s
+400 mV), not from the checks, so a limit moved in a check fails them.  The ceiling's
+inside plant found the skew search stopping at 375 mV: it summed 25 mV
+steps and compared with 400 mV plus 1e-9 written `%.6g`, and the sum of 16
+steps exceeds 0.4, so a transition failing between 375 and 400 mV was
+reported as passing 400 mV; the search now counts its steps.  The 34 lines
+take 55 core-seconds (`make -j2`, 30 s: the eight limit rows 33 s, the six
+skew plants 13 s, the LEF four 8.5 s, the twelve STA runs 1 s).
 
 `make balance` calls the generator with a balance target of half the family's
 limit for each logic cell (the loop under Generator; gen/balance_cell.sh, log
@@ -481,7 +504,7 @@ compared.
 
 | check | what it proves | damage that proves it can fail |
 | --- | --- | --- |
-| `lef_layout` | each macro's pin rectangles lie on the cell's li1 pin shapes, pins+OBS equal the GDS li1/met1 (XOR 0), SIZE equals the boundary, CLASS and SITE right | `damage_lef_pin_moved` (a rect of pin A moved one site) |
+| `lef_layout` | each macro's pin rectangles lie on the cell's li1 pin shapes, pins+OBS equal the GDS li1/met1 (XOR 0), SIZE equals the boundary, CLASS and SITE right | `damage_lef_pin_moved` (a rect of pin A moved one site); at the limit (`tests/lef_plant.py pin_edge`): dls_inv_2's pin A with a second rect, a copy of its rect's left (bottom) half moved right (up) until it touches the shape's edge (`damage_lef_pin_edge_right_inside`, `damage_lef_pin_edge_top_inside`: must pass) and one 5 nm grid step further (`damage_lef_pin_edge_right_past`, `_top_past`: must fail naming the rect off its li1 shape) |
 | `lef_current` | `lib/lasso.lef`, `lib/lasso.tracks` and `lib/lasso.tapcell` equal `make lef`'s byte for byte | `damage_lef_stale` (a pin rect moved 5 nm) |
 | `lef_openroad` | OpenROAD reads the LEF, makes rows of `lasso12t` and the tracks; every li1/met1 pin of a placed grid of all cells lands on a track crossing; taps by the tap rule and fillers fill the core | `damage_lef_site` (a macro on the kit's SITE), `damage_lef_tracks` (met1 tracks moved half a pitch) |
 | `readme_sites` | each width the Cells table above states in sites ("(N and M sites", the row's cells in order; "against the kit's P and Q", their kit twins) equals its macro's SIZE over the 0.46 um site: in `lib/lasso.lef`, in a generator call's LEF for a cell outside the library (`lasso__nand3_1`), in the kit's `sky130_fd_sc_hd.lef` for a twin; the line names each cell that differs, and fails when the table states none (tests/readme_sites.tcl) | `damage_readme_sites` (a copy of README.md with the table's first count one higher: must fail naming that cell) |
@@ -568,7 +591,7 @@ sim/char.tcl finds no end level, `ve`, for one dls_inv_8 edge at ff):
 | `block_drc_magic`, `block_drc_klayout` | the merged GDS is clean in Magic full DRC and the kit deck | `damage_block_spacing_magic`, `damage_block_spacing_klayout` (met1 planted too close beside a routed net) |
 | `block_lvs` | the extracted merged GDS matches the routed Verilog (our CDL per cell) uniquely, with no property error in any subcircuit; every cell's subckt in the reference lists its ports in the order of its macro in lib/lasso.lef, the LEF the block was placed with (the lvs check's port comparison; the block's own top, which OpenROAD's write_cdl lists sorted, is matched by name) | `damage_block_net_cut` (a routed net cut), `damage_block_width` (a pfet of dls_inv_1 widened by 0.1 um in the merged GDS), `damage_block_lvs_ports` (dls_nand2_1's A and B swapped on its subckt line in block_dls's reference, and its instance's nets with them, as write_cdl writes from that line: netgen matches, the port order fails) |
 | `block_sta_<corner>` | OpenSTA on the routed netlist with the corner's Liberty and the SPEF of its RC corner meets the SDC (derates and uncertainty in) with no unconstrained endpoint, every endpoint the design holds is timed, and no pin passes the max transition, capacitance or fanout OpenSTA holds it to (`report_check_types`: the spec's, or the pin's own in the Liberty); the line gives the worst pin of each against its limit.  The endpoints expected are read from the routed netlist, not typed in: every output port whose fan-in (through every instance, input pins to outputs, whatever its Liberty function) reaches an input port; each must have a constrained path (`find_timing_paths -to` the port), and the line counts those timed against those expected (block_dls 8 of 8, `held` fed by a tie alone; block_cmos 4 of 4).  A Liberty function that holds a gate with a tied side input constant makes OpenSTA drop its paths without listing them unconstrained (check_setup, `report_checks -unconstrained` say nothing of them) | `damage_<block>_sta_<corner>_past` and `_inside`, each block at each corner (`tests/damage_sta_slack.tcl`, `mk/block_slack.mk`): a copy of the SDC whose clock period gives a worst slack of -1% of the period (must fail on negative slack) and +1% (must pass), the period found from the slope of slack against period, measured by two runs of the check (0.500 per unit of period in block_dls, 0.499 and 0.501 in block_cmos: the worst path is launched by the falling edge), and the plant counted only where the slack it gave is within half the margin of the one planted (block_dls tt: period 875.561 ms, slack -8.756 ms, fails; 911.298 ms, +9.113 ms, passes; block_cmos ss: 2.718 ns, -0.026 ns; 2.828 ns, +0.029 ns); `damage_block_sta_unconstrained` (no output delay on q0), `damage_liberty_function_block_dls_nor2_as_nand2` (block_dls at tt with a copy of its Liberty stating dls_nor2_2, side input B tied low, as `!(A&B)`: fails naming q2, 7 of 8 timed) |
-| `flow_spec_<corner>` | what OpenSTA read equals the spec, each read back from the tool: the clock's period and source (`get_property`) and its setup uncertainty (the worst setup path's report), the limits it holds the worst pin to, the library it holds (its own name) and that library's voltage and temperature, the derates as applied (the worst late and early arrival over the same with the derates unset), and the RC corner of the parasitics it holds (every net's wire capacitance that of the corner's SPEF, each RC corner's read apart) | `damage_block_spec_period` (the SDC's period 1% long: fails on the period), `damage_block_spec_spef` (the ss checks given tt's SPEF, nom: fails on the RC corner), `damage_block_spec_derate` (the SDC's late derate dropped: fails on the derate) |
+| `flow_spec_<corner>` | what OpenSTA read equals the spec (each within a relative 1e-4, above OpenSTA's single precision), each read back from the tool: the clock's period and source (`get_property`) and its setup uncertainty (the worst setup path's report), the limits it holds the worst pin to, the library it holds (its own name) and that library's voltage and temperature, the derates as applied (the worst late and early arrival over the same with the derates unset), and the RC corner of the parasitics it holds (every net's wire capacitance that of the corner's SPEF, each RC corner's read apart) | `damage_block_spec_<item>_past_<corner>` (a copy of block_dls's SDC with its clock period, setup uncertainty or late derate 1.0002 times the spec's, at tt and at ss: must fail on that item) and `damage_block_spec_<item>_inside_<corner>` (1.00005 times: must pass), `damage_block_spec_spef` (the ss checks given tt's SPEF, nom: fails on the RC corner), `damage_block_spec_derate` (the SDC's late derate dropped: fails on the derate) |
 
 ## CMOS cells against the kit
 
