@@ -46,10 +46,10 @@ namespace eval damage_skew {
 # (strengthened when negative), or by the expression expr (volts) when given.
 proc damage_skew::plant {netlist outpath out dir mv {expr ""}} {
     lassign [dict get {rise {nfet VPWR -1} fall {pfet VGND 1}} $dir] pol rail sign
-    set volts [expr {$expr ne "" ? $expr : $sign * $mv / 1000.0}]
+    set source [expr {$expr ne "" ? [list plants::behavioural $expr] : [list plants::dc [expr {$sign * $mv / 1000.0}]]}]
     set k [plants::offset_gates $netlist $outpath [list apply {{out pol rail d g s b model} {
         expr {[string match *$pol* $model] && $g eq $out && $rail in [list $d $s]}
-    }} $out $pol $rail] $volts]
+    }} $out $pol $rail] $source]
     if {!$k} {error "damage_skew: no $dir feedback ${pol} on $out in $netlist"}
     return $k
 }

@@ -22,19 +22,19 @@ namespace eval limits {
     variable margins {}
     variable limits {}
 }
-proc limits::margin {gate x} {dict set limits::margins $gate $x}
 proc limits::limit {gate x} {dict set limits::limits $gate $x}
-proc limits::level {name cell level side where} {
-    dict set limits::rows $name [dict create gate level cell $cell level $level side $side where $where]
-}
-proc limits::balance {name cell pin edge side} {
-    dict set limits::rows $name [dict create gate balance cell $cell pin $pin edge $edge side $side]
-}
 proc limits::inner {name cell net rail side corner} {
     dict set limits::rows $name [dict create gate inner cell $cell net $net rail $rail side $side corner $corner]
 }
 proc limits::switching {name cell side corner} {
     dict set limits::rows $name [dict create gate switch cell $cell side $side corner $corner]
+}
+proc limits::margin {gate x} {dict set limits::margins $gate $x}
+proc limits::level {name cell level side where} {
+    dict set limits::rows $name [dict create gate level cell $cell level $level side $side where $where]
+}
+proc limits::balance {name cell pin edge side} {
+    dict set limits::rows $name [dict create gate balance cell $cell pin $pin edge $edge side $side]
 }
 namespace eval limits {source [file join $::here tests cases logic_limits.tcl]}
 
@@ -119,7 +119,7 @@ proc limits::plant_offset {cell ext dir pin pol volts} {
     set pick [list apply {{pin pol d g s b model} {expr {$g eq $pin && [string match *__${pol}fet* $model]}}} $pin $pol]
     foreach sub {. c} {
         set k [plants::offset_gates [file join $ext $sub $name.spice] [file join $dir $sub $name.spice] $pick \
-                   [expr {$pol eq "p" ? $volts : -$volts}]]
+                   [list plants::dc [expr {$pol eq "p" ? $volts : -$volts}]]]
         if {!$k} {error "limits: no ${pol}fet gated by $pin in $name's netlist"}
     }
 }
@@ -304,6 +304,32 @@ proc limits::plant_balance {name row ext vdir dir} {
         "planted $what; balance_tt [expr {$l eq "" ? "gave no line" : "[expr {$st eq "PASS" ? "passes" : "fails"}]: $fig"}]"]
 }
 
+proc limits::steps {name ext net vdir dir} {
+    global env
+    set env(VDIR) $vdir
+    set cell [sim::cell $name]
+    set family [dict get $cell spec family]
+    set rev [file join $dir reversed]
+    file mkdir $rev
+    # the cell's netlist with its capacitors in reverse order
+    set lines [split [lasso::read_file [file join $net $name.spice]] \n]
+    set caps [lmap l $lines {expr {[string match C* $l] ? $l : [continue]}}]
+    set i 0
+    set caps [lreverse $caps]
+    lasso::write_file [file join $rev $name.spice] [join [lmap l $lines {expr {[string match C* $l] ? [lindex $caps [incr i]-1] : $l}}] \n]
+    set out {}
+    foreach {points e} [list 1500 $net 3000 $net 6000 $net 15000 $net 1500 $rev] {
+        set figs {}
+        foreach a [sim::arcs $cell] {
+            set p [dict get $a pin]
+            lassign [rise_fall $cell $family $p $e [file join $ext c] $dir $points] r f
+            lappend figs [format "%s rise %.6g fall %.6g differ %.3f%%" $p $r $f [expr {100 * [sim::skew_of $r $f]}]]
+        }
+        lappend out "$name $points points per hold[expr {$e eq $rev ? ", capacitors reversed" : ""}]: [join $figs {; }]"
+    }
+    return [join $out \n]
+}
+
 # The longest delay, input to output, of any switch of output o in a bench's
 # .dat (every supply).
 proc limits::slowest {dat o} {
@@ -404,32 +430,6 @@ proc limits::plant_switch {name row ext vdir dir} {
     set what [format "%s's switches delayed by %s at %s (an ideal line after the cell, its own slowest switch unloaded %s): the slowest %s, %.4f of the limit %s" \
         $o [sim::fmt_t $td $fam] $corner [sim::fmt_t $own $fam] [sim::fmt_t $got $fam] [expr {$got / $limit}] [sim::fmt_t $limit $fam]]
     return [sim::result $ok $name_c damage_$name "planted $what; [join $said {; }]"]
-}
-
-proc limits::steps {name ext net vdir dir} {
-    global env
-    set env(VDIR) $vdir
-    set cell [sim::cell $name]
-    set family [dict get $cell spec family]
-    set rev [file join $dir reversed]
-    file mkdir $rev
-    # the cell's netlist with its capacitors in reverse order
-    set lines [split [lasso::read_file [file join $net $name.spice]] \n]
-    set caps [lmap l $lines {expr {[string match C* $l] ? $l : [continue]}}]
-    set i 0
-    set caps [lreverse $caps]
-    lasso::write_file [file join $rev $name.spice] [join [lmap l $lines {expr {[string match C* $l] ? [lindex $caps [incr i]-1] : $l}}] \n]
-    set out {}
-    foreach {points e} [list 1500 $net 3000 $net 6000 $net 15000 $net 1500 $rev] {
-        set figs {}
-        foreach a [sim::arcs $cell] {
-            set p [dict get $a pin]
-            lassign [rise_fall $cell $family $p $e [file join $ext c] $dir $points] r f
-            lappend figs [format "%s rise %.6g fall %.6g differ %.3f%%" $p $r $f [expr {100 * [sim::skew_of $r $f]}]]
-        }
-        lappend out "$name $points points per hold[expr {$e eq $rev ? ", capacitors reversed" : ""}]: [join $figs {; }]"
-    }
-    return [join $out \n]
 }
 
 set cmd [lindex $argv 0]
