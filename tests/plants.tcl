@@ -13,7 +13,7 @@ proc plants::behavioural {expr g} {
 # without an extraction subnode's suffix .tN or .nN) and model, sees its gate
 # apart from its net: the gate moved to a new subnode of the net (NET.t9K)
 # fed by a source from the old one, the element the command prefix source
-# gives for the old node ({letter value}: plants::dc, plants::toward).
+# gives for the old node ({letter value}: plants::dc, plants::behavioural).
 # Returns how many gates were moved.
 proc plants::offset_gates {netlist outpath pick source} {
     set lines {}
@@ -39,10 +39,4 @@ proc plants::offset_gates {netlist outpath pick source} {
 # A fixed offset: the gate volts above its old node.
 proc plants::dc {volts g} {
     return [list V "dc [format %.6g $volts]"]
-}
-
-# A gate fed share of the way from its old node toward net (a bridge to
-# net through an ideal divider): (1 - share) of the old node plus share of net.
-proc plants::toward {net share g} {
-    return [list B [format "V=%.6g*(V(%s)-V(%s))" $share $net $g]]
 }
