@@ -2,12 +2,19 @@
 # tests/limits.tcl); sourced after sim/lib.tcl.
 namespace eval plants {}
 
+# A behavioural offset: the gate the expression's volts above its old node
+# (an offset that follows other nodes of the cell).
+proc plants::behavioural {expr g} {
+    return [list B "V=$expr"]
+}
+
 # A copy of a netlist (written to outpath) in which each device that the
 # command prefix pick accepts, called with its drain, gate, source, bulk (nets
 # without an extraction subnode's suffix .tN or .nN) and model, sees its gate
 # apart from its net: the gate moved to a new subnode of the net (NET.t9K)
 # fed by a source from the old one, the element the command prefix source
-# gives for the old node ({letter value}: plants::dc, plants::toward).
+# gives for the old node ({letter value}: plants::dc, plants::behavioural,
+# plants::toward).
 # Returns how many gates were moved.
 proc plants::offset_gates {netlist outpath pick source} {
     set lines {}
@@ -38,5 +45,5 @@ proc plants::dc {volts g} {
 # A gate fed share of the way from its old node toward net (a bridge to
 # net through an ideal divider): (1 - share) of the old node plus share of net.
 proc plants::toward {net share g} {
-    return [list B [format "V=%.6g*(V(%s)-V(%s))" $share $net $g]]
+    return [behavioural [format "%.6g*(V(%s)-V(%s))" $share $net $g] $g]
 }
