@@ -8,6 +8,8 @@
 # over extresist's subnodes (extresist double-counts coupling), and its
 # resistors below a fraction of an ohm are shorted (sim/rccap.tcl);
 # EXTRESIST_CAPS=raw keeps extresist's own netlist, for the damage twin.
+# Both netlists hold their capacitors in one order (rccap::canonical), so a
+# simulation of either repeats from one extraction to the next.
 locking disable
 source [file join [file dirname [file normalize [info script]]] rccap.tcl]
 set cell $env(CELL)
@@ -78,7 +80,7 @@ if {$nr && [info exists env(EXTRESIST_CAPS)] && $env(EXTRESIST_CAPS) eq "raw"} {
 foreach {path head body} [list [file join $out $cell.spice] $kind $text \
         [file join $out c $cell.spice] "C only, for drivers and loads" $ctext] {
     set f [open $path w]
-    puts -nonewline $f "* extraction: $head\n$body"
+    puts -nonewline $f "* extraction: $head\n[rccap::canonical $body]"
     close $f
 }
 quit -noprompt

@@ -4,7 +4,7 @@
 namespace eval sim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {tech/template.tcl gen/files.tcl gen/tables.tcl gen/place.tcl} {source [file join $sim::root $f]}
+foreach f {tech/template.tcl gen/files.tcl gen/tables.tcl gen/place.tcl sim/rccap.tcl} {source [file join $sim::root $f]}
 lasso::load_tables [file join $sim::root tables]
 
 
@@ -37,28 +37,11 @@ proc sim::ports {netlist {name ""}} {
 
 # A copy of a netlist in $dir with its subckt renamed, so the driver and the
 # loads of a bench can come from healthy netlists while the cell under test
-# is a planted copy of the same cell.  Its capacitors are in a canonical
-# order: Magic writes the same capacitors in a different order (and with
-# their nodes swapped) from one extraction to the next, and ngspice's
-# rounding follows the element order, enough to move the fourth digit of a
-# DLS delay.
+# is a planted copy of the same cell; its capacitors in the canonical order
+# (rccap::canonical), as sim/extract.tcl writes them, whatever a plant did.
 proc sim::renamed_copy {netlist newname dir} {
-    set caps {}
-    set out {}
-    set at -1
-    foreach line [split [regsub -line -nocase {^\.subckt\s+\S+} [lasso::read_file $netlist] ".subckt $newname"] \n] {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b val]} {
-            if {$at < 0} {set at [llength $out]}
-            lappend caps [list {*}[lsort [list $a $b]] $val]
-            continue
-        }
-        lappend out $line
-    }
-    set k 0
-    set sorted [lmap c [lsort $caps] {format "C%d %s %s %s" [incr k] {*}$c}]
-    if {$at >= 0} {set out [linsert $out $at {*}$sorted]}
     set path [file join [file normalize $dir] $newname.spice]
-    lasso::write_file $path [join $out \n]
+    lasso::write_file $path [rccap::canonical [regsub -line -nocase {^\.subckt\s+\S+} [lasso::read_file $netlist] ".subckt $newname"]]
     return $path
 }
 

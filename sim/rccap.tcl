@@ -228,6 +228,29 @@ proc rccap::short {text rmin} {
     return [list [join $out \n] $n]
 }
 
+# The text with its capacitors in one order: each one's two nodes sorted,
+# then the capacitors sorted and numbered from 1, where the first stood.
+# Magic writes the same capacitors in another order (and with their nodes
+# swapped) from one extraction to the next, and ngspice's rounding follows
+# the element order, enough to move the fourth digit of a DLS delay.
+proc rccap::canonical {text} {
+    set caps {}
+    set out {}
+    set at -1
+    foreach line [split $text \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b val]} {
+            if {$at < 0} {set at [llength $out]}
+            lappend caps [list {*}[lsort [list $a $b]] $val]
+            continue
+        }
+        lappend out $line
+    }
+    set k 0
+    set sorted [lmap c [lsort $caps] {format "C%d %s %s %s" [incr k] {*}$c}]
+    if {$at >= 0} {set out [linsert $out $at {*}$sorted]}
+    return [join $out \n]
+}
+
 proc rccap::root {parent x} {
     while {[dict exists $parent $x]} {set x [dict get $parent $x]}
     return $x
