@@ -59,7 +59,8 @@ part "CMOS: the same sizing at 1.80 V within 15%" {check balance_tt {every cmos}
 part "views: CDL from the topology table, LVS against it" {check lvs {every row}}
 part "views: LEF with the own SITE lasso12t and tracks, committed equals regenerated" {check lef_current lib} {check lef_openroad lib}
 part "views: Verilog with specify blocks" {check verilog {every row}}
-part "views: a datasheet per cell" {check datasheet_figures_current {every row}}
+part "views: a datasheet per cell, its figures the Liberty's and current" {check datasheet_figures_current {every row}} \
+    {check datasheet_liberty {every row}} {check datasheet_current {every row}}
 foreach lib {lasso_dls__tt_025C_0v40 lasso_dls__ss_025C_0v40 lasso__tt_025C_1v80 lasso__ss_025C_1v80} {
     part "views and CI corners: Liberty $lib from our ngspice runs, current, read by OpenSTA" \
         [list check liberty_current $lib] [list check sta_read $lib]

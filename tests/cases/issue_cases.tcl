@@ -71,3 +71,21 @@ part "case c-crash-midway: each multi-cell gate garbled part way (a bench missin
     {*}[lmap n {support_limits_factor function_bench_missing function_bench_cut nor2_settled_tolerance kitcmp_drive_cut lvs_cdl_edit
                 entries_resim_missing} {
         list damage damage_midway_$n}]
+
+# c-datasheet-figures: each row of the case on the committed pages (a line
+# per row, named by its number), and the issue's writer, rise and fall
+# columns swapped, caught by the case, datasheet_liberty and datasheet_current
+set n 0
+foreach line [split [lasso::read_file [file join $::root tests fixtures c-datasheet-figures cases.tsv]] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    incr n
+    part "case c-datasheet-figures: row $n ([join [lrange [split $line \t] 0 3] {, }]) within its tolerance" \
+        [list check case_datasheet_figures_$n [file rootname [file tail [lindex [split $line \t] 0]]]]
+}
+part "case c-datasheet-figures: the writer with rise and fall swapped fails the case and both datasheet checks" \
+    {*}[lmap k {case liberty current} {list damage damage_datasheet_swapped_$k}]
+part "case c-datasheet-figures: reports/dls.md and reports/cmos.md equal what the build regenerates" \
+    {check report_current dls} {check report_current cmos} {damage damage_report_stale} {damage damage_datasheet_stale}
+part "case c-datasheet-figures: each kind of datasheet figure planted just past (fails) and inside (passes) its tolerance" \
+    {*}[concat {*}[lmap k {delay transition energy capacitance leakage area level} {
+        lmap v {above_past above_inside below_past below_inside} {list damage damage_datasheet_${k}_$v}}]]
