@@ -250,14 +250,6 @@ $(BAL)/lasso__%_balanced.cdl: $(SRC) gen/balance_cell.sh $(DRIVERS:%=$(EXT)/c/%.
 balance: $(patsubst %,$(BAL)/%_balanced.cdl,$(filter-out $(SWEPT),$(LOGIC)))
 	tclsh sim/write_sizes.tcl $^
 
-# ---- family reports from the benches (committed; not part of the timed tests) ----
-family_sims = $(filter %.$(1)_tt %.$(1)_ss,$(SIMS))
-reports: reports/dls.md reports/cmos.md
-reports/dls.md: $(patsubst %,$(R)/%.sim,$(call family_sims,dls)) $(SKEW_RESULTS) sim/report.tcl
-	tclsh sim/report.tcl dls $(SIMD) $(EXT) $@
-reports/cmos.md: $(patsubst %,$(R)/%.sim,$(call family_sims,cmos)) sim/report.tcl
-	tclsh sim/report.tcl cmos $(SIMD) $(EXT) $@
-
 # Seconds to generate and fully check one cell, and the whole set (not timed by CI).
 bench:
 	tests/bench.sh
