@@ -279,7 +279,14 @@ of each netlist says which).  Each extraction writes two netlists: the RC
 netlist, for everything a cell under test does (timing, energy, pin
 capacitance, levels, switch points: benches, Liberty, balance, skew tolerance,
 kit and clock comparisons, gate resistance), and the C-only netlist, for
-leakage and for the drivers and loads beside a cell under test.  A cell under test is driven by the family inverter
+leakage and for the drivers and loads beside a cell under test.  Both hold
+their capacitors in one order (`rccap::canonical`: each one's nodes sorted,
+then the capacitors sorted): Magic writes the same capacitors in another
+order from one extraction of a layout to the next, and ngspice's rounding
+follows the element order (two extractions of dls_inv_4 gave an output
+transition at ss, 0.55 V, of 71.28 and 71.26 ms), so every bench figure
+repeats from one extraction to the next, as `report_current` and
+`datasheet_current` ask.  A cell under test is driven by the family inverter
 sized to its input stage and loaded by four copies of itself (their first
 input on the output); the inputs walk every edge of the input cube in both
 directions from all low and back (for one input 0, 1, 0; for two 00, 10,
@@ -508,8 +515,8 @@ compared.
 | `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, each point a transient per input edge, each from the operating point of the input state before it (the state a block holds when that input has been still: a node that settles through devices in series or off creeps after an edge, CMOS nor2's s1 for microseconds, a DLS cell's inner nodes at ss for seconds, and an edge run after another came out fast: nor2_2's rise through A by up to 12%, and after a hold from all nodes at 0, dls_nand2_1's fall through B at ss by 4%; each DLS cell's operating point, each input and state, tt and ss, lies within 0.3 mV on every node of where a transient settles 30 s after an edge: `tclsh sim/settle.tcl CELL CORNER PIN LEVEL DIR`), on the trapezoidal rule (the benches' gear ran these steps near first order, an output lagging by about half a step: that fall came out 4% fast), each edge's part running past the end of the input ramp (a part that ended with the output's window left the rest of a slow ramp out: inv_4's energy at ss, 1.5 ns, 5% low, its input charge 9%), the energy and input charge taken until five output transitions past the output's 50% or the ramp's end, whichever is later, less each state's leakage at its operating point, and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells (`ACC_CELLS`) against the fine-step reference run (`CHAR_REFERENCE=1`: breakpoints five times denser over the whole run, three times the tail), each entry within its stated error (`sim/char_compare.tcl`; CI checks dls_inv_1, `char_accuracy`) |
-| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (and a DLS cell's skew tolerance per input, tt and ss): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state, and for a DLS cell its switch points per input and its inner nodes per input vector from the tt bench; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
-| `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
+| `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (and a DLS cell's skew tolerance per input, tt and ss): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state, and for a DLS cell its switch points per input and its inner nodes per input vector from the tt bench (each page made under build/datasheets and copied; `datasheet_liberty` checks its Liberty figures, `datasheet_current` the whole page); and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the netlist's capacitors in their canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
+| `make reports` | `reports/dls.md`, `reports/cmos.md` (above; each made under build/reports and copied, `report_current` compares them) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
 | `make blocks` | a routed block per family (below) under `build/block` |
 
 | check | what it proves | damage that proves it can fail |
@@ -521,6 +528,10 @@ compared.
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry, the table's first point, 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes), and the same at its last point (`..._over_last`/`_under_last`; the input charge is judged at one point) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
+| `datasheet_liberty` | every figure each committed page `datasheets/<cell>.md` takes from the committed Liberty equals it (tests/datasheet_check.tcl, read apart from the writer, gen/datasheet.tcl: each entry found by the page's own words, its corner, load, the input transition it states and the column's heading, rise the output's `cell_rise`, fall `cell_fall`, `rise tr`/`fall tr` the transitions, `E rise`/`E fall` the `internal_power` group's `rise_power`/`fall_power` of that input's arc, looked up by value in the index its template names; and the units against the library's): the area, each pin's capacitance (the pins table's tt column of each family, a cell of several inputs each corner's too), every arc's delays, transitions and energies at every corner of its family and three loads, the leakage of every `when` state (or the `cell_leakage_power` of a cell without states) of every library holding the cell, each once, and a DLS cell's VOH and VOL (`lasso_voh`, `lasso_vol` at tt).  The tolerance is the page's rounding: half a unit of the last digit it states, three significant digits for delays, transitions and energies (0.05% to 0.5%), the Liberty's own four for capacitances and leakages, 0.01 um2 for the area, 0.1 mV for the levels; a swapped edge, a factor of 2, min for max, another corner, load or input transition lies far outside.  Measured: all 36 pages pass, 1649 figures (5 on a fill cell's page to 89 on a DLS NAND2's or NOR2's); delays, transitions and energies at most exactly half a unit off (a four-digit Liberty figure ending in 5), capacitances, leakages and levels equal (the page copies the Liberty's digits), areas within 0.8 of their tolerance.  The bench figures of a page (switch points, inner nodes, skew tolerance, a support cell's bench line) are `datasheet_current`'s | `damage_datasheet_<kind>_<side>_<past\|inside>` (one result, `damage_datasheet_limits`): for each kind (delay, transition, energy, capacitance, leakage, area, level), a copy of dls_inv_1's page with its first figure of that kind 1.05 times its tolerance above and below the Liberty's (must fail naming that figure alone) and 0.95 times (must pass); `damage_datasheet_swapped_liberty` (below) |
+| `datasheet_current` | each committed page equals the one this build makes (`make datasheets` makes it under build/datasheets, beside the figures it links to, and copies it; tests/text_current.sh, the line counting the lines that differ and naming the first), so a page not regenerated after its Liberty, benches or skew results changed fails | `damage_datasheet_stale` (a copy of dls_inv_1's page with the last digit of its first table figure one up); `damage_datasheet_swapped_current` (below) |
+| `case_datasheet_figures_<row>` | the case tests/fixtures/c-datasheet-figures (cases.tsv, a copy of shared/cases/c-datasheet-figures): each row's figure (page, corner, load, column) on the committed page within the row's tolerance (3%) of the value simulated outside the project (dls_inv_1 and inv_1, tt: delays and transitions at 0.5, 15 and 100 fF); one line per row, the row's number in the check's name.  Measured: 16 rows within 0.4% (dls_inv_1's fall transition at 0.5 fF, 5.25 against 5.23 ms) | the issue's input, `damage_datasheet_swapped_case`, `_liberty`, `_current` (tests/damage_datasheet.sh, one result `damage_datasheet_rise_fall_swapped`): a copy of the writer taking `cell_fall` for the rise column and `cell_rise` for the fall column (one word swapped in its list of Liberty groups), the case's pages regenerated by it from lib/ and this build's benches: the case must fail (its rise and fall rows), `datasheet_liberty` must fail on every page, and `datasheet_current` on every page |
+| `report_current` | `reports/dls.md` and `reports/cmos.md` equal what this build's benches and skew runs make (`make reports` makes them under build/reports and copies them); needs the whole library | `damage_report_stale` (a copy of reports/dls.md with the last digit of its first table figure one up) |
 | `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%, capacitances 0.4%, energies at most 0.52 of their limit (a DLS buffer's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every logic cell of its family must pass both checks; a measurement or bench missing fails the line), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the input and the table) and 0.95 times (must pass), and the same on their A arcs (`damage_entries_limit_a_*`: the last arc, then the first, the other left alone) |
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector, and its cell_leakage_power their mean, (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (nand2_1's first state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass), `damage_liberty_leak_over_last`, `damage_liberty_leak_under_last` (its last state's) |
 | `case_nor2_settled` | the case tests/fixtures/c-nor2-settled (cases.tsv): each committed library's entry it names (CMOS NOR2's rise through A with B low, and control entries) within max(5%, 2 ps) of the value simulated outside the project from the settled start; one line per row | its first fifteen rows failed on the libraries characterized before every edge started from its operating point (nor2_2's cell_rise at the first point 10.8% fast) |
