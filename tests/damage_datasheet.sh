@@ -13,17 +13,16 @@ shift 4
 here=$(cd "$(dirname "$0")/.." && pwd)
 check="tclsh $here/tests/datasheet_check.tcl"
 rm -rf "$dir" && mkdir -p "$dir/gen" "$dir/datasheets"
-planted=$($check writer "$here/gen/datasheet.tcl" "$dir/gen/datasheet.tcl" "$here" 2>&1 | sed -n 's/^PLANTED - //p')
-if [ -z "$planted" ]; then
-    echo "RESULT FAIL - damage_datasheet_swapped could not plant the writer (see $dir)"
-    exit 0
-fi
+die() { echo "damage_datasheet: $*" >&2; exit 1; }
+planted=$($check writer "$here/gen/datasheet.tcl" "$dir/gen/datasheet.tcl" "$here") || die "could not plant the writer"
+planted=${planted#PLANTED - }
 for c in "$@"; do
-    tclsh "$dir/gen/datasheet.tcl" page "$c" "$dir/datasheets/$c.md" lib "$simd" "$dir/datasheets/img" > "$dir/$c.log" 2>&1
+    tclsh "$dir/gen/datasheet.tcl" page "$c" "$dir/datasheets/$c.md" lib "$simd" "$dir/datasheets/img" > "$dir/$c.log" 2>&1 \
+        || die "the planted writer made no page of $c (see $dir/$c.log)"
 done
 cells="$*"
-lib=$(for c in "$@"; do $check liberty "$dir/datasheets/$c.md" lib 2>&1; done)
-rows=$($check case "$cases" "$dir" 2>&1)
+lib=$(for c in "$@"; do $check liberty "$dir/datasheets/$c.md" lib 2>&1 || die "datasheet_liberty stopped on $c"; done) || exit 1
+rows=$($check case "$cases" "$dir" 2>&1) || die "the case stopped: $rows"
 cur=$(for c in "$@"; do "$here/tests/text_current.sh" "$c" datasheet_current "$dir/datasheets/$c.md" "$pages/$c.md" "make datasheets"; done)
 # line NAME CHECK NEED LINES: PASS when at least NEED of LINES are FAILs of CHECK
 line() {

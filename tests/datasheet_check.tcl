@@ -22,11 +22,17 @@
 #     figure one up (damage of the *_current checks); prints PLANTED.
 #   tclsh tests/datasheet_check.tcl writer SRC DST ROOT
 #     the issue's writer bug planted in a copy of gen/datasheet.tcl.
+#   tclsh tests/datasheet_check.tcl names case CASES.tsv | names limits
+#     the lines `case` and `limits` owe, CELL:CHECK (limits: :CHECK), for
+#     tests/run_check.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] gen files.tcl]
 source [file join [file dirname $here] gen libparse.tcl]
 
-namespace eval ds {}
+# the kinds of figure a page takes from the Liberty, each with its tolerance
+namespace eval ds {
+    variable kinds {delay transition energy capacitance leakage area level}
+}
 
 # ---- tolerances --------------------------------------------------------------------
 # A figure matches its Liberty value within half a unit of the last digit the
@@ -438,15 +444,23 @@ proc ds::liberty {path libdir} {
 }
 
 # ---- the case ----------------------------------------------------------------------
+# The case's rows: {number page corner load column expected tolerance}.
+proc ds::case_rows {cases} {
+    set out {}
+    set n 0
+    foreach line [split [lasso::read_file $cases] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        lappend out [list [incr n] {*}[split $line \t]]
+    }
+    return $out
+}
+
 # Rows: datasheet (relative to ROOT), corner, load (fF), column heading
 # (without its unit), expected value (the page's unit), tolerance "P%".  The
 # figure is read from the page's one timing table holding that column.
 proc ds::case {cases root} {
-    set n 0
-    foreach line [split [lasso::read_file $cases] \n] {
-        if {[regexp {^\s*(#|$)} $line]} continue
-        incr n
-        lassign [split $line \t] page corner load column want tol
+    foreach row [case_rows $cases] {
+        lassign $row n page corner load column want tol
         if {![regexp {^([0-9.]+)%$} $tol -> pct]} {error "datasheet_check: case row $n: tolerance '$tol' (allowed: P%)"}
         set name [file rootname [file tail $page]]
         set got [case_figure [file join $root $page] $corner $load $column]
@@ -491,17 +505,38 @@ proc ds::plant_copy {src dst fig value} {
     lasso::write_file $dst [join [lreplace $lines $line $line $text] \n]
 }
 
+proc ds::limit_name {kind side how} {
+    return damage_datasheet_${kind}_${side}_$how
+}
+
+proc ds::names {what args} {
+    variable kinds
+    switch -- $what {
+        case {
+            foreach row [case_rows [lindex $args 0]] {
+                puts "[file rootname [file tail [lindex $row 1]]]:case_datasheet_figures_[lindex $row 0]"
+            }
+        }
+        limits {
+            foreach kind $kinds {
+                foreach side {above below} {foreach how {past inside} {puts ":[limit_name $kind $side $how]"}}
+            }
+        }
+        default {error "datasheet_check: names '$what' (allowed: case, limits)"}
+    }
+}
+
 # Per kind, its first figure whose tolerance is not zero, planted at 1.05
 # (past) and 0.95 (inside) times the tolerance above and below the Liberty's:
 # past must fail naming that figure alone, inside must pass.
 proc ds::limits {path libdir dir} {
     lassign [check_page $path $libdir] name figs bad
     if {[llength $bad]} {error "datasheet_check: $path does not pass as committed: [lindex $bad 0]"}
-    foreach kind {delay transition energy capacitance leakage area level} {
+    foreach kind $ds::kinds {
         set fig [lindex [lmap f $figs {expr {[lindex $f 0] eq $kind && [lindex $f 4] > 0 ? $f : [continue]}}] 0]
         foreach side {above below} sign {1 -1} {
             foreach how {past inside} k {1.05 0.95} {
-                set tag damage_datasheet_${kind}_${side}_$how
+                set tag [limit_name $kind $side $how]
                 if {$fig eq ""} {
                     puts "RESULT FAIL $name $tag: no $kind figure on $path to plant"
                     continue
@@ -569,5 +604,6 @@ switch -- $verb {
     limits {ds::limits {*}[lrange $argv 1 end]}
     stale {ds::stale {*}[lrange $argv 1 end]}
     writer {ds::writer {*}[lrange $argv 1 end]}
-    default {error "datasheet_check: verb '$verb' (allowed: liberty, case, limits, stale, writer)"}
+    names {ds::names {*}[lrange $argv 1 end]}
+    default {error "datasheet_check: verb '$verb' (allowed: liberty, case, limits, stale, writer, names)"}
 }
