@@ -65,13 +65,15 @@ proc lib::header {family tag corner temp idx} {
         " * an ideal input ramp and a capacitor on the output, each input edge from the operating point of the" \
         " * input state before it.  Delays from 50% of VDD at the input to 50% at the output; transitions 20%-80%" \
         " * of VDD; internal_power in fJ per edge (fF x V^2): supply energy from the start of the input ramp until" \
-        " * five output transitions past the output's 50% or the ramp's end, whichever is later, less the leakage" \
-        " * of the state before the edge until the output's 50% and of the state after from then on, and on a" \
-        " * rising output less the charge put on the load." \
+        " * five output transitions past the output's 50% or the ramp's end, whichever is later, less the supply" \
+        " * current at the operating point of the state before the edge until the output's 50% and of the state" \
+        " * after from then on (at the run's own gmin, whose junction currents the edge's supply charge holds too)," \
+        " * and on a rising output less the charge put on the load." \
         " * Input capacitance: charge into the pin over an edge / VDD (slew [lindex [dict get $idx slew] [mid_slew $idx]] $unit, load [lindex [dict get $idx load] 0] fF)." \
         " * A quasi-static ramp up and down with a settling hold at each input state gives the switch points and the" \
-        " * output levels; leakage per input state is an operating point of the C-only netlist (0 where below the" \
-        " * solver's current resolution, abstol).  Support cells: leakage at the operating point. */" \
+        " * output levels; leakage per input state is the supply current of the C-only netlist settled by a transient" \
+        " * from all nodes at 0, with gmin a hundredth of the runs' (sim/lib.tcl settle_lines; 0 where below the" \
+        " * solver's current resolution, abstol).  Support cells: leakage settled the same way, a pin's with it at VDD. */" \
         "library ($name) \{" "  technology (cmos);" "  delay_model : table_lookup;"]
     dict for {k val} $units {lappend out "  $k : \"[format $val $unit]\";"}
     lappend out "  capacitive_load_unit (1, ff);" \

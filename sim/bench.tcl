@@ -219,7 +219,8 @@ proc sim::two_stack_subckt {cell subname} {
     return $lines
 }
 
-# Leakage: an operating point on the C-only netlist (a DC current of
+# Leakage: an operating point on the C-only netlist at each gmin step
+# (sim::leak_op_lines, the last step's read: sim::op_row; a DC current of
 # femtoamps to nanoamps drops nothing across the wiring, so it needs no
 # resistor; before the RC netlist's sub-ohm resistors were shorted its
 # supply current was off by up to 50%, sim/rccap.tcl), one copy of the cell per static input vector, each on its own supply
@@ -258,8 +259,15 @@ proc sim::op_deck {cell family corner vecs expect outdir} {
             lappend probes "iref_$s=\$&i(vref$s)" {*}[lmap o [dict keys $expect0] {string cat "ref${o}_$s=\$&v(ref${s}_$o)"}]
         }
     }
-    lappend lines ".control" "set noaskquit" "op" "echo DATA op [join $probes]" "quit" ".endc" ".end"
+    lappend lines ".control" "set noaskquit" {*}[leak_op_lines $fam [list "echo DATA op [join $probes]"]] "quit" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# The op deck's row: its last gmin step (sim::leak_row), every supply
+# current checked against the step before.
+proc sim::op_row {rows family} {
+    set fam [lasso::family_spec $family]
+    return [leak_row [lsearch -all -inline -index 1 -exact $rows op] [spice_option $fam abstol] {ileak_* iref_*}]
 }
 
 # The operating point's output levels against the model, the cell's and
@@ -602,7 +610,8 @@ set here [pwd]
 cd $outdir
 dict for {t deck} $decks {
     lasso::write_file $t.sp $deck
-    lappend rows {*}[sim::run_deck $t.sp $t.log]
+    set r [sim::run_deck $t.sp $t.log]
+    lappend rows {*}[expr {$t eq "$tag.op" ? [list [sim::op_row $r $family]] : $r}]
 }
 cd $here
 if {$logic} {

@@ -1,12 +1,13 @@
-# Characterization for the Liberty views, one ngspice process (one model load)
-# per call, on the extracted netlists:
+# Characterization for the Liberty views, two ngspice processes (the runs'
+# deck and the leakage deck, char::leak_deck) per call, on the extracted
+# netlists:
 #   tclsh sim/char.tcl FAMILY CORNER_TAG OUTFILE CELL...
 # CORNER_TAG is process and temperature as in the file names (tt_025C,
 # ff_n05C).  One logic cell: NLDM tables (delay, transition, internal energy)
 # over input slew x load, input charge, leakage per input state, output
-# levels and switch points.  Support cells (any number, one deck): leakage
-# and tie levels.  Env: EXTDIR, PDK_ROOT.  Writes OUTFILE, a Tcl dict in SI
-# units read by gen/liberty.tcl; prints one progress line.
+# levels and switch points.  Support cells (any number): leakage and tie
+# levels.  Env: EXTDIR, PDK_ROOT.  Writes OUTFILE, a Tcl dict in SI units
+# read by gen/liberty.tcl; prints one progress line.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 namespace eval char {
@@ -143,8 +144,7 @@ proc char::cnetlist {name} {
 # The arcs of a logic cell (sim::arcs: one per input, the others at the
 # values that let it control the output), each with the deck's names of
 # its input: node and source of the cell under test (node: the pin's name
-# in lower case), and of the C-only copy beside it.  One output: the deck
-# has one load.
+# in lower case).  One output: the deck has one load.
 proc char::arcs {cell} {
     set outs [lasso::pins_of $cell output]
     if {[llength $outs] != 1} {
@@ -152,7 +152,7 @@ proc char::arcs {cell} {
     }
     return [lmap arc [sim::arcs $cell] {
         set n [string tolower [dict get $arc pin]]
-        dict merge $arc [dict create node $n src vin_$n cnode ${n}c csrc vinc_$n]
+        dict merge $arc [dict create node $n src vin_$n]
     }]
 }
 
@@ -422,32 +422,75 @@ proc char::static_lines {family corner v arc} {
     return $lines
 }
 
-# Leakage per input state (sim::vectors' numbering: input i is bit i): an
-# operating point of the C netlist's copy with its inputs on the rails (the
-# last state held through the transients, which leave that copy alone),
-# the level on its output to check the state.
-proc char::leakage_lines {v arcs} {
-    set lines {}
-    for {set s 0} {$s < (1 << [llength $arcs])} {incr s} {
-        set i 0
-        foreach arc $arcs {
-            # the sources start at 0: set those whose input differs from the state before
-            if {[sim::bit $s $i] != [sim::bit [expr {max($s - 1, 0)}] $i]} {
-                lappend lines "alter [dict get $arc csrc] = [expr {[sim::bit $s $i] ? $v : 0}]"
-            }
-            incr i
-        }
-        lappend lines "op" "echo DATA opleak state=$s idd=\$&i(vsup) vy=\$&v(yc)"
+# The leakage deck: copies of C netlists side by side, each {key cell
+# values} (values: each input pin's 0 or 1), each on a supply of its own
+# with its inputs on the rails, a pin at 1 on a source of its own, settled
+# by sim::settle_lines: per copy key.idd, its supply's current, key.P the
+# current into each pin P at 1 and key.O the level of each output O.  A
+# deck and a process of its own: the settling transient runs at a finer
+# tolerance than the other runs, and a source that ramps in nanoseconds
+# stalls it.
+proc char::leak_deck {family tag dir copies} {
+    lassign [frame $family $tag] corner fam
+    set v [dict get $fam vdd]
+    set lines [sim::header "lasso characterization, leakage: $family $tag" $corner $fam]
+    set nets [dict create]
+    foreach name [lsort -unique [lmap c $copies {lindex $c 1}]] {
+        dict set nets $name [sim::renamed_copy [cnetlist $name] c_$name $dir]
+        lappend lines ".include \"[dict get $nets $name]\""
     }
-    return [list {*}$lines "destroy all"]
+    set currents [dict create]
+    set levels [dict create]
+    set k 0
+    foreach copy $copies {
+        lassign $copy key name values
+        incr k
+        set map [sim::rails vs$k 0]
+        dict for {p x} $values {
+            dict set map $p [expr {$x ? "p${k}_$p" : 0}]
+            if {$x} {
+                lappend lines "Vp${k}_$p p${k}_$p 0 $v"
+                dict set currents $key.$p vp${k}_$p
+            }
+        }
+        foreach o [lasso::pins_of [sim::cell $name] output] {
+            dict set map $o o${k}_$o
+            dict set levels $key.$o o${k}_$o
+        }
+        lappend lines "Vs$k vs$k 0 $v" [sim::inst s$k [dict get $nets $name] c_$name $map]
+        dict set currents $key.idd vs$k
+    }
+    lappend lines ".control" "set noaskquit" {*}[sim::settle_lines $fam leak $currents $levels] "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The copies of a logic cell's leakage deck: one per input state (sim::
+# vectors' numbering: input i is bit i), keyed by its number.
+proc char::logic_copies {name} {
+    set ins [lasso::pins_of [sim::cell $name] input]
+    set out {}
+    for {set s 0} {$s < (1 << [llength $ins])} {incr s} {lappend out [list $s $name [sim::values $ins $s]]}
+    return $out
+}
+
+# The copies of the support cells' leakage deck: each cell with its input
+# pins at 0, keyed by its name, and where it has any, with them at 1,
+# keyed NAME.hi.
+proc char::support_copies {names} {
+    set out {}
+    foreach name $names {
+        set ins [lasso::pins_of [sim::cell $name] input]
+        lappend out [list $name $name [concat {*}[lmap p $ins {list $p 0}]]]
+        if {[llength $ins]} {lappend out [list $name.hi $name [concat {*}[lmap p $ins {list $p 1}]]]}
+    }
+    return $out
 }
 
 # The whole deck of a logic cell: the cell on its own supply (VPWR and VPB),
 # an ideal source on each input (a ramp on the input of the arc being
 # run, the others held at its side values), a capacitor on the output
-# through a 0 V meter (the load's charge); beside it the C netlist of the
-# cell (a renamed copy in dir) on a supply of its own, for leakage; four
-# pulse sources on their own give the breakpoint trains.  Sources and loads
+# through a 0 V meter (the load's charge); four pulse sources on their own
+# give the breakpoint trains.  Sources and loads
 # are set per run with `alter` (input_lines, side_lines).  Per arc: its
 # static run, a pilot and the table points.
 proc char::logic_deck {name family tag dir} {
@@ -455,7 +498,6 @@ proc char::logic_deck {name family tag dir} {
     set cell [sim::cell $name]
     set v [dict get $fam vdd]
     set net [sim::renamed_copy [netlist $name] rc_$name $dir]
-    set cnet [sim::renamed_copy [cnetlist $name] c_$name $dir]
     set arcs [arcs $cell]
     set out [dict get [lindex $arcs 0] out]
     set staged [staged $cell]
@@ -465,20 +507,16 @@ proc char::logic_deck {name family tag dir} {
     set far [far $family]
     set lines [sim::header "lasso characterization: $name $family $tag" $corner $fam]
     set map [dict create $out y]
-    set cmap [dict create $out yc]
-    lappend lines ".include \"$net\"" ".include \"$cnet\"" "Vdut vdut 0 $v"
+    lappend lines ".include \"$net\"" "Vdut vdut 0 $v"
     foreach arc $arcs {
         lappend lines "[dict get $arc src] [dict get $arc node] 0 pwl(0 0 $far 0)"
         dict set map [dict get $arc pin] [dict get $arc node]
-        dict set cmap [dict get $arc pin] [dict get $arc cnode]
     }
-    lappend lines [sim::inst dut $net rc_$name [dict merge [sim::rails vdut 0] $map]] "Cl y yl 1f" "Vl yl 0 0" "Vsup vsup 0 $v"
-    foreach arc $arcs {lappend lines "[dict get $arc csrc] [dict get $arc cnode] 0 dc 0"}
-    lappend lines [sim::inst c $cnet c_$name [dict merge [sim::rails vsup 0] $cmap]]
+    lappend lines [sim::inst dut $net rc_$name [dict merge [sim::rails vdut 0] $map]] "Cl y yl 1f" "Vl yl 0 0"
     foreach k {1 2} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }
-    lappend lines ".control" "set noaskquit" {*}[leakage_lines $v $arcs]
+    lappend lines ".control" "set noaskquit"
     foreach arc $arcs {
         lappend lines "* arc [dict get $arc pin] to $out" {*}[side_lines $arcs $arc $v $far] \
             {*}[static_lines $family $corner $v $arc] \
@@ -497,11 +535,12 @@ proc char::logic_deck {name family tag dir} {
     return "[join $lines \n]\n"
 }
 
-# Support cells side by side, each on its own supply, C netlists (leakage,
-# as above, canonical copies in dir); .op as the benches do.  An input pin
-# (the diode's) sits at 0 for the .op, then ramps to VDD in a transient: its
-# capacitance is the charge it takes over the ramp and a settling hold, over
-# VDD, and its leakage the current at the end.
+# Support cells side by side, each on its own supply, C netlists
+# (canonical copies in dir); .op as the benches do, for the tie's levels.
+# An input pin (the diode's) sits at 0 for the .op, then ramps to VDD in a
+# transient: its capacitance is the charge it takes over the ramp and a
+# settling hold, over VDD.  Their leakage, and a pin's with the pin on VDD,
+# come from the leakage deck (char::support_copies).
 proc char::support_deck {names family tag dir} {
     variable pin_ramp
     lassign [frame $family $tag] corner fam
@@ -514,7 +553,6 @@ proc char::support_deck {names family tag dir} {
         set net [sim::renamed_copy [cnetlist $name] $name $dir]
         set cell [sim::cell $name]
         set map [sim::rails v_$name 0]
-        lappend probes "${name}.idd=\$&i(v_$name)"
         foreach p [lasso::pins_of $cell output] {
             dict set map $p ${name}_$p
             lappend probes "${name}.$p=\$&v(${name}_$p)"
@@ -523,9 +561,8 @@ proc char::support_deck {names family tag dir} {
             set src [string tolower vi_${name}_$p]
             dict set map $p ${name}_$p
             lappend lines "V$src ${name}_$p 0 pwl(0 0 $pin_ramp 0 [expr {2 * $pin_ramp}] $v)"
-            lappend meas "meas tran ${src}_q integ i(v$src) from=$pin_ramp to=[expr {4 * $pin_ramp}]" \
-                "meas tran ${src}_i find i(v$src) at=[expr {4 * $pin_ramp}]"
-            lappend pinprobes "${name}.$p.q=\$&${src}_q" "${name}.$p.i=\$&${src}_i"
+            lappend meas "meas tran ${src}_q integ i(v$src) from=$pin_ramp to=[expr {4 * $pin_ramp}]"
+            lappend pinprobes "${name}.$p.q=\$&${src}_q"
         }
         lappend lines ".include \"$net\"" "V_$name v_$name 0 dc $v" [sim::inst $name $net $name $map]
     }
@@ -540,8 +577,7 @@ proc char::support_deck {names family tag dir} {
 # A supply current as leakage power: a current below the family's abstol is
 # below what the solver resolves (its sign and size are noise) and counts 0.
 proc char::leakage_of {fam current} {
-    if {![regexp {abstol=([0-9.eE+-]+)} [dict get $fam spice] -> abstol]} {error "char: no abstol in the family's solver options"}
-    if {abs($current) < $abstol} {return 0.0}
+    if {abs($current) < [sim::spice_option $fam abstol]} {return 0.0}
     return [expr {-[dict get $fam vdd] * $current}]
 }
 
@@ -656,7 +692,7 @@ proc char::logic_results {name family tag rows} {
         index $idx unit [dict get $fam unit] arcs $arcs \
         thresholds [dict create delay $char::delay_at slew_lo $char::slew_lo slew_hi $char::slew_hi] \
         window_misses $misses voh $high vol $low sw_up [lindex $sw 0] sw_dn [lindex $sw 1] \
-        leakage [op_leakage $cell $fam $rows $held]]
+        leakage [settled_leakage $cell $fam $rows $held]]
 }
 
 # Input vectors in the order of the Liberty's `when` states: the first
@@ -674,27 +710,25 @@ proc char::when_order {n} {
     return $out
 }
 
-# Leakage per `when` state from the operating points, each checked to hold
-# the output within 5% of VDD of the level a static transient settled to in
-# that state, or where none held it, of the rail the function gives.
-proc char::op_leakage {cell fam rows held} {
+# Leakage per `when` state from the leakage deck's settled row (char::
+# leak_deck, logic_copies), each state checked to hold the output within 5% of VDD of the
+# level a static transient settled to in that state, or where none held
+# it, of the rail the function gives.
+proc char::settled_leakage {cell fam rows held} {
     set name [dict get $cell name]
     set v [dict get $fam vdd]
     set ins [lasso::pins_of $cell input]
     lassign [dict get $cell spec function] o term
+    set row [sim::settled [lsearch -inline -index 1 -exact $rows leak] [sim::spice_option $fam abstol]]
     set leak [dict create]
-    foreach row $rows {
-        if {[dict get $row kind] ne "opleak"} continue
-        set s [dict get $row state]
-        set y [need $row vy]
+    for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
+        set y [need $row $s.$o]
         set want [expr {[dict exists $held $s] ? [dict get $held $s] : [sim::logic_value $term [sim::values $ins $s]] * $v}]
         if {abs($y - $want) > 0.05 * $v} {
-            error "char: $name's operating point at [sim::when $ins $s] holds $o at [sim::num $y] V, not near its settled [sim::num $want] V"
+            error "char: $name settled at [sim::when $ins $s] holds $o at [sim::num $y] V, not near its settled [sim::num $want] V"
         }
-        dict set leak $s [leakage_of $fam [need $row idd]]
+        dict set leak $s [leakage_of $fam [need $row $s.idd]]
     }
-    set n [expr {1 << [llength $ins]}]
-    if {[dict size $leak] != $n} {error "char: $name gave [dict size $leak] operating points of $n"}
     return [dict create {*}[concat {*}[lmap s [when_order [llength $ins]] {list [sim::when $ins $s] [dict get $leak $s]}]]]
 }
 
@@ -703,16 +737,17 @@ proc char::support_results {names family tag rows} {
     set v [dict get $fam vdd]
     set op [lsearch -inline -index 1 -exact $rows op]
     set pin [lsearch -inline -index 1 -exact $rows pin]
+    set leak [sim::settled [lsearch -inline -index 1 -exact $rows leak] [sim::spice_option $fam abstol]]
     set out [dict create]
     foreach name $names {
         set cell [sim::cell $name]
-        set r [dict create leakage [leakage_of $fam [need $op $name.idd]]]
+        set r [dict create leakage [leakage_of $fam [need $leak $name.idd]]]
         foreach p [lasso::pins_of $cell output] {dict set r level $p [need $op $name.$p]}
         # an input pin: capacitance, and leakage with the pin high (through
         # the pin) beside the rails' with it low
         foreach p [lasso::pins_of $cell input] {
             dict set r pin $p [dict create capacitance [expr {-[need $pin $name.$p.q] / $v}] \
-                leakage [leakage_of $fam [need $pin $name.$p.i]]]
+                leakage [leakage_of $fam [need $leak $name.hi.$p]]]
         }
         dict set out $name $r
     }
@@ -724,12 +759,16 @@ proc char::run {family tag outfile names} {
     file mkdir $dir
     set base [file rootname [file tail $outfile]]
     set logic [expr {[llength $names] == 1 && [lasso::is_logic [dict get [sim::cell [lindex $names 0]] spec]]}]
-    set deck [expr {$logic ? [logic_deck [lindex $names 0] $family $tag $dir] : [support_deck $names $family $tag $dir]}]
+    set decks [dict create $base [expr {$logic ? [logic_deck [lindex $names 0] $family $tag $dir] : [support_deck $names $family $tag $dir]}]]
+    dict set decks $base.leak [leak_deck $family $tag $dir [expr {$logic ? [logic_copies [lindex $names 0]] : [support_copies $names]}]]
     lasso::write_file [file join $dir .spiceinit] [sim::spiceinit]
     set here [pwd]
     cd $dir
-    lasso::write_file $base.sp $deck
-    set rows [sim::run_deck $base.sp $base.log]
+    set rows {}
+    dict for {b deck} $decks {
+        lasso::write_file $b.sp $deck
+        lappend rows {*}[sim::run_deck $b.sp $b.log]
+    }
     cd $here
     set res [expr {$logic ? [logic_results [lindex $names 0] $family $tag $rows] : [support_results $names $family $tag $rows]}]
     lasso::write_file $outfile "$res\n"

@@ -219,16 +219,26 @@ proc kit::state_probes {infos sense kind} {
 }
 
 # The leakage deck: the state instances alone, their op solved to the fine
-# current tolerance (op_abstol; the whole bench deck need not converge at it).
+# current tolerance (op_abstol; the whole bench deck need not converge at
+# it) at each gmin step (sim::leak_op_lines; leak_rows reads the last).
 proc kit::leak_deck {infos corner sense} {
     set fam [lasso::family_spec $kit::family]
     set lines [sim::header "lasso against the kit, leakage: [dict get $infos o name] and [dict get $infos k name], $corner" $corner $fam]
     dict for {s i} $infos {lappend lines ".include \"[dict get $i cnet]\""}
     lappend lines ".param vdd=[dict get $fam vdd]"
     dict for {s i} $infos {lappend lines {*}[state_insts $s $i $sense]}
-    lappend lines ".control" "set noaskquit" "option abstol=$kit::op_abstol" "op" {*}[state_probes $infos $sense leak] \
+    lappend lines ".control" "set noaskquit" "option abstol=$kit::op_abstol" \
+        {*}[sim::leak_op_lines $fam [state_probes $infos $sense leak]] \
         "quit" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# The leakage deck's row of each side: its last gmin step, every current
+# checked against the step before (sim::leak_row).
+proc kit::leak_rows {rows sides} {
+    return [lmap s $sides {
+        sim::leak_row [lmap r $rows {expr {[dict get $r side] eq $s ? $r : [continue]}}] $kit::op_abstol *
+    }]
 }
 
 # The nodes a bench of input p ties the other inputs to: the rails.
@@ -488,7 +498,7 @@ proc kit::run {name corner outdir} {
     set t0 [clock milliseconds]
     lasso::write_file kitcmp.sp [deck $infos $corner $sense]
     lasso::write_file leak.sp [leak_deck $infos $corner $sense]
-    set rows [concat [sim::run_deck kitcmp.sp kitcmp.log] [sim::run_deck leak.sp leak.log]]
+    set rows [concat [sim::run_deck kitcmp.sp kitcmp.log] [leak_rows [sim::run_deck leak.sp leak.log] [dict keys $infos]]]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     cd $here
     set figs [dict create]

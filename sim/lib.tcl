@@ -284,6 +284,140 @@ proc sim::model_lines {corner} {
     error "sim: corner '$corner' has no section in $lib"
 }
 
+# A solver option of a family's frame (tables/families.tcl): gmin, abstol.
+proc sim::spice_option {fam name} {
+    if {![regexp "(?:^|\\s)$name=(\\S+)" [dict get $fam spice] -> x]} {error "sim: no $name in the family's solver options"}
+    return $x
+}
+
+# Leakage free of the solver's gmin.  ngspice puts gmin across every
+# junction, so a supply current holds gmin times the junction voltages
+# beside the cell's own: at the frame's gmin the DLS Liberty's leakage
+# came out 4-18% high (dls_buf_8 at ss, A low: 7.02 fW against 5.94 fW
+# settled at gmin 1e-18) and the CMOS one's up to 76% (inv_16 at ss, A
+# low: 120 fW against 68.2 fW).  Lowering gmin
+# alone is no cure: an op at gmin 1e-18 beside the characterizer's RC copy
+# found no solution by Newton's method and took ngspice's transient op,
+# which ends wherever its tolerances let it, 6% high (dls_inv_8 at ss, A
+# low).  Even where it converges, an op stops within Newton's voltage
+# tolerance (reltol, 0.4 mV at 0.40 V), which moves a DLS cell's
+# femtoamps by a few percent with whatever else the deck holds (the same
+# copy 3% apart with and without a second one beside it).  Two ways:
+# - settle_lines (the Liberty, sim/char.tcl): a transient from every node
+#   at 0, gmin the frame's over settle_gmin and Newton's tolerance
+#   settle_reltol, settle_time long at steps of at most settle_time over
+#   settle_steps, on gear (the family's rule; on the characterizer's
+#   trapezoidal rule dls_inv_1 settled 0.5-0.8% higher); each supply current is its mean over the last
+#   settle_time/settle_mean, which must agree with the mean over the span
+#   before within settle_agree plus the current floor (settled).  Measured
+#   on every logic cell and state, tt and ss: settled within 0.42%
+#   (dls_buf_8 at ss); at steps ten times finer within 0.9% (dls_inv_8 at
+#   ss); 0.2 to 27 CPU seconds a deck, 114 s for both families at tt and
+#   ss (dls_inv_8 at tt the longest).
+# - leak_op_lines (the benches, the kit comparison; leakage_when's
+#   reference): an op at the frame's gmin over each of leak_gmin_steps in
+#   turn, the last read, checked against the one before within leak_agree
+#   plus the floor (leak_row).  Measured: the last two within 1.0%.
+# Extrapolating from the frame's gmin, 2 I(g) - I(2g), came out up to 8.6%
+# high (dls_buf_8 at ss): at that gmin the excess is neither linear nor
+# smooth.
+namespace eval sim {
+    variable settle_gmin 100
+    variable settle_reltol 1e-5
+    variable settle_time 60
+    variable settle_steps 600
+    variable settle_mean 60
+    variable settle_agree 0.01
+    variable leak_gmin_steps {100 1000}
+    variable leak_agree 0.03
+}
+
+# Control lines of a settling transient (above): `echo DATA $kind` with,
+# for each name -> source of currents, name= its mean over the last span
+# and name:before= over the one before, and for each name -> node of
+# levels, name= its voltage at the end.  The frame's gmin and tolerance
+# are not set back: the transient ends a deck.
+proc sim::settle_lines {fam kind currents levels} {
+    variable settle_time
+    set t $settle_time
+    set span [expr {double($t) / $sim::settle_mean}]
+    set step [num [expr {double($t) / $sim::settle_steps}]]
+    set lines [list "option gmin=[num [expr {[spice_option $fam gmin] / $sim::settle_gmin}]] reltol=$sim::settle_reltol method=gear" \
+        "tran $step $t 0 $step uic"]
+    set probes {}
+    # measurements by number: a name may hold dots
+    set k 0
+    dict for {name src} $currents {
+        incr k
+        lappend lines "meas tran s$k avg i($src) from=[num [expr {$t - $span}]] to=$t" \
+            "meas tran b$k avg i($src) from=[num [expr {$t - 2 * $span}]] to=[num [expr {$t - $span}]]"
+        lappend probes "$name=\$&s$k" "$name:before=\$&b$k"
+    }
+    dict for {name node} $levels {
+        incr k
+        lappend lines "meas tran l$k find v($node) at=$t"
+        lappend probes "$name=\$&l$k"
+    }
+    # the time the transient reached: one that stops short leaves the
+    # means it could not take at 0
+    return [list {*}$lines "let tend = time\[length(time) - 1\]" "echo DATA $kind [join $probes] tend=\$&tend"]
+}
+
+# A settling transient's row, each current checked settled (its mean over
+# the last span within settle_agree plus floor, A, of the span before's),
+# without the spans before.
+proc sim::settled {row floor} {
+    set tend [val $row tend]
+    if {$tend eq "" || $tend < $sim::settle_time * (1 - 1e-9)} {
+        error "sim: the settling transient stopped at [expr {$tend eq "" ? "its start" : "[num $tend] s"}] of [num $sim::settle_time] s"
+    }
+    dict unset row tend
+    dict for {key b} $row {
+        if {![regexp {^(.*):before$} $key -> name]} continue
+        set a [val $row $name]
+        if {$a eq "" || ![string is double -strict $b]} {error "sim: no settled $name (ngspice measured none)"}
+        if {abs($a - $b) > $sim::settle_agree * abs($a) + $floor} {
+            error "sim: $name not settled in [num $sim::settle_time] s: [num $b] A, then [num $a] A\
+                (limit [format %.0f [expr {100 * $sim::settle_agree}]]% + [num $floor] A)"
+        }
+        dict unset row $key
+    }
+    return $row
+}
+
+# Control lines: an op per gmin step, each followed by the lines `after`
+# (each `echo DATA ...` among them given gmin=G), then the frame's gmin.
+proc sim::leak_op_lines {fam after} {
+    set g [spice_option $fam gmin]
+    set lines {}
+    foreach k $sim::leak_gmin_steps {
+        set gk [num [expr {$g / $k}]]
+        lappend lines "option gmin=$gk" "op" {*}[lmap a $after {expr {[string match "echo DATA *" $a] ? "$a gmin=$gk" : $a}}]
+    }
+    return [list {*}$lines "option gmin=$g"]
+}
+
+# The row of one leakage measurement from its rows (one per gmin step, in
+# order): the last, once every current in it whose key matches one of the
+# glob patterns agrees with the step before within leak_agree plus floor, A.
+proc sim::leak_row {rows floor patterns} {
+    if {[llength $rows] != [llength $sim::leak_gmin_steps]} {
+        error "sim: [llength $rows] leakage operating points of [llength $sim::leak_gmin_steps] gmin steps"
+    }
+    lassign [lrange $rows end-1 end] before last
+    foreach key [concat {*}[lmap p $patterns {dict keys $last $p}]] {
+        if {$key eq "gmin"} continue
+        set a [val $before $key]
+        set b [val $last $key]
+        if {$a eq "" || $b eq ""} continue
+        if {abs($a - $b) > $sim::leak_agree * abs($b) + $floor} {
+            error "sim: leakage $key [num $a] A at gmin [dict get $before gmin], [num $b] A at gmin [dict get $last gmin]:\
+                not free of gmin (limit [format %.0f [expr {100 * $sim::leak_agree}]]% + [num $floor] A)"
+        }
+    }
+    return $last
+}
+
 proc sim::header {title corner fam} {
     return [list "* $title" {*}[model_lines $corner] ".temp [dict get $fam temp]" \
         ".option [dict get $fam spice]"]

@@ -5,9 +5,13 @@
 # margin, hence VOH 0.80; CMOS outputs are full swing.
 # hold: seconds each input vector is held in the benches, per corner (a
 # settle of many delays); unit: the time unit of views and reports.
-# spice: solver options; DLS currents are femtoamps, so gmin and abstol sit
-# well below them (the default gmin pins the nodes); CMOS edges carry
-# milliamps, where so small an abstol stalls the time step.
+# spice: solver options; the default gmin (1e-12 S) pins a DLS cell's
+# nodes, so gmin and abstol sit far below it.  Yet gmin across each
+# junction still adds gmin times its voltage to a supply current, 0.2 to 3
+# fA in a DLS cell: its leakage came out 4-18% high at this gmin, a CMOS
+# cell's off states up to 76% at its own, so leakage is taken with gmin a
+# hundred and more times lower (sim/lib.tcl: settle_lines, leak_op_lines).
+# CMOS edges carry milliamps, where so small an abstol stalls the time step.
 lasso::family dls {
     vdd 0.40 corners {tt ss} supplies {0.35 0.55} temp 25
     voh 0.80 vol 0.10 balance 0.25 hysteresis_min 0.050
