@@ -170,12 +170,27 @@ $(R)/damage_liberty_stale: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damag
 # (tests/damage_liberty.sh): two `when` conditions swapped; the first
 # state's value, then the last's, just past the tolerance above and below
 # the bench's, each beside a copy just inside it that must pass
-LEAK_DAMAGE := when_swapped leak_over leak_under leak_over_last leak_under_last
-$(LEAK_DAMAGE:%=$(R)/damage_liberty_%): $(R)/damage_liberty_%: $(CMOS_DAMAGE_LIB) $(R)/lasso__nand2_1.cmos_tt.sim \
+CMOS_LEAK_DAMAGE := when_swapped leak_over leak_under leak_over_last leak_under_last
+$(CMOS_LEAK_DAMAGE:%=$(R)/damage_liberty_%): $(R)/damage_liberty_%: $(CMOS_DAMAGE_LIB) $(R)/lasso__nand2_1.cmos_tt.sim \
         tests/damage_liberty.sh tests/damage_liberty.tcl tests/leakage_when.tcl $(LIB_TESTS)
 	@mkdir -p $(R) $(T)/damage/liberty
 	tests/run_check - damage_liberty_$* $(T)/damage/liberty/$*.log -- \
 	  tests/damage_liberty.sh $* $< $(T)/damage/liberty $(call bench_dat,lasso__nand2_1,tt_025C) > $@
+# the same just past and inside the tolerance on lasso__dls_nand2_1 in the
+# DLS library at ss, where a DLS cell leaks least
+DLS_LEAK_LIB := $(LIBD)/$(call lib_name,dls,ss_025C).lib
+DLS_LEAK_DAMAGE := leak_over_dls leak_under_dls
+$(DLS_LEAK_DAMAGE:%=$(R)/damage_liberty_%): $(R)/damage_liberty_%: $(DLS_LEAK_LIB) $(R)/lasso__dls_nand2_1.dls_ss.sim \
+        tests/damage_liberty.sh tests/damage_liberty.tcl tests/leakage_when.tcl $(LIB_TESTS)
+	@mkdir -p $(R) $(T)/damage/liberty
+	tests/run_check - damage_liberty_$* $(T)/damage/liberty/$*.log -- \
+	  tests/damage_liberty.sh $* $< $(T)/damage/liberty $(call bench_dat,lasso__dls_nand2_1,ss_025C) ss_025C > $@
+LEAK_DAMAGE := $(CMOS_LEAK_DAMAGE) $(DLS_LEAK_DAMAGE)
+# the leakage measurement's own limits (sim/lib.tcl: settled, the gmin steps)
+# planted just past and inside them
+$(R)/damage_leak_limits: tests/damage_leak_limits.tcl sim/lib.tcl tests/run_check
+	@mkdir -p $(R) $(T)/damage
+	tests/run_check - damage_leak_settle_short $(T)/damage/leak_limits.log -- tclsh tests/damage_leak_limits.tcl > $@
 $(R)/damage_liberty_arc_removed: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damage_liberty.tcl tests/sta_read.tcl \
                                   $(FLOW_SPEC)
 	@mkdir -p $(R) $(T)/damage/liberty
@@ -196,7 +211,7 @@ $(R)/damage_inputs_swapped_arc: $(R)/damage_inputs_swapped $(CMOS_DAMAGE_LIB) si
 RESULTS += $(if $(filter lasso__nand2_1,$(CELLS)),$(R)/damage_inputs_swapped_arc)
 
 RESULTS += $(foreach k,$(CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).arc_resim)) \
-           $(foreach k,$(LEAK_CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).leakage_when))
+           $(foreach k,$(LEAK_CORNERS),$(LIB_LOGIC:%=$(R)/%.$(k).leakage_when)) $(R)/damage_leak_limits
 ifeq ($(NARROW),)
 RESULTS += $(LIB_CI:$(LIBD)/%.lib=$(R)/%.liberty_current) $(LIB_CI:$(LIBD)/%.lib=$(R)/%.sta_read) \
            $(R)/damage_liberty_delay_halved $(R)/damage_liberty_delay_halved_b $(R)/damage_liberty_stale $(R)/damage_liberty_arc_removed \

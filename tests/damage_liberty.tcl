@@ -11,6 +11,8 @@
 #               FACTOR times the leakage check's tolerance above or below
 #               the bench's value at that state (BENCH.dat, CMOS);
 #               leak_over_last, leak_under_last: its last state's
+#               leak_over_dls, leak_under_dls: the same (first state) on
+#               lasso__dls_nand2_1 (a DLS library, its bench)
 # scale, swap, entry: tclsh tests/damage_liberty.tcl KIND IN.lib OUT.lib CELL ...
 #               (below): attributes or tables scaled, two tables
 #               exchanged, one entry set (tests/damage_entries.tcl)
@@ -222,23 +224,24 @@ switch $kind {
         lset lines $khi [string map [list "\"$whi\"" "\"$wlo\""] [lindex $lines $khi]]
         set what "the `when` of its least leaking state \"$wlo\" ($xlo) and its most leaking \"$whi\" ($xhi) swapped"
     }
-    leak_over - leak_under - leak_over_last - leak_under_last {
+    leak_over - leak_under - leak_over_last - leak_under_last - leak_over_dls - leak_under_dls {
         source [file join [file dirname $here] sim lib.tcl]
         if {![regexp {leakage_power_unit : "1fW"} [join $lines \n]]} {error "damage_liberty: $in states leakage in other than fW"}
-        set cell lasso__nand2_1
+        set cell [expr {[string match *_dls $kind] ? "lasso__dls_nand2_1" : "lasso__nand2_1"}]
         lassign [cell_range $lines $cell] a b
         lassign [lindex [leakage_states $lines $a $b] [expr {[string match *_last $kind] ? "end" : 0}]] w x - kv
         set op [lindex [dict get [string trim [lasso::read_file $bench]] op] 0]
         set s [sim::vector_of_when [lasso::pins_of [sim::cell $cell] input] $w]
         set fw [expr {-[dict get $op vdd] * [dict get $op ileak_$s] / 1e-15}]
-        set lim [expr {[exec tclsh [file join $here leakage_when.tcl] limit cmos [expr {$fw * 1e-15}]] / 1e-15}]
+        set family [dict get [sim::cell $cell] spec family]
         set over [string match leak_over* $kind]
+        set lim [expr {[exec tclsh [file join $here leakage_when.tcl] limit $family [expr {$fw * 1e-15}]] / 1e-15}]
         set y [expr {$fw + ($over ? 1 : -1) * $factor * $lim}]
         lset lines $kv [regsub {value : [-0-9.eE+]+;} [lindex $lines $kv] "value : [format %.6g $y];"]
         set what [format "\"%s\" %s fW set to %.6g fW, %s times the tolerance (%.4g fW) %s the bench's %.6g fW" \
             $w $x $y $factor $lim [expr {$over ? "above" : "below"}] $fw]
     }
-    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved delay_halved_b stale arc_removed when_swapped leak_over leak_under leak_over_last leak_under_last set scale swap entry)"}
+    default {error "damage_liberty: unknown damage '$kind' (allowed: delay_halved delay_halved_b stale arc_removed when_swapped leak_over leak_under leak_over_last leak_under_last leak_over_dls leak_under_dls set scale swap entry)"}
 }
 file mkdir [file dirname $out]
 set f [open $out w]

@@ -10,6 +10,12 @@
 #   tclsh tests/leakage_when.tcl limit FAMILY WATTS  -> the tolerance there, W
 # BENCH.dat: the cell's bench at the same process corner (build/sim/
 # CELL.FAMILY_PROCESS.dat, 25 C).  Prints one RESULT line.
+# The two share no solver floor: the characterizer settles each state by a
+# 60 s transient from all nodes at 0 with gmin a hundredth of the frame's
+# (sim::settle_lines), the bench solves an operating point with gmin a
+# hundredth and then a thousandth of it (sim::leak_op_lines); neither is
+# taken at the frame's gmin, whose junction current made both 4-18% high
+# when both were operating points there, where this check could not see it.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] gen libparse.tcl]
 source [file join [file dirname $here] sim lib.tcl]
@@ -17,24 +23,20 @@ source [file join [file dirname $here] sim lib.tcl]
 # The tolerance: 5% of the bench's value, plus VDD times the family's
 # abstol (tables/families.tcl), the solver's current resolution, below which
 # the characterizer writes 0 (char::leakage_of; a CMOS abstol of 10 fA at
-# 1.80 V is 18 fW, DLS 0.1 fA at 0.40 V is 0.04 fW).  The two operating
-# points solve different circuits (the characterizer's holds its RC copy
-# under test beside the C-only one), each stopping where its own Newton
-# iteration meets the solver's tolerances.  Measured at tt and ss (README,
-# Checks): the CMOS inverters and buffers agree within 0.05% (the Liberty's
-# four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: 7.855 fW
-# against 8.062 fW): a DLS inner node held by femtoamps alone settles within
-# the solver's voltage tolerance, which moves a subthreshold current by
-# about a percent at 0.40 V.  5% is twice the worst.  On the two-input
-# gates' stand-in netlists (before their layout): within 0.1%, 1.5% for a
-# 20 fW state at ss, and nand2_1's !A&!B at ss below the resolution (0 in
-# the Liberty, 11.6 fW in the benches).
+# 1.80 V is 18 fW, DLS 0.1 fA at 0.40 V is 0.04 fW).  An operating point
+# stops within Newton's voltage tolerance, which moves a DLS cell's
+# femtoamps by a few percent with what else the deck holds (sim/lib.tcl);
+# the settled transient is finer.  Measured at tt and ss: CMOS within 0.5%
+# (inv_16, A=0 at ss: 68.2 fW against 67.86 fW), the DLS cells within 1.3%
+# (dls_inv_2, A=0, and dls_buf_2, A=1, at ss).  5% keeps the tolerance the
+# check had, nearly four times the worst.  Below the resolution: CMOS
+# nand2_1's !A&!B at tt and ss, and every CMOS two-input gate's at ss (0 in
+# the Liberty, 2.3 to 13.9 fW in the benches).
 set relative 0.05
 
 proc limit {family watts} {
     set fam [lasso::family_spec $family]
-    if {![regexp {abstol=([0-9.eE+-]+)} [dict get $fam spice] -> abstol]} {error "leakage_when: no abstol in the $family solver options"}
-    return [expr {$::relative * abs($watts) + [dict get $fam vdd] * $abstol}]
+    return [expr {$::relative * abs($watts) + [dict get $fam vdd] * [sim::spice_option $fam abstol]}]
 }
 
 # "1fW" -> 1e-15
