@@ -31,9 +31,17 @@ MW_NOR2 := $(call mw_rows,nor2_settled_)
 $(MW_NOR2:%=$(R)/damage_midway_%): $(R)/damage_midway_%: $(MW_DEPS) $(NOR2_CASE) $(wildcard lib/*.lib) tests/lib_cases.tcl gen/libparse.tcl
 	$(call MW_RECIPE,$(call NOR2_CASE_RUN,$(call mw_sub,$*,$(NOR2_CASE)),$(MW)/$*/check.log))
 
+# the case c-dls-leak-gmin: each committed DLS library's leakage in a `when`
+# state within its row's tolerance of the value settled outside the project
+# (tests/leak_cases.tcl, one line per row)
+LEAK_CASE := tests/fixtures/c-dls-leak-gmin/cases.tsv
+$(R)/case_dls_leak_gmin: $(LEAK_CASE) $(wildcard lib/*.lib) tests/leak_cases.tcl gen/libparse.tcl
+	@mkdir -p $(R) $(T)/liberty
+	tests/run_check - case_dls_leak_gmin_tt_A $(T)/liberty/case_dls_leak_gmin.log -- tclsh tests/leak_cases.tcl $< case_dls_leak_gmin > $@
+
 ifeq ($(NARROW),)
 RESULTS += $(ENTRY_DAMAGE:%=$(R)/damage_entries_%) $(R)/case_nor2_settled $(MW_NOR2:%=$(R)/damage_midway_%) \
-           $(MW_ENTRIES:%=$(R)/damage_midway_%)
+           $(MW_ENTRIES:%=$(R)/damage_midway_%) $(R)/case_dls_leak_gmin
 else
-WHOLE += damage_entries case_nor2_settled
+WHOLE += damage_entries case_nor2_settled case_dls_leak_gmin
 endif
