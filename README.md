@@ -299,10 +299,26 @@ benches, the characterizer and `arc_resim` take each input's other inputs
 at the first of their vectors at which it does, found from the table's
 function (`sim::arcs`: nand2's A with B high, nor2's A with B low), and
 refuse a function that is not unate in an input.  Leakage everywhere (reports,
-figures, Liberty, datasheets) is an operating point on the C-only netlist, one
+figures, Liberty, datasheets) is taken on the C-only netlist, one
 copy of the cell per input vector on its own supply with its inputs on the
-rails (a femtoamp operating point needs no wiring resistance and converges
-more surely without it); beside each copy of a DLS cell of one or two
+rails (a femtoamp current needs no wiring resistance and converges
+more surely without it), free of the solver's gmin (sim/lib.tcl): ngspice
+puts gmin across every junction, and at the frame's gmin (1e-16 S DLS,
+1e-15 S CMOS) that current, 0.2 to 3 fA in a DLS cell, made the Liberty's
+DLS leakage 4-18% high (dls_buf_8 at ss, A=0: 7.02 fW against 5.94 fW) and
+CMOS off states up to 76% (inv_16 at ss, A=0: 120 fW against 68.2 fW).
+The Liberty (and the datasheets, which read it) takes each state's supply
+current settled by a 60 s transient from all nodes at 0 with gmin a
+hundredth of the frame's and Newton's tolerance at 1e-5 (`sim::settle_lines`,
+a deck of its own per cell and corner; its mean over the last second,
+which must lie within 1% of the second before's); the benches (reports,
+figures, and `leakage_when`'s reference) an operating point solved with gmin
+a hundredth and then a thousandth of the frame's (`sim::leak_op_lines`, the
+two within 3%), as the kit comparison does.  Neither two operating points
+extrapolated to gmin 0 (up to 8.6% off: at the frame's gmin the excess is
+neither linear nor smooth) nor an operating point at a lower gmin beside
+the characterizer's RC copy (no Newton solution; ngspice's transient op
+ended 6% high) would do.  Beside each copy of a DLS cell of one or two
 inputs, its two-stack hvt reference (`sim::two_stack_subckt`, built from the
 table: the cell without its feedback pairs, an nfet on VPWR or a pfet on
 VGND being a wire in plain CMOS, each other device two in series,
@@ -505,7 +521,7 @@ in series with two pfets does not switch within the hold.  As on dls_inv_1,
 every cell's choice lies at the grid's MPB edge, and the point maximizing
 the worse margin is named beside it in each report.  The rule weighs no
 leakage: against the 0.78/0.52 um widths the Liberty's mean leakage rises 3%
-(nand2_2) to 18% (nor2_1) at tt and 7% to 23% at ss (each gate's `make cell`
+(nand2_2) to 19% (nor2_1) at tt and 9% to 24% at ss (each gate's `make cell`
 with those widths and `CORNER=tt_025C` or `ss_025C`, against lib/).  A gate's point takes
 112 to 143 s on average (each report's time over its 36 points: two-input benches and searches); the four sweeps' 144 points
 sum to 18506 s (5.1 hours), about 2.6 hours at `make -j2` on two cores.
@@ -535,7 +551,7 @@ compared.
 | command | writes |
 | --- | --- |
 | `make lef`, `make update-lef` | `build/lef/lasso.lef` (SITE `lasso12t`, every macro), `lasso.tracks` (OpenROAD `make_tracks` for li1..met5 from the template) and `lasso.tapcell` (the tap rule as a `tapcell` command); `update-lef` copies them to `lib/` |
-| `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, each point a transient per input edge, each from the operating point of the input state before it (the state a block holds when that input has been still: a node that settles through devices in series or off creeps after an edge, CMOS nor2's s1 for microseconds, a DLS cell's inner nodes at ss for seconds, and an edge run after another came out fast: nor2_2's rise through A by up to 12%, and after a hold from all nodes at 0, dls_nand2_1's fall through B at ss by 4%; each DLS cell's operating point, each input and state, tt and ss, lies within 0.3 mV on every node of where a transient settles 30 s after an edge: `tclsh sim/settle.tcl CELL CORNER PIN LEVEL DIR`), on the trapezoidal rule (the benches' gear ran these steps near first order, an output lagging by about half a step: that fall came out 4% fast), each edge's part running past the end of the input ramp (a part that ended with the output's window left the rest of a slow ramp out: inv_4's energy at ss, 1.5 ns, 5% low, its input charge 9%), the energy and input charge taken until five output transitions past the output's 50% or the ramp's end, whichever is later, less each state's leakage at its operating point, and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
+| `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: two ngspice processes per cell and corner, the runs and the leakage; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, each point a transient per input edge, each from the operating point of the input state before it (the state a block holds when that input has been still: a node that settles through devices in series or off creeps after an edge, CMOS nor2's s1 for microseconds, a DLS cell's inner nodes at ss for seconds, and an edge run after another came out fast: nor2_2's rise through A by up to 12%, and after a hold from all nodes at 0, dls_nand2_1's fall through B at ss by 4%; each DLS cell's operating point, each input and state, tt and ss, lies within 0.3 mV on every node of where a transient settles 30 s after an edge: `tclsh sim/settle.tcl CELL CORNER PIN LEVEL DIR`), on the trapezoidal rule (the benches' gear ran these steps near first order, an output lagging by about half a step: that fall came out 4% fast), each edge's part running past the end of the input ramp (a part that ended with the output's window left the rest of a slow ramp out: inv_4's energy at ss, 1.5 ns, 5% low, its input charge 9%), the energy and input charge taken until five output transitions past the output's 50% or the ramp's end, whichever is later, less each state's supply current at its operating point (at the runs' own gmin, whose junction current the edge's supply charge holds too), and the input's capacitance; leakage in every input state, settled apart (`sim::settle_lines`, above, one more ngspice process per cell and corner), each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells (`ACC_CELLS`) against the fine-step reference run (`CHAR_REFERENCE=1`: breakpoints five times denser over the whole run, three times the tail), each entry within its stated error (`sim/char_compare.tcl`; CI checks dls_inv_1, `char_accuracy`) |
 | `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (and a DLS cell's skew tolerance per input, tt and ss): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state, and for a DLS cell its switch points per input and its inner nodes per input vector from the tt bench (each page made under build/datasheets and copied; `datasheet_liberty` checks its Liberty figures, `datasheet_current` the whole page); and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the netlist's capacitors in their canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
@@ -556,8 +572,9 @@ compared.
 | `case_datasheet_figures_<row>` | the case tests/fixtures/c-datasheet-figures (cases.tsv, a copy of shared/cases/c-datasheet-figures): each row's figure (page, corner, load, column) on the committed page within the row's tolerance (3%) of the value simulated outside the project (dls_inv_1 and inv_1, tt: delays and transitions at 0.5, 15 and 100 fF); one line per row, the row's number in the check's name.  Measured: 16 rows within 0.4% (dls_inv_1's fall transition at 0.5 fF, 5.25 against 5.23 ms) | the issue's input, `damage_datasheet_swapped_case`, `_liberty`, `_current` (tests/damage_datasheet.sh, one result `damage_datasheet_rise_fall_swapped`): a copy of the writer taking `cell_fall` for the rise column and `cell_rise` for the fall column (one word swapped in its list of Liberty groups), the case's pages regenerated by it from lib/ and this build's benches: the case must fail (its rise and fall rows), `datasheet_liberty` must fail on every page, and `datasheet_current` on every page |
 | `report_current` | `reports/dls.md` and `reports/cmos.md` equal what this build's benches and skew runs make (`make reports` makes them under build/reports and copies them); needs the whole library | `damage_report_stale` (a copy of reports/dls.md with the last digit of its first table figure one up) |
 | `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%, capacitances 0.4%, energies at most 0.52 of their limit (a DLS buffer's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every logic cell of its family must pass both checks; a measurement or bench missing fails the line), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the input and the table) and 0.95 times (must pass), and the same on their A arcs (`damage_entries_limit_a_*`: the last arc, then the first, the other left alone) |
-| `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector, and its cell_leakage_power their mean, (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (nand2_1's first state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass), `damage_liberty_leak_over_last`, `damage_liberty_leak_under_last` (its last state's) |
+| `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector, and its cell_leakage_power their mean, (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  The two share no solver floor: the Liberty's figure is a transient settled at gmin a hundredth of the frame's, the bench's an operating point at a thousandth (above; when both were operating points at the frame's gmin they agreed while both were 4-18% high).  Measured: CMOS within 0.5% (inv_16, A=0 at ss: 68.2 fW against 67.86 fW), the DLS cells within 1.3% (dls_inv_2, A=0, and dls_buf_2, A=1, at ss) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (nand2_1's first state at tt 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass), `damage_liberty_leak_over_last`, `damage_liberty_leak_under_last` (its last state's), `damage_liberty_leak_over_dls`, `damage_liberty_leak_under_dls` (the same on dls_nand2_1 in the DLS ss library); `damage_leak_settle_*`, `damage_leak_gmin_*` (tests/damage_leak_limits.tcl: the measurement's own limits, a settled span 1.02 times `settle_agree` plus the floor off the span before, and a gmin step 1.02 times `leak_agree` off the one before, above and below, must be refused, 0.98 times taken; a settling transient one step short refused) |
 | `case_nor2_settled` | the case tests/fixtures/c-nor2-settled (cases.tsv): each committed library's entry it names (CMOS NOR2's rise through A with B low, and control entries) within max(5%, 2 ps) of the value simulated outside the project from the settled start; one line per row | its first fifteen rows failed on the libraries characterized before every edge started from its operating point (nor2_2's cell_rise at the first point 10.8% fast) |
+| `case_dls_leak_gmin_<process>_<state>` | the case tests/fixtures/c-dls-leak-gmin (cases.tsv, issue 50): each row's `when` state of a DLS cell in the committed library it names (dls_inv_1, dls_inv_8, dls_buf_1, dls_nand2_1, tt and ss) within its tolerance (3%) of the supply current settled outside the project by a 60 s transient at gmin 1e-18 (tests/leak_cases.tcl; one line per row, the state in the name as `nA_B` for `!A&B`).  Measured: every row within 0.8% (dls_inv_8, A at ss: 4.150 fW against 4.184 fW) | its fourteen rows failed on the libraries characterized at the frame's gmin (+4.2% to +16.2%) |
 | `liberty_function_<corner>`, `liberty_function_committed_<corner>` | what each library states of a cell's logic is what the cell does in simulation (tests/liberty_function.tcl, one line per cell with an output and library, tt and ss, both families; `_committed` reads `lib/*.lib`, the other the library this run writes): each output's `function`, evaluated in every input state by a parser of the Liberty boolean syntax (`!` `'` `^` `&` `*` juxtaposition `\|` `+`, parentheses, 0 and 1, OpenSTA's precedence), equals the level the cell's bench settled to in that state (sim/bench.tcl's transient at the library's supply, each step's settled `s<k>_<out>` judged against the family's VOH/VOL as the benches judge it; the tie's operating point), and each input the simulated output depends on has a timing arc whose `timing_sense` (unstated: the one the function implies, as OpenSTA reads it) is that input's unateness in the simulated table, positive, negative or non-unate; no arc from an input the output ignores, and every cell of the library with an output is benched; a cell given whose function or bench cannot be read stops the check, and it and every cell after it fail (run_check: a line expected for each benched cell with an output).  The truth is the simulation of the extracted cell, never the table's function the Liberty writer and the Verilog model both come from; no table value is read.  Measured: 124 lines, 31 cells (29 logic cells and the tie in each family) per library, all pass | the case `tests/fixtures/c-liberty-function` (copied from `shared/cases`), its plants a table (`plants.txt`: library, cell, pin or arc, attribute, from, to) each planted in a copy of a committed library by `tests/damage_liberty_function.sh`, which passes when the planted cell's line fails on the planted attribute and every other cell's passes: `damage_liberty_function_nor2_as_nand2` (nor2_1 stated `!(A&B)`, tt CMOS), `_dls_nand2_as_nor2` (dls_nand2_2 stated `!(A\|B)`, ss DLS), `_buf_inverting` (buf_8 stated `!A`, ss CMOS), `_inv_positive` (inv_1's arc positive_unate, tt CMOS), `_dls_nor2_b_positive` (dls_nor2_1's B arc positive_unate, tt DLS); beside the case, `_dls_nor2_a_positive` (its A arc: tests/cases/liberty_function.plants); an arc's plant must fail naming its input |
 | `sta_read` | OpenSTA reads each library with no warning and times a chain of its cells (tests/cases/*_chain.v, its SDC written from the flow spec in that library's units, below), and a path through every input pin of the chain (the nand2_1's and nor2_1's A and B of each family) | `damage_liberty_arc_removed` (A->Y of one cell removed: the path breaks) |
 | `verilog` | Icarus and Yosys read each model; ports equal the table's; its specify arcs are the tt Liberty's timing arcs, one per input, each with the Liberty's delays at the middle of its table | `damage_verilog_delay_halved` (dls_inv_2's A arc), `damage_verilog_delay_halved_a`, `damage_verilog_delay_halved_b` (nand2_1's A arc, then its B arc, the other left alone) |
@@ -652,9 +669,10 @@ inputs (of the cell, its FO4 driver and loads) held at the first values that
 let that input alone move the output, found from the table's function
 (`kit::sensitize`: nand2's other input at 1, nor2's at 0), and its leakage in
 all four states; a one-input cell's bench deck is the one it always had.
-The leakage `op` runs in a deck of its own, solved to abstol 1e-17 A: the
+The leakage `op` runs in a deck of its own, solved to abstol 1e-17 A (the
 frame's 1e-14 A, kept for the benches, lies above two off nfets' leakage at
-ss (nand2_1, a few fA).
+ss: nand2_1, a few fA) with gmin stepped down as the benches do
+(`sim::leak_op_lines`).
 One ngspice run per pair and corner (`sim/kitcmp.tcl`, under build/kitcmp;
 `make -j` runs pairs side by side); the report's Method section says how
 each figure is taken.
@@ -752,7 +770,10 @@ both orders of issue 54 (each gate that judges a worst or least over
 inputs, vectors, states, points or rails planted on the first element, then
 the last) add about 3 core-minutes, measured apart at `make -j2`: the
 limit rows 151 core-seconds, the rest 26 (the two rail plants 16), less
-the 8 of the hysteresis plant they replace.
+the 8 of the hysteresis plant they replace.  The
+characterizer's leakage decks (`sim::settle_lines`, after that run) add
+114 CPU seconds over both families at tt and ss (each deck run alone:
+0.2 to 27 s, dls_inv_8 at tt the longest).
 
 Build output lives under `build/` (ignored by git, as are `*.spef`, `*.def`
 and `*.log` anywhere; a fixture a test reads is committed all the same).
