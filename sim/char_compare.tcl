@@ -13,11 +13,11 @@ namespace eval cmp {
     # where the pin capacitance is read (the middle slew at the smallest
     # load, gen/liberty.tcl) relative to the entry.  At tt the library's
     # runs (make char-accuracy) came within 0.29% (delay), 0.37%
-    # (transition), 0.26% (energy) and 0.12% (input charge) of the
+    # (transition), 0.18% (energy) and 0.11% (input charge) of the
     # reference on dls_inv_1, within 0.18%, 0.30%, 0.44%, 0.08% on
     # dls_buf_8, inv_1 and buf_16; with a third of the breakpoints per edge
-    # dls_inv_1 came 2.4% and 7.1% off (tests/damage_char.tcl), with half
-    # 0.9% and 1.9%.
+    # dls_inv_1 came 2.0% and 5.2% off (tests/damage_char.tcl), with half
+    # 0.9% and 1.7%.
     variable stated {delay 0.015 transition 0.03 energy 0.03 qin 0.03}
     variable relative_to_entry {delay transition qin}
 }

@@ -565,7 +565,7 @@ compared.
 | `lef_openroad` | OpenROAD reads the LEF, makes rows of `lasso12t` and the tracks; every li1/met1 pin of a placed grid of all cells lands on a track crossing; taps by the tap rule and fillers fill the core | `damage_lef_site` (a macro on the kit's SITE), `damage_lef_tracks` (met1 tracks moved half a pitch) |
 | `readme_sites` | each width the Cells table above states in sites ("(N and M sites", the row's cells in order; "against the kit's P and Q", their kit twins) equals its macro's SIZE over the 0.46 um site: in `lib/lasso.lef`, in a generator call's LEF for a cell outside the library (`lasso__nand3_1`), in the kit's `sky130_fd_sc_hd.lef` for a twin; the line names each cell that differs, and fails when the table states none (tests/readme_sites.tcl) | `damage_readme_sites` (a copy of README.md with the table's first count one higher: must fail naming that cell) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
-| `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry, the table's first point, 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes), and the same at its last point (`..._over_last`/`_under_last`; the input charge is judged at one point) |
+| `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.0% and 5.2%; with half of them, 0.9% and 1.7%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry, the table's first point, 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes), and the same at its last point (`..._over_last`/`_under_last`; the input charge is judged at one point) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
 | `datasheet_liberty` | every figure each committed page `datasheets/<cell>.md` takes from the committed Liberty equals it (tests/datasheet_check.tcl, read apart from the writer, gen/datasheet.tcl: each entry found by the page's own words, its corner, load, the input transition it states and the column's heading, rise the output's `cell_rise`, fall `cell_fall`, `rise tr`/`fall tr` the transitions, `E rise`/`E fall` the `internal_power` group's `rise_power`/`fall_power` of that input's arc, looked up by value in the index its template names; and the units against the library's): the area, each pin's capacitance (the pins table's tt column of each family, a cell of several inputs each corner's too), every arc's delays, transitions and energies at every corner of its family and three loads, the leakage of every `when` state (or the `cell_leakage_power` of a cell without states) of every library holding the cell, each once, and a DLS cell's VOH and VOL (`lasso_voh`, `lasso_vol` at tt).  The tolerance is the page's rounding: half a unit of the last digit it states, three significant digits for delays, transitions and energies (0.05% to 0.5%), the Liberty's own four for capacitances and leakages, 0.01 um2 for the area, 0.1 mV for the levels; a swapped edge, a factor of 2, min for max, another corner, load or input transition lies far outside.  Measured: all 36 pages pass, 1649 figures (5 on a fill cell's page to 89 on a DLS NAND2's or NOR2's); delays, transitions and energies at most exactly half a unit off (a four-digit Liberty figure ending in 5), capacitances, leakages and levels equal (the page copies the Liberty's digits), areas within 0.8 of their tolerance.  The bench figures of a page (switch points, inner nodes, skew tolerance, a support cell's bench line) are `datasheet_current`'s | `damage_datasheet_<kind>_<side>_<past\|inside>` (one result, `damage_datasheet_limits`): for each kind (delay, transition, energy, capacitance, leakage, area, level), a copy of dls_inv_1's page with its first figure of that kind 1.05 times its tolerance above and below the Liberty's (must fail naming that figure alone) and 0.95 times (must pass); `damage_datasheet_swapped_liberty` (below) |
 | `datasheet_current` | each committed page equals the one this build makes (`make datasheets` makes it under build/datasheets, beside the figures it links to, and copies it; tests/text_current.sh, the line counting the lines that differ and naming the first), so a page not regenerated after its Liberty, benches or skew results changed fails | `damage_datasheet_stale` (a copy of dls_inv_1's page with the last digit of its first table figure one up); `damage_datasheet_swapped_current` (below) |
