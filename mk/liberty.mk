@@ -190,7 +190,9 @@ LEAK_DAMAGE := $(CMOS_LEAK_DAMAGE) $(DLS_LEAK_DAMAGE)
 # planted just past and inside them
 $(R)/damage_leak_limits: tests/damage_leak_limits.tcl sim/lib.tcl tests/run_check
 	@mkdir -p $(R) $(T)/damage
-	tests/run_check - damage_leak_settle_short $(T)/damage/leak_limits.log -- tclsh tests/damage_leak_limits.tcl > $@
+	tests/run_check - - $(T)/damage/leak_limits.log \
+	  $(foreach k,settle gmin,$(foreach p,past_up past_down inside_up inside_down,:damage_leak_$(k)_$(p))) :damage_leak_settle_short -- \
+	  tclsh tests/damage_leak_limits.tcl > $@
 $(R)/damage_liberty_arc_removed: $(LIB_DAMAGE_LIB) tests/damage_liberty.sh tests/damage_liberty.tcl tests/sta_read.tcl \
                                   $(FLOW_SPEC)
 	@mkdir -p $(R) $(T)/damage/liberty

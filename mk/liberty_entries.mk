@@ -37,7 +37,8 @@ $(MW_NOR2:%=$(R)/damage_midway_%): $(R)/damage_midway_%: $(MW_DEPS) $(NOR2_CASE)
 LEAK_CASE := tests/fixtures/c-dls-leak-gmin/cases.tsv
 $(R)/case_dls_leak_gmin: $(LEAK_CASE) $(wildcard lib/*.lib) tests/leak_cases.tcl gen/libparse.tcl
 	@mkdir -p $(R) $(T)/liberty
-	tests/run_check - case_dls_leak_gmin_tt_A $(T)/liberty/case_dls_leak_gmin.log -- tclsh tests/leak_cases.tcl $< case_dls_leak_gmin > $@
+	tests/run_check - - $(T)/liberty/case_dls_leak_gmin.log $$(tclsh tests/leak_cases.tcl wants $< case_dls_leak_gmin) -- \
+	  tclsh tests/leak_cases.tcl $< case_dls_leak_gmin > $@
 
 ifeq ($(NARROW),)
 RESULTS += $(ENTRY_DAMAGE:%=$(R)/damage_entries_%) $(R)/case_nor2_settled $(MW_NOR2:%=$(R)/damage_midway_%) \

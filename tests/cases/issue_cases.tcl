@@ -118,12 +118,9 @@ part "case c-datasheet-figures: each kind of datasheet figure planted just past 
         lmap v {above_past above_inside below_past below_inside} {list damage damage_datasheet_${k}_$v}}]]
 
 # c-dls-leak-gmin: the committed DLS libraries' leakage against its value
-# settled outside the project, a part per row (tests/leak_cases.tcl names
-# each row's check by its process and state, "!A&B" as nA_B)
-foreach line [split [lasso::read_file [file join $::root tests fixtures c-dls-leak-gmin cases.tsv]] \n] {
-    if {[regexp {^\s*(#|$)} $line]} continue
-    lassign [split $line \t] lib cell w
-    regexp {__([a-z]{2})_} [file tail $lib] -> proc
-    part "case c-dls-leak-gmin: $cell's leakage at $w, $proc, within its tolerance of the settled value" \
-        [list check case_dls_leak_gmin_${proc}_[string map {! n & _} $w] $cell]
+# settled outside the project, a part per row (each row's cell and check as
+# tests/leak_cases.tcl names them)
+foreach w [exec tclsh [file join $::root tests leak_cases.tcl] wants [file join $::root tests fixtures c-dls-leak-gmin cases.tsv] case_dls_leak_gmin] {
+    lassign [split $w :] cell check
+    part "case c-dls-leak-gmin: $cell, $check, within its tolerance of the settled value" [list check $check $cell]
 }
