@@ -24,7 +24,10 @@ proc plant_steps {cell family corner ref dir} {
     set copy [file join $dir plant]
     file mkdir [file join $copy sim]
     foreach d {tech gen tables} {file link -symbolic [file join $copy $d] [file join $::root $d]}
-    file copy -force [file join $::root sim lib.tcl] [file join $copy sim lib.tcl]
+    # the scripts char.tcl sources, beside the planted copy
+    foreach f [glob -directory [file join $::root sim] *.tcl] {
+        if {[file tail $f] ne "char.tcl"} {file copy -force $f [file join $copy sim [file tail $f]]}
+    }
     set text [lasso::read_file [file join $::root sim char.tcl]]
     if {![regexp {variable edge_steps (\d+)} $text all n]} {error "damage_char: no edge_steps in sim/char.tcl"}
     set cut [expr {$n / 3}]
