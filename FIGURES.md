@@ -8,117 +8,116 @@ is tagged while a row stands.
 
 | figure | goal | measured | command |
 | --- | --- | --- | --- |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.76 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 4.05 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 5.46 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 6.34 | make figures CELLS=lasso__dls_inv_1 |
-| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.29 | make figures CELLS=lasso__dls_inv_2 |
-| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.96 | make figures CELLS=lasso__dls_inv_2 |
-| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 3.66 | make figures CELLS=lasso__dls_inv_2 |
-| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 4.19 | make figures CELLS=lasso__dls_inv_2 |
-| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.11 | make figures CELLS=lasso__dls_inv_4 |
-| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.65 | make figures CELLS=lasso__dls_inv_4 |
-| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.98 | make figures CELLS=lasso__dls_inv_4 |
-| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 3.30 | make figures CELLS=lasso__dls_inv_4 |
-| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.06 | make figures CELLS=lasso__dls_inv_8 |
-| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.46 | make figures CELLS=lasso__dls_inv_8 |
-| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.83 | make figures CELLS=lasso__dls_inv_8 |
-| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 2.91 | make figures CELLS=lasso__dls_inv_8 |
-| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.30 | make figures CELLS=lasso__dls_buf_1 |
-| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 2.30 | make figures CELLS=lasso__dls_buf_1 |
-| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 5.45 | make figures CELLS=lasso__dls_buf_1 |
-| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 5.47 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.72 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 4.10 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 5.55 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_1 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 6.31 | make figures CELLS=lasso__dls_inv_1 |
+| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.24 | make figures CELLS=lasso__dls_inv_2 |
+| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.92 | make figures CELLS=lasso__dls_inv_2 |
+| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 3.59 | make figures CELLS=lasso__dls_inv_2 |
+| lasso__dls_inv_2 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 4.06 | make figures CELLS=lasso__dls_inv_2 |
+| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=0, tt 25 C 0.40 V | <= 1.00 | 1.05 | make figures CELLS=lasso__dls_inv_4 |
+| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.59 | make figures CELLS=lasso__dls_inv_4 |
+| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.89 | make figures CELLS=lasso__dls_inv_4 |
+| lasso__dls_inv_4 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 3.22 | make figures CELLS=lasso__dls_inv_4 |
+| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, tt 25 C 0.40 V | <= 1.00 | 2.31 | make figures CELLS=lasso__dls_inv_8 |
+| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=0, ss 25 C 0.40 V | <= 1.00 | 2.66 | make figures CELLS=lasso__dls_inv_8 |
+| lasso__dls_inv_8 leakage / two-stack hvt inverter, A=1, ss 25 C 0.40 V | <= 1.00 | 2.78 | make figures CELLS=lasso__dls_inv_8 |
+| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.26 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 2.25 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 5.46 | make figures CELLS=lasso__dls_buf_1 |
+| lasso__dls_buf_1 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 5.48 | make figures CELLS=lasso__dls_buf_1 |
 | lasso__dls_buf_1 threshold-skew tolerance, rise through A, tt 25 C 0.40 V: fail point / sigma-VTH | >= 4.0 | 3.09 | make figures CELLS=lasso__dls_buf_1 |
 | lasso__dls_buf_1 threshold-skew tolerance, rise through A, ss 25 C 0.40 V: fail point / sigma-VTH | >= 4.0 | 3.44 | make figures CELLS=lasso__dls_buf_1 |
-| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.21 | make figures CELLS=lasso__dls_buf_2 |
-| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.91 | make figures CELLS=lasso__dls_buf_2 |
-| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 4.40 | make figures CELLS=lasso__dls_buf_2 |
-| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 4.60 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.13 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.85 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 4.33 | make figures CELLS=lasso__dls_buf_2 |
+| lasso__dls_buf_2 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 4.61 | make figures CELLS=lasso__dls_buf_2 |
 | lasso__dls_buf_2 threshold-skew tolerance, rise through A, tt 25 C 0.40 V: fail point / sigma-VTH | >= 4.0 | 3.40 | make figures CELLS=lasso__dls_buf_2 |
 | lasso__dls_buf_2 threshold-skew tolerance, rise through A, ss 25 C 0.40 V: fail point / sigma-VTH | >= 4.0 | 2.43 | make figures CELLS=lasso__dls_buf_2 |
-| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.35 | make figures CELLS=lasso__dls_buf_4 |
-| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.41 | make figures CELLS=lasso__dls_buf_4 |
-| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.86 | make figures CELLS=lasso__dls_buf_4 |
-| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.51 | make figures CELLS=lasso__dls_buf_4 |
-| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.11 | make figures CELLS=lasso__dls_buf_8 |
-| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.25 | make figures CELLS=lasso__dls_buf_8 |
-| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.23 | make figures CELLS=lasso__dls_buf_8 |
-| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.28 | make figures CELLS=lasso__dls_buf_8 |
-| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.71 | make figures CELLS=lasso__dls_clkbuf_2 |
-| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.70 | make figures CELLS=lasso__dls_clkbuf_2 |
-| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.60 | make figures CELLS=lasso__dls_clkbuf_2 |
-| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.56 | make figures CELLS=lasso__dls_clkbuf_2 |
-| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.85 | make figures CELLS=lasso__dls_clkbuf_4 |
-| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.44 | make figures CELLS=lasso__dls_clkbuf_4 |
-| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.34 | make figures CELLS=lasso__dls_clkbuf_4 |
-| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.27 | make figures CELLS=lasso__dls_clkbuf_4 |
-| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.67 | make figures CELLS=lasso__dls_clkbuf_8 |
-| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.51 | make figures CELLS=lasso__dls_clkbuf_8 |
-| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 2.84 | make figures CELLS=lasso__dls_clkbuf_8 |
-| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.37 | make figures CELLS=lasso__dls_clkbuf_8 |
-| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 2.45 | make figures CELLS=lasso__dls_nand2_1 |
-| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 2.00 | make figures CELLS=lasso__dls_nand2_1 |
-| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 1.19 | make figures CELLS=lasso__dls_nand2_1 |
-| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 2.64 | make figures CELLS=lasso__dls_nand2_1 |
-| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 6.96 | make figures CELLS=lasso__dls_nand2_1 |
-| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 6.84 | make figures CELLS=lasso__dls_nand2_1 |
-| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 1.66 | make figures CELLS=lasso__dls_nand2_1 |
-| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 3.91 | make figures CELLS=lasso__dls_nand2_1 |
-| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 1.71 | make figures CELLS=lasso__dls_nand2_2 |
-| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.40 | make figures CELLS=lasso__dls_nand2_2 |
-| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 2.03 | make figures CELLS=lasso__dls_nand2_2 |
-| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 4.56 | make figures CELLS=lasso__dls_nand2_2 |
-| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 4.19 | make figures CELLS=lasso__dls_nand2_2 |
-| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 1.22 | make figures CELLS=lasso__dls_nand2_2 |
-| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 2.64 | make figures CELLS=lasso__dls_nand2_2 |
-| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 1.12 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 2.29 | make figures CELLS=lasso__dls_buf_4 |
+| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.35 | make figures CELLS=lasso__dls_buf_4 |
+| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.82 | make figures CELLS=lasso__dls_buf_4 |
+| lasso__dls_buf_4 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.46 | make figures CELLS=lasso__dls_buf_4 |
+| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.98 | make figures CELLS=lasso__dls_buf_8 |
+| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.16 | make figures CELLS=lasso__dls_buf_8 |
+| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.04 | make figures CELLS=lasso__dls_buf_8 |
+| lasso__dls_buf_8 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.09 | make figures CELLS=lasso__dls_buf_8 |
+| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.63 | make figures CELLS=lasso__dls_clkbuf_2 |
+| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.63 | make figures CELLS=lasso__dls_clkbuf_2 |
+| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.52 | make figures CELLS=lasso__dls_clkbuf_2 |
+| lasso__dls_clkbuf_2 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.53 | make figures CELLS=lasso__dls_clkbuf_2 |
+| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.75 | make figures CELLS=lasso__dls_clkbuf_4 |
+| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.38 | make figures CELLS=lasso__dls_clkbuf_4 |
+| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 3.23 | make figures CELLS=lasso__dls_clkbuf_4 |
+| lasso__dls_clkbuf_4 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.18 | make figures CELLS=lasso__dls_clkbuf_4 |
+| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=0, tt 25 C 0.40 V | <= 1.00 | 1.58 | make figures CELLS=lasso__dls_clkbuf_8 |
+| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=1, tt 25 C 0.40 V | <= 1.00 | 1.42 | make figures CELLS=lasso__dls_clkbuf_8 |
+| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=0, ss 25 C 0.40 V | <= 1.00 | 2.66 | make figures CELLS=lasso__dls_clkbuf_8 |
+| lasso__dls_clkbuf_8 leakage / two-stack hvt buffer, A=1, ss 25 C 0.40 V | <= 1.00 | 3.23 | make figures CELLS=lasso__dls_clkbuf_8 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 2.33 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.95 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 1.16 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 2.65 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 6.82 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 6.80 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 1.63 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_1 leakage / two-stack hvt NAND2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 3.96 | make figures CELLS=lasso__dls_nand2_1 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 1.63 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.33 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 1.99 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 4.47 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 4.08 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 1.18 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nand2_2 leakage / two-stack hvt NAND2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 2.59 | make figures CELLS=lasso__dls_nand2_2 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=0, tt 25 C 0.40 V | <= 1.00 | 1.09 | make figures CELLS=lasso__dls_nor2_1 |
 | lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.91 | make figures CELLS=lasso__dls_nor2_1 |
-| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 5.20 | make figures CELLS=lasso__dls_nor2_1 |
-| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 5.13 | make figures CELLS=lasso__dls_nor2_1 |
-| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 3.56 | make figures CELLS=lasso__dls_nor2_1 |
-| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 1.90 | make figures CELLS=lasso__dls_nor2_1 |
-| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 7.88 | make figures CELLS=lasso__dls_nor2_1 |
-| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 7.96 | make figures CELLS=lasso__dls_nor2_1 |
-| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.47 | make figures CELLS=lasso__dls_nor2_2 |
-| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 3.80 | make figures CELLS=lasso__dls_nor2_2 |
-| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 3.52 | make figures CELLS=lasso__dls_nor2_2 |
-| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 2.40 | make figures CELLS=lasso__dls_nor2_2 |
-| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 1.41 | make figures CELLS=lasso__dls_nor2_2 |
-| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 5.13 | make figures CELLS=lasso__dls_nor2_2 |
-| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 5.76 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 5.16 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 4.98 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 3.57 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 1.89 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 8.18 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_1 leakage / two-stack hvt NOR2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 8.53 | make figures CELLS=lasso__dls_nor2_1 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=0, tt 25 C 0.40 V | <= 1.00 | 1.41 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=1, tt 25 C 0.40 V | <= 1.00 | 3.65 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=1, tt 25 C 0.40 V | <= 1.00 | 3.53 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=0, ss 25 C 0.40 V | <= 1.00 | 2.36 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=0, ss 25 C 0.40 V | <= 1.00 | 1.38 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=0,B=1, ss 25 C 0.40 V | <= 1.00 | 5.02 | make figures CELLS=lasso__dls_nor2_2 |
+| lasso__dls_nor2_2 leakage / two-stack hvt NOR2, A=1,B=1, ss 25 C 0.40 V | <= 1.00 | 5.63 | make figures CELLS=lasso__dls_nor2_2 |
 | lasso__inv_1 energy per transition at 50 fF / sky130_fd_sc_hd__inv_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.29 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=0, tt 25 C 1.80 V | <= 1.00 | 1.0002 | make figures CELLS=lasso__inv_1 |
-| lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=1, tt 25 C 1.80 V | <= 1.00 | 221.16 | make figures CELLS=lasso__inv_1 |
+| lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=1, tt 25 C 1.80 V | <= 1.00 | 221.42 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_1 energy per transition at 50 fF / sky130_fd_sc_hd__inv_1, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.29 | make figures CELLS=lasso__inv_1 |
-| lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0007 | make figures CELLS=lasso__inv_1 |
-| lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=1, ss 25 C 1.80 V | <= 1.00 | 19.82 | make figures CELLS=lasso__inv_1 |
+| lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0010 | make figures CELLS=lasso__inv_1 |
+| lasso__inv_1 leakage / sky130_fd_sc_hd__inv_1, A=1, ss 25 C 1.80 V | <= 1.00 | 19.85 | make figures CELLS=lasso__inv_1 |
 | lasso__inv_2 energy per transition at 50 fF / sky130_fd_sc_hd__inv_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.29 | make figures CELLS=lasso__inv_2 |
-| lasso__inv_2 leakage / sky130_fd_sc_hd__inv_2, A=1, tt 25 C 1.80 V | <= 1.00 | 221.24 | make figures CELLS=lasso__inv_2 |
+| lasso__inv_2 leakage / sky130_fd_sc_hd__inv_2, A=1, tt 25 C 1.80 V | <= 1.00 | 221.50 | make figures CELLS=lasso__inv_2 |
 | lasso__inv_2 area / sky130_fd_sc_hd__inv_2 | <= 1.50 | 2.00 | make figures CELLS=lasso__inv_2 |
 | lasso__inv_2 energy per transition at 50 fF / sky130_fd_sc_hd__inv_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.30 | make figures CELLS=lasso__inv_2 |
 | lasso__inv_2 leakage / sky130_fd_sc_hd__inv_2, A=0, ss 25 C 1.80 V | <= 1.00 | 1.05 | make figures CELLS=lasso__inv_2 |
-| lasso__inv_2 leakage / sky130_fd_sc_hd__inv_2, A=1, ss 25 C 1.80 V | <= 1.00 | 19.83 | make figures CELLS=lasso__inv_2 |
+| lasso__inv_2 leakage / sky130_fd_sc_hd__inv_2, A=1, ss 25 C 1.80 V | <= 1.00 | 19.86 | make figures CELLS=lasso__inv_2 |
 | lasso__inv_4 energy per transition at 50 fF / sky130_fd_sc_hd__inv_4, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.22 | make figures CELLS=lasso__inv_4 |
-| lasso__inv_4 leakage / sky130_fd_sc_hd__inv_4, A=1, tt 25 C 1.80 V | <= 1.00 | 221.25 | make figures CELLS=lasso__inv_4 |
+| lasso__inv_4 leakage / sky130_fd_sc_hd__inv_4, A=1, tt 25 C 1.80 V | <= 1.00 | 221.51 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 area / sky130_fd_sc_hd__inv_4 | <= 1.50 | 1.80 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 energy per transition at 50 fF / sky130_fd_sc_hd__inv_4, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.23 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 leakage / sky130_fd_sc_hd__inv_4, A=0, ss 25 C 1.80 V | <= 1.00 | 1.06 | make figures CELLS=lasso__inv_4 |
-| lasso__inv_4 leakage / sky130_fd_sc_hd__inv_4, A=1, ss 25 C 1.80 V | <= 1.00 | 19.83 | make figures CELLS=lasso__inv_4 |
+| lasso__inv_4 leakage / sky130_fd_sc_hd__inv_4, A=1, ss 25 C 1.80 V | <= 1.00 | 19.86 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 A-to-gate resistance / sky130_fd_sc_hd__inv_4, mean over its gates | <= 1.00 | 1.04 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_4 A-to-gate resistance / sky130_fd_sc_hd__inv_4, max over its gates | <= 1.00 | 1.14 | make figures CELLS=lasso__inv_4 |
 | lasso__inv_8 energy per transition at 50 fF / sky130_fd_sc_hd__inv_8, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.14 | make figures CELLS=lasso__inv_8 |
-| lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=1, tt 25 C 1.80 V | <= 1.00 | 221.24 | make figures CELLS=lasso__inv_8 |
+| lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=1, tt 25 C 1.80 V | <= 1.00 | 221.50 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 area / sky130_fd_sc_hd__inv_8 | <= 1.50 | 1.67 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 energy per transition at 50 fF / sky130_fd_sc_hd__inv_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.15 | make figures CELLS=lasso__inv_8 |
-| lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=0, ss 25 C 1.80 V | <= 1.00 | 1.10 | make figures CELLS=lasso__inv_8 |
-| lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=1, ss 25 C 1.80 V | <= 1.00 | 19.83 | make figures CELLS=lasso__inv_8 |
+| lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=0, ss 25 C 1.80 V | <= 1.00 | 1.11 | make figures CELLS=lasso__inv_8 |
+| lasso__inv_8 leakage / sky130_fd_sc_hd__inv_8, A=1, ss 25 C 1.80 V | <= 1.00 | 19.86 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 A-to-gate resistance / sky130_fd_sc_hd__inv_8, mean over its gates | <= 1.00 | 1.04 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_8 A-to-gate resistance / sky130_fd_sc_hd__inv_8, max over its gates | <= 1.00 | 1.18 | make figures CELLS=lasso__inv_8 |
 | lasso__inv_16 energy per transition at 50 fF / sky130_fd_sc_hd__inv_16, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.13 | make figures CELLS=lasso__inv_16 |
-| lasso__inv_16 leakage / sky130_fd_sc_hd__inv_16, A=1, tt 25 C 1.80 V | <= 1.00 | 221.24 | make figures CELLS=lasso__inv_16 |
+| lasso__inv_16 leakage / sky130_fd_sc_hd__inv_16, A=1, tt 25 C 1.80 V | <= 1.00 | 221.50 | make figures CELLS=lasso__inv_16 |
 | lasso__inv_16 area / sky130_fd_sc_hd__inv_16 | <= 1.50 | 1.69 | make figures CELLS=lasso__inv_16 |
 | lasso__inv_16 energy per transition at 50 fF / sky130_fd_sc_hd__inv_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.13 | make figures CELLS=lasso__inv_16 |
-| lasso__inv_16 leakage / sky130_fd_sc_hd__inv_16, A=1, ss 25 C 1.80 V | <= 1.00 | 19.83 | make figures CELLS=lasso__inv_16 |
+| lasso__inv_16 leakage / sky130_fd_sc_hd__inv_16, A=1, ss 25 C 1.80 V | <= 1.00 | 19.86 | make figures CELLS=lasso__inv_16 |
 | lasso__buf_2 energy per transition at 50 fF / sky130_fd_sc_hd__buf_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.23 | make figures CELLS=lasso__buf_2 |
 | lasso__buf_2 area / sky130_fd_sc_hd__buf_2 | <= 1.50 | 2.25 | make figures CELLS=lasso__buf_2 |
 | lasso__buf_2 energy per transition at 50 fF / sky130_fd_sc_hd__buf_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.22 | make figures CELLS=lasso__buf_2 |
@@ -128,7 +127,7 @@ is tagged while a row stands.
 | lasso__buf_8 area / sky130_fd_sc_hd__buf_8 | <= 1.50 | 1.63 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 delay at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.26 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 energy per transition at 50 fF / sky130_fd_sc_hd__buf_8, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.05 | make figures CELLS=lasso__buf_8 |
-| lasso__buf_8 leakage / sky130_fd_sc_hd__buf_8, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0015 | make figures CELLS=lasso__buf_8 |
+| lasso__buf_8 leakage / sky130_fd_sc_hd__buf_8, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0017 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 A-to-gate resistance / sky130_fd_sc_hd__buf_8, mean over its gates | <= 1.00 | 1.07 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 A-to-gate resistance / sky130_fd_sc_hd__buf_8, max over its gates | <= 1.00 | 1.04 | make figures CELLS=lasso__buf_8 |
 | lasso__buf_8 X-to-gate resistance / sky130_fd_sc_hd__buf_8, mean over its gates | <= 1.00 | 1.01 | make figures CELLS=lasso__buf_8 |
@@ -137,7 +136,7 @@ is tagged while a row stands.
 | lasso__buf_16 area / sky130_fd_sc_hd__buf_16 | <= 1.50 | 1.64 | make figures CELLS=lasso__buf_16 |
 | lasso__buf_16 delay at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.33 | make figures CELLS=lasso__buf_16 |
 | lasso__buf_16 energy per transition at 50 fF / sky130_fd_sc_hd__buf_16, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.04 | make figures CELLS=lasso__buf_16 |
-| lasso__buf_16 leakage / sky130_fd_sc_hd__buf_16, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0014 | make figures CELLS=lasso__buf_16 |
+| lasso__buf_16 leakage / sky130_fd_sc_hd__buf_16, A=0, ss 25 C 1.80 V | <= 1.00 | 1.0018 | make figures CELLS=lasso__buf_16 |
 | lasso__buf_16 A-to-gate resistance / sky130_fd_sc_hd__buf_16, max over its gates | <= 1.00 | 1.0025 | make figures CELLS=lasso__buf_16 |
 | lasso__clkbuf_4 energy per transition at 50 fF / sky130_fd_sc_hd__clkbuf_4, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.30 | make figures CELLS=lasso__clkbuf_4 |
 | lasso__clkbuf_4 area / sky130_fd_sc_hd__clkbuf_4 | <= 1.50 | 2.00 | make figures CELLS=lasso__clkbuf_4 |
@@ -154,22 +153,21 @@ is tagged while a row stands.
 | lasso__nand2_1 energy per transition at 50 fF from A (B=1) / sky130_fd_sc_hd__nand2_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.43 | make figures CELLS=lasso__nand2_1 |
 | lasso__nand2_1 area / sky130_fd_sc_hd__nand2_1 | <= 1.50 | 2.00 | make figures CELLS=lasso__nand2_1 |
 | lasso__nand2_1 energy per transition at 50 fF from A (B=1) / sky130_fd_sc_hd__nand2_1, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.43 | make figures CELLS=lasso__nand2_1 |
-| lasso__nand2_1 leakage / sky130_fd_sc_hd__nand2_1, A=0 B=0, ss 25 C 1.80 V | <= 1.00 | 1.0005 | make figures CELLS=lasso__nand2_1 |
-| lasso__nand2_1 leakage / sky130_fd_sc_hd__nand2_1, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 1.32 | make figures CELLS=lasso__nand2_1 |
+| lasso__nand2_1 leakage / sky130_fd_sc_hd__nand2_1, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 1.48 | make figures CELLS=lasso__nand2_1 |
 | lasso__nand2_1 leakage / sky130_fd_sc_hd__nand2_1, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__nand2_1 |
 | lasso__nand2_1 B-to-gate resistance / sky130_fd_sc_hd__nand2_1, mean over its gates | <= 1.00 | 1.11 | make figures CELLS=lasso__nand2_1 |
 | lasso__nand2_1 B-to-gate resistance / sky130_fd_sc_hd__nand2_1, max over its gates | <= 1.00 | 1.22 | make figures CELLS=lasso__nand2_1 |
 | lasso__nand2_2 energy per transition at 50 fF from A (B=1) / sky130_fd_sc_hd__nand2_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 1.69 | make figures CELLS=lasso__nand2_2 |
-| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 1.21 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 1.26 | make figures CELLS=lasso__nand2_2 |
 | lasso__nand2_2 area / sky130_fd_sc_hd__nand2_2 | <= 1.50 | 1.80 | make figures CELLS=lasso__nand2_2 |
 | lasso__nand2_2 energy per transition at 50 fF from A (B=1) / sky130_fd_sc_hd__nand2_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 1.71 | make figures CELLS=lasso__nand2_2 |
-| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=0 B=0, ss 25 C 1.80 V | <= 1.00 | 1.04 | make figures CELLS=lasso__nand2_2 |
-| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 1.23 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=0 B=0, ss 25 C 1.80 V | <= 1.00 | 1.05 | make figures CELLS=lasso__nand2_2 |
+| lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 1.37 | make figures CELLS=lasso__nand2_2 |
 | lasso__nand2_2 leakage / sky130_fd_sc_hd__nand2_2, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 1.01 | make figures CELLS=lasso__nand2_2 |
 | lasso__nor2_1 energy per transition at 50 fF from A (B=0) / sky130_fd_sc_hd__nor2_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 2.66 | make figures CELLS=lasso__nor2_1 |
 | lasso__nor2_1 energy per transition at 50 fF from B (A=0) / sky130_fd_sc_hd__nor2_1, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 2.12 | make figures CELLS=lasso__nor2_1 |
 | lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=0 B=1, tt 25 C 1.80 V | <= 1.00 | 2.87 | make figures CELLS=lasso__nor2_1 |
-| lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 2.84 | make figures CELLS=lasso__nor2_1 |
+| lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 2.83 | make figures CELLS=lasso__nor2_1 |
 | lasso__nor2_1 leakage / sky130_fd_sc_hd__nor2_1, A=1 B=1, tt 25 C 1.80 V | <= 1.00 | 2.87 | make figures CELLS=lasso__nor2_1 |
 | lasso__nor2_1 area / sky130_fd_sc_hd__nor2_1 | <= 1.50 | 4.00 | make figures CELLS=lasso__nor2_1 |
 | lasso__nor2_1 energy per transition at 50 fF from A (B=0) / sky130_fd_sc_hd__nor2_1, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 2.50 | make figures CELLS=lasso__nor2_1 |
@@ -180,13 +178,13 @@ is tagged while a row stands.
 | lasso__nor2_2 energy per transition at 50 fF from A (B=0) / sky130_fd_sc_hd__nor2_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 2.63 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 energy per transition at 50 fF from B (A=0) / sky130_fd_sc_hd__nor2_2, mean of rise and fall, tt 25 C 1.80 V | <= 1.00 | 2.12 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=0 B=1, tt 25 C 1.80 V | <= 1.00 | 2.84 | make figures CELLS=lasso__nor2_2 |
-| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 2.81 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=0, tt 25 C 1.80 V | <= 1.00 | 2.80 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=1, tt 25 C 1.80 V | <= 1.00 | 2.84 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 area / sky130_fd_sc_hd__nor2_2 | <= 1.50 | 4.20 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 energy per transition at 50 fF from A (B=0) / sky130_fd_sc_hd__nor2_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 2.59 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 energy per transition at 50 fF from B (A=0) / sky130_fd_sc_hd__nor2_2, mean of rise and fall, ss 25 C 1.80 V | <= 1.00 | 2.10 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=0 B=1, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_2 |
-| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 3.01 | make figures CELLS=lasso__nor2_2 |
+| lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=0, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_2 |
 | lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_2 |
 | next release, DLS: lasso__dls_dfrtp_1 | built | not built: no macro lasso__dls_dfrtp_1 in the LEF | make test CELLS=lasso__dls_dfrtp_1 |
 | next release: make mep fits leakage to aV^b on an extracted DLS ring and reports b/2 | built | not built: no make target mep; no PASS of mep | make mep |

@@ -19,9 +19,9 @@ Area 3.75 um2: 2 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | DIODE | 0.6051 |
+| dls | tt_025C | DIODE | 0.5892 |
 | dls | tt_025C | !DIODE | 0 |
-| dls | ss_025C | DIODE | 0.6051 |
+| dls | ss_025C | DIODE | 0.5892 |
 | dls | ss_025C | !DIODE | 0 |
 | cmos | tt_025C | DIODE | 0 |
 | cmos | tt_025C | !DIODE | 0 |

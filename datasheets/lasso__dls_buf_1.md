@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 28.5 | 58.3 | 18.4 | 3.58 | 0.913 | 1.65 |
+| tt_025C | 0.5 | 28.5 | 58.3 | 18.4 | 3.59 | 0.913 | 1.65 |
 | tt_025C | 15 | 59.9 | 70.7 | 83.6 | 9.98 | 1.28 | 1.71 |
 | tt_025C | 100 | 245 | 109 | 466 | 45.6 | 3.53 | 1.94 |
-| ss_025C | 0.5 | 121 | 197 | 157 | 31.8 | 0.586 | 0.906 |
-| ss_025C | 15 | 364 | 301 | 701 | 82 | 0.861 | 0.964 |
-| ss_025C | 100 | 1.79e+03 | 628 | 3.89e+03 | 354 | 2.5 | 1.18 |
+| ss_025C | 0.5 | 121 | 197 | 157 | 31.8 | 0.587 | 0.906 |
+| ss_025C | 15 | 364 | 301 | 701 | 82 | 0.862 | 0.964 |
+| ss_025C | 100 | 1.79e+03 | 628 | 3.89e+03 | 354 | 2.53 | 1.17 |
 
 ![transfer curve](img/lasso__dls_buf_1.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 3.127 |
-| dls | tt_025C | !A | 3.142 |
-| dls | ss_025C | A | 2.445 |
-| dls | ss_025C | !A | 2.451 |
+| dls | tt_025C | A | 2.99 |
+| dls | tt_025C | !A | 3.011 |
+| dls | ss_025C | A | 2.3 |
+| dls | ss_025C | !A | 2.315 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 
@@ -56,7 +56,7 @@ each transition through each input first fails, in mV and in sigma-VTH of the de
 | input | corner | rise fails at (mV) | rise (sigma) | fall fails at (mV) | fall (sigma) |
 | --- | --- | --- | --- | --- | --- |
 | A | tt | 56.2 | 3.09 | 157.8 | 8.08 |
-| A | ss | 62.5 | 3.44 | 170.3 | 8.72 |
+| A | ss | 62.5 | 3.44 | 170.3 | 8.73 |
 
 Swept: the rise's nfet_01v8_lvt (W 0.60 um, sigma-VTH 18.2 mV), the fall's pfet_01v8 (W 0.60 um, 19.5 mV).
 

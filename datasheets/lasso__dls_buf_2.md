@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 32.9 | 59.9 | 17.9 | 4.09 | 1.57 | 2.3 |
+| tt_025C | 0.5 | 32.9 | 59.9 | 17.9 | 4.1 | 1.57 | 2.3 |
 | tt_025C | 15 | 50.2 | 68 | 52.6 | 7.68 | 2.11 | 2.43 |
 | tt_025C | 100 | 152 | 89.7 | 256 | 24.2 | 5.51 | 2.61 |
-| ss_025C | 0.5 | 155 | 176 | 180 | 34.5 | 1.42 | 1.47 |
-| ss_025C | 15 | 319 | 235 | 520 | 61.1 | 2.32 | 1.57 |
-| ss_025C | 100 | 1.29e+03 | 391 | 2.52e+03 | 176 | 7.75 | 1.69 |
+| ss_025C | 0.5 | 155 | 176 | 180 | 34.5 | 1.41 | 1.47 |
+| ss_025C | 15 | 319 | 235 | 520 | 61.1 | 2.29 | 1.57 |
+| ss_025C | 100 | 1.29e+03 | 391 | 2.52e+03 | 176 | 7.66 | 1.67 |
 
 ![transfer curve](img/lasso__dls_buf_2.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 4.479 |
-| dls | tt_025C | !A | 3.882 |
-| dls | ss_025C | A | 3.283 |
-| dls | ss_025C | !A | 2.856 |
+| dls | tt_025C | A | 4.256 |
+| dls | tt_025C | !A | 3.678 |
+| dls | ss_025C | A | 3.084 |
+| dls | ss_025C | !A | 2.656 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 38 | 56.5 | 9.92 | 3.6 | 2.22 | 3.06 |
+| tt_025C | 0.5 | 38 | 56.5 | 9.92 | 3.59 | 2.22 | 3.06 |
 | tt_025C | 15 | 43.6 | 61.6 | 21.2 | 5.88 | 2.43 | 3.23 |
-| tt_025C | 100 | 75.8 | 77.9 | 88.1 | 16.5 | 3.83 | 3.59 |
-| ss_025C | 0.5 | 144 | 192 | 62.1 | 27.9 | 1.82 | 2.22 |
-| ss_025C | 15 | 181 | 231 | 129 | 48.8 | 1.95 | 2.37 |
-| ss_025C | 100 | 373 | 372 | 528 | 155 | 2.81 | 2.84 |
+| tt_025C | 100 | 75.8 | 77.9 | 88 | 16.5 | 3.82 | 3.59 |
+| ss_025C | 0.5 | 144 | 192 | 62.1 | 27.9 | 1.81 | 2.21 |
+| ss_025C | 15 | 181 | 231 | 129 | 48.8 | 1.93 | 2.36 |
+| ss_025C | 100 | 373 | 372 | 528 | 155 | 2.74 | 2.82 |
 
 ![transfer curve](img/lasso__dls_buf_4.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 6.064 |
-| dls | tt_025C | !A | 5.969 |
-| dls | ss_025C | A | 4.341 |
-| dls | ss_025C | !A | 4.143 |
+| dls | tt_025C | A | 5.687 |
+| dls | tt_025C | !A | 5.632 |
+| dls | ss_025C | A | 3.988 |
+| dls | ss_025C | !A | 3.836 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

@@ -26,9 +26,9 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | tt_025C | 0.5 | 36.4 | 55.9 | 8.92 | 3.69 | 4.13 | 5.88 |
 | tt_025C | 15 | 39.2 | 58.9 | 14.5 | 5.13 | 4.32 | 6.09 |
 | tt_025C | 100 | 55.1 | 69.8 | 47.5 | 12 | 5.53 | 6.61 |
-| ss_025C | 0.5 | 132 | 201 | 55.6 | 33.6 | 3.19 | 4.29 |
-| ss_025C | 15 | 151 | 226 | 88.5 | 49.8 | 3.27 | 4.47 |
-| ss_025C | 100 | 249 | 328 | 283 | 135 | 3.85 | 5.26 |
+| ss_025C | 0.5 | 132 | 201 | 55.6 | 33.6 | 3.2 | 4.29 |
+| ss_025C | 15 | 151 | 226 | 88.5 | 49.8 | 3.3 | 4.48 |
+| ss_025C | 100 | 249 | 328 | 283 | 135 | 3.92 | 5.3 |
 
 ![transfer curve](img/lasso__dls_buf_8.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 10.43 |
-| dls | tt_025C | !A | 10.7 |
-| dls | ss_025C | A | 7.286 |
-| dls | ss_025C | !A | 7.022 |
+| dls | tt_025C | A | 9.48 |
+| dls | tt_025C | !A | 9.676 |
+| dls | ss_025C | A | 6.354 |
+| dls | ss_025C | !A | 5.937 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

@@ -24,11 +24,11 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt_025C | 0.5 | 25.6 | 55.6 | 15.2 | 3.06 | 1.66 | 3.07 |
-| tt_025C | 15 | 41.3 | 62.9 | 47.7 | 6.47 | 2.01 | 3.17 |
-| tt_025C | 100 | 134 | 84.5 | 239 | 24 | 4.26 | 3.38 |
-| ss_025C | 0.5 | 107 | 178 | 130 | 26.6 | 1.03 | 1.61 |
+| tt_025C | 15 | 41.3 | 62.9 | 47.8 | 6.47 | 2.01 | 3.17 |
+| tt_025C | 100 | 134 | 84.5 | 239 | 24 | 4.25 | 3.38 |
+| ss_025C | 0.5 | 106 | 178 | 130 | 26.6 | 1.03 | 1.61 |
 | ss_025C | 15 | 228 | 240 | 401 | 53.6 | 1.29 | 1.7 |
-| ss_025C | 100 | 944 | 426 | 2e+03 | 186 | 2.94 | 1.88 |
+| ss_025C | 100 | 944 | 426 | 2e+03 | 186 | 2.97 | 1.89 |
 
 ![transfer curve](img/lasso__dls_clkbuf_2.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 4.659 |
-| dls | tt_025C | !A | 4.695 |
-| dls | ss_025C | A | 3.293 |
-| dls | ss_025C | !A | 3.302 |
+| dls | tt_025C | A | 4.338 |
+| dls | tt_025C | !A | 4.355 |
+| dls | ss_025C | A | 2.974 |
+| dls | ss_025C | !A | 2.987 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

@@ -28,7 +28,7 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | tt_025C | 100 | 82.6 | 77.1 | 126 | 14.1 | 5.29 | 4.42 |
 | ss_025C | 0.5 | 111 | 184 | 117 | 28.2 | 1.81 | 2.46 |
 | ss_025C | 15 | 175 | 224 | 257 | 43.6 | 2.19 | 2.6 |
-| ss_025C | 100 | 552 | 343 | 1.08e+03 | 109 | 4.58 | 2.82 |
+| ss_025C | 100 | 552 | 344 | 1.08e+03 | 109 | 4.59 | 2.81 |
 
 ![transfer curve](img/lasso__dls_clkbuf_4.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 6.653 |
-| dls | tt_025C | !A | 6.328 |
-| dls | ss_025C | A | 4.494 |
-| dls | ss_025C | !A | 4.222 |
+| dls | tt_025C | A | 6.178 |
+| dls | tt_025C | !A | 5.829 |
+| dls | ss_025C | A | 4.045 |
+| dls | ss_025C | !A | 3.776 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 29.8 | 56.8 | 14.7 | 3.49 | 5.59 | 8.46 |
-| tt_025C | 15 | 34.2 | 59.4 | 23.3 | 4.52 | 6.14 | 8.68 |
-| tt_025C | 100 | 59.9 | 68.3 | 74.4 | 9.21 | 9.61 | 9.11 |
-| ss_025C | 0.5 | 139 | 160 | 144 | 27.7 | 5.03 | 5.22 |
-| ss_025C | 15 | 180 | 178 | 228 | 35.3 | 5.9 | 5.41 |
-| ss_025C | 100 | 425 | 243 | 719 | 69.2 | 11.2 | 5.87 |
+| tt_025C | 0.5 | 29.8 | 56.8 | 14.7 | 3.48 | 5.58 | 8.44 |
+| tt_025C | 15 | 34.2 | 59.4 | 23.3 | 4.52 | 6.12 | 8.67 |
+| tt_025C | 100 | 59.9 | 68.3 | 74.4 | 9.21 | 9.55 | 9.09 |
+| ss_025C | 0.5 | 139 | 160 | 144 | 27.6 | 4.97 | 5.19 |
+| ss_025C | 15 | 180 | 178 | 228 | 35.3 | 5.78 | 5.38 |
+| ss_025C | 100 | 425 | 243 | 718 | 69.2 | 11 | 5.81 |
 
 ![transfer curve](img/lasso__dls_clkbuf_8.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 13.8 |
-| dls | tt_025C | !A | 11.54 |
-| dls | ss_025C | A | 8.943 |
-| dls | ss_025C | !A | 7.502 |
+| dls | tt_025C | A | 12.87 |
+| dls | tt_025C | !A | 10.72 |
+| dls | ss_025C | A | 8.05 |
+| dls | ss_025C | !A | 6.49 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

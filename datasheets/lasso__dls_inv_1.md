@@ -24,11 +24,11 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt_025C | 0.5 | 42.5 | 20.2 | 15.9 | 5.25 | 1.19 | 0.488 |
-| tt_025C | 15 | 67.9 | 37.7 | 64.2 | 11.9 | 1.44 | 0.528 |
-| tt_025C | 100 | 205 | 77.2 | 355 | 47.1 | 2.83 | 0.682 |
-| ss_025C | 0.5 | 76.6 | 48.2 | 95.1 | 15.8 | 0.457 | 0.201 |
-| ss_025C | 15 | 219 | 101 | 412 | 69.6 | 0.584 | 0.225 |
-| ss_025C | 100 | 1.07e+03 | 414 | 2.27e+03 | 393 | 1.54 | 0.54 |
+| tt_025C | 15 | 67.9 | 37.7 | 64.2 | 11.9 | 1.44 | 0.527 |
+| tt_025C | 100 | 205 | 77.2 | 355 | 47.1 | 2.82 | 0.682 |
+| ss_025C | 0.5 | 76.5 | 48.2 | 95 | 15.8 | 0.456 | 0.201 |
+| ss_025C | 15 | 219 | 101 | 412 | 69.6 | 0.582 | 0.225 |
+| ss_025C | 100 | 1.07e+03 | 414 | 2.27e+03 | 393 | 1.52 | 0.54 |
 
 ![transfer curve](img/lasso__dls_inv_1.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 1.622 |
-| dls | tt_025C | !A | 1.7 |
-| dls | ss_025C | A | 1.272 |
-| dls | ss_025C | !A | 1.338 |
+| dls | tt_025C | A | 1.547 |
+| dls | tt_025C | !A | 1.626 |
+| dls | ss_025C | A | 1.197 |
+| dls | ss_025C | !A | 1.265 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

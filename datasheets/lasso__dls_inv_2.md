@@ -26,9 +26,9 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | tt_025C | 0.5 | 40.8 | 18.9 | 13.7 | 4.83 | 2.18 | 0.892 |
 | tt_025C | 15 | 55.2 | 30.9 | 38.6 | 9.05 | 2.51 | 0.966 |
 | tt_025C | 100 | 126 | 57.6 | 189 | 26.4 | 3.77 | 1.05 |
-| ss_025C | 0.5 | 70.2 | 47.1 | 82.2 | 15.9 | 0.779 | 0.347 |
-| ss_025C | 15 | 146 | 78.6 | 251 | 47.9 | 0.878 | 0.364 |
-| ss_025C | 100 | 596 | 263 | 1.24e+03 | 245 | 1.76 | 0.709 |
+| ss_025C | 0.5 | 70.2 | 47.1 | 82.1 | 15.9 | 0.781 | 0.348 |
+| ss_025C | 15 | 146 | 78.6 | 251 | 47.9 | 0.884 | 0.365 |
+| ss_025C | 100 | 597 | 263 | 1.24e+03 | 245 | 1.8 | 0.709 |
 
 ![transfer curve](img/lasso__dls_inv_2.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 2.341 |
-| dls | tt_025C | !A | 2.492 |
-| dls | ss_025C | A | 1.662 |
-| dls | ss_025C | !A | 1.812 |
+| dls | tt_025C | A | 2.197 |
+| dls | tt_025C | !A | 2.355 |
+| dls | ss_025C | A | 1.519 |
+| dls | ss_025C | !A | 1.677 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

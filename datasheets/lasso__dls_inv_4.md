@@ -26,9 +26,9 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 | tt_025C | 0.5 | 38.9 | 19 | 11.5 | 4.5 | 4.15 | 1.72 |
 | tt_025C | 15 | 46.8 | 26.4 | 23.5 | 7.09 | 4.57 | 1.85 |
 | tt_025C | 100 | 81.8 | 46.2 | 94.4 | 16.7 | 5.73 | 1.99 |
-| ss_025C | 0.5 | 63.1 | 48.1 | 65.2 | 15.7 | 1.44 | 0.657 |
-| ss_025C | 15 | 98.7 | 66.2 | 142 | 33.8 | 1.52 | 0.678 |
-| ss_025C | 100 | 307 | 172 | 597 | 147 | 2.32 | 1.09 |
+| ss_025C | 0.5 | 63.1 | 48.1 | 65.2 | 15.7 | 1.44 | 0.655 |
+| ss_025C | 15 | 98.7 | 66.2 | 142 | 33.8 | 1.51 | 0.676 |
+| ss_025C | 100 | 307 | 172 | 597 | 147 | 2.31 | 1.09 |
 
 ![transfer curve](img/lasso__dls_inv_4.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 4.15 |
-| dls | tt_025C | !A | 4.32 |
-| dls | ss_025C | A | 2.718 |
-| dls | ss_025C | !A | 3.02 |
+| dls | tt_025C | A | 3.88 |
+| dls | tt_025C | !A | 4.066 |
+| dls | ss_025C | A | 2.44 |
+| dls | ss_025C | !A | 2.759 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 

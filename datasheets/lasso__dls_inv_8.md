@@ -9,7 +9,7 @@ Area 54.43 um2: 29 sites of 0.46 um x 4.08 um (site lasso12t).
 
 | pin | direction | C dls tt (fF) |
 | --- | --- | --- |
-| A | input | 8.381 |
+| A | input | 8.38 |
 | Y | output | - |
 | VPWR | power | - |
 | VGND | power | - |
@@ -23,12 +23,12 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | corner | load (fF) | rise (ms) | fall (ms) | rise tr (ms) | fall tr (ms) | E rise (fJ) | E fall (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C | 0.5 | 38.8 | 17.9 | 10.8 | 4.31 | 8.15 | 3.33 |
-| tt_025C | 15 | 43.1 | 22.2 | 17 | 5.76 | 8.67 | 3.5 |
+| tt_025C | 0.5 | 38.8 | 17.9 | 10.8 | 4.31 | 8.16 | 3.33 |
+| tt_025C | 15 | 43.1 | 22.2 | 17 | 5.76 | 8.68 | 3.5 |
 | tt_025C | 100 | 62.1 | 36.3 | 52.5 | 11.2 | 10.1 | 3.8 |
 | ss_025C | 0.5 | 62.2 | 46.4 | 61.1 | 14 | 2.76 | 1.26 |
-| ss_025C | 15 | 80.7 | 55.5 | 100 | 21.6 | 2.82 | 1.26 |
-| ss_025C | 100 | 186 | 106 | 332 | 74 | 3.43 | 1.58 |
+| ss_025C | 15 | 80.7 | 55.5 | 100 | 21.6 | 2.83 | 1.27 |
+| ss_025C | 100 | 186 | 106 | 332 | 74 | 3.46 | 1.58 |
 
 ![transfer curve](img/lasso__dls_inv_8.vtc.svg)
 
@@ -36,10 +36,10 @@ internal energy per output edge (the supply's, less the load's C VDD^2 on a rise
 
 | family | corner | state | leakage (fW) |
 | --- | --- | --- | --- |
-| dls | tt_025C | A | 7.76 |
-| dls | tt_025C | !A | 7.855 |
-| dls | ss_025C | A | 4.863 |
-| dls | ss_025C | !A | 5.412 |
+| dls | tt_025C | A | 7.059 |
+| dls | tt_025C | !A | 7.347 |
+| dls | ss_025C | A | 4.15 |
+| dls | ss_025C | !A | 4.617 |
 
 ## DLS figures (tt, 0.40 V; skew tolerance at each corner)
 
