@@ -116,3 +116,11 @@ part "case c-datasheet-figures: reports/dls.md and reports/cmos.md equal what th
 part "case c-datasheet-figures: each kind of datasheet figure planted just past (fails) and inside (passes) its tolerance" \
     {*}[concat {*}[lmap k {delay transition energy capacitance leakage area level} {
         lmap v {above_past above_inside below_past below_inside} {list damage damage_datasheet_${k}_$v}}]]
+
+# c-dls-leak-gmin: the committed DLS libraries' leakage against its value
+# settled outside the project, a part per row (each row's cell and check as
+# tests/leak_cases.tcl names them)
+foreach w [exec tclsh [file join $::root tests leak_cases.tcl] wants [file join $::root tests fixtures c-dls-leak-gmin cases.tsv] case_dls_leak_gmin] {
+    lassign [split $w :] cell check
+    part "case c-dls-leak-gmin: $cell, $check, within its tolerance of the settled value" [list check $check $cell]
+}
