@@ -48,9 +48,7 @@ proc flow::corner_spec {name} {
 # the Liberty tag of a corner, as the library files name it: tt_025C, ff_n05C
 proc flow::corner_tag {name} {
     set c [corner_spec $name]
-    set t [dict get $c temp]
-    set temp [if {$t < 0} {format n%02d [expr {-$t}]} else {format %03d $t}]
-    return [dict get $c process]_${temp}C
+    return [lasso::corner_tag [dict get $c process] [dict get $c temp]]
 }
 # the RC corners the spec names, each once
 proc flow::rcs {} {

@@ -245,8 +245,7 @@ proc lib::write {family tag celldir out dats} {
     }
     if {![llength $logic]} {error "liberty: $family $tag has no logic cell"}
     set idx [dict get [lindex $logic 0] index]
-    regexp {^([a-z]+)_(n?)(\d+)C$} $tag -> corner neg deg
-    set temp [expr {($neg eq "n" ? -1 : 1) * [scan $deg %d]}]
+    lassign [lasso::parse_corner_tag $tag] corner temp
     set lines [header $family $tag $corner $temp $idx]
     # cells in library order (the tables' order), as lasso::library_cells
     # gives, then any variant (make cell) by name

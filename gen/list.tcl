@@ -8,6 +8,7 @@
 # tclsh gen/list.tcl family CELL [CELLDIR] -> its family
 # tclsh gen/list.tcl kit CELL...     -> "CELL KITCELL" for each CMOS cell with a
 #     kit hd cell of the same function and drive (its twin in comparisons)
+# tclsh gen/list.tcl corners         -> the corner tags make corners writes
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
 source [file join $root gen tables.tcl]
@@ -56,8 +57,11 @@ switch [lindex $argv 0] {
             if {[file exists [file join $mag $twin.mag]]} {puts "$name $twin"}
         }
     }
+    corners {
+        puts [join [lasso::sweep_tags] \n]
+    }
     default {
-        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL..|balance CELL|limit CELL|family CELL [CELLDIR]|kit CELL.."
+        puts stderr "usage: tclsh gen/list.tcl cells|template|benches CELL..|logic CELL..|balance CELL|limit CELL|family CELL [CELLDIR]|kit CELL..|corners"
         exit 2
     }
 }

@@ -19,6 +19,63 @@ proc lasso::family_spec {name} {
     return [dict get $families $name]
 }
 
+# Corners: the process corners of the kit's device models and the sweep
+# make corners writes (tables/families.tcl).
+proc lasso::corners {spec} {
+    variable corners $spec
+}
+
+# A corner's tag, as the library files and build folders name it: the
+# process, then the temperature in three characters of whole degrees C,
+# n for minus (tt_025C, ss_065C, ff_n05C).  The one writer of a tag.
+proc lasso::corner_tag {process temp} {
+    variable corners
+    set procs [dict get $corners processes]
+    if {$process ni $procs || ![string is integer -strict $temp] || $temp < -99 || $temp > 999} {
+        error "corner: process '$process' at '$temp' C has no tag (allowed: a process of {$procs}, whole degrees C from -99 to 999)"
+    }
+    return [tag_text $process $temp]
+}
+
+proc lasso::tag_text {process temp} {
+    # not through expr's ?:, which would read "025" back as an octal number
+    set t [if {$temp < 0} {format n%02d [expr {-$temp}]} else {format %03d $temp}]
+    return ${process}_${t}C
+}
+
+# "" for a tag corner_tag writes, else the one-line error naming the form.
+proc lasso::corner_tag_error {tag} {
+    variable corners
+    set procs [dict get $corners processes]
+    if {![regexp {^([a-z]+)_(n\d\d|\d{3})C$} $tag -> process t] || $process ni $procs
+        || [tag_text $process [tag_degrees $t]] ne $tag} {
+        return "corner: '$tag' is not a corner tag (allowed: PROCESS_TEMP, a process of {$procs} and three characters of whole degrees C, n for minus: tt_025C, ss_065C, ff_n05C)"
+    }
+    return ""
+}
+
+# "025" -> 25, "n05" -> -5
+proc lasso::tag_degrees {t} {
+    if {[string index $t 0] eq "n"} {return [expr {-[scan [string range $t 1 end] %d]}]}
+    return [scan $t %d]
+}
+
+# The one reader of a tag: {process temperature}, tt_025C -> {tt 25}, ff_n05C -> {ff -5}.
+proc lasso::parse_corner_tag {tag} {
+    set bad [corner_tag_error $tag]
+    if {$bad ne ""} {error $bad}
+    regexp {^([a-z]+)_(\S+)C$} $tag -> process t
+    return [list $process [tag_degrees $t]]
+}
+
+# The tags of make corners' sweep: every process of the sweep at every temperature.
+proc lasso::sweep_tags {} {
+    variable corners
+    return [concat {*}[lmap p [dict get $corners sweep process] {
+        lmap t [dict get $corners sweep temp] {corner_tag $p $t}
+    }]]
+}
+
 proc lasso::celltype {name spec} {
     variable celltypes
     dict set celltypes $name $spec

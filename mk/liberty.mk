@@ -8,7 +8,7 @@
 #   make corners          tt, ss, ff at -5, 25, 65 C into build/lib
 #   make char-bench       minutes for the whole library at one corner
 # CORNERS (the Makefile): the Liberty corners of this run
-ALL_CORNERS := $(foreach p,tt ss ff,$(foreach t,n05C 025C 065C,$(p)_$(t)))
+ALL_CORNERS := $(shell tclsh gen/list.tcl corners)
 CHAR ?= $(B)/char
 LIB_LOGIC := $(shell tclsh gen/list.tcl logic $(ALL_CELLS))
 LIB_SUPPORT := $(filter-out $(LIB_LOGIC),$(ALL_CELLS))

@@ -88,14 +88,6 @@ proc char::unit_seconds {unit} {
     return [dict get {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12} $unit]
 }
 
-# tt_025C -> {tt 25}, ff_n05C -> {ff -5}
-proc char::parse_corner {tag} {
-    if {![regexp {^([a-z]{2})_(n?)(\d{3})C$} $tag -> proc neg deg]} {
-        error "corner: '$tag' is not PROCESS_TEMP such as tt_025C or ff_n05C"
-    }
-    return [list $proc [expr {($neg eq "n" ? -1 : 1) * [scan $deg %d]}]]
-}
-
 # The family's settling hold at a process corner; a corner the family does
 # not list (ff) takes the longest listed, which is the safe side.
 proc char::hold_of {fam corner} {
@@ -114,7 +106,7 @@ proc char::hold_of {fam corner} {
 # ringing on a source that drives capacitors alone stopped buf_16's
 # fine-step reference run (time step too small at vinc_a's branch).
 proc char::frame {family tag} {
-    lassign [parse_corner $tag] corner temp
+    lassign [lasso::parse_corner_tag $tag] corner temp
     set fam [lasso::family_spec $family]
     dict set fam temp $temp
     dict set fam spice [regsub {method=\S+} [dict get $fam spice] "method=trap xmu=0.49"]
@@ -740,6 +732,11 @@ lassign $argv family tag outfile
 set names [lrange $argv 3 end]
 if {$family ni [dict keys $lasso::families] || ![llength $names]} {
     puts stderr "usage: tclsh sim/char.tcl FAMILY(dls|cmos) CORNER_TAG OUTFILE CELL..."
+    exit 2
+}
+set bad [lasso::corner_tag_error $tag]
+if {$bad ne ""} {
+    puts stderr "char: $bad"
     exit 2
 }
 set t0 [clock milliseconds]

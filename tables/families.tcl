@@ -20,3 +20,10 @@ lasso::family cmos {
     hold {tt 2e-9 ss 4e-9} unit ns
     spice {gmin=1e-15 abstol=1e-14 method=gear}
 }
+# The process corners of the kit's device models (the fet sections of
+# sky130.lib.spice) and the Liberty sweep make corners writes for each
+# family: every process of the sweep at every temperature, C.
+lasso::corners {
+    processes {tt ss ff sf fs}
+    sweep {process {tt ss ff} temp {-5 25 65}}
+}

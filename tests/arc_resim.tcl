@@ -160,10 +160,10 @@ proc resim::deck {cell tag c workdir} {
     variable steps
     variable settle
     variable energy_slews
-    if {![regexp {^([a-z]{2})_(n?)(\d{3})C$} $tag -> corner neg deg]} {error "arc_resim: corner '$tag'"}
+    lassign [lasso::parse_corner_tag $tag] corner temp
     set rec [sim::cell $cell]
     set fam [lasso::family_spec [dict get $rec spec family]]
-    dict set fam temp [expr {($neg eq "n" ? -1 : 1) * [scan $deg %d]}]
+    dict set fam temp $temp
     set v [dict get $c v]
     set net [assemble $cell $workdir]
     set arcs [sim::arcs $rec]

@@ -21,10 +21,10 @@ proc run {args} {
 
 # "lib/lasso_dls__ss_025C_0v40.lib" -> {dls ss_025C ss}
 proc lib_frame {lib} {
-    if {![regexp {^lasso(_dls)?__(([a-z]{2})_n?\d{3}C)_\dv\d\d$} [file rootname [file tail $lib]] -> dls corner proc]} {
+    if {![regexp {^lasso(_dls)?__(\w+?C)_\dv\d\d$} [file rootname [file tail $lib]] -> dls corner]} {
         error "damage_entries: '$lib' is not a library file name"
     }
-    return [list [expr {$dls ne "" ? "dls" : "cmos"}] $corner $proc]
+    return [list [expr {$dls ne "" ? "dls" : "cmos"}] $corner [lindex [lasso::parse_corner_tag $corner] 0]]
 }
 
 # The RESULT line of CHECK on CELL in LIB: {verdict figure}.
