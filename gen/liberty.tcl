@@ -52,7 +52,7 @@ proc lib::cell_area {celldir name} {
     return [expr {($x1 - $x0) * $u * ($y1 - $y0) * $u}]
 }
 
-proc lib::header {family tag corner temp idx} {
+proc lib::header {family tag corner temp idx absent} {
     variable units
     set fam [lasso::family_spec $family]
     set v [dict get $fam vdd]
@@ -71,8 +71,10 @@ proc lib::header {family tag corner temp idx} {
         " * Input capacitance: charge into the pin over an edge / VDD (slew [lindex [dict get $idx slew] [mid_slew $idx]] $unit, load [lindex [dict get $idx load] 0] fF)." \
         " * A quasi-static ramp up and down with a settling hold at each input state gives the switch points and the" \
         " * output levels; leakage per input state is an operating point of the C-only netlist (0 where below the" \
-        " * solver's current resolution, abstol).  Support cells: leakage at the operating point. */" \
-        "library ($name) \{" "  technology (cmos);" "  delay_model : table_lookup;"]
+        " * solver's current resolution, abstol).  Support cells: leakage at the operating point."]
+    # a cell whose output misses VOH or VOL here is left out, named with its levels
+    dict for {cell why} $absent {lappend out " * Not in this library: $cell does not work at this corner: $why."}
+    lappend out " */" "library ($name) \{" "  technology (cmos);" "  delay_model : table_lookup;"
     dict for {k val} $units {lappend out "  $k : \"[format $val $unit]\";"}
     lappend out "  capacitive_load_unit (1, ff);" \
         "  nom_process : 1.0;" "  nom_voltage : [num $v];" "  nom_temperature : [num $temp];" \
@@ -236,17 +238,24 @@ proc lib::support_cell {name r area} {
 proc lib::write {family tag celldir out dats} {
     set logic {}
     set support {}
+    set absent [dict create]
     foreach path $dats {
         set d [lasso::read_file $path]
         if {[dict get $d family] ne $family || [dict get $d corner] ne $tag} {
             error "liberty: $path holds [dict get $d family] [dict get $d corner], not $family $tag"
         }
-        if {[dict exists $d support]} {set support [dict get $d support]} else {lappend logic $d}
+        if {[dict exists $d support]} {
+            set support [dict get $d support]
+        } elseif {[dict exists $d unusable]} {
+            dict set absent [dict get $d name] [dict get $d unusable]
+        } else {
+            lappend logic $d
+        }
     }
-    if {![llength $logic]} {error "liberty: $family $tag has no logic cell"}
+    if {![llength $logic]} {error "liberty: $family $tag has no logic cell[join [lmap {c why} $absent {string cat "; $c: " $why}] {}]"}
     set idx [dict get [lindex $logic 0] index]
     lassign [lasso::parse_corner_tag $tag] corner temp
-    set lines [header $family $tag $corner $temp $idx]
+    set lines [header $family $tag $corner $temp $idx $absent]
     # cells in library order (the tables' order), as lasso::library_cells
     # gives, then any variant (make cell) by name
     set order [lmap c [lasso::library_cells] {lasso::cell_name {*}$c}]

@@ -82,6 +82,9 @@ namespace eval char {
     variable delay_at 0.5
     variable slew_lo 0.2
     variable slew_hi 0.8
+    # an operating point's output within this fraction of VDD of the level
+    # a transient settled to in its state (op_leakage)
+    variable op_within 0.05
 }
 
 proc char::unit_seconds {unit} {
@@ -434,14 +437,51 @@ proc char::leakage_lines {v arcs} {
     return [list {*}$lines "destroy all"]
 }
 
+# The input states the arcs' static runs hold (sim::vectors' numbering):
+# each arc's input low and high, the others at its side values.
+proc char::held_states {cell} {
+    set ins [lasso::pins_of $cell input]
+    return [lsort -unique -integer [concat {*}[lmap arc [sim::arcs $cell] {
+        lmap x {0 1} {sim::vector_of $ins [dict merge [dict get $arc side] [dict create [dict get $arc pin] $x]]}
+    }]]]
+}
+
+# A transient for each input state no static run holds (nand2's !A&!B):
+# from the operating point of the state one input away, that input's edge
+# at the table's fastest slew, then the family's hold; the output at its
+# end is the state's settled level, against which its operating point is
+# judged (the function's rail is no such level: dls_nand2_1 at ss, 65 C,
+# holds Y at 0.359 V with both inputs low, as the transient does).
+proc char::settle_lines {family hold v arcs held} {
+    set far [far $family]
+    set r [start_ramp $family]
+    set te [expr {2 * $r + $hold}]
+    set lines {}
+    for {set s 0} {$s < (1 << [llength $arcs])} {incr s} {
+        if {$s in $held} continue
+        set from [expr {$s ^ 1}]
+        lappend lines "* settle: state $s from state $from, a hold of [sim::num $hold] s"
+        set i 0
+        foreach arc $arcs {
+            lassign [lmap x [list $from $s] {expr {[sim::bit $x $i] ? $v : 0}}] a b
+            lappend lines "alter @[dict get $arc src]\[pwl\] = \[ 0 $a [sim::num $r] $a [sim::num [expr {2 * $r}]] $b $far $b \]"
+            incr i
+        }
+        lappend lines "tran [sim::num [expr {$hold / 400}]] [sim::num $te]" "meas tran vy find v(y) at=[sim::num $te]" \
+            "echo DATA settle state=$s vy=\$&vy" "destroy all"
+    }
+    return $lines
+}
+
 # The whole deck of a logic cell: the cell on its own supply (VPWR and VPB),
 # an ideal source on each input (a ramp on the input of the arc being
 # run, the others held at its side values), a capacitor on the output
 # through a 0 V meter (the load's charge); beside it the C netlist of the
 # cell (a renamed copy in dir) on a supply of its own, for leakage; four
 # pulse sources on their own give the breakpoint trains.  Sources and loads
-# are set per run with `alter` (input_lines, side_lines).  Per arc: its
-# static run, a pilot and the table points.
+# are set per run with `alter` (input_lines, side_lines).  The settling
+# runs of the states no arc holds; per arc: its static run, a pilot and the
+# table points.
 proc char::logic_deck {name family tag dir} {
     lassign [frame $family $tag] corner fam
     set cell [sim::cell $name]
@@ -470,7 +510,8 @@ proc char::logic_deck {name family tag dir} {
     foreach k {1 2} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }
-    lappend lines ".control" "set noaskquit" {*}[leakage_lines $v $arcs]
+    lappend lines ".control" "set noaskquit" {*}[leakage_lines $v $arcs] \
+        {*}[settle_lines $family $hold $v $arcs [held_states $cell]]
     foreach arc $arcs {
         lappend lines "* arc [dict get $arc pin] to $out" {*}[side_lines $arcs $arc $v $far] \
             {*}[static_lines $family $corner $v $arc] \
@@ -599,33 +640,77 @@ proc char::arc_row {rows kind pin} {
     return ""
 }
 
+# The level a transient settled to in each input state (sim::vectors'
+# numbering): the static runs' at the end of each hold, the settling runs'
+# for the states no arc holds.
+proc char::settled_levels {cell rows} {
+    set ins [lasso::pins_of $cell input]
+    set held [dict create]
+    foreach arc [arcs $cell] {
+        set p [dict get $arc pin]
+        set static [arc_row $rows static $p]
+        if {$static eq ""} {error "char: no static results for [dict get $cell name], input $p"}
+        foreach in {0 1} {
+            set s [sim::vector_of $ins [dict merge [dict get $arc side] [dict create $p $in]]]
+            if {![dict exists $held $s]} {dict set held $s [need $static vy_$in]}
+        }
+    }
+    foreach row $rows {
+        if {[dict get $row kind] eq "settle"} {dict set held [dict get $row state] [need $row vy]}
+    }
+    if {[dict size $held] != (1 << [llength $ins])} {
+        error "char: [dict get $cell name] settled in [dict size $held] input states of [expr {1 << [llength $ins]}]"
+    }
+    return $held
+}
+
+# The settled levels that miss the family's VOH or VOL (the function
+# check's limits): a cell whose output does not reach them at a corner
+# does not work there, and its 20%-80% transitions may not exist
+# (dls_buf_2 at ss, 65 C, settles high at 0.76 VDD).
+proc char::level_faults {cell fam held} {
+    set v [dict get $fam vdd]
+    set ins [lasso::pins_of $cell input]
+    lassign [dict get $cell spec function] o term
+    set faults {}
+    dict for {s y} $held {
+        set want [sim::logic_value $term [sim::values $ins $s]]
+        if {[sim::level_ok $y $want $v $fam]} continue
+        lassign [expr {$want ? [list high VOH voh] : [list low VOL vol]}] level lim key
+        lappend faults [format "%s settles %s at %s V (%.2f VDD) at %s, %s %s %.2f VDD" $o $level [sim::num $y] \
+            [expr {$y / $v}] [sim::when $ins $s] [expr {$want ? "under" : "over"}] $lim [dict get $fam $key]]
+    }
+    return $faults
+}
+
 # Results of a logic cell: per arc its tables (keyed by the output edge)
 # from its edge runs and its static run (the settled states of its input);
 # the cell's output levels and switch points from its first arc; leakage
-# per input state.
+# per input state.  A cell whose settled levels miss VOH or VOL gets no
+# tables: its record says so (`unusable`), and the library leaves it out,
+# saying why (gen/liberty.tcl).
 proc char::logic_results {name family tag rows} {
     lassign [frame $family $tag] corner fam
     set v [dict get $fam vdd]
     set cell [sim::cell $name]
-    set ins [lasso::pins_of $cell input]
+    set held [settled_levels $cell $rows]
+    set faults [level_faults $cell $fam $held]
+    if {[llength $faults]} {
+        return [dict create name $name family $family corner $tag vdd $v unusable [join $faults "; "]]
+    }
     set idx [dict get $char::index $family]
     set want [expr {2 * [llength [dict get $idx slew]] * [llength [dict get $idx load]]}]
     set arcs [dict create]
-    # input vector -> the output level a static run settled to there
-    set held [dict create]
     set misses 0
     foreach arc [arcs $cell] {
         set p [dict get $arc pin]
         set sense [dict get $arc sense]
         set static [arc_row $rows static $p]
-        if {$static eq ""} {error "char: no static results for $name, input $p"}
         set states [dict create]
         foreach in {0 1} {
             # the state's currents: the operating point each run starts from
             set start [first_run $rows $p [expr {$in ? "fall" : "rise"}]]
             dict set states $in [dict create level [need $static vy_$in] idd [need $start id] iin [need $start ia]]
-            set s [sim::vector_of $ins [dict merge [dict get $arc side] [dict create $p $in]]]
-            if {![dict exists $held $s]} {dict set held $s [need $static vy_$in]}
         }
         set tables [dict create]
         set n 0
@@ -667,20 +752,20 @@ proc char::when_order {n} {
 }
 
 # Leakage per `when` state from the operating points, each checked to hold
-# the output within 5% of VDD of the level a static transient settled to in
-# that state, or where none held it, of the rail the function gives.
+# the output within 5% of VDD of the level a transient settled to in that
+# state (settled_levels): an operating point can find a wrong state.
 proc char::op_leakage {cell fam rows held} {
     set name [dict get $cell name]
     set v [dict get $fam vdd]
     set ins [lasso::pins_of $cell input]
-    lassign [dict get $cell spec function] o term
+    set o [lindex [dict get $cell spec function] 0]
     set leak [dict create]
     foreach row $rows {
         if {[dict get $row kind] ne "opleak"} continue
         set s [dict get $row state]
         set y [need $row vy]
-        set want [expr {[dict exists $held $s] ? [dict get $held $s] : [sim::logic_value $term [sim::values $ins $s]] * $v}]
-        if {abs($y - $want) > 0.05 * $v} {
+        set want [dict get $held $s]
+        if {abs($y - $want) > $char::op_within * $v} {
             error "char: $name's operating point at [sim::when $ins $s] holds $o at [sim::num $y] V, not near its settled [sim::num $want] V"
         }
         dict set leak $s [leakage_of $fam [need $row idd]]
@@ -728,6 +813,9 @@ proc char::run {family tag outfile names} {
     return $res
 }
 
+# sourced by a test for its procs: no run
+if {[file normalize [info script]] ne [file normalize $argv0]} return
+
 lassign $argv family tag outfile
 set names [lrange $argv 3 end]
 if {$family ni [dict keys $lasso::families] || ![llength $names]} {
@@ -743,4 +831,5 @@ set t0 [clock milliseconds]
 set res [char::run $family $tag $outfile $names]
 set note ""
 if {[dict exists $res window_misses]} {append note ", [dict get $res window_misses] edge runs repeated"}
+if {[dict exists $res unusable]} {append note ": no tables, the cell does not work at this corner: [dict get $res unusable]"}
 puts [format "characterized %s %s %s in %.1f s%s" $family $tag [join $names] [expr {([clock milliseconds] - $t0) / 1000.0}] $note]

@@ -253,6 +253,13 @@ proc sim::expect {cell vfile vecs workdir} {
 # (KIND under the key "kind").
 proc sim::run_deck {deck log} {
     catch {exec ngspice -b $deck > $log 2>@1}
+    set rows [read_rows $log]
+    if {![llength $rows]} {error "sim: ngspice gave no results for $deck (see $log)"}
+    return $rows
+}
+
+# The DATA lines of an ngspice log as run_deck returns them.
+proc sim::read_rows {log} {
     set rows {}
     foreach line [split [lasso::read_file $log] \n] {
         if {![regexp {^DATA (\S+) (.*)$} $line -> kind rest]} continue
@@ -263,7 +270,6 @@ proc sim::run_deck {deck log} {
         }
         lappend rows $row
     }
-    if {![llength $rows]} {error "sim: ngspice gave no results for $deck (see $log)"}
     return $rows
 }
 
