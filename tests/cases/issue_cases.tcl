@@ -50,3 +50,14 @@ part "case c-lvs-cdl: each planted CDL of nand2_1 gets the expected LVS verdict"
 
 # c-nor2-settled: the committed libraries against the settled start
 part "case c-nor2-settled: every row within its tolerance" {check case_nor2_settled -}
+
+# c-corners: one cell at a corner of each kind make corners adds writes its
+# tables; the tag reader and the characterizer's gates can fail
+part "case c-corners: inv_1 at tt_n05C, dls_inv_1 at ff_n05C, dls_nand2_1 at ss_065C characterized" \
+    {check char_tt_n05C lasso__inv_1} {check char_ff_n05C lasso__dls_inv_1} {check char_ss_065C lasso__dls_nand2_1}
+part "case c-corners: the tag reader the issue found refused, a cell under VOH at its corner has no tables" \
+    {damage damage_char_corner_parser} {damage damage_char_corner_unusable}
+part "case c-corners: settled levels just past and inside VOH and VOL, an operating point just past and inside its settled level" \
+    {*}[lmap n {voh_past voh_inside vol_past vol_inside op_past_above op_past_below op_inside_above op_inside_below} {list damage damage_char_$n}]
+part "case c-corners: a bad corner tag refused in one line" \
+    {*}[lmap t {tt_25C tt_n5C tt_n005C xx_025C tt_025 TT_025C twin} {list check badinput_corner_$t -}]
