@@ -21,6 +21,7 @@ proc lib::volt_tag {v} {
 }
 
 proc lib::name {family tag} {
+    lasso::parse_corner_tag $tag
     set fam [lasso::family_spec $family]
     set prefix [expr {$family eq "cmos" ? "lasso" : "lasso_$family"}]
     return ${prefix}__${tag}_[volt_tag [dict get $fam vdd]]

@@ -437,13 +437,20 @@ proc char::leakage_lines {v arcs} {
     return [list {*}$lines "destroy all"]
 }
 
-# The input states the arcs' static runs hold (sim::vectors' numbering):
-# each arc's input low and high, the others at its side values.
-proc char::held_states {cell} {
+# The input states the arcs' static runs hold (sim::vectors' numbering),
+# each with the first run holding it: {pin value}, that arc's input low or
+# high, the others at its side values.
+proc char::static_states {cell} {
     set ins [lasso::pins_of $cell input]
-    return [lsort -unique -integer [concat {*}[lmap arc [sim::arcs $cell] {
-        lmap x {0 1} {sim::vector_of $ins [dict merge [dict get $arc side] [dict create [dict get $arc pin] $x]]}
-    }]]]
+    set out [dict create]
+    foreach arc [sim::arcs $cell] {
+        set p [dict get $arc pin]
+        foreach x {0 1} {
+            set s [sim::vector_of $ins [dict merge [dict get $arc side] [dict create $p $x]]]
+            if {![dict exists $out $s]} {dict set out $s [list $p $x]}
+        }
+    }
+    return $out
 }
 
 # A transient for each input state no static run holds (nand2's !A&!B):
@@ -511,7 +518,7 @@ proc char::logic_deck {name family tag dir} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }
     lappend lines ".control" "set noaskquit" {*}[leakage_lines $v $arcs] \
-        {*}[settle_lines $family $hold $v $arcs [held_states $cell]]
+        {*}[settle_lines $family $hold $v $arcs [dict keys [static_states $cell]]]
     foreach arc $arcs {
         lappend lines "* arc [dict get $arc pin] to $out" {*}[side_lines $arcs $arc $v $far] \
             {*}[static_lines $family $corner $v $arc] \
@@ -646,14 +653,11 @@ proc char::arc_row {rows kind pin} {
 proc char::settled_levels {cell rows} {
     set ins [lasso::pins_of $cell input]
     set held [dict create]
-    foreach arc [arcs $cell] {
-        set p [dict get $arc pin]
+    dict for {s px} [static_states $cell] {
+        lassign $px p x
         set static [arc_row $rows static $p]
         if {$static eq ""} {error "char: no static results for [dict get $cell name], input $p"}
-        foreach in {0 1} {
-            set s [sim::vector_of $ins [dict merge [dict get $arc side] [dict create $p $in]]]
-            if {![dict exists $held $s]} {dict set held $s [need $static vy_$in]}
-        }
+        dict set held $s [need $static vy_$x]
     }
     foreach row $rows {
         if {[dict get $row kind] eq "settle"} {dict set held [dict get $row state] [need $row vy]}

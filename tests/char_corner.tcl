@@ -72,7 +72,7 @@ proc unusable {dat cell family tag} {
 proc state_of {cell want} {
     set ins [lasso::pins_of $cell input]
     set term [lindex [dict get $cell spec function] 1]
-    set held [char::held_states $cell]
+    set held [dict keys [char::static_states $cell]]
     set found {}
     for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
         if {[sim::logic_value $term [sim::values $ins $s]] == $want} {lappend found [expr {$s in $held}] $s}

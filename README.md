@@ -472,7 +472,7 @@ compared.
 | command | writes |
 | --- | --- |
 | `make lef`, `make update-lef` | `build/lef/lasso.lef` (SITE `lasso12t`, every macro), `lasso.tracks` (OpenROAD `make_tracks` for li1..met5 from the template) and `lasso.tapcell` (the tap rule as a `tapcell` command); `update-lef` copies them to `lib/` |
-| `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, each point a transient per input edge, each from the operating point of the input state before it (the state a block holds when that input has been still: a node that settles through devices in series or off creeps after an edge, CMOS nor2's s1 for microseconds, a DLS cell's inner nodes at ss for seconds, and an edge run after another came out fast: nor2_2's rise through A by up to 12%, and after a hold from all nodes at 0, dls_nand2_1's fall through B at ss by 4%; each DLS cell's operating point, each input and state, tt and ss, lies within 0.3 mV on every node of where a transient settles 30 s after an edge: `tclsh sim/settle.tcl CELL CORNER PIN LEVEL DIR`), on the trapezoidal rule (the benches' gear ran these steps near first order, an output lagging by about half a step: that fall came out 4% fast), each edge's part running past the end of the input ramp (a part that ended with the output's window left the rest of a slow ramp out: inv_4's energy at ss, 1.5 ns, 5% low, its input charge 9%), the energy and input charge taken until five output transitions past the output's 50% or the ramp's end, whichever is later, less each state's leakage at its operating point, and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
+| `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, each point a transient per input edge, each from the operating point of the input state before it (the state a block holds when that input has been still: a node that settles through devices in series or off creeps after an edge, CMOS nor2's s1 for microseconds, a DLS cell's inner nodes at ss for seconds, and an edge run after another came out fast: nor2_2's rise through A by up to 12%, and after a hold from all nodes at 0, dls_nand2_1's fall through B at ss by 4%; each DLS cell's operating point, each input and state, tt and ss, lies within 0.3 mV on every node of where a transient settles 30 s after an edge: `tclsh sim/settle.tcl CELL CORNER PIN LEVEL DIR`), on the trapezoidal rule (the benches' gear ran these steps near first order, an output lagging by about half a step: that fall came out 4% fast), each edge's part running past the end of the input ramp (a part that ended with the output's window left the rest of a slow ramp out: inv_4's energy at ss, 1.5 ns, 5% low, its input charge 9%), the energy and input charge taken until five output transitions past the output's 50% or the ramp's end, whichever is later, less each state's leakage at its operating point, and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power, each operating point within 5% of VDD of the level a transient settled to in its state: the arcs' static runs hold most states, a settling run (an edge from the state one input away, then the family's hold) each of the others, nand2's !A&!B, nor2's A&B; where a settled level misses VOH or VOL the cell has no tables at that corner and the library leaves it out, naming it and the level in its header) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
 | `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells (`ACC_CELLS`) against the fine-step reference run (`CHAR_REFERENCE=1`: breakpoints five times denser over the whole run, three times the tail), each entry within its stated error (`sim/char_compare.tcl`; CI checks dls_inv_1, `char_accuracy`) |
 | `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (and a DLS cell's skew tolerance per input, tt and ss): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state, and for a DLS cell its switch points per input and its inner nodes per input vector from the tt bench; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
@@ -487,6 +487,9 @@ compared.
 | `readme_sites` | each width the Cells table above states in sites ("(N and M sites", the row's cells in order; "against the kit's P and Q", their kit twins) equals its macro's SIZE over the 0.46 um site: in `lib/lasso.lef`, in a generator call's LEF for a cell outside the library (`lasso__nand3_1`), in the kit's `sky130_fd_sc_hd.lef` for a twin; the line names each cell that differs, and fails when the table states none (tests/readme_sites.tcl) | `damage_readme_sites` (a copy of README.md with the table's first count one higher: must fail naming that cell) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes) |
+| `char_<tag>` | a part of `make corners` in CI (the case tests/fixtures/c-corners): `char_tt_n05C` lasso__inv_1, `char_ff_n05C` lasso__dls_inv_1, `char_ss_065C` lasso__dls_nand2_1, each characterized through the rule `make corners` uses, its record holding every arc's tables at that corner (the line gives the first point's delays and the output levels) | `damage_char_corner_parser` (the issue's input: a copy of gen/tables.tcl whose tag reader wants three digits after the n: char_tt_n05C must fail), `damage_char_corner_unusable` (nothing planted: dls_buf_2 at ss_065C, whose output settles at 0.76 VDD: char_ss_065C must fail naming VOH) |
+| (the characterizer's gates) | every input state's settled level clears VOH and VOL, else the cell has no tables at that corner; every operating point lies within 5% of VDD of its state's settled level (tests/char_corner.tcl `levels`, on dls_nand2_1's run at ss_065C) | `damage_char_voh_past`, `damage_char_voh_inside` (the level at !A&!B, a settling run's, planted at 0.79 and 0.81 VDD), `damage_char_vol_past`, `damage_char_vol_inside` (at A&B, 0.11 and 0.09 VDD), `damage_char_op_past_above`, `_past_below`, `_inside_above`, `_inside_below` (the operating point at !A&!B 1.02 and 0.98 times 5% of VDD above and below its settled level) |
+| `badinput_corner_*` | a corner tag other than the form make corners writes (`tt_25C`, `tt_n5C`, `tt_n005C`, `xx_025C`, `tt_025`, `TT_025C`) ends sim/char.tcl in one line naming `corner` and the allowed form (a process of the kit's fet corners and three characters of whole degrees C, n for minus), non-zero, nothing written; tags are written and read in one place (gen/tables.tcl `lasso::corner_tag`, `lasso::parse_corner_tag`), the sweep's list from tables/families.tcl | `badinput_corner_twin` (`tt_n05C` must not be refused as a corner) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
 | `arc_resim_<corner>` | every Liberty entry of every arc of every logic cell against a simulation built apart from the characterizer and its writer (tests/arc_resim.tcl): each arc (one per input, a copy of the cell on a supply of its own, the other inputs on the rails where that input controls the output) at six points of the library's index (its four corners, its middle and the point its header states the pin capacitance at), each input edge a transient of its own from the operating point before it, at fixed steps of 1/200 of the shorter of the output's transition and its delay (from a coarse run first), on a netlist assembled apart (the RC netlist's devices and resistors, the C-only netlist's capacitors lumped on each net's named node); which input edge makes the output rise is what the simulation shows.  Checked: cell_rise, cell_fall, rise_transition, fall_transition within 2% and 3% of the simulation, rise_power and fall_power within 5% of the arc's largest energy plus 1% of the edge's supply energy (the internal energy is that, less the load's and the leakage's: a DLS buffer's rise at ss into 100 fF is 2.9 fJ of 34 fJ), rise_capacitance, fall_capacitance and capacitance within 2%; the measurement reads from the library only its conditions (units, thresholds, supply, index, the capacitance's point), and is judged in a step of its own, so a copy of a library is judged against the same measurement.  Measured (every logic cell, tt and ss): delays within 0.9%, transitions 0.7%, capacitances 0.4%, energies at most 0.52 of their limit (a DLS buffer's rise at ss into 100 fF) | `damage_liberty_delay_halved` (cell_rise of dls_inv_2 halved), `damage_liberty_delay_halved_b` (cell_rise of nand2_1's B arc halved, its A arc left alone), `damage_rccap_raw` (above), `damage_inputs_swapped_arc` (the nand2_1 of `damage_inputs_swapped`, A and B exchanged on its series stack, extracted: its arcs against the library's); `damage_entries_*` (tests/cases/liberty_entries.plants, tests/damage_entries.tcl, in copies of the committed libraries): the case tests/fixtures/c-liberty-entries (nand2_1's B capacitances halved, dls_inv_4's A capacitances doubled, inv_4's rise and fall transitions exchanged, clkbuf_4's cell_rise and cell_fall exchanged at ss, dls_inv_2's rise and fall power exchanged, buf_8's rise_power halved: each must fail naming the cell and the entry; dls_buf_2's cell_leakage_power doubled: `leakage_when`), each committed library unchanged (every cell must pass both checks), and per table (cell_rise, cell_fall, both transitions, both powers, both capacitances), nand2_1's B arc at tt and dls_nand2_1's at ss, one entry set 1.05 times its allowed difference above and below the simulation (must fail naming the table) and 0.95 times (must pass) |
 | `leakage_when_<corner>` | each `when` state's leakage_power of every logic cell equals the benches' operating point in that input vector, and its cell_leakage_power their mean, (sim/bench.tcl's op deck: a run apart from the characterizer's), within 5% plus VDD times the family's abstol (the solver's current resolution, below which the characterizer writes 0: 18 fW for CMOS, 0.04 fW for DLS), tt and ss; every input state named once.  Measured: the CMOS inverters and buffers agree within 0.05% (the Liberty's four digits), the DLS cells within 2.6% (dls_inv_8, A=0 at tt: a DLS inner node held by femtoamps alone settles within the solver's voltage tolerance) | `damage_liberty_when_swapped` (nand2_1's most and least leaking states' `when` swapped in a copy of the CMOS tt library), `damage_liberty_leak_over`, `damage_liberty_leak_under` (one state's value 1.02 times the tolerance above and below the bench's; a copy 0.98 times off must pass) |
