@@ -85,10 +85,27 @@ namespace eval char {
     # an operating point's output within this fraction of VDD of the level
     # a transient settled to in its state (op_leakage)
     variable op_within 0.05
+    # Where Newton and gmin stepping find no operating point (DLS cells at
+    # ss, -5 C, whose nodes move on femtoamps), ngspice's transient op runs
+    # this many holds in steps of a hundredth of one: its default 10 us left
+    # dls_inv_8's output at 0.046 V with A high, against 0.0048 V where a
+    # transient settles.  Source stepping is off: after it ngspice ran the
+    # next transient from uic with its sources scaled down (that
+    # dls_inv_8's output settled high at 0.29 V, 0.72 VDD, its switch
+    # points 0.69 times those of the same run without it).
+    variable optran_holds 10
 }
 
 proc char::unit_seconds {unit} {
     return [dict get {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12} $unit]
+}
+
+# ngspice's order for the operating point of every run of a deck: the
+# initial iteration, gmin stepping, no source stepping, then the transient
+# op over optran_holds holds (see above).
+proc char::optran_line {hold} {
+    set step [expr {$hold / 100}]
+    return "optran 1 1 0 [sim::num $step] [sim::num [expr {$char::optran_holds * $hold}]] 0"
 }
 
 # The family's settling hold at a process corner; a corner the family does
@@ -474,7 +491,9 @@ proc char::settle_lines {family hold v arcs held} {
             lappend lines "alter @[dict get $arc src]\[pwl\] = \[ 0 $a [sim::num $r] $a [sim::num [expr {2 * $r}]] $b $far $b \]"
             incr i
         }
-        lappend lines "tran [sim::num [expr {$hold / 400}]] [sim::num $te]" "meas tran vy find v(y) at=[sim::num $te]" \
+        # run a little past the level's time: a `find at` the run's last point may miss
+        lappend lines "tran [sim::num [expr {$hold / 400}]] [sim::num [expr {$te + $hold / 100}]]" \
+            "meas tran vy find v(y) at=[sim::num $te]" \
             "echo DATA settle state=$s vy=\$&vy" "destroy all"
     }
     return $lines
@@ -517,7 +536,7 @@ proc char::logic_deck {name family tag dir} {
     foreach k {1 2} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }
-    lappend lines ".control" "set noaskquit" {*}[leakage_lines $v $arcs] \
+    lappend lines ".control" "set noaskquit" [optran_line $hold] {*}[leakage_lines $v $arcs] \
         {*}[settle_lines $family $hold $v $arcs [dict keys [static_states $cell]]]
     foreach arc $arcs {
         lappend lines "* arc [dict get $arc pin] to $out" {*}[side_lines $arcs $arc $v $far] \
@@ -569,7 +588,7 @@ proc char::support_deck {names family tag dir} {
         }
         lappend lines ".include \"$net\"" "V_$name v_$name 0 dc $v" [sim::inst $name $net $name $map]
     }
-    lappend lines ".control" "set noaskquit" "op" "echo DATA op [join $probes]"
+    lappend lines ".control" "set noaskquit" [optran_line [hold_of $fam $corner]] "op" "echo DATA op [join $probes]"
     if {[llength $meas]} {
         lappend lines "tran [expr {$pin_ramp / 100}] [expr {4 * $pin_ramp}]" {*}$meas "echo DATA pin [join $pinprobes]"
     }
