@@ -75,7 +75,8 @@ proc lib::header {family tag corner temp idx absent} {
         " * solver's current resolution, abstol).  Support cells: leakage at the operating point."]
     # a cell whose output misses VOH or VOL here is left out, named with its levels
     dict for {cell why} $absent {lappend out " * Not in this library: $cell does not work at this corner: $why."}
-    lappend out " */" "library ($name) \{" "  technology (cmos);" "  delay_model : table_lookup;"
+    lset out end "[lindex $out end] */"
+    lappend out "library ($name) \{" "  technology (cmos);" "  delay_model : table_lookup;"
     dict for {k val} $units {lappend out "  $k : \"[format $val $unit]\";"}
     lappend out "  capacitive_load_unit (1, ff);" \
         "  nom_process : 1.0;" "  nom_voltage : [num $v];" "  nom_temperature : [num $temp];" \

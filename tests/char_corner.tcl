@@ -17,10 +17,13 @@
 #       bad corner tags end sim/char.tcl in one line naming the corner and
 #       the allowed form, exit non-zero, nothing written (badinput_corner_*);
 #       badinput_corner_twin: a good tag must be judged not refused
-#   tclsh tests/char_corner.tcl parser CELL FAMILY TAG DIR
-#       damage_char_corner_parser, the issue's input: a copy of the tree
-#       whose tag reader wants three digits after the n; char_TAG must fail
-# Env (parser): EXTDIR.
+#   tclsh tests/char_corner.tcl plant NAME CELL FAMILY TAG DIR
+#       damage_char_NAME: CELL characterized at TAG from a copy of the tree
+#       with a plant (below); char_TAG must fail.  corner_parser, the
+#       issue's input: the tag reader wants three digits after the n;
+#       source_stepping: ngspice's default operating point, source stepping
+#       on and a 10 us transient op
+# Env (plant): EXTDIR.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sim char.tcl]
 
@@ -143,7 +146,18 @@ proc badtags {dir} {
     result [string match bad* $v] sim/char.tcl badinput_corner_twin "'tt_n05C' must not be refused as a corner: [string range $v 4 end]"
 }
 
-proc parser {cell family tag dir} {
+# The plants, each a string of a file the characterizer reads and what it
+# becomes in a copy of the tree.
+set plants {
+    corner_parser {gen/tables.tcl {(n\d\d|\d{3})} {(n\d{3}|\d{3})}
+        "gen/tables.tcl reading three digits after the n (the reader before issue 52)"}
+    source_stepping {sim/char.tcl {optran 1 1 0 [sim::num $step] [sim::num [expr {$char::optran_holds * $hold}]] 0}
+        {optran 1 1 1 100n 10u 0}
+        "sim/char.tcl leaving ngspice its default operating point (source stepping on, a 10 us transient op)"}
+}
+
+proc plant {name cell family tag dir} {
+    lassign [dict get $::plants $name] file from to what
     set copy [file join $dir tree]
     file delete -force $copy
     file mkdir [file join $copy gen] [file join $copy sim]
@@ -151,17 +165,17 @@ proc parser {cell family tag dir} {
     foreach d {tech tables} {file link -symbolic [file join $copy $d] [file join $::root $d]}
     foreach f {lib.tcl char.tcl} {file copy [file join $::root sim $f] [file join $copy sim $f]}
     foreach f [glob -directory [file join $::root gen] *.tcl] {
-        if {[file tail $f] ne "tables.tcl"} {file link -symbolic [file join $copy gen [file tail $f]] $f}
+        file link -symbolic [file join $copy gen [file tail $f]] $f
     }
-    set text [lasso::read_file [file join $::root gen tables.tcl]]
-    set good {(n\d\d|\d{3})}
-    if {[string first $good $text] < 0} {error "char_corner: no tag reader in gen/tables.tcl"}
-    lasso::write_file [file join $copy gen tables.tcl] [string map [list $good {(n\d{3}|\d{3})}] $text]
+    set text [lasso::read_file [file join $::root $file]]
+    if {[string first $from $text] < 0} {error "char_corner: '$from' is not in $file"}
+    file delete [file join $copy $file]
+    lasso::write_file [file join $copy $file] [string map [list $from $to] $text]
     set dat [file join $dir $cell.dat]
     file delete -force $dat
     catch {exec tclsh [file join $copy sim char.tcl] $family $tag $dat $cell 2>@1} msg
     lassign [judge_dat $dat $cell $family $tag] bad
-    result [expr {$bad ne ""}] $cell damage_char_corner_parser "planted gen/tables.tcl reading three digits after the n (the reader before issue 52): char_$tag must fail; it says: [expr {$bad eq "" ? "tables written" : $bad}] (char: [lindex [split $msg \n] 0])"
+    result [expr {$bad ne ""}] $cell damage_char_$name "planted $what: char_$tag must fail; it says: [expr {$bad eq "" ? "tables written" : $bad}] (char: [lindex [split $msg \n] 0])"
 }
 
 set mode [lindex $argv 0]
@@ -170,10 +184,10 @@ switch $mode {
     unusable {unusable {*}[lrange $argv 1 end]}
     levels {levels {*}[lrange $argv 1 end]}
     badtags {badtags [file normalize [lindex $argv 1]]}
-    parser {
-        lassign [lrange $argv 1 end] cell family tag dir
+    plant {
+        lassign [lrange $argv 1 end] name cell family tag dir
         file mkdir $dir
-        parser $cell $family $tag [file normalize $dir]
+        plant $name $cell $family $tag [file normalize $dir]
     }
-    default {error "char_corner: mode '$mode' is unknown (allowed: probe unusable levels badtags parser)"}
+    default {error "char_corner: mode '$mode' is unknown (allowed: probe unusable levels badtags plant)"}
 }

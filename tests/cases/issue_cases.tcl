@@ -55,8 +55,10 @@ part "case c-nor2-settled: every row within its tolerance" {check case_nor2_sett
 # tables; the tag reader and the characterizer's gates can fail
 part "case c-corners: inv_1 at tt_n05C, dls_inv_1 at ff_n05C, dls_nand2_1 at ss_065C characterized" \
     {check char_tt_n05C lasso__inv_1} {check char_ff_n05C lasso__dls_inv_1} {check char_ss_065C lasso__dls_nand2_1}
-part "case c-corners: the tag reader the issue found refused, a cell under VOH at its corner has no tables" \
-    {damage damage_char_corner_parser} {damage damage_char_corner_unusable}
+part "case c-corners: dls_inv_4 at ss_n05C, where ngspice's operating points need the characterizer's order" \
+    {check char_ss_n05C lasso__dls_inv_4}
+part "case c-corners: the tag reader the issue found and ngspice's default operating point caught, a cell under VOH at its corner has no tables" \
+    {damage damage_char_corner_parser} {damage damage_char_source_stepping} {damage damage_char_corner_unusable}
 part "case c-corners: settled levels just past and inside VOH and VOL, an operating point just past and inside its settled level" \
     {*}[lmap n {voh_past voh_inside vol_past vol_inside op_past_above op_past_below op_inside_above op_inside_below} {list damage damage_char_$n}]
 part "case c-corners: a bad corner tag refused in one line" \

@@ -472,8 +472,8 @@ compared.
 | command | writes |
 | --- | --- |
 | `make lef`, `make update-lef` | `build/lef/lasso.lef` (SITE `lasso12t`, every macro), `lasso.tracks` (OpenROAD `make_tracks` for li1..met5 from the template) and `lasso.tapcell` (the tap rule as a `tapcell` command); `update-lef` copies them to `lib/` |
-| `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, each point a transient per input edge, each from the operating point of the input state before it (the state a block holds when that input has been still: a node that settles through devices in series or off creeps after an edge, CMOS nor2's s1 for microseconds, a DLS cell's inner nodes at ss for seconds, and an edge run after another came out fast: nor2_2's rise through A by up to 12%, and after a hold from all nodes at 0, dls_nand2_1's fall through B at ss by 4%; each DLS cell's operating point, each input and state, tt and ss, lies within 0.3 mV on every node of where a transient settles 30 s after an edge: `tclsh sim/settle.tcl CELL CORNER PIN LEVEL DIR`), on the trapezoidal rule (the benches' gear ran these steps near first order, an output lagging by about half a step: that fall came out 4% fast), each edge's part running past the end of the input ramp (a part that ended with the output's window left the rest of a slow ramp out: inv_4's energy at ss, 1.5 ns, 5% low, its input charge 9%), the energy and input charge taken until five output transitions past the output's 50% or the ramp's end, whichever is later, less each state's leakage at its operating point, and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power, each operating point within 5% of VDD of the level a transient settled to in its state: the arcs' static runs hold most states, a settling run (an edge from the state one input away, then the family's hold) each of the others, nand2's !A&!B, nor2's A&B; where a settled level misses VOH or VOL the cell has no tables at that corner and the library leaves it out, naming it and the level in its header) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
-| `make corners` | the same at tt, ss and ff at -5, 25 and 65 C into `build/lib` (not committed, not in CI) |
+| `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: one ngspice process per cell and corner; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, each point a transient per input edge, each from the operating point of the input state before it (the state a block holds when that input has been still: a node that settles through devices in series or off creeps after an edge, CMOS nor2's s1 for microseconds, a DLS cell's inner nodes at ss for seconds, and an edge run after another came out fast: nor2_2's rise through A by up to 12%, and after a hold from all nodes at 0, dls_nand2_1's fall through B at ss by 4%; each DLS cell's operating point, each input and state, tt and ss, lies within 0.3 mV on every node of where a transient settles 30 s after an edge: `tclsh sim/settle.tcl CELL CORNER PIN LEVEL DIR`), on the trapezoidal rule (the benches' gear ran these steps near first order, an output lagging by about half a step: that fall came out 4% fast), each edge's part running past the end of the input ramp (a part that ended with the output's window left the rest of a slow ramp out: inv_4's energy at ss, 1.5 ns, 5% low, its input charge 9%), the energy and input charge taken until five output transitions past the output's 50% or the ramp's end, whichever is later, less each state's leakage at its operating point, and the input's capacitance; leakage in every input state, each a `when` state of the Liberty with their mean as cell_leakage_power, each operating point within 5% of VDD of the level a transient settled to in its state: the arcs' static runs hold most states, a settling run (an edge from the state one input away, then the family's hold) each of the others, nand2's !A&!B, nor2's A&B; where a settled level misses VOH or VOL the cell has no tables at that corner and the library leaves it out, naming it and the level in its header; every operating point by Newton, gmin stepping, then ngspice's transient op over ten holds, never source stepping: at ss, -5 C, where DLS nodes move on femtoamps and the first two fail, ngspice's source stepping left the next run from uic with its sources scaled (dls_inv_8 settled high at 0.72 VDD, its switch points 0.69 times), and its default 10 us transient op left A-high's output at 0.046 V against 0.0048 V settled) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
+| `make corners` | the same at tt, ss and ff at -5, 25 and 65 C (tags `*_n05C`, `*_025C`, `*_065C`: `tclsh gen/list.tcl corners`, from tables/families.tcl) into `build/lib`; not committed, and in CI only one cell at four of its corners (`char_<tag>`, below).  Measured, `make -k -j2 corners` after a `make test` build, 2 cores, 62 min: 17 of the 18 libraries.  `lasso__ss_n05C_1v80.lib` is not made: at ss, -5 C, buf_8's edge at point (1, 0) stops ngspice (time step too small at vinc_a's branch: the C-only copy's input source, driving gates alone, rings on the trapezoidal rule, as in buf_16's reference run); a 1 kohm resistor in that source's lead lets the cell run, but moves 25 C leakage in its fourth digit (inv_1's !A at ss: 71.28 against 71.31 fW) and so the committed libraries: not done.  `lasso_dls__ss_065C_0v40.lib` leaves out lasso__dls_buf_2 and says so in its header: at ss, 65 C its output settles high at 0.304 V (0.76 VDD, under VOH 0.80 VDD; a transient held 100 s gives the same), so it does not work there.  dls_nand2_1 and _2 hold Y at 0.359 V (0.90 VDD) there with both inputs low, as a transient does: a real level, once judged against the rail |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells (`ACC_CELLS`) against the fine-step reference run (`CHAR_REFERENCE=1`: breakpoints five times denser over the whole run, three times the tail), each entry within its stated error (`sim/char_compare.tcl`; CI checks dls_inv_1, `char_accuracy`) |
 | `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (and a DLS cell's skew tolerance per input, tt and ss): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state, and for a DLS cell its switch points per input and its inner nodes per input vector from the tt bench; and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the bench reads the netlist in a canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
 | `make reports` | `reports/dls.md`, `reports/cmos.md` (above) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
@@ -487,7 +487,7 @@ compared.
 | `readme_sites` | each width the Cells table above states in sites ("(N and M sites", the row's cells in order; "against the kit's P and Q", their kit twins) equals its macro's SIZE over the 0.46 um site: in `lib/lasso.lef`, in a generator call's LEF for a cell outside the library (`lasso__nand3_1`), in the kit's `sky130_fd_sc_hd.lef` for a twin; the line names each cell that differs, and fails when the table states none (tests/readme_sites.tcl) | `damage_readme_sites` (a copy of README.md with the table's first count one higher: must fail naming that cell) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes) |
-| `char_<tag>` | a part of `make corners` in CI (the case tests/fixtures/c-corners): `char_tt_n05C` lasso__inv_1, `char_ff_n05C` lasso__dls_inv_1, `char_ss_065C` lasso__dls_nand2_1, each characterized through the rule `make corners` uses, its record holding every arc's tables at that corner (the line gives the first point's delays and the output levels) | `damage_char_corner_parser` (the issue's input: a copy of gen/tables.tcl whose tag reader wants three digits after the n: char_tt_n05C must fail), `damage_char_corner_unusable` (nothing planted: dls_buf_2 at ss_065C, whose output settles at 0.76 VDD: char_ss_065C must fail naming VOH) |
+| `char_<tag>` | a part of `make corners` in CI (the case tests/fixtures/c-corners): `char_tt_n05C` lasso__inv_1, `char_ff_n05C` lasso__dls_inv_1, `char_ss_065C` lasso__dls_nand2_1, `char_ss_n05C` lasso__dls_inv_4, each characterized through the rule `make corners` uses, its record holding every arc's tables at that corner (the line gives the first point's delays and the output levels) | `damage_char_corner_parser` (the issue's input: a copy of gen/tables.tcl whose tag reader wants three digits after the n: char_tt_n05C must fail), `damage_char_source_stepping` (a copy of sim/char.tcl leaving ngspice its default operating point, source stepping on and a 10 us transient op: char_ss_n05C must fail), `damage_char_corner_unusable` (nothing planted: dls_buf_2 at ss_065C, whose output settles at 0.76 VDD: char_ss_065C must fail naming VOH) |
 | (the characterizer's gates) | every input state's settled level clears VOH and VOL, else the cell has no tables at that corner; every operating point lies within 5% of VDD of its state's settled level (tests/char_corner.tcl `levels`, on dls_nand2_1's run at ss_065C) | `damage_char_voh_past`, `damage_char_voh_inside` (the level at !A&!B, a settling run's, planted at 0.79 and 0.81 VDD), `damage_char_vol_past`, `damage_char_vol_inside` (at A&B, 0.11 and 0.09 VDD), `damage_char_op_past_above`, `_past_below`, `_inside_above`, `_inside_below` (the operating point at !A&!B 1.02 and 0.98 times 5% of VDD above and below its settled level) |
 | `badinput_corner_*` | a corner tag other than the form make corners writes (`tt_25C`, `tt_n5C`, `tt_n005C`, `xx_025C`, `tt_025`, `TT_025C`) ends sim/char.tcl in one line naming `corner` and the allowed form (a process of the kit's fet corners and three characters of whole degrees C, n for minus), non-zero, nothing written; tags are written and read in one place (gen/tables.tcl `lasso::corner_tag`, `lasso::parse_corner_tag`), the sweep's list from tables/families.tcl | `badinput_corner_twin` (`tt_n05C` must not be refused as a corner) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
@@ -560,8 +560,8 @@ RC corner the spec names (`build/block/BLOCK/route.{nom,max,min}.spef`);
 each corner's checks read that corner's Liberty and the SPEF of its RC
 corner.  make times a block at each corner of the spec whose Liberty this
 run has (`CORNERS`, default `tt_025C ss_025C`); ff with its Liberty built
-(`make build/lib/lasso__ff_025C_1v80.lib`; the DLS one stops today:
-sim/char.tcl finds no end level, `ve`, for one dls_inv_8 edge at ff):
+(`make build/lib/lasso__ff_025C_1v80.lib build/lib/lasso_dls__ff_025C_0v40.lib`,
+both among `make corners`' libraries):
 `make block-results LIBDIR=build/lib CORNERS="tt_025C ss_025C ff_025C"`.
 
 | check | what it proves | damage that proves it can fail |
