@@ -487,7 +487,7 @@ compared.
 | `readme_sites` | each width the Cells table above states in sites ("(N and M sites", the row's cells in order; "against the kit's P and Q", their kit twins) equals its macro's SIZE over the 0.46 um site: in `lib/lasso.lef`, in a generator call's LEF for a cell outside the library (`lasso__nand3_1`), in the kit's `sky130_fd_sc_hd.lef` for a twin; the line names each cell that differs, and fails when the table states none (tests/readme_sites.tcl) | `damage_readme_sites` (a copy of README.md with the table's first count one higher: must fail naming that cell) |
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.4% and 7.1%; with half of them, 0.9% and 1.9%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes) |
-| `char_<tag>` | a part of `make corners` in CI (the case tests/fixtures/c-corners): `char_tt_n05C` lasso__inv_1, `char_ff_n05C` lasso__dls_inv_1, `char_ss_065C` lasso__dls_nand2_1, `char_ss_n05C` lasso__dls_inv_4, each characterized through the rule `make corners` uses, its record holding every arc's tables at that corner (the line gives the first point's delays and the output levels) | `damage_char_corner_parser` (the issue's input: a copy of gen/tables.tcl whose tag reader wants three digits after the n: char_tt_n05C must fail), `damage_char_source_stepping` (a copy of sim/char.tcl leaving ngspice its default operating point, source stepping on and a 10 us transient op: char_ss_n05C must fail), `damage_char_corner_unusable` (nothing planted: dls_buf_2 at ss_065C, whose output settles at 0.76 VDD: char_ss_065C must fail naming VOH) |
+| `char_<tag>` | a part of `make corners` in CI (the case tests/fixtures/c-corners): `char_tt_n05C` lasso__inv_1, `char_ff_n05C` lasso__dls_inv_1, `char_ss_065C` lasso__dls_nand2_1, `char_ss_n05C` lasso__dls_inv_4, each characterized through the rule `make corners` uses, its record holding every arc's tables at that corner (the line gives the first point's delays and the output levels).  These checks and their damage (`make corner-results`, from no characterization) took 37 s on 2 jobs, 58 s of CPU | `damage_char_corner_parser` (the issue's input: a copy of gen/tables.tcl whose tag reader wants three digits after the n: char_tt_n05C must fail), `damage_char_source_stepping` (a copy of sim/char.tcl leaving ngspice its default operating point, source stepping on and a 10 us transient op: char_ss_n05C must fail), `damage_char_corner_unusable` (nothing planted: dls_buf_2 at ss_065C, whose output settles at 0.76 VDD: char_ss_065C must fail naming VOH) |
 | (the characterizer's gates) | every input state's settled level clears VOH and VOL, else the cell has no tables at that corner; every operating point lies within 5% of VDD of its state's settled level (tests/char_corner.tcl `levels`, on dls_nand2_1's run at ss_065C) | `damage_char_voh_past`, `damage_char_voh_inside` (the level at !A&!B, a settling run's, planted at 0.79 and 0.81 VDD), `damage_char_vol_past`, `damage_char_vol_inside` (at A&B, 0.11 and 0.09 VDD), `damage_char_op_past_above`, `_past_below`, `_inside_above`, `_inside_below` (the operating point at !A&!B 1.02 and 0.98 times 5% of VDD above and below its settled level) |
 | `badinput_corner_*` | a corner tag other than the form make corners writes (`tt_25C`, `tt_n5C`, `tt_n005C`, `xx_025C`, `tt_025`, `TT_025C`) ends sim/char.tcl in one line naming `corner` and the allowed form (a process of the kit's fet corners and three characters of whole degrees C, n for minus), non-zero, nothing written; tags are written and read in one place (gen/tables.tcl `lasso::corner_tag`, `lasso::parse_corner_tag`), the sweep's list from tables/families.tcl | `badinput_corner_twin` (`tt_n05C` must not be refused as a corner) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
