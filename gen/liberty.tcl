@@ -21,6 +21,7 @@ proc lib::volt_tag {v} {
 }
 
 proc lib::name {family tag} {
+    lasso::parse_corner_tag $tag
     set fam [lasso::family_spec $family]
     set prefix [expr {$family eq "cmos" ? "lasso" : "lasso_$family"}]
     return ${prefix}__${tag}_[volt_tag [dict get $fam vdd]]
@@ -52,7 +53,7 @@ proc lib::cell_area {celldir name} {
     return [expr {($x1 - $x0) * $u * ($y1 - $y0) * $u}]
 }
 
-proc lib::header {family tag corner temp idx} {
+proc lib::header {family tag corner temp idx absent} {
     variable units
     set fam [lasso::family_spec $family]
     set v [dict get $fam vdd]
@@ -73,8 +74,11 @@ proc lib::header {family tag corner temp idx} {
         " * A quasi-static ramp up and down with a settling hold at each input state gives the switch points and the" \
         " * output levels; leakage per input state is the supply current of the C-only netlist settled by a transient" \
         " * from all nodes at 0, with gmin a hundredth of the runs' (sim/lib.tcl settle_lines; 0 where below the" \
-        " * solver's current resolution, abstol).  Support cells: leakage settled the same way, a pin's with it at VDD. */" \
-        "library ($name) \{" "  technology (cmos);" "  delay_model : table_lookup;"]
+        " * solver's current resolution, abstol).  Support cells: leakage settled the same way, a pin's with it at VDD."]
+    # a cell whose output misses VOH or VOL here is left out, named with its levels
+    dict for {cell why} $absent {lappend out " * Not in this library: $cell does not work at this corner: $why."}
+    lset out end "[lindex $out end] */"
+    lappend out "library ($name) \{" "  technology (cmos);" "  delay_model : table_lookup;"
     dict for {k val} $units {lappend out "  $k : \"[format $val $unit]\";"}
     lappend out "  capacitive_load_unit (1, ff);" \
         "  nom_process : 1.0;" "  nom_voltage : [num $v];" "  nom_temperature : [num $temp];" \
@@ -238,18 +242,24 @@ proc lib::support_cell {name r area} {
 proc lib::write {family tag celldir out dats} {
     set logic {}
     set support {}
+    set absent [dict create]
     foreach path $dats {
         set d [lasso::read_file $path]
         if {[dict get $d family] ne $family || [dict get $d corner] ne $tag} {
             error "liberty: $path holds [dict get $d family] [dict get $d corner], not $family $tag"
         }
-        if {[dict exists $d support]} {set support [dict get $d support]} else {lappend logic $d}
+        if {[dict exists $d support]} {
+            set support [dict get $d support]
+        } elseif {[dict exists $d unusable]} {
+            dict set absent [dict get $d name] [dict get $d unusable]
+        } else {
+            lappend logic $d
+        }
     }
-    if {![llength $logic]} {error "liberty: $family $tag has no logic cell"}
+    if {![llength $logic]} {error "liberty: $family $tag has no logic cell[join [lmap {c why} $absent {string cat "; $c: " $why}] {}]"}
     set idx [dict get [lindex $logic 0] index]
-    regexp {^([a-z]+)_(n?)(\d+)C$} $tag -> corner neg deg
-    set temp [expr {($neg eq "n" ? -1 : 1) * [scan $deg %d]}]
-    set lines [header $family $tag $corner $temp $idx]
+    lassign [lasso::parse_corner_tag $tag] corner temp
+    set lines [header $family $tag $corner $temp $idx $absent]
     # cells in library order (the tables' order), as lasso::library_cells
     # gives, then any variant (make cell) by name
     set order [lmap c [lasso::library_cells] {lasso::cell_name {*}$c}]

@@ -83,18 +83,30 @@ namespace eval char {
     variable delay_at 0.5
     variable slew_lo 0.2
     variable slew_hi 0.8
+    # the leakage deck's output within this fraction of VDD of the level
+    # a transient run settled to in its state (settled_leakage)
+    variable op_within 0.05
+    # Where Newton and gmin stepping find no operating point (DLS cells at
+    # ss, -5 C, whose nodes move on femtoamps), ngspice's transient op runs
+    # this many holds in steps of a hundredth of one: its default 10 us left
+    # dls_inv_8's output at 0.046 V with A high, against 0.0048 V where a
+    # transient settles.  Source stepping is off: after it ngspice ran the
+    # next transient from uic with its sources scaled down (that
+    # dls_inv_8's output settled high at 0.29 V, 0.72 VDD, its switch
+    # points 0.69 times those of the same run without it).
+    variable optran_holds 10
 }
 
 proc char::unit_seconds {unit} {
     return [dict get {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12} $unit]
 }
 
-# tt_025C -> {tt 25}, ff_n05C -> {ff -5}
-proc char::parse_corner {tag} {
-    if {![regexp {^([a-z]{2})_(n?)(\d{3})C$} $tag -> proc neg deg]} {
-        error "corner: '$tag' is not PROCESS_TEMP such as tt_025C or ff_n05C"
-    }
-    return [list $proc [expr {($neg eq "n" ? -1 : 1) * [scan $deg %d]}]]
+# ngspice's order for the operating point of every run of a deck: the
+# initial iteration, gmin stepping, no source stepping, then the transient
+# op over optran_holds holds (see above).
+proc char::optran_line {hold} {
+    set step [expr {$hold / 100}]
+    return "optran 1 1 0 [sim::num $step] [sim::num [expr {$char::optran_holds * $hold}]] 0"
 }
 
 # The family's settling hold at a process corner; a corner the family does
@@ -115,7 +127,7 @@ proc char::hold_of {fam corner} {
 # ringing on a source that drives capacitors alone stopped buf_16's
 # fine-step reference run (time step too small at vinc_a's branch).
 proc char::frame {family tag} {
-    lassign [parse_corner $tag] corner temp
+    lassign [lasso::parse_corner_tag $tag] corner temp
     set fam [lasso::family_spec $family]
     dict set fam temp $temp
     dict set fam spice [regsub {method=\S+} [dict get $fam spice] "method=trap xmu=0.49"]
@@ -486,13 +498,58 @@ proc char::support_copies {names} {
     return $out
 }
 
+# The input states the arcs' static runs hold (sim::vectors' numbering),
+# each with the first run holding it: {pin value}, that arc's input low or
+# high, the others at its side values.
+proc char::static_states {cell} {
+    set ins [lasso::pins_of $cell input]
+    set out [dict create]
+    foreach arc [sim::arcs $cell] {
+        set p [dict get $arc pin]
+        foreach x {0 1} {
+            set s [sim::vector_of $ins [dict merge [dict get $arc side] [dict create $p $x]]]
+            if {![dict exists $out $s]} {dict set out $s [list $p $x]}
+        }
+    }
+    return $out
+}
+
+# A transient for each input state no static run holds (nand2's !A&!B):
+# from the operating point of the state one input away, that input's edge
+# at the table's fastest slew, then the family's hold; the output at its
+# end is the state's settled level, against which its operating point is
+# judged (the function's rail is no such level: dls_nand2_1 at ss, 65 C,
+# holds Y at 0.359 V with both inputs low, as the transient does).
+proc char::settle_lines {family hold v arcs held} {
+    set far [far $family]
+    set r [start_ramp $family]
+    set te [expr {2 * $r + $hold}]
+    set lines {}
+    for {set s 0} {$s < (1 << [llength $arcs])} {incr s} {
+        if {$s in $held} continue
+        set from [expr {$s ^ 1}]
+        lappend lines "* settle: state $s from state $from, a hold of [sim::num $hold] s"
+        set i 0
+        foreach arc $arcs {
+            lassign [lmap x [list $from $s] {expr {[sim::bit $x $i] ? $v : 0}}] a b
+            lappend lines "alter @[dict get $arc src]\[pwl\] = \[ 0 $a [sim::num $r] $a [sim::num [expr {2 * $r}]] $b $far $b \]"
+            incr i
+        }
+        # run a little past the level's time: a `find at` the run's last point may miss
+        lappend lines "tran [sim::num [expr {$hold / 400}]] [sim::num [expr {$te + $hold / 100}]]" \
+            "meas tran vy find v(y) at=[sim::num $te]" \
+            "echo DATA settle state=$s vy=\$&vy" "destroy all"
+    }
+    return $lines
+}
+
 # The whole deck of a logic cell: the cell on its own supply (VPWR and VPB),
 # an ideal source on each input (a ramp on the input of the arc being
 # run, the others held at its side values), a capacitor on the output
 # through a 0 V meter (the load's charge); four pulse sources on their own
-# give the breakpoint trains.  Sources and loads
-# are set per run with `alter` (input_lines, side_lines).  Per arc: its
-# static run, a pilot and the table points.
+# give the breakpoint trains.  Sources and loads are set per run with
+# `alter` (input_lines, side_lines).  The settling runs of the states no
+# arc holds; per arc: its static run, a pilot and the table points.
 proc char::logic_deck {name family tag dir} {
     lassign [frame $family $tag] corner fam
     set cell [sim::cell $name]
@@ -516,7 +573,8 @@ proc char::logic_deck {name family tag dir} {
     foreach k {1 2} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }
-    lappend lines ".control" "set noaskquit"
+    lappend lines ".control" "set noaskquit" [optran_line $hold] \
+        {*}[settle_lines $family $hold $v $arcs [dict keys [static_states $cell]]]
     foreach arc $arcs {
         lappend lines "* arc [dict get $arc pin] to $out" {*}[side_lines $arcs $arc $v $far] \
             {*}[static_lines $family $corner $v $arc] \
@@ -566,7 +624,7 @@ proc char::support_deck {names family tag dir} {
         }
         lappend lines ".include \"$net\"" "V_$name v_$name 0 dc $v" [sim::inst $name $net $name $map]
     }
-    lappend lines ".control" "set noaskquit" "op" "echo DATA op [join $probes]"
+    lappend lines ".control" "set noaskquit" [optran_line [hold_of $fam $corner]] "op" "echo DATA op [join $probes]"
     if {[llength $meas]} {
         lappend lines "tran [expr {$pin_ramp / 100}] [expr {4 * $pin_ramp}]" {*}$meas "echo DATA pin [join $pinprobes]"
     }
@@ -643,33 +701,74 @@ proc char::arc_row {rows kind pin} {
     return ""
 }
 
+# The level a transient settled to in each input state (sim::vectors'
+# numbering): the static runs' at the end of each hold, the settling runs'
+# for the states no arc holds.
+proc char::settled_levels {cell rows} {
+    set ins [lasso::pins_of $cell input]
+    set held [dict create]
+    dict for {s px} [static_states $cell] {
+        lassign $px p x
+        set static [arc_row $rows static $p]
+        if {$static eq ""} {error "char: no static results for [dict get $cell name], input $p"}
+        dict set held $s [need $static vy_$x]
+    }
+    foreach row $rows {
+        if {[dict get $row kind] eq "settle"} {dict set held [dict get $row state] [need $row vy]}
+    }
+    if {[dict size $held] != (1 << [llength $ins])} {
+        error "char: [dict get $cell name] settled in [dict size $held] input states of [expr {1 << [llength $ins]}]"
+    }
+    return $held
+}
+
+# The settled levels that miss the family's VOH or VOL (the function
+# check's limits): a cell whose output does not reach them at a corner
+# does not work there, and its 20%-80% transitions may not exist
+# (dls_buf_2 at ss, 65 C, settles high at 0.76 VDD).
+proc char::level_faults {cell fam held} {
+    set v [dict get $fam vdd]
+    set ins [lasso::pins_of $cell input]
+    lassign [dict get $cell spec function] o term
+    set faults {}
+    dict for {s y} $held {
+        set want [sim::logic_value $term [sim::values $ins $s]]
+        if {[sim::level_ok $y $want $v $fam]} continue
+        lassign [expr {$want ? [list high VOH voh] : [list low VOL vol]}] level lim key
+        lappend faults [format "%s settles %s at %s V (%.2f VDD) at %s, %s %s %.2f VDD" $o $level [sim::num $y] \
+            [expr {$y / $v}] [sim::when $ins $s] [expr {$want ? "under" : "over"}] $lim [dict get $fam $key]]
+    }
+    return $faults
+}
+
 # Results of a logic cell: per arc its tables (keyed by the output edge)
 # from its edge runs and its static run (the settled states of its input);
 # the cell's output levels and switch points from its first arc; leakage
-# per input state.
+# per input state.  A cell whose settled levels miss VOH or VOL gets no
+# tables: its record says so (`unusable`), and the library leaves it out,
+# saying why (gen/liberty.tcl).
 proc char::logic_results {name family tag rows} {
     lassign [frame $family $tag] corner fam
     set v [dict get $fam vdd]
     set cell [sim::cell $name]
-    set ins [lasso::pins_of $cell input]
+    set held [settled_levels $cell $rows]
+    set faults [level_faults $cell $fam $held]
+    if {[llength $faults]} {
+        return [dict create name $name family $family corner $tag vdd $v unusable [join $faults "; "]]
+    }
     set idx [dict get $char::index $family]
     set want [expr {2 * [llength [dict get $idx slew]] * [llength [dict get $idx load]]}]
     set arcs [dict create]
-    # input vector -> the output level a static run settled to there
-    set held [dict create]
     set misses 0
     foreach arc [arcs $cell] {
         set p [dict get $arc pin]
         set sense [dict get $arc sense]
         set static [arc_row $rows static $p]
-        if {$static eq ""} {error "char: no static results for $name, input $p"}
         set states [dict create]
         foreach in {0 1} {
             # the state's currents: the operating point each run starts from
             set start [first_run $rows $p [expr {$in ? "fall" : "rise"}]]
             dict set states $in [dict create level [need $static vy_$in] idd [need $start id] iin [need $start ia]]
-            set s [sim::vector_of $ins [dict merge [dict get $arc side] [dict create $p $in]]]
-            if {![dict exists $held $s]} {dict set held $s [need $static vy_$in]}
         }
         set tables [dict create]
         set n 0
@@ -711,20 +810,20 @@ proc char::when_order {n} {
 }
 
 # Leakage per `when` state from the leakage deck's settled row (char::
-# leak_deck, logic_copies), each state checked to hold the output within 5% of VDD of the
-# level a static transient settled to in that state, or where none held
-# it, of the rail the function gives.
+# leak_deck, logic_copies), each state checked to hold the output within
+# op_within of VDD of the level a transient run settled to in that state
+# (settled_levels): a run from every node at 0 can settle in a wrong state.
 proc char::settled_leakage {cell fam rows held} {
     set name [dict get $cell name]
     set v [dict get $fam vdd]
     set ins [lasso::pins_of $cell input]
-    lassign [dict get $cell spec function] o term
+    set o [lindex [dict get $cell spec function] 0]
     set row [sim::settled [lsearch -inline -index 1 -exact $rows leak] [sim::spice_option $fam abstol]]
     set leak [dict create]
     for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
         set y [need $row $s.$o]
-        set want [expr {[dict exists $held $s] ? [dict get $held $s] : [sim::logic_value $term [sim::values $ins $s]] * $v}]
-        if {abs($y - $want) > 0.05 * $v} {
+        set want [dict get $held $s]
+        if {abs($y - $want) > $char::op_within * $v} {
             error "char: $name settled at [sim::when $ins $s] holds $o at [sim::num $y] V, not near its settled [sim::num $want] V"
         }
         dict set leak $s [leakage_of $fam [need $row $s.idd]]
@@ -775,14 +874,23 @@ proc char::run {family tag outfile names} {
     return $res
 }
 
+# sourced by a test for its procs: no run
+if {[file normalize [info script]] ne [file normalize $argv0]} return
+
 lassign $argv family tag outfile
 set names [lrange $argv 3 end]
 if {$family ni [dict keys $lasso::families] || ![llength $names]} {
     puts stderr "usage: tclsh sim/char.tcl FAMILY(dls|cmos) CORNER_TAG OUTFILE CELL..."
     exit 2
 }
+set bad [lasso::corner_tag_error $tag]
+if {$bad ne ""} {
+    puts stderr "char: $bad"
+    exit 2
+}
 set t0 [clock milliseconds]
 set res [char::run $family $tag $outfile $names]
 set note ""
 if {[dict exists $res window_misses]} {append note ", [dict get $res window_misses] edge runs repeated"}
+if {[dict exists $res unusable]} {append note ": no tables, the cell does not work at this corner: [dict get $res unusable]"}
 puts [format "characterized %s %s %s in %.1f s%s" $family $tag [join $names] [expr {([clock milliseconds] - $t0) / 1000.0}] $note]
