@@ -67,6 +67,10 @@ foreach lib {lasso_dls__tt_025C_0v40 lasso_dls__ss_025C_0v40 lasso__tt_025C_1v80
 }
 part "corners: the -5 to 65 C sweep from make corners, a part of it run (a -5 C corner of each family, ss 65 C)" \
     {check char_tt_n05C lasso__inv_1} {check char_ff_n05C lasso__dls_inv_1} {check char_ss_065C lasso__dls_nand2_1}
+# the sweep's one library not made (README, make corners): its stopping cell
+# is probed at that corner, which no run of make test characterizes
+part "corners: the DLS library at ss, -5 C (make corners stops on dls_nand2_1 there, its levels moved by the solver's floor)" \
+    {check char_ss_n05C lasso__dls_nand2_1}
 
 # ---- template invariants ------------------------------------------------------------------
 part "template: 12 tracks of 0.34 um, 4.08 um high" {check height {every row}}
