@@ -11,8 +11,9 @@
 #       the characterizer's gates on the rows of a real run (its ngspice
 #       log): a settled level at VOH and VOL less and more 0.01 VDD
 #       (damage_char_voh_past, _inside, damage_char_vol_past, _inside) and
-#       an operating point 1.02 and 0.98 times op_within above and below
-#       its settled level (damage_char_op_past_above ... _inside_below)
+#       the leakage run's output (its log beside LOG, .leak.log) 1.02 and
+#       0.98 times op_within above and below its state's settled level
+#       (damage_char_op_past_above ... _inside_below)
 #   tclsh tests/char_corner.tcl badtags DIR
 #       bad corner tags end sim/char.tcl in one line naming the corner and
 #       the allowed form, exit non-zero, nothing written (badinput_corner_*);
@@ -88,7 +89,7 @@ proc levels {log name family tag} {
     set v [dict get $fam vdd]
     set cell [sim::cell $name]
     set ins [lasso::pins_of $cell input]
-    set rows [sim::read_rows $log]
+    set rows [concat [sim::read_rows $log] [sim::read_rows "[file rootname $log].leak.log"]]
     set held [char::settled_levels $cell $rows]
     if {[llength [char::level_faults $cell $fam $held]]} {error "char_corner: $name at $tag misses its levels unplanted"}
     # the settled levels: just past and just inside VOH and VOL
@@ -103,20 +104,22 @@ proc levels {log name family tag} {
             result $ok $name damage_char_${key}_$side "planted the settled level at [sim::when $ins $s] at [format %.2f $f] VDD, [string toupper $key] [format %.2f $lim]: [expr {[llength $faults] ? [join $faults "; "] : "no fault"}]"
         }
     }
-    # an operating point just past and just inside op_within of its settled level
+    # the leakage run's output just past and just inside op_within of its
+    # state's settled level
     set s 0
+    set o [lindex [dict get $cell spec function] 0]
     set lim [expr {$char::op_within * $v}]
     foreach {side f} {past 1.02 inside 0.98} {
         foreach dir {above below} sign {1 -1} {
             set planted [lmap row $rows {
-                if {[dict get $row kind] eq "opleak" && [dict get $row state] == $s} {
-                    dict set row vy [expr {[dict get $held $s] + $sign * $f * $lim}]
+                if {[dict get $row kind] eq "leak"} {
+                    dict set row $s.$o [expr {[dict get $held $s] + $sign * $f * $lim}]
                 }
                 set row
             }]
-            set failed [catch {char::op_leakage $cell $fam $planted $held} msg]
-            set ok [expr {$side eq "past" ? $failed && [string match "*operating point at [sim::when $ins $s] *" $msg] : !$failed}]
-            result $ok $name damage_char_op_${side}_$dir "planted the operating point at [sim::when $ins $s] $f times op_within $dir its settled [sim::num [dict get $held $s]] V: [expr {$failed ? $msg : "accepted"}]"
+            set failed [catch {char::settled_leakage $cell $fam $planted $held} msg]
+            set ok [expr {$side eq "past" ? $failed && [string match "* settled at [sim::when $ins $s] holds *" $msg] : !$failed}]
+            result $ok $name damage_char_op_${side}_$dir "planted the leakage run's output at [sim::when $ins $s] $f times op_within $dir its settled [sim::num [dict get $held $s]] V: [expr {$failed ? $msg : "accepted"}]"
         }
     }
 }

@@ -70,7 +70,7 @@ part "corners: the -5 to 65 C sweep from make corners, a part of it run (a -5 C 
 # the sweep's one library not made (README, make corners): its stopping cell
 # is probed at that corner, which no run of make test characterizes
 part "corners: the DLS library at ss, -5 C (make corners stops on dls_nand2_1 there, its levels moved by the solver's floor)" \
-    {check char_ss_n05C lasso__dls_nand2_1}
+    {target corners} {check char_ss_n05C lasso__dls_nand2_1}
 
 # ---- template invariants ------------------------------------------------------------------
 part "template: 12 tracks of 0.34 um, 4.08 um high" {check height {every row}}

@@ -188,3 +188,4 @@ is tagged while a row stands.
 | lasso__nor2_2 leakage / sky130_fd_sc_hd__nor2_2, A=1 B=1, ss 25 C 1.80 V | <= 1.00 | 3.02 | make figures CELLS=lasso__nor2_2 |
 | next release, DLS: lasso__dls_dfrtp_1 | built | not built: no macro lasso__dls_dfrtp_1 in the LEF | make test CELLS=lasso__dls_dfrtp_1 |
 | next release: make mep fits leakage to aV^b on an extracted DLS ring and reports b/2 | built | not built: no make target mep; no PASS of mep | make mep |
+| corners: the DLS library at ss, -5 C (make corners stops on dls_nand2_1 there, its levels moved by the solver's floor) | built | not built: no PASS of char_ss_n05C for lasso__dls_nand2_1 | make corners |

@@ -567,7 +567,7 @@ compared.
 | `liberty_current` | each committed `lib/*.lib` equals the regenerated one | `damage_liberty_stale` (one area figure changed in a copy) |
 | `char_accuracy_tt_025C` | dls_inv_1's Liberty tables (the characterizer's step control) against the fine-step reference: delays within 1.5% of the reference entry, transitions 3%, internal energy 3% of its table's largest entry, the input charge the pin capacitance is read from 3% | `damage_char_steps_cut` (a copy of sim/char.tcl with a third of the breakpoints per edge: delay and transition entries off by up to 2.0% and 5.2%; with half of them, 0.9% and 1.7%, inside the stated errors), `damage_char_accuracy_<quantity>_<edge>_over`/`_under` (one entry, the table's first point, 1.02 times the stated error above or below the reference, per quantity and edge; a copy at 0.98 times passes), and the same at its last point (`..._over_last`/`_under_last`; the input charge is judged at one point) |
 | `char_<tag>` | a part of `make corners` in CI (the case tests/fixtures/c-corners): `char_tt_n05C` lasso__inv_1, `char_ff_n05C` lasso__dls_inv_1, `char_ss_065C` lasso__dls_nand2_1, `char_ss_n05C` lasso__dls_inv_4, each characterized through the rule `make corners` uses, its record holding every arc's tables at that corner (the line gives the first point's delays and the output levels).  These checks and their damage (`make corner-results`, from no characterization) took 37 s on 2 jobs, 58 s of CPU | `damage_char_corner_parser` (the issue's input: a copy of gen/tables.tcl whose tag reader wants three digits after the n: char_tt_n05C must fail), `damage_char_source_stepping` (a copy of sim/char.tcl leaving ngspice its default operating point, source stepping on and a 10 us transient op: char_ss_n05C must fail), `damage_char_corner_unusable` (nothing planted: dls_buf_2 at ss_065C, whose output settles at 0.76 VDD: char_ss_065C must fail naming VOH) |
-| (the characterizer's gates) | every input state's settled level clears VOH and VOL, else the cell has no tables at that corner; every operating point lies within 5% of VDD of its state's settled level (tests/char_corner.tcl `levels`, on dls_nand2_1's run at ss_065C) | `damage_char_voh_past`, `damage_char_voh_inside` (the level at !A&!B, a settling run's, planted at 0.79 and 0.81 VDD), `damage_char_vol_past`, `damage_char_vol_inside` (at A&B, 0.11 and 0.09 VDD), `damage_char_op_past_above`, `_past_below`, `_inside_above`, `_inside_below` (the operating point at !A&!B 1.02 and 0.98 times 5% of VDD above and below its settled level) |
+| (the characterizer's gates) | every input state's settled level clears VOH and VOL, else the cell has no tables at that corner; every state's output in the leakage run (settled apart, issue 50) lies within 5% of VDD of its state's settled level in the runs (tests/char_corner.tcl `levels`, on dls_nand2_1's run at ss_065C) | `damage_char_voh_past`, `damage_char_voh_inside` (the level at !A&!B, a settling run's, planted at 0.79 and 0.81 VDD), `damage_char_vol_past`, `damage_char_vol_inside` (at A&B, 0.11 and 0.09 VDD), `damage_char_op_past_above`, `_past_below`, `_inside_above`, `_inside_below` (the leakage run's output at !A&!B 1.02 and 0.98 times 5% of VDD above and below its settled level) |
 | `badinput_corner_*` | a corner tag other than the form make corners writes (`tt_25C`, `tt_n5C`, `tt_n005C`, `xx_025C`, `tt_025`, `TT_025C`) ends sim/char.tcl in one line naming `corner` and the allowed form (a process of the kit's fet corners and three characters of whole degrees C, n for minus), non-zero, nothing written; tags are written and read in one place (gen/tables.tcl `lasso::corner_tag`, `lasso::parse_corner_tag`), the sweep's list from tables/families.tcl | `badinput_corner_twin` (`tt_n05C` must not be refused as a corner) |
 | `datasheet_figures_current` | each cell's committed figures in `datasheets/img` equal those drawn from this build's GDS and tt ramp bench, byte for byte, each under 30 KB; a missing one fails | `damage_datasheet_figure_stale` (one byte of dls_inv_1's transfer curve changed in a copy) |
 | `datasheet_liberty` | every figure each committed page `datasheets/<cell>.md` takes from the committed Liberty equals it (tests/datasheet_check.tcl, read apart from the writer, gen/datasheet.tcl: each entry found by the page's own words, its corner, load, the input transition it states and the column's heading, rise the output's `cell_rise`, fall `cell_fall`, `rise tr`/`fall tr` the transitions, `E rise`/`E fall` the `internal_power` group's `rise_power`/`fall_power` of that input's arc, looked up by value in the index its template names; and the units against the library's): the area, each pin's capacitance (the pins table's tt column of each family, a cell of several inputs each corner's too), every arc's delays, transitions and energies at every corner of its family and three loads, the leakage of every `when` state (or the `cell_leakage_power` of a cell without states) of every library holding the cell, each once, and a DLS cell's VOH and VOL (`lasso_voh`, `lasso_vol` at tt).  The tolerance is the page's rounding: half a unit of the last digit it states, three significant digits for delays, transitions and energies (0.05% to 0.5%), the Liberty's own four for capacitances and leakages, 0.01 um2 for the area, 0.1 mV for the levels; a swapped edge, a factor of 2, min for max, another corner, load or input transition lies far outside.  Measured: all 36 pages pass, 1649 figures (5 on a fill cell's page to 89 on a DLS NAND2's or NOR2's); delays, transitions and energies at most exactly half a unit off (a four-digit Liberty figure ending in 5), capacitances, leakages and levels equal (the page copies the Liberty's digits), areas within 0.8 of their tolerance.  The bench figures of a page (switch points, inner nodes, skew tolerance, a support cell's bench line) are `datasheet_current`'s | `damage_datasheet_<kind>_<side>_<past\|inside>` (one result, `damage_datasheet_limits`): for each kind (delay, transition, energy, capacitance, leakage, area, level), a copy of dls_inv_1's page with its first figure of that kind 1.05 times its tolerance above and below the Liberty's (must fail naming that figure alone) and 0.95 times (must pass); `damage_datasheet_swapped_liberty` (below) |
