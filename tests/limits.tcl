@@ -292,10 +292,18 @@ proc limits::interpolate {pts goal} {
 
 proc limits::pct {x} {format %.1f%% [expr {100 * $x}]}
 
-proc limits::plant_level {name row ext vdir dir} {
+# A row's cell, its family and the family's frame, the benches pointed at
+# the Verilog models in vdir.
+proc limits::row_cell {row vdir} {
+    global env
+    set env(VDIR) $vdir
     set cell [sim::cell [dict get $row cell]]
     set family [dict get $cell spec family]
-    set fam [lasso::family_spec $family]
+    return [list $cell $family [lasso::family_spec $family]]
+}
+
+proc limits::plant_level {name row ext vdir dir} {
+    lassign [row_cell $row $vdir] cell family fam
     set level [dict get $row level]
     set side [dict get $row side]
     set limit [dict get $fam [dict get {high voh low vol} $level]]
@@ -358,11 +366,7 @@ proc limits::plant_level {name row ext vdir dir} {
 }
 
 proc limits::plant_balance {name row ext vdir dir} {
-    global env
-    set env(VDIR) $vdir
-    set cell [sim::cell [dict get $row cell]]
-    set family [dict get $cell spec family]
-    set fam [lasso::family_spec $family]
+    lassign [row_cell $row $vdir] cell family fam
     set pin [dict get $row pin]
     set edge [dict get $row edge]
     set side [dict get $row side]
@@ -401,11 +405,7 @@ proc limits::plant_balance {name row ext vdir dir} {
 # (pass) hysteresis_tt with pin's figure the one searched and every other
 # input's at the limit or above.
 proc limits::plant_hysteresis {name row ext vdir dir} {
-    global env
-    set env(VDIR) $vdir
-    set cell [sim::cell [dict get $row cell]]
-    set family [dict get $cell spec family]
-    set fam [lasso::family_spec $family]
+    lassign [row_cell $row $vdir] cell family fam
     set pin [dict get $row pin]
     set side [dict get $row side]
     set limit [dict get $fam hysteresis_min]
@@ -477,9 +477,7 @@ proc limits::slowest {dat o} {
 }
 
 proc limits::plant_inner {name row ext vdir dir} {
-    set cell [sim::cell [dict get $row cell]]
-    set family [dict get $cell spec family]
-    set fam [lasso::family_spec $family]
+    lassign [row_cell $row $vdir] cell family fam
     set net [dict get $row net]
     set side [dict get $row side]
     set pcorner [dict get $row corner]
@@ -524,9 +522,7 @@ proc limits::plant_inner {name row ext vdir dir} {
 }
 
 proc limits::plant_switch {name row ext vdir dir} {
-    set cell [sim::cell [dict get $row cell]]
-    set family [dict get $cell spec family]
-    set fam [lasso::family_spec $family]
+    lassign [row_cell $row $vdir] cell family fam
     set side [dict get $row side]
     set corner [dict get $row corner]
     set limit [expr {[dict get $limits::limits switch] * [dict get $fam hold $corner]}]
