@@ -552,7 +552,7 @@ compared.
 | --- | --- |
 | `make lef`, `make update-lef` | `build/lef/lasso.lef` (SITE `lasso12t`, every macro), `lasso.tracks` (OpenROAD `make_tracks` for li1..met5 from the template) and `lasso.tapcell` (the tap rule as a `tapcell` command); `update-lef` copies them to `lib/` |
 | `make liberty`, `make liberty-update` | characterizes every logic cell (sim/char.tcl: two ngspice processes per cell and corner, the runs and the leakage; one arc per input, its other inputs held where it controls the output and its timing_sense from the function; per arc 6 slews x 6 loads, each point a transient per input edge, each from the operating point of the input state before it (the state a block holds when that input has been still: a node that settles through devices in series or off creeps after an edge, CMOS nor2's s1 for microseconds, a DLS cell's inner nodes at ss for seconds, and an edge run after another came out fast: nor2_2's rise through A by up to 12%, and after a hold from all nodes at 0, dls_nand2_1's fall through B at ss by 4%; each DLS cell's operating point, each input and state, tt and ss, lies within 0.3 mV on every node of where a transient settles 30 s after an edge: `tclsh sim/settle.tcl CELL CORNER PIN LEVEL DIR`), on the trapezoidal rule (the benches' gear ran these steps near first order, an output lagging by about half a step: that fall came out 4% fast), each edge's part running past the end of the input ramp (a part that ended with the output's window left the rest of a slow ramp out: inv_4's energy at ss, 1.5 ns, 5% low, its input charge 9%), the energy and input charge taken until five output transitions past the output's 50% or the ramp's end, whichever is later, less each state's supply current at its operating point (at the runs' own gmin, whose junction current the edge's supply charge holds too), and the input's capacitance; leakage in every input state, settled apart (`sim::settle_lines`, above, one more ngspice process per cell and corner), each a `when` state of the Liberty with their mean as cell_leakage_power, each state's settled output within 5% of VDD of the level a transient run settled to in it: the arcs' static runs hold most states, a settling run (an edge from the state one input away, then the family's hold) each of the others, nand2's !A&!B, nor2's A&B; where a settled level misses VOH or VOL the cell has no tables at that corner and the library leaves it out, naming it and the level in its header) and writes `lasso_dls__<corner>_0v40.lib` and `lasso__<corner>_1v80.lib` per `CORNERS` (default `tt_025C ss_025C`; DLS times in ms, CMOS in ns); `liberty-update` copies them to `lib/` |
-| `make corners` | the same at tt, ss and ff at -5, 25 and 65 C (tags `*_n05C`, `*_025C`, `*_065C`: `tclsh gen/list.tcl corners`, from tables/families.tcl) into `build/lib`; not committed, and in CI only one cell at four of its corners (`char_<tag>`, below).  Measured, `make -k -j4 corners` after a build, 4 cores, 18 min (1105 s): 17 of the 18 libraries.  `lasso_dls__ss_n05C_0v40.lib` is not made: at ss, -5 C the characterizer stops on lasso__dls_nand2_1, whose output with A low and B high settles at 0.396 V in its leakage run (gmin 1e-18 S, free of the solver's floor) but at 0.374 V in its static run at the family's gmin (1e-16 S), 22 mV apart where the two must agree within 5% of VDD (20 mV).  There the family's solver floor moves a DLS cell's levels themselves (nand2_1's switch points 0.274 and 0.125 V at gmin 1e-16, 0.297 and 0.109 V at 1e-17) and its leakage falls under the family's abstol (1e-16 A, written 0); a floor ten times lower (gmin and abstol 1e-17) characterizes nand2_1 but leaves the leakage of dls_buf_2, dls_clkbuf_2 and dls_nand2_2 unsettled after 60 s: not done, so the DLS libraries at -5 C, and the CI probe `char_ss_n05C`, carry that floor.  The CMOS one at ss, -5 C is made (its buf_8 run once stopped on the C-only copy's input source ringing; that copy now settles in a deck of its own).  `lasso_dls__ss_065C_0v40.lib` leaves out lasso__dls_buf_2 and says so in its header: at ss, 65 C its output settles high at 0.304 V (0.76 VDD, under VOH 0.80 VDD; a transient held 100 s gives the same), so it does not work there.  dls_nand2_1 and _2 hold Y at 0.359 V (0.90 VDD) there with both inputs low, as a transient does: a real level, once judged against the rail |
+| `make corners` | the same at tt, ss and ff at -5, 25 and 65 C (tags `*_n05C`, `*_025C`, `*_065C`: `tclsh gen/list.tcl corners`, from tables/families.tcl) into `build/lib`; not committed, and in CI only one cell at four of its corners (`char_<tag>`, below).  Measured, `make -k -j4 corners` after a `make test` build, 4 cores, 18 min (1108 s): 17 of the 18 libraries.  `lasso_dls__ss_n05C_0v40.lib` is not made: at ss, -5 C the characterizer stops on lasso__dls_nand2_1, whose output with A low and B high settles at 0.396 V in its leakage run (gmin 1e-18 S, free of the solver's floor) but at 0.374 V in its static run at the family's gmin (1e-16 S), 22 mV apart where the two must agree within 5% of VDD (20 mV).  There the family's solver floor moves a DLS cell's levels themselves (nand2_1's switch points 0.274 and 0.125 V at gmin 1e-16, 0.297 and 0.109 V at 1e-17) and its leakage falls under the family's abstol (1e-16 A, written 0); a floor ten times lower (gmin and abstol 1e-17) characterizes nand2_1 but leaves the leakage of dls_buf_2, dls_clkbuf_2 and dls_nand2_2 unsettled after 60 s: not done, so the DLS libraries at -5 C, and the CI probe `char_ss_n05C`, carry that floor.  The CMOS one at ss, -5 C is made (its buf_8 run once stopped on the C-only copy's input source ringing; that copy now settles in a deck of its own).  `lasso_dls__ss_065C_0v40.lib` leaves out lasso__dls_buf_2 and says so in its header: at ss, 65 C its output settles high at 0.304 V (0.76 VDD, under VOH 0.80 VDD; a transient held 100 s gives the same), so it does not work there.  dls_nand2_1 and _2 hold Y at 0.359 V (0.90 VDD) there with both inputs low, as a transient does: a real level, once judged against the rail |
 | `make char-bench`, `make char-accuracy` | minutes to characterize the library at one corner; a few cells (`ACC_CELLS`) against the fine-step reference run (`CHAR_REFERENCE=1`: breakpoints five times denser over the whole run, three times the tail), each entry within its stated error (`sim/char_compare.tcl`; CI checks dls_inv_1, `char_accuracy`) |
 | `make datasheets` | `datasheets/<cell>.md`: one page per cell from the topology table, `lib/*.lib` and the tt benches (and a DLS cell's skew tolerance per input, tt and ss): pins and their capacitance, the arcs' delays, transitions and energies at three loads per corner (a cell of several inputs: a table per input, the timing and internal_power groups of that `related_pin`, with the pin's capacitance at each corner), leakage per `when` state, and for a DLS cell its switch points per input and its inner nodes per input vector from the tt bench (each page made under build/datasheets and copied; `datasheet_liberty` checks its Liberty figures, `datasheet_current` the whole page); and its figures beside it, all committed: `datasheets/img/<cell>.svg`, the layout drawn from the cell's GDS (`gen/layout_svg.py`: each layer merged, on the 5 nm grid), and for logic cells `<cell>.vtc.svg`, the transfer curve of the tt ramp bench on the first input, up and down (`gen/datasheet.tcl vtc`; the netlist's capacitors in their canonical order, so the curve is the same from one extraction to the next); `CELLS=` narrows |
 | `make reports` | `reports/dls.md`, `reports/cmos.md` (above; each made under build/reports and copied, `report_current` compares them) and `reports/clkbuf_kit.md`: our clock buffers against the kit's `clkbuf`/`clkinv` of the same drive in one ngspice deck per frame and corner, at fanout 4 and on a 37.2 fF leaf net (sim/clkcmp.tcl; ideal 10 us edges at 0.40 V, so DLS figures there are not those behind a DLS driver); `reports/kit_cmos.md` (`make kitcmp`, below) |
