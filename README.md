@@ -764,9 +764,9 @@ from ngspice's `rusage`), then `tests/timing_report.sh OUT.md [BEFORE.md]`
 writes the stage table, the ngspice time per kind of run and per logic cell
 and corner, beside an earlier report when given (run it pinned, `taskset -c
 0,1`, for the two cores CI may have).  `reports/ci_timing.md` is its last
-run (commit 9925fbc: 31.2 min and 62 core-minutes on two cores, 1358
-checks), against `reports/ci_timing_before.md`, the run before (970449f:
-34.7 min, 69 core-minutes, 1137 checks); of the checks added since, every
+run (commit ee426f7: 33.3 min and 66 core-minutes on two cores, 1621
+checks), against `reports/ci_timing_before.md`, the run before (9925fbc:
+31.2 min, 62 core-minutes, 1358 checks); of the checks added since, every
 Liberty entry's re-simulation (`arc_resim`, ngspice kind "arc") takes 7.6
 core-minutes and the logic gates' limit plants ("limits") 3.3.  The plants in
 both orders of issue 54 (each gate that judges a worst or least over
