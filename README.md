@@ -766,17 +766,12 @@ and corner, beside an earlier report when given (run it pinned, `taskset -c
 0,1`, for the two cores CI may have).  `reports/ci_timing.md` is its last
 run (commit ee426f7: 33.3 min and 66 core-minutes on two cores, 1621
 checks), against `reports/ci_timing_before.md`, the run before (9925fbc:
-31.2 min, 62 core-minutes, 1358 checks); of the checks added since, every
-Liberty entry's re-simulation (`arc_resim`, ngspice kind "arc") takes 7.6
-core-minutes and the logic gates' limit plants ("limits") 3.3.  The plants in
-both orders of issue 54 (each gate that judges a worst or least over
-inputs, vectors, states, points or rails planted on the first element, then
-the last) add about 3 core-minutes, measured apart at `make -j2`: the
-limit rows 151 core-seconds, the rest 26 (the two rail plants 16), less
-the 8 of the hysteresis plant they replace.  The
-characterizer's leakage decks (`sim::settle_lines`, after that run) add
-114 CPU seconds over both families at tt and ss (each deck run alone:
-0.2 to 27 s, dls_inv_8 at tt the longest).
+31.2 min, 62 core-minutes, 1358 checks): the benches' stage grew by 3.2
+core-minutes (the limit plants, ngspice kind "limits", 347 s against 198:
+the plants in both orders of issue 54 and those just past and inside the
+gates of issue 55), while characterization, now two ngspice processes per
+cell and corner (the runs and the leakage deck, `sim::settle_lines`), took
+651 s against 717.
 
 Build output lives under `build/` (ignored by git, as are `*.spef`, `*.def`
 and `*.log` anywhere; a fixture a test reads is committed all the same).
