@@ -136,7 +136,7 @@ proc char::frame {family tag} {
 
 # The RC netlist (every table: delay, transition, energy, input charge; the
 # levels and switch points) and the C-only netlist of the same extraction
-# (leakage alone, an operating point, as the benches take it).  The RC
+# (leakage alone, settled in the leakage deck, char::leak_deck).  The RC
 # netlist's capacitors are the C-only one's and its sub-ohm resistors are
 # shorted (sim/rccap.tcl), so its femtoamp supply currents are as steady
 # as the C-only netlist's (DLS energy agrees within about 1%, where wiring
@@ -517,10 +517,11 @@ proc char::static_states {cell} {
 # A transient for each input state no static run holds (nand2's !A&!B):
 # from the operating point of the state one input away, that input's edge
 # at the table's fastest slew, then the family's hold; the output at its
-# end is the state's settled level, against which its operating point is
-# judged (the function's rail is no such level: dls_nand2_1 at ss, 65 C,
-# holds Y at 0.359 V with both inputs low, as the transient does).
-proc char::settle_lines {family hold v arcs held} {
+# end is the state's settled level, against which the leakage deck's
+# output in that state is judged (settled_leakage; the function's rail is
+# no such level: dls_nand2_1 at ss, 65 C, holds Y at 0.359 V with both
+# inputs low, as the transient does).
+proc char::unheld_lines {family hold v arcs held} {
     set far [far $family]
     set r [start_ramp $family]
     set te [expr {2 * $r + $hold}]
@@ -574,7 +575,7 @@ proc char::logic_deck {name family tag dir} {
         foreach x {"" i} {lappend lines "Vb$x$k b$x$k 0 pulse(0 1 $far 1 1 1 4 1)" "Rb$x$k b$x$k 0 1k"}
     }
     lappend lines ".control" "set noaskquit" [optran_line $hold] \
-        {*}[settle_lines $family $hold $v $arcs [dict keys [static_states $cell]]]
+        {*}[unheld_lines $family $hold $v $arcs [dict keys [static_states $cell]]]
     foreach arc $arcs {
         lappend lines "* arc [dict get $arc pin] to $out" {*}[side_lines $arcs $arc $v $far] \
             {*}[static_lines $family $corner $v $arc] \
